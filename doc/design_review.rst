@@ -1,0 +1,89 @@
+Design review
+=============
+
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - A latch setup probe with D too late leaves Q low, its crossing measure fails and the rule that a failed measure stops the job ends the bisection at the first failing probe.
+     - high
+     - Probes are judged by the output voltage at a fixed time after the closing edge. A deck declares the measures that may be absent, and any other failed measure stops the job.
+     - The declared-absent rule: tests/test_spice.py (``test_measures_by_point``, ``test_failed_measure_outside_the_optional_list_stops``). The bisection itself comes with the latch, pending as ``bti:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/*``.
+   * - DR2
+     - The aging is smaller than the bounds meant to check it, so a calculator with no aging or double aging passes a 10% period bound and a 1 ps sigma bound.
+     - high
+     - Gates on the change from fresh: period change within 10% plus 0.5 ps, model change within 10% plus 0.2 ps, sigma within 10% plus 0.05 ps at a ring stage and at a slow point.
+     - Not built yet: ``thresh-ager:rings``, ``thresh-ager:aging-model``, ``thresh-ager:monte-carlo``.
+   * - DR3
+     - A plain operating point of the latch with SLEEP_B low follows D, so the held states never appear in the stress map or in leakage.
+     - high
+     - Each stored state is forced with ``.nodeset`` and the map fails when the operating point does not show the requested Q.
+     - Not built yet: the latch, ``bti:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/*``. The map's output check against the function already stands: tests/test_stress.py (``test_output_against_its_function``).
+   * - DR4
+     - A parked ring of buffers holds every node at one level, and an assumed alternation marks the wrong devices.
+     - medium
+     - Parked node levels come from one DC operating point of the parked ring.
+     - Not built yet: ``thresh-ager:rings``.
+   * - DR5
+     - Monte Carlo tails of relaxed devices pass the lowest shift level and stop the run.
+     - medium
+     - Shift levels of -80 to +120 mV and a range test with a sample just past each end.
+     - Not built yet: ``thresh-ager:aging-model``, ``thresh-ager:monte-carlo``.
+   * - DR6
+     - The planned transient count overran the budgets, and a 3 ns window cuts off a 1.5 ns edge into 0.15 pF.
+     - high
+     - Each deck's window is sized from the output transition expected at its load and grown once when the output has not settled. The sub-grid and group dropping belong to the aging model.
+     - tests/test_characterise.py (``test_window_grows_once``, ``test_window_that_stays_short_stops``, ``test_slow_edge_into_a_heavy_load_fits_its_window``); the run count of the CI sample in reports/first_cells.md. The sub-grid: ``thresh-ager:aging-model``.
+   * - DR7
+     - Model data of the latch reaches 516 kB of JSON.
+     - medium
+     - The sub-grid, group dropping and four significant digits.
+     - Not built yet: ``thresh-ager:aging-model``.
+   * - DR8
+     - OpenSTA drops a SPEF net's total capacitance without a *CAP section, silently.
+     - high
+     - Wire capacitance on the driver's node with 1 mOhm to each load pin, and ``report_parasitic_annotation`` must show no unannotated driver.
+     - Not built yet: ``thresh-ager:spef``.
+   * - DR9
+     - OpenSTA cuts a ring at a pin of its choosing with a slew of zero.
+     - high
+     - Rings are timed in OpenSTA as an open chain of one lap with the converged loop slew on its input.
+     - Not built yet: ``thresh-ager:rings``.
+   * - DR10
+     - The ``alter delvto`` cross-check overwrites the kit's own delvto of the PMOS and moves it the wrong way, so the cell gets faster.
+     - medium
+     - The deck reads each instance's delvto and alters it to that value minus the shift for a PMOS and plus the shift for an NMOS.
+     - tests/test_delvto.py.
+   * - DR11
+     - Input duty and device stress duty were mixed up, so a PMOS held stressed got the relaxed occupancy and a corner named by device duty gave the wrong shift.
+     - medium
+     - Time constants are labelled stressed and relaxed for both types, device duty comes from the stress map, and corner names carry the input duty (``in50``).
+     - tests/test_stress.py (``test_inverter_device_duty_is_not_its_input_duty``, ``test_isolation_gate_with_sleep_held_low``); the hand cases in tests/cases/bti_hand.toml and tests/cases/landing_hand.toml; tests/test_corners.py.
+   * - R2-1
+     - Aged libraries would repeat the fresh setup, hold and minimum pulse width of the latch, because the aging model holds delay and slew only and the SDF carries IOPATH delays only.
+     - high
+     - Constraint bisections run on each aged latch netlist, written to the aged Liberty and as SDF timing checks, and compared with direct runs at unseen points. Not simulated here, since the latch is not built.
+     - Not built yet: the rule stands in the pending rows of the latch and of ``thresh-ager:sdf``.
+   * - R2-2
+     - A time unit or process sigma wrong in code that the ring and the calculator share passes both comparisons, and a hand case at ten years passes because the occupancy has saturated.
+     - high
+     - Corner shifts are compared with hand values at 1 s, where the occupancy is far from saturated, and at ten years, starting from the stress-time text. The drawn process shifts are tested against 0 mV mean and 10 mV sigma.
+     - tests/test_bti.py and tests/cases/bti_hand.toml (1 s and ten years from "1s" and "10y"), tests/test_landing.py with tests/cases/landing_hand.toml, tests/test_variation.py. The rings and Monte Carlo parts carry the rule in ``thresh-ager:rings`` and ``thresh-ager:monte-carlo``.
+   * - R2-3
+     - An arc whose fresh delay passes through zero keeps a zero aged delay when the model stores relative changes, whatever the shift.
+     - high
+     - Each group's delay change is stored in ps and added to the fresh delay; relative changes are kept for slew only. Not simulated here, since isobufsrc_4 and the aging model are not built.
+     - Not built yet: the rule stands in ``thresh-ager:aging-model``.
+   * - R2-4
+     - The plan lets a class of arcs take up to twice the bound, so a missed arc could ship.
+     - high
+     - The project applies no wider bound and sets no ``wider`` key in signoff/bti.toml. An arc that misses is left out of the library and listed by name with its error.
+     - signoff/bti.toml; the sentence of the architecture stays listed as ``thresh-ager:architecture-wider-bound``.

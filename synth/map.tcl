@@ -1,0 +1,37 @@
+yosys -import
+
+foreach name {THRESHAGER_LIB THRESHAGER_NETLIST} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+}
+set liberty $::env(THRESHAGER_LIB)
+set netlist $::env(THRESHAGER_NETLIST)
+if {![file isfile $liberty]} {
+    error "no Liberty file at $liberty"
+}
+set here [file dirname [file normalize [info script]]]
+set stem [file rootname $netlist]
+
+read_liberty -lib $liberty
+read_verilog [file join $here design.v]
+synth -flatten -top iso_clamp
+
+# generic netlist, read back when abc stops
+write_json $stem.premap.json
+
+dfflibmap -liberty $liberty
+if {[info exists ::env(THRESHAGER_TECHMAP)]} {
+    # plain gates, then each gate onto its library cell
+    if {$::env(THRESHAGER_GATES) ne ""} {
+        abc -g $::env(THRESHAGER_GATES)
+    }
+    techmap -map $::env(THRESHAGER_TECHMAP)
+} else {
+    abc -liberty $liberty
+}
+opt_clean
+stat -liberty $liberty
+
+write_verilog -noattr $netlist
+write_json $stem.json

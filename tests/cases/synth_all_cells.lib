@@ -1,0 +1,289 @@
+library (synth_case) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  nom_process : 1.0;
+  nom_temperature : 25.0;
+  nom_voltage : 1.8;
+  input_threshold_pct_rise : 50.0;
+  input_threshold_pct_fall : 50.0;
+  output_threshold_pct_rise : 50.0;
+  output_threshold_pct_fall : 50.0;
+  slew_lower_threshold_pct_rise : 20.0;
+  slew_upper_threshold_pct_rise : 80.0;
+  slew_lower_threshold_pct_fall : 20.0;
+  slew_upper_threshold_pct_fall : 80.0;
+  voltage_map (KAPWR, 1.8);
+  voltage_map (VPWR, 1.8);
+  voltage_map (VGND, 0.0);
+
+  cell (sky130_fd_sc_hd__lpflow_clkinvkapwr_2) {
+    area : 6.0;
+    pg_pin (KAPWR) {
+      voltage_name : KAPWR;
+      pg_type : backup_power;
+    }
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.004;
+      rise_capacitance : 0.0042;
+      fall_capacitance : 0.0038;
+      related_power_pin : KAPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.2;
+      related_power_pin : KAPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.035"); }
+        cell_fall (scalar) { values ("0.025"); }
+        rise_transition (scalar) { values ("0.045"); }
+        fall_transition (scalar) { values ("0.03"); }
+      }
+    }
+  }
+
+  cell (sky130_fd_sc_hd__lpflow_clkbufkapwr_8) {
+    area : 12.5;
+    pg_pin (KAPWR) {
+      voltage_name : KAPWR;
+      pg_type : backup_power;
+    }
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0023;
+      related_power_pin : KAPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      max_capacitance : 0.6;
+      related_power_pin : KAPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.14"); }
+        cell_fall (scalar) { values ("0.16"); }
+        rise_transition (scalar) { values ("0.03"); }
+        fall_transition (scalar) { values ("0.025"); }
+      }
+    }
+  }
+
+  cell (sky130_fd_sc_hd__lpflow_inputiso0p_1) {
+    area : 8.5;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0017;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (SLEEP) {
+      direction : input;
+      capacitance : 0.0016;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A&!SLEEP)";
+      max_capacitance : 0.15;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.11"); }
+        cell_fall (scalar) { values ("0.13"); }
+        rise_transition (scalar) { values ("0.06"); }
+        fall_transition (scalar) { values ("0.04"); }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.12"); }
+        cell_fall (scalar) { values ("0.09"); }
+        rise_transition (scalar) { values ("0.06"); }
+        fall_transition (scalar) { values ("0.04"); }
+      }
+    }
+  }
+
+  cell (sky130_fd_sc_hd__lpflow_inputiso1n_1) {
+    area : 8.5;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0018;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (SLEEP_B) {
+      direction : input;
+      capacitance : 0.0017;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A|!SLEEP_B)";
+      max_capacitance : 0.3;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.1"); }
+        cell_fall (scalar) { values ("0.12"); }
+        rise_transition (scalar) { values ("0.05"); }
+        fall_transition (scalar) { values ("0.04"); }
+      }
+      timing () {
+        related_pin : "SLEEP_B";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.09"); }
+        cell_fall (scalar) { values ("0.11"); }
+        rise_transition (scalar) { values ("0.05"); }
+        fall_transition (scalar) { values ("0.04"); }
+      }
+    }
+  }
+  cell (sky130_fd_sc_hd__lpflow_isobufsrc_4) {
+    area : 13.75;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0045;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (SLEEP) {
+      direction : input;
+      capacitance : 0.0044;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A&!SLEEP)";
+      max_capacitance : 0.3;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.13"); }
+        cell_fall (scalar) { values ("0.15"); }
+        rise_transition (scalar) { values ("0.04"); }
+        fall_transition (scalar) { values ("0.03"); }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.08"); }
+        cell_fall (scalar) { values ("0.07"); }
+        rise_transition (scalar) { values ("0.04"); }
+        fall_transition (scalar) { values ("0.03"); }
+      }
+    }
+  }
+  cell (sky130_fd_sc_hd__lpflow_inputisolatch_1) {
+    area : 16.25;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    latch (IQ, IQ_N) {
+      enable : "SLEEP_B";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0017;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (SLEEP_B) {
+      direction : input;
+      capacitance : 0.0018;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.2;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.3"); }
+        cell_fall (scalar) { values ("0.32"); }
+        rise_transition (scalar) { values ("0.05"); }
+        fall_transition (scalar) { values ("0.04"); }
+      }
+      timing () {
+        related_pin : "SLEEP_B";
+        timing_type : rising_edge;
+        cell_rise (scalar) { values ("0.35"); }
+        cell_fall (scalar) { values ("0.37"); }
+        rise_transition (scalar) { values ("0.05"); }
+        fall_transition (scalar) { values ("0.04"); }
+      }
+    }
+  }
+}

@@ -1,0 +1,70 @@
+library (synth_case) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  nom_process : 1.0;
+  nom_temperature : 25.0;
+  nom_voltage : 1.8;
+  input_threshold_pct_rise : 50.0;
+  input_threshold_pct_fall : 50.0;
+  output_threshold_pct_rise : 50.0;
+  output_threshold_pct_fall : 50.0;
+  slew_lower_threshold_pct_rise : 20.0;
+  slew_upper_threshold_pct_rise : 80.0;
+  slew_lower_threshold_pct_fall : 20.0;
+  slew_upper_threshold_pct_fall : 80.0;
+  voltage_map (KAPWR, 1.8);
+  voltage_map (VPWR, 1.8);
+  voltage_map (VGND, 0.0);
+
+  cell (sky130_fd_sc_hd__lpflow_inputiso0p_1) {
+    area : 8.5;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0017;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (SLEEP) {
+      direction : input;
+      capacitance : 0.0016;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A&!SLEEP)";
+      max_capacitance : 0.15;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.11"); }
+        cell_fall (scalar) { values ("0.13"); }
+        rise_transition (scalar) { values ("0.06"); }
+        fall_transition (scalar) { values ("0.04"); }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_sense : negative_unate;
+        cell_rise (scalar) { values ("0.12"); }
+        cell_fall (scalar) { values ("0.09"); }
+        rise_transition (scalar) { values ("0.06"); }
+        fall_transition (scalar) { values ("0.04"); }
+      }
+    }
+  }
+}

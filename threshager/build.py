@@ -1,0 +1,125 @@
+"""Corner netlists and characterised cells under build/."""
+
+from __future__ import annotations
+
+import json
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
+from pathlib import Path
+
+from . import cells, characterise, corners, kit as kit_module, lef, netlist, stress
+from .paths import build, project_root
+
+SIGNOFF_CONFIG = "signoff/bti.toml"
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def extracted_path(cell: str) -> Path:
+    return build() / "extracted" / f"{cell}.spice"
+
+
+def extract(cell_names: list[str]) -> None:
+    """The kit's layouts extracted by signoff into build/extracted."""
+    missing = [name for name in cell_names if not extracted_path(name).is_file()]
+    if not missing:
+        return
+    command = ["signoff", "extract", SIGNOFF_CONFIG, *missing]
+    completed = subprocess.run(command, cwd=project_root(), capture_output=True, text=True)
+    if completed.returncode != 0:
+        raise BuildError(f"{' '.join(command)} failed:\n{completed.stdout}{completed.stderr}")
+    for name in missing:
+        if not extracted_path(name).is_file():
+            raise BuildError(f"signoff extract wrote no {extracted_path(name)}")
+
+
+def corner_netlist_path(corner: str, cell: str) -> Path:
+    return build() / "netlists" / corner / f"{cell}.sp"
+
+
+def runs_folder(*parts: str) -> Path:
+    return build().joinpath("runs", *parts)
+
+
+_op_lock = threading.Lock()
+_op_cache: dict[str, stress.OperatingPoints] = {}
+
+
+def operating_points(cell: str) -> stress.OperatingPoints:
+    """DC operating points of the fresh extracted netlist over every input vector."""
+    with _op_lock:
+        if cell not in _op_cache:
+            kit = kit_module.find()
+            header = kit_module.read_header(kit.liberty())
+            path = extracted_path(cell)
+            fresh = netlist.read(path, cell)
+            _op_cache[cell] = stress.operating_points(
+                fresh, path, cells.describe(fresh), kit, header, runs_folder("stress", cell)
+            )
+        return _op_cache[cell]
+
+
+def corner_shifts(cell: str, corner_name: str) -> list[corners.DeviceShift]:
+    corner = corners.parse(corner_name)
+    fresh = netlist.read(extracted_path(cell), cell)
+    if not corner.aged:
+        return corners.device_shifts(fresh, corner, {})
+    points = operating_points(cell)
+    description = cells.describe(fresh)
+    duties = stress.device_duties(fresh, points, {pin: corner.input_duty for pin in description.inputs})
+    return corners.device_shifts(fresh, corner, duties)
+
+
+def write_corner_netlist(cell: str, corner_name: str) -> Path:
+    fresh = netlist.read(extracted_path(cell), cell)
+    shifts = corner_shifts(cell, corner_name)
+    corner = corners.parse(corner_name)
+    if corner.aged:
+        header = (
+            f"{cell} at {corner_name}, written by thresh-ager netlists\n"
+            f"Each Vbti_ source moves its device's gate by the corner's threshold shift."
+        )
+        text = netlist.write(fresh, {item.device: item.shift_mv for item in shifts}, header)
+    else:
+        text = netlist.write(fresh, {}, f"{cell} at {corner_name}, written by thresh-ager netlists")
+    path = corner_netlist_path(corner_name, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    shifts_path = path.with_suffix(".shifts.json")
+    shifts_path.write_text(json.dumps([asdict(item) for item in shifts], indent=1))
+    return path
+
+
+def cell_data_path(corner: str, cell: str) -> Path:
+    return build() / "cells" / corner / f"{cell}.json"
+
+
+def characterise_cells(cell_names: list[str], corner_names: list[str], workers: int) -> list[characterise.CellData]:
+    """Characterise every cell at every corner, all sharing one pool of ngspice workers."""
+    extract(cell_names)
+    kit = kit_module.find()
+    header = kit_module.read_header(kit.liberty())
+    for corner_name in corner_names:
+        corners.parse(corner_name)
+    with ThreadPoolExecutor(max_workers=workers) as ngspice_pool:
+        def one(cell: str, corner_name: str) -> characterise.CellData:
+            path = write_corner_netlist(cell, corner_name)
+            body = netlist.read(path, cell)
+            ctx = characterise.Context(
+                kit, header, body, path, cells.describe(body), corner_name,
+                runs_folder("characterise", corner_name, cell), ngspice_pool,
+            )
+            data = characterise.characterise(ctx, lef.area(kit, cell))
+            out = cell_data_path(corner_name, cell)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(data.to_json())
+            return data
+
+        pairs = [(cell, corner_name) for corner_name in corner_names for cell in cell_names]
+        with ThreadPoolExecutor(max_workers=len(pairs)) as drivers:
+            futures = [drivers.submit(one, cell, corner_name) for cell, corner_name in pairs]
+            return [future.result() for future in futures]

@@ -1,0 +1,95 @@
+"""The thresh-ager command."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+
+from . import build, kit as kit_module, liberty, spice
+from .characterise import CellData
+
+BUILT_CELLS = [
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
+    "sky130_fd_sc_hd__lpflow_inputiso0p_1",
+]
+CORNERS = ["tt_025C_1v80", "tt_025C_1v80_10y_in50_summed"]
+
+
+def _library(corner: str, cells: list[CellData], command: str) -> None:
+    kit = kit_module.find()
+    header = kit_module.read_header(kit.liberty())
+    path = liberty.library_path(corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.write(cells, header, corner, command))
+    print(f"wrote {path}")
+
+
+def command_build(args: argparse.Namespace) -> int:
+    started = time.monotonic()
+    workers = args.jobs or spice.default_workers()
+    data = build.characterise_cells(args.cells, args.corners, workers)
+    kept = []
+    for item in data:
+        worst = max(item.between_points_worst.values())
+        if worst > 1.0:
+            print(f"left out of bti_{item.corner}.lib: {item.cell}, whose tables miss linear interpolation "
+                  f"between grid points by {worst:.2f} times the 5% or 2 ps bound")
+        else:
+            kept.append(item)
+    for corner in args.corners:
+        _library(corner, [item for item in kept if item.corner == corner], "thresh-ager build")
+    elapsed = time.monotonic() - started
+    runs = sum(item.runs for item in data)
+    transients = sum(item.transients for item in data)
+    print(f"characterised {len(args.cells)} cells at {len(args.corners)} corners: "
+          f"{runs} ngspice runs, {transients} transients, {elapsed:.0f} s on {workers} workers")
+    return 0
+
+
+def command_netlists(args: argparse.Namespace) -> int:
+    build.extract(args.cells)
+    for corner in args.corners:
+        for cell in args.cells:
+            print(f"wrote {build.write_corner_netlist(cell, corner)}")
+    return 0
+
+
+def command_liberty(args: argparse.Namespace) -> int:
+    for corner in args.corners:
+        cells = [CellData.from_json(build.cell_data_path(corner, cell).read_text()) for cell in args.cells]
+        _library(corner, cells, "thresh-ager liberty")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="thresh-ager", description="BTI-aged timing models of sky130 lpflow cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def common(sub):
+        sub.add_argument("--cells", nargs="+", default=BUILT_CELLS)
+        sub.add_argument("--corners", nargs="+", default=CORNERS)
+
+    sub = commands.add_parser("build", help="characterise the cells at the corners and write Liberty")
+    common(sub)
+    sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
+    sub.set_defaults(run=command_build)
+
+    sub = commands.add_parser("netlists", help="write the fresh and aged cell netlists")
+    common(sub)
+    sub.set_defaults(run=command_netlists)
+
+    sub = commands.add_parser("liberty", help="write Liberty from characterised cells")
+    common(sub)
+    sub.set_defaults(run=command_liberty)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (ValueError, RuntimeError, FileNotFoundError) as error:
+        print(f"thresh-ager: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,202 @@
+"""Stage delays from aged netlists, and the cross-check of the gate sources against alter delvto."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from . import build, cells, kit as kit_module, netlist, spice
+
+CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+AGREEMENT = 0.02
+START_NS = 0.05
+OPTIONS = "reltol=1e-4"
+
+# Each edge gets 1 ns after its ramp. An output that has not crossed by then fails its measure.
+SETTLE_NS = 1.0
+STEP_NS = 0.001
+
+
+class DelvtoError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Delays:
+    rise_ps: float
+    fall_ps: float
+
+    def as_dict(self) -> dict[str, float]:
+        return {"rise_ps": self.rise_ps, "fall_ps": self.fall_ps}
+
+
+@dataclass(frozen=True)
+class Stage:
+    label: str
+    cell: str
+    netlist: Path
+    nodes: list[str]
+    output: str
+
+
+# the circuit around one cell
+
+def _pin_and_output(body: netlist.Netlist) -> tuple[cells.Cell, str, str, bool]:
+    cell = cells.describe(body)
+    if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+        raise DelvtoError(f"{body.cell}: stage delays need one input and one output")
+    pin, output = cell.inputs[0], cell.outputs[0]
+    function = cell.functions[output]
+    if function({pin: 1}) == function({pin: 0}):
+        raise DelvtoError(f"{body.cell}: {output} does not follow {pin}")
+    return cell, pin, output, function({pin: 1}) == 0
+
+
+def _stage(label: str, cell_name: str, path: Path, body: netlist.Netlist, output: str) -> Stage:
+    nodes = [f"{port.lower()}_{label}" if port == output else port.lower() for port in body.ports]
+    return Stage(label, cell_name, path.resolve(), nodes, f"{output.lower()}_{label}")
+
+
+def _context(body: netlist.Netlist, stages: list[Stage], slew_ns: float, load_pf: float, points: list[dict]) -> dict:
+    if not load_pf > 0:
+        raise DelvtoError(f"load {load_pf} pF must be positive")
+    kit = kit_module.find("sky130")
+    header = kit_module.read_header(kit.liberty())
+    cell, pin, output, inverting = _pin_and_output(body)
+    vdd = header.vdd
+
+    # header's waveform in ns, rising at START_NS and falling one window later
+    edge = [(at * header.time_unit_s * 1e9, level) for at, level in header.edge_points(slew_ns)]
+    ramp = edge[-1][0]
+    window = ramp + SETTLE_NS
+    words = ["0", "0"]
+    for at, level in edge:
+        words += [f"{spice.number(START_NS + at)}n", spice.number(level * vdd)]
+    for at, level in edge:
+        words += [f"{spice.number(START_NS + window + at)}n", spice.number((1.0 - level) * vdd)]
+
+    edges = []
+    for name, output_pct in (("rise", header.delay_rise_pct), ("fall", header.delay_fall_pct)):
+        input_rises = (name == "fall") == inverting
+        input_pct = header.input_rise_pct if input_rises else header.input_fall_pct
+        edges.append({
+            "name": name,
+            "input": "RISE" if input_rises else "FALL",
+            "input_volts": spice.number(vdd * input_pct / 100.0),
+            "output_volts": spice.number(vdd * output_pct / 100.0),
+        })
+    return {
+        "cell": body.cell,
+        "pin": pin,
+        "output": output,
+        "models": kit.models,
+        "process": "tt",
+        "temp": header.temperature,
+        "options": OPTIONS,
+        "supplies": [(port, header.voltage_map[port]) for port in cell.supplies],
+        "pwl": " ".join(words),
+        "stages": stages,
+        "load": spice.number(load_pf * header.cap_unit_f),
+        "edges": edges,
+        "points": points,
+        "step": f"{spice.number(STEP_NS)}n",
+        "stop": f"{spice.number(START_NS + 2 * window + 0.02)}n",
+    }
+
+
+def _delays(values: dict[str, float], label: str) -> Delays:
+    return Delays(values[f"{label}_rise"] * 1e12, values[f"{label}_fall"] * 1e12)
+
+
+def stage_delays(netlist_path: str | Path, cell: str, slew_ns: float, load_pf: float, folder: str | Path) -> Delays:
+    """Rise and fall delay in ps of a one-input cell driven on the header's waveform."""
+    path = Path(netlist_path)
+    body = netlist.read(path, cell)
+    _, _, output, _ = _pin_and_output(body)
+    stage = _stage("dut", cell, path, body, output)
+    context = _context(body, [stage], slew_ns, load_pf, [{"label": "delays"}])
+    deck = spice.render("stage_delay.sp.j2", **context)
+    job = spice.Job(f"stage_{path.parent.name}_{cell}", deck, {"delays": ["dut_rise", "dut_fall"]})
+    result = spice.run_job(job, Path(folder))
+    return _delays(result.points["delays"].values, "dut")
+
+
+# alter delvto against the gate sources
+
+def delvto_change_v(kind: str, shift_mv: float) -> float:
+    """Change of delvto that slows a device by shift_mv: a PMOS threshold is negative."""
+    if kind == "nmos":
+        return shift_mv / 1000.0
+    if kind == "pmos":
+        return -shift_mv / 1000.0
+    raise DelvtoError(f"unknown device type {kind!r}")
+
+
+def instance(stage_label: str, device: netlist.Device) -> str:
+    """ngspice's name of the BSIM4 instance inside the kit's device subcircuit.
+
+    The kit's subcircuit of each device holds one M line named after the model,
+    and ngspice names it by its path: m.<cell instance>.<device>.m<model>.
+    """
+    return f"m.x{stage_label}.{device.name}.m{device.model}".lower()
+
+
+def _relative(first: Delays, second: Delays) -> float:
+    return max(abs(first.rise_ps - second.rise_ps) / second.rise_ps,
+               abs(first.fall_ps - second.fall_ps) / second.fall_ps)
+
+
+def compare(cell: str = CELL, shift_mv: float = 50.0, slew_ns: float = 0.2, load_pf: float = 0.01) -> dict:
+    """Stage delays with every PMOS shifted by shift_mv, from gate sources and from alter delvto."""
+    folder = build.runs_folder("delvto", cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    build.extract([cell])
+    fresh_path = build.extracted_path(cell)
+    fresh = netlist.read(fresh_path, cell)
+    _, _, output, _ = _pin_and_output(fresh)
+    shifts = {device.name: shift_mv for device in fresh.devices if device.kind == "pmos"}
+    if not shifts:
+        raise DelvtoError(f"{cell} has no PMOS devices")
+
+    # gate sources in a netlist of its own name, so both cells load in one run
+    aged_cell = f"{cell}_gate_sources"
+    aged_path = folder / f"{aged_cell}_{shift_mv:g}mV.sp"
+    aged_path.write_text(netlist.write(replace(fresh, cell=aged_cell), shifts, f"{cell}, PMOS devices shifted by {shift_mv:g} mV"))
+    stages = [
+        _stage("fresh", cell, fresh_path, fresh, output),
+        _stage("aged", aged_cell, aged_path, fresh, output),
+    ]
+
+    altered = [{"name": device.name, "instance": instance("fresh", device)} for device in fresh.devices]
+    changes = {device.name: delvto_change_v(device.kind, shifts.get(device.name, 0.0)) for device in fresh.devices}
+    points = [
+        {"label": "fresh", "changes": {name: spice.number(0.0) for name in changes}},
+        {"label": "altered", "changes": {name: spice.number(value) for name, value in changes.items()}},
+        {"label": "wrong_sign", "changes": {name: spice.number(0.0 - value) for name, value in changes.items()}},
+    ]
+    context = _context(fresh, stages, slew_ns, load_pf, points)
+    deck = spice.render("alter_delvto.sp.j2", altered=altered, **context)
+    set_names = [f"set_{device.name.lower()}" for device in fresh.devices]
+    names = ["fresh_rise", "fresh_fall", "aged_rise", "aged_fall", *set_names]
+    required = {"kit": [f"delvto_{device.name.lower()}" for device in fresh.devices]}
+    required.update({point["label"]: names for point in points})
+    result = spice.run_job(spice.Job(f"alter_delvto_{cell}", deck, required), folder)
+    values = {label: point.values for label, point in result.points.items()}
+
+    gate_source = _delays(values["altered"], "aged")
+    by_alter = _delays(values["altered"], "fresh")
+    wrong_sign = _delays(values["wrong_sign"], "fresh")
+    return {
+        "cell": cell,
+        "shift_mv": shift_mv,
+        "slew_ns": slew_ns,
+        "load_pf": load_pf,
+        "kit_delvto_v": {device.name: values["kit"][f"delvto_{device.name.lower()}"] for device in fresh.devices},
+        "alter_delvto_v": {device.name: values["altered"][f"set_{device.name.lower()}"] for device in fresh.devices},
+        "fresh": _delays(values["fresh"], "fresh").as_dict(),
+        "gate_source": gate_source.as_dict(),
+        "alter": by_alter.as_dict(),
+        "wrong_sign": wrong_sign.as_dict(),
+        "difference": _relative(by_alter, gate_source),
+        "wrong_sign_difference": _relative(wrong_sign, gate_source),
+    }

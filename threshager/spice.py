@@ -1,0 +1,186 @@
+"""ngspice decks from templates, run one thread each, and their measures."""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from .paths import project_root
+
+POINT_MARK = "@@point"
+END_MARK = "@@end"
+_MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+_MARK = re.compile(r"^\s*(@@point|@@end)\s+(\S+)\s*$")
+_FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.meas\S*\s+\S+\s+(\S+)\s.*failed!)", re.IGNORECASE)
+_FATAL = re.compile(
+    r"(timestep too small|singular matrix|could not find a valid modelname|unknown subckt|"
+    r"^\s*error\b(?!: measure)|no such vector|fatal)",
+    re.IGNORECASE,
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def environment() -> jinja2.Environment:
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(project_root() / "decks")),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+    )
+
+
+def render(template: str, **context) -> str:
+    return environment().get_template(template).render(**context)
+
+
+def number(value: float) -> str:
+    """A SPICE number with enough digits for picosecond and attofarad steps."""
+    return f"{value:.9g}"
+
+
+@dataclass
+class Point:
+    """The measures of one point of a deck, by name."""
+
+    label: str
+    values: dict[str, float] = field(default_factory=dict)
+    failed: set[str] = field(default_factory=set)
+
+
+@dataclass
+class Job:
+    """One ngspice run: a deck and the measures each point must give."""
+
+    name: str
+    deck: str
+    required: dict[str, list[str]]
+    optional: dict[str, list[str]] = field(default_factory=dict)
+
+
+@dataclass
+class Result:
+    job: Job
+    points: dict[str, Point]
+    deck_path: Path
+    log_path: Path
+
+
+def parse_output(text: str, job: Job, where: str = "") -> dict[str, Point]:
+    points: dict[str, Point] = {}
+    current: Point | None = None
+    for line in text.splitlines():
+        mark = _MARK.match(line)
+        if mark:
+            kind, label = mark.groups()
+            if kind == POINT_MARK:
+                if current is not None:
+                    raise SpiceError(f"{where}point {current.label} has no end mark")
+                current = Point(label)
+            else:
+                if current is None or current.label != label:
+                    raise SpiceError(f"{where}end mark {label} without its point mark")
+                points[label] = current
+                current = None
+            continue
+        failed = _FAILED_MEASURE.match(line)
+        if failed:
+            if current is None:
+                raise SpiceError(f"{where}a measure failed outside any point: {line.strip()}")
+            current.failed.add((failed.group(1) or failed.group(2)).lower())
+            continue
+        if _FATAL.search(line):
+            raise SpiceError(f"{where}ngspice: {line.strip()}")
+        measure = _MEASURE.match(line)
+        if measure and current is not None:
+            current.values[measure.group(1).lower()] = float(measure.group(2))
+    if current is not None:
+        raise SpiceError(f"{where}point {current.label} has no end mark; the run stopped early")
+    for label, names in job.required.items():
+        if label not in points:
+            raise SpiceError(f"{where}point {label} is missing from the output")
+        point = points[label]
+        allowed = {name.lower() for name in job.optional.get(label, [])}
+        for name in names:
+            if name.lower() not in point.values:
+                raise SpiceError(f"{where}measure {name} of point {label} failed or is missing")
+        unexpected = point.failed - allowed - {name.lower() for name in names}
+        if unexpected:
+            raise SpiceError(f"{where}measures {sorted(unexpected)} of point {label} failed")
+    return points
+
+
+_local = threading.local()
+_folder_lock = threading.Lock()
+_folder_count = 0
+
+
+def _worker_folder(base: Path) -> Path:
+    global _folder_count
+    folder = getattr(_local, "folder", None)
+    if folder is None or folder.parent != base:
+        with _folder_lock:
+            _folder_count += 1
+            folder = base / f"worker{_folder_count}"
+        folder.mkdir(parents=True, exist_ok=True)
+        _local.folder = folder
+    return folder
+
+
+def ngspice() -> str:
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SpiceError("ngspice is not on PATH")
+    return path
+
+
+def run_job(job: Job, base: Path) -> Result:
+    """Run one deck in this worker's folder; a failed run raises with its deck and log."""
+    folder = _worker_folder(base)
+    deck_path = folder / f"{job.name}.sp"
+    log_path = folder / f"{job.name}.log"
+    deck_path.write_text(job.deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    completed = subprocess.run(
+        [ngspice(), "-b", deck_path.name],
+        cwd=folder,
+        env=env,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+    )
+    log_path.write_text(completed.stdout)
+    where = f"{deck_path} (log {log_path}): "
+    if completed.returncode != 0:
+        raise SpiceError(f"{where}ngspice exited with {completed.returncode}")
+    points = parse_output(completed.stdout, job, where)
+    return Result(job, points, deck_path, log_path)
+
+
+def run_jobs(jobs: list[Job], base: Path, workers: int) -> list[Result]:
+    base.mkdir(parents=True, exist_ok=True)
+    if workers < 1:
+        raise ValueError("at least one worker is needed")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_job, job, base) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def default_workers() -> int:
+    value = os.environ.get("THRESHAGER_WORKERS")
+    if value:
+        if not value.isdigit() or int(value) < 1:
+            raise ValueError(f"THRESHAGER_WORKERS={value!r} is not a positive count")
+        return int(value)
+    return max(1, len(os.sched_getaffinity(0)))
