@@ -98,16 +98,49 @@ def cell_data_path(corner: str, cell: str) -> Path:
     return build() / "cells" / corner / f"{cell}.json"
 
 
+def landing_path(corner: str, cell: str) -> Path:
+    return build() / "landing" / corner / f"{cell}.json"
+
+
+def check_landing(cell: str, corner_name: str) -> list:
+    """The Vth landing test of an aged netlist, written to build/landing; fails above 1 mV."""
+    from . import landing
+
+    rows = landing.landing(
+        corner_netlist_path(kit_module.FRESH_CORNER, cell),
+        corner_netlist_path(corner_name, cell),
+        cell,
+        {item.device: item.shift_mv for item in corner_shifts(cell, corner_name)},
+        runs_folder("landing", corner_name, cell),
+    )
+    path = landing_path(corner_name, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps([asdict(row) for row in rows], indent=1))
+    landing.check(rows)
+    return rows
+
+
 def characterise_cells(cell_names: list[str], corner_names: list[str], workers: int) -> list[characterise.CellData]:
-    """Characterise every cell at every corner, all sharing one pool of ngspice workers."""
+    """Characterise every cell at every corner, all sharing one pool of ngspice workers.
+
+    Every aged netlist passes the Vth landing test before it is characterised.
+    """
     extract(cell_names)
     kit = kit_module.find()
     header = kit_module.read_header(kit.liberty())
-    for corner_name in corner_names:
-        corners.parse(corner_name)
+    parsed = [corners.parse(name) for name in corner_names]
+    for cell in cell_names:
+        write_corner_netlist(cell, kit_module.FRESH_CORNER)
+        for corner in parsed:
+            write_corner_netlist(cell, corner.name)
     with ThreadPoolExecutor(max_workers=workers) as ngspice_pool:
+        checks = [ngspice_pool.submit(check_landing, cell, corner.name)
+                  for corner in parsed if corner.aged for cell in cell_names]
+        for future in checks:
+            future.result()
+
         def one(cell: str, corner_name: str) -> characterise.CellData:
-            path = write_corner_netlist(cell, corner_name)
+            path = corner_netlist_path(corner_name, cell)
             body = netlist.read(path, cell)
             ctx = characterise.Context(
                 kit, header, body, path, cells.describe(body), corner_name,

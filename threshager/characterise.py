@@ -535,7 +535,9 @@ def _excess(model: float, reference: float) -> float:
 
 def characterise(ctx: Context, area: float) -> CellData:
     started = time.monotonic()
-    points = stress.operating_points(ctx.netlist, ctx.netlist_path, ctx.cell, ctx.kit, ctx.header, ctx.folder)
+    points = ctx.executor.submit(
+        stress.operating_points, ctx.netlist, ctx.netlist_path, ctx.cell, ctx.kit, ctx.header, ctx.folder
+    ).result()
     ctx.runs += 1
     leakage = {}
     cases = _arc_cases(ctx)

@@ -3,10 +3,12 @@
 from __future__ import annotations
 
 import argparse
+import json
+import os
 import sys
 import time
 
-from . import build, kit as kit_module, liberty, spice
+from . import build, kit as kit_module, liberty, paths, report, spice
 from .characterise import CellData
 
 BUILT_CELLS = [
@@ -25,6 +27,10 @@ def _library(corner: str, cells: list[CellData], command: str) -> None:
     print(f"wrote {path}")
 
 
+def _command_line() -> str:
+    return " ".join(["thresh-ager", *sys.argv[1:]])
+
+
 def command_build(args: argparse.Namespace) -> int:
     started = time.monotonic()
     workers = args.jobs or spice.default_workers()
@@ -38,10 +44,21 @@ def command_build(args: argparse.Namespace) -> int:
         else:
             kept.append(item)
     for corner in args.corners:
-        _library(corner, [item for item in kept if item.corner == corner], "thresh-ager build")
+        _library(corner, [item for item in kept if item.corner == corner], _command_line())
     elapsed = time.monotonic() - started
     runs = sum(item.runs for item in data)
     transients = sum(item.transients for item in data)
+    summary = {
+        "command": _command_line(),
+        "cells": args.cells,
+        "corners": args.corners,
+        "runs": runs,
+        "transients": transients,
+        "seconds": round(elapsed, 1),
+        "workers": workers,
+        "cores": len(os.sched_getaffinity(0)),
+    }
+    (paths.build() / "cells" / "summary.json").write_text(json.dumps(summary, indent=1))
     print(f"characterised {len(args.cells)} cells at {len(args.corners)} corners: "
           f"{runs} ngspice runs, {transients} transients, {elapsed:.0f} s on {workers} workers")
     return 0
@@ -58,7 +75,16 @@ def command_netlists(args: argparse.Namespace) -> int:
 def command_liberty(args: argparse.Namespace) -> int:
     for corner in args.corners:
         cells = [CellData.from_json(build.cell_data_path(corner, cell).read_text()) for cell in args.cells]
-        _library(corner, cells, "thresh-ager liberty")
+        _library(corner, cells, _command_line())
+    return 0
+
+
+def command_report(args: argparse.Namespace) -> int:
+    fresh = [corner for corner in args.corners if corner == kit_module.FRESH_CORNER]
+    aged = [corner for corner in args.corners if corner != kit_module.FRESH_CORNER]
+    if len(fresh) != 1 or len(aged) != 1:
+        raise ValueError("the report compares one fresh and one aged corner")
+    print(f"wrote {report.write(args.cells, fresh[0], aged[0])}")
     return 0
 
 
@@ -82,6 +108,10 @@ def main(argv: list[str] | None = None) -> int:
     sub = commands.add_parser("liberty", help="write Liberty from characterised cells")
     common(sub)
     sub.set_defaults(run=command_liberty)
+
+    sub = commands.add_parser("report", help="write reports/first_cells.md from the build and the sign-off report")
+    common(sub)
+    sub.set_defaults(run=command_report)
 
     args = parser.parse_args(argv)
     try:

@@ -245,9 +245,6 @@ def check(rows: list[Row], bound_mv: float = BOUND_MV) -> None:
 
 
 def run_corner(cell: str, corner_name: str) -> list[Row]:
-    fresh_path = build.write_corner_netlist(cell, FRESH_CORNER)
-    aged_path = build.write_corner_netlist(cell, corner_name)
-    expected = {item.device: item.shift_mv for item in build.corner_shifts(cell, corner_name)}
-    rows = landing(fresh_path, aged_path, cell, expected, build.runs_folder("landing", corner_name, cell))
-    check(rows)
-    return rows
+    build.write_corner_netlist(cell, FRESH_CORNER)
+    build.write_corner_netlist(cell, corner_name)
+    return build.check_landing(cell, corner_name)

@@ -127,15 +127,17 @@ _folder_count = 0
 
 
 def _worker_folder(base: Path) -> Path:
+    """This thread's own folder under base, so no two ngspice runs share one."""
     global _folder_count
-    folder = getattr(_local, "folder", None)
-    if folder is None or folder.parent != base:
+    folders = getattr(_local, "folders", None)
+    if folders is None:
+        folders = _local.folders = {}
+    if base not in folders:
         with _folder_lock:
             _folder_count += 1
-            folder = base / f"worker{_folder_count}"
-        folder.mkdir(parents=True, exist_ok=True)
-        _local.folder = folder
-    return folder
+            folders[base] = base / f"worker{_folder_count}"
+        folders[base].mkdir(parents=True, exist_ok=True)
+    return folders[base]
 
 
 def ngspice() -> str:
