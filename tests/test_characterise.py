@@ -159,3 +159,35 @@ def test_max_capacitance_by_a_second_simulation(context):
     worst = [max(results[s.tag()]["t1"], results[s.tag()]["t2"]) * 1e9 for s in stimuli]
     assert worst[1] == pytest.approx(1.5, rel=0.01)
     assert worst[0] < 0.9
+
+
+@pytest.mark.parametrize("crossings, expected", [
+    ([(0.42, "rise"), (0.39, "fall")], (0.39, "fall")),
+    ([(0.39, "fall"), (0.42, "rise")], (0.39, "fall")),
+])
+def test_smallest_max_capacitance_in_both_orders(crossings, expected):
+    assert characterise.smallest(crossings) == expected
+
+
+def test_smallest_of_nothing_stops():
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.smallest([])
+
+
+@pytest.mark.parametrize("first, second", [((0.1, 3.0), (0.2, 2.0)), ((0.2, 2.0), (0.1, 3.0))])
+def test_window_estimate_takes_the_slower_of_both_edges(first, second):
+    found = characterise.larger_estimate(characterise.Estimate(*first), characterise.Estimate(*second))
+    assert (found.intercept, found.slope) == (0.2, 3.0)
+
+
+@pytest.mark.parametrize("worst, expected", [
+    ({"cell_rise": 0.4, "cell_fall": 1.2, "rise_transition": 0.1, "fall_transition": 0.3}, 1.2),
+    ({"cell_rise": 1.2, "cell_fall": 0.4, "rise_transition": 0.3, "fall_transition": 0.1}, 1.2),
+])
+def test_worst_share_in_both_orders(worst, expected):
+    data = characterise.CellData.from_json(build.cell_data_path("tt_025C_1v80", INVERTER).read_text())
+    data.between_points_worst = worst
+    assert characterise.worst_share(data) == expected
+    data.between_points_worst = {}
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.worst_share(data)

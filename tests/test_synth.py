@@ -84,7 +84,7 @@ def test_garbled_function_fails(tmp_path):
     status, output = check(liberty)
 
     assert status == 1, output
-    assert f'{ISOLATION} pin X: function "(A&&)" has an unexpected "&" at character 4' in output
+    assert f"{ISOLATION} pin X: function '(A&&)': unexpected '&'" in output
 
 
 def test_one_bad_library_fails_the_run():

@@ -9,7 +9,7 @@ from concurrent.futures import Executor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import logic, spice, stress
+from . import interpolate, logic, spice, stress
 from .cells import Cell, PG_TYPES, feeding_rail
 from .kit import Header, Kit
 from .netlist import Netlist
@@ -322,8 +322,7 @@ def max_capacitance(ctx: Context) -> tuple[float, dict[tuple, Estimate]]:
                     f"{target} ns within {MAX_CAP_SWEEP[-1]} pF"
                 )
             crossings.append((crossing, arc, side, rises, edge, points))
-    crossings.sort(key=lambda item: item[0])
-    load, arc, side, rises, edge, points = crossings[0]
+    load, arc, side, rises, edge, points = smallest(crossings)
     for run in range(MAX_CAP_RUNS):
         stim = Stimulus(arc.pin, arc.output, side, slew, load,
                         _window(ctx, slew, load, estimates[(arc.pin, arc.output, side, edge)]), rises)
@@ -335,6 +334,17 @@ def max_capacitance(ctx: Context) -> tuple[float, dict[tuple, Estimate]]:
     raise CharacterisationError(f"{ctx.netlist.cell}: max_capacitance did not converge in {MAX_CAP_RUNS} runs")
 
 
+def smallest(crossings: list[tuple]) -> tuple:
+    """The case whose load, its first entry, is least; ties keep the first."""
+    if not crossings:
+        raise CharacterisationError("no arc reaches the maximum transition")
+    found = crossings[0]
+    for item in crossings[1:]:
+        if item[0] < found[0]:
+            found = item
+    return found
+
+
 def _settle_max_cap(ctx, load, cases, slew, target, estimates) -> float:
     """Every other arc and edge must stay at or below the target at the chosen load."""
     stimuli = [
@@ -343,7 +353,7 @@ def _settle_max_cap(ctx, load, cases, slew, target, estimates) -> float:
         for arc, side, rises in cases
     ]
     results = simulate(ctx, stimuli, "maxcap_all")
-    worst = max(max(_transition(ctx, results[s.tag()], 1), _transition(ctx, results[s.tag()], 2)) for s in stimuli)
+    worst = max(_transition(ctx, results[s.tag()], edge) for s in stimuli for edge in (1, 2))
     if worst > target * (1 + MAX_CAP_TOLERANCE):
         raise CharacterisationError(f"{ctx.netlist.cell}: at {load} pF an edge reaches {worst} ns")
     return float(f"{load:.5g}")
@@ -449,14 +459,15 @@ def _arc_cases(ctx: Context) -> list[tuple[logic.Arc, tuple, bool]]:
     return [(arc, side, rises) for arc in ctx.cell.arcs() for side, rises in arc_states(ctx, arc)]
 
 
-def _larger(first: Estimate, second: Estimate) -> Estimate:
+def larger_estimate(first: Estimate, second: Estimate) -> Estimate:
+    """An estimate at least as slow as either edge's, for a window that fits both."""
     return Estimate(max(first.intercept, second.intercept), max(first.slope, second.slope))
 
 
 def _stimuli(ctx: Context, cases, points, estimates) -> list[Stimulus]:
     found = []
     for arc, side, rises in cases:
-        estimate = _larger(estimates[(arc.pin, arc.output, side, 1)], estimates[(arc.pin, arc.output, side, 2)])
+        estimate = larger_estimate(estimates[(arc.pin, arc.output, side, 1)], estimates[(arc.pin, arc.output, side, 2)])
         for slew, load in points:
             found.append(Stimulus(arc.pin, arc.output, side, slew, load, _window(ctx, slew, load, estimate), rises))
     return found
@@ -513,7 +524,7 @@ def refine_axes(slews: list[float], loads: list[float], table_at, simulated_at) 
         for load in loads:
             low, high, sim = table_at(slews[i], load), table_at(slews[i + 1], load), simulated_at(middle, load)
             for name in TABLES:
-                guess = low[name] + (high[name] - low[name]) * (middle - slews[i]) / (slews[i + 1] - slews[i])
+                guess = interpolate.linear(slews[i:i + 2], [low[name], high[name]], middle)
                 worst[name] = max(worst[name], _excess(guess, sim[name]))
                 if not within_bound(guess, sim[name], 0.5):
                     split_slews.add(i)
@@ -521,11 +532,18 @@ def refine_axes(slews: list[float], loads: list[float], table_at, simulated_at) 
         for slew in slews:
             low, high, sim = table_at(slew, loads[j]), table_at(slew, loads[j + 1]), simulated_at(slew, middle)
             for name in TABLES:
-                guess = low[name] + (high[name] - low[name]) * (middle - loads[j]) / (loads[j + 1] - loads[j])
+                guess = interpolate.linear(loads[j:j + 2], [low[name], high[name]], middle)
                 worst[name] = max(worst[name], _excess(guess, sim[name]))
                 if not within_bound(guess, sim[name], 0.5):
                     split_loads.add(j)
     return sorted(split_slews), sorted(split_loads), worst
+
+
+def worst_share(data: "CellData") -> float:
+    """The largest between-points error of a cell's tables, as a share of the bound."""
+    if not data.between_points_worst:
+        raise CharacterisationError(f"{data.cell} at {data.corner} has no between-points figures")
+    return max(data.between_points_worst.values())
 
 
 def _excess(model: float, reference: float) -> float:

@@ -8,7 +8,7 @@ import os
 import sys
 import time
 
-from . import build, kit as kit_module, liberty, paths, report, spice
+from . import build, characterise, kit as kit_module, liberty, paths, report, spice
 from .characterise import CellData
 
 BUILT_CELLS = [
@@ -37,7 +37,7 @@ def command_build(args: argparse.Namespace) -> int:
     data = build.characterise_cells(args.cells, args.corners, workers)
     kept = []
     for item in data:
-        worst = max(item.between_points_worst.values())
+        worst = characterise.worst_share(item)
         if worst > 1.0:
             print(f"left out of bti_{item.corner}.lib: {item.cell}, whose tables miss linear interpolation "
                   f"between grid points by {worst:.2f} times the 5% or 2 ps bound")

@@ -5,7 +5,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import interpolate
+from . import interpolate, landing
 from .characterise import CellData
 from .paths import build, project_root
 
@@ -54,13 +54,11 @@ def first_cells(cells: list[str], fresh: str, aged: str) -> str:
     if FIGURE not in signoff.get("figures", {}):
         raise ReportError(f"the sign-off report has no figure {FIGURE}")
     median = signoff["figures"][FIGURE]
-    landing = []
+    rows = []
     for cell in cells:
         for row in _read(build() / "landing" / aged / f"{cell}.json"):
-            landing.append((cell, row))
-    if not landing:
-        raise ReportError("no landing rows")
-    worst_cell, worst = max(landing, key=lambda item: abs(item[1]["miss_mv"]))
+            rows.append(landing.Row(**{**row, "device": f"{row['device']} of {cell}"}))
+    worst = landing.worst(rows)
 
     lines = [
         "# First cells",
@@ -77,8 +75,8 @@ def first_cells(cells: list[str], fresh: str, aged: str) -> str:
         "",
         "## Vth landing",
         "",
-        f"The worst landing miss at {aged} is {worst['miss_mv']:+.3f} mV, on {worst['device']} ({worst['kind']}) "
-        f"of {worst_cell}, which was meant to move {worst['expected_mv']:.3f} mV. The bound is 1 mV. "
+        f"The worst landing miss at {aged} is {worst.miss_mv:+.3f} mV, on {worst.device} ({worst.kind}), "
+        f"which was meant to move {worst.expected_mv:.3f} mV. The bound is 1 mV. "
         f"The figure comes from `thresh-ager build`, which runs the landing test on every aged netlist "
         f"before characterising it (build/landing/{aged}).",
         "",
