@@ -47,6 +47,7 @@ Stress times are given as seconds or years (`1s`, `1e5s`, `10y`, a year being 3.
 | `thresh-ager build` | characterises the cells at the corners and writes build/lib |
 | `thresh-ager netlists` | writes build/netlists/CORNER/CELL.sp, the netlists that signoff simulates |
 | `thresh-ager liberty` | writes Liberty again from characterised cells in build/cells |
+| `thresh-ager report` | writes reports/first_cells.md from the build and the last sign-off run |
 | `make samples` | copies the built libraries to lib/, the committed samples |
 | `make signoff` | `signoff run signoff/bti.toml` |
 
@@ -62,3 +63,5 @@ Stress times are given as seconds or years (`1s`, `1e5s`, `10y`, a year being 3.
 | tests/ | pytest; tests/cases holds inputs the project wrote, tests/faults deliberate-bug patches |
 | doc/ | the design review table and notes |
 | reports/ | short results, each naming the command that made it |
+
+A failed ngspice run stops the build and names its deck and log under build/runs. Every aged netlist must pass the Vth landing test, each transistor's measured threshold shift within 1 mV of the shift meant for it, before it is characterised.

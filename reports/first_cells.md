@@ -10,7 +10,7 @@ The median error of our delay and slew tables against the kit's tables at tt_025
 
 ## Vth landing
 
-The worst landing miss at tt_025C_1v80_10y_in50_summed is -0.001 mV, on X2 (nmos) of sky130_fd_sc_hd__lpflow_inputiso0p_1, which was meant to move 66.411 mV. The bound is 1 mV. The figure comes from `thresh-ager build`, which runs the landing test on every aged netlist before characterising it (build/landing/tt_025C_1v80_10y_in50_summed).
+The worst landing miss at tt_025C_1v80_10y_in50_summed is -0.001 mV, on X2 of sky130_fd_sc_hd__lpflow_inputiso0p_1 (nmos), which was meant to move 66.411 mV. The bound is 1 mV. The figure comes from `thresh-ager build`, which runs the landing test on every aged netlist before characterising it (build/landing/tt_025C_1v80_10y_in50_summed).
 
 ## Fresh against aged
 
@@ -39,4 +39,4 @@ Delays interpolated from the tables written by `thresh-ager build` at three poin
 
 ## Characterisation runs
 
-`thresh-ager build --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1 --corners tt_025C_1v80 tt_025C_1v80_10y_in50_summed` ran 56 ngspice processes with 1378 transients in 274 s on 2 workers (8 cores available). Each ngspice process loads the kit's models once and steps through its points.
+`thresh-ager build --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1 --corners tt_025C_1v80 tt_025C_1v80_10y_in50_summed` ran 56 ngspice processes with 1378 transients in 287 s on 2 workers (8 cores available). Each ngspice process loads the kit's models once and steps through its points.
