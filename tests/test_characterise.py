@@ -105,6 +105,9 @@ def context(tmp_path_factory):
     pool.shutdown()
 
 
+CROSSED = {"d1": 1e-10, "t1": 1e-10, "d2": 1e-10, "t2": 1e-10}
+
+
 def test_window_grows_once(context, monkeypatch):
     stim = Stimulus("A", "Y", (), 0.1, 0.01, 1.0, False)
     calls = []
@@ -112,7 +115,7 @@ def test_window_grows_once(context, monkeypatch):
     def fake(ctx, stimuli, tag):
         calls.append([s.half for s in stimuli])
         settled = len(calls) > 1
-        values = {"v0": 1.8, "v1": 0.0 if settled else 0.5, "v2": 1.8}
+        values = {"v0": 1.8, "v1": 0.0 if settled else 0.5, "v2": 1.8, **CROSSED}
         return {s.tag(): dict(values, half=s.half) for s in stimuli}
 
     monkeypatch.setattr(characterise, "_simulate_once", fake)
@@ -124,7 +127,7 @@ def test_window_that_stays_short_stops(context, monkeypatch):
     stim = Stimulus("A", "Y", (), 0.1, 0.01, 1.0, False)
 
     def fake(ctx, stimuli, tag):
-        return {s.tag(): {"v0": 1.8, "v1": 0.5, "v2": 1.8, "half": s.half} for s in stimuli}
+        return {s.tag(): {"v0": 1.8, "v1": 0.5, "v2": 1.8, "half": s.half, **CROSSED} for s in stimuli}
 
     monkeypatch.setattr(characterise, "_simulate_once", fake)
     with pytest.raises(characterise.CharacterisationError, match="not settled"):
@@ -134,9 +137,24 @@ def test_window_that_stays_short_stops(context, monkeypatch):
 def test_settling_just_past_the_margin(context):
     stim = Stimulus("A", "Y", (), 0.1, 0.01, 1.0, False)
     # the output falls first and must lie within 2% of each rail at the window ends
-    assert characterise._settled(context, stim, {"v1": 0.0359, "v2": 1.7641})
-    assert not characterise._settled(context, stim, {"v1": 0.0361, "v2": 1.8})
-    assert not characterise._settled(context, stim, {"v1": 0.0, "v2": 1.7639})
+    assert characterise._settled(context, stim, {"v1": 0.0359, "v2": 1.7641, **CROSSED})
+    assert not characterise._settled(context, stim, {"v1": 0.0361, "v2": 1.8, **CROSSED})
+    assert not characterise._settled(context, stim, {"v1": 0.0, "v2": 1.7639, **CROSSED})
+
+
+@pytest.mark.parametrize("missing", sorted(CROSSED))
+def test_missed_crossing_counts_as_unsettled(context, missing):
+    stim = Stimulus("A", "Y", (), 0.1, 0.01, 1.0, False)
+    values = {"v1": 0.0, "v2": 1.8, **CROSSED}
+    del values[missing]
+    assert not characterise._settled(context, stim, values)
+
+
+def test_window_too_short_to_cross_grows_in_ngspice(context):
+    # 20 ps after a 10 ps edge is too short for 0.2 pF; the window is grown once and still short
+    stim = Stimulus("A", "Y", (), 0.01, 0.2, 0.04, False)
+    with pytest.raises(characterise.CharacterisationError, match="not settled"):
+        characterise.simulate(context, [stim], "short")
 
 
 def test_slow_edge_into_a_heavy_load_fits_its_window(context):

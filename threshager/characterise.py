@@ -27,6 +27,7 @@ SETTLE_SHARE = 0.02
 START = 0.05
 POINTS_PER_JOB = 60
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CROSSINGS = ("d1", "t1", "d2", "t2")
 
 
 class CharacterisationError(RuntimeError):
@@ -214,8 +215,10 @@ def _jobs(ctx: Context, stimuli: list[Stimulus], tag: str) -> list[tuple[spice.J
                 points=points,
             )
             name = f"{tag}_{first.pin}_{len(jobs)}"
-            required = {point["label"]: point["names"] for point in points}
-            jobs.append((spice.Job(name, deck, required), chunk))
+            required = {point["label"]: [n for n in point["names"] if n not in CROSSINGS] for point in points}
+            # A crossing missed in a short window grows the window, so it may fail here.
+            optional = {point["label"]: [n for n in point["names"] if n in CROSSINGS] for point in points}
+            jobs.append((spice.Job(name, deck, required, optional), chunk))
     return jobs
 
 
@@ -254,7 +257,10 @@ def _simulate_once(ctx: Context, stimuli: list[Stimulus], tag: str) -> dict[tupl
 
 
 def _settled(ctx: Context, stim: Stimulus, values: dict[str, float]) -> bool:
+    """Every crossing was found and the output ends each window within 2% of its rail."""
     vdd = ctx.vdd
+    if stim.output is not None and any(name not in values for name in CROSSINGS):
+        return False
     if stim.output is None:
         levels = [values["v0"], values["v1"], values["v2"]]
         return max(levels) - min(levels) <= SETTLE_SHARE * vdd

@@ -82,7 +82,7 @@ def first_cells(cells: list[str], fresh: str, aged: str) -> str:
         "",
         "## Fresh against aged",
         "",
-        f"Delays interpolated from the tables written by `thresh-ager build` at three points of each arc.",
+        "Delays interpolated from the tables written by `thresh-ager build` at three points of each arc.",
         "",
         "| cell | arc | table | slew (ns) | load (pF) | fresh (ps) | aged (ps) | change (ps) | change |",
         "|---|---|---|---|---|---|---|---|---|",
