@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-from . import cells, characterise, corners, kit as kit_module, lef, netlist, stress
+from . import cells, characterise, corners, kit as kit_module, landing, lef, netlist, stress
 from .paths import build, project_root
 
 SIGNOFF_CONFIG = "signoff/bti.toml"
@@ -98,28 +98,6 @@ def cell_data_path(corner: str, cell: str) -> Path:
     return build() / "cells" / corner / f"{cell}.json"
 
 
-def landing_path(corner: str, cell: str) -> Path:
-    return build() / "landing" / corner / f"{cell}.json"
-
-
-def check_landing(cell: str, corner_name: str) -> list:
-    """The Vth landing test of an aged netlist, written to build/landing; fails above 1 mV."""
-    from . import landing
-
-    rows = landing.landing(
-        corner_netlist_path(kit_module.FRESH_CORNER, cell),
-        corner_netlist_path(corner_name, cell),
-        cell,
-        {item.device: item.shift_mv for item in corner_shifts(cell, corner_name)},
-        runs_folder("landing", corner_name, cell),
-    )
-    path = landing_path(corner_name, cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps([asdict(row) for row in rows], indent=1))
-    landing.check(rows)
-    return rows
-
-
 def characterise_cells(cell_names: list[str], corner_names: list[str], workers: int) -> list[characterise.CellData]:
     """Characterise every cell at every corner, all sharing one pool of ngspice workers.
 
@@ -134,7 +112,7 @@ def characterise_cells(cell_names: list[str], corner_names: list[str], workers: 
         for corner in parsed:
             write_corner_netlist(cell, corner.name)
     with ThreadPoolExecutor(max_workers=workers) as ngspice_pool:
-        checks = [ngspice_pool.submit(check_landing, cell, corner.name)
+        checks = [ngspice_pool.submit(landing.check_corner, cell, corner.name)
                   for corner in parsed if corner.aged for cell in cell_names]
         for future in checks:
             future.result()

@@ -44,10 +44,6 @@ def functions_table() -> dict[str, dict[str, str]]:
     return {name: dict(entry["function"]) for name, entry in table.items()}
 
 
-def known() -> list[str]:
-    return list(functions_table())
-
-
 def describe(netlist: Netlist) -> Cell:
     table = functions_table()
     if netlist.cell not in table:

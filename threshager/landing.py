@@ -2,12 +2,13 @@
 
 from __future__ import annotations
 
+import json
 import math
 import re
-from dataclasses import dataclass, replace
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from . import build, kit as kit_module, netlist, spice
+from . import build, kit as kit_module, netlist, paths, spice
 from .kit import FRESH_CORNER
 
 CURRENT_PER_SQUARE_A = 100e-9
@@ -244,7 +245,27 @@ def check(rows: list[Row], bound_mv: float = BOUND_MV) -> None:
         )
 
 
+def result_path(corner: str, cell: str) -> Path:
+    return paths.build() / "landing" / corner / f"{cell}.json"
+
+
+def check_corner(cell: str, corner_name: str) -> list[Row]:
+    """Landing rows of a written aged netlist, kept in build/landing; fails above 1 mV."""
+    rows = landing(
+        build.corner_netlist_path(FRESH_CORNER, cell),
+        build.corner_netlist_path(corner_name, cell),
+        cell,
+        {item.device: item.shift_mv for item in build.corner_shifts(cell, corner_name)},
+        build.runs_folder("landing", corner_name, cell),
+    )
+    path = result_path(corner_name, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps([asdict(row) for row in rows], indent=1))
+    check(rows)
+    return rows
+
+
 def run_corner(cell: str, corner_name: str) -> list[Row]:
     build.write_corner_netlist(cell, FRESH_CORNER)
     build.write_corner_netlist(cell, corner_name)
-    return build.check_landing(cell, corner_name)
+    return check_corner(cell, corner_name)

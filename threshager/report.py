@@ -56,7 +56,7 @@ def first_cells(cells: list[str], fresh: str, aged: str) -> str:
     median = signoff["figures"][FIGURE]
     rows = []
     for cell in cells:
-        for row in _read(build() / "landing" / aged / f"{cell}.json"):
+        for row in _read(landing.result_path(aged, cell)):
             rows.append(landing.Row(**{**row, "device": f"{row['device']} of {cell}"}))
     worst = landing.worst(rows)
 

@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -168,15 +167,6 @@ def run_job(job: Job, base: Path) -> Result:
         raise SpiceError(f"{where}ngspice exited with {completed.returncode}")
     points = parse_output(completed.stdout, job, where)
     return Result(job, points, deck_path, log_path)
-
-
-def run_jobs(jobs: list[Job], base: Path, workers: int) -> list[Result]:
-    base.mkdir(parents=True, exist_ok=True)
-    if workers < 1:
-        raise ValueError("at least one worker is needed")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_job, job, base) for job in jobs]
-        return [future.result() for future in futures]
 
 
 def default_workers() -> int:
