@@ -18,6 +18,7 @@ $(LIBS) &: build/.installed
 	thresh-ager build --cells $(CELLS) --corners $(CORNERS)
 
 test: build
+	thresh-ager left-out
 	$(PYTHON) -m pytest -q
 
 signoff: build

@@ -1,6 +1,6 @@
 * thresh-ager transients of {{ cell }}, {{ pin }} switching{% if output %} to {{ output }}{% endif %}
 
-.lib "{{ models }}" {{ process }}
+.include "{{ model_header }}"
 .include "{{ netlist }}"
 .option temp={{ temp }}{% if options %} {{ options }}{% endif %}
 

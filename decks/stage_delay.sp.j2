@@ -1,7 +1,7 @@
 {% block title %}
 * thresh-ager stage delays of {{ cell }}, {{ pin }} to {{ output }}
 {% endblock %}
-.lib "{{ models }}" {{ process }}
+.include "{{ model_header }}"
 {% for stage in stages %}
 .include "{{ stage.netlist }}"
 {% endfor %}

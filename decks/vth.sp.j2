@@ -1,5 +1,5 @@
 * thresh-ager thresholds of the transistors of {{ cell }}
-.lib "{{ models }}" {{ process }}
+.include "{{ model_header }}"
 .option temp={{ temp }}
 
 * gate sweep, mirrored below ground for the PMOS devices

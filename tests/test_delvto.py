@@ -2,6 +2,9 @@ import pytest
 
 from threshager import delvto
 
+PMOS = ("X1", "X2", "X4")
+NMOS = ("X0", "X3")
+
 
 @pytest.fixture(scope="module")
 def result():
@@ -17,20 +20,30 @@ def test_change_signs():
 
 def test_alter_reads_the_kit_value(result):
     kit = result["kit_delvto_v"]
-    altered = result["alter_delvto_v"]
-    for device in ("X1", "X2", "X4"):
+    pmos_point = result["pmos"]["alter_delvto_v"]
+    nmos_point = result["nmos"]["alter_delvto_v"]
+    for device in PMOS:
         assert kit[device] < 0
-        assert altered[device] == pytest.approx(kit[device] - 0.05, abs=1e-9)
-    for device in ("X0", "X3"):
-        assert altered[device] == pytest.approx(kit[device], abs=1e-9)
+        assert pmos_point[device] == pytest.approx(kit[device] - 0.05, abs=1e-9)
+        assert nmos_point[device] == pytest.approx(kit[device], abs=1e-9)
+    for device in NMOS:
+        assert nmos_point[device] == pytest.approx(kit[device] + 0.05, abs=1e-9)
+        assert pmos_point[device] == pytest.approx(kit[device], abs=1e-9)
 
 
-def test_alter_agrees_with_gate_sources(result):
-    assert result["gate_source"]["rise_ps"] > result["fresh"]["rise_ps"]
-    assert result["alter"]["rise_ps"] > result["fresh"]["rise_ps"]
-    assert result["difference"] < delvto.AGREEMENT
+def test_alter_agrees_with_gate_sources_on_pmos(result):
+    fresh, point = result["fresh"], result["pmos"]
+    assert point["gate_source"]["rise_ps"] > fresh["rise_ps"]
+    assert point["alter"]["rise_ps"] > fresh["rise_ps"]
+    assert point["difference"] < delvto.AGREEMENT
 
 
-def test_wrong_sign_is_told_apart(result):
-    assert result["wrong_sign"]["rise_ps"] < result["fresh"]["rise_ps"]
-    assert result["wrong_sign_difference"] > delvto.AGREEMENT
+def test_alter_agrees_with_gate_sources_on_nmos(result):
+    fresh, point = result["fresh"], result["nmos"]
+
+    # the NMOS pulls Y down, so the fall slows more than the rise
+    for method in ("gate_source", "alter"):
+        slowed = {edge: point[method][edge] - fresh[edge] for edge in ("rise_ps", "fall_ps")}
+        assert slowed["fall_ps"] > 0
+        assert slowed["fall_ps"] > slowed["rise_ps"]
+    assert point["difference"] < delvto.AGREEMENT

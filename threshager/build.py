@@ -9,7 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-from . import cells, characterise, corners, kit as kit_module, landing, lef, netlist, stress
+from . import cells, characterise, corners, kit as kit_module, landing, lef, modelheader, netlist, stress
+from .celldata import CellData
+from .progress import Progress
+from .transient import Setup
 from .paths import build, project_root
 
 SIGNOFF_CONFIG = "signoff/bti.toml"
@@ -98,7 +101,30 @@ def cell_data_path(corner: str, cell: str) -> Path:
     return build() / "cells" / corner / f"{cell}.json"
 
 
-def characterise_cells(cell_names: list[str], corner_names: list[str], workers: int) -> list[characterise.CellData]:
+def check_landing(cell: str, corner_name: str) -> list[landing.Row]:
+    """Landing rows of a written aged netlist, kept in build/landing; fails above 1 mV."""
+    rows = landing.landing(
+        corner_netlist_path(kit_module.FRESH_CORNER, cell),
+        corner_netlist_path(corner_name, cell),
+        cell,
+        {item.device: item.shift_mv for item in corner_shifts(cell, corner_name)},
+        runs_folder("landing", corner_name, cell),
+    )
+    landing.write_rows(landing.result_path(corner_name, cell), rows)
+    landing.check(rows)
+    return rows
+
+
+def landing_corner(cell: str, corner_name: str) -> list[landing.Row]:
+    """Write the fresh and aged netlists of a cell and run the landing test on them."""
+    extract([cell])
+    write_corner_netlist(cell, kit_module.FRESH_CORNER)
+    write_corner_netlist(cell, corner_name)
+    return check_landing(cell, corner_name)
+
+
+def characterise_cells(cell_names: list[str], corner_names: list[str], workers: int,
+                       progress: Progress | None = None) -> list[CellData]:
     """Characterise every cell at every corner, all sharing one pool of ngspice workers.
 
     Every aged netlist passes the Vth landing test before it is characterised.
@@ -106,25 +132,28 @@ def characterise_cells(cell_names: list[str], corner_names: list[str], workers: 
     extract(cell_names)
     kit = kit_module.find()
     header = kit_module.read_header(kit.liberty())
+    models = modelheader.header(kit)
     parsed = [corners.parse(name) for name in corner_names]
     for cell in cell_names:
         write_corner_netlist(cell, kit_module.FRESH_CORNER)
         for corner in parsed:
             write_corner_netlist(cell, corner.name)
     with ThreadPoolExecutor(max_workers=workers) as ngspice_pool:
-        checks = [ngspice_pool.submit(landing.check_corner, cell, corner.name)
+        checks = [ngspice_pool.submit(check_landing, cell, corner.name)
                   for corner in parsed if corner.aged for cell in cell_names]
         for future in checks:
             future.result()
+        if progress is not None and checks:
+            progress.stream.write(f"landing test passed on {len(checks)} aged netlists\n")
 
-        def one(cell: str, corner_name: str) -> characterise.CellData:
+        def one(cell: str, corner_name: str) -> CellData:
             path = corner_netlist_path(corner_name, cell)
             body = netlist.read(path, cell)
-            ctx = characterise.Context(
+            setup = Setup(
                 kit, header, body, path, cells.describe(body), corner_name,
-                runs_folder("characterise", corner_name, cell), ngspice_pool,
+                runs_folder("characterise", corner_name, cell), ngspice_pool, models, progress,
             )
-            data = characterise.characterise(ctx, lef.area(kit, cell))
+            data = characterise.characterise(setup, lef.area(kit, cell))
             out = cell_data_path(corner_name, cell)
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(data.to_json())

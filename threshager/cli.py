@@ -8,8 +8,9 @@ import os
 import sys
 import time
 
-from . import build, characterise, kit as kit_module, liberty, paths, report, spice
-from .characterise import CellData
+from . import build, kit as kit_module, leftout, liberty, paths, report, spice
+from .celldata import CellData
+from .progress import Progress
 
 BUILT_CELLS = [
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
@@ -34,15 +35,18 @@ def _command_line() -> str:
 def command_build(args: argparse.Namespace) -> int:
     started = time.monotonic()
     workers = args.jobs or spice.default_workers()
-    data = build.characterise_cells(args.cells, args.corners, workers)
+    data = build.characterise_cells(args.cells, args.corners, workers, Progress())
     kept = []
+    left_out = []
     for item in data:
-        worst = characterise.worst_share(item)
-        if worst > 1.0:
-            print(f"left out of bti_{item.corner}.lib: {item.cell}, whose tables miss linear interpolation "
-                  f"between grid points by {worst:.2f} times the 5% or 2 ps bound")
+        if leftout.misses(item):
+            left_out.append(leftout.entry(item))
+            print(f"left out of bti_{item.corner}.lib: {item.cell}, whose {left_out[-1]['table']} table of "
+                  f"{left_out[-1]['arc']} misses linear interpolation between grid points by "
+                  f"{left_out[-1]['share_of_bound']:.2f} times the 5% or 2 ps bound")
         else:
             kept.append(item)
+    print(f"wrote {leftout.write(left_out)}")
     for corner in args.corners:
         _library(corner, [item for item in kept if item.corner == corner], _command_line())
     elapsed = time.monotonic() - started
@@ -79,6 +83,17 @@ def command_liberty(args: argparse.Namespace) -> int:
     return 0
 
 
+def command_left_out(args: argparse.Namespace) -> int:
+    items = leftout.read()
+    missing = leftout.unlisted(items, leftout.pending_keys())
+    for item in missing:
+        print(f"thresh-ager: {item['cell']} at {item['corner']} was left out ({item['table']} of {item['arc']}, "
+              f"{item['share_of_bound']:.2f} times the bound) and signoff/pending has no row {item['key']}",
+              file=sys.stderr)
+    print(f"{len(items)} cells left out of the libraries, {len(items) - len(missing)} of them listed in signoff/pending")
+    return 1 if missing else 0
+
+
 def command_report(args: argparse.Namespace) -> int:
     fresh = [corner for corner in args.corners if corner == kit_module.FRESH_CORNER]
     aged = [corner for corner in args.corners if corner != kit_module.FRESH_CORNER]
@@ -108,6 +123,9 @@ def main(argv: list[str] | None = None) -> int:
     sub = commands.add_parser("liberty", help="write Liberty from characterised cells")
     common(sub)
     sub.set_defaults(run=command_liberty)
+
+    sub = commands.add_parser("left-out", help="fail when a cell left out of a library has no row in signoff/pending")
+    sub.set_defaults(run=command_left_out)
 
     sub = commands.add_parser("report", help="write reports/first_cells.md from the build and the sign-off report")
     common(sub)

@@ -5,12 +5,13 @@ from __future__ import annotations
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import build, cells, kit as kit_module, netlist, spice
+from . import build, cells, kit as kit_module, modelheader, netlist, spice
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 AGREEMENT = 0.02
 START_NS = 0.05
 OPTIONS = "reltol=1e-4"
+KINDS = ("pmos", "nmos")
 
 # Each edge gets 1 ns after its ramp. An output that has not crossed by then fails its measure.
 SETTLE_NS = 1.0
@@ -89,8 +90,7 @@ def _context(body: netlist.Netlist, stages: list[Stage], slew_ns: float, load_pf
         "cell": body.cell,
         "pin": pin,
         "output": output,
-        "models": kit.models,
-        "process": "tt",
+        "model_header": modelheader.header(kit),
         "temp": header.temperature,
         "options": OPTIONS,
         "supplies": [(port, header.voltage_map[port]) for port in cell.supplies],
@@ -147,56 +147,55 @@ def _relative(first: Delays, second: Delays) -> float:
 
 
 def compare(cell: str = CELL, shift_mv: float = 50.0, slew_ns: float = 0.2, load_pf: float = 0.01) -> dict:
-    """Stage delays with every PMOS shifted by shift_mv, from gate sources and from alter delvto."""
+    """Stage delays with every PMOS, then every NMOS, shifted by shift_mv, from gate sources and from alter delvto."""
     folder = build.runs_folder("delvto", cell)
     folder.mkdir(parents=True, exist_ok=True)
     build.extract([cell])
     fresh_path = build.extracted_path(cell)
     fresh = netlist.read(fresh_path, cell)
     _, _, output, _ = _pin_and_output(fresh)
-    shifts = {device.name: shift_mv for device in fresh.devices if device.kind == "pmos"}
-    if not shifts:
-        raise DelvtoError(f"{cell} has no PMOS devices")
+    stages = [_stage("fresh", cell, fresh_path, fresh, output)]
+    points = [{"label": "fresh", "changes": {device.name: spice.number(0.0) for device in fresh.devices}}]
 
-    # gate sources in a netlist of its own name, so both cells load in one run
-    aged_cell = f"{cell}_gate_sources"
-    aged_path = folder / f"{aged_cell}_{shift_mv:g}mV.sp"
-    aged_path.write_text(netlist.write(replace(fresh, cell=aged_cell), shifts, f"{cell}, PMOS devices shifted by {shift_mv:g} mV"))
-    stages = [
-        _stage("fresh", cell, fresh_path, fresh, output),
-        _stage("aged", aged_cell, aged_path, fresh, output),
-    ]
+    # one aged netlist per device type, each under a name of its own so that every stage loads in one run
+    for kind in KINDS:
+        shifts = {device.name: shift_mv for device in fresh.devices if device.kind == kind}
+        if not shifts:
+            raise DelvtoError(f"{cell} has no {kind.upper()} devices")
+        aged_cell = f"{cell}_{kind}_gate_sources"
+        aged_path = folder / f"{aged_cell}_{shift_mv:g}mV.sp"
+        header = f"{cell}, {kind.upper()} devices shifted by {shift_mv:g} mV"
+        aged_path.write_text(netlist.write(replace(fresh, cell=aged_cell), shifts, header))
+        stages.append(_stage(kind, aged_cell, aged_path, fresh, output))
+        changes = {device.name: delvto_change_v(device.kind, shifts.get(device.name, 0.0)) for device in fresh.devices}
+        points.append({"label": kind, "changes": {name: spice.number(value) for name, value in changes.items()}})
 
+    # alter acts on the fresh stage only
     altered = [{"name": device.name, "instance": instance("fresh", device)} for device in fresh.devices]
-    changes = {device.name: delvto_change_v(device.kind, shifts.get(device.name, 0.0)) for device in fresh.devices}
-    points = [
-        {"label": "fresh", "changes": {name: spice.number(0.0) for name in changes}},
-        {"label": "altered", "changes": {name: spice.number(value) for name, value in changes.items()}},
-        {"label": "wrong_sign", "changes": {name: spice.number(0.0 - value) for name, value in changes.items()}},
-    ]
     context = _context(fresh, stages, slew_ns, load_pf, points)
     deck = spice.render("alter_delvto.sp.j2", altered=altered, **context)
     set_names = [f"set_{device.name.lower()}" for device in fresh.devices]
-    names = ["fresh_rise", "fresh_fall", "aged_rise", "aged_fall", *set_names]
+    names = [f"{stage.label}_{edge}" for stage in stages for edge in ("rise", "fall")] + set_names
     required = {"kit": [f"delvto_{device.name.lower()}" for device in fresh.devices]}
     required.update({point["label"]: names for point in points})
     result = spice.run_job(spice.Job(f"alter_delvto_{cell}", deck, required), folder)
     values = {label: point.values for label, point in result.points.items()}
 
-    gate_source = _delays(values["altered"], "aged")
-    by_alter = _delays(values["altered"], "fresh")
-    wrong_sign = _delays(values["wrong_sign"], "fresh")
-    return {
+    comparison = {
         "cell": cell,
         "shift_mv": shift_mv,
         "slew_ns": slew_ns,
         "load_pf": load_pf,
         "kit_delvto_v": {device.name: values["kit"][f"delvto_{device.name.lower()}"] for device in fresh.devices},
-        "alter_delvto_v": {device.name: values["altered"][f"set_{device.name.lower()}"] for device in fresh.devices},
         "fresh": _delays(values["fresh"], "fresh").as_dict(),
-        "gate_source": gate_source.as_dict(),
-        "alter": by_alter.as_dict(),
-        "wrong_sign": wrong_sign.as_dict(),
-        "difference": _relative(by_alter, gate_source),
-        "wrong_sign_difference": _relative(wrong_sign, gate_source),
     }
+    for kind in KINDS:
+        gate_source = _delays(values[kind], kind)
+        by_alter = _delays(values[kind], "fresh")
+        comparison[kind] = {
+            "alter_delvto_v": {device.name: values[kind][f"set_{device.name.lower()}"] for device in fresh.devices},
+            "gate_source": gate_source.as_dict(),
+            "alter": by_alter.as_dict(),
+            "difference": _relative(by_alter, gate_source),
+        }
+    return comparison

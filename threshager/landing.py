@@ -8,16 +8,15 @@ import re
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from . import build, kit as kit_module, netlist, paths, spice
-from .kit import FRESH_CORNER
+from . import kit as kit_module, modelheader, netlist, paths, spice
 
 CURRENT_PER_SQUARE_A = 100e-9
 DRAIN_V = 0.05
 BOUND_MV = 1.0
 
-# WHEN interpolates linearly between sweep points. At the target current the kit's devices
-# grow their drain current e-fold every 52 mV (nfet_01v8) to 85 mV (pfet_01v8_hvt), so with
-# 1 mV steps the chord misses the curve by at most h^2/(8a), 0.0024 mV.
+# WHEN interpolates linearly between sweep points. Below threshold the current grows
+# e-fold every a = S/ln(10) volts, at least 26 mV at room temperature, so with steps of
+# h = 1 mV the chord misses the curve by at most h^2/(8a), under 0.005 mV.
 SWEEP_STEP_V = 0.001
 
 _GATE_SOURCE = re.compile(r"^(vbti_(\S+))\s+(\S+)\s+(\S+)\s+dc\s+(\S+)$", re.IGNORECASE)
@@ -164,8 +163,7 @@ def _measure(cells: dict[str, _Cell], cell: str, folder: Path, current_per_squar
     deck = spice.render(
         "vth.sp.j2",
         cell=cell,
-        models=kit.models,
-        process="tt",
+        model_header=modelheader.header(kit),
         temp=header.temperature,
         devices=circuits,
         stop=spice.number(header.vdd),
@@ -249,23 +247,6 @@ def result_path(corner: str, cell: str) -> Path:
     return paths.build() / "landing" / corner / f"{cell}.json"
 
 
-def check_corner(cell: str, corner_name: str) -> list[Row]:
-    """Landing rows of a written aged netlist, kept in build/landing; fails above 1 mV."""
-    rows = landing(
-        build.corner_netlist_path(FRESH_CORNER, cell),
-        build.corner_netlist_path(corner_name, cell),
-        cell,
-        {item.device: item.shift_mv for item in build.corner_shifts(cell, corner_name)},
-        build.runs_folder("landing", corner_name, cell),
-    )
-    path = result_path(corner_name, cell)
+def write_rows(path: Path, rows: list[Row]) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps([asdict(row) for row in rows], indent=1))
-    check(rows)
-    return rows
-
-
-def run_corner(cell: str, corner_name: str) -> list[Row]:
-    build.write_corner_netlist(cell, FRESH_CORNER)
-    build.write_corner_netlist(cell, corner_name)
-    return check_corner(cell, corner_name)

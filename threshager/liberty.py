@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .characterise import ArcTables, CellData
+from .celldata import ArcTables, CellData
 from .kit import Header
 
 BIAS = {"primary_power": "VPB", "primary_ground": "VNB", "backup_power": None}

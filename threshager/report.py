@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 from . import interpolate, landing
-from .characterise import CellData
+from .celldata import CellData
 from .paths import build, project_root
 
 FIGURE = "kit_median_error_tt_025C_1v80_extracted_pct"

@@ -1,0 +1,232 @@
+import json
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from threshager import build
+
+HAND = tomllib.loads((Path(__file__).parent / "cases" / "hand_shifts.toml").read_text())
+CELLS = {cell["name"]: cell for cell in HAND["cell"]}
+OCCUPANCY = {(entry["duty"], entry["time"]): entry for entry in HAND["occupancy"]}
+SUMMED = {(entry["area_nm2"], entry["duty"], entry["time"]): entry for entry in HAND["summed"]}
+
+BUILT = "tt_025C_1v80_10y_in50_summed"
+CORNERS = [f"tt_025C_1v80_{time}_in{duty}_summed" for time in ("1s", "10y") for duty in ("00", "50", "100")]
+UNBUILT = [corner for corner in CORNERS if corner != BUILT]
+
+# The netlist holds each gate source to 0.1 uV and the four-digit occupancy leaves at most
+# 0.002 mV of rounding in a hand value. The closest pair of devices of different duty in one
+# netlist (inputiso0p_1 X3 and X6 at ten years, input duty 0.5) is 0.275 mV apart, and 1% of
+# the smallest shift (30.19 mV) is 0.30 mV, so 0.05 mV separates both from rounding.
+TOLERANCE_MV = 0.05
+
+GATE_SOURCE = re.compile(r"Vbti_(\S+) bti_\1_g (\S+) DC (\S+)")
+
+
+def corner_stress(corner: str) -> tuple[str, float]:
+    match = re.fullmatch(r"tt_025C_1v80_(1s|10y)_in(\d+)_summed", corner)
+    return match.group(1), int(match.group(2)) / 100.0
+
+
+def column(input_duty: float) -> int:
+    return HAND["input_duties"].index(input_duty)
+
+
+def hand_shifts(cell: str, corner: str) -> dict[str, float]:
+    time, input_duty = corner_stress(corner)
+    return {device["name"]: device[f"summed_{time}_mv"][column(input_duty)] for device in CELLS[cell]["device"]}
+
+
+def hand_duties(cell: str, corner: str) -> dict[str, float]:
+    _, input_duty = corner_stress(corner)
+    return {device["name"]: device["duty"][column(input_duty)] for device in CELLS[cell]["device"]}
+
+
+# own readers, kept apart from threshager.netlist
+
+def extracted_devices(cell: str) -> dict[str, dict]:
+    devices = {}
+    for line in build.extracted_path(cell).read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        params = dict(word.split("=", 1) for word in words[6:])
+        devices[words[0]] = {
+            "kind": "nmos" if "nfet" in words[5] else "pmos",
+            "gate": words[2],
+            "width_nm": round(float(params["w"]) * 1000.0, 6),
+            "length_nm": round(float(params["l"]) * 1000.0, 6),
+        }
+    return devices
+
+
+def gate_sources(text: str) -> dict[str, tuple[str, float]]:
+    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("Vbti_")]
+    sources = {}
+    for line in lines:
+        match = GATE_SOURCE.fullmatch(line)
+        assert match, f"gate source line {line!r} is not 'Vbti_DEV bti_DEV_g GATE DC VOLTS'"
+        sources[match.group(1)] = (match.group(2), float(match.group(3)))
+    return sources
+
+
+def misses(text: str, cell: str, corner: str) -> dict[str, str]:
+    """Devices whose gate source disagrees with the hand table, with the reason."""
+    expected = hand_shifts(cell, corner)
+    sources = gate_sources(text)
+    found = {name: "gate source names no device" for name in set(sources) - set(expected)}
+    for device in CELLS[cell]["device"]:
+        name = device["name"]
+        if name not in sources:
+            found[name] = "no gate source"
+            continue
+        gate, volts = sources[name]
+        shift = (-volts if device["kind"] == "nmos" else volts) * 1000.0
+        if gate != device["gate"]:
+            found[name] = f"gate source drives {gate}, hand gate is {device['gate']}"
+        elif not re.search(rf"^{name} \S+ bti_{name}_g ", text, re.MULTILINE):
+            found[name] = "device gate is not on its gate source"
+        elif abs(shift - expected[name]) > TOLERANCE_MV:
+            found[name] = f"{shift:.4f} mV in the netlist, {expected[name]:.4f} mV by hand"
+    return found
+
+
+def check_netlist(path: Path, cell: str, corner: str) -> None:
+    assert path.is_file(), f"{path} is missing"
+    found = misses(path.read_text(), cell, corner)
+    assert not found, f"{cell} at {corner}: " + "; ".join(f"{name} {why}" for name, why in sorted(found.items()))
+
+    written = json.loads(path.with_suffix(".shifts.json").read_text())
+    duties = {item["device"]: item["stress_duty"] for item in written}
+    assert duties == pytest.approx(hand_duties(cell, corner), abs=1e-9)
+
+
+# hand arithmetic, worked without threshager.bti
+
+def mean_occupancy(duty: float, time_s: float) -> float:
+    # midpoint sum over log10(tau_el) in steps of 1e-4 decade on [-9, 9]
+    x = -9.0 + 1e-4 * (np.arange(180_000) + 0.5)
+    weight = np.exp(-0.5 * (x / 3.0) ** 2)
+    weight /= weight.sum()
+    capture = duty / 0.01 + (1.0 - duty) / 100.0
+    emission = duty / 100.0 + (1.0 - duty)
+    occupied = capture / (capture + emission) * -np.expm1(-time_s * (capture + emission) / 10.0**x)
+    return float(np.sum(weight * occupied))
+
+
+def test_stress_times():
+    assert HAND["times"] == {"1s": 1.0, "10y": 10 * 3.156e7}
+
+
+@pytest.mark.parametrize("key", sorted(OCCUPANCY), ids=lambda key: f"{key}")
+def test_occupancy(key):
+    entry = OCCUPANCY[key]
+    duty = entry["duty"]
+    assert entry["capture"] == pytest.approx(duty / 0.01 + (1.0 - duty) / 100.0, rel=1e-12)
+    assert entry["emission"] == pytest.approx(duty / 100.0 + (1.0 - duty), rel=1e-12)
+
+    # the table keeps four significant digits
+    p_bar = mean_occupancy(duty, HAND["times"][entry["time"]])
+    half_digit = 0.5 * 10.0 ** (math.floor(math.log10(entry["p_bar"])) - 3)
+    assert abs(p_bar - entry["p_bar"]) <= half_digit * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("key", sorted(SUMMED), ids=lambda key: f"{key}")
+def test_summed_arithmetic(key):
+    entry = SUMMED[key]
+    p_bar = OCCUPANCY[(entry["duty"], entry["time"])]["p_bar"]
+    mean = 9000.0 * 4e-3 * p_bar
+    sigma2 = 2.0 * 9000.0 / entry["area_nm2"] * mean
+    assert entry["mean_mv"] == pytest.approx(mean, abs=1e-5)
+    assert entry["sigma2_mv2"] == pytest.approx(sigma2, rel=1e-5)
+    assert entry["summed_mv"] == pytest.approx(mean + 3.0 * math.sqrt(sigma2 + 10.0**2), abs=1e-4)
+
+
+def vector_weight(vector: str, inputs: list[str], input_duty: float) -> float:
+    levels = dict(item.split("=") for item in vector.split())
+    assert sorted(levels) == sorted(inputs), f"vector {vector!r} does not set exactly {inputs}"
+    return math.prod(input_duty if levels[pin] == "1" else 1.0 - input_duty for pin in inputs)
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_device_table(cell):
+    extracted = extracted_devices(cell)
+    table = CELLS[cell]
+    assert [device["name"] for device in table["device"]] == sorted(extracted)
+
+    for device in table["device"]:
+        found = extracted[device["name"]]
+        assert {key: device[key] for key in found} == found, device["name"]
+
+        # duty from the listed stressing vectors, and shifts from the summed entries
+        area = device["width_nm"] * device["length_nm"]
+        for index, input_duty in enumerate(HAND["input_duties"]):
+            duty = sum(vector_weight(vector, table["inputs"], input_duty) for vector in device["stressed"])
+            assert device["duty"][index] == pytest.approx(duty, abs=1e-12), device["name"]
+            for time in HAND["times"]:
+                entry = SUMMED[(area, device["duty"][index], time)]
+                assert device[f"summed_{time}_mv"][index] == entry["summed_mv"], (device["name"], time)
+
+
+# product netlists against the hand table
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_built_netlist(cell):
+    check_netlist(build.corner_netlist_path(BUILT, cell), cell, BUILT)
+
+
+@pytest.mark.parametrize("corner", UNBUILT)
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_written_netlist(cell, corner, tmp_path, monkeypatch):
+    # write_corner_netlist has no output folder of its own, so its build paths are pointed at tmp_path
+    monkeypatch.setattr(build, "corner_netlist_path", lambda corner, cell: tmp_path / corner / f"{cell}.sp")
+    monkeypatch.setattr(build, "runs_folder", lambda *parts: tmp_path.joinpath("runs", *parts))
+    path = build.write_corner_netlist(cell, corner)
+    assert path.is_relative_to(tmp_path)
+    check_netlist(path, cell, corner)
+
+
+# power of the comparison
+
+def with_gate_volts(text: str, volts: dict[str, float]) -> str:
+    for name, value in volts.items():
+        text, count = re.subn(rf"^(Vbti_{name} \S+ \S+ DC) \S+$", rf"\g<1> {value:.6g}", text, flags=re.MULTILINE)
+        assert count == 1
+    return text
+
+
+def swapped(sources: dict, first: str, second: str) -> dict[str, float]:
+    return {first: sources[second][1], second: sources[first][1]}
+
+
+def raised(sources: dict, name: str, factor: float) -> dict[str, float]:
+    return {name: sources[name][1] * factor}
+
+
+MUTATIONS = {
+    "swap X3 and X6": ("sky130_fd_sc_hd__lpflow_inputiso0p_1", lambda s: swapped(s, "X3", "X6")),
+    "swap X2 and X6, X1 up 1.2%": (
+        "sky130_fd_sc_hd__lpflow_inputiso0p_1",
+        lambda s: swapped(s, "X2", "X6") | raised(s, "X1", 1.012),
+    ),
+    "X1 up 1%": ("sky130_fd_sc_hd__lpflow_inputiso0p_1", lambda s: raised(s, "X1", 1.01)),
+    "clkinv X0 up 1%": ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", lambda s: raised(s, "X0", 1.01)),
+}
+
+
+@pytest.mark.parametrize("mutation", sorted(MUTATIONS))
+def test_comparison_catches(mutation):
+    cell, change = MUTATIONS[mutation]
+    text = build.corner_netlist_path(BUILT, cell).read_text()
+    assert not misses(text, cell, BUILT)
+
+    volts = change(gate_sources(text))
+    if mutation.startswith("swap"):
+        duties = hand_duties(cell, BUILT)
+        first, second = mutation.split()[1], mutation.split()[3].rstrip(",")
+        assert duties[first] != duties[second]
+    assert set(misses(with_gate_volts(text, volts), cell, BUILT)) == set(volts)

@@ -1,0 +1,126 @@
+import json
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from threshager import build, cells, kit, maxcap, modelheader, netlist, spice, transient
+from threshager.transient import CharacterisationError
+
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+FRESH = "tt_025C_1v80"
+
+# one inverter driven by a 1.5 ns slew (2.5 ns linear ramp) into the written max_capacitance
+DECK = """* output transitions of {cell} at max_capacitance, apart from the characterisation decks
+.lib "{models}" tt
+.include "{netlist}"
+.option temp=25 reltol=1e-5
+Vkapwr kapwr 0 1.8
+Vvpwr vpwr 0 1.8
+Vvpb vpb 0 1.8
+Vvgnd vgnd 0 0
+Vin a 0 PWL(0 0 0.1n 0 2.6n 1.8 15.1n 1.8 17.6n 0)
+Xdut a kapwr vgnd vgnd vpb vpwr y {cell}
+Cload y 0 {load}p
+.control
+set num_threads=1
+tran 1p 30n 0 1p
+echo @@point slews
+meas tran fall TRIG v(y) VAL=1.44 FALL=1 TARG v(y) VAL=0.36 FALL=1
+meas tran rise TRIG v(y) VAL=0.36 RISE=1 TARG v(y) VAL=1.44 RISE=1
+echo @@end slews
+.endc
+.end
+"""
+
+
+def test_max_capacitance_by_a_second_simulation(tmp_path):
+    # the slower output edge at the written load takes the header's default_max_transition
+    # of 1.5 ns from 20% to 80% (slew_derate_from_library is 1)
+    data = json.loads(build.cell_data_path(FRESH, INVERTER).read_text())
+    load = data["outputs"][0]["max_capacitance"]
+    deck = DECK.format(cell=INVERTER, models=kit.find().models,
+                       netlist=build.corner_netlist_path(FRESH, INVERTER).resolve(), load=load)
+    values = spice.run_job(spice.Job("maxcap", deck, {"slews": ["fall", "rise"]}), tmp_path).points["slews"].values
+    slowest = max(values["fall"], values["rise"]) * 1e9
+    assert slowest == pytest.approx(1.5, rel=0.01)
+
+
+@pytest.mark.parametrize("found, converged", [(1.50749, True), (1.50751, False), (1.49251, True), (1.49249, False)])
+def test_convergence_just_past_half_a_percent(found, converged):
+    assert maxcap.converged(found, 1.5) is converged
+
+
+@pytest.mark.parametrize("worst, inside", [(1.50749, True), (1.50751, False), (1.0, True)])
+def test_other_edges_just_past_half_a_percent(worst, inside):
+    assert maxcap.within_target(worst, 1.5) is inside
+
+
+def test_crossing_between_points():
+    points = [(0.1, 0.4), (0.2, 0.8), (0.4, 1.6)]
+    assert maxcap.crossing(points, 1.5) == pytest.approx(0.375)
+    assert maxcap.crossing(list(reversed(points)), 1.5) == pytest.approx(0.375)
+    assert maxcap.crossing(points, 1.7) is None
+
+
+def test_crossing_on_points_that_are_not_collinear():
+    # slopes 2, 5 and 1 ns/pF: the target falls in the second interval only
+    points = [(0.0, 0.2), (0.1, 0.4), (0.2, 0.9), (0.4, 1.1)]
+    assert maxcap.crossing(points, 0.5) == pytest.approx(0.12)
+    assert maxcap.crossing(points, 1.0) == pytest.approx(0.3)
+    assert maxcap.crossing(points, 0.3) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("crossings, expected", [
+    ([(0.42, "rise"), (0.39, "fall")], (0.39, "fall")),
+    ([(0.39, "fall"), (0.42, "rise")], (0.39, "fall")),
+])
+def test_smallest_max_capacitance_in_both_orders(crossings, expected):
+    assert maxcap.smallest(crossings) == expected
+
+
+def test_smallest_of_nothing_stops():
+    with pytest.raises(CharacterisationError):
+        maxcap.smallest([])
+
+
+@pytest.fixture(scope="module")
+def setup(tmp_path_factory):
+    found = kit.find()
+    path = build.extracted_path(INVERTER)
+    body = netlist.read(path, INVERTER)
+    with ThreadPoolExecutor(1) as pool:
+        yield transient.Setup(found, kit.read_header(found.liberty()), body, path, cells.describe(body), FRESH,
+                              tmp_path_factory.mktemp("runs"), pool, modelheader.header(found))
+
+
+def fake_runs(transition_of):
+    """A stand-in for the simulator whose 20% to 80% time follows transition_of(load, run)."""
+    calls = []
+
+    def simulate(setup, stimuli, stage):
+        calls.append(stage)
+        found = {}
+        for stimulus in stimuli:
+            seconds = transition_of(stimulus.load, len(calls)) * 0.6 * 1e-9
+            found[stimulus.tag()] = {"t1": seconds, "t2": seconds, "half": stimulus.half}
+        return found
+    return simulate
+
+
+def test_edge_that_never_reaches_the_target_stops(setup, monkeypatch):
+    monkeypatch.setattr(maxcap, "simulate", fake_runs(lambda load, run: 0.5))
+    with pytest.raises(CharacterisationError, match="does not reach 1.5 ns"):
+        maxcap.max_capacitance(setup)
+
+
+def test_search_that_does_not_converge_stops(setup, monkeypatch):
+    # the sweep brackets 1.5 ns at 0.15 pF, then every run there and after misses by far
+    monkeypatch.setattr(maxcap, "simulate", fake_runs(lambda load, run: 10.0 * load if run == 1 else 0.1))
+    with pytest.raises(CharacterisationError, match="did not converge in 4 runs"):
+        maxcap.max_capacitance(setup)
+
+
+@pytest.mark.parametrize("values", [{}, {"t2": 1e-9}])
+def test_absent_crossing_is_a_clear_error(setup, values):
+    with pytest.raises(CharacterisationError, match="did not cross both slew thresholds on edge 1"):
+        transient.transition(setup, values, 1)

@@ -1,0 +1,92 @@
+"""max_capacitance: the load at which the slowest output edge reaches the header's default_max_transition."""
+
+from __future__ import annotations
+
+from .transient import (CharacterisationError, Estimate, Setup, Stimulus, arc_cases, simulate, transition,
+                        window)
+
+RUNS = 4
+TOLERANCE = 0.005
+SWEEP = (0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
+SLEW = 1.5
+
+
+def crossing(points: list[tuple[float, float]], target: float) -> float | None:
+    """Load where the transition first reaches the target, by linear interpolation between points."""
+    points = sorted(points)
+    for (load0, slew0), (load1, slew1) in zip(points, points[1:]):
+        if slew0 <= target <= slew1 and slew1 != slew0:
+            return load0 + (target - slew0) * (load1 - load0) / (slew1 - slew0)
+    return None
+
+
+def smallest(crossings: list[tuple]) -> tuple:
+    """The case whose load, its first entry, is least; ties keep the first."""
+    if not crossings:
+        raise CharacterisationError("no arc reaches the maximum transition")
+    found = crossings[0]
+    for item in crossings[1:]:
+        if item[0] < found[0]:
+            found = item
+    return found
+
+
+def converged(found: float, target: float) -> bool:
+    """A transition within 0.5% of the target ends the search."""
+    return abs(found - target) <= TOLERANCE * target
+
+
+def within_target(worst: float, target: float) -> bool:
+    """Every other edge may exceed the target by at most the same 0.5%."""
+    return worst <= target * (1 + TOLERANCE)
+
+
+def max_capacitance(setup: Setup) -> tuple[float, dict[tuple, Estimate]]:
+    """max_capacitance and, per arc, state and edge, an estimate of the transition for window sizes."""
+    target = setup.header.default_max_transition
+    cases = arc_cases(setup)
+    sweep = [
+        Stimulus(arc.pin, arc.output, side, SLEW, load, window(setup, SLEW, load, None), rises)
+        for arc, side, rises in cases
+        for load in SWEEP
+    ]
+    results = simulate(setup, sweep, "maxcap")
+    estimates: dict[tuple, Estimate] = {}
+    crossings = []
+    for arc, side, rises in cases:
+        for edge in (1, 2):
+            points = [(load, transition(setup, results[Stimulus(arc.pin, arc.output, side, SLEW, load, 0, rises).tag()], edge))
+                      for load in SWEEP]
+            (load0, slew0), (load1, slew1) = points[-2], points[-1]
+            slope = (slew1 - slew0) / (load1 - load0)
+            estimates[(arc.pin, arc.output, side, edge)] = Estimate(slew1 - slope * load1, slope)
+            found = crossing(points, target)
+            if found is None:
+                raise CharacterisationError(
+                    f"{setup.netlist.cell}: {arc.pin} to {arc.output} edge {edge} does not reach "
+                    f"{target} ns within {SWEEP[-1]} pF"
+                )
+            crossings.append((found, arc, side, rises, edge, points))
+    load, arc, side, rises, edge, points = smallest(crossings)
+    for run in range(RUNS):
+        stimulus = Stimulus(arc.pin, arc.output, side, SLEW, load,
+                            window(setup, SLEW, load, estimates[(arc.pin, arc.output, side, edge)]), rises)
+        found = transition(setup, simulate(setup, [stimulus], f"maxcap{run}")[stimulus.tag()], edge)
+        if converged(found, target):
+            return _check_others(setup, load, cases, target, estimates), estimates
+        points = sorted(points + [(load, found)])
+        load = crossing(points, target)
+    raise CharacterisationError(f"{setup.netlist.cell}: max_capacitance did not converge in {RUNS} runs")
+
+
+def _check_others(setup: Setup, load: float, cases, target: float, estimates) -> float:
+    stimuli = [
+        Stimulus(arc.pin, arc.output, side, SLEW, load,
+                 window(setup, SLEW, load, estimates[(arc.pin, arc.output, side, 1)]), rises)
+        for arc, side, rises in cases
+    ]
+    results = simulate(setup, stimuli, "maxcap_all")
+    worst = max(transition(setup, results[s.tag()], edge) for s in stimuli for edge in (1, 2))
+    if not within_target(worst, target):
+        raise CharacterisationError(f"{setup.netlist.cell}: at {load} pF an edge reaches {worst} ns")
+    return float(f"{load:.5g}")
