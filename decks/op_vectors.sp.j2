@@ -1,7 +1,7 @@
 * thresh-ager operating points of {{ cell }} over its input vectors
-.lib "{{ models }}" {{ process }}
+.include "{{ model_header }}"
 .include "{{ netlist }}"
-.option temp={{ temp }}
+.option temp={{ temp }} gmin={{ gmin }}
 
 * supplies
 {% for port, volts in supplies %}
@@ -17,6 +17,8 @@ Xdut {{ ports|join(' ')|lower }} {{ cell }}
 
 .control
 set num_threads=1
+* no transient op: it would stop after 10 us, long before floating nodes settle on femtoamps
+optran 1 1 1 0 0 0
 {% for vector in vectors %}
 echo @@point {{ vector.label }}
 {% for pin, volts in vector.levels %}

@@ -11,6 +11,7 @@ def test_fresh_and_aged_names():
     assert aged.stress_s == pytest.approx(3.156e8)
     assert corners.parse("tt_025C_1v80_1s_in00_stacked").input_duty == 0.0
     assert corners.parse("tt_025C_1v80_1e5s_in100_process").input_duty == 1.0
+    assert corners.parse("tt_025C_1v80_10y_in50_mean").statistic == "mean"
 
 
 @pytest.mark.parametrize("name", [

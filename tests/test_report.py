@@ -1,41 +1,50 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
-from threshager import build, delvto, report
-from threshager.characterise import CellData
+from threshager import build, corners, delvto, drift, report
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 FRESH = "tt_025C_1v80"
 AGED = "tt_025C_1v80_10y_in50_summed"
+MEAN = "tt_025C_1v80_10y_in50_mean"
 
 
-def cell_data(corner):
-    return CellData.from_json(build.cell_data_path(corner, CELL).read_text())
+def test_mean_change_at_one_point_against_a_second_simulation(tmp_path):
+    # the middle report point, run by the report's own decks and by the stage-delay deck
+    slew, load = drift.POINTS[1]
+    with ThreadPoolExecutor(2) as pool:
+        fresh = drift.delays(CELL, FRESH, [(slew, load)], pool)
+        mean = drift.delays(CELL, MEAN, [(slew, load)], pool)
+    direct_fresh = delvto.stage_delays(build.corner_netlist_path(FRESH, CELL), CELL, slew, load, tmp_path / "fresh")
+    direct_mean = delvto.stage_delays(build.corner_netlist_path(MEAN, CELL), CELL, slew, load, tmp_path / "mean")
+    for table, before, after in (("cell_rise", direct_fresh.rise_ps, direct_mean.rise_ps),
+                                 ("cell_fall", direct_fresh.fall_ps, direct_mean.fall_ps)):
+        point = ("A to Y", table, slew, load)
+        assert fresh[point] * 1000 == pytest.approx(before, rel=0.02)
+        change = (mean[point] - fresh[point]) * 1000
+        assert abs(change - (after - before)) <= 0.1 * abs(after - before) + 0.2
+        # ten years at input duty 0.5 slows the stage by a few ps, well clear of a sign error
+        assert after - before > 2.0
 
 
-def test_change_at_one_point_against_a_second_simulation(tmp_path):
-    # the middle report point, off both grids, simulated directly on both netlists
-    slew, load = report.POINTS[1]
-    rows = {row["table"]: row for row in report.changes(cell_data(FRESH), cell_data(AGED))
-            if row["slew"] == slew and row["load"] == load}
-    fresh = delvto.stage_delays(build.corner_netlist_path(FRESH, CELL), CELL, slew, load, tmp_path / "fresh")
-    aged = delvto.stage_delays(build.corner_netlist_path(AGED, CELL), CELL, slew, load, tmp_path / "aged")
-    for table, direct_fresh, direct_aged in (("cell_rise", fresh.rise_ps, aged.rise_ps),
-                                             ("cell_fall", fresh.fall_ps, aged.fall_ps)):
-        row = rows[table]
-        assert row["fresh_ps"] == pytest.approx(direct_fresh, rel=0.02)
-        assert row["aged_ps"] == pytest.approx(direct_aged, rel=0.02)
-        change = direct_aged - direct_fresh
-        assert abs(row["change_ps"] - change) <= 0.1 * abs(change) + 0.2
+def test_corner_of_another_statistic():
+    assert drift.corner_with(AGED, "mean") == MEAN
+    assert drift.corner_with("tt_025C_1v80_1s_in00_stacked", "process") == "tt_025C_1v80_1s_in00_process"
+    with pytest.raises(corners.CornerError):
+        drift.corner_with(FRESH, "mean")
+    with pytest.raises(corners.CornerError):
+        drift.corner_with(AGED, "median")
+
+
+def test_aging_rows_give_change_and_share():
+    row = {"cell": CELL, "arc": "A to Y", "table": "cell_rise", "slew": 0.1, "load": 0.01, "fresh_ps": 100.0,
+           "mean_ps": 4.0, "process_ps": 8.0, "summed_ps": 9.0}
+    line = report.aging_lines([row])[-1]
+    assert "+4.00 ps (+4.0%) | +8.00 ps (+8.0%) | +9.00 ps (+9.0%)" in line
 
 
 def test_missing_inputs_stop_the_report(tmp_path, monkeypatch):
     monkeypatch.setattr(report, "build", lambda: tmp_path)
     with pytest.raises(report.ReportError, match="not found"):
-        report.first_cells([CELL], FRESH, AGED)
-
-
-def test_arc_missing_from_the_aged_cell():
-    aged = cell_data(AGED)
-    aged.arcs = []
-    with pytest.raises(report.ReportError, match="no arc"):
-        report.changes(cell_data(FRESH), aged)
+        report.first_cells([CELL], FRESH, AGED, [])

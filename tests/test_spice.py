@@ -78,3 +78,10 @@ def test_worker_count_from_environment(monkeypatch):
     monkeypatch.setenv("THRESHAGER_WORKERS", "two")
     with pytest.raises(ValueError):
         spice.default_workers()
+
+
+@pytest.mark.parametrize("value", ["-3.29989e-1X", "1.2.3e-12", "nan"])
+def test_garbled_number_stops(value):
+    text = OUTPUT.replace("d1                  =  2.939299e-10", f"d1                  =  {value}")
+    with pytest.raises(spice.SpiceError, match="is not a number"):
+        spice.parse_output(text, job())

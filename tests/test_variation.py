@@ -25,6 +25,12 @@ def test_hand_corners(name, statistic):
     assert shift == pytest.approx(case[f"{statistic}_mv"], abs=1e-3)
 
 
+@pytest.mark.parametrize("name", ["nmos_ten_years", "pmos_ten_years"])
+def test_mean_is_the_bti_mean_alone(name):
+    case = HAND[name]
+    assert corner_shift(case["mean_mv"], case["sigma_mv"], "mean") == pytest.approx(case["mean_mv"], abs=1e-9)
+
+
 def test_fresh_is_zero():
     assert corner_shift(35.64, 3.19, "fresh") == 0.0
     assert corner_shift(35.64, 3.19, "fresh", mean_pv=2.0, sigma_pv=5.0) == 0.0
@@ -35,6 +41,7 @@ def test_unequal_values():
     assert corner_shift(5.0, 2.0, "summed", mean_pv=1.0, sigma_pv=4.0) == pytest.approx(6.0 + 3.0 * math.sqrt(20.0))
     assert corner_shift(5.0, 2.0, "stacked", mean_pv=1.0, sigma_pv=4.0) == pytest.approx(11.0 + 13.0)
     assert corner_shift(5.0, 2.0, "process", mean_pv=1.0, sigma_pv=4.0) == pytest.approx(18.0)
+    assert corner_shift(5.0, 2.0, "mean", mean_pv=1.0, sigma_pv=4.0) == pytest.approx(5.0)
 
     # sigmas swapped, so a mix-up of the two shows in the process corner
     assert corner_shift(5.0, 4.0, "process", mean_pv=1.0, sigma_pv=2.0) == pytest.approx(12.0)

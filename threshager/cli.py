@@ -99,7 +99,7 @@ def command_report(args: argparse.Namespace) -> int:
     aged = [corner for corner in args.corners if corner != kit_module.FRESH_CORNER]
     if len(fresh) != 1 or len(aged) != 1:
         raise ValueError("the report compares one fresh and one aged corner")
-    print(f"wrote {report.write(args.cells, fresh[0], aged[0])}")
+    print(f"wrote {report.write(args.cells, fresh[0], aged[0], args.jobs or spice.default_workers())}")
     return 0
 
 
@@ -129,6 +129,7 @@ def main(argv: list[str] | None = None) -> int:
 
     sub = commands.add_parser("report", help="write reports/first_cells.md from the build and the sign-off report")
     common(sub)
+    sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
     sub.set_defaults(run=command_report)
 
     args = parser.parse_args(argv)

@@ -27,7 +27,7 @@ class Progress:
             total = sum(item[1] for item in self.counts.values())
             name = cell.removeprefix("sky130_fd_sc_hd__")
             self.stream.write(
-                f"[{time.monotonic() - self.started:6.0f} s] {name} {corner}: {stage} done, "
+                f"[{time.monotonic() - self.started:.0f} s] {name} {corner}: {stage} done, "
                 f"{counts[0]}/{counts[1]} runs; all cells {done}/{total}\n"
             )
             self.stream.flush()

@@ -1,17 +1,16 @@
-"""reports/first_cells.md from the build, the landing runs and the sign-off report."""
+"""reports/first_cells.md from the build, direct runs at three points, the landing runs and the sign-off report."""
 
 from __future__ import annotations
 
 import json
 from pathlib import Path
 
-from . import interpolate, landing
+from . import drift, kitleakage, landing, leftout
 from .celldata import CellData
 from .paths import build, project_root
 
 FIGURE = "kit_median_error_tt_025C_1v80_extracted_pct"
-# slew in ns and load in pF: a fast edge into a light load, the middle, a slow edge into a heavy load
-POINTS = ((0.0231, 0.0015), (0.1225, 0.0145), (0.6507, 0.1372))
+MODEL_LOADING = "reports/model_loading.txt"
 
 
 class ReportError(RuntimeError):
@@ -24,31 +23,52 @@ def _read(path: Path) -> dict | list:
     return json.loads(path.read_text())
 
 
-def changes(fresh: CellData, aged: CellData) -> list[dict]:
-    rows = []
-    aged_arcs = {(arc.pin, arc.output): arc for arc in aged.arcs}
-    for arc in fresh.arcs:
-        other = aged_arcs.get((arc.pin, arc.output))
-        if other is None:
-            raise ReportError(f"{aged.cell} at {aged.corner} has no arc {arc.pin} to {arc.output}")
-        for slew, load in POINTS:
-            for table in ("cell_rise", "cell_fall"):
-                before = interpolate.bilinear(arc.slews, arc.loads, arc.tables[table], slew, load)
-                after = interpolate.bilinear(other.slews, other.loads, other.tables[table], slew, load)
-                rows.append({
-                    "arc": f"{arc.pin} to {arc.output}",
-                    "table": table,
-                    "slew": slew,
-                    "load": load,
-                    "fresh_ps": before * 1000,
-                    "aged_ps": after * 1000,
-                    "change_ps": (after - before) * 1000,
-                    "change_pct": (after - before) / before * 100,
-                })
-    return rows
+def _short(cell: str) -> str:
+    return cell.removeprefix("sky130_fd_sc_hd__")
 
 
-def first_cells(cells: list[str], fresh: str, aged: str) -> str:
+def aging_lines(rows: list[dict]) -> list[str]:
+    lines = [
+        "| cell | arc | table | slew (ns) | load (pF) | fresh (ps) | mean | process | summed |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        changes = [f"{row[f'{name}_ps']:+.2f} ps ({row[f'{name}_ps'] / row['fresh_ps'] * 100:+.1f}%)"
+                   for name in drift.STATISTICS]
+        lines.append(f"| {_short(row['cell'])} | {row['arc']} | {row['table']} | {row['slew']} | {row['load']} | "
+                     f"{row['fresh_ps']:.2f} | {' | '.join(changes)} |")
+    return lines
+
+
+def leakage_lines(data: list[CellData]) -> list[str]:
+    lines = ["| cell | state | ours (nW) | kit (nW) | ours / kit |", "|---|---|---|---|---|"]
+    for item in data:
+        kit = kitleakage.read(item.cell)
+        for row in kitleakage.match(item.leakage, kit.states):
+            lines.append(f"| {_short(item.cell)} | {row.when} | {row.ours:.4g} | {row.kit:.4g} | {row.ratio:.3f} |")
+    return lines
+
+
+def refinement_lines(data: list[CellData]) -> list[str]:
+    lines = []
+    for item in data:
+        name = f"{_short(item.cell)} at {item.corner}"
+        refinement = item.refinement
+        if refinement.met:
+            lines.append(f"- {name}: every table is within half the bound between grid points after "
+                         f"{refinement.rounds} refinement rounds ({len(item.slews)} slews, {len(item.loads)} loads).")
+        else:
+            unmet = ", ".join(f"{entry['table']} of {entry['arc']} at {entry['share']:.2f} times the bound"
+                              for entry in refinement.unmet)
+            lines.append(f"- {name}: after {refinement.rounds} rounds these tables still exceed half the bound "
+                         f"between grid points: {unmet}.")
+        for grown in item.grown_windows:
+            lines.append(f"  - {grown['grown']} of {grown['of']} transients of stage {grown['stage']} were run again "
+                         f"in a window twice as long.")
+    return lines
+
+
+def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> str:
     summary = _read(build() / "cells" / "summary.json")
     signoff = _read(build() / "signoff" / "bti" / "report.json")
     if FIGURE not in signoff.get("figures", {}):
@@ -59,6 +79,12 @@ def first_cells(cells: list[str], fresh: str, aged: str) -> str:
         for row in _read(landing.result_path(aged, cell)):
             rows.append(landing.Row(**{**row, "device": f"{row['device']} of {cell}"}))
     worst = landing.worst(rows)
+    data = [CellData.from_json((build() / "cells" / corner / f"{cell}.json").read_text())
+            for corner in (fresh, aged) for cell in cells]
+    left_out = leftout.read()
+    loading = project_root() / MODEL_LOADING
+    if not loading.is_file():
+        raise ReportError(f"{loading} not found")
 
     lines = [
         "# First cells",
@@ -73,6 +99,16 @@ def first_cells(cells: list[str], fresh: str, aged: str) -> str:
         f"{median:.2f}%, against a bound of 10%. The figure is {FIGURE} of `signoff run signoff/bti.toml` "
         "(build/signoff/bti/report.json).",
         "",
+        "## Aging against the process corner",
+        "",
+        "The change of each delay from fresh after ten years at input duty 0.5, under three statistics of the "
+        "threshold shift. `mean` applies the BTI mean alone and is the drift that ring measurements on a wafer "
+        "follow. `process` adds three process sigmas to that mean, and `summed` adds three times the combined "
+        "sigma of BTI and process. Every figure comes from a direct ngspice run of the fresh or aged netlist at "
+        "that point (`thresh-ager report`, build/runs/drift), with the slowest side state of the arc.",
+        "",
+        *aging_lines(aging),
+        "",
         "## Vth landing",
         "",
         f"The worst landing miss at {aged} is {worst.miss_mv:+.3f} mV, on {worst.device} ({worst.kind}), "
@@ -80,36 +116,43 @@ def first_cells(cells: list[str], fresh: str, aged: str) -> str:
         f"The figure comes from `thresh-ager build`, which runs the landing test on every aged netlist "
         f"before characterising it (build/landing/{aged}).",
         "",
-        "## Fresh against aged",
+        "## Leakage against the kit",
         "",
-        "Delays interpolated from the tables written by `thresh-ager build` at three points of each arc.",
+        "Our leakage in each state, measured at a gmin of 1e-15 S, next to the kit's table at "
+        f"{fresh} (build/cells/{fresh}).",
         "",
-        "| cell | arc | table | slew (ns) | load (pF) | fresh (ps) | aged (ps) | change (ps) | change |",
-        "|---|---|---|---|---|---|---|---|---|",
+        *leakage_lines([item for item in data if item.corner == fresh]),
+        "",
+        "## Grid refinement",
+        "",
+        *refinement_lines(data),
+        "",
+        "## Cells left out",
+        "",
     ]
-    for cell in cells:
-        before = CellData.from_json((build() / "cells" / fresh / f"{cell}.json").read_text())
-        after = CellData.from_json((build() / "cells" / aged / f"{cell}.json").read_text())
-        for row in changes(before, after):
-            lines.append(
-                f"| {cell.removeprefix('sky130_fd_sc_hd__')} | {row['arc']} | {row['table']} | {row['slew']} | "
-                f"{row['load']} | {row['fresh_ps']:.2f} | {row['aged_ps']:.2f} | {row['change_ps']:+.2f} | "
-                f"{row['change_pct']:+.1f}% |"
-            )
+    if left_out:
+        lines += [f"- {item['cell']} at {item['corner']}: {item['table']} of {item['arc']} misses linear "
+                  f"interpolation by {item['share_of_bound']:.2f} times the bound." for item in left_out]
+    else:
+        lines.append("No cell was left out of a library (build/left_out.json).")
     lines += [
         "",
         "## Characterisation runs",
         "",
         f"`{summary['command']}` ran {summary['runs']} ngspice processes with {summary['transients']} transients "
         f"in {summary['seconds']:.0f} s on {summary['workers']} workers ({summary['cores']} cores available). "
-        "Each ngspice process loads the kit's models once and steps through its points.",
+        "Each ngspice process reads the tt section of the kit's model library once, through a header written "
+        "from that section, and steps through its points.",
+        "",
+        loading.read_text().strip(),
         "",
     ]
     return "\n".join(lines)
 
 
-def write(cells: list[str], fresh: str, aged: str) -> Path:
+def write(cells: list[str], fresh: str, aged: str, workers: int) -> Path:
+    aging = drift.table(cells, aged, workers)
     path = project_root() / "reports" / "first_cells.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(first_cells(cells, fresh, aged))
+    path.write_text(first_cells(cells, fresh, aged, aging))
     return path

@@ -16,7 +16,8 @@ from .paths import project_root
 
 POINT_MARK = "@@point"
 END_MARK = "@@end"
-_MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+_MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+_ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*\S")
 _MARK = re.compile(r"^\s*(@@point|@@end)\s+(\S+)\s*$")
 _FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.meas\S*\s+\S+\s+(\S+)\s.*failed!)", re.IGNORECASE)
 _FATAL = re.compile(
@@ -79,6 +80,8 @@ class Result:
 def parse_output(text: str, job: Job, where: str = "") -> dict[str, Point]:
     points: dict[str, Point] = {}
     current: Point | None = None
+    expected = {label: {name.lower() for name in names + job.optional.get(label, [])}
+                for label, names in job.required.items()}
     for line in text.splitlines():
         mark = _MARK.match(line)
         if mark:
@@ -104,6 +107,10 @@ def parse_output(text: str, job: Job, where: str = "") -> dict[str, Point]:
         measure = _MEASURE.match(line)
         if measure and current is not None:
             current.values[measure.group(1).lower()] = float(measure.group(2))
+        elif current is not None:
+            assignment = _ASSIGNMENT.match(line)
+            if assignment and assignment.group(1).lower() in expected.get(current.label, set()):
+                raise SpiceError(f"{where}point {current.label}: {line.strip()!r} is not a number")
     if current is not None:
         raise SpiceError(f"{where}point {current.label} has no end mark; the run stopped early")
     for label, names in job.required.items():

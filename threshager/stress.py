@@ -5,10 +5,13 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import logic, spice
+from . import logic, modelheader, spice
 from .cells import Cell
 from .kit import Header, Kit
 from .netlist import Device, Netlist
+
+# ngspice's default gmin of 1e-12 S adds about 1.8 pA a node at 1.8 V, more than most of these cells leak
+LEAKAGE_GMIN = 1e-15
 
 
 class StressError(ValueError):
@@ -35,10 +38,10 @@ def deck(netlist: Netlist, netlist_path: Path, cell: Cell, kit: Kit, header: Hea
     text = spice.render(
         "op_vectors.sp.j2",
         cell=netlist.cell,
-        models=kit.models,
-        process="tt",
+        model_header=modelheader.header(kit),
         netlist=netlist_path.resolve(),
         temp=header.temperature,
+        gmin=spice.number(LEAKAGE_GMIN),
         supplies=supplies,
         inputs=cell.inputs,
         ports=netlist.ports,
@@ -58,7 +61,12 @@ def operating_points(netlist: Netlist, netlist_path: Path, cell: Cell, kit: Kit,
     names = [f"n{index}" for index in range(1, len(nets) + 1)]
     currents = [f"i{index}" for index in range(1, len(cell.supplies) + 1)]
     job = spice.Job(f"op_{netlist.cell}", text, {f"v{i}": names + currents for i in range(len(vectors))})
-    result = spice.run_job(job, folder)
+    try:
+        result = spice.run_job(job, folder)
+    except spice.SpiceError as error:
+        raise StressError(
+            f"{netlist.cell}: no operating point at gmin {LEAKAGE_GMIN:g} S for every vector: {error}"
+        ) from error
     voltages = []
     leakage = []
     for index in range(len(vectors)):

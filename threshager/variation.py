@@ -9,7 +9,7 @@ import numpy as np
 MEAN_PV_MV = 0.0
 SIGMA_PV_MV = 10.0
 
-STATISTICS = ("summed", "stacked", "process", "fresh")
+STATISTICS = ("summed", "stacked", "process", "mean", "fresh")
 
 
 def _check_sigma(name: str, value: float) -> float:
@@ -36,6 +36,8 @@ def corner_shift(mean_bti_mv: float, sigma_bti_mv: float, statistic: str,
         return (mean_bti_mv + 3.0 * sigma_bti_mv) + (mean_pv + 3.0 * sigma_pv)
     if statistic == "process":
         return mean + 3.0 * sigma_pv
+    if statistic == "mean":
+        return mean_bti_mv
     return 0.0
 
 

@@ -1,0 +1,72 @@
+"""Delays at a few points of every arc, run directly on the fresh netlist and on aged netlists of one stress."""
+
+from __future__ import annotations
+
+from concurrent.futures import Executor, ThreadPoolExecutor
+
+from . import build, cells, corners, delay, kit as kit_module, modelheader, netlist
+from .progress import Progress
+from .transient import Setup, Stimulus, arc_cases, simulate, window
+from .transient import delay as measured_delay
+
+# slew in ns and load in pF: a fast edge into a light load, the middle, a slow edge into a heavy load
+POINTS = ((0.0231, 0.0015), (0.1225, 0.0145), (0.6507, 0.1372))
+STATISTICS = ("mean", "process", "summed")
+
+
+def corner_with(aged: str, statistic: str) -> str:
+    """The corner of the same stress time and input duty under another statistic."""
+    corner = corners.parse(aged)
+    if not corner.aged:
+        raise corners.CornerError(f"{aged} is not an aged corner")
+    return corners.parse(f"{corner.base}_{corner.stress_time}_in{round(corner.input_duty * 100):02d}_{statistic}").name
+
+
+def delays(cell: str, corner_name: str, points, executor: Executor, progress: Progress | None = None) -> dict:
+    """Worst-state cell_rise and cell_fall in ns by (arc, table, slew, load), from one netlist at one corner."""
+    build.extract([cell])
+    kit = kit_module.find()
+    path = build.write_corner_netlist(cell, corner_name)
+    if corners.parse(corner_name).aged:
+        build.write_corner_netlist(cell, kit_module.FRESH_CORNER)
+        build.check_landing(cell, corner_name)
+    body = netlist.read(path, cell)
+    setup = Setup(kit, kit_module.read_header(kit.liberty()), body, path, cells.describe(body), corner_name,
+                  build.runs_folder("drift", corner_name, cell), executor, modelheader.header(kit), progress)
+    cases = arc_cases(setup)
+    stimuli = [Stimulus(arc.pin, arc.output, side, slew, load, window(setup, slew, load, None), rises)
+               for arc, side, rises in cases for slew, load in points]
+    results = simulate(setup, stimuli, "drift")
+    found = {}
+    for arc in setup.cell.arcs():
+        states = [(side, rises) for other, side, rises in cases if other == arc]
+        for slew, load in points:
+            per_table: dict[str, dict] = {"cell_rise": {}, "cell_fall": {}}
+            for side, rises in states:
+                values = results[Stimulus(arc.pin, arc.output, side, slew, load, 0, rises).tag()]
+                for edge in (1, 2):
+                    output_rises = rises if edge == 1 else not rises
+                    table = "cell_rise" if output_rises else "cell_fall"
+                    per_table[table][side] = measured_delay(setup, values, edge)
+            for table, candidates in per_table.items():
+                found[(f"{arc.pin} to {arc.output}", table, slew, load)] = candidates[delay.worst_state(candidates)]
+    return found
+
+
+def table(cell_names: list[str], aged: str, workers: int, progress: Progress | None = None) -> list[dict]:
+    """Fresh delay and its change at each statistic, per cell, arc, table and point."""
+    names = {"fresh": kit_module.FRESH_CORNER, **{statistic: corner_with(aged, statistic) for statistic in STATISTICS}}
+    with ThreadPoolExecutor(max_workers=workers) as pool, ThreadPoolExecutor(max_workers=len(cell_names) * len(names)) as drivers:
+        futures = {(cell, statistic): drivers.submit(delays, cell, corner, POINTS, pool, progress)
+                   for cell in cell_names for statistic, corner in names.items()}
+        found = {item: future.result() for item, future in futures.items()}
+    rows = []
+    for cell in cell_names:
+        fresh = found[(cell, "fresh")]
+        for point, before in fresh.items():
+            arc, table_name, slew, load = point
+            row = {"cell": cell, "arc": arc, "table": table_name, "slew": slew, "load": load, "fresh_ps": before * 1000}
+            for statistic in STATISTICS:
+                row[f"{statistic}_ps"] = (found[(cell, statistic)][point] - before) * 1000
+            rows.append(row)
+    return rows
