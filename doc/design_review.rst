@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, and R3-1 to R3-8 those found by the review of the first two cells once they were built. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +41,9 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - The planned transient count overran the budgets, and a 3 ns window cuts off a 1.5 ns edge into 0.15 pF.
      - high
      - Each deck's window is sized from the output transition expected at its load and grown once when the output has not settled. The sub-grid and group dropping belong to the aging model.
-     - tests/test_characterise.py (``test_window_grows_once``, ``test_window_that_stays_short_stops``, ``test_slow_edge_into_a_heavy_load_fits_its_window``); the run count of the CI sample in reports/first_cells.md. The sub-grid: ``thresh-ager:aging-model``.
+     - tests/test_characterise.py (``test_window_grows_once``, ``test_window_that_stays_short_stops``, ``test_slow_edge_into_a_heavy_load_fits_its_window``, which sizes the window from the product's own estimate); the run count of the CI sample in reports/first_cells.md. The sub-grid: ``thresh-ager:aging-model``.
    * - DR7
-     - Model data of the latch reaches 516 kB of JSON.
+     - Model data of the latch reaches 516 kB of JSON. The figure is the count of the architecture's design review (finding DR7, 25,480 numbers), not a run of the project.
      - medium
      - The sub-grid, group dropping and four significant digits.
      - Not built yet: ``thresh-ager:aging-model``.
@@ -61,7 +61,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - The ``alter delvto`` cross-check overwrites the kit's own delvto of the PMOS and moves it the wrong way, so the cell gets faster.
      - medium
      - The deck reads each instance's delvto and alters it to that value minus the shift for a PMOS and plus the shift for an NMOS.
-     - tests/test_delvto.py.
+     - tests/test_delvto.py, with every PMOS and, separately, every NMOS shifted, and the [[fault]] ``delvto_sign`` in signoff/bti.toml, whose patch flips the sign of the change and fails the cross-check.
    * - DR11
      - Input duty and device stress duty were mixed up, so a PMOS held stressed got the relaxed occupancy and a corner named by device duty gave the wrong shift.
      - medium
@@ -85,5 +85,45 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R2-4
      - The plan lets a class of arcs take up to twice the bound, so a missed arc could ship.
      - high
-     - The project applies no wider bound and sets no ``wider`` key in signoff/bti.toml. An arc that misses is left out of the library and listed by name with its error.
-     - signoff/bti.toml; the sentence of the architecture stays listed as ``thresh-ager:architecture-wider-bound``.
+     - The architecture's section "Checks and bounds" now fixes every bound. The project sets no ``wider`` key in signoff/bti.toml. A cell whose tables miss the bound between grid points is left out of its library and written to build/left_out.json with its error, and ``thresh-ager left-out`` fails when it has no row in signoff/pending.
+     - signoff/bti.toml; tests/test_leftout.py (a case at the bound and just past it); ``thresh-ager left-out`` in ``make test``.
+   * - R3-1
+     - Every deck read every section of the kit's model library through ``.lib``, about 10 s of each ngspice process.
+     - high
+     - Each deck includes a header written from the lines of the kit's tt section, with absolute paths.
+     - tests/test_modelheader.py (drain currents through the header and through ``.lib`` agree, a missing or garbled section fails, and so does the kit nokit); the libraries of the CI sample came out identical to the committed samples; the time ratio in reports/first_cells.md.
+   * - R3-2
+     - ngspice's default gmin of 1 pS from every node adds about 1.8 pA a node, most of the leakage written.
+     - medium
+     - Operating points for leakage and the stress map run at a gmin of 1e-15 S, and ngspice's fallback to a transient operating point is switched off so that an unsolved point stops the run. The architecture's table still says "at the kit's gmin"; this is a departure from it.
+     - tests/test_leakage.py (an operating point against the average supply current of a long transient, an unsolved point stops); the leakage table against the kit in reports/first_cells.md.
+   * - R3-3
+     - The landing test compares the gate sources with shifts from the same code, so a wrong stress duty or two swapped devices of one type pass it.
+     - high
+     - A hand table gives each device of each built cell its stress duty from the topology and its summed shift at 1 s and ten years at input duties 0, 0.5 and 1.
+     - tests/test_hand_shifts.py with tests/cases/hand_shifts.toml, including a swap of two gate sources that must fail.
+   * - R3-4
+     - A wrong-sign point inside threshager/delvto.py was a planted case in the product.
+     - medium
+     - The point was removed and became a patch applied to a copy.
+     - The [[fault]] ``delvto_sign``.
+   * - R3-5
+     - The fresh-against-aged table mixed the process term (about 31 mV) with the BTI mean (about 36 mV), so it did not show the drift a ring on a wafer follows.
+     - medium
+     - A corner statistic ``mean`` (the BTI mean alone), and the report gives the change from fresh at ``mean``, ``process`` and ``summed`` from direct runs at three points.
+     - tests/test_report.py (the change at ``mean`` against a second simulation on the stage-delay deck), tests/test_variation.py, tests/test_corners.py.
+   * - R3-6
+     - The output parser read a garbled number such as ``-3.29989e-1X`` as -3.
+     - medium
+     - A number must end at white space or the end of the line, and an expected measure whose value does not parse stops the job.
+     - tests/test_spice.py (``test_garbled_number_stops``).
+   * - R3-7
+     - A build printed nothing for minutes, and grown windows and unmet refinement were only in a log list that nobody read.
+     - low
+     - Progress lines per finished stage on stderr, and the refinement result and grown windows kept in each cell's data and written to the report.
+     - reports/first_cells.md (section "Grid refinement").
+   * - R3-8
+     - A delay or transition whose crossing measure was absent stopped with a bare KeyError, and max_capacitance had no second simulation.
+     - low
+     - A missing crossing stops with a message that names the edge, and max_capacitance is compared with a deck of its own at the written load.
+     - tests/test_maxcap.py.

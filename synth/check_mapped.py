@@ -2,6 +2,7 @@
 
 import itertools
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -81,10 +82,15 @@ def read_cells(liberty):
                 raise CheckError(f'cell {group.name} pin {pin.name}: function "{text}" uses '
                                  f"{', '.join(outside)}, which is not an input pin")
             functions[pin.name] = function
+        # a cell without an area would win every smallest-cell pick, so it is refused
+        if "area" not in group.attributes:
+            raise CheckError(f"cell {group.name} has no area")
         try:
-            area = float(group.attributes.get("area", 0))
+            area = float(group.attributes["area"])
         except ValueError:
             raise CheckError(f"cell {group.name}: area {group.attributes['area']!r} is not a number") from None
+        if not (math.isfinite(area) and area >= 0):
+            raise CheckError(f"cell {group.name}: area {group.attributes['area']!r} is not a non-negative number")
         cells.append(Cell(group.name, area, inputs, functions, sequential))
     return cells
 

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from threshager import kit, lef
@@ -103,3 +105,50 @@ def test_area_from_lef():
     assert lef.area(found, "sky130_fd_sc_hd__lpflow_clkinvkapwr_2") == pytest.approx(5.0048)
     with pytest.raises(kit.KitError):
         lef.area(found, "nokit_inv_1")
+
+
+# driver waveform whose rows differ in shape, so no one row scaled gives the others
+UNEVEN = GOOD.replace('index_1 ("0.01, 1.5");', 'index_1 ("0.1, 0.3, 0.9");').replace(
+    'index_2 ("0, 0.5, 1");', 'index_2 ("0, 0.2, 0.8, 1");').replace(
+    'values ("0, 0.00833, 0.01667", "0, 1.25, 2.5");',
+    'values ("0, 0.01, 0.15, 0.2", "0, 0.1, 0.4, 0.6", "0, 0.05, 1.6, 1.8");')
+
+
+@pytest.fixture
+def uneven():
+    header = kit.parse_header(UNEVEN)
+    assert header.waveform_slews == [0.1, 0.3, 0.9]
+    return header
+
+
+def test_edge_on_a_row_is_that_row(uneven):
+    assert uneven.edge_points(0.1) == [(0.0, 0.0), (0.01, 0.2), (0.15, 0.8), (0.2, 1.0)]
+    assert uneven.edge_points(0.3) == [(0.0, 0.0), (0.1, 0.2), (0.4, 0.8), (0.6, 1.0)]
+    assert uneven.edge_points(0.9) == [(0.0, 0.0), (0.05, 0.2), (1.6, 0.8), (1.8, 1.0)]
+
+
+@pytest.mark.parametrize("slew, times", [
+    # a quarter of the way from 0.1 to 0.3, where either row scaled misses the inner points
+    (0.15, [0.0, 0.0325, 0.2125, 0.3]),
+    # a third of the way from 0.3 to 0.9, where the time at 20% falls as the slew grows
+    (0.5, [0.0, 0.1 - 0.05 / 3, 0.8, 1.0]),
+])
+def test_edge_between_rows_of_unequal_shape(uneven, slew, times):
+    points = uneven.edge_points(slew)
+    assert [level for _, level in points] == [0.0, 0.2, 0.8, 1.0]
+    assert [time for time, _ in points] == pytest.approx(times, abs=1e-12)
+
+
+@pytest.mark.parametrize("slew", [0.0999, 0.9001, math.nan, math.inf, -0.3])
+def test_edge_off_the_table_is_refused(uneven, slew):
+    with pytest.raises(kit.KitError):
+        uneven.edge_points(slew)
+
+
+def test_edge_of_a_one_row_waveform():
+    text = GOOD.replace('index_1 ("0.01, 1.5");', 'index_1 ("0.3");').replace(
+        'values ("0, 0.00833, 0.01667", "0, 1.25, 2.5");', 'values ("0, 0.25, 0.5");')
+    header = kit.parse_header(text)
+    assert header.edge_points(0.3) == [(0.0, 0.0), (0.25, 0.5), (0.5, 1.0)]
+    with pytest.raises(kit.KitError):
+        header.edge_points(0.3001)

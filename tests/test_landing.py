@@ -16,6 +16,7 @@ CELL = HAND["cell"]
 CASES = {name: case for name, case in HAND.items() if isinstance(case, dict)}
 AGED = "tt_025C_1v80_10y_in50_summed"
 RELAXED = "tt_025C_1v80_10y_in00_summed"
+CURRENT = landing.CURRENT_PER_SQUARE_A
 
 
 def hand_case(corner: str, kind: str) -> dict:
@@ -67,7 +68,7 @@ def test_corner_shifts_match_hand(name):
 # the landing test on the cell
 
 def test_landing_at_ten_years():
-    rows = landing.run_corner(CELL, AGED)
+    rows = build.landing_corner(CELL, AGED)
     assert [row.device for row in rows] == ["X0", "X1", "X2", "X3", "X4"]
     assert abs(landing.worst(rows).miss_mv) <= 1.0
     for row in rows:
@@ -153,6 +154,13 @@ def test_unresolved_threshold(tmp_path):
     # one ampere per square is never reached, so every WHEN measure fails
     with pytest.raises(SpiceError, match="measure vth of point cell_X0 failed"):
         landing.thresholds(build.extracted_path(CELL), CELL, tmp_path, current_per_square_a=1.0)
+
+
+@pytest.mark.parametrize("current", [0.0, -0.0, -1e-12, -CURRENT, math.nan, math.inf])
+def test_threshold_current_must_be_positive(tmp_path, current):
+    with pytest.raises(LandingError, match="must be positive"):
+        landing.thresholds(build.extracted_path(CELL), CELL, tmp_path, current_per_square_a=current)
+    assert not list(tmp_path.iterdir())
 
 
 # direction of degradation

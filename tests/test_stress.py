@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from threshager import build, netlist, stress
@@ -28,6 +30,44 @@ def device(kind):
 def test_stressed_by_gate_to_source_bias(kind, gate, drain, source, stressed):
     voltages = {"g": gate, "d": drain, "s": source, "b": 0.0}
     assert stress.is_stressed(device(kind), voltages, 1.8) is stressed
+
+
+@pytest.mark.parametrize("kind, gate, low, high, stressed", [
+    # the NMOS source is the lower channel end, 0.9 V margin at 1.8 V
+    ("nmos", 1.5, 0.599, 0.8, True),
+    ("nmos", 1.5, 0.601, 0.8, False),
+    ("nmos", 0.9, 0.0, 0.0, False),
+    # the PMOS source is the higher channel end
+    ("pmos", 0.3, 0.5, 1.201, True),
+    ("pmos", 0.3, 0.5, 1.199, False),
+    ("pmos", 0.9, 1.8, 1.8, False),
+])
+def test_channel_end_taken_as_source_in_both_orders(kind, gate, low, high, stressed):
+    for drain, source in ((low, high), (high, low)):
+        voltages = {"g": gate, "d": drain, "s": source, "b": 0.0}
+        assert stress.is_stressed(device(kind), voltages, 1.8) is stressed
+
+
+def test_margin_follows_the_supply():
+    nmos = {"g": 0.601, "d": 0.0, "s": 0.0, "b": 0.0}
+    pmos = {"g": 0.599, "d": 1.2, "s": 1.2, "b": 1.2}
+    assert stress.is_stressed(device("nmos"), nmos, 1.2)
+    assert not stress.is_stressed(device("nmos"), nmos, 1.8)
+    assert stress.is_stressed(device("pmos"), pmos, 1.2)
+    assert not stress.is_stressed(device("pmos"), {**pmos, "g": 0.601}, 1.2)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_missing_node_voltage_fails(kind):
+    with pytest.raises(KeyError):
+        stress.is_stressed(device(kind), {"g": 1.8, "d": 0.0, "b": 0.0}, 1.8)
+
+
+@pytest.mark.parametrize("kind, node", [("nmos", "g"), ("nmos", "s"), ("pmos", "g"), ("pmos", "d")])
+def test_voltage_that_is_not_a_number_fails(kind, node):
+    voltages = {"g": 0.9, "d": 0.9, "s": 0.9, "b": 0.0, node: math.nan}
+    with pytest.raises(stress.StressError):
+        stress.is_stressed(device(kind), voltages, 1.8)
 
 
 @pytest.fixture(scope="module")

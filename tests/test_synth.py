@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import subprocess
@@ -6,11 +7,17 @@ from pathlib import Path
 
 import pytest
 
+from threshager import logic
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CHECK = ROOT / "synth" / "check_mapped.py"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+
+spec = importlib.util.spec_from_file_location("check_mapped", CHECK)
+check_mapped = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(check_mapped)
 
 
 def check(*libraries, environment=None):
@@ -117,6 +124,63 @@ def test_library_rewritten_with_old_mtime_is_read_afresh(tmp_path, case, cell):
 
     assert status == 0, output
     assert "synth_case_renamed" in counts(output)
+
+
+# smallest cell per gate and the areas behind it
+
+def inverter(name, area):
+    return check_mapped.Cell(name, area, ["A"], {"Y": logic.parse("!A")}, False)
+
+
+@pytest.mark.parametrize("areas", [(2.0, 3.0), (3.0, 2.0)])
+def test_smallest_inverter_is_picked_in_either_order(areas):
+    # the smaller cell comes first by name in one case and last in the other
+    first, second = inverter("inv_a", areas[0]), inverter("inv_b", areas[1])
+    smaller = first if areas[0] < areas[1] else second
+    for cells in ([first, second], [second, first]):
+        assert check_mapped.gate_cells(cells)["$_NOT_"] == (smaller, ("A",))
+
+
+def test_equal_areas_pick_by_name():
+    cells = [inverter("inv_b", 2.0), inverter("inv_a", 2.0)]
+    assert check_mapped.gate_cells(cells)["$_NOT_"][0].name == "inv_a"
+
+
+def without_inverter_area():
+    text = (CASES / "synth_inv_andnot.lib").read_text()
+    assert text.count("area : 6.0;") == 1
+    return text.replace("area : 6.0;", "")
+
+
+def test_areas_are_read():
+    areas = {cell.name: cell.area for cell in check_mapped.read_cells(CASES / "synth_inv_andnot.lib")}
+    assert areas == {INVERTER: 6.0, ISOLATION: 8.5}
+
+
+@pytest.mark.parametrize("area, message", [
+    (None, f"cell {INVERTER} has no area"),
+    ("area : big;", "is not a number"),
+    ("area : -0.5;", "is not a non-negative number"),
+    ("area : nan;", "is not a non-negative number"),
+])
+def test_bad_area_is_refused(tmp_path, area, message):
+    liberty = tmp_path / "synth_area.lib"
+    text = without_inverter_area()
+    if area:
+        text = text.replace(f"cell ({INVERTER}) {{", f"cell ({INVERTER}) {{\n    {area}", 1)
+    liberty.write_text(text)
+    with pytest.raises(check_mapped.CheckError, match=message):
+        check_mapped.read_cells(liberty)
+
+
+def test_missing_area_fails_the_check(tmp_path):
+    liberty = tmp_path / "synth_no_area.lib"
+    liberty.write_text(without_inverter_area())
+
+    status, output = check(liberty)
+
+    assert status == 1, output
+    assert f"cannot read synth_no_area.lib: cell {INVERTER} has no area" in output
 
 
 # built libraries

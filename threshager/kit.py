@@ -80,12 +80,17 @@ class Header:
     def edge_points(self, slew: float) -> list[tuple[float, float]]:
         """(time in library units, share of swing) of the driver waveform at a slew."""
         slews = self.waveform_slews
-        if slew <= 0:
+        if not slew > 0:
             raise KitError(f"slew {slew} must be positive")
-        if slew < slews[0] or slew > slews[-1]:
+        if not slews[0] <= slew <= slews[-1]:
             raise KitError(f"slew {slew} lies outside the driver waveform's {slews[0]} to {slews[-1]}")
-        upper = next(i for i in range(1, len(slews)) if slew <= slews[i])
-        lower = upper - 1
+
+        # a slew on a row takes that row as it stands, which also serves a one-row table
+        lower = max(index for index, point in enumerate(slews) if point <= slew)
+        if slews[lower] == slew:
+            return list(zip(self.waveform_times[lower], self.waveform_levels))
+
+        upper = lower + 1
         share = (slew - slews[lower]) / (slews[upper] - slews[lower])
         times = [
             low + share * (high - low)

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -95,6 +96,8 @@ def is_stressed(device: Device, voltages: dict[str, float], vdd: float) -> bool:
     """Gate-to-source bias beyond half the supply, with the source the channel end nearer the device's rail."""
     gate = voltages[device.gate]
     ends = (voltages[device.drain], voltages[device.source])
+    if not all(math.isfinite(value) for value in (gate, *ends)):
+        raise StressError(f"{device.name}: node voltage not a number (gate {gate}, ends {ends[0]} and {ends[1]})")
     if device.kind == "nmos":
         return gate - min(ends) > vdd / 2
     return max(ends) - gate > vdd / 2

@@ -13,7 +13,7 @@ make build
 make test
 ```
 
-`make build` installs the package, extracts the cells with `signoff extract` and characterises them at every corner into build/lib/bti_CORNER.lib. `make test` passes the tests. Set `THRESHAGER_WORKERS` to limit the number of ngspice processes that run at once (the default is one per core).
+`make build` installs the package, extracts the cells with `signoff extract` and characterises clkinvkapwr_2 and inputiso0p_1 at tt_025C_1v80 and tt_025C_1v80_10y_in50_summed into build/lib/bti_CORNER.lib. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started. `make test` checks that every cell left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS` to limit the number of ngspice processes that run at once (the default is one per core).
 
 ## Tools
 
@@ -21,7 +21,7 @@ make test
 |---|---|
 | Python 3.11 with pip | the `threshager` package and its tests |
 | ngspice 45 | every simulation, one thread per run |
-| sky130A kit under `$PDK_ROOT` | extracted layouts, device models (libs.tech/combined) and the Liberty header of tt_025C_1v80 |
+| sky130A kit under `$PDK_ROOT` | extracted layouts, device models (the tt section of libs.tech/combined/sky130.lib.spice, written into build/models as a header of its own lines) and the Liberty header of tt_025C_1v80 |
 | Yosys with yosys-abc | maps synth/design.v onto each library |
 | signoff | the project's sign-off, and `signoff extract` for the cell netlists |
 
@@ -37,6 +37,7 @@ A corner name is the kit's corner followed by the stress: tt_025C_1v80_10y_in50_
 | ..._summed | μ_BTI + 3√(σ_BTI² + σ_PV²) |
 | ..._stacked | (μ_BTI + 3σ_BTI) + 3σ_PV |
 | ..._process | μ_BTI + 3σ_PV |
+| ..._mean | μ_BTI, the drift that a ring on a wafer follows |
 
 Stress times are given as seconds or years (`1s`, `1e5s`, `10y`, a year being 3.156×10⁷ s). Other corners are built with `thresh-ager build --corners NAME ...`.
 
@@ -47,7 +48,8 @@ Stress times are given as seconds or years (`1s`, `1e5s`, `10y`, a year being 3.
 | `thresh-ager build` | characterises the cells at the corners and writes build/lib |
 | `thresh-ager netlists` | writes build/netlists/CORNER/CELL.sp, the netlists that signoff simulates |
 | `thresh-ager liberty` | writes Liberty again from characterised cells in build/cells |
-| `thresh-ager report` | writes reports/first_cells.md from the build and the last sign-off run |
+| `thresh-ager left-out` | fails when a cell left out of a library (build/left_out.json) has no row in signoff/pending |
+| `thresh-ager report` | writes reports/first_cells.md from the build, the last sign-off run and direct runs at three points |
 | `make samples` | copies the built libraries to lib/, the committed samples |
 | `make signoff` | `signoff run signoff/bti.toml` |
 
