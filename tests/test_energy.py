@@ -1,7 +1,7 @@
 import pytest
 
 from threshager import build, kit, spice
-from threshager.characterise import CellData
+from threshager.celldata import CellData
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 FRESH = "tt_025C_1v80"

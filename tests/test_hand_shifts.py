@@ -4,9 +4,9 @@ import re
 import tomllib
 from pathlib import Path
 
-import numpy as np
 import pytest
 
+from handcalc import mean_occupancy
 from threshager import build
 
 HAND = tomllib.loads((Path(__file__).parent / "cases" / "hand_shifts.toml").read_text())
@@ -106,17 +106,6 @@ def check_netlist(path: Path, cell: str, corner: str) -> None:
 
 
 # hand arithmetic, worked without threshager.bti
-
-def mean_occupancy(duty: float, time_s: float) -> float:
-    # midpoint sum over log10(tau_el) in steps of 1e-4 decade on [-9, 9]
-    x = -9.0 + 1e-4 * (np.arange(180_000) + 0.5)
-    weight = np.exp(-0.5 * (x / 3.0) ** 2)
-    weight /= weight.sum()
-    capture = duty / 0.01 + (1.0 - duty) / 100.0
-    emission = duty / 100.0 + (1.0 - duty)
-    occupied = capture / (capture + emission) * -np.expm1(-time_s * (capture + emission) / 10.0**x)
-    return float(np.sum(weight * occupied))
-
 
 def test_stress_times():
     assert HAND["times"] == {"1s": 1.0, "10y": 10 * 3.156e7}

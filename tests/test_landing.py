@@ -3,9 +3,9 @@ import re
 import tomllib
 from pathlib import Path
 
-import numpy as np
 import pytest
 
+from handcalc import mean_occupancy
 from threshager import build, delvto, landing, netlist
 from threshager.kit import FRESH_CORNER
 from threshager.landing import LandingError, Row
@@ -28,17 +28,6 @@ def input_duty(corner: str) -> float:
 
 
 # hand cases, worked without threshager.bti
-
-def mean_occupancy(duty: float, time_s: float) -> float:
-    # midpoint sum over log10(tau_el) in steps of 0.0001 decade on [-9, 9]
-    x = -9.0 + 0.0001 * (np.arange(180_000) + 0.5)
-    weight = np.exp(-0.5 * (x / 3.0) ** 2)
-    weight /= weight.sum()
-    capture = duty / 0.01 + (1.0 - duty) / 100.0
-    emission = duty / 100.0 + (1.0 - duty)
-    occupied = capture / (capture + emission) * -np.expm1(-time_s * (capture + emission) / 10.0**x)
-    return float(np.sum(weight * occupied))
-
 
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_hand_arithmetic(name):

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from threshager import build, cells, kit, libparse, liberty, netlist
-from threshager.characterise import CellData
+from threshager.celldata import CellData
 
 CASES = Path(__file__).parent / "cases"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

@@ -48,3 +48,17 @@ def test_missing_inputs_stop_the_report(tmp_path, monkeypatch):
     monkeypatch.setattr(report, "build", lambda: tmp_path)
     with pytest.raises(report.ReportError, match="not found"):
         report.first_cells([CELL], FRESH, AGED, [])
+
+
+def test_unmet_refinement_and_grown_windows_are_named():
+    from threshager.celldata import CellData, Refinement
+    data = CellData.from_json(build.cell_data_path(FRESH, CELL).read_text())
+    data.refinement = Refinement(3, False, [{"arc": "A to Y", "table": "cell_fall", "share": 0.62}])
+    data.grown_windows = [{"stage": "grid", "grown": 2, "of": 98, "points": []}]
+    lines = report.refinement_lines([data])
+    assert "after 3 rounds these tables still exceed half the bound" in lines[0]
+    assert "cell_fall of A to Y at 0.62 times the bound" in lines[0]
+    assert lines[1] == "  - 2 of 98 transients of stage grid were run again in a window twice as long."
+    data.refinement = Refinement(1, True, [])
+    data.grown_windows = []
+    assert report.refinement_lines([data])[1] == "  - No window was grown."

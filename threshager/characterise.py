@@ -7,13 +7,11 @@ import time
 from . import delay, maxcap, pincap, power, refine, stress
 from .cells import PG_TYPES, feeding_rail
 from .celldata import TABLES, ArcTables, CellData, OutputData, PinData, Refinement
-from .transient import CharacterisationError, Setup, arc_cases, larger_estimate, simulate, window, Stimulus
+from .transient import Setup, Stimulus, arc_cases, larger_estimate, simulate, window
 
 SLEW_RANGE = (0.01, 1.5)
 MIN_LOAD = 0.0005
 AXIS_POINTS = 7
-
-__all__ = ["CharacterisationError", "characterise"]
 
 
 def _stimuli(setup: Setup, cases, points, estimates) -> list[Stimulus]:

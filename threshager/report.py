@@ -65,6 +65,8 @@ def refinement_lines(data: list[CellData]) -> list[str]:
         for grown in item.grown_windows:
             lines.append(f"  - {grown['grown']} of {grown['of']} transients of stage {grown['stage']} were run again "
                          f"in a window twice as long.")
+        if not item.grown_windows:
+            lines.append("  - No window was grown.")
     return lines
 
 
