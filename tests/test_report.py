@@ -62,3 +62,17 @@ def test_unmet_refinement_and_grown_windows_are_named():
     data.refinement = Refinement(1, True, [])
     data.grown_windows = []
     assert report.refinement_lines([data])[1] == "  - No window was grown."
+
+
+def test_leakage_rows_in_picowatts():
+    from threshager.celldata import CellData
+    data = CellData.from_json(build.cell_data_path(FRESH, CELL).read_text())
+    kit_states = report.kitleakage.read(CELL).states
+    ours = dict(data.leakage)
+    lines = report.leakage_lines([data], 1e-9)
+    assert len(lines) == 2 + len(kit_states)
+    for line in lines[2:]:
+        words = [word.strip() for word in line.split("|")[1:-1]]
+        # nW in the data, pW in the table, ratio of the two sides
+        assert float(words[2]) == pytest.approx(ours[words[1]] * 1000, abs=1e-3)
+        assert float(words[4]) == pytest.approx(float(words[2]) / float(words[3]), rel=0.02, abs=0.01)

@@ -5,7 +5,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import drift, kitleakage, landing, leftout
+from . import drift, kit as kit_module, kitleakage, landing, leftout
 from .celldata import CellData
 from .paths import build, project_root
 
@@ -40,12 +40,15 @@ def aging_lines(rows: list[dict]) -> list[str]:
     return lines
 
 
-def leakage_lines(data: list[CellData]) -> list[str]:
-    lines = ["| cell | state | ours (nW) | kit (nW) | ours / kit |", "|---|---|---|---|---|"]
+def leakage_lines(data: list[CellData], unit_w: float) -> list[str]:
+    """Our leakage and the kit's per state in pW, both given in the library's leakage unit of unit_w watts."""
+    picowatts = unit_w / 1e-12
+    lines = ["| cell | state | ours (pW) | kit (pW) | ours / kit |", "|---|---|---|---|---|"]
     for item in data:
         kit = kitleakage.read(item.cell)
         for row in kitleakage.match(item.leakage, kit.states):
-            lines.append(f"| {_short(item.cell)} | {row.when} | {row.ours:.4g} | {row.kit:.4g} | {row.ratio:.3f} |")
+            lines.append(f"| {_short(item.cell)} | {row.when} | {row.ours * picowatts:.3f} | "
+                         f"{row.kit * picowatts:.3f} | {row.ratio:.2f} |")
     return lines
 
 
@@ -55,8 +58,10 @@ def refinement_lines(data: list[CellData]) -> list[str]:
         name = f"{_short(item.cell)} at {item.corner}"
         refinement = item.refinement
         if refinement.met:
+            rounds = "no refinement" if refinement.rounds == 0 else (
+                "1 refinement round" if refinement.rounds == 1 else f"{refinement.rounds} refinement rounds")
             lines.append(f"- {name}: every table is within half the bound between grid points after "
-                         f"{refinement.rounds} refinement rounds ({len(item.slews)} slews, {len(item.loads)} loads).")
+                         f"{rounds} ({len(item.slews)} slews, {len(item.loads)} loads).")
         else:
             unmet = ", ".join(f"{entry['table']} of {entry['arc']} at {entry['share']:.2f} times the bound"
                               for entry in refinement.unmet)
@@ -84,6 +89,7 @@ def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> s
     data = [CellData.from_json((build() / "cells" / corner / f"{cell}.json").read_text())
             for corner in (fresh, aged) for cell in cells]
     left_out = leftout.read()
+    header = kit_module.read_header(kit_module.find().liberty())
     loading = project_root() / MODEL_LOADING
     if not loading.is_file():
         raise ReportError(f"{loading} not found")
@@ -123,7 +129,10 @@ def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> s
         "Our leakage in each state, measured at a gmin of 1e-15 S, next to the kit's table at "
         f"{fresh} (build/cells/{fresh}).",
         "",
-        *leakage_lines([item for item in data if item.corner == fresh]),
+        *leakage_lines([item for item in data if item.corner == fresh], header.leakage_unit_w),
+        "",
+        "The kit's figures come from its own characterisation, whose netlists and conditions we do not know, "
+        "so the ratios are a comparison and not a bound.",
         "",
         "## Grid refinement",
         "",

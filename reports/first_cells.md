@@ -8,35 +8,76 @@ The cells are sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_inp
 
 The median error of our delay and slew tables against the kit's tables at tt_025C_1v80 is 4.85%, against a bound of 10%. The figure is kit_median_error_tt_025C_1v80_extracted_pct of `signoff run signoff/bti.toml` (build/signoff/bti/report.json).
 
+## Aging against the process corner
+
+The change of each delay from fresh after ten years at input duty 0.5, under three statistics of the threshold shift. `mean` applies the BTI mean alone and is the drift that ring measurements on a wafer follow. `process` adds three process sigmas to that mean, and `summed` adds three times the combined sigma of BTI and process. Every figure comes from a direct ngspice run of the fresh or aged netlist at that point (`thresh-ager report`, build/runs/drift), with the slowest side state of the arc.
+
+| cell | arc | table | slew (ns) | load (pF) | fresh (ps) | mean | process | summed |
+|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr_2 | A to Y | cell_rise | 0.0231 | 0.0015 | 25.39 | +1.02 ps (+4.0%) | +2.01 ps (+7.9%) | +2.03 ps (+8.0%) |
+| lpflow_clkinvkapwr_2 | A to Y | cell_fall | 0.0231 | 0.0015 | 25.45 | +0.96 ps (+3.8%) | +1.84 ps (+7.2%) | +1.88 ps (+7.4%) |
+| lpflow_clkinvkapwr_2 | A to Y | cell_rise | 0.1225 | 0.0145 | 104.26 | +4.18 ps (+4.0%) | +7.89 ps (+7.6%) | +7.97 ps (+7.6%) |
+| lpflow_clkinvkapwr_2 | A to Y | cell_fall | 0.1225 | 0.0145 | 96.71 | +4.09 ps (+4.2%) | +7.52 ps (+7.8%) | +7.69 ps (+7.9%) |
+| lpflow_clkinvkapwr_2 | A to Y | cell_rise | 0.6507 | 0.1372 | 653.47 | +27.36 ps (+4.2%) | +51.99 ps (+8.0%) | +52.53 ps (+8.0%) |
+| lpflow_clkinvkapwr_2 | A to Y | cell_fall | 0.6507 | 0.1372 | 614.53 | +24.62 ps (+4.0%) | +46.30 ps (+7.5%) | +47.41 ps (+7.7%) |
+| lpflow_inputiso0p_1 | A to X | cell_rise | 0.0231 | 0.0015 | 101.72 | +5.28 ps (+5.2%) | +10.16 ps (+10.0%) | +10.35 ps (+10.2%) |
+| lpflow_inputiso0p_1 | A to X | cell_fall | 0.0231 | 0.0015 | 137.31 | +7.81 ps (+5.7%) | +14.89 ps (+10.8%) | +15.23 ps (+11.1%) |
+| lpflow_inputiso0p_1 | A to X | cell_rise | 0.1225 | 0.0145 | 228.82 | +12.45 ps (+5.4%) | +23.84 ps (+10.4%) | +24.23 ps (+10.6%) |
+| lpflow_inputiso0p_1 | A to X | cell_fall | 0.1225 | 0.0145 | 240.63 | +11.03 ps (+4.6%) | +21.00 ps (+8.7%) | +21.46 ps (+8.9%) |
+| lpflow_inputiso0p_1 | A to X | cell_rise | 0.6507 | 0.1372 | 1209.11 | +74.15 ps (+6.1%) | +142.73 ps (+11.8%) | +144.62 ps (+12.0%) |
+| lpflow_inputiso0p_1 | A to X | cell_fall | 0.6507 | 0.1372 | 865.83 | +39.46 ps (+4.6%) | +74.29 ps (+8.6%) | +75.76 ps (+8.8%) |
+| lpflow_inputiso0p_1 | SLEEP to X | cell_rise | 0.0231 | 0.0015 | 179.89 | +10.06 ps (+5.6%) | +19.43 ps (+10.8%) | +19.85 ps (+11.0%) |
+| lpflow_inputiso0p_1 | SLEEP to X | cell_fall | 0.0231 | 0.0015 | 149.85 | +8.57 ps (+5.7%) | +16.41 ps (+10.9%) | +16.78 ps (+11.2%) |
+| lpflow_inputiso0p_1 | SLEEP to X | cell_rise | 0.1225 | 0.0145 | 325.81 | +16.06 ps (+4.9%) | +30.99 ps (+9.5%) | +31.56 ps (+9.7%) |
+| lpflow_inputiso0p_1 | SLEEP to X | cell_fall | 0.1225 | 0.0145 | 235.76 | +13.42 ps (+5.7%) | +25.42 ps (+10.8%) | +25.99 ps (+11.0%) |
+| lpflow_inputiso0p_1 | SLEEP to X | cell_rise | 0.6507 | 0.1372 | 1422.65 | +75.60 ps (+5.3%) | +145.59 ps (+10.2%) | +147.74 ps (+10.4%) |
+| lpflow_inputiso0p_1 | SLEEP to X | cell_fall | 0.6507 | 0.1372 | 681.70 | +45.26 ps (+6.6%) | +86.31 ps (+12.7%) | +88.07 ps (+12.9%) |
+
 ## Vth landing
 
 The worst landing miss at tt_025C_1v80_10y_in50_summed is -0.001 mV, on X2 of sky130_fd_sc_hd__lpflow_inputiso0p_1 (nmos), which was meant to move 66.411 mV. The bound is 1 mV. The figure comes from `thresh-ager build`, which runs the landing test on every aged netlist before characterising it (build/landing/tt_025C_1v80_10y_in50_summed).
 
-## Fresh against aged
+## Leakage against the kit
 
-Delays interpolated from the tables written by `thresh-ager build` at three points of each arc.
+Our leakage in each state, measured at a gmin of 1e-15 S, next to the kit's table at tt_025C_1v80 (build/cells/tt_025C_1v80).
 
-| cell | arc | table | slew (ns) | load (pF) | fresh (ps) | aged (ps) | change (ps) | change |
-|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr_2 | A to Y | cell_rise | 0.0231 | 0.0015 | 25.37 | 27.41 | +2.04 | +8.0% |
-| lpflow_clkinvkapwr_2 | A to Y | cell_fall | 0.0231 | 0.0015 | 25.45 | 27.33 | +1.88 | +7.4% |
-| lpflow_clkinvkapwr_2 | A to Y | cell_rise | 0.1225 | 0.0145 | 104.26 | 112.22 | +7.96 | +7.6% |
-| lpflow_clkinvkapwr_2 | A to Y | cell_fall | 0.1225 | 0.0145 | 96.73 | 104.39 | +7.66 | +7.9% |
-| lpflow_clkinvkapwr_2 | A to Y | cell_rise | 0.6507 | 0.1372 | 653.51 | 706.05 | +52.54 | +8.0% |
-| lpflow_clkinvkapwr_2 | A to Y | cell_fall | 0.6507 | 0.1372 | 614.58 | 662.00 | +47.42 | +7.7% |
-| lpflow_inputiso0p_1 | A to X | cell_rise | 0.0231 | 0.0015 | 101.57 | 111.91 | +10.33 | +10.2% |
-| lpflow_inputiso0p_1 | A to X | cell_fall | 0.0231 | 0.0015 | 137.15 | 152.36 | +15.21 | +11.1% |
-| lpflow_inputiso0p_1 | A to X | cell_rise | 0.1225 | 0.0145 | 228.54 | 252.78 | +24.25 | +10.6% |
-| lpflow_inputiso0p_1 | A to X | cell_fall | 0.1225 | 0.0145 | 239.49 | 260.99 | +21.51 | +9.0% |
-| lpflow_inputiso0p_1 | A to X | cell_rise | 0.6507 | 0.1372 | 1209.21 | 1353.91 | +144.70 | +12.0% |
-| lpflow_inputiso0p_1 | A to X | cell_fall | 0.6507 | 0.1372 | 865.73 | 941.53 | +75.80 | +8.8% |
-| lpflow_inputiso0p_1 | SLEEP to X | cell_rise | 0.0231 | 0.0015 | 179.77 | 199.62 | +19.84 | +11.0% |
-| lpflow_inputiso0p_1 | SLEEP to X | cell_fall | 0.0231 | 0.0015 | 149.68 | 166.45 | +16.77 | +11.2% |
-| lpflow_inputiso0p_1 | SLEEP to X | cell_rise | 0.1225 | 0.0145 | 325.50 | 357.10 | +31.60 | +9.7% |
-| lpflow_inputiso0p_1 | SLEEP to X | cell_fall | 0.1225 | 0.0145 | 234.63 | 260.65 | +26.02 | +11.1% |
-| lpflow_inputiso0p_1 | SLEEP to X | cell_rise | 0.6507 | 0.1372 | 1422.53 | 1570.82 | +148.29 | +10.4% |
-| lpflow_inputiso0p_1 | SLEEP to X | cell_fall | 0.6507 | 0.1372 | 681.21 | 769.44 | +88.22 | +13.0% |
+| cell | state | ours (pW) | kit (pW) | ours / kit |
+|---|---|---|---|---|
+| lpflow_clkinvkapwr_2 | !A | 0.116 | 0.640 | 0.18 |
+| lpflow_clkinvkapwr_2 | A | 8.131 | 7.180 | 1.13 |
+| lpflow_inputiso0p_1 | !A&!SLEEP | 2.820 | 6.424 | 0.44 |
+| lpflow_inputiso0p_1 | !A&SLEEP | 6.775 | 6.645 | 1.02 |
+| lpflow_inputiso0p_1 | A&!SLEEP | 8.377 | 1.173 | 7.14 |
+| lpflow_inputiso0p_1 | A&SLEEP | 6.825 | 6.957 | 0.98 |
+
+The kit's figures come from its own characterisation, whose netlists and conditions we do not know, so the ratios are a comparison and not a bound.
+
+## Grid refinement
+
+- lpflow_clkinvkapwr_2 at tt_025C_1v80: every table is within half the bound between grid points after 2 refinement rounds (11 slews, 11 loads).
+  - No window was grown.
+- lpflow_inputiso0p_1 at tt_025C_1v80: every table is within half the bound between grid points after 1 refinement round (8 slews, 7 loads).
+  - No window was grown.
+- lpflow_clkinvkapwr_2 at tt_025C_1v80_10y_in50_summed: every table is within half the bound between grid points after 2 refinement rounds (11 slews, 11 loads).
+  - No window was grown.
+- lpflow_inputiso0p_1 at tt_025C_1v80_10y_in50_summed: every table is within half the bound between grid points after 1 refinement round (8 slews, 7 loads).
+  - No window was grown.
+
+## Cells left out
+
+No cell was left out of a library (build/left_out.json).
 
 ## Characterisation runs
 
-`thresh-ager build --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1 --corners tt_025C_1v80 tt_025C_1v80_10y_in50_summed` ran 56 ngspice processes with 1378 transients in 287 s on 2 workers (8 cores available). Each ngspice process loads the kit's models once and steps through its points.
+`thresh-ager build` ran 56 ngspice processes with 1378 transients in 91 s on 2 workers (8 cores available). Each ngspice process reads the tt section of the kit's model library once, through a header written from that section, and steps through its points.
+
+### Model loading
+
+The CI sample was timed before and after the decks read the kit's models through a header of the tt section's own lines instead of `.lib`. Each run was a whole `python3 -m threshager.cli build -j 2` process (clkinvkapwr_2 and inputiso0p_1 at tt_025C_1v80 and tt_025C_1v80_10y_in50_summed, landing test and operating points included), pinned to two cores of this 8-core machine. The build of commit f1c76e7 (`.lib`) and of commit 3454fd0 (header) ran in turn, three pairs after one pair of warm-up runs, on 2026-12-19, and each ratio was taken pair by pair. Medians of the three pairs:
+
+| figure | before (`.lib`) | after (header) | after / before |
+|---|---|---|---|
+| wall time of the build | 308.6 s | 95.6 s | 0.305 |
+| processor time (user and system) | 595.3 s | 188.6 s | 0.313 |
+
+The characterisation itself, as each build printed it, took 276 to 313 s before and 74 to 103 s after. Both builds ran 56 ngspice processes with 1378 transients, and their delay and transition tables are the same to the last digit written. Their leakage and power tables differ, because commit 3454fd0 also measures leakage at a gmin of 1e-15 S.
