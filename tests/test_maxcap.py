@@ -3,34 +3,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from benchdeck import deck
 from threshager import build, cells, kit, maxcap, modelheader, netlist, spice, transient
 from threshager.transient import CharacterisationError
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 FRESH = "tt_025C_1v80"
-
-# one inverter driven by a 1.5 ns slew (2.5 ns linear ramp) into the written max_capacitance
-DECK = """* output transitions of {cell} at max_capacitance, apart from the characterisation decks
-.lib "{models}" tt
-.include "{netlist}"
-.option temp=25 reltol=1e-5
-Vkapwr kapwr 0 1.8
-Vvpwr vpwr 0 1.8
-Vvpb vpb 0 1.8
-Vvgnd vgnd 0 0
-Vin a 0 PWL(0 0 0.1n 0 2.6n 1.8 15.1n 1.8 17.6n 0)
-Xdut a kapwr vgnd vgnd vpb vpwr y {cell}
-Cload y 0 {load}p
-.control
-set num_threads=1
-tran 1p 30n 0 1p
-echo @@point slews
-meas tran fall TRIG v(y) VAL=1.44 FALL=1 TARG v(y) VAL=0.36 FALL=1
-meas tran rise TRIG v(y) VAL=0.36 RISE=1 TARG v(y) VAL=1.44 RISE=1
-echo @@end slews
-.endc
-.end
-"""
 
 
 def test_max_capacitance_by_a_second_simulation(tmp_path):
@@ -38,9 +16,13 @@ def test_max_capacitance_by_a_second_simulation(tmp_path):
     # of 1.5 ns from 20% to 80% (slew_derate_from_library is 1)
     data = json.loads(build.cell_data_path(FRESH, INVERTER).read_text())
     load = data["outputs"][0]["max_capacitance"]
-    deck = DECK.format(cell=INVERTER, models=kit.find().models,
-                       netlist=build.corner_netlist_path(FRESH, INVERTER).resolve(), load=load)
-    values = spice.run_job(spice.Job("maxcap", deck, {"slews": ["fall", "rise"]}), tmp_path).points["slews"].values
+    # a 1.5 ns slew is a 2.5 ns linear ramp, rising at 0.1 ns and falling at 15.1 ns
+    measures = ["meas tran fall TRIG v(y) VAL=1.44 FALL=1 TARG v(y) VAL=0.36 FALL=1",
+                "meas tran rise TRIG v(y) VAL=0.36 RISE=1 TARG v(y) VAL=1.44 RISE=1"]
+    text = deck(f"output transitions of {INVERTER} at max_capacitance", INVERTER,
+                build.corner_netlist_path(FRESH, INVERTER), {"A": "PWL(0 0 0.1n 0 2.6n 1.8 15.1n 1.8 17.6n 0)"},
+                f"{load}p", "tran 1p 30n 0 1p", measures)
+    values = spice.run_job(spice.Job("maxcap", text, {"bench": ["fall", "rise"]}), tmp_path).points["bench"].values
     slowest = max(values["fall"], values["rise"]) * 1e9
     assert slowest == pytest.approx(1.5, rel=0.01)
 

@@ -66,43 +66,20 @@ def test_small_library_quoted_and_bare(tmp_path):
 
 # broken libraries
 
-def test_missing_section_lists_the_others(tmp_path):
-    small = fake_kit(tmp_path, GOOD)
-    with pytest.raises(ModelHeaderError, match=r"no section 'ff' \(sections: tt, ss\)"):
-        modelheader.section_lines(small, "ff")
-
-
-def test_section_without_endl(tmp_path):
-    small = fake_kit(tmp_path, GOOD.replace(".endl ss\n", ""))
-    with pytest.raises(ModelHeaderError, match="section ss has no .endl"):
-        modelheader.section_lines(small, "ss")
-    small = fake_kit(tmp_path / "next", GOOD.replace(".endl tt\n", ""))
-    with pytest.raises(ModelHeaderError, match=r"sky130.lib.spice:8: '.lib ss' inside section tt"):
-        modelheader.section_lines(small, "tt")
-
-
-def test_other_endl_inside_a_section(tmp_path):
-    small = fake_kit(tmp_path, GOOD.replace(".endl tt", ".endl ss"))
-    with pytest.raises(ModelHeaderError, match=".endl ss inside section tt"):
-        modelheader.section_lines(small, "tt")
-
-
-def test_garbled_line(tmp_path):
-    small = fake_kit(tmp_path, GOOD.replace(".param corner_factor=1", "corner_factor=1"))
-    with pytest.raises(ModelHeaderError, match=r":3: 'corner_factor=1' is neither .param nor .include"):
-        modelheader.section_lines(small, "tt")
-
-
-def test_missing_include(tmp_path):
-    small = fake_kit(tmp_path, GOOD, files=())
-    with pytest.raises(ModelHeaderError, match=r":6: included file .*models.spice does not exist"):
-        modelheader.section_lines(small, "tt")
-
-
-def test_empty_section(tmp_path):
-    small = fake_kit(tmp_path, ".lib tt\n* nothing yet\n.endl tt\n")
-    with pytest.raises(ModelHeaderError, match="section tt is empty"):
-        modelheader.section_lines(small, "tt")
+@pytest.mark.parametrize("library, files, section, message", [
+    (GOOD, ("models.spice",), "ff", r"no section 'ff' \(sections: tt, ss\)"),
+    (GOOD.replace(".endl ss\n", ""), ("models.spice",), "ss", "section ss has no .endl"),
+    (GOOD.replace(".endl tt\n", ""), ("models.spice",), "tt", r"sky130.lib.spice:8: '.lib ss' inside section tt"),
+    (GOOD.replace(".endl tt", ".endl ss"), ("models.spice",), "tt", ".endl ss inside section tt"),
+    (GOOD.replace(".param corner_factor=1", "corner_factor=1"), ("models.spice",), "tt",
+     r":3: 'corner_factor=1' is neither .param nor .include"),
+    (GOOD, (), "tt", r":6: included file .*models.spice does not exist"),
+    (".lib tt\n* nothing yet\n.endl tt\n", ("models.spice",), "tt", "section tt is empty"),
+])
+def test_broken_library_fails(tmp_path, library, files, section, message):
+    small = fake_kit(tmp_path, library, files=files)
+    with pytest.raises(ModelHeaderError, match=message):
+        modelheader.section_lines(small, section)
 
 
 def test_unknown_kit():

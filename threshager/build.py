@@ -90,11 +90,17 @@ def write_corner_netlist(cell: str, corner_name: str) -> Path:
     else:
         text = netlist.write(fresh, {}, f"{cell} at {corner_name}, written by thresh-ager netlists")
     path = corner_netlist_path(corner_name, cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    shifts_path = path.with_suffix(".shifts.json")
-    shifts_path.write_text(json.dumps([asdict(item) for item in shifts], indent=1))
+    _replace(path, text)
+    _replace(path.with_suffix(".shifts.json"), json.dumps([asdict(item) for item in shifts], indent=1))
     return path
+
+
+def _replace(path: Path, text: str) -> None:
+    """Write under a name of this thread's own and rename, so a reader never sees half a file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{threading.get_ident()}")
+    temporary.write_text(text)
+    temporary.replace(path)
 
 
 def cell_data_path(corner: str, cell: str) -> Path:
@@ -123,6 +129,15 @@ def landing_corner(cell: str, corner_name: str) -> list[landing.Row]:
     return check_landing(cell, corner_name)
 
 
+def setup_for(cell: str, corner_name: str, stage: str, executor, progress: Progress | None = None) -> Setup:
+    """A cell's written netlist at a corner, ready for transients in the given pool."""
+    kit = kit_module.find()
+    path = corner_netlist_path(corner_name, cell)
+    body = netlist.read(path, cell)
+    return Setup(kit, kit_module.read_header(kit.liberty()), body, path, cells.describe(body), corner_name,
+                 runs_folder(stage, corner_name, cell), executor, modelheader.header(kit), progress)
+
+
 def characterise_cells(cell_names: list[str], corner_names: list[str], workers: int,
                        progress: Progress | None = None) -> list[CellData]:
     """Characterise every cell at every corner, all sharing one pool of ngspice workers.
@@ -131,8 +146,6 @@ def characterise_cells(cell_names: list[str], corner_names: list[str], workers: 
     """
     extract(cell_names)
     kit = kit_module.find()
-    header = kit_module.read_header(kit.liberty())
-    models = modelheader.header(kit)
     parsed = [corners.parse(name) for name in corner_names]
     for cell in cell_names:
         write_corner_netlist(cell, kit_module.FRESH_CORNER)
@@ -147,12 +160,7 @@ def characterise_cells(cell_names: list[str], corner_names: list[str], workers: 
             progress.stream.write(f"landing test passed on {len(checks)} aged netlists\n")
 
         def one(cell: str, corner_name: str) -> CellData:
-            path = corner_netlist_path(corner_name, cell)
-            body = netlist.read(path, cell)
-            setup = Setup(
-                kit, header, body, path, cells.describe(body), corner_name,
-                runs_folder("characterise", corner_name, cell), ngspice_pool, models, progress,
-            )
+            setup = setup_for(cell, corner_name, "characterise", ngspice_pool, progress)
             data = characterise.characterise(setup, lef.area(kit, cell))
             out = cell_data_path(corner_name, cell)
             out.parent.mkdir(parents=True, exist_ok=True)

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import time
 
-from . import delay, maxcap, pincap, power, refine, stress
+from . import delay, maxcap, pincap, power, refine
 from .cells import PG_TYPES, feeding_rail
 from .celldata import TABLES, ArcTables, CellData, OutputData, PinData, Refinement
 from .transient import Setup, Stimulus, arc_cases, larger_estimate, simulate, window
@@ -33,11 +33,7 @@ def unmet_tables(arc_worst: dict[tuple[str, str], dict[str, float]]) -> list[dic
 
 def characterise(setup: Setup, area: float) -> CellData:
     started = time.monotonic()
-    points = setup.executor.submit(
-        stress.operating_points, setup.netlist, setup.netlist_path, setup.cell, setup.kit, setup.header,
-        setup.folder,
-    ).result()
-    setup.runs += 1
+    points = power.operating_points(setup)
     cases = arc_cases(setup)
     leakage = power.leakage_by_case(setup, cases, points)
 

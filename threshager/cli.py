@@ -40,10 +40,11 @@ def command_build(args: argparse.Namespace) -> int:
     left_out = []
     for item in data:
         if leftout.misses(item):
-            left_out.append(leftout.entry(item))
-            print(f"left out of bti_{item.corner}.lib: {item.cell}, whose {left_out[-1]['table']} table of "
-                  f"{left_out[-1]['arc']} misses linear interpolation between grid points by "
-                  f"{left_out[-1]['share_of_bound']:.2f} times the 5% or 2 ps bound")
+            entry = leftout.entry(item)
+            left_out.append(entry)
+            print(f"left out of bti_{item.corner}.lib: {item.cell}, whose {entry['table']} table of {entry['arc']} "
+                  f"misses linear interpolation between grid points by {entry['share_of_bound']:.2f} times "
+                  f"the 5% or 2 ps bound")
         else:
             kept.append(item)
     print(f"wrote {leftout.write(left_out)}")

@@ -4,10 +4,9 @@ from __future__ import annotations
 
 from concurrent.futures import Executor, ThreadPoolExecutor
 
-from . import build, cells, corners, delay, kit as kit_module, modelheader, netlist
+from . import build, corners, delay, kit as kit_module, power
 from .progress import Progress
-from .transient import Setup, Stimulus, arc_cases, simulate, window
-from .transient import delay as measured_delay
+from .transient import Stimulus, arc_cases, simulate, window
 
 # slew in ns and load in pF: a fast edge into a light load, the middle, a slow edge into a heavy load
 POINTS = ((0.0231, 0.0015), (0.1225, 0.0145), (0.6507, 0.1372))
@@ -24,16 +23,14 @@ def corner_with(aged: str, statistic: str) -> str:
 
 def delays(cell: str, corner_name: str, points, executor: Executor, progress: Progress | None = None) -> dict:
     """Worst-state cell_rise and cell_fall in ns by (arc, table, slew, load), from one netlist at one corner."""
-    build.extract([cell])
-    kit = kit_module.find()
-    path = build.write_corner_netlist(cell, corner_name)
     if corners.parse(corner_name).aged:
-        build.write_corner_netlist(cell, kit_module.FRESH_CORNER)
-        build.check_landing(cell, corner_name)
-    body = netlist.read(path, cell)
-    setup = Setup(kit, kit_module.read_header(kit.liberty()), body, path, cells.describe(body), corner_name,
-                  build.runs_folder("drift", corner_name, cell), executor, modelheader.header(kit), progress)
+        build.landing_corner(cell, corner_name)
+    else:
+        build.extract([cell])
+        build.write_corner_netlist(cell, corner_name)
+    setup = build.setup_for(cell, corner_name, "drift", executor, progress)
     cases = arc_cases(setup)
+    leakage = power.leakage_by_case(setup, cases, power.operating_points(setup))
     stimuli = [Stimulus(arc.pin, arc.output, side, slew, load, window(setup, slew, load, None), rises)
                for arc, side, rises in cases for slew, load in points]
     results = simulate(setup, stimuli, "drift")
@@ -41,15 +38,9 @@ def delays(cell: str, corner_name: str, points, executor: Executor, progress: Pr
     for arc in setup.cell.arcs():
         states = [(side, rises) for other, side, rises in cases if other == arc]
         for slew, load in points:
-            per_table: dict[str, dict] = {"cell_rise": {}, "cell_fall": {}}
-            for side, rises in states:
-                values = results[Stimulus(arc.pin, arc.output, side, slew, load, 0, rises).tag()]
-                for edge in (1, 2):
-                    output_rises = rises if edge == 1 else not rises
-                    table = "cell_rise" if output_rises else "cell_fall"
-                    per_table[table][side] = measured_delay(setup, values, edge)
-            for table, candidates in per_table.items():
-                found[(f"{arc.pin} to {arc.output}", table, slew, load)] = candidates[delay.worst_state(candidates)]
+            values = delay.edge_values(setup, arc, states, lambda s: results[s.tag()], slew, load, leakage)
+            for table in ("cell_rise", "cell_fall"):
+                found[(f"{arc.pin} to {arc.output}", table, slew, load)] = values[table]
     return found
 
 

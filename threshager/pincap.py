@@ -17,7 +17,7 @@ def from_charge(setup: Setup, values: dict[str, float]) -> tuple[float, float]:
 
 def capacitance(setup: Setup, pin: str, cases, results: dict, quiet_stimuli: list[Stimulus], quiet: dict,
                 slews: list[float], loads: list[float]) -> tuple[float, float]:
-    """Mean over the pin's arc states at one grid point, or over its quiet edges where it drives no arc."""
+    """Mean over the pin's arc states at one grid point, or its first quiet edge where it drives no arc."""
     slew = slews[min(SLEW_INDEX, len(slews) - 1)]
     load = loads[min(LOAD_INDEX, len(loads) - 1)]
     charges = [from_charge(setup, results[Stimulus(pin, arc.output, side, slew, load, 0, rises).tag()])

@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from . import logic
+from . import logic, stress
 from .stress import OperatingPoints
 from .transient import Setup, Stimulus, simulate
 
@@ -19,6 +19,15 @@ def energy(setup: Setup, values: dict[str, float], edge: int) -> float:
         if volts:
             joules += -volts * values[f"e{edge}_{port.lower()}"]
     return joules / library_energy(setup)
+
+
+def operating_points(setup: Setup) -> OperatingPoints:
+    """DC operating points of the setup's netlist over every input vector, run in its pool."""
+    points = setup.executor.submit(
+        stress.operating_points, setup.netlist, setup.netlist_path, setup.cell, setup.kit, setup.header, setup.folder,
+    ).result()
+    setup.runs += 1
+    return points
 
 
 def ordered(setup: Setup, vector: dict[str, int]) -> dict[str, int]:

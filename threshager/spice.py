@@ -16,8 +16,8 @@ from .paths import project_root
 
 POINT_MARK = "@@point"
 END_MARK = "@@end"
-_MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
-_ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*\S")
+_ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 _MARK = re.compile(r"^\s*(@@point|@@end)\s+(\S+)\s*$")
 _FAILED_MEASURE = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.meas\S*\s+\S+\s+(\S+)\s.*failed!)", re.IGNORECASE)
 _FATAL = re.compile(
@@ -104,12 +104,12 @@ def parse_output(text: str, job: Job, where: str = "") -> dict[str, Point]:
             continue
         if _FATAL.search(line):
             raise SpiceError(f"{where}ngspice: {line.strip()}")
-        measure = _MEASURE.match(line)
-        if measure and current is not None:
-            current.values[measure.group(1).lower()] = float(measure.group(2))
-        elif current is not None:
-            assignment = _ASSIGNMENT.match(line)
-            if assignment and assignment.group(1).lower() in expected.get(current.label, set()):
+        assignment = _ASSIGNMENT.match(line)
+        if assignment and current is not None:
+            name, value = assignment.group(1).lower(), assignment.group(2)
+            if _NUMBER.fullmatch(value):
+                current.values[name] = float(value)
+            elif name in expected.get(current.label, set()):
                 raise SpiceError(f"{where}point {current.label}: {line.strip()!r} is not a number")
     if current is not None:
         raise SpiceError(f"{where}point {current.label} has no end mark; the run stopped early")
