@@ -3,7 +3,8 @@
 * thresh-ager delvto cross-check of {{ cell }}: gate sources against alter
 {% endblock %}
 {% block setup %}
-* delvto of each instance as the kit's device subcircuit sets it
+* delvto of each instance as the kit's device subcircuit sets it, printed to the nV
+set numdgt=12
 echo @@point kit
 {% for device in altered %}
 let delvto_{{ device.name|lower }} = @{{ device.instance }}[delvto]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, and R3-1 to R3-8 those found by the review of the first two cells once they were built. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, and R4-1 to R4-3 those found while building the trends study. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,18 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - low
      - A missing crossing stops with a message that names the edge, and max_capacitance is compared with a deck of its own at the written load.
      - tests/test_maxcap.py.
+   * - R4-1
+     - At the stacked corner after ten years, ``alter delvto`` slows a fanout-of-four clkinvkapwr_2 by 21% (rise) and 27% (fall) more than the gate sources do, and the fall delays lie 2.67% apart against the 2% bound. The bound applies to whole delays, so at the 50 mV NMOS point of tests/test_delvto.py it passes a gap of 13% in the change (9.18 ps from the gate sources against 10.35 ps from alter).
+     - medium
+     - None yet. The gate source stays the method because it moves the I-V curve rigidly, which is what a trapped-charge shift does, while the kit's mobMod = 0 cards also lower the mobility when delvto rises (the likely cause, not traced by a run). The miss stands in signoff/pending as thresh-ager:fanout-alter-delvto.
+     - tests/test_fanout.py (the report point kept as an expected failure, and a point with every input low where the two methods meet 2% and a swapped edge or a change off by a factor of 2 would not), reports/trends.md.
+   * - R4-2
+     - The stage-delay decks passed a slew in ns where the header expects its own time unit. It is right only because the kit's unit is 1 ns.
+     - low
+     - The slew is converted by the header's time unit.
+     - No test. Every header the project reads has a unit of 1 ns, so both readings give the same deck.
+   * - R4-3
+     - The ``alter delvto`` deck printed values to 7 digits, so a check of the set delvto to 1e-9 V held only for a shift that prints exactly, such as 50 mV.
+     - low
+     - The alter decks print 12 digits.
+     - tests/test_fanout.py (``test_alter_moves_the_kit_value``, with shifts such as 75.21 mV).

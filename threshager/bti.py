@@ -249,7 +249,12 @@ def exact_quantile(probability: float, width_nm: float, length_nm: float, duty: 
     high = eta * (occupied_mean + 10.0 * math.sqrt(occupied_mean) + 10.0)
     while cdf(high) < probability:
         low, high = high, 2.0 * high
-    while high - low > 1e-9 * high:
+    return bisect(cdf, probability, low, high, 1e-9 * high)
+
+
+def bisect(cdf, probability: float, low: float, high: float, width: float) -> float:
+    """The point where a rising cdf reaches probability, between low and high, to within width."""
+    while high - low > width:
         middle = 0.5 * (low + high)
         if cdf(middle) < probability:
             low = middle

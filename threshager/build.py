@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import json
 import subprocess
+import tomllib
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
@@ -16,10 +17,23 @@ from .transient import Setup
 from .paths import build, project_root
 
 SIGNOFF_CONFIG = "signoff/bti.toml"
+SIGNOFF_LIMITS = "signoff/bti.limits.toml"
 
 
 class BuildError(RuntimeError):
     pass
+
+
+def library_cells() -> list[str]:
+    """The library's cells as the specification lists them."""
+    path = project_root() / SIGNOFF_LIMITS
+    try:
+        cells_listed = tomllib.loads(path.read_text())["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise BuildError(f"{path}: no [library] cells list ({error})") from error
+    if not cells_listed or not all(isinstance(name, str) for name in cells_listed):
+        raise BuildError(f"{path}: [library] cells is not a list of cell names")
+    return list(cells_listed)
 
 
 def extracted_path(cell: str) -> Path:

@@ -7,8 +7,9 @@ import json
 import os
 import sys
 import time
+from pathlib import Path
 
-from . import build, kit as kit_module, leftout, liberty, paths, report, spice
+from . import bti, build, kit as kit_module, leftout, liberty, paths, report, spice
 from .celldata import CellData
 from .progress import Progress
 
@@ -28,10 +29,6 @@ def _library(corner: str, cells: list[CellData], command: str) -> None:
     print(f"wrote {path}")
 
 
-def _command_line() -> str:
-    return " ".join(["thresh-ager", *sys.argv[1:]])
-
-
 def command_build(args: argparse.Namespace) -> int:
     started = time.monotonic()
     workers = args.jobs or spice.default_workers()
@@ -49,12 +46,12 @@ def command_build(args: argparse.Namespace) -> int:
             kept.append(item)
     print(f"wrote {leftout.write(left_out)}")
     for corner in args.corners:
-        _library(corner, [item for item in kept if item.corner == corner], _command_line())
+        _library(corner, [item for item in kept if item.corner == corner], args.command_line)
     elapsed = time.monotonic() - started
     runs = sum(item.runs for item in data)
     transients = sum(item.transients for item in data)
     summary = {
-        "command": _command_line(),
+        "command": args.command_line,
         "cells": args.cells,
         "corners": args.corners,
         "runs": runs,
@@ -80,7 +77,7 @@ def command_netlists(args: argparse.Namespace) -> int:
 def command_liberty(args: argparse.Namespace) -> int:
     for corner in args.corners:
         cells = [CellData.from_json(build.cell_data_path(corner, cell).read_text()) for cell in args.cells]
-        _library(corner, cells, _command_line())
+        _library(corner, cells, args.command_line)
     return 0
 
 
@@ -102,6 +99,26 @@ def command_report(args: argparse.Namespace) -> int:
         raise ValueError("the report compares one fresh and one aged corner")
     print(f"wrote {report.write(args.cells, fresh[0], aged[0], args.jobs or spice.default_workers())}")
     return 0
+
+
+def command_trends(args: argparse.Namespace) -> int:
+    from . import trends, trendsreport
+
+    samples = args.samples or trends.SAMPLES
+    if samples < 2:
+        raise ValueError(f"--samples {samples}: the sigma needs at least 2 samples a point")
+    fanout_times = tuple(args.fanout_times or trendsreport.FANOUT_TIMES)
+    for time_text in fanout_times:
+        bti.parse_stress_time(time_text)
+    out = args.out or paths.project_root() / "reports"
+    workers = args.jobs or spice.default_workers()
+    study = trendsreport.run(args.command_line, build.library_cells(), BUILT_CELLS, samples, workers, fanout_times)
+    for path in trendsreport.write(study, out / "trends.md", out / "trends"):
+        print(f"wrote {path}")
+    failed = [check for check in study.checks if not check.passed]
+    for check in failed:
+        print(f"thresh-ager: the paper's statement \"{check.statement}\" does not hold: {check.finding}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -133,7 +150,17 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
     sub.set_defaults(run=command_report)
 
-    args = parser.parse_args(argv)
+    sub = commands.add_parser("trends", help="write reports/trends.md: the BTI model's trends and the corners compared")
+    sub.add_argument("-j", "--jobs", type=int, default=0, help="workers (default: the cores available)")
+    sub.add_argument("--samples", type=int, default=0, help="sampled devices a point (default: 100000)")
+    sub.add_argument("--fanout-times", nargs="+", default=None, metavar="TIME",
+                     help="stress times of the fanout-of-four delay (default: 1s 1e2s 1e4s 1e5s 1e6s 1e7s 10y)")
+    sub.add_argument("--out", type=Path, default=None, help="folder of trends.md and trends/ (default: reports)")
+    sub.set_defaults(run=command_trends)
+
+    words = sys.argv[1:] if argv is None else list(argv)
+    args = parser.parse_args(words)
+    args.command_line = " ".join(["thresh-ager", *words])
     try:
         return args.run(args)
     except (ValueError, RuntimeError, FileNotFoundError) as error:

@@ -58,18 +58,14 @@ def _stage(label: str, cell_name: str, path: Path, body: netlist.Netlist, output
     return Stage(label, cell_name, path.resolve(), nodes, f"{output.lower()}_{label}")
 
 
-def _context(body: netlist.Netlist, stages: list[Stage], slew_ns: float, load_pf: float, points: list[dict]) -> dict:
-    if not load_pf > 0:
-        raise DelvtoError(f"load {load_pf} pF must be positive")
-    kit = kit_module.find("sky130")
-    header = kit_module.read_header(kit.liberty())
-    cell, pin, output, inverting = _pin_and_output(body)
+def stimulus(header: kit_module.Header, slew_ns: float, inverting: bool,
+             settle_ns: float) -> tuple[list[str], list[dict], float]:
+    """PWL words of the header's waveform, rising at START_NS and falling one window later,
+    the delay thresholds of each output edge, and the window in ns."""
     vdd = header.vdd
-
-    # header's waveform in ns, rising at START_NS and falling one window later
-    edge = [(at * header.time_unit_s * 1e9, level) for at, level in header.edge_points(slew_ns)]
-    ramp = edge[-1][0]
-    window = ramp + SETTLE_NS
+    edge = [(at * header.time_unit_s * 1e9, level)
+            for at, level in header.edge_points(slew_ns * 1e-9 / header.time_unit_s)]
+    window = edge[-1][0] + settle_ns
     words = ["0", "0"]
     for at, level in edge:
         words += [f"{spice.number(START_NS + at)}n", spice.number(level * vdd)]
@@ -86,6 +82,16 @@ def _context(body: netlist.Netlist, stages: list[Stage], slew_ns: float, load_pf
             "input_volts": spice.number(vdd * input_pct / 100.0),
             "output_volts": spice.number(vdd * output_pct / 100.0),
         })
+    return words, edges, window
+
+
+def _context(body: netlist.Netlist, stages: list[Stage], slew_ns: float, load_pf: float, points: list[dict]) -> dict:
+    if not load_pf > 0:
+        raise DelvtoError(f"load {load_pf} pF must be positive")
+    kit = kit_module.find("sky130")
+    header = kit_module.read_header(kit.liberty())
+    cell, pin, output, inverting = _pin_and_output(body)
+    words, edges, window = stimulus(header, slew_ns, inverting, SETTLE_NS)
     return {
         "cell": body.cell,
         "pin": pin,

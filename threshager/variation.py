@@ -6,6 +6,8 @@ import math
 
 import numpy as np
 
+from . import bti
+
 MEAN_PV_MV = 0.0
 SIGMA_PV_MV = 10.0
 
@@ -48,3 +50,64 @@ def sample_process(count: int, rng: np.random.Generator,
     if int(count) != count or count < 0:
         raise ValueError(f"sample count {count} must be a whole number of at least 0")
     return rng.normal(float(mean_pv), sigma_pv, int(count))
+
+
+# exact tail of the BTI shift plus the process shift
+
+_PANEL_SHARE_OF_SIGMA = 0.25
+_MOST_PANELS = 20_000
+_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(8)
+
+
+def _normal_cdf(z: float) -> float:
+    return 0.5 * (1.0 + math.erf(z / math.sqrt(2.0)))
+
+
+def summed_cdf_function(width_nm: float, length_nm: float, duty: float, t_s: float, params=None,
+                        mean_pv: float = MEAN_PV_MV, sigma_pv: float = SIGMA_PV_MV):
+    """P(BTI shift + process shift <= z) as a function of z in mV, by numerical convolution.
+
+    The exact CDF of the compound BTI shift is integrated against the process density,
+    P(Z <= z) = integral of F_BTI(x) * phi((z - mean_pv - x) / sigma_pv) / sigma_pv over x >= 0,
+    on Gauss-Legendre panels of a quarter process sigma up to where F_BTI reaches 1 - 1e-12.
+    """
+    params = bti.DEFAULT_PARAMS if params is None else params
+    sigma_pv = _check_sigma("process sigma", sigma_pv)
+    if sigma_pv == 0:
+        raise ValueError("process sigma 0 mV leaves nothing to convolve; use the exact BTI quantile")
+    mean_pv = float(mean_pv)
+    top = bti.exact_quantile(1.0 - 1e-12, width_nm, length_nm, duty, t_s, params)
+    top = max(top, bti.step_mean_mv(width_nm, length_nm, params))
+    panels = math.ceil(top / (_PANEL_SHARE_OF_SIGMA * sigma_pv))
+    if panels > _MOST_PANELS:
+        raise ValueError(f"process sigma {sigma_pv} mV is too narrow for a {top:.3g} mV BTI tail "
+                         f"({panels} panels, at most {_MOST_PANELS})")
+    edges = np.linspace(0.0, top, panels + 1)
+    half = 0.5 * np.diff(edges)
+    centre = 0.5 * (edges[1:] + edges[:-1])
+    x = (centre[:, None] + half[:, None] * _NODES[None, :]).ravel()
+    weighted_cdf = (half[:, None] * _WEIGHTS[None, :]).ravel() * bti.exact_cdf(x, width_nm, length_nm, duty, t_s, params)
+
+    def cdf(z_mv: float) -> float:
+        offset = (float(z_mv) - mean_pv - x) / sigma_pv
+        inside = float(np.sum(weighted_cdf * np.exp(-0.5 * offset * offset))) / (sigma_pv * math.sqrt(2.0 * math.pi))
+        return inside + _normal_cdf((float(z_mv) - mean_pv - top) / sigma_pv)
+
+    cdf.top_mv = top
+    return cdf
+
+
+def summed_quantile(probability: float, width_nm: float, length_nm: float, duty: float, t_s: float, params=None,
+                    mean_pv: float = MEAN_PV_MV, sigma_pv: float = SIGMA_PV_MV) -> float:
+    """Shift in mV below which the BTI shift plus the process shift lies with the given probability."""
+    if not 0.0 < probability < 1.0:
+        raise ValueError(f"probability {probability} must lie strictly between 0 and 1")
+    cdf = summed_cdf_function(width_nm, length_nm, duty, t_s, params, mean_pv, sigma_pv)
+
+    # bracket, then bisect
+    low = float(mean_pv) - 10.0 * sigma_pv
+    high = cdf.top_mv + float(mean_pv) + 10.0 * sigma_pv
+    if not cdf(low) < probability <= cdf(high):
+        raise ValueError(f"probability {probability} lies outside the convolved CDF's range "
+                         f"[{cdf(low):.3g}, {cdf(high):.3g}]")
+    return bti.bisect(cdf, probability, low, high, 1e-6)

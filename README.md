@@ -50,6 +50,7 @@ Stress times are given as seconds or years (`1s`, `1e5s`, `10y`, a year being 3.
 | `thresh-ager liberty` | writes Liberty again from characterised cells in build/cells |
 | `thresh-ager left-out` | fails when a cell left out of a library (build/left_out.json) has no row in signoff/pending |
 | `thresh-ager report` | writes reports/first_cells.md from the build, the last sign-off run and direct runs at three points |
+| `thresh-ager trends` | writes reports/trends.md with its CSV files and plots in reports/trends/: the BTI model's mean and sigma against stress time, duty, device size and the spread of the emission times, the corners against the exact tail, the shift of every device of the built cells, and a fanout-of-four delay against stress time from ngspice |
 | `make samples` | copies the built libraries to lib/, the committed samples |
 | `make signoff` | `signoff run signoff/bti.toml` |
 
