@@ -101,8 +101,16 @@ _PANELS_PER_DECADE = 10
 _NODES, _WEIGHTS = np.polynomial.legendre.leggauss(8)
 
 
-def _normal_cdf(z: float) -> float:
+def normal_cdf(z: float) -> float:
     return 0.5 * (1.0 + math.erf(z / math.sqrt(2.0)))
+
+
+def panel_nodes(low: float, high: float, panels: int) -> tuple[np.ndarray, np.ndarray]:
+    """Nodes and weights of composite Gauss-Legendre quadrature on equal panels of [low, high]."""
+    edges = np.linspace(low, high, panels + 1)
+    half = 0.5 * (edges[1:] - edges[:-1])
+    centre = 0.5 * (edges[1:] + edges[:-1])
+    return (centre[:, None] + half[:, None] * _NODES[None, :]).ravel(), (half[:, None] * _WEIGHTS[None, :]).ravel()
 
 
 def mean_occupancy(t_s: float, duty: float, params: BtiParams = DEFAULT_PARAMS) -> float:
@@ -111,16 +119,10 @@ def mean_occupancy(t_s: float, duty: float, params: BtiParams = DEFAULT_PARAMS) 
     low, high = params.log10_tau_min, params.log10_tau_max
     mean, sd = params.log10_tau_mean, params.log10_tau_sd
 
-    # composite Gauss-Legendre in log10(tau)
-    panels = max(1, math.ceil((high - low) * _PANELS_PER_DECADE))
-    edges = np.linspace(low, high, panels + 1)
-    half = 0.5 * (edges[1:] - edges[:-1])
-    centre = 0.5 * (edges[1:] + edges[:-1])
-    x = (centre[:, None] + half[:, None] * _NODES[None, :]).ravel()
-    weight = (half[:, None] * _WEIGHTS[None, :]).ravel()
+    x, weight = panel_nodes(low, high, max(1, math.ceil((high - low) * _PANELS_PER_DECADE)))
 
     # truncated normal density, renormalised
-    mass = _normal_cdf((high - mean) / sd) - _normal_cdf((low - mean) / sd)
+    mass = normal_cdf((high - mean) / sd) - normal_cdf((low - mean) / sd)
     density = np.exp(-0.5 * ((x - mean) / sd) ** 2) / (sd * math.sqrt(2.0 * math.pi) * mass)
 
     return float(np.sum(weight * density * _occupancy(t_s, duty, 10.0 ** x, params)))

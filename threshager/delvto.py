@@ -58,13 +58,18 @@ def _stage(label: str, cell_name: str, path: Path, body: netlist.Netlist, output
     return Stage(label, cell_name, path.resolve(), nodes, f"{output.lower()}_{label}")
 
 
+def library_slew(header: kit_module.Header, slew_ns: float) -> float:
+    """A slew in ns in the header's own time unit."""
+    return slew_ns * 1e-9 / header.time_unit_s
+
+
 def stimulus(header: kit_module.Header, slew_ns: float, inverting: bool,
              settle_ns: float) -> tuple[list[str], list[dict], float]:
     """PWL words of the header's waveform, rising at START_NS and falling one window later,
     the delay thresholds of each output edge, and the window in ns."""
     vdd = header.vdd
     edge = [(at * header.time_unit_s * 1e9, level)
-            for at, level in header.edge_points(slew_ns * 1e-9 / header.time_unit_s)]
+            for at, level in header.edge_points(library_slew(header, slew_ns))]
     window = edge[-1][0] + settle_ns
     words = ["0", "0"]
     for at, level in edge:

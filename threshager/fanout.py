@@ -6,7 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import build, cells, corners, kit as kit_module, modelheader, netlist, spice
-from .delvto import OPTIONS, START_NS, STEP_NS, Delays, DelvtoError, _pin_and_output, delvto_change_v, instance, stimulus
+from .delvto import (OPTIONS, START_NS, STEP_NS, Delays, DelvtoError, _pin_and_output, delvto_change_v, instance,
+                     library_slew, stimulus)
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 SLEW_NS = 0.1
@@ -41,7 +42,7 @@ def _checked(corner_name: str, cell: str, slew_ns: float) -> corners.Corner:
         raise FanoutError(f"slew {slew_ns} ns must be positive")
     header = kit_module.read_header(kit_module.find("sky130").liberty())
     try:
-        header.edge_points(_library_slew(header, slew_ns))
+        header.edge_points(library_slew(header, slew_ns))
     except kit_module.KitError as error:
         raise FanoutError(f"slew {slew_ns} ns: {error}") from error
 
@@ -55,10 +56,6 @@ def _describe(body: netlist.Netlist) -> tuple[cells.Cell, str, str, bool]:
         return _pin_and_output(body)
     except DelvtoError as error:
         raise FanoutError(f"{error}, so it has no fanout-of-four stage") from error
-
-
-def _library_slew(header: kit_module.Header, slew_ns: float) -> float:
-    return slew_ns * 1e-9 / header.time_unit_s
 
 
 def _corner_netlist(cell: str, corner: corners.Corner) -> Path:
@@ -129,15 +126,17 @@ def _timing(values: dict[str, float]) -> Timing:
 
 # runs
 
-def timing(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS) -> Timing:
-    """Delays and 20-80 transitions in ps of the cell under test, on the corner's written netlist."""
-    corner = _checked(corner_name, cell, slew_ns)
+def _run(corner: corners.Corner, cell: str, slew_ns: float, label: str, driver: bool = True) -> dict[str, float]:
     path = _corner_netlist(cell, corner)
     body = netlist.read(path, cell)
-    deck = spice.render("fanout.sp.j2", **_context(body, path, slew_ns, [{"label": "delays"}]))
-    job = spice.Job(f"fanout_{cell}", deck, {"delays": MEASURES})
-    result = spice.run_job(job, build.runs_folder("fanout", corner.name))
-    return _timing(result.points["delays"].values)
+    deck = spice.render("fanout.sp.j2", **_context(body, path, slew_ns, [{"label": "delays"}], driver))
+    job = spice.Job(f"{label}_{cell}", deck, {"delays": MEASURES})
+    return spice.run_job(job, build.runs_folder("fanout", corner.name)).points["delays"].values
+
+
+def timing(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS) -> Timing:
+    """Delays and 20-80 transitions in ps of the cell under test, on the corner's written netlist."""
+    return _timing(_run(_checked(corner_name, cell, slew_ns), cell, slew_ns, "fanout"))
 
 
 def delays(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS) -> Delays:
@@ -151,16 +150,11 @@ def ramp_delays(corner_name: str, transition: Delays, cell: str = CELL) -> Delay
     Each edge of the input takes the 20-80 time that the same edge has at the output of the
     cell under test, which in the fanout-of-four circuit is also what its driver gives it.
     """
-    corner = _checked(corner_name, cell, transition.rise_ps / 1000.0)
-    _checked(corner_name, cell, transition.fall_ps / 1000.0)
-    path = _corner_netlist(cell, corner)
-    body = netlist.read(path, cell)
     found = {}
     for edge, input_edge in (("rise", "fall"), ("fall", "rise")):
         slew_ns = getattr(transition, f"{input_edge}_ps") / 1000.0
-        deck = spice.render("fanout.sp.j2", **_context(body, path, slew_ns, [{"label": "delays"}], driver=False))
-        job = spice.Job(f"fanout_ramp_{edge}_{cell}", deck, {"delays": MEASURES})
-        found[edge] = spice.run_job(job, build.runs_folder("fanout", corner.name)).points["delays"].values[f"dut_{edge}"]
+        corner = _checked(corner_name, cell, slew_ns)
+        found[edge] = _run(corner, cell, slew_ns, f"fanout_ramp_{edge}", driver=False)[f"dut_{edge}"]
     return Delays(found["rise"] * 1e12, found["fall"] * 1e12)
 
 
@@ -168,9 +162,14 @@ def _change(aged: Delays, fresh: Delays) -> dict[str, float]:
     return {"rise_ps": aged.rise_ps - fresh.rise_ps, "fall_ps": aged.fall_ps - fresh.fall_ps}
 
 
-def alter_check(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS) -> dict:
-    """Gate-source delays at a corner against the fresh netlist with every delvto altered by the corner's shifts."""
-    gate_source = delays(corner_name, cell, slew_ns)
+def alter_check(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS,
+                gate_source: Delays | None = None) -> dict:
+    """Gate-source delays at a corner against the fresh netlist with every delvto altered by the corner's shifts.
+
+    The gate-source delays are run here unless a caller that has just run them passes them in.
+    """
+    if gate_source is None:
+        gate_source = delays(corner_name, cell, slew_ns)
     fresh_path = build.corner_netlist_path(kit_module.FRESH_CORNER, cell)
     fresh = netlist.read(fresh_path, cell)
     shifts = build.corner_shifts(cell, corner_name)

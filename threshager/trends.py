@@ -66,11 +66,11 @@ class MomentPoint:
 
 def evaluate(point: MomentPoint, count: int) -> MomentPoint:
     """Exact moments and those of count sampled devices, with the standard error of each sampled figure."""
+    if count < 2:
+        raise TrendError(f"{count} samples give no standard deviation")
     mean, sigma = bti.moments(point.width_nm, point.length_nm, point.duty, point.time_s, point.params)
     shifts = bti.sample(point.width_nm, point.length_nm, point.duty, point.time_s, count,
                         np.random.default_rng(point.seed), point.params)
-    if count < 2:
-        raise TrendError(f"{count} samples give no standard deviation")
     sampled_mean = float(shifts.mean())
     sampled_sigma = float(shifts.std(ddof=1))
 

@@ -57,13 +57,14 @@ def run(command: str, cells: list[str], built_cells: list[str], samples: int, wo
     names = [kit_module.FRESH_CORNER] + [fanout_corner(time, statistic)
                                          for time in fanout_times for statistic in FANOUT_STATISTICS]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(fanout.delays, name) for name in names}
-        delays = {name: future.result() for name, future in futures.items()}
+        futures = {name: pool.submit(fanout.timing, name) for name in names}
+        timings = {name: future.result() for name, future in futures.items()}
+    delays = {name: timing.delay for name, timing in timings.items()}
 
-    # after the delays, since these run the same corners' landing tests and decks in the same folders
-    fresh_timing = fanout.timing(kit_module.FRESH_CORNER)
+    # after the pool, since these runs share the corners' run folders
+    fresh_timing = timings[kit_module.FRESH_CORNER]
     ramp = fanout.ramp_delays(kit_module.FRESH_CORNER, fresh_timing.transition)
-    alter = fanout.alter_check(ALTER_CORNER)
+    alter = fanout.alter_check(ALTER_CORNER, gate_source=delays.get(ALTER_CORNER))
     return Study(command, samples, workers, cells, built_cells, sizes, moments, checks, tails, devices,
                  tuple(fanout_times), delays, fresh_timing, ramp, alter)
 

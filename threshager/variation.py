@@ -56,16 +56,12 @@ def sample_process(count: int, rng: np.random.Generator,
 
 _PANEL_SHARE_OF_SIGMA = 0.25
 _MOST_PANELS = 20_000
-_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(8)
 
 
-def _normal_cdf(z: float) -> float:
-    return 0.5 * (1.0 + math.erf(z / math.sqrt(2.0)))
-
-
-def summed_cdf_function(width_nm: float, length_nm: float, duty: float, t_s: float, params=None,
-                        mean_pv: float = MEAN_PV_MV, sigma_pv: float = SIGMA_PV_MV):
-    """P(BTI shift + process shift <= z) as a function of z in mV, by numerical convolution.
+def _summed_cdf(width_nm: float, length_nm: float, duty: float, t_s: float, params=None,
+                mean_pv: float = MEAN_PV_MV, sigma_pv: float = SIGMA_PV_MV):
+    """P(BTI shift + process shift <= z) as a function of z in mV, by numerical convolution, and the
+    BTI shift in mV beyond which its CDF counts as 1.
 
     The exact CDF of the compound BTI shift is integrated against the process density,
     P(Z <= z) = integral of F_BTI(x) * phi((z - mean_pv - x) / sigma_pv) / sigma_pv over x >= 0,
@@ -82,19 +78,15 @@ def summed_cdf_function(width_nm: float, length_nm: float, duty: float, t_s: flo
     if panels > _MOST_PANELS:
         raise ValueError(f"process sigma {sigma_pv} mV is too narrow for a {top:.3g} mV BTI tail "
                          f"({panels} panels, at most {_MOST_PANELS})")
-    edges = np.linspace(0.0, top, panels + 1)
-    half = 0.5 * np.diff(edges)
-    centre = 0.5 * (edges[1:] + edges[:-1])
-    x = (centre[:, None] + half[:, None] * _NODES[None, :]).ravel()
-    weighted_cdf = (half[:, None] * _WEIGHTS[None, :]).ravel() * bti.exact_cdf(x, width_nm, length_nm, duty, t_s, params)
+    x, weight = bti.panel_nodes(0.0, top, panels)
+    weighted_cdf = weight * bti.exact_cdf(x, width_nm, length_nm, duty, t_s, params)
 
     def cdf(z_mv: float) -> float:
         offset = (float(z_mv) - mean_pv - x) / sigma_pv
         inside = float(np.sum(weighted_cdf * np.exp(-0.5 * offset * offset))) / (sigma_pv * math.sqrt(2.0 * math.pi))
-        return inside + _normal_cdf((float(z_mv) - mean_pv - top) / sigma_pv)
+        return inside + bti.normal_cdf((float(z_mv) - mean_pv - top) / sigma_pv)
 
-    cdf.top_mv = top
-    return cdf
+    return cdf, top
 
 
 def summed_quantile(probability: float, width_nm: float, length_nm: float, duty: float, t_s: float, params=None,
@@ -102,11 +94,11 @@ def summed_quantile(probability: float, width_nm: float, length_nm: float, duty:
     """Shift in mV below which the BTI shift plus the process shift lies with the given probability."""
     if not 0.0 < probability < 1.0:
         raise ValueError(f"probability {probability} must lie strictly between 0 and 1")
-    cdf = summed_cdf_function(width_nm, length_nm, duty, t_s, params, mean_pv, sigma_pv)
+    cdf, top = _summed_cdf(width_nm, length_nm, duty, t_s, params, mean_pv, sigma_pv)
 
     # bracket, then bisect
     low = float(mean_pv) - 10.0 * sigma_pv
-    high = cdf.top_mv + float(mean_pv) + 10.0 * sigma_pv
+    high = top + float(mean_pv) + 10.0 * sigma_pv
     if not cdf(low) < probability <= cdf(high):
         raise ValueError(f"probability {probability} lies outside the convolved CDF's range "
                          f"[{cdf(low):.3g}, {cdf(high):.3g}]")
