@@ -1,5 +1,4 @@
 PYTHON ?= python3
-CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_10y_in50_summed
 LIBS := $(foreach corner,$(CORNERS),build/lib/bti_$(corner).lib)
 SOURCES := $(wildcard threshager/*.py threshager/*.toml decks/*.j2) pyproject.toml
@@ -15,7 +14,7 @@ build/.installed: $(SOURCES)
 build: $(LIBS)
 
 $(LIBS) &: build/.installed
-	thresh-ager build --cells $(CELLS) --corners $(CORNERS)
+	thresh-ager build --corners $(CORNERS)
 
 test: build
 	thresh-ager left-out

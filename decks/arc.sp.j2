@@ -24,6 +24,12 @@ Vin {{ pin|lower }} 0 PWL({{ pwl }})
 
 Xdut {{ ports|join(' ')|lower }} {{ cell }}
 Cload {{ load_node }} 0 {cl}
+{% if nodeset %}
+
+* the level the latch holds at the start
+.nodeset{% for node, volts in nodeset %} v({{ node }})={{ volts }}{% endfor %}
+
+{% endif %}
 
 .control
 set num_threads=1

@@ -14,6 +14,12 @@ Vin_{{ pin }} {{ pin|lower }} 0 0
 {% endfor %}
 
 Xdut {{ ports|join(' ')|lower }} {{ cell }}
+{% if nodeset %}
+
+* the latch state to hold
+.nodeset{% for node, volts in nodeset %} v({{ node }})={{ volts }}{% endfor %}
+
+{% endif %}
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, and R4-1 to R4-3 those found while building the trends study. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, and R5-1 to R5-6 those found while characterising the remaining four cells. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - A latch setup probe with D too late leaves Q low, its crossing measure fails and the rule that a failed measure stops the job ends the bisection at the first failing probe.
      - high
      - Probes are judged by the output voltage at a fixed time after the closing edge. A deck declares the measures that may be absent, and any other failed measure stops the job.
-     - The declared-absent rule: tests/test_spice.py (``test_measures_by_point``, ``test_failed_measure_outside_the_optional_list_stops``). The bisection itself comes with the latch, pending as ``bti:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/*``.
+     - tests/test_spice.py (``test_measures_by_point``, ``test_failed_measure_outside_the_optional_list_stops``); tests/test_constraint.py (a missing crossing judges a fail without stopping, a failed required measure stops, the fresh latch's setup and hold pass at the value and fail 30% short); the [[fault]] ``crossing_required``, whose patch makes the crossing required and stops the bisection; the confirmation round of every build, which probes each value 30% short (reports/first_cells.md, section "Latch constraints"); signoff's arcs check of the setup, hold and pulse width at one grid point. The definitions are in doc/constraints.rst.
    * - DR2
      - The aging is smaller than the bounds meant to check it, so a calculator with no aging or double aging passes a 10% period bound and a 1 ps sigma bound.
      - high
@@ -26,7 +26,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - A plain operating point of the latch with SLEEP_B low follows D, so the held states never appear in the stress map or in leakage.
      - high
      - Each stored state is forced with ``.nodeset`` and the map fails when the operating point does not show the requested Q.
-     - Not built yet: the latch, ``bti:liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/*``. The map's output check against the function already stands: tests/test_stress.py (``test_output_against_its_function``).
+     - tests/test_latch.py (every held state shows its level, the leakage follows the held level and not D, swapped storage levels fail the operating point and a transient, hand duties of two latch devices); tests/test_constraint.py (a pulse-width probe whose state is not held stops); tests/cases/hand_shifts.toml with every latch device; the [[fault]] ``held_state_without_nodeset``.
    * - DR4
      - A parked ring of buffers holds every node at one level, and an assumed alternation marks the wrong devices.
      - medium
@@ -41,7 +41,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - The planned transient count overran the budgets, and a 3 ns window cuts off a 1.5 ns edge into 0.15 pF.
      - high
      - Each deck's window is sized from the output transition expected at its load and grown once when the output has not settled. The sub-grid and group dropping belong to the aging model.
-     - tests/test_characterise.py (``test_window_grows_once``, ``test_window_that_stays_short_stops``, ``test_slow_edge_into_a_heavy_load_fits_its_window``, which sizes the window from the product's own estimate); the run count of the CI sample in reports/first_cells.md. The sub-grid: ``thresh-ager:aging-model``.
+     - tests/test_characterise.py (``test_window_grows_once``, ``test_window_that_stays_short_stops``, ``test_slow_edge_into_a_heavy_load_fits_its_window``, which sizes the window from the product's own estimate); the run counts and times of the six cells on 8 and on 2 workers against the budgets in reports/first_cells.md. The sub-grid: ``thresh-ager:aging-model``.
    * - DR7
      - Model data of the latch reaches 516 kB of JSON. The figure is the count of the architecture's design review (finding DR7, 25,480 numbers), not a run of the project.
      - medium
@@ -70,8 +70,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R2-1
      - Aged libraries would repeat the fresh setup, hold and minimum pulse width of the latch, because the aging model holds delay and slew only and the SDF carries IOPATH delays only.
      - high
-     - Constraint bisections run on each aged latch netlist, written to the aged Liberty and as SDF timing checks, and compared with direct runs at unseen points. Not simulated here, since the latch is not built.
-     - Not built yet: the rule stands in the pending rows of the latch and of ``thresh-ager:sdf``.
+     - Constraint bisections run on each aged latch netlist, written to the aged Liberty and as SDF timing checks, and compared with direct runs at unseen points. The aged Liberty is built: its setup, hold and pulse width are bisected on the aged latch netlist itself.
+     - reports/first_cells.md (section "Latch constraints", fresh against aged). The SDF checks and the comparison at unseen stresses stand in ``thresh-ager:sdf``.
    * - R2-2
      - A time unit or process sigma wrong in code that the ring and the calculator share passes both comparisons, and a hand case at ten years passes because the occupancy has saturated.
      - high
@@ -80,7 +80,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R2-3
      - An arc whose fresh delay passes through zero keeps a zero aged delay when the model stores relative changes, whatever the shift.
      - high
-     - Each group's delay change is stored in ps and added to the fresh delay; relative changes are kept for slew only. Not simulated here, since isobufsrc_4 and the aging model are not built.
+     - Each group's delay change is stored in ps and added to the fresh delay; relative changes are kept for slew only. isobufsrc_4 is now characterised, and its least fresh delay on the grid is 14.8 ps (SLEEP to X falling at 10 ps, from ``thresh-ager build -j 8``), so the case does not arise inside the table. The model is not built.
      - Not built yet: the rule stands in ``thresh-ager:aging-model``.
    * - R2-4
      - The plan lets a class of arcs take up to twice the bound, so a missed arc could ship.
@@ -142,3 +142,33 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - low
      - The alter decks print 12 digits.
      - tests/test_fanout.py (``test_alter_moves_the_kit_value``, with shifts such as 75.21 mV).
+   * - R5-1
+     - clkbufkapwr_8 does not reach the 1.5 ns transition within the 1.6 pF of the max_capacitance sweep, and the build stopped.
+     - medium
+     - The sweep doubles its last load, at most three times, until the slowest edge reaches the target. clkbufkapwr_8 gets 1.13 pF.
+     - tests/test_maxcap.py (a made-up driver found after two doublings, one just inside the third and one just past it).
+   * - R5-2
+     - A latch that opens on a falling edge of its enable gets no enable arc at all, silently, because every stimulus starts with its pin low.
+     - low
+     - Such a latch is refused with a message. No cell of the library has one.
+     - tests/test_latch.py (``test_a_latch_that_opens_on_a_falling_edge_is_refused``).
+   * - R5-3
+     - The hand-shift table compared netlists to 0.05 mV, and the latch's X0 and X1 lie 0.022 mV apart at ten years and input duty 0.5, so a swap of their gate sources passed.
+     - medium
+     - The tolerance is 0.01 mV, above the largest rounding seen (0.0019 mV), and a swap of X0 and X1 is among the mutations that must fail.
+     - tests/test_hand_shifts.py.
+   * - R5-4
+     - Yosys maps a latch group with a clear or preset on a pin the cell lacks, with one state name, or two latch groups in one cell, without a word. A group whose enable and data_in are swapped maps as well, and nothing in the library shows it.
+     - medium
+     - synth/check_mapped.py refuses the first three forms. The swapped pins are not caught by the mapping check. The written group comes from cells.toml, and signoff's logic check simulates the latch against it.
+     - tests/test_synth.py (garbled latch groups). The swapped case has no test of its own.
+   * - R5-5
+     - ngspice ignores a ``.nodeset`` on a node that does not exist with only a warning, so a wrong storage node name would run from whatever state the operating point finds.
+     - medium
+     - Every transient and probe that starts from a held level measures Q before its first edge and stops when Q is not at that level.
+     - tests/test_constraint.py (``unknown_nodes``), tests/test_latch.py (``test_transient_whose_latch_does_not_hold_its_level_fails``).
+   * - R5-6
+     - signoff compares setup, hold and pulse width only roughly, so a tighter bound on them is the project's own to show.
+     - medium
+     - Each bisection ends within 0.73 ps, and every value is probed again 30% short of it in the same build and must fail there. A point where 30% of the value lies within twice the resolution is recorded as not judged.
+     - The confirmations in reports/first_cells.md; tests/test_constraint.py.

@@ -35,6 +35,8 @@ GATES = {
 # abc -liberty refuses a library with fewer classes than this
 LIBERTY_CLASSES = 3
 SEQUENTIAL_GROUPS = {"ff", "latch", "ff_bank", "latch_bank", "statetable"}
+# the groups dfflibmap maps onto
+STORAGE_GROUPS = {"ff", "latch"}
 
 
 class CheckError(Exception):
@@ -48,6 +50,7 @@ class Cell:
     inputs: list
     functions: dict
     sequential: bool
+    storage: str = ""
 
     @property
     def combinational(self):
@@ -59,6 +62,37 @@ class Cell:
         return tuple(function(dict(zip(order, values))) for values in itertools.product((0, 1), repeat=len(order)))
 
 
+def check_inputs(label, text, inputs):
+    try:
+        function = logic.parse(text)
+    except logic.FunctionError as error:
+        raise CheckError(f"{label}: {error}") from None
+    outside = [name for name in function.inputs if name not in inputs]
+    if outside:
+        raise CheckError(f'{label}: "{text}" uses {", ".join(outside)}, which is not an input pin')
+
+
+def latch_states(cell, latch, inputs):
+    """State names of a latch group, once its pin expressions are checked."""
+    label = f"cell {cell} latch ({', '.join(latch.args)})"
+    if len(latch.args) != 2 or not all(latch.args):
+        raise CheckError(f"{label}: needs two state names, found {len(latch.args)}")
+
+    # Liberty asks for enable and data_in as a pair. A latch with neither is an SR latch.
+    present = [name for name in ("enable", "data_in") if name in latch.attributes]
+    if len(present) == 1:
+        missing = "data_in" if present == ["enable"] else "enable"
+        raise CheckError(f"{label} has {present[0]} but no {missing}")
+    if not present and not any(name in latch.attributes for name in ("clear", "preset")):
+        raise CheckError(f"{label} has no enable, data_in, clear or preset")
+
+    # Yosys ignores a clear or preset on a pin the cell lacks and maps the cell as a plain latch
+    for name in ("enable", "data_in", "clear", "preset"):
+        if name in latch.attributes:
+            check_inputs(f"{label} {name}", str(latch.attributes[name]), inputs)
+    return list(latch.args)
+
+
 def read_cells(liberty):
     try:
         library = libparse.parse(liberty.read_text(errors="replace"))
@@ -68,6 +102,14 @@ def read_cells(liberty):
     for group in library.find("cell"):
         inputs = [pin.name for pin in group.find("pin") if pin.attributes.get("direction") == "input"]
         sequential = any(child.kind in SEQUENTIAL_GROUPS for child in group.groups)
+        storage = [child for child in group.groups if child.kind in STORAGE_GROUPS]
+        if len(storage) > 1:
+            kinds = ", ".join(child.kind for child in storage)
+            raise CheckError(f"cell {group.name} has {len(storage)} storage groups ({kinds}), Liberty allows one")
+        states = []
+        for latch in group.find("latch"):
+            states = latch_states(group.name, latch, inputs)
+
         functions = {}
         for pin in group.find("pin"):
             if pin.attributes.get("direction") != "output" or "function" not in pin.attributes:
@@ -77,11 +119,14 @@ def read_cells(liberty):
                 function = logic.parse(text)
             except logic.FunctionError as error:
                 raise CheckError(f"cell {group.name} pin {pin.name}: {error}") from None
-            outside = [name for name in function.inputs if name not in inputs]
-            if outside and not sequential:
+            outside = [name for name in function.inputs if name not in inputs + states]
+            if outside and (states or not sequential):
+                kind = "neither an input pin nor a latch state" if states else "not an input pin"
                 raise CheckError(f'cell {group.name} pin {pin.name}: function "{text}" uses '
-                                 f"{', '.join(outside)}, which is not an input pin")
+                                 f"{', '.join(outside)}, which is {kind}")
             functions[pin.name] = function
+        if states and not any(set(states) & set(function.inputs) for function in functions.values()):
+            raise CheckError(f"cell {group.name}: no output pin reads latch state {' or '.join(states)}")
         # a cell without an area would win every smallest-cell pick, so it is refused
         if "area" not in group.attributes:
             raise CheckError(f"cell {group.name} has no area")
@@ -91,7 +136,7 @@ def read_cells(liberty):
             raise CheckError(f"cell {group.name}: area {group.attributes['area']!r} is not a number") from None
         if not (math.isfinite(area) and area >= 0):
             raise CheckError(f"cell {group.name}: area {group.attributes['area']!r} is not a non-negative number")
-        cells.append(Cell(group.name, area, inputs, functions, sequential))
+        cells.append(Cell(group.name, area, inputs, functions, sequential, storage[0].kind if storage else ""))
     return cells
 
 
@@ -193,6 +238,14 @@ def check(liberty, yosys, abc):
     try:
         notes = abc_notes(liberty, folder, abc)
         extra, route = choose_route(library, folder)
+
+        # dfflibmap stops Yosys when the library has no flip-flop or latch at
+        # all, so it is skipped and the latches it would map are reported below
+        storage = sorted(cell.name for cell in library if cell.storage)
+        latches = sorted(cell.name for cell in library if cell.storage == "latch")
+        extra["THRESHAGER_DFFLIBMAP"] = "1" if storage else "0"
+        route.append(f"dfflibmap: {', '.join(storage)}" if storage
+                     else "dfflibmap: skipped, no flip-flop or latch cell")
         run, output = run_yosys(liberty, folder, yosys, extra)
         problems = [f"Yosys exited with {run.returncode}"] if run.returncode else []
 
@@ -211,6 +264,11 @@ def check(liberty, yosys, abc):
         if foreign:
             listed = ", ".join(f"{name} ({count})" for name, count in sorted(foreign.items()))
             problems.append(f"cells not in the library: {listed}")
+        left = {name: count for name, count in foreign.items() if name.startswith("$_DLATCH")}
+        if left:
+            listed = ", ".join(f"{name} ({count})" for name, count in sorted(left.items()))
+            reason = "" if latches else ", the library has no latch cell"
+            problems.append(f"design latches not mapped: {listed}{reason}")
         if not counts:
             problems.append("the mapped design has no cell")
         return problems, counts, notes, route

@@ -14,13 +14,21 @@ set here [file dirname [file normalize [info script]]]
 set stem [file rootname $netlist]
 
 read_liberty -lib $liberty
+
+# the held bits are latches on purpose
+logger -nowarn {Latch inferred for signal `\\iso_clamp\.\\held'}
 read_verilog [file join $here design.v]
 synth -flatten -top iso_clamp
 
-# generic netlist, read back when abc stops
+# generic netlist, read back when a later step stops
 write_json $stem.premap.json
 
-dfflibmap -liberty $liberty
+if {![info exists ::env(THRESHAGER_DFFLIBMAP)] || $::env(THRESHAGER_DFFLIBMAP)} {
+    dfflibmap -liberty $liberty
+    # one inverter for all latch enables, where dfflibmap adds one per latch
+    opt_merge
+    write_json $stem.premap.json
+}
 if {[info exists ::env(THRESHAGER_TECHMAP)]} {
     # plain gates, then each gate onto its library cell
     if {$::env(THRESHAGER_GATES) ne ""} {

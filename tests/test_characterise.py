@@ -1,8 +1,7 @@
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 
-from threshager import build, celldata, cells, delay, kit, maxcap, modelheader, netlist, transient
+import setups
+from threshager import build, celldata, delay, maxcap, transient
 from threshager.transient import CharacterisationError, Stimulus
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -27,15 +26,7 @@ def test_slowest_side_state_refuses_bad_input():
 
 @pytest.fixture(scope="module")
 def setup(tmp_path_factory):
-    build.extract([INVERTER])
-    found = kit.find()
-    header = kit.read_header(found.liberty())
-    path = build.extracted_path(INVERTER)
-    body = netlist.read(path, INVERTER)
-    pool = ThreadPoolExecutor(1)
-    yield transient.Setup(found, header, body, path, cells.describe(body), "tt_025C_1v80",
-                          tmp_path_factory.mktemp("runs"), pool, modelheader.header(found))
-    pool.shutdown()
+    yield from setups.extracted(INVERTER, tmp_path_factory.mktemp("runs"))
 
 
 CROSSED = {"d1": 1e-10, "t1": 1e-10, "d2": 1e-10, "t2": 1e-10}

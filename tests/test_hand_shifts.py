@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 import re
@@ -20,9 +21,10 @@ UNBUILT = [corner for corner in CORNERS if corner != BUILT]
 
 # The netlist holds each gate source to 0.1 uV and the four-digit occupancy leaves at most
 # 0.002 mV of rounding in a hand value. The closest pair of devices of different duty in one
-# netlist (inputiso0p_1 X3 and X6 at ten years, input duty 0.5) is 0.275 mV apart, and 1% of
-# the smallest shift (30.19 mV) is 0.30 mV, so 0.05 mV separates both from rounding.
-TOLERANCE_MV = 0.05
+# netlist is inputisolatch_1 X0 and X1 at ten years and input duty 0.5, only 0.022 mV apart
+# because X1's smaller area widens its sigma by nearly as much as its lower duty takes off its
+# mean. 1% of the smallest shift (30.19 mV) is 0.30 mV, so 0.01 mV separates both from rounding.
+TOLERANCE_MV = 0.01
 
 GATE_SOURCE = re.compile(r"Vbti_(\S+) bti_\1_g (\S+) DC (\S+)")
 
@@ -135,17 +137,63 @@ def test_summed_arithmetic(key):
     assert entry["summed_mv"] == pytest.approx(mean + 3.0 * math.sqrt(sigma2 + 10.0**2), abs=1e-4)
 
 
-def vector_weight(vector: str, inputs: list[str], input_duty: float) -> float:
+def level_weight(level: str, input_duty: float) -> float:
+    return input_duty if level == "1" else 1.0 - input_duty
+
+
+def vector_weight(vector: str, cell: dict, input_duty: float) -> float:
+    """Weight of an input vector, or of a latch state that also gives the level of its output."""
+    inputs = cell["inputs"]
+    latch = cell.get("latch")
+    pins = inputs + [latch["output"]] if latch else inputs
     levels = dict(item.split("=") for item in vector.split())
-    assert sorted(levels) == sorted(inputs), f"vector {vector!r} does not set exactly {inputs}"
-    return math.prod(input_duty if levels[pin] == "1" else 1.0 - input_duty for pin in inputs)
+    assert sorted(levels) == sorted(pins), f"vector {vector!r} does not set exactly {pins}"
+    weight = math.prod(level_weight(levels[pin], input_duty) for pin in inputs)
+    if not latch:
+        return weight
+
+    # a held output is the data level at the last closing edge, so it is high with the data's own duty
+    stored = levels[latch["output"]]
+    if levels[latch["enable"]] == "1":
+        assert stored == levels[latch["data"]], f"transparent state {vector!r} shows a level other than its data"
+        return weight
+    return weight * level_weight(stored, input_duty)
+
+
+def latch_states(cell: dict) -> list[str]:
+    latch = cell["latch"]
+    states = []
+    for levels in itertools.product("01", repeat=len(cell["inputs"])):
+        vector = dict(zip(cell["inputs"], levels))
+        stored_levels = ("0", "1") if vector[latch["enable"]] == "0" else (vector[latch["data"]],)
+        for stored in stored_levels:
+            states.append(" ".join(f"{pin}={level}" for pin, level in vector.items()) + f" {latch['output']}={stored}")
+    return states
+
+
+@pytest.mark.parametrize("cell", sorted(name for name, cell in CELLS.items() if "latch" in cell))
+def test_latch_weights(cell):
+    table = CELLS[cell]
+    states = latch_states(table)
+    assert len(states) == 6
+    for input_duty in HAND["input_duties"]:
+        assert sum(vector_weight(state, table, input_duty) for state in states) == pytest.approx(1.0, abs=1e-12)
+
+    for device in table["device"]:
+        assert set(device["stressed"]) <= set(states), device["name"]
+
+    # a transparent state whose output differs from its data is refused
+    latch = table["latch"]
+    wrong = f"{latch['data']}=0 {latch['enable']}=1 {latch['output']}=1"
+    with pytest.raises(AssertionError, match="transparent state"):
+        vector_weight(wrong, table, 0.5)
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_device_table(cell):
     extracted = extracted_devices(cell)
     table = CELLS[cell]
-    assert [device["name"] for device in table["device"]] == sorted(extracted)
+    assert sorted(device["name"] for device in table["device"]) == sorted(extracted)
 
     for device in table["device"]:
         found = extracted[device["name"]]
@@ -154,7 +202,7 @@ def test_device_table(cell):
         # duty from the listed stressing vectors, and shifts from the summed entries
         area = device["width_nm"] * device["length_nm"]
         for index, input_duty in enumerate(HAND["input_duties"]):
-            duty = sum(vector_weight(vector, table["inputs"], input_duty) for vector in device["stressed"])
+            duty = sum(vector_weight(vector, table, input_duty) for vector in device["stressed"])
             assert device["duty"][index] == pytest.approx(duty, abs=1e-12), device["name"]
             for time in HAND["times"]:
                 entry = SUMMED[(area, device["duty"][index], time)]
@@ -204,6 +252,7 @@ MUTATIONS = {
     ),
     "X1 up 1%": ("sky130_fd_sc_hd__lpflow_inputiso0p_1", lambda s: raised(s, "X1", 1.01)),
     "clkinv X0 up 1%": ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", lambda s: raised(s, "X0", 1.01)),
+    "swap X0 and X1": ("sky130_fd_sc_hd__lpflow_inputisolatch_1", lambda s: swapped(s, "X0", "X1")),
 }
 
 

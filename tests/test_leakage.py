@@ -11,9 +11,13 @@ ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 VDD = 1.8
 
 # our own testbench: ports in subcircuit order, supplies at their rails, inputs held for 1 us
+BUFFER = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"
+SOURCE = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 PORTS = {
     INVERTER: ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"],
     ISOLATION: ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"],
+    BUFFER: ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "X"],
+    SOURCE: ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"],
 }
 RAILS = {"KAPWR": VDD, "VPWR": VDD, "VPB": VDD, "VGND": 0.0, "VNB": 0.0}
 HELD = """\
@@ -66,6 +70,9 @@ def test_leakage_is_positive(points, cell):
     (INVERTER, {"A": 0}),
     (INVERTER, {"A": 1}),
     (ISOLATION, {"A": 1, "SLEEP": 0}),
+    (BUFFER, {"A": 0}),
+    # 23 times the kit's figure for this state, so it gets a second simulation of its own
+    (SOURCE, {"A": 0, "SLEEP": 1}),
 ])
 def test_held_transient_gives_the_operating_point_leakage(points, cell, levels, tmp_path):
     # The transient starts from the same DC solution and nothing moves, so only the solver's

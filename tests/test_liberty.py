@@ -93,3 +93,89 @@ def test_pull_up_reaching_no_rail_is_refused():
     body = netlist.parse((CASES / "netlist_two_rails.spice").read_text(), "case_rails")
     with pytest.raises(cells.CellError, match="none"):
         cells.feeding_rail(body, "A", ["RAIL_A"])
+
+
+# the four cells of issue 4: isolation pins, the latch group and its constraints
+
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+LIBRARY = [INVERTER, ISOLATION, "sky130_fd_sc_hd__lpflow_inputiso1n_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4",
+           "sky130_fd_sc_hd__lpflow_clkbufkapwr_8", LATCH]
+
+
+@pytest.fixture(scope="module")
+def library(header):
+    data = {cell: CellData.from_json(build.cell_data_path(FRESH, cell).read_text()) for cell in LIBRARY}
+    return data, libparse.parse(liberty.write(list(data.values()), header, FRESH, "thresh-ager build"))
+
+
+@pytest.mark.parametrize("cell, enable, data", [
+    (ISOLATION, "SLEEP", "A"),
+    ("sky130_fd_sc_hd__lpflow_inputiso1n_1", "SLEEP_B", "A"),
+    ("sky130_fd_sc_hd__lpflow_isobufsrc_4", "SLEEP", "A"),
+    (LATCH, "SLEEP_B", "D"),
+])
+def test_isolation_cell_and_its_pins(library, cell, enable, data):
+    group = library[1].one("cell", cell)
+
+    assert group.attributes["is_isolation_cell"] == "true"
+    assert group.one("pin", enable).attributes["isolation_cell_enable_pin"] == "true"
+    assert group.one("pin", data).attributes["isolation_cell_data_pin"] == "true"
+    assert "isolation_cell_data_pin" not in group.one("pin", enable).attributes
+    assert "isolation_cell_enable_pin" not in group.one("pin", data).attributes
+
+
+@pytest.mark.parametrize("cell", [INVERTER, "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"])
+def test_a_clock_cell_is_no_isolation_cell(library, cell):
+    group = library[1].one("cell", cell)
+
+    assert "is_isolation_cell" not in group.attributes
+    assert not any(key.startswith("isolation_cell") for pin in group.find("pin") for key in pin.attributes)
+
+
+def test_latch_group_and_its_arcs(library):
+    cell = library[1].one("cell", LATCH)
+
+    latch = cell.one("latch")
+    assert latch.name == "IQ" or latch.name.startswith("IQ")
+    assert (latch.attributes["data_in"], latch.attributes["enable"]) == ("D", "SLEEP_B")
+    assert cell.one("pin", "SLEEP_B").attributes["clock"] == "true"
+    assert "clock" not in cell.one("pin", "D").attributes
+    q = cell.one("pin", "Q")
+    assert q.attributes["function"] == "IQ"
+    arcs = {timing.attributes["related_pin"]: timing.attributes for timing in q.find("timing")}
+    assert (arcs["D"]["timing_type"], arcs["D"]["timing_sense"]) == ("combinational", "positive_unate")
+    assert (arcs["SLEEP_B"]["timing_type"], arcs["SLEEP_B"]["timing_sense"]) == ("rising_edge", "non_unate")
+
+
+def test_latch_leakage_names_the_held_level(library):
+    whens = sorted(group.attributes["when"] for group in library[1].one("cell", LATCH).find("leakage_power"))
+
+    assert whens == sorted(["!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q", "!D&SLEEP_B&!Q", "D&!SLEEP_B&!Q", "D&!SLEEP_B&Q",
+                            "D&SLEEP_B&Q"])
+
+
+@pytest.mark.parametrize("pin, timing_type, tables", [
+    ("D", "setup_falling", ("rise_constraint", "fall_constraint")),
+    ("D", "hold_falling", ("rise_constraint", "fall_constraint")),
+    ("SLEEP_B", "min_pulse_width", ("rise_constraint",)),
+])
+def test_constraints_read_back_as_characterised(library, pin, timing_type, tables):
+    data, parsed = library
+    found = [item for item in data[LATCH].constraints if item.timing_type == timing_type]
+    groups = [timing for timing in parsed.one("cell", LATCH).one("pin", pin).find("timing")
+              if timing.attributes["timing_type"] == timing_type]
+    assert len(found) == 1 and len(groups) == 1
+    table, group = found[0], groups[0]
+
+    assert group.attributes["related_pin"] == "SLEEP_B"
+    assert sorted(child.kind for child in group.groups) == sorted(tables)
+    for name in tables:
+        written = group.one(name)
+        assert libparse.numbers(written.first_complex("index_1")) == pytest.approx(table.related_slews)
+        expected = getattr(table, name)
+        if table.constrained_slews:
+            assert libparse.numbers(written.first_complex("index_2")) == pytest.approx(table.constrained_slews)
+            for row, wanted in zip(libparse.table(written.first_complex("values")), expected, strict=True):
+                assert row == pytest.approx(wanted, abs=1e-6)
+        else:
+            assert libparse.numbers(written.first_complex("values")) == pytest.approx(expected, abs=1e-6)

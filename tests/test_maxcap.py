@@ -106,3 +106,35 @@ def test_search_that_does_not_converge_stops(setup, monkeypatch):
 def test_absent_crossing_is_a_clear_error(setup, values):
     with pytest.raises(CharacterisationError, match="did not cross both slew thresholds on edge 1"):
         transient.transition(setup, values, 1)
+
+
+def linear_driver(monkeypatch, ns_per_pf):
+    """A made-up cell whose output transition grows linearly with its load, simulated by arithmetic."""
+    def simulate(setup, stimuli, stage):
+        seconds = setup.header.time_unit_s * setup.header.slew_derate
+        return {s.tag(): {"t1": ns_per_pf * s.load * seconds, "t2": ns_per_pf * s.load * seconds} for s in stimuli}
+
+    monkeypatch.setattr(maxcap, "simulate", simulate)
+    body = netlist.read(build.extracted_path(INVERTER), INVERTER)
+    found = kit.find()
+    return transient.Setup(found, kit.read_header(found.liberty()), body, None, cells.describe(body), FRESH, None,
+                           None, None)
+
+
+def test_strong_driver_gets_its_last_load_doubled(monkeypatch):
+    # 0.4 ns/pF reaches 1.5 ns at 3.75 pF, past 1.6 pF and 3.2 pF, within 6.4 pF
+    load, _ = maxcap.max_capacitance(linear_driver(monkeypatch, 0.4))
+
+    assert load == pytest.approx(3.75, rel=0.005)
+
+
+def test_driver_past_the_last_doubling_fails(monkeypatch):
+    # 1.5 ns at 12.9 pF lies just past 1.6 pF doubled three times
+    with pytest.raises(CharacterisationError, match="within 12.8 pF"):
+        maxcap.max_capacitance(linear_driver(monkeypatch, 1.5 / 12.9))
+
+
+def test_driver_at_the_last_doubling_passes(monkeypatch):
+    load, _ = maxcap.max_capacitance(linear_driver(monkeypatch, 1.5 / 12.7))
+
+    assert load == pytest.approx(12.7, rel=0.005)

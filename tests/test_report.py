@@ -76,3 +76,73 @@ def test_leakage_rows_in_picowatts():
         # nW in the data, pW in the table, ratio of the two sides
         assert float(words[2]) == pytest.approx(ours[words[1]] * 1000, abs=1e-3)
         assert float(words[4]) == pytest.approx(float(words[2]) / float(words[3]), rel=0.02, abs=0.01)
+
+
+def record(workers, seconds=600.0):
+    return {"command": f"thresh-ager build -j {workers}", "workers": workers, "cores": workers, "runs": 390,
+            "transients": 6143, "seconds": seconds}
+
+
+def test_timing_rows_name_their_budgets():
+    lines = report.timing_lines([record(8, 228.0), record(2, 900.0)])
+
+    assert lines[2] == ("| `thresh-ager build -j 8` | 8 | 8 | 390 | 6143 | 3.8 min | characterisation runs of the full "
+                        "build, about 14,400 transients: 15 min |")
+    assert "15.0 min" in lines[3] and lines[3].endswith("CI sample, about 3,300 transients: 12 min |")
+    assert report.timing_lines([record(4)])[2].endswith("| none set |")
+
+
+@pytest.mark.parametrize("records, message", [
+    ([], "no timing record"),
+    ([{"command": "thresh-ager build -j 2", "workers": 2}], "lacks"),
+])
+def test_missing_or_short_timing_records_stop_the_report(tmp_path, monkeypatch, records, message):
+    import json
+
+    folder = tmp_path / "reports" / "timing"
+    folder.mkdir(parents=True)
+    for index, item in enumerate(records):
+        (folder / f"build_{index}.json").write_text(json.dumps(item))
+    monkeypatch.setattr(report, "project_root", lambda: tmp_path)
+    with pytest.raises(report.ReportError, match=message):
+        report.timing_records()
+
+
+def test_timing_records_widest_first(tmp_path, monkeypatch):
+    import json
+
+    folder = tmp_path / "reports" / "timing"
+    folder.mkdir(parents=True)
+    for name, workers in (("a", 2), ("b", 8)):
+        (folder / f"{name}.json").write_text(json.dumps(record(workers)))
+    monkeypatch.setattr(report, "project_root", lambda: tmp_path)
+
+    assert [item["workers"] for item in report.timing_records()] == [8, 2]
+
+
+def test_latch_constraints_at_both_corners():
+    from threshager.celldata import CellData
+    latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    data = [CellData.from_json(build.cell_data_path(corner, latch).read_text()) for corner in (FRESH, AGED)]
+    lines = report.constraint_lines(data, FRESH, AGED)
+
+    rows = [line for line in lines if line.startswith("| setup") or line.startswith("| hold")
+            or line.startswith("| min_pulse")]
+    assert len(rows) == 2 * 2 * 3 + 3
+    setup = next(table for table in data[0].constraints if table.timing_type == "setup_falling")
+    aged = next(table for table in data[1].constraints if table.timing_type == "setup_falling")
+    first = next(line for line in rows if line.startswith("| setup_falling | rise | 0.01 |"))
+    assert f"{setup.rise_constraint[0][0]:.4f} / {aged.rise_constraint[0][0]:.4f}" in first
+    assert sum("were probed again 30% short" in line for line in lines) == 2
+
+    with pytest.raises(report.ReportError, match="not at both"):
+        report.constraint_lines(data[:1], FRESH, AGED)
+
+
+@pytest.mark.parametrize("seconds, verdict", [(720.0, "within"), (720.1, "over")])
+def test_budget_just_past_its_limit(seconds, verdict):
+    lines = report.budget_lines([record(2, seconds)])
+
+    assert lines[0].startswith(f"- `thresh-ager build -j 2` took {seconds / 60:.1f} min for 6143 transients, {verdict} "
+                               "the 12 min")
+    assert len(lines) == 1

@@ -14,6 +14,12 @@ CASES = ROOT / "tests" / "cases"
 CHECK = ROOT / "synth" / "check_mapped.py"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+LATCH_GROUP = """    latch (IQ, IQ_N) {
+      enable : "SLEEP_B";
+      data_in : "D";
+    }
+"""
 
 spec = importlib.util.spec_from_file_location("check_mapped", CHECK)
 check_mapped = importlib.util.module_from_spec(spec)
@@ -38,6 +44,8 @@ def test_inverter_only_leaves_generic_cells():
     assert status == 1, output
     assert re.search(r"cells not in the library: \$_\w+_ \(\d+\)", output), output
     assert "Library with only 1 cell classes cannot be used" in output
+    assert counts(output)["synth_case_latch"] > 0, output
+    assert "$_DLATCH" not in output
 
 
 def test_two_classes_map_through_gate_techmap():
@@ -49,13 +57,13 @@ def test_two_classes_map_through_gate_techmap():
     assert f"techmap: $_ANDNOT_ = {ISOLATION} (A, SLEEP)" in output
 
 
-def test_inverter_and_isolation_gate_map_fully():
+def test_inverter_isolation_gate_and_latch_map_fully():
     status, output = check(CASES / "synth_inv_andnot.lib")
 
     assert status == 0, output
     used = counts(output)
-    assert used[INVERTER] > 0 and used[ISOLATION] > 0, output
-    assert set(used) == {INVERTER, ISOLATION}, output
+    assert used[INVERTER] > 0 and used[ISOLATION] > 0 and used[LATCH] > 0, output
+    assert set(used) == {INVERTER, ISOLATION, LATCH}, output
 
 
 def test_missing_inverter_leaves_not_gates():
@@ -66,13 +74,37 @@ def test_missing_inverter_leaves_not_gates():
     assert re.search(r"cells not in the library: \$_NOT_ \(\d+\)$", output, flags=re.M), output
 
 
-def test_all_six_cells_map_and_the_latch_is_left_to_dfflibmap():
+def test_all_six_cells_map_with_the_latch_through_dfflibmap():
     status, output = check(CASES / "synth_all_cells.lib")
 
     assert status == 0, output
     assert "mapping: abc -liberty (4 function classes)" in output
-    assert 'skipped sequential cell "sky130_fd_sc_hd__lpflow_inputisolatch_1"' in output
-    assert "sky130_fd_sc_hd__lpflow_inputisolatch_1" not in counts(output)
+    assert f'skipped sequential cell "{LATCH}"' in output
+    assert f"dfflibmap: {LATCH}" in output
+    assert counts(output)[LATCH] >= 1, output
+    assert "$_DLATCH_" not in output
+
+
+def without_latch():
+    # the latch is the last cell of the case
+    text = (CASES / "synth_inv_andnot.lib").read_text()
+    start = text.index(f"  cell ({LATCH}) {{")
+    text = text[:start].rstrip() + "\n}\n"
+    assert "latch" not in text
+    return text
+
+
+def test_library_without_latch_fails_on_the_design_latch(tmp_path):
+    liberty = tmp_path / "synth_no_latch.lib"
+    liberty.write_text(without_latch())
+
+    status, output = check(liberty)
+
+    assert status == 1, output
+    assert "dfflibmap: skipped, no flip-flop or latch cell" in output
+    assert re.search(r"cells not in the library: \$_DLATCH_N_ \(\d+\)$", output, flags=re.M), output
+    assert re.search(r"design latches not mapped: \$_DLATCH_N_ \(\d+\), the library has no latch cell$",
+                     output, flags=re.M), output
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -126,6 +158,80 @@ def test_library_rewritten_with_old_mtime_is_read_afresh(tmp_path, case, cell):
     assert "synth_case_renamed" in counts(output)
 
 
+# latch groups
+
+def latch_case(tmp_path, old, new):
+    text = (CASES / "synth_all_cells.lib").read_text()
+    assert text.count(old) == 1
+    liberty = tmp_path / "synth_latch.lib"
+    liberty.write_text(text.replace(old, new))
+    return liberty
+
+
+def test_latch_without_enable_fails(tmp_path):
+    liberty = latch_case(tmp_path, '      enable : "SLEEP_B";\n', "")
+
+    status, output = check(liberty)
+
+    assert status == 1, output
+    assert f"cannot read synth_latch.lib: cell {LATCH} latch (IQ, IQ_N) has data_in but no enable" in output
+
+
+def test_latch_clear_on_a_missing_pin_fails(tmp_path):
+    # Yosys drops the clear and maps the cell as a plain latch, so this would pass unseen
+    liberty = latch_case(tmp_path, '      data_in : "D";\n', '      data_in : "D";\n      clear : "RESET_B";\n')
+
+    status, output = check(liberty)
+
+    assert status == 1, output
+    assert 'latch (IQ, IQ_N) clear: "RESET_B" uses RESET_B, which is not an input pin' in output
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('      data_in : "D";\n', "", "latch (IQ, IQ_N) has enable but no data_in"),
+    (LATCH_GROUP, LATCH_GROUP.replace('      enable : "SLEEP_B";\n      data_in : "D";\n', ""),
+     "latch (IQ, IQ_N) has no enable, data_in, clear or preset"),
+    ('enable : "SLEEP_B";', 'enable : "SLEEP";', 'enable: "SLEEP" uses SLEEP, which is not an input pin'),
+    ('enable : "SLEEP_B";', 'enable : "VPWR";', 'enable: "VPWR" uses VPWR, which is not an input pin'),
+    ('data_in : "D";', 'data_in : "D&&";', "latch (IQ, IQ_N) data_in: function 'D&&': unexpected '&'"),
+    ("latch (IQ, IQ_N)", "latch (IQ)", "latch (IQ): needs two state names, found 1"),
+    (LATCH_GROUP, LATCH_GROUP * 2, f"cell {LATCH} has 2 storage groups (latch, latch), Liberty allows one"),
+    ('function : "IQ";', 'function : "IQX";', 'function "IQX" uses IQX, which is neither an input pin nor a latch'),
+    ('function : "IQ";', 'function : "D";', f"cell {LATCH}: no output pin reads latch state IQ or IQ_N"),
+])
+def test_garbled_latch_is_refused(tmp_path, old, new, message):
+    liberty = latch_case(tmp_path, old, new)
+    with pytest.raises(check_mapped.CheckError, match=re.escape(message)):
+        check_mapped.read_cells(liberty)
+
+
+def test_written_latch_form_maps(tmp_path):
+    # quoted state names and a clock flag on the enable, as the library writer puts them
+    liberty = latch_case(tmp_path, "latch (IQ, IQ_N)", 'latch ("IQ","IQ_N")')
+    text = liberty.read_text()
+    start = text.index(f"cell ({LATCH})")
+    pin = "    pin (SLEEP_B) {\n      direction : input;\n"
+    assert text.count(pin, start) == 1
+    liberty.write_text(text[:start] + text[start:].replace(pin, pin + "      clock : true;\n"))
+
+    status, output = check(liberty)
+
+    assert status == 0, output
+    assert counts(output)[LATCH] >= 1, output
+
+
+@pytest.mark.parametrize("old, new", [
+    ('enable : "SLEEP_B";', 'enable : "!SLEEP_B";'),
+    ('function : "IQ";', 'function : "IQ_N";'),
+])
+def test_inverted_latch_pins_still_map(tmp_path, old, new):
+    status, output = check(latch_case(tmp_path, old, new))
+
+    assert status == 0, output
+    assert counts(output)[LATCH] >= 1, output
+    assert "$_DLATCH_" not in output
+
+
 # smallest cell per gate and the areas behind it
 
 def inverter(name, area):
@@ -154,7 +260,7 @@ def without_inverter_area():
 
 def test_areas_are_read():
     areas = {cell.name: cell.area for cell in check_mapped.read_cells(CASES / "synth_inv_andnot.lib")}
-    assert areas == {INVERTER: 6.0, ISOLATION: 8.5}
+    assert areas == {INVERTER: 6.0, ISOLATION: 8.5, LATCH: 16.25}
 
 
 @pytest.mark.parametrize("area, message", [

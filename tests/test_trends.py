@@ -198,7 +198,7 @@ def test_summed_quantile_refuses_bad_input():
 # per-transistor shifts
 
 def test_device_rows_against_the_hand_shifts():
-    rows = {(row["cell"], row["device"]): row for row in trends.device_rows([CLKINV, ISO])}
+    rows = {(row["cell"], row["device"]): row for row in trends.device_rows([cell["name"] for cell in HAND["cell"]])}
     summed = {(entry["area_nm2"], entry["duty"], entry["time"]): entry for entry in HAND["summed"]}
     assert len(rows) == sum(len(cell["device"]) for cell in HAND["cell"])
     for cell in HAND["cell"]:
@@ -207,9 +207,9 @@ def test_device_rows_against_the_hand_shifts():
             for column, label in enumerate(("in00", "in50", "in100")):
                 corner = f"tt_025C_1v80_10y_{label}_summed"
                 assert row[f"{corner}_duty"] == pytest.approx(device["duty"][column], abs=1e-9)
-                assert row[f"{corner}_mv"] == pytest.approx(device["summed_10y_mv"][column], abs=0.05)
+                assert row[f"{corner}_mv"] == pytest.approx(device["summed_10y_mv"][column], abs=0.01)
 
             # stacked at input duty 0.5 from the hand mean and variance
             entry = summed[(device["width_nm"] * device["length_nm"], device["duty"][1], "10y")]
             stacked = entry["mean_mv"] + 3 * math.sqrt(entry["sigma2_mv2"]) + 30.0
-            assert row["tt_025C_1v80_10y_in50_stacked_mv"] == pytest.approx(stacked, abs=0.05)
+            assert row["tt_025C_1v80_10y_in50_stacked_mv"] == pytest.approx(stacked, abs=0.01)

@@ -87,7 +87,7 @@ def corner_shifts(cell: str, corner_name: str) -> list[corners.DeviceShift]:
         return corners.device_shifts(fresh, corner, {})
     points = operating_points(cell)
     description = cells.describe(fresh)
-    duties = stress.device_duties(fresh, points, {pin: corner.input_duty for pin in description.inputs})
+    duties = stress.device_duties(fresh, points, {pin: corner.input_duty for pin in description.inputs}, description)
     return corners.device_shifts(fresh, corner, duties)
 
 

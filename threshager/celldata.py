@@ -4,6 +4,10 @@ from __future__ import annotations
 
 import json
 from dataclasses import asdict, dataclass, field
+from typing import TYPE_CHECKING
+
+if TYPE_CHECKING:
+    from .constraint import ConstraintTable
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -23,6 +27,7 @@ class ArcTables:
     power: dict[str, list[list[float]]]
     worst_states: dict[str, list[list[str]]]
     between_points_worst: dict[str, float] = field(default_factory=dict)
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -32,6 +37,8 @@ class PinData:
     rise_capacitance: float
     fall_capacitance: float
     hidden_power: list[dict] = field(default_factory=list)
+    clock: bool = False
+    isolation: str | None = None
 
 
 @dataclass
@@ -70,6 +77,12 @@ class CellData:
     seconds: float
     refinement: Refinement = field(default_factory=lambda: Refinement(0, True))
     grown_windows: list[dict] = field(default_factory=list)
+    latch: dict | None = None
+    constraints: list[ConstraintTable] = field(default_factory=list)
+
+    @property
+    def is_isolation_cell(self) -> bool:
+        return any(pin.isolation for pin in self.inputs)
 
     def to_json(self) -> str:
         return json.dumps(asdict(self), indent=1)
@@ -84,6 +97,9 @@ class CellData:
         data["leakage"] = [tuple(item) for item in data["leakage"]]
         if "refinement" in data:
             data["refinement"] = Refinement(**data["refinement"])
+        from .constraint import from_dict
+
+        data["constraints"] = [from_dict(item) for item in data.get("constraints", [])]
         return CellData(**data)
 
 

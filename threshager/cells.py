@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from importlib import resources
 
 from . import logic
+from .latch import Latch
 from .netlist import Netlist
 
 PG_TYPES = {
@@ -30,39 +31,121 @@ class Cell:
     outputs: tuple[str, ...]
     supplies: tuple[str, ...]
     functions: dict[str, logic.Function]
+    latch: Latch | None = None
 
     def arcs(self) -> list[logic.Arc]:
         found: list[logic.Arc] = []
         for output in self.outputs:
-            found += logic.arcs(self.functions[output], output, list(self.inputs))
+            if self.latch is not None and output == self.latch.output:
+                found += self.latch.arcs(list(self.inputs))
+            else:
+                found += logic.arcs(self.functions[output], output, list(self.inputs))
         return found
+
+    def states(self) -> list[dict[str, int]]:
+        """Input vectors, and for a latch each with the output levels it can hold."""
+        if self.latch is not None:
+            return self.latch.states(list(self.inputs))
+        return logic.vectors(list(self.inputs))
+
+    def expected(self, output: str, state: dict[str, int]) -> int:
+        """The level an output shows in a state."""
+        if self.latch is not None and output == self.latch.output:
+            return state[output]
+        return self.functions[output](state)
+
+
+LATCH_KEYS = {"state", "inverted", "data_in", "enable"}
+
+
+def cells_table() -> dict[str, dict]:
+    text = resources.files("threshager").joinpath("cells.toml").read_text()
+    return tomllib.loads(text)
 
 
 def functions_table() -> dict[str, dict[str, str]]:
-    text = resources.files("threshager").joinpath("cells.toml").read_text()
-    table = tomllib.loads(text)
-    return {name: dict(entry["function"]) for name, entry in table.items()}
+    return {name: dict(entry["function"]) for name, entry in cells_table().items()}
+
+
+def read_latch(cell: str, entry: dict, functions: dict[str, logic.Function]) -> Latch | None:
+    """The latch group of a cells.toml entry, with the output whose function is its state."""
+    if "latch" not in entry:
+        return None
+    group = entry["latch"]
+    if set(group) != LATCH_KEYS:
+        raise CellError(f"{cell}: latch needs exactly {sorted(LATCH_KEYS)}, has {sorted(group)}")
+    shown = [pin for pin, function in functions.items() if function.text == group["state"]]
+    if len(shown) != 1:
+        raise CellError(f"{cell}: {len(shown)} outputs show the latch state {group['state']}, one must")
+    try:
+        return Latch(group["state"], group["inverted"], logic.parse(group["data_in"]), logic.parse(group["enable"]),
+                     shown[0])
+    except logic.FunctionError as error:
+        raise CellError(f"{cell}: latch {error}") from error
 
 
 def describe(netlist: Netlist) -> Cell:
-    table = functions_table()
+    table = cells_table()
     if netlist.cell not in table:
         raise CellError(f"{netlist.cell} has no function in cells.toml")
-    functions = {pin: logic.parse(text) for pin, text in table[netlist.cell].items()}
+    entry = table[netlist.cell]
+    functions = {pin: logic.parse(text) for pin, text in entry["function"].items()}
+    latch = read_latch(netlist.cell, entry, functions)
     outputs = tuple(pin for pin in netlist.ports if pin in functions)
     if set(outputs) != set(functions):
         missing = sorted(set(functions) - set(outputs))
         raise CellError(f"{netlist.cell}: outputs {missing} are not ports of the netlist")
     supplies = tuple(pin for pin in netlist.ports if pin in PG_TYPES)
     inputs = tuple(pin for pin in netlist.ports if pin not in outputs and pin not in PG_TYPES)
-    for output, function in functions.items():
+    used = [function for output, function in functions.items() if latch is None or output != latch.output]
+    if latch is not None:
+        used += [latch.data_in, latch.enable]
+    for function in used:
         unknown = set(function.inputs) - set(inputs)
         if unknown:
-            raise CellError(f"{netlist.cell}: function of {output} names {sorted(unknown)}, which are not inputs")
-    unused = set(inputs) - {name for f in functions.values() for name in f.inputs}
+            raise CellError(f"{netlist.cell}: function {function.text} names {sorted(unknown)}, which are not inputs")
+    unused = set(inputs) - {name for function in used for name in function.inputs}
     if unused:
         raise CellError(f"{netlist.cell}: inputs {sorted(unused)} appear in no function")
-    return Cell(netlist.cell, inputs, outputs, supplies, functions)
+    return Cell(netlist.cell, inputs, outputs, supplies, functions, latch)
+
+
+@dataclass(frozen=True)
+class Isolation:
+    enable: str
+    data: tuple[str, ...]
+
+
+def isolation(cell: Cell) -> Isolation | None:
+    """The enable and data pins of an isolation cell, or None for any other cell.
+
+    A latch isolates by holding: its enable and data_in are the pins. Otherwise exactly
+    one pin must clamp every output at one of its levels and, at the other, leave each
+    output equal to one of the remaining pins.
+    """
+    if cell.latch is not None:
+        return Isolation(_single_pin(cell, cell.latch.enable), tuple(cell.latch.data_in.inputs))
+    found = []
+    for pin in cell.inputs:
+        others = [name for name in cell.inputs if name != pin]
+        if not others:
+            continue
+        for clamp in (0, 1):
+            vectors = logic.vectors(others)
+            clamped = all(len({cell.functions[output]({**vector, pin: clamp}) for vector in vectors}) == 1
+                          for output in cell.outputs)
+            passed = [name for name in others
+                      if all(cell.functions[output]({**vector, pin: 1 - clamp}) == vector[name]
+                             for output in cell.outputs for vector in vectors)]
+            if clamped and len(passed) == 1 and set(others) == set(passed):
+                found.append(Isolation(pin, tuple(passed)))
+    return found[0] if len(found) == 1 else None
+
+
+def _single_pin(cell: Cell, function: logic.Function) -> str:
+    if len(function.inputs) != 1:
+        raise CellError(f"{cell.name}: latch enable {function.text} is not a single pin")
+    return function.inputs[0]
 
 
 def feeding_rail(netlist: Netlist, pin: str, rails: list[str]) -> str:

@@ -4,22 +4,26 @@ from __future__ import annotations
 
 import time
 
-from . import delay, maxcap, pincap, power, refine
-from .cells import PG_TYPES, feeding_rail
+from . import delay, maxcap, pincap, power, refine, transient
+from .cells import PG_TYPES, feeding_rail, isolation
 from .celldata import TABLES, ArcTables, CellData, OutputData, PinData, Refinement
-from .transient import Setup, Stimulus, arc_cases, larger_estimate, simulate, window
+from .transient import Setup, Stimulus, arc_cases, case_stimulus, larger_estimate, simulate, window
 
 SLEW_RANGE = (0.01, 1.5)
 MIN_LOAD = 0.0005
 AXIS_POINTS = 7
+CONSTRAINT_POINTS = 3
+# the latch's constraints are taken at this point of the first load axis
+CONSTRAINT_LOAD_INDEX = 3
 
 
 def _stimuli(setup: Setup, cases, points, estimates) -> list[Stimulus]:
     found = []
     for arc, side, rises in cases:
-        estimate = larger_estimate(estimates[(arc.pin, arc.output, side, 1)], estimates[(arc.pin, arc.output, side, 2)])
+        estimate = larger_estimate(*[value for (pin, output, state, _), value in estimates.items()
+                                     if (pin, output, state) == (arc.pin, arc.output, side)])
         for slew, load in points:
-            found.append(Stimulus(arc.pin, arc.output, side, slew, load, window(setup, slew, load, estimate), rises))
+            found.append(case_stimulus(arc, side, rises, slew, load, window(setup, slew, load, estimate)))
     return found
 
 
@@ -29,6 +33,12 @@ def unmet_tables(arc_worst: dict[tuple[str, str], dict[str, float]]) -> list[dic
              for (pin, output), tables in arc_worst.items()
              for table, share in tables.items() if share > 0.5]
     return sorted(found, key=lambda item: -item["share"])
+
+
+def _single(pins: tuple[str, ...]) -> str:
+    if len(pins) != 1:
+        raise ValueError(f"the latch's data_in and enable must each be one pin, not {', '.join(pins)}")
+    return pins[0]
 
 
 def characterise(setup: Setup, area: float) -> CellData:
@@ -92,20 +102,37 @@ def characterise(setup: Setup, area: float) -> CellData:
             power={name: [[cell[name] for cell in row] for row in grid] for name in ("rise_power", "fall_power")},
             worst_states={name: [[cell[f"{name}_state"] for cell in row] for row in grid] for name in ("rise", "fall")},
             between_points_worst=arc_worst[(arc.pin, arc.output)],
+            timing_type=arc.timing_type,
         ))
 
     # input pins: capacitance from the arcs' input charge, hidden power from quiet edges
     quiet_stimuli, quiet = power.run_quiet(setup, slews, loads[0])
     rails = [port for port in setup.cell.supplies if PG_TYPES[port] in ("primary_power", "backup_power")]
+    isolated = isolation(setup.cell)
+    latch = setup.cell.latch
     inputs = []
     for pin in setup.cell.inputs:
         rise, fall = pincap.capacitance(setup, pin, cases, results, quiet_stimuli, quiet, slews, loads)
+        role = None
+        if isolated is not None:
+            role = "enable" if pin == isolated.enable else "data" if pin in isolated.data else None
         inputs.append(PinData(pin, feeding_rail(setup.netlist, pin, rails), rise, fall,
-                              power.hidden_power(setup, pin, quiet_stimuli, quiet, slews, points)))
+                              power.hidden_power(setup, pin, quiet_stimuli, quiet, slews, points),
+                              clock=latch is not None and pin in latch.enable.inputs, isolation=role))
     outputs = [
         OutputData(pin, feeding_rail(setup.netlist, pin, rails), setup.cell.functions[pin].text, max_cap)
         for pin in setup.cell.outputs
     ]
+    constraints = []
+    if latch is not None:
+        from . import constraint
+
+        constraints = constraint.latch_constraints(
+            setup, _single(latch.data_in.inputs), _single(latch.enable.inputs), latch.output,
+            refine.log_axis(MIN_LOAD, max_cap, AXIS_POINTS)[CONSTRAINT_LOAD_INDEX],
+            refine.log_axis(*SLEW_RANGE, CONSTRAINT_POINTS),
+            {level: dict(nodes) for level, nodes in transient.nodesets(setup).items()},
+        )
     worst = {name: max(tables[name] for tables in arc_worst.values()) for name in TABLES}
     return CellData(
         cell=setup.netlist.cell,
@@ -125,4 +152,7 @@ def characterise(setup: Setup, area: float) -> CellData:
         seconds=round(time.monotonic() - started, 1),
         refinement=Refinement(rounds, met, [] if met else unmet_tables(arc_worst)),
         grown_windows=setup.grown_windows,
+        latch=None if latch is None else {"state": latch.state, "inverted": latch.inverted,
+                                          "data_in": latch.data_in.text, "enable": latch.enable.text},
+        constraints=constraints,
     )

@@ -13,10 +13,6 @@ from . import bti, build, kit as kit_module, leftout, liberty, paths, report, sp
 from .celldata import CellData
 from .progress import Progress
 
-BUILT_CELLS = [
-    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
-    "sky130_fd_sc_hd__lpflow_inputiso0p_1",
-]
 CORNERS = ["tt_025C_1v80", "tt_025C_1v80_10y_in50_summed"]
 
 
@@ -112,7 +108,7 @@ def command_trends(args: argparse.Namespace) -> int:
         bti.parse_stress_time(time_text)
     out = args.out or paths.project_root() / "reports"
     workers = args.jobs or spice.default_workers()
-    study = trendsreport.run(args.command_line, build.library_cells(), BUILT_CELLS, samples, workers, fanout_times)
+    study = trendsreport.run(args.command_line, build.library_cells(), build.library_cells(), samples, workers, fanout_times)
     for path in trendsreport.write(study, out / "trends.md", out / "trends"):
         print(f"wrote {path}")
     failed = [check for check in study.checks if not check.passed]
@@ -126,7 +122,7 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
 
     def common(sub):
-        sub.add_argument("--cells", nargs="+", default=BUILT_CELLS)
+        sub.add_argument("--cells", nargs="+", default=None, help="default: the library's cells")
         sub.add_argument("--corners", nargs="+", default=CORNERS)
 
     sub = commands.add_parser("build", help="characterise the cells at the corners and write Liberty")
@@ -162,6 +158,8 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(words)
     args.command_line = " ".join(["thresh-ager", *words])
     try:
+        if "cells" in args and args.cells is None:
+            args.cells = build.library_cells()
         return args.run(args)
     except (ValueError, RuntimeError, FileNotFoundError) as error:
         print(f"thresh-ager: {error}", file=sys.stderr)

@@ -6,7 +6,7 @@ import math
 
 from . import logic
 from .power import internal_energy
-from .transient import CharacterisationError, Setup, Stimulus, delay, transition
+from .transient import CharacterisationError, Setup, case_stimulus, delay, transition
 
 
 def worst_state(candidates: dict[tuple, float]) -> tuple:
@@ -26,9 +26,9 @@ def edge_values(setup: Setup, arc: logic.Arc, states, values_of, slew: float, lo
     """Worst-state delay, transition and internal energy of both output edges at one point."""
     per_edge: dict[str, dict[tuple, tuple]] = {"rise": {}, "fall": {}}
     for side, rises in states:
-        values = values_of(Stimulus(arc.pin, arc.output, side, slew, load, 0, rises))
-        for edge in (1, 2):
-            output_rises = rises if edge == 1 else not rises
+        stimulus = case_stimulus(arc, side, rises, slew, load, 0)
+        values = values_of(stimulus)
+        for edge, output_rises in stimulus.output_edges():
             direction = "rise" if output_rises else "fall"
             pin_level = 1 if edge == 1 else 0
             per_edge[direction][side] = (

@@ -6,7 +6,7 @@ from concurrent.futures import Executor, ThreadPoolExecutor
 
 from . import build, corners, delay, kit as kit_module, power
 from .progress import Progress
-from .transient import Stimulus, arc_cases, simulate, window
+from .transient import arc_cases, case_stimulus, simulate, window
 
 # slew in ns and load in pF: a fast edge into a light load, the middle, a slow edge into a heavy load
 POINTS = ((0.0231, 0.0015), (0.1225, 0.0145), (0.6507, 0.1372))
@@ -31,7 +31,7 @@ def delays(cell: str, corner_name: str, points, executor: Executor, progress: Pr
     setup = build.setup_for(cell, corner_name, "drift", executor, progress)
     cases = arc_cases(setup)
     leakage = power.leakage_by_case(setup, cases, power.operating_points(setup))
-    stimuli = [Stimulus(arc.pin, arc.output, side, slew, load, window(setup, slew, load, None), rises)
+    stimuli = [case_stimulus(arc, side, rises, slew, load, window(setup, slew, load, None))
                for arc, side, rises in cases for slew, load in points]
     results = simulate(setup, stimuli, "drift")
     found = {}

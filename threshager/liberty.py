@@ -135,6 +135,15 @@ def write(cells: list[CellData], header: Header, corner: str, command: str) -> s
             out.line(f'index_1 ("{_row([float(i + 1) for i in range(rows)])}");')
             out.line(f'index_2 ("{_row([float(i + 1) for i in range(columns)])}");')
             out.close()
+    for name, (rows, columns) in _constraint_templates(cells).items():
+        out.open(f'lu_table_template ("{name}")')
+        out.attribute("variable_1", "related_pin_transition")
+        if columns:
+            out.attribute("variable_2", "constrained_pin_transition")
+        out.line(f'index_1 ("{_row([float(i + 1) for i in range(rows)])}");')
+        if columns:
+            out.line(f'index_2 ("{_row([float(i + 1) for i in range(columns)])}");')
+        out.close()
     hidden_shapes = sorted({len(row["slews"]) for cell in cells for pin in cell.inputs for row in pin.hidden_power})
     for count in hidden_shapes:
         out.open(f'power_lut_template ("bti_hidden_{count}")')
@@ -146,6 +155,19 @@ def write(cells: list[CellData], header: Header, corner: str, command: str) -> s
         _cell(out, cell, templates, header)
     out.close()
     return "\n".join(out.lines) + "\n"
+
+
+def _constraint_name(table) -> str:
+    rows, columns = len(table.related_slews), len(table.constrained_slews)
+    return f"bti_constraint_{rows}x{columns}" if columns else f"bti_pulse_{rows}"
+
+
+def _constraint_templates(cells: list[CellData]) -> dict[str, tuple[int, int]]:
+    found = {}
+    for cell in cells:
+        for table in cell.constraints:
+            found[_constraint_name(table)] = (len(table.related_slews), len(table.constrained_slews))
+    return dict(sorted(found.items()))
 
 
 def _threshold(header: Header, name: str) -> float:
@@ -178,6 +200,8 @@ def _check_units(header: Header) -> None:
 def _cell(out: Writer, cell: CellData, templates: dict, header: Header) -> None:
     out.open(f'cell ("{cell.cell}")')
     out.attribute("area", _number(cell.area))
+    if cell.is_isolation_cell:
+        out.attribute("is_isolation_cell", "true")
     rails = {port: kind for port, kind, _ in cell.supplies}
     outputs_rails = {pin.rail for pin in cell.outputs}
     if any(rails.get(rail) == "backup_power" for rail in outputs_rails):
@@ -202,9 +226,18 @@ def _cell(out: Writer, cell: CellData, templates: dict, header: Header) -> None:
         if bias and bias in rails:
             out.attribute("related_bias_pin", bias, quoted=True)
         out.close()
+    if cell.latch is not None:
+        out.open(f'latch ("{cell.latch["state"]}", "{cell.latch["inverted"]}")')
+        out.attribute("data_in", cell.latch["data_in"], quoted=True)
+        out.attribute("enable", cell.latch["enable"], quoted=True)
+        out.close()
     for pin in cell.inputs:
         out.open(f'pin ("{pin.pin}")')
         out.attribute("direction", "input")
+        if pin.clock:
+            out.attribute("clock", "true")
+        if pin.isolation is not None:
+            out.attribute(f"isolation_cell_{pin.isolation}_pin", "true")
         out.attribute("capacitance", _number((pin.rise_capacitance + pin.fall_capacitance) / 2))
         out.attribute("rise_capacitance", _number(pin.rise_capacitance))
         out.attribute("fall_capacitance", _number(pin.fall_capacitance))
@@ -219,11 +252,15 @@ def _cell(out: Writer, cell: CellData, templates: dict, header: Header) -> None:
             out.table("rise_power", template, row["slews"], None, row["rise_power"])
             out.table("fall_power", template, row["slews"], None, row["fall_power"])
             out.close()
+        for table in cell.constraints:
+            if table.pin == pin.pin:
+                _constraint(out, table)
         out.close()
     for pin in cell.outputs:
         out.open(f'pin ("{pin.pin}")')
         out.attribute("direction", "output")
-        out.attribute("function", f"({pin.function})", quoted=True)
+        function = pin.function if pin.function.isidentifier() else f"({pin.function})"
+        out.attribute("function", function, quoted=True)
         out.attribute("max_capacitance", _number(pin.max_capacitance))
         out.attribute("related_power_pin", pin.rail, quoted=True)
         out.attribute("related_ground_pin", ground[0], quoted=True)
@@ -253,9 +290,22 @@ def _timing(out: Writer, arc: ArcTables, templates: dict) -> None:
     out.open("timing ()")
     out.attribute("related_pin", arc.pin, quoted=True)
     out.attribute("timing_sense", arc.sense)
-    out.attribute("timing_type", "combinational")
+    out.attribute("timing_type", arc.timing_type)
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         out.table(name, template, arc.slews, arc.loads, arc.tables[name])
+    out.close()
+
+
+def _constraint(out: Writer, table) -> None:
+    template = _constraint_name(table)
+    out.open("timing ()")
+    out.attribute("related_pin", table.related_pin, quoted=True)
+    out.attribute("timing_type", table.timing_type)
+    columns = table.constrained_slews or None
+    for name in ("rise_constraint", "fall_constraint"):
+        values = getattr(table, name)
+        if values is not None:
+            out.table(name, template, table.related_slews, columns, values)
     out.close()
 
 

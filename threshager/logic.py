@@ -139,6 +139,12 @@ class Arc:
     output: str
     sense: str
     states: tuple[SideState, ...]
+    timing_type: str = "combinational"
+
+    @property
+    def opening(self) -> bool:
+        """An enable edge that opens a latch: the output moves on the first edge and holds on the second."""
+        return self.timing_type in ("rising_edge", "falling_edge")
 
 
 def arcs(function: Function, output: str, inputs: list[str]) -> list[Arc]:

@@ -2,12 +2,14 @@
 
 from __future__ import annotations
 
-from .transient import (CharacterisationError, Estimate, Setup, Stimulus, arc_cases, simulate, transition,
+from .transient import (CharacterisationError, Estimate, Setup, arc_cases, case_stimulus, simulate, transition,
                         window)
 
 RUNS = 4
 TOLERANCE = 0.005
 SWEEP = (0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
+# a strong driver that has not reached the target by the last load gets the load doubled, this many times at most
+DOUBLINGS = 3
 SLEW = 1.5
 
 
@@ -45,18 +47,29 @@ def max_capacitance(setup: Setup) -> tuple[float, dict[tuple, Estimate]]:
     """max_capacitance and, per arc, state and edge, an estimate of the transition for window sizes."""
     target = setup.header.default_max_transition
     cases = arc_cases(setup)
-    sweep = [
-        Stimulus(arc.pin, arc.output, side, SLEW, load, window(setup, SLEW, load, None), rises)
-        for arc, side, rises in cases
-        for load in SWEEP
-    ]
-    results = simulate(setup, sweep, "maxcap")
+    loads = list(SWEEP)
+
+    def sweep(at: list[float], stage: str) -> dict:
+        return simulate(setup, [case_stimulus(arc, side, rises, SLEW, load, window(setup, SLEW, load, None))
+                                for arc, side, rises in cases for load in at], stage)
+
+    def slowest(load: float) -> float:
+        return min(transition(setup, results[case_stimulus(arc, side, rises, SLEW, load, 0).tag()], edge)
+                   for arc, side, rises in cases
+                   for edge, _ in case_stimulus(arc, side, rises, SLEW, 0, 0).output_edges())
+
+    results = sweep(loads, "maxcap")
+    for doubling in range(DOUBLINGS):
+        if slowest(loads[-1]) >= target:
+            break
+        loads.append(2 * loads[-1])
+        results.update(sweep(loads[-1:], f"maxcap_double{doubling}"))
     estimates: dict[tuple, Estimate] = {}
     crossings = []
     for arc, side, rises in cases:
-        for edge in (1, 2):
-            points = [(load, transition(setup, results[Stimulus(arc.pin, arc.output, side, SLEW, load, 0, rises).tag()], edge))
-                      for load in SWEEP]
+        for edge, _ in case_stimulus(arc, side, rises, SLEW, 0, 0).output_edges():
+            points = [(load, transition(setup, results[case_stimulus(arc, side, rises, SLEW, load, 0).tag()], edge))
+                      for load in loads]
             (load0, slew0), (load1, slew1) = points[-2], points[-1]
             slope = (slew1 - slew0) / (load1 - load0)
             estimates[(arc.pin, arc.output, side, edge)] = Estimate(slew1 - slope * load1, slope)
@@ -64,13 +77,13 @@ def max_capacitance(setup: Setup) -> tuple[float, dict[tuple, Estimate]]:
             if found is None:
                 raise CharacterisationError(
                     f"{setup.netlist.cell}: {arc.pin} to {arc.output} edge {edge} does not reach "
-                    f"{target} ns within {SWEEP[-1]} pF"
+                    f"{target} ns within {loads[-1]} pF"
                 )
             crossings.append((found, arc, side, rises, edge, points))
     load, arc, side, rises, edge, points = smallest(crossings)
     for run in range(RUNS):
-        stimulus = Stimulus(arc.pin, arc.output, side, SLEW, load,
-                            window(setup, SLEW, load, estimates[(arc.pin, arc.output, side, edge)]), rises)
+        stimulus = case_stimulus(arc, side, rises, SLEW, load,
+                                 window(setup, SLEW, load, estimates[(arc.pin, arc.output, side, edge)]))
         found = transition(setup, simulate(setup, [stimulus], f"maxcap{run}")[stimulus.tag()], edge)
         if converged(found, target):
             return _check_others(setup, load, cases, target, estimates), estimates
@@ -81,12 +94,12 @@ def max_capacitance(setup: Setup) -> tuple[float, dict[tuple, Estimate]]:
 
 def _check_others(setup: Setup, load: float, cases, target: float, estimates) -> float:
     stimuli = [
-        Stimulus(arc.pin, arc.output, side, SLEW, load,
-                 window(setup, SLEW, load, estimates[(arc.pin, arc.output, side, 1)]), rises)
+        case_stimulus(arc, side, rises, SLEW, load,
+                      window(setup, SLEW, load, estimates[(arc.pin, arc.output, side, 1)]))
         for arc, side, rises in cases
     ]
     results = simulate(setup, stimuli, "maxcap_all")
-    worst = max(transition(setup, results[s.tag()], edge) for s in stimuli for edge in (1, 2))
+    worst = max(transition(setup, results[s.tag()], edge) for s in stimuli for edge, _ in s.output_edges())
     if not within_target(worst, target):
         raise CharacterisationError(f"{setup.netlist.cell}: at {load} pF an edge reaches {worst} ns")
     return float(f"{load:.5g}")

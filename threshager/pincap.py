@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from .transient import CharacterisationError, Setup, Stimulus
+from .transient import CharacterisationError, Setup, Stimulus, case_stimulus
 
 SLEW_INDEX = 3
 LOAD_INDEX = 3
@@ -20,7 +20,7 @@ def capacitance(setup: Setup, pin: str, cases, results: dict, quiet_stimuli: lis
     """Mean over the pin's arc states at one grid point, or its first quiet edge where it drives no arc."""
     slew = slews[min(SLEW_INDEX, len(slews) - 1)]
     load = loads[min(LOAD_INDEX, len(loads) - 1)]
-    charges = [from_charge(setup, results[Stimulus(pin, arc.output, side, slew, load, 0, rises).tag()])
+    charges = [from_charge(setup, results[case_stimulus(arc, side, rises, slew, load, 0).tag()])
                for arc, side, rises in cases if arc.pin == pin]
     if not charges:
         charges = [from_charge(setup, quiet[stimulus.tag()]) for stimulus in quiet_stimuli if stimulus.pin == pin][:1]

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from . import logic, stress
 from .stress import OperatingPoints
-from .transient import Setup, Stimulus, simulate
+from .transient import Setup, Stimulus, case_stimulus, simulate
 
 
 def library_energy(setup: Setup) -> float:
@@ -27,23 +27,33 @@ def operating_points(setup: Setup) -> OperatingPoints:
         stress.operating_points, setup.netlist, setup.netlist_path, setup.cell, setup.kit, setup.header, setup.folder,
     ).result()
     setup.runs += 1
+    setup.nodesets = points.nodesets
     return points
 
 
-def ordered(setup: Setup, vector: dict[str, int]) -> dict[str, int]:
-    return {pin: vector[pin] for pin in setup.cell.inputs}
+def leakage_w(setup: Setup, points: OperatingPoints, state: dict[str, int]) -> float:
+    return points.leakage_w[points.index(state)]
 
 
-def leakage_w(setup: Setup, points: OperatingPoints, vector: dict[str, int]) -> float:
-    return points.leakage_w[points.vectors.index(ordered(setup, vector))]
+def state_after(setup: Setup, stimulus: Stimulus, level: int) -> dict[str, int]:
+    """Inputs, and a latch's output level, after the stimulus's pin has risen (1) or fallen again (0)."""
+    state = {**dict(stimulus.side), stimulus.pin: level}
+    latch = setup.cell.latch
+    if latch is not None:
+        levels = stimulus.levels()
+        if levels is None:
+            raise ValueError(f"{stimulus.pin} stimulus of {setup.netlist.cell} leaves the latch level open")
+        state[latch.output] = levels[1] if level else levels[2]
+    return state
 
 
 def leakage_by_case(setup: Setup, cases, points: OperatingPoints) -> dict[tuple, float]:
-    """Leakage in watts of each arc's side state with the pin low and high."""
+    """Leakage in watts of each arc's side state after the pin rises (1) and after it falls (0)."""
     found = {}
-    for arc, side, _ in cases:
+    for arc, side, rises in cases:
+        stimulus = case_stimulus(arc, side, rises, 0.0, 0.0, 0.0)
         for level in (0, 1):
-            found[(arc.pin, side, level)] = leakage_w(setup, points, {**dict(side), arc.pin: level})
+            found[(arc.pin, side, level)] = leakage_w(setup, points, state_after(setup, stimulus, level))
     return found
 
 
@@ -59,11 +69,17 @@ def internal_energy(setup: Setup, values: dict[str, float], edge: int, output_ri
 def quiet_stimuli(setup: Setup, slews: list[float], load: float) -> list[Stimulus]:
     """An edge on each input in every state where no output follows it, across the slew axis."""
     found = []
-    for pin in setup.cell.inputs:
-        for function in setup.cell.functions.values():
-            for state in logic.quiet_states(function, pin, list(setup.cell.inputs)):
-                for slew in slews:
-                    found.append(Stimulus(pin, None, state.levels, slew, load, setup.ramp_length(slew) + 0.5, None))
+    inputs = list(setup.cell.inputs)
+    for pin in inputs:
+        if setup.cell.latch is not None:
+            cases = setup.cell.latch.quiet(pin, inputs)
+        else:
+            cases = [(state, None) for function in setup.cell.functions.values()
+                     for state in logic.quiet_states(function, pin, inputs)]
+        for state, stored in cases:
+            for slew in slews:
+                found.append(Stimulus(pin, None, state.levels, slew, load, setup.ramp_length(slew) + 0.5, None,
+                                      stored))
     return found
 
 
@@ -76,16 +92,20 @@ def hidden_power(setup: Setup, pin: str, stimuli: list[Stimulus], quiet: dict, s
                  points: OperatingPoints) -> list[dict]:
     """Rows of rise and fall energy against input slew for each quiet state of a pin."""
     rows = []
-    for side in sorted({stimulus.side for stimulus in stimuli if stimulus.pin == pin}):
+    cases = sorted({(stimulus.side, stimulus.stored) for stimulus in stimuli if stimulus.pin == pin},
+                   key=lambda case: (case[0], -1 if case[1] is None else case[1]))
+    latch = setup.cell.latch
+    for side, stored in cases:
         rise_row, fall_row = [], []
-        for stimulus in [s for s in stimuli if s.pin == pin and s.side == side]:
+        for stimulus in [s for s in stimuli if s.pin == pin and (s.side, s.stored) == (side, stored)]:
             values = quiet[stimulus.tag()]
-            high = leakage_w(setup, points, {**dict(side), pin: 1})
-            low = leakage_w(setup, points, {**dict(side), pin: 0})
+            held = {} if stored is None else {latch.output: stored}
+            high = leakage_w(setup, points, {**dict(side), pin: 1, **held})
+            low = leakage_w(setup, points, {**dict(side), pin: 0, **held})
             rise_row.append(internal_energy(setup, values, 1, False, 0.0, high))
             fall_row.append(internal_energy(setup, values, 2, False, 0.0, low))
-        rows.append({"when": logic.SideState(side).when(), "rise_power": rise_row, "fall_power": fall_row,
-                     "slews": slews})
+        when = logic.when_text({**dict(side), **held})
+        rows.append({"when": when, "rise_power": rise_row, "fall_power": fall_row, "slews": slews})
     return rows
 
 

@@ -10,7 +10,15 @@ from .celldata import CellData
 from .paths import build, project_root
 
 FIGURE = "kit_median_error_tt_025C_1v80_extracted_pct"
+CONSTRAINTS_FIGURE = "kit_median_error_tt_025C_1v80_constraints_pct"
 MODEL_LOADING = "reports/model_loading.txt"
+TIMING = "reports/timing"
+
+# the architecture's budgets that a characterisation of the library's cells is held to, by worker count
+BUDGETS = {
+    8: [("characterisation runs of the full build, about 14,400 transients", 15 * 60)],
+    2: [("characterisation runs of the CI sample, about 3,300 transients", 12 * 60)],
+}
 
 
 class ReportError(RuntimeError):
@@ -75,12 +83,93 @@ def refinement_lines(data: list[CellData]) -> list[str]:
     return lines
 
 
+def constraint_lines(data: list[CellData], fresh: str, aged: str) -> list[str]:
+    """Each latch constraint at both corners, with the confirmations 30% short of every value."""
+    lines = []
+    by_cell: dict[str, dict[str, CellData]] = {}
+    for item in data:
+        if item.constraints:
+            by_cell.setdefault(item.cell, {})[item.corner] = item
+    for cell, corners in sorted(by_cell.items()):
+        if set(corners) != {fresh, aged}:
+            raise ReportError(f"{cell} has constraints at {sorted(corners)}, not at both {fresh} and {aged}")
+        tables = {corner: {(table.timing_type, name): (table, getattr(table, name))
+                           for table in item.constraints
+                           for name in ("rise_constraint", "fall_constraint") if getattr(table, name) is not None}
+                  for corner, item in corners.items()}
+        first = next(iter(tables[fresh].values()))[0]
+        columns = first.constrained_slews
+        lines += [f"{_short(cell)}, in ns, fresh and at {aged} (fresh / aged). Rows are the related pin's slew, "
+                  f"columns the constrained pin's slew ({', '.join(f'{slew:g}' for slew in columns)} ns); the "
+                  "pulse width has the related pin's slew only.", "",
+                  "| constraint | edge | related slew (ns) | " + " | ".join(f"{slew:g} ns" for slew in columns) + " |",
+                  "|---|---|---|" + "---|" * len(columns)]
+        for (timing_type, name), (table, values) in tables[fresh].items():
+            aged_values = tables[aged][(timing_type, name)][1]
+            edge = "rise" if name.startswith("rise") else "fall"
+            for row, slew in enumerate(table.related_slews):
+                if table.constrained_slews:
+                    cells_text = [f"{values[row][column]:.4f} / {aged_values[row][column]:.4f}"
+                                  for column in range(len(table.constrained_slews))]
+                else:
+                    cells_text = [f"{values[row]:.4f} / {aged_values[row]:.4f}"] + [""] * (len(columns) - 1)
+                lines.append(f"| {timing_type} | {edge} | {slew:g} | {' | '.join(cells_text)} |")
+        lines.append("")
+        for corner, item in corners.items():
+            outcomes = [confirmation for table in item.constraints for confirmation in table.bisection.confirmations]
+            failed = sum(1 for confirmation in outcomes if confirmation.outcome == "failed")
+            lines.append(f"- At {corner}, {failed} of {len(outcomes)} values were probed again 30% short of "
+                         "the value and failed there, as they must.")
+            for confirmation in outcomes:
+                if confirmation.outcome != "failed":
+                    lines.append(f"  - {confirmation.constraint} at {confirmation.related_slew:g} / "
+                                 f"{confirmation.constrained_slew if confirmation.constrained_slew is None else f'{confirmation.constrained_slew:g}'} ns "
+                                 f"({confirmation.value * 1000:+.1f} ps): {confirmation.outcome}.")
+        lines.append("")
+    return lines
+
+
+def timing_lines(records: list[dict]) -> list[str]:
+    lines = ["| command | workers | cores | ngspice runs | transients | time | budget |", "|---|---|---|---|---|---|---|"]
+    for record in records:
+        budgets = BUDGETS.get(record["workers"], [])
+        budget = "; ".join(f"{text}: {limit // 60} min" for text, limit in budgets) or "none set"
+        lines.append(f"| `{record['command']}` | {record['workers']} | {record['cores']} | {record['runs']} | "
+                     f"{record['transients']} | {record['seconds'] / 60:.1f} min | {budget} |")
+    return lines
+
+
+def budget_lines(records: list[dict]) -> list[str]:
+    """Each build's time against each budget of its worker count, in words."""
+    lines = []
+    for record in records:
+        for text, limit in BUDGETS.get(record["workers"], []):
+            verdict = "within" if record["seconds"] <= limit else "over"
+            lines.append(f"- `{record['command']}` took {record['seconds'] / 60:.1f} min for {record['transients']} "
+                         f"transients, {verdict} the {limit // 60} min of the budget for {text}.")
+    return lines
+
+
+def timing_records() -> list[dict]:
+    folder = project_root() / TIMING
+    records = [json.loads(path.read_text()) for path in sorted(folder.glob("*.json"))] if folder.is_dir() else []
+    if not records:
+        raise ReportError(f"no timing record in {folder}; copy build/cells/summary.json there after a build")
+    for record in records:
+        missing = {"command", "workers", "cores", "runs", "transients", "seconds"} - set(record)
+        if missing:
+            raise ReportError(f"a timing record in {folder} lacks {sorted(missing)}")
+    return sorted(records, key=lambda record: -record["workers"])
+
+
 def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> str:
     summary = _read(build() / "cells" / "summary.json")
     signoff = _read(build() / "signoff" / "bti" / "report.json")
     if FIGURE not in signoff.get("figures", {}):
         raise ReportError(f"the sign-off report has no figure {FIGURE}")
     median = signoff["figures"][FIGURE]
+    constraints_median = signoff["figures"].get(CONSTRAINTS_FIGURE)
+    records = timing_records()
     rows = []
     for cell in cells:
         for row in _read(landing.result_path(aged, cell)):
@@ -138,6 +227,18 @@ def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> s
         "",
         *refinement_lines(data),
         "",
+        "## Latch constraints",
+        "",
+        "Setup and hold of D against SLEEP_B falling and the pulse width of SLEEP_B high, bisected on the fresh "
+        "and on the aged latch netlist by the definitions of doc/constraints.rst.",
+        "",
+        *constraint_lines(data, fresh, aged),
+        ("The kit's own constraint tables follow other definitions. `signoff run` reports ours "
+         f"{constraints_median:.1f}% from them at the median ({CONSTRAINTS_FIGURE}) and does not judge them."
+         if constraints_median is not None else
+         f"The sign-off report has no figure {CONSTRAINTS_FIGURE}, so no comparison with the kit's constraints "
+         "is given."),
+        "",
         "## Cells left out",
         "",
     ]
@@ -150,10 +251,23 @@ def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> s
         "",
         "## Characterisation runs",
         "",
-        f"`{summary['command']}` ran {summary['runs']} ngspice processes with {summary['transients']} transients "
-        f"in {summary['seconds']:.0f} s on {summary['workers']} workers ({summary['cores']} cores available). "
-        "Each ngspice process reads the tt section of the kit's model library once, through a header written "
-        "from that section, and steps through its points.",
+        f"The last build, `{summary['command']}`, ran {summary['runs']} ngspice processes with "
+        f"{summary['transients']} transients in {summary['seconds']:.0f} s on {summary['workers']} workers "
+        f"({summary['cores']} cores available). Each ngspice process reads the tt section of the kit's model "
+        "library once, through a header written from that section, and steps through its points.",
+        "",
+        f"Builds of the library's cells at both corners, timed with the worker count limited (records in {TIMING}, "
+        "each copied from build/cells/summary.json of that build), against the architecture's budgets. The cores "
+        "column counts the cores the build could run on.",
+        "",
+        *timing_lines(records),
+        "",
+        *budget_lines(records),
+        "",
+        "The budgets of 8 cores are set for the full build with the aging model, rings and Monte Carlo, and the "
+        "12-minute budget of 2 cores for the architecture's two-cell CI sample, so these builds of the six cells "
+        "at two corners are held to them only as the nearest figures. The 45 minutes of `.ci/run` whole are "
+        "not judged here, since this report does not time CI.",
         "",
         loading.read_text().strip(),
         "",

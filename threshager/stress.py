@@ -3,10 +3,10 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import logic, modelheader, spice
+from . import latch as latch_module, logic, modelheader, spice
 from .cells import Cell
 from .kit import Header, Kit
 from .netlist import Device, Netlist
@@ -21,11 +21,21 @@ class StressError(ValueError):
 
 @dataclass
 class OperatingPoints:
+    """Node voltages and leakage in every state; a latch's states carry the output level held."""
+
     cell: str
     vdd: float
     vectors: list[dict[str, int]]
     voltages: list[dict[str, float]]
     leakage_w: list[float]
+    nodesets: dict[int, dict[str, float]] = field(default_factory=dict)
+
+    def index(self, state: dict[str, int]) -> int:
+        keys = set(self.vectors[0]) if self.vectors else set()
+        wanted = {pin: level for pin, level in state.items() if pin in keys}
+        if set(wanted) != keys or wanted not in self.vectors:
+            raise StressError(f"{self.cell}: no operating point for {logic.when_text(state)}")
+        return self.vectors.index(wanted)
 
 
 def node_name(net: str, ports: list[str]) -> str:
@@ -33,7 +43,7 @@ def node_name(net: str, ports: list[str]) -> str:
 
 
 def deck(netlist: Netlist, netlist_path: Path, cell: Cell, kit: Kit, header: Header,
-         vectors: list[dict[str, int]]) -> tuple[str, list[str]]:
+         vectors: list[dict[str, int]], nodeset: dict[str, float] | None = None) -> tuple[str, list[str]]:
     nets = sorted(netlist.nets())
     supplies = [(port, header.voltage_map[port]) for port in cell.supplies]
     text = spice.render(
@@ -47,21 +57,22 @@ def deck(netlist: Netlist, netlist_path: Path, cell: Cell, kit: Kit, header: Hea
         inputs=cell.inputs,
         ports=netlist.ports,
         nets=[{"node": node_name(net, netlist.ports)} for net in nets],
+        nodeset=[(node_name(net, netlist.ports), spice.number(volts)) for net, volts in (nodeset or {}).items()],
         vectors=[
-            {"label": f"v{index}", "levels": [(pin, header.vdd if level else 0.0) for pin, level in vector.items()]}
+            {"label": f"v{index}", "levels": [(pin, header.vdd if vector[pin] else 0.0) for pin in cell.inputs]}
             for index, vector in enumerate(vectors)
         ],
     )
     return text, nets
 
 
-def operating_points(netlist: Netlist, netlist_path: Path, cell: Cell, kit: Kit, header: Header,
-                     folder: Path) -> OperatingPoints:
-    vectors = logic.vectors(list(cell.inputs))
-    text, nets = deck(netlist, netlist_path, cell, kit, header, vectors)
+def _run(netlist: Netlist, netlist_path: Path, cell: Cell, kit: Kit, header: Header, folder: Path,
+         vectors: list[dict[str, int]], name: str,
+         nodeset: dict[str, float] | None = None) -> tuple[list[dict[str, float]], list[float]]:
+    text, nets = deck(netlist, netlist_path, cell, kit, header, vectors, nodeset)
     names = [f"n{index}" for index in range(1, len(nets) + 1)]
     currents = [f"i{index}" for index in range(1, len(cell.supplies) + 1)]
-    job = spice.Job(f"op_{netlist.cell}", text, {f"v{i}": names + currents for i in range(len(vectors))})
+    job = spice.Job(name, text, {f"v{i}": names + currents for i in range(len(vectors))})
     try:
         result = spice.run_job(job, folder)
     except spice.SpiceError as error:
@@ -74,21 +85,59 @@ def operating_points(netlist: Netlist, netlist_path: Path, cell: Cell, kit: Kit,
         values = result.points[f"v{index}"].values
         voltages.append({net: values[name] for net, name in zip(nets, names)})
         leakage.append(sum(-header.voltage_map[port] * values[name] for port, name in zip(cell.supplies, currents)))
-    points = OperatingPoints(netlist.cell, header.vdd, vectors, voltages, leakage)
+    return voltages, leakage
+
+
+def operating_points(netlist: Netlist, netlist_path: Path, cell: Cell, kit: Kit, header: Header,
+                     folder: Path) -> OperatingPoints:
+    """Every state's operating point; a latch's held states are forced by .nodeset and checked (DR3)."""
+    states = cell.states()
+    if cell.latch is None:
+        voltages, leakage = _run(netlist, netlist_path, cell, kit, header, folder, states, f"op_{netlist.cell}")
+        points = OperatingPoints(netlist.cell, header.vdd, states, voltages, leakage)
+        check_function(points, cell)
+        return points
+
+    # transparent states first: they set the storage nets' levels for each held level
+    latch = cell.latch
+    storage = latch_module.storage_nets(netlist)
+    transparent = [state for state in states if latch.enable(state)]
+    voltages, leakage = _run(netlist, netlist_path, cell, kit, header, folder, transparent, f"op_{netlist.cell}_open")
+    found = dict(zip(map(_key, transparent), zip(voltages, leakage)))
+    nodesets: dict[int, dict[str, float]] = {}
+    for level in (0, 1):
+        source = [index for index, state in enumerate(transparent) if state[latch.output] == level]
+        if not source:
+            raise StressError(f"{netlist.cell}: no transparent state shows {latch.output} = {level}")
+        nodesets[level] = latch_module.storage_levels(
+            storage, voltages[source[0]], header.vdd, f"{netlist.cell} at {logic.when_text(transparent[source[0]])}")
+        held = [state for state in states if not latch.enable(state) and state[latch.output] == level]
+        if held:
+            more = _run(netlist, netlist_path, cell, kit, header, folder, held, f"op_{netlist.cell}_held{level}",
+                        nodesets[level])
+            found.update(zip(map(_key, held), zip(*more)))
+    points = OperatingPoints(netlist.cell, header.vdd, states, [found[_key(state)][0] for state in states],
+                             [found[_key(state)][1] for state in states], nodesets)
     check_function(points, cell)
     return points
 
 
+def _key(state: dict[str, int]) -> tuple:
+    return tuple(sorted(state.items()))
+
+
 def check_function(points: OperatingPoints, cell: Cell) -> None:
-    """Each output settles within 10% of the rail its function gives."""
+    """Each output settles within 10% of the rail its function gives, or of the level a latch holds."""
     margin = 0.1 * points.vdd
-    for vector, voltages in zip(points.vectors, points.voltages):
-        for output, function in cell.functions.items():
-            expected = function(vector) * points.vdd
+    for state, voltages in zip(points.vectors, points.voltages):
+        for output in cell.outputs:
+            expected = cell.expected(output, state) * points.vdd
             if abs(voltages[output] - expected) > margin:
+                what = (f"the held state {output} = {state[output]}" if cell.latch and output == cell.latch.output
+                        else f"function {cell.functions[output].text}")
                 raise StressError(
-                    f"{points.cell}: {output} = {voltages[output]:.3f} V at {logic.when_text(vector)}, "
-                    f"function {function.text} gives {expected:.2f} V"
+                    f"{points.cell}: {output} = {voltages[output]:.3f} V at {logic.when_text(state)}, "
+                    f"{what} gives {expected:.2f} V"
                 )
 
 
@@ -103,17 +152,16 @@ def is_stressed(device: Device, voltages: dict[str, float], vdd: float) -> bool:
     return max(ends) - gate > vdd / 2
 
 
-def vector_probability(vector: dict[str, int], duties: dict[str, float]) -> float:
-    probability = 1.0
-    for pin, level in vector.items():
-        duty = duties[pin]
-        probability *= duty if level else 1.0 - duty
-    return probability
+vector_probability = latch_module.vector_probability
 
 
-def device_duties(netlist: Netlist, points: OperatingPoints, input_duties: dict[str, float]) -> dict[str, float]:
+def device_duties(netlist: Netlist, points: OperatingPoints, input_duties: dict[str, float],
+                  cell: Cell | None = None) -> dict[str, float]:
     """Device stress duty DF of every transistor for independent inputs of the given input duties."""
+    latch = cell.latch if cell is not None else None
     pins = set(points.vectors[0]) if points.vectors else set()
+    if latch is not None:
+        pins.discard(latch.output)
     if set(input_duties) != pins:
         raise StressError(f"{netlist.cell}: input duties given for {sorted(input_duties)}, inputs are {sorted(pins)}")
     for pin, duty in input_duties.items():
@@ -121,7 +169,8 @@ def device_duties(netlist: Netlist, points: OperatingPoints, input_duties: dict[
             raise StressError(f"{netlist.cell}: input duty {duty} of {pin} lies outside 0 to 1")
     duties = {device.name: 0.0 for device in netlist.devices}
     for vector, voltages in zip(points.vectors, points.voltages):
-        weight = vector_probability(vector, input_duties)
+        weight = (latch.state_probability(vector, input_duties) if latch is not None
+                  else vector_probability(vector, input_duties))
         for device in netlist.devices:
             if is_stressed(device, voltages, points.vdd):
                 duties[device.name] += weight

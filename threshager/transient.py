@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from concurrent.futures import Executor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import logic, spice
@@ -28,7 +28,11 @@ def key(value: float) -> float:
 
 @dataclass(frozen=True)
 class Stimulus:
-    """One transient: pin rises then falls with the side inputs held."""
+    """One transient: pin rises then falls with the side inputs held.
+
+    A latch that holds at the start has its output level in stored, forced by
+    .nodeset. An opening edge moves the output on the rise, which holds on the fall.
+    """
 
     pin: str
     output: str | None
@@ -37,9 +41,32 @@ class Stimulus:
     load: float
     half: float
     output_rises_first: bool | None
+    stored: int | None = None
+    holds: bool = False
 
     def tag(self) -> tuple:
-        return (self.pin, self.output, self.side, key(self.slew), key(self.load))
+        return (self.pin, self.output, self.side, key(self.slew), key(self.load), self.stored, self.holds)
+
+    def output_edges(self) -> list[tuple[int, bool]]:
+        """(edge, output rises) of each input edge that moves the output."""
+        if self.output is None:
+            return []
+        first = bool(self.output_rises_first)
+        return [(1, first)] if self.holds else [(1, first), (2, not first)]
+
+    def levels(self) -> tuple[int, int, int] | None:
+        """Output level at the start, after the rise and after the fall, where the stimulus fixes them."""
+        if self.output is None:
+            return None if self.stored is None else (self.stored,) * 3
+        first = int(bool(self.output_rises_first))
+        return (1 - first, first, first if self.holds else 1 - first)
+
+
+def case_stimulus(arc: logic.Arc, side: tuple, rises: bool, slew: float, load: float, half: float) -> Stimulus:
+    """The stimulus of an arc's side state; an opening arc starts from the other level, held."""
+    if arc.opening:
+        return Stimulus(arc.pin, arc.output, side, slew, load, half, rises, int(not rises), True)
+    return Stimulus(arc.pin, arc.output, side, slew, load, half, rises)
 
 
 @dataclass
@@ -57,6 +84,7 @@ class Setup:
     model_header: Path
     progress: Progress | None = None
     options: str = "reltol=1e-4"
+    nodesets: dict[int, dict[str, float]] = field(default_factory=dict)
     runs: int = 0
     transients: int = 0
     grown_windows: list[dict] = field(default_factory=list)
@@ -80,11 +108,15 @@ class Setup:
 
 def arc_states(setup: Setup, arc: logic.Arc) -> list[tuple[tuple[tuple[str, int], ...], bool]]:
     """Side states of an arc, each with whether the output rises while the pin rises."""
-    function = setup.cell.functions[arc.output]
+    latch = setup.cell.latch
     found = []
     for state in arc.states:
         side = state.as_dict()
-        rises = function({**side, arc.pin: 1}) > function({**side, arc.pin: 0})
+        if latch is not None and arc.output == latch.output:
+            rises = bool(latch.data_in({**side, arc.pin: 1}))
+        else:
+            function = setup.cell.functions[arc.output]
+            rises = function({**side, arc.pin: 1}) > function({**side, arc.pin: 0})
         found.append((state.levels, rises))
     return found
 
@@ -106,9 +138,11 @@ class Estimate:
         return max(self.intercept + self.slope * load, 0.0)
 
 
-def larger_estimate(first: Estimate, second: Estimate) -> Estimate:
-    """An estimate at least as slow as either edge's, for a window that fits both."""
-    return Estimate(max(first.intercept, second.intercept), max(first.slope, second.slope))
+def larger_estimate(*estimates: Estimate) -> Estimate:
+    """An estimate at least as slow as each edge's, for a window that fits them all."""
+    if not estimates:
+        raise CharacterisationError("no edge estimate to size a window from")
+    return Estimate(max(item.intercept for item in estimates), max(item.slope for item in estimates))
 
 
 def window(setup: Setup, slew: float, load: float, estimate: Estimate | None) -> float:
@@ -133,8 +167,8 @@ def measures(setup: Setup, stimulus: Stimulus) -> tuple[list[str], list[str]]:
         out = f"v({stimulus.output.lower()})"
         lower = vdd * header.slew_lower_pct / 100.0
         upper = vdd * header.slew_upper_pct / 100.0
-        for edge, (edge_at, input_direction) in enumerate(((rise_at, "RISE"), (fall_at, "FALL")), start=1):
-            output_rises = stimulus.output_rises_first if edge == 1 else not stimulus.output_rises_first
+        for edge, output_rises in stimulus.output_edges():
+            edge_at, input_direction = (rise_at, "RISE") if edge == 1 else (fall_at, "FALL")
             output_direction = "RISE" if output_rises else "FALL"
             input_pct = header.input_rise_pct if input_direction == "RISE" else header.input_fall_pct
             output_pct = header.delay_rise_pct if output_rises else header.delay_fall_pct
@@ -202,7 +236,9 @@ def pwl(setup: Setup, stimulus: Stimulus) -> str:
 def jobs(setup: Setup, stimuli: list[Stimulus], stage: str) -> list[tuple[spice.Job, list[Stimulus]]]:
     groups: dict[tuple, list[Stimulus]] = {}
     for stimulus in stimuli:
-        groups.setdefault((stimulus.pin, stimulus.output, stimulus.side, stimulus.output_rises_first), []).append(stimulus)
+        group = (stimulus.pin, stimulus.output, stimulus.side, stimulus.output_rises_first, stimulus.stored,
+                 stimulus.holds)
+        groups.setdefault(group, []).append(stimulus)
     found = []
     for members in groups.values():
         for start in range(0, len(members), POINTS_PER_JOB):
@@ -224,6 +260,7 @@ def jobs(setup: Setup, stimuli: list[Stimulus], stage: str) -> list[tuple[spice.
                 pwl=pwl(setup, first),
                 ports=setup.netlist.ports,
                 load_node=(first.output or setup.cell.outputs[0]).lower(),
+                nodeset=nodeset(setup, first.stored),
                 points=points,
             )
             name = f"{stage}_{first.pin}_{len(found)}"
@@ -234,6 +271,22 @@ def jobs(setup: Setup, stimuli: list[Stimulus], stage: str) -> list[tuple[spice.
     return found
 
 
+def nodesets(setup: Setup) -> dict[int, list[tuple[str, str]]]:
+    """For each level a latch can hold, the .nodeset entries of its storage nodes in the deck."""
+    if sorted(setup.nodesets) != [0, 1]:
+        raise CharacterisationError(
+            f"{setup.netlist.cell} {setup.corner}: no storage levels for both held levels; "
+            f"the operating points must run first"
+        )
+    return {level: [(f"xdut.{net.lower()}", spice.number(volts)) for net, volts in nets.items()]
+            for level, nets in setup.nodesets.items()}
+
+
+def nodeset(setup: Setup, stored: int | None) -> list[tuple[str, str]]:
+    """.nodeset entries that make the latch hold a level at the start, none where nothing is held."""
+    return [] if stored is None else nodesets(setup)[stored]
+
+
 # running and settling
 
 def simulate(setup: Setup, stimuli: list[Stimulus], stage: str) -> dict[tuple, dict[str, float]]:
@@ -241,7 +294,7 @@ def simulate(setup: Setup, stimuli: list[Stimulus], stage: str) -> dict[tuple, d
     results = simulate_once(setup, stimuli, stage)
     unsettled = [stimulus for stimulus in stimuli if not settled(setup, stimulus, results[stimulus.tag()])]
     if unsettled:
-        grown = [Stimulus(s.pin, s.output, s.side, s.slew, s.load, 2 * s.half, s.output_rises_first) for s in unsettled]
+        grown = [replace(s, half=2 * s.half) for s in unsettled]
         again = simulate_once(setup, grown, stage + "_grown")
         for stimulus in grown:
             values = again[stimulus.tag()]
@@ -280,16 +333,27 @@ def simulate_once(setup: Setup, stimuli: list[Stimulus], stage: str) -> dict[tup
 
 
 def settled(setup: Setup, stimulus: Stimulus, values: dict[str, float]) -> bool:
-    """Every crossing was found and the output ends each window within 2% of its rail."""
+    """Every crossing was found and the output ends each window within 2% of its rail.
+
+    A latch that does not hold its stored level at the start fails here, since a
+    longer window can't mend a wrong operating point (DR3).
+    """
     vdd = setup.vdd
-    if stimulus.output is not None and any(name not in values for name in CROSSINGS):
-        return False
-    if stimulus.output is None:
-        levels = [values["v0"], values["v1"], values["v2"]]
-        return max(levels) - min(levels) <= SETTLE_SHARE * vdd
-    first = vdd if stimulus.output_rises_first else 0.0
-    second = vdd - first
-    return abs(values["v1"] - first) <= SETTLE_SHARE * vdd and abs(values["v2"] - second) <= SETTLE_SHARE * vdd
+    levels = stimulus.levels()
+    if stimulus.stored is not None and abs(values["v0"] - stimulus.stored * vdd) > SETTLE_SHARE * vdd:
+        raise CharacterisationError(
+            f"{setup.netlist.cell} {setup.corner}: the operating point does not hold "
+            f"{stimulus.output or setup.cell.outputs[0]} = {stimulus.stored} at "
+            f"{logic.SideState(stimulus.side).when() or 'no side state'}, {stimulus.pin} low "
+            f"({values['v0']:.3f} V)"
+        )
+    for edge, _ in stimulus.output_edges():
+        if f"d{edge}" not in values or f"t{edge}" not in values:
+            return False
+    if levels is None:
+        found = [values["v0"], values["v1"], values["v2"]]
+        return max(found) - min(found) <= SETTLE_SHARE * vdd
+    return all(abs(values[f"v{index}"] - levels[index] * vdd) <= SETTLE_SHARE * vdd for index in (1, 2))
 
 
 def transition(setup: Setup, values: dict[str, float], edge: int) -> float:

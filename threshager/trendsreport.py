@@ -348,8 +348,9 @@ def _device_section(study: Study) -> str:
         "## Shift of every device of the built cells",
         "",
         "The device stress duty comes from the stress map (one DC operating point per input vector of the "
-        "extracted netlist) with every input at the stated input duty, and the shift after ten years from the "
-        "exact moments. These are the values the aged netlists carry.",
+        "extracted netlist, and for the latch one per level it holds, forced with .nodeset) with every input at "
+        "the stated input duty, and the shift after ten years from the exact moments. These are the values the "
+        "aged netlists carry.",
         "",
         _table(["cell", "device", "type", "W x L (nm)", "gate", *[f"DF at {key}" for key in duty_corners],
                 *[f"{label} (mV)" for label in labels]], rows),

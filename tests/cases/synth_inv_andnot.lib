@@ -106,4 +106,55 @@ library (synth_case) {
       }
     }
   }
+
+  cell (sky130_fd_sc_hd__lpflow_inputisolatch_1) {
+    area : 16.25;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    latch (IQ, IQ_N) {
+      enable : "SLEEP_B";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0017;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (SLEEP_B) {
+      direction : input;
+      capacitance : 0.0018;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      max_capacitance : 0.2;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.3"); }
+        cell_fall (scalar) { values ("0.32"); }
+        rise_transition (scalar) { values ("0.05"); }
+        fall_transition (scalar) { values ("0.04"); }
+      }
+      timing () {
+        related_pin : "SLEEP_B";
+        timing_type : rising_edge;
+        cell_rise (scalar) { values ("0.35"); }
+        cell_fall (scalar) { values ("0.37"); }
+        rise_transition (scalar) { values ("0.05"); }
+        fall_transition (scalar) { values ("0.04"); }
+      }
+    }
+  }
 }
