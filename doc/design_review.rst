@@ -146,7 +146,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - clkbufkapwr_8 does not reach the 1.5 ns transition within the 1.6 pF of the max_capacitance sweep, and the build stopped.
      - medium
      - The sweep doubles its last load, at most three times, until the slowest edge reaches the target. clkbufkapwr_8 gets 1.13 pF.
-     - tests/test_maxcap.py (a made-up driver found after two doublings, one just inside the third and one just past it).
+     - tests/test_maxcap.py (a made-up driver found after two doublings, one just inside the third and one just past it, and the written load of clkbufkapwr_8 against a deck of the test's own, within 1% of 1.5 ns).
    * - R5-2
      - A latch that opens on a falling edge of its enable gets no enable arc at all, silently, because every stimulus starts with its pin low.
      - low

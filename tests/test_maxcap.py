@@ -11,16 +11,17 @@ INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 FRESH = "tt_025C_1v80"
 
 
-def test_max_capacitance_by_a_second_simulation(tmp_path):
+@pytest.mark.parametrize("cell, output", [(INVERTER, "y"), ("sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "x")])
+def test_max_capacitance_by_a_second_simulation(tmp_path, cell, output):
     # the slower output edge at the written load takes the header's default_max_transition
-    # of 1.5 ns from 20% to 80% (slew_derate_from_library is 1)
-    data = json.loads(build.cell_data_path(FRESH, INVERTER).read_text())
+    # of 1.5 ns from 20% to 80% (slew_derate_from_library is 1); the buffer's load came from the doubled sweep
+    data = json.loads(build.cell_data_path(FRESH, cell).read_text())
     load = data["outputs"][0]["max_capacitance"]
     # a 1.5 ns slew is a 2.5 ns linear ramp, rising at 0.1 ns and falling at 15.1 ns
-    measures = ["meas tran fall TRIG v(y) VAL=1.44 FALL=1 TARG v(y) VAL=0.36 FALL=1",
-                "meas tran rise TRIG v(y) VAL=0.36 RISE=1 TARG v(y) VAL=1.44 RISE=1"]
-    text = deck(f"output transitions of {INVERTER} at max_capacitance", INVERTER,
-                build.corner_netlist_path(FRESH, INVERTER), {"A": "PWL(0 0 0.1n 0 2.6n 1.8 15.1n 1.8 17.6n 0)"},
+    measures = [f"meas tran fall TRIG v({output}) VAL=1.44 FALL=1 TARG v({output}) VAL=0.36 FALL=1",
+                f"meas tran rise TRIG v({output}) VAL=0.36 RISE=1 TARG v({output}) VAL=1.44 RISE=1"]
+    text = deck(f"output transitions of {cell} at max_capacitance", cell,
+                build.corner_netlist_path(FRESH, cell), {"A": "PWL(0 0 0.1n 0 2.6n 1.8 15.1n 1.8 17.6n 0)"},
                 f"{load}p", "tran 1p 30n 0 1p", measures)
     values = spice.run_job(spice.Job("maxcap", text, {"bench": ["fall", "rise"]}), tmp_path).points["bench"].values
     slowest = max(values["fall"], values["rise"]) * 1e9
