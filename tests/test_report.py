@@ -146,3 +146,17 @@ def test_budget_just_past_its_limit(seconds, verdict):
     assert lines[0].startswith(f"- `thresh-ager build -j 2` took {seconds / 60:.1f} min for 6143 transients, {verdict} "
                                "the 12 min")
     assert len(lines) == 1
+
+
+def test_unjudged_confirmation_names_its_constraint():
+    from threshager.celldata import CellData
+    latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    data = [CellData.from_json(build.cell_data_path(corner, latch).read_text()) for corner in (FRESH, AGED)]
+    hold = next(table for table in data[0].constraints if table.timing_type == "hold_falling")
+    hold.bisection.confirmations[0].outcome = "not judged: a case"
+    first = hold.bisection.confirmations[0]
+
+    lines = report.constraint_lines(data, FRESH, AGED)
+
+    assert (f"  - hold_falling {first.constraint} at {first.related_slew:g} / {first.constrained_slew:g} ns "
+            f"({first.value * 1000:+.1f} ps): not judged: a case.") in lines

@@ -116,14 +116,17 @@ def constraint_lines(data: list[CellData], fresh: str, aged: str) -> list[str]:
                 lines.append(f"| {timing_type} | {edge} | {slew:g} | {' | '.join(cells_text)} |")
         lines.append("")
         for corner, item in corners.items():
-            outcomes = [confirmation for table in item.constraints for confirmation in table.bisection.confirmations]
-            failed = sum(1 for confirmation in outcomes if confirmation.outcome == "failed")
+            outcomes = [(table.timing_type, confirmation) for table in item.constraints
+                        for confirmation in table.bisection.confirmations]
+            failed = sum(1 for _, confirmation in outcomes if confirmation.outcome == "failed")
             lines.append(f"- At {corner}, {failed} of {len(outcomes)} values were probed again 30% short of "
                          "the value and failed there, as they must.")
-            for confirmation in outcomes:
+            for timing_type, confirmation in outcomes:
                 if confirmation.outcome != "failed":
-                    lines.append(f"  - {confirmation.constraint} at {confirmation.related_slew:g} / "
-                                 f"{confirmation.constrained_slew if confirmation.constrained_slew is None else f'{confirmation.constrained_slew:g}'} ns "
+                    slews = f"{confirmation.related_slew:g}"
+                    if confirmation.constrained_slew is not None:
+                        slews += f" / {confirmation.constrained_slew:g}"
+                    lines.append(f"  - {timing_type} {confirmation.constraint} at {slews} ns "
                                  f"({confirmation.value * 1000:+.1f} ps): {confirmation.outcome}.")
         lines.append("")
     return lines

@@ -162,9 +162,9 @@ lpflow_inputisolatch_1, in ns, fresh and at tt_025C_1v80_10y_in50_summed (fresh 
 | min_pulse_width | rise | 1.5 | 0.3523 / 0.5061 |  |  |
 
 - At tt_025C_1v80, 41 of 42 values were probed again 30% short of the value and failed there, as they must.
-  - rise at 0.01 / 0.122474 ns (-4.4 ps): not judged: 30% of the value lies within twice the resolution.
+  - hold_falling rise at 0.01 / 0.122474 ns (-4.4 ps): not judged: 30% of the value lies within twice the resolution.
 - At tt_025C_1v80_10y_in50_summed, 41 of 42 values were probed again 30% short of the value and failed there, as they must.
-  - rise at 0.01 / 0.122474 ns (-2.9 ps): not judged: 30% of the value lies within twice the resolution.
+  - hold_falling rise at 0.01 / 0.122474 ns (-2.9 ps): not judged: 30% of the value lies within twice the resolution.
 
 The kit's own constraint tables follow other definitions. `signoff run` reports ours 22.8% from them at the median (kit_median_error_tt_025C_1v80_constraints_pct) and does not judge them.
 
