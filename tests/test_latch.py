@@ -1,4 +1,3 @@
-import dataclasses
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -200,10 +199,8 @@ def test_transient_whose_latch_does_not_hold_its_level_fails(latch_points):
 
 
 def test_transient_without_storage_levels_fails():
-    setup = dataclasses.replace(
-        transient.Setup(None, None, fresh(LATCH), None, cells.describe(fresh(LATCH)), "tt_025C_1v80", None, None,
-                        None),
-    )
+    setup = transient.Setup(None, None, fresh(LATCH), None, cells.describe(fresh(LATCH)), "tt_025C_1v80", None, None,
+                            None)
 
     with pytest.raises(transient.CharacterisationError, match="operating points must run first"):
         transient.nodeset(setup, 1)

@@ -4,10 +4,8 @@ from __future__ import annotations
 
 import json
 from dataclasses import asdict, dataclass, field
-from typing import TYPE_CHECKING
 
-if TYPE_CHECKING:
-    from .constraint import ConstraintTable
+from .constraint import ConstraintTable, from_dict
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -97,8 +95,6 @@ class CellData:
         data["leakage"] = [tuple(item) for item in data["leakage"]]
         if "refinement" in data:
             data["refinement"] = Refinement(**data["refinement"])
-        from .constraint import from_dict
-
         data["constraints"] = [from_dict(item) for item in data.get("constraints", [])]
         return CellData(**data)
 

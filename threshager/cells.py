@@ -121,10 +121,10 @@ def isolation(cell: Cell) -> Isolation | None:
 
     A latch isolates by holding: its enable and data_in are the pins. Otherwise exactly
     one pin must clamp every output at one of its levels and, at the other, leave each
-    output equal to one of the remaining pins.
+    output equal to the one remaining pin.
     """
     if cell.latch is not None:
-        return Isolation(_single_pin(cell, cell.latch.enable), tuple(cell.latch.data_in.inputs))
+        return Isolation(single_pin(cell, cell.latch.enable), (single_pin(cell, cell.latch.data_in),))
     found = []
     for pin in cell.inputs:
         others = [name for name in cell.inputs if name != pin]
@@ -137,14 +137,15 @@ def isolation(cell: Cell) -> Isolation | None:
             passed = [name for name in others
                       if all(cell.functions[output]({**vector, pin: 1 - clamp}) == vector[name]
                              for output in cell.outputs for vector in vectors)]
-            if clamped and len(passed) == 1 and set(others) == set(passed):
+            if clamped and passed == others:
                 found.append(Isolation(pin, tuple(passed)))
     return found[0] if len(found) == 1 else None
 
 
-def _single_pin(cell: Cell, function: logic.Function) -> str:
+def single_pin(cell: Cell, function: logic.Function) -> str:
+    """The pin of a latch's enable or data_in, which here must be a single pin."""
     if len(function.inputs) != 1:
-        raise CellError(f"{cell.name}: latch enable {function.text} is not a single pin")
+        raise CellError(f"{cell.name}: latch function {function.text} is not a single pin")
     return function.inputs[0]
 
 

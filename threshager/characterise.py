@@ -4,8 +4,8 @@ from __future__ import annotations
 
 import time
 
-from . import delay, maxcap, pincap, power, refine, transient
-from .cells import PG_TYPES, feeding_rail, isolation
+from . import constraint, delay, maxcap, pincap, power, refine, transient
+from .cells import PG_TYPES, feeding_rail, isolation, single_pin
 from .celldata import TABLES, ArcTables, CellData, OutputData, PinData, Refinement
 from .transient import Setup, Stimulus, arc_cases, case_stimulus, larger_estimate, simulate, window
 
@@ -33,12 +33,6 @@ def unmet_tables(arc_worst: dict[tuple[str, str], dict[str, float]]) -> list[dic
              for (pin, output), tables in arc_worst.items()
              for table, share in tables.items() if share > 0.5]
     return sorted(found, key=lambda item: -item["share"])
-
-
-def _single(pins: tuple[str, ...]) -> str:
-    if len(pins) != 1:
-        raise ValueError(f"the latch's data_in and enable must each be one pin, not {', '.join(pins)}")
-    return pins[0]
 
 
 def characterise(setup: Setup, area: float) -> CellData:
@@ -125,10 +119,8 @@ def characterise(setup: Setup, area: float) -> CellData:
     ]
     constraints = []
     if latch is not None:
-        from . import constraint
-
         constraints = constraint.latch_constraints(
-            setup, _single(latch.data_in.inputs), _single(latch.enable.inputs), latch.output,
+            setup, single_pin(setup.cell, latch.data_in), single_pin(setup.cell, latch.enable), latch.output,
             refine.log_axis(MIN_LOAD, max_cap, AXIS_POINTS)[CONSTRAINT_LOAD_INDEX],
             refine.log_axis(*SLEW_RANGE, CONSTRAINT_POINTS),
             {level: dict(nodes) for level, nodes in transient.nodesets(setup).items()},

@@ -53,14 +53,15 @@ def max_capacitance(setup: Setup) -> tuple[float, dict[tuple, Estimate]]:
         return simulate(setup, [case_stimulus(arc, side, rises, SLEW, load, window(setup, SLEW, load, None))
                                 for arc, side, rises in cases for load in at], stage)
 
-    def slowest(load: float) -> float:
+    def least_transition(load: float) -> float:
         return min(transition(setup, results[case_stimulus(arc, side, rises, SLEW, load, 0).tag()], edge)
                    for arc, side, rises in cases
                    for edge, _ in case_stimulus(arc, side, rises, SLEW, 0, 0).output_edges())
 
     results = sweep(loads, "maxcap")
     for doubling in range(DOUBLINGS):
-        if slowest(loads[-1]) >= target:
+        # every edge must reach the target somewhere on the sweep
+        if least_transition(loads[-1]) >= target:
             break
         loads.append(2 * loads[-1])
         results.update(sweep(loads[-1:], f"maxcap_double{doubling}"))
