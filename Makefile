@@ -1,9 +1,12 @@
 PYTHON ?= python3
-CORNERS ?= tt_025C_1v80 tt_025C_1v80_10y_in50_summed
+CORNERS ?= tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed \
+           tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked
+# the CI sample: these cells' aging models come from ngspice in every build, the others' from models/
+MODEL_CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1
 LIBS := $(foreach corner,$(CORNERS),build/lib/bti_$(corner).lib)
 SOURCES := $(wildcard threshager/*.py threshager/*.toml decks/*.j2) pyproject.toml
 
-.PHONY: install build test signoff samples clean
+.PHONY: install build test signoff samples models clean
 
 install: build/.installed
 
@@ -14,7 +17,7 @@ build/.installed: $(SOURCES)
 build: $(LIBS)
 
 $(LIBS) &: build/.installed
-	thresh-ager build --corners $(CORNERS)
+	thresh-ager build --corners $(CORNERS) --model-cells $(MODEL_CELLS)
 
 test: build
 	thresh-ager left-out
@@ -26,6 +29,11 @@ signoff: build
 # committed samples of the libraries, compared with fresh builds by signoff's rebuilt check
 samples: build
 	cp $(LIBS) lib/
+
+# every cell's aging model from ngspice, committed in models/
+models: build/.installed
+	thresh-ager build --corners $(CORNERS)
+	mkdir -p models && cp build/aging/*.json models/
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, and R5-1 to R5-6 those found while characterising the remaining four cells. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, and R7-1 to R7-4 those found while building the aging model. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - The aging is smaller than the bounds meant to check it, so a calculator with no aging or double aging passes a 10% period bound and a 1 ps sigma bound.
      - high
      - Gates on the change from fresh: period change within 10% plus 0.5 ps, model change within 10% plus 0.2 ps, sigma within 10% plus 0.05 ps at a ring stage and at a slow point.
-     - Not built yet: ``thresh-ager:rings``, ``thresh-ager:aging-model``, ``thresh-ager:monte-carlo``.
+     - The model's gate: tests/test_playback.py (the change bound at and just past 10% plus 0.2 ps, which rows miss, and the gate on every arc of the four aged libraries) and the [[fault]] ``change_bound_doubled``. The rings and Monte Carlo gates: ``thresh-ager:rings``, ``thresh-ager:monte-carlo``.
    * - DR3
      - A plain operating point of the latch with SLEEP_B low follows D, so the held states never appear in the stress map or in leakage.
      - high
@@ -36,17 +36,17 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - Monte Carlo tails of relaxed devices pass the lowest shift level and stop the run.
      - medium
      - Shift levels of -80 to +120 mV and a range test with a sample just past each end.
-     - Not built yet: ``thresh-ager:aging-model``, ``thresh-ager:monte-carlo``.
+     - tests/test_agingmodel.py (a shift just past each end fails, both ends are taken) and the [[fault]] ``model_extrapolates``. The Monte Carlo tails: ``thresh-ager:monte-carlo``.
    * - DR6
      - The planned transient count overran the budgets, and a 3 ns window cuts off a 1.5 ns edge into 0.15 pF.
      - high
      - Each deck's window is sized from the output transition expected at its load and grown once when the output has not settled. The sub-grid and group dropping belong to the aging model.
-     - tests/test_characterise.py (``test_window_grows_once``, ``test_window_that_stays_short_stops``, ``test_slow_edge_into_a_heavy_load_fits_its_window``, which sizes the window from the product's own estimate); the run counts and times of the six cells on 8 and on 2 workers against the budgets in reports/first_cells.md. The sub-grid: ``thresh-ager:aging-model``.
+     - tests/test_characterise.py (``test_window_grows_once``, ``test_window_that_stays_short_stops``, ``test_slow_edge_into_a_heavy_load_fits_its_window``, which sizes the window from the product's own estimate); the run counts and times of the six cells on 8 and on 2 workers against the budgets in reports/first_cells.md. The sub-grid and dropping: tests/test_agingmodel.py (the drop threshold at and just past 0.05 ps and 0.1%), the terms kept and dropped and the transients of the model in reports/aging_model.md.
    * - DR7
      - Model data of the latch reaches 516 kB of JSON. The figure is the count of the architecture's design review (finding DR7, 25,480 numbers), not a run of the project.
      - medium
      - The sub-grid, group dropping and four significant digits.
-     - Not built yet: ``thresh-ager:aging-model``.
+     - tests/test_modelbuild.py (every model in models/ and build/aging within 100 kB), the sizes in reports/aging_model.md. See R7-4.
    * - DR8
      - OpenSTA drops a SPEF net's total capacitance without a *CAP section, silently.
      - high
@@ -70,8 +70,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R2-1
      - Aged libraries would repeat the fresh setup, hold and minimum pulse width of the latch, because the aging model holds delay and slew only and the SDF carries IOPATH delays only.
      - high
-     - Constraint bisections run on each aged latch netlist, written to the aged Liberty and as SDF timing checks, and compared with direct runs at unseen points. The aged Liberty is built: its setup, hold and pulse width are bisected on the aged latch netlist itself.
-     - reports/first_cells.md (section "Latch constraints", fresh against aged). The SDF checks and the comparison at unseen stresses stand in ``thresh-ager:sdf``.
+     - Constraint bisections run on each aged latch netlist, written to the aged Liberty and as SDF timing checks, and compared with direct runs at unseen points. Every aged corner written from the model bisects the latch's setup, hold and pulse width on its own aged latch netlist, at the fresh corner's constraint load.
+     - tests/test_aged.py (``test_latch_constraints_were_bisected_on_the_aged_netlist``); reports/first_cells.md (section "Latch constraints", fresh against aged); signoff's arcs check at each aged corner. The SDF checks and the comparison at unseen stresses stand in ``thresh-ager:sdf``.
    * - R2-2
      - A time unit or process sigma wrong in code that the ring and the calculator share passes both comparisons, and a hand case at ten years passes because the occupancy has saturated.
      - high
@@ -80,8 +80,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R2-3
      - An arc whose fresh delay passes through zero keeps a zero aged delay when the model stores relative changes, whatever the shift.
      - high
-     - Each group's delay change is stored in ps and added to the fresh delay; relative changes are kept for slew only. isobufsrc_4 is now characterised, and its least fresh delay on the grid is 14.8 ps (SLEEP to X falling at 10 ps, from ``thresh-ager build -j 8``), so the case does not arise inside the table. The model is not built.
-     - Not built yet: the rule stands in ``thresh-ager:aging-model``.
+     - Each group's delay change is stored in ps and added to the fresh delay; relative changes are kept for slew only. Every playback takes the point next to each cell's least fresh delay among its unseen points.
+     - tests/test_agingmodel.py (``test_the_change_of_a_zero_fresh_delay_is_kept``), tests/test_playback.py (``test_the_model_keeps_the_change_next_to_the_least_fresh_delay``), the figures in reports/aging_model.md (section "Next to the least fresh delay") and the [[fault]] ``relative_delay_change``.
    * - R2-4
      - The plan lets a class of arcs take up to twice the bound, so a missed arc could ship.
      - high
@@ -172,3 +172,23 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - medium
      - Each bisection ends within 0.73 ps, and every value is probed again 30% short of it in the same build and must fail there. A point where 30% of the value lies within twice the resolution is recorded as not judged.
      - The confirmations in reports/first_cells.md; tests/test_constraint.py.
+   * - R7-1
+     - The sum of single-group changes misses the change bound where a stage's PMOS and NMOS groups contend under a slow input. On clkinvkapwr_2 with both groups at +80 mV, at 1.5 ns and 0.5 fF, the stage-delay deck gives a rise change of 61.07 ps against 51.70 ps from the two groups alone, 1.49 times the bound of 10% plus 0.2 ps.
+     - high
+     - Each PMOS group and NMOS group of one channel-connected stage is also measured with both shifted at every level. The model holds their interaction and takes it as c(s1 + s2)·s1·s2, with c from the level pairs. With it the same point gives 61.07 ps.
+     - tests/test_modelbuild.py (``test_pair_term_against_a_second_deck``) and the [[fault]] ``pair_terms_left_out``.
+   * - R7-2
+     - Bilinear interpolation of a delay change on the 4 by 4 sub-grid misses the change bound between sub-grid points, where the slew-dominated and the load-dominated regions of a table meet. At tt_025C_1v80_10y_in50_summed the plain bilinear change misses the bound at 59 of 850 edges and points of clkinvkapwr_2 (worst 1.90 times it) and at 23 of 716 of inputiso0p_1 (worst 1.94), by the scan of ``thresh-ager aging-report`` in reports/aging_model.md.
+     - high
+     - A delay change also takes the bend of the fresh transition between sub-grid points (the full grid's fresh transition less its bilinear value on the sub-grid), scaled by the change over the fresh transition, which never nears zero. The same scan then finds 10 of 850 over the bound on clkinvkapwr_2 (worst 1.23) and 5 of 716 on inputiso0p_1 (worst 1.04). At the playback's unseen points the delay change of every cell holds, at worst 0.79 of the bound. The form was chosen on such scans of these two cells at this corner and at playback draw d2. No fix yet for the remaining points, short of a denser sub-grid than the architecture's.
+     - tests/test_agingmodel.py (``test_delay_change_takes_the_bend_of_the_fresh_transition``); the playback gate at every build; the scan in reports/aging_model.md, a score and not a gate.
+   * - R7-3
+     - The change of a transition cannot be held to 10% plus 0.2 ps by interpolation between table points. Where the fresh output transition is comparable to the input slew, its relative change falls to near zero between regions where it is about the same, in a valley narrower than an interval of the fresh grid. On clkinvkapwr_2 under playback draw d2 over its whole grid (a run not kept in the project) the valley lay where the fresh output transition is about 0.4 of the input slew, with about 4% on both sides. The scan of ``thresh-ager aging-report`` at tt_025C_1v80_10y_in50_summed finds the transition's change past 10% plus 0.2 ps at 441 of 850 edges and points of clkinvkapwr_2 (worst 38.8 times) and at 85 of 716 of inputiso0p_1 (worst 3.7), and the playback at its unseen points up to 9.48 times (isobufsrc_4).
+     - medium
+     - None. The change bound holds on delays, where the architecture sets it and for the figure it names (a ring stage's delay), and the transition's whole value holds to 5% or 2 ps at every unseen point. The transition's change is measured and reported. Its effect on timing reaches the next stage's delay, which the period-change bound of the rings measures (``thresh-ager:rings``).
+     - reports/aging_model.md (the transition's change at the unseen points and in the scan); tests/test_playback.py (``test_which_rows_miss``).
+   * - R7-4
+     - The latch's model came to 198 kB at four significant digits in its first build (``thresh-ager build`` with the first writer), with every value indented and each term kept on both edges of an arc, against the 100 kB limit.
+     - medium
+     - Terms are dropped from each edge of an arc on their own, values are written no finer than 0.01 ps and 0.001% (near the measures' own accuracy at reltol 1e-4), slew changes in percent, integral values without a fraction and each array of numbers on one line without indentation. The latch's model is 91.4 kB, the largest (reports/aging_model.md).
+     - tests/test_modelbuild.py (``test_every_model_names_its_generator_and_fits_the_limit``); the sizes in reports/aging_model.md.

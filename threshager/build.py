@@ -7,10 +7,11 @@ import subprocess
 import tomllib
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import cells, characterise, corners, kit as kit_module, landing, lef, modelheader, netlist, stress
+from . import (aged, agingmodel, cells, characterise, corners, kit as kit_module, landing, lef, modelbuild,
+               modelheader, netlist, playback, stress)
 from .celldata import CellData
 from .progress import Progress
 from .transient import Setup
@@ -117,8 +118,8 @@ def _replace(path: Path, text: str) -> None:
     temporary.replace(path)
 
 
-def cell_data_path(corner: str, cell: str) -> Path:
-    return build() / "cells" / corner / f"{cell}.json"
+def cell_data_path(corner: str, cell: str, folder: str = "cells") -> Path:
+    return build() / folder / corner / f"{cell}.json"
 
 
 def check_landing(cell: str, corner_name: str) -> list[landing.Row]:
@@ -153,13 +154,12 @@ def setup_for(cell: str, corner_name: str, stage: str, executor, progress: Progr
 
 
 def characterise_cells(cell_names: list[str], corner_names: list[str], workers: int,
-                       progress: Progress | None = None) -> list[CellData]:
-    """Characterise every cell at every corner, all sharing one pool of ngspice workers.
+                       progress: Progress | None = None, folder: str = "cells") -> list[CellData]:
+    """Characterise every cell at every corner directly on its netlist, all sharing one pool of ngspice workers.
 
     Every aged netlist passes the Vth landing test before it is characterised.
     """
     extract(cell_names)
-    kit = kit_module.find()
     parsed = [corners.parse(name) for name in corner_names]
     for cell in cell_names:
         write_corner_netlist(cell, kit_module.FRESH_CORNER)
@@ -173,15 +173,84 @@ def characterise_cells(cell_names: list[str], corner_names: list[str], workers: 
         if progress is not None and checks:
             progress.stream.write(f"landing test passed on {len(checks)} aged netlists\n")
 
-        def one(cell: str, corner_name: str) -> CellData:
-            setup = setup_for(cell, corner_name, "characterise", ngspice_pool, progress)
-            data = characterise.characterise(setup, lef.area(kit, cell))
-            out = cell_data_path(corner_name, cell)
-            out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(data.to_json())
-            return data
-
         pairs = [(cell, corner_name) for corner_name in corner_names for cell in cell_names]
         with ThreadPoolExecutor(max_workers=len(pairs)) as drivers:
-            futures = [drivers.submit(one, cell, corner_name) for cell, corner_name in pairs]
+            futures = [drivers.submit(characterise_one, cell, corner_name, ngspice_pool, progress, folder)
+                       for cell, corner_name in pairs]
             return [future.result() for future in futures]
+
+
+def characterise_one(cell: str, corner_name: str, executor, progress: Progress | None = None,
+                     folder: str = "cells") -> CellData:
+    setup = setup_for(cell, corner_name, "characterise", executor, progress)
+    data = characterise.characterise(setup, lef.area(kit_module.find(), cell))
+    out = cell_data_path(corner_name, cell, folder)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(data.to_json())
+    return data
+
+
+# the library: fresh tables, the aging model, its playback and the aged corners written from it
+
+def committed_model_path(cell: str) -> Path:
+    return project_root() / "models" / f"{cell}.json"
+
+
+def built_model_path(cell: str) -> Path:
+    return build() / "aging" / f"{cell}.json"
+
+
+@dataclass
+class CellBuild:
+    fresh: CellData
+    model: agingmodel.Model
+    model_path: Path
+    playback: dict
+    aged: list[CellData]
+
+
+def build_cell(cell: str, aged_corners: list[str], model_from_ngspice: bool, executor, command: str,
+               progress: Progress | None = None) -> CellBuild:
+    """Fresh characterisation, the model (built, or read from models/ and checked), playback and aged corners."""
+    extract([cell])
+    write_corner_netlist(cell, kit_module.FRESH_CORNER)
+    fresh = characterise_one(cell, kit_module.FRESH_CORNER, executor, progress)
+    # the model as its file holds it, to four digits, serves playback and every aged corner
+    if model_from_ngspice:
+        path = agingmodel.write(modelbuild.characterise(cell, fresh, executor, command, progress),
+                                built_model_path(cell))
+    else:
+        path = committed_model_path(cell)
+    model = agingmodel.read(path, cell)
+    agingmodel.check_fresh(model, fresh, str(path))
+    played = playback.run(cell, model, executor, progress)
+    left_out = set(played["missed"])
+
+    def corner(name: str) -> CellData:
+        write_corner_netlist(cell, name)
+        check_landing(cell, name)
+        data = aged.corner_data(cell, name, fresh, model, str(path.relative_to(project_root())), left_out,
+                                executor, progress)
+        out = cell_data_path(name, cell)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(data.to_json())
+        return data
+
+    with ThreadPoolExecutor(max_workers=max(1, len(aged_corners))) as drivers:
+        written = list(drivers.map(corner, aged_corners))
+    return CellBuild(fresh, model, path, played, written)
+
+
+def build_library(cell_names: list[str], aged_corners: list[str], model_cells: list[str], workers: int,
+                  command: str, progress: Progress | None = None) -> list[CellBuild]:
+    for name in aged_corners:
+        if not corners.parse(name).aged:
+            raise BuildError(f"{name} is not an aged corner")
+    unknown = sorted(set(model_cells) - set(cell_names))
+    if unknown:
+        raise BuildError(f"models asked for cells {unknown}, which are not being built")
+    with ThreadPoolExecutor(max_workers=workers) as ngspice_pool, \
+            ThreadPoolExecutor(max_workers=len(cell_names)) as drivers:
+        futures = [drivers.submit(build_cell, cell, aged_corners, cell in model_cells, ngspice_pool, command, progress)
+                   for cell in cell_names]
+        return [future.result() for future in futures]

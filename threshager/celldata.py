@@ -77,6 +77,8 @@ class CellData:
     grown_windows: list[dict] = field(default_factory=list)
     latch: dict | None = None
     constraints: list[ConstraintTable] = field(default_factory=list)
+    # the aging model whose changes the delay and slew tables carry; empty where they were characterised
+    model: str = ""
 
     @property
     def is_isolation_cell(self) -> bool:

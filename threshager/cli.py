@@ -7,13 +7,15 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bti, build, kit as kit_module, leftout, liberty, paths, report, spice
+from . import agingmodel, agingreport, bti, build, kit as kit_module, leftout, liberty, modelbuild, paths, report, spice
 from .celldata import CellData
 from .progress import Progress
 
-CORNERS = ["tt_025C_1v80", "tt_025C_1v80_10y_in50_summed"]
+CORNERS = ["tt_025C_1v80", "tt_025C_1v80_10y_in50_summed", "tt_025C_1v80_10y_in00_summed",
+           "tt_025C_1v80_10y_in100_summed", "tt_025C_1v80_10y_in50_stacked"]
 
 
 def _library(corner: str, cells: list[CellData], command: str) -> None:
@@ -25,40 +27,95 @@ def _library(corner: str, cells: list[CellData], command: str) -> None:
     print(f"wrote {path}")
 
 
-def command_build(args: argparse.Namespace) -> int:
-    started = time.monotonic()
-    workers = args.jobs or spice.default_workers()
-    data = build.characterise_cells(args.cells, args.corners, workers, Progress())
-    kept = []
-    left_out = []
-    for item in data:
-        if leftout.misses(item):
-            entry = leftout.entry(item)
-            left_out.append(entry)
-            print(f"left out of bti_{item.corner}.lib: {item.cell}, whose {entry['table']} table of {entry['arc']} "
-                  f"misses linear interpolation between grid points by {entry['share_of_bound']:.2f} times "
-                  f"the 5% or 2 ps bound")
-        else:
-            kept.append(item)
-    print(f"wrote {leftout.write(left_out)}")
-    for corner in args.corners:
-        _library(corner, [item for item in kept if item.corner == corner], args.command_line)
+def _record(args: argparse.Namespace, workers: int, started: float, stages: dict[str, tuple[int, int]], folder: str,
+            what: str, **extra) -> None:
+    """build/FOLDER/summary.json with the runs and transients of each stage, and a closing line."""
     elapsed = time.monotonic() - started
-    runs = sum(item.runs for item in data)
-    transients = sum(item.transients for item in data)
     summary = {
         "command": args.command_line,
         "cells": args.cells,
         "corners": args.corners,
-        "runs": runs,
-        "transients": transients,
+        "runs": sum(runs for runs, _ in stages.values()),
+        "transients": sum(transients for _, transients in stages.values()),
+        "stages": {name: {"runs": runs, "transients": transients} for name, (runs, transients) in stages.items()},
         "seconds": round(elapsed, 1),
         "workers": workers,
         "cores": len(os.sched_getaffinity(0)),
+        **extra,
     }
-    (paths.build() / "cells" / "summary.json").write_text(json.dumps(summary, indent=1))
-    print(f"characterised {len(args.cells)} cells at {len(args.corners)} corners: "
-          f"{runs} ngspice runs, {transients} transients, {elapsed:.0f} s on {workers} workers")
+    (paths.build() / folder / "summary.json").write_text(json.dumps(summary, indent=1))
+    print(f"{what}: {summary['runs']} ngspice runs, {summary['transients']} transients, {elapsed:.0f} s "
+          f"on {workers} workers")
+
+
+def command_build(args: argparse.Namespace) -> int:
+    started = time.monotonic()
+    workers = args.jobs or spice.default_workers()
+    fresh_corner = kit_module.FRESH_CORNER
+    if fresh_corner not in args.corners:
+        raise ValueError(f"the library is built from {fresh_corner}, which --corners must name")
+    aged_corners = [corner for corner in args.corners if corner != fresh_corner]
+    model_cells = args.cells if args.model_cells is None else args.model_cells
+    built = build.build_library(args.cells, aged_corners, model_cells, workers, args.command_line, Progress())
+
+    # cells whose fresh tables miss between grid points, arcs whose model misses at unseen points
+    left_out = []
+    kept = []
+    for item in built:
+        if leftout.misses(item.fresh):
+            entry = leftout.entry(item.fresh)
+            left_out.append(entry)
+            print(f"left out of every library: {item.fresh.cell}, whose {entry['table']} table of {entry['arc']} "
+                  f"misses linear interpolation between grid points by {entry['share_of_bound']:.2f} times "
+                  f"the 5% or 2 ps bound")
+            continue
+        kept.append(item)
+        for arc, row in item.playback["missed"].items():
+            entry = leftout.arc_entry(item.fresh.cell, arc, row)
+            left_out.append(entry)
+            print(f"left out of the aged libraries: {arc} of {item.fresh.cell}, whose model misses at an unseen "
+                  f"point ({entry['quantity']} {entry['edge']}, {entry['error_share']:.2f} of the 5% or 2 ps bound, "
+                  f"{entry['change_share']:.2f} of the change bound)")
+    print(f"wrote {leftout.write(left_out)}")
+    _library(fresh_corner, [item.fresh for item in kept], args.command_line)
+    for corner in aged_corners:
+        _library(corner, [data for item in kept for data in item.aged if data.corner == corner], args.command_line)
+
+    from_ngspice = [item.model for item in built if item.model_path == build.built_model_path(item.fresh.cell)]
+    stages = {
+        "fresh": (sum(item.fresh.runs for item in built), sum(item.fresh.transients for item in built)),
+        "model": (sum(model.runs for model in from_ngspice), sum(model.transients for model in from_ngspice)),
+        "playback": (sum(item.playback["runs"] for item in built), sum(item.playback["transients"] for item in built)),
+        "aged": (sum(data.runs for item in built for data in item.aged),
+                 sum(data.transients for item in built for data in item.aged)),
+    }
+    _record(args, workers, started, stages, "cells",
+            f"built {len(args.cells)} cells, {len(model_cells)} models from ngspice, {len(aged_corners)} aged corners",
+            model_cells=model_cells)
+    return 0
+
+
+def command_characterise(args: argparse.Namespace) -> int:
+    started = time.monotonic()
+    workers = args.jobs or spice.default_workers()
+    data = build.characterise_cells(args.cells, args.corners, workers, Progress(), "direct")
+    _record(args, workers, started, {"direct": (sum(item.runs for item in data), sum(item.transients for item in data))},
+            "direct", f"characterised {len(args.cells)} cells at {len(args.corners)} corners directly into build/direct")
+    return 0
+
+
+def command_model(args: argparse.Namespace) -> int:
+    started = time.monotonic()
+    workers = args.jobs or spice.default_workers()
+    fresh = [CellData.from_json(build.cell_data_path(kit_module.FRESH_CORNER, cell).read_text()) for cell in args.cells]
+    with ThreadPoolExecutor(max_workers=workers) as pool, ThreadPoolExecutor(max_workers=len(fresh)) as drivers:
+        models = list(drivers.map(lambda data: modelbuild.characterise(data.cell, data, pool, args.command_line,
+                                                                       Progress()), fresh))
+    for model in models:
+        print(f"wrote {agingmodel.write(model, build.built_model_path(model.cell))}")
+    elapsed = time.monotonic() - started
+    print(f"built {len(models)} aging models: {sum(model.runs for model in models)} ngspice runs, "
+          f"{sum(model.transients for model in models)} transients, {elapsed:.0f} s on {workers} workers")
     return 0
 
 
@@ -84,7 +141,7 @@ def command_left_out(args: argparse.Namespace) -> int:
         print(f"thresh-ager: {item['cell']} at {item['corner']} was left out ({item['table']} of {item['arc']}, "
               f"{item['share_of_bound']:.2f} times the bound) and signoff/pending has no row {item['key']}",
               file=sys.stderr)
-    print(f"{len(items)} cells left out of the libraries, {len(items) - len(missing)} of them listed in signoff/pending")
+    print(f"{len(items)} cells or arcs left out of the libraries, {len(items) - len(missing)} of them listed in signoff/pending")
     return 1 if missing else 0
 
 
@@ -94,6 +151,12 @@ def command_report(args: argparse.Namespace) -> int:
     if len(fresh) != 1 or len(aged) != 1:
         raise ValueError("the report compares one fresh and one aged corner")
     print(f"wrote {report.write(args.cells, fresh[0], aged[0], args.jobs or spice.default_workers())}")
+    return 0
+
+
+def command_aging_report(args: argparse.Namespace) -> int:
+    workers = args.jobs or spice.default_workers()
+    print(f"wrote {agingreport.write(args.cells, args.scan_cells, workers, args.command_line)}")
     return 0
 
 
@@ -125,10 +188,23 @@ def main(argv: list[str] | None = None) -> int:
         sub.add_argument("--cells", nargs="+", default=None, help="default: the library's cells")
         sub.add_argument("--corners", nargs="+", default=CORNERS)
 
-    sub = commands.add_parser("build", help="characterise the cells at the corners and write Liberty")
+    sub = commands.add_parser("build", help="characterise the fresh corner and the aging model, write every corner's Liberty")
     common(sub)
     sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
+    sub.add_argument("--model-cells", nargs="*", default=None, metavar="CELL",
+                     help="cells whose aging model is built from ngspice (default: every cell); "
+                          "the others read theirs from models/")
     sub.set_defaults(run=command_build)
+
+    sub = commands.add_parser("characterise", help="characterise the cells directly at the corners into build/direct")
+    common(sub)
+    sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
+    sub.set_defaults(run=command_characterise)
+
+    sub = commands.add_parser("model", help="build the aging models of the cells from their fresh data in build/cells")
+    sub.add_argument("--cells", nargs="+", default=None, help="default: the library's cells")
+    sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
+    sub.set_defaults(run=command_model)
 
     sub = commands.add_parser("netlists", help="write the fresh and aged cell netlists")
     common(sub)
@@ -142,9 +218,19 @@ def main(argv: list[str] | None = None) -> int:
     sub.set_defaults(run=command_left_out)
 
     sub = commands.add_parser("report", help="write reports/first_cells.md from the build and the sign-off report")
-    common(sub)
+    sub.add_argument("--cells", nargs="+", default=None, help="default: the library's cells")
+    sub.add_argument("--corners", nargs=2, default=[kit_module.FRESH_CORNER, "tt_025C_1v80_10y_in50_summed"],
+                     metavar="CORNER", help="the fresh corner and one aged corner")
     sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
     sub.set_defaults(run=command_report)
+
+    sub = commands.add_parser("aging-report", help="write reports/aging_model.md from the build, with a scan of two "
+                                                   "cells' models across their tables")
+    sub.add_argument("--cells", nargs="+", default=None, help="default: the library's cells")
+    sub.add_argument("--scan-cells", nargs="+", default=["sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
+                                                          "sky130_fd_sc_hd__lpflow_inputiso0p_1"], metavar="CELL")
+    sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
+    sub.set_defaults(run=command_aging_report)
 
     sub = commands.add_parser("trends", help="write reports/trends.md: the BTI model's trends and the corners compared")
     sub.add_argument("-j", "--jobs", type=int, default=0, help="workers (default: the cores available)")

@@ -204,22 +204,35 @@ def _same_devices(fresh: _Cell, aged: _Cell) -> None:
 
 def landing(fresh_path: str | Path, aged_path: str | Path, cell: str, expected_mv: dict[str, float],
             folder: str | Path) -> list[Row]:
-    fresh = _read(fresh_path, cell)
-    aged = _read(aged_path, cell)
-    _same_devices(fresh, aged)
-    names = [device.name for device in fresh.body.devices]
-    if set(expected_mv) != set(names):
-        missing = sorted(set(names) - set(expected_mv))
-        extra = sorted(set(expected_mv) - set(names))
-        raise LandingError(f"{cell}: expected shifts missing for {missing}, given for unknown devices {extra}")
+    return landing_many(fresh_path, {"aged": (aged_path, expected_mv)}, cell, folder)["aged"]
 
-    volts = _measure({"fresh": fresh, "aged": aged}, cell, Path(folder), CURRENT_PER_SQUARE_A)
-    rows = []
-    for device in fresh.body.devices:
-        measured = (volts["aged"][device.name] - volts["fresh"][device.name]) * 1000.0
-        expected = float(expected_mv[device.name])
-        rows.append(Row(device.name, device.kind, expected, measured, measured - expected))
-    return rows
+
+def landing_many(fresh_path: str | Path, aged: dict[str, tuple[str | Path, dict[str, float]]], cell: str,
+                 folder: str | Path) -> dict[str, list[Row]]:
+    """Landing rows of several aged netlists of one cell, measured in one run against the fresh one."""
+    fresh = _read(fresh_path, cell)
+    names = [device.name for device in fresh.body.devices]
+    measured = {"fresh": fresh}
+    for tag, (path, expected_mv) in aged.items():
+        if tag == "fresh":
+            raise LandingError("an aged netlist may not take the tag 'fresh'")
+        measured[tag] = _read(path, cell)
+        _same_devices(fresh, measured[tag])
+        if set(expected_mv) != set(names):
+            missing = sorted(set(names) - set(expected_mv))
+            extra = sorted(set(expected_mv) - set(names))
+            raise LandingError(f"{cell}: expected shifts missing for {missing}, given for unknown devices {extra}")
+
+    volts = _measure(measured, cell, Path(folder), CURRENT_PER_SQUARE_A)
+    found = {}
+    for tag, (_, expected_mv) in aged.items():
+        rows = []
+        for device in fresh.body.devices:
+            shift = (volts[tag][device.name] - volts["fresh"][device.name]) * 1000.0
+            expected = float(expected_mv[device.name])
+            rows.append(Row(device.name, device.kind, expected, shift, shift - expected))
+        found[tag] = rows
+    return found
 
 
 def worst(rows: list[Row]) -> Row:

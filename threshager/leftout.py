@@ -37,6 +37,22 @@ def entry(data: CellData) -> dict:
     }
 
 
+def arc_entry(cell: str, arc: str, row: dict) -> dict:
+    """An arc left out of the libraries written from the aging model, with its worst playback row."""
+    return {
+        "key": f"thresh-ager:left-out:{cell}/{arc.replace(' to ', '-')}",
+        "cell": cell,
+        "corner": "every aged corner",
+        "arc": arc,
+        "table": f"{row['quantity']} {row['edge']}",
+        "edge": row["edge"],
+        "quantity": row["quantity"],
+        "error_share": round(row["error_share"], 3),
+        "change_share": round(row["change_share"], 3),
+        "share_of_bound": round(max(row["error_share"], row["change_share"]), 3),
+    }
+
+
 def write(items: list[dict], where: Path | None = None) -> Path:
     where = where or path()
     where.parent.mkdir(parents=True, exist_ok=True)

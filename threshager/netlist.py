@@ -296,3 +296,25 @@ def device_groups(netlist: Netlist) -> list[DeviceGroup]:
         key = (device.kind, device.gate, tuple(sorted((device.drain, device.source))))
         groups.setdefault(key, []).append(device.name)
     return [DeviceGroup(kind, gate, channel, tuple(names)) for (kind, gate, channel), names in groups.items()]
+
+
+def stage_pairs(netlist: Netlist, groups: list[DeviceGroup], rails: set[str]) -> list[tuple[DeviceGroup, DeviceGroup]]:
+    """Each PMOS group with each NMOS group of the same channel-connected stage, the pairs that contend."""
+    parent: dict[str, str] = {}
+
+    def root(net: str) -> str:
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    inner = {group.name: [net for net in group.channel if net not in rails] for group in groups}
+    for nets in inner.values():
+        for net in nets:
+            parent[root(net)] = root(nets[0])
+    stage = {}
+    for group in groups:
+        if not inner[group.name]:
+            raise NetlistError(f"{netlist.cell}: group {group.name} joins two rails")
+        stage[group.name] = root(inner[group.name][0])
+    return [(first, second) for first in groups for second in groups
+            if first.kind == "pmos" and second.kind == "nmos" and stage[first.name] == stage[second.name]]

@@ -65,7 +65,10 @@ def refinement_lines(data: list[CellData]) -> list[str]:
     for item in data:
         name = f"{_short(item.cell)} at {item.corner}"
         refinement = item.refinement
-        if refinement.met:
+        if item.model:
+            lines.append(f"- {name}: written from the aging model {item.model} on the fresh axes; its accuracy "
+                         "off the grid is the playback's (reports/aging_model.md).")
+        elif refinement.met:
             rounds = "no refinement" if refinement.rounds == 0 else (
                 "1 refinement round" if refinement.rounds == 1 else f"{refinement.rounds} refinement rounds")
             lines.append(f"- {name}: every table is within half the bound between grid points after "

@@ -146,10 +146,14 @@ def larger_estimate(*estimates: Estimate) -> Estimate:
 
 
 def window(setup: Setup, slew: float, load: float, estimate: Estimate | None) -> float:
-    ramp = setup.ramp_length(slew)
     if estimate is None:
-        return ramp + 1.0 + 75.0 * load
-    return ramp + 0.3 + 6.0 * estimate.transition(load)
+        return setup.ramp_length(slew) + 1.0 + 75.0 * load
+    return window_for(setup, slew, estimate.transition(load))
+
+
+def window_for(setup: Setup, slew: float, transition: float) -> float:
+    """Half window of a stimulus whose output edge is expected to take transition."""
+    return setup.ramp_length(slew) + 0.3 + 6.0 * transition
 
 
 # decks

@@ -1,0 +1,101 @@
+import pytest
+
+from benchdeck import deck
+from threshager import aged, agingmodel, build, spice
+from threshager.agingmodel import ModelError
+from threshager.celldata import ArcTables, CellData
+
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+FRESH = "tt_025C_1v80"
+AGED = "tt_025C_1v80_10y_in50_summed"
+LOADS = [0.01, 0.1, 0.2, 0.4]
+
+
+def data(corner, cell):
+    return CellData.from_json(build.cell_data_path(corner, cell).read_text())
+
+
+def transitions(last_row_rise, last_row_fall, output="Y", pin="A"):
+    tables = {"rise_transition": [[0.1] * 4, last_row_rise], "fall_transition": [[0.1] * 4, last_row_fall],
+              "cell_rise": [[0.1] * 4] * 2, "cell_fall": [[0.1] * 4] * 2}
+    return ArcTables(pin, output, "negative_unate", [0.01, 1.5], LOADS, tables, {}, {})
+
+
+# max_capacitance from the aged tables
+
+def test_max_capacitance_is_the_least_crossing_in_both_orders():
+    # rise reaches 1.5 ns at 0.15 pF, fall at 0.3 pF
+    rise_first = transitions([0.5, 1.0, 2.0, 3.0], [0.3, 0.6, 1.2, 1.8])
+    assert aged.max_capacitance([rise_first], "Y", 1.5, 0.4) == pytest.approx(0.15)
+    fall_first = transitions([0.3, 0.6, 1.2, 1.8], [0.5, 1.0, 2.0, 3.0])
+    assert aged.max_capacitance([fall_first], "Y", 1.5, 0.4) == pytest.approx(0.15)
+    other = transitions([0.2, 0.4, 0.8, 1.6], [0.2, 0.4, 0.8, 1.6], pin="B")
+    assert aged.max_capacitance([other, rise_first], "Y", 1.5, 0.4) == pytest.approx(0.15)
+    assert aged.max_capacitance([rise_first, other], "Y", 1.5, 0.4) == pytest.approx(0.15)
+
+
+def test_max_capacitance_stays_fresh_where_no_edge_reaches_the_target():
+    faster = transitions([0.2, 0.4, 0.8, 1.49], [0.2, 0.4, 0.8, 1.49])
+    assert aged.max_capacitance([faster], "Y", 1.5, 0.4) == 0.4
+
+
+def test_max_capacitance_refuses_a_table_slower_than_the_target_at_its_least_load():
+    with pytest.raises(ModelError, match="already at the least load"):
+        aged.max_capacitance([transitions([1.6, 2.0, 2.5, 3.0], [0.2, 0.4, 0.8, 1.6])], "Y", 1.5, 0.4)
+
+
+def test_aged_max_capacitance_by_a_second_simulation(tmp_path):
+    # the slower edge of the aged inverter at its written load takes 1.5 ns, to the model's 5%
+    load = data(AGED, INVERTER).outputs[0].max_capacitance
+    assert load < data(FRESH, INVERTER).outputs[0].max_capacitance
+    measures = ["meas tran fall TRIG v(y) VAL=1.44 FALL=1 TARG v(y) VAL=0.36 FALL=1",
+                "meas tran rise TRIG v(y) VAL=0.36 RISE=1 TARG v(y) VAL=1.44 RISE=1"]
+    text = deck(f"output transitions of {INVERTER} at {AGED} and its max_capacitance", INVERTER,
+                build.corner_netlist_path(AGED, INVERTER), {"A": "PWL(0 0 0.1n 0 2.6n 1.8 15.1n 1.8 17.6n 0)"},
+                f"{load}p", "tran 1p 30n 0 1p", measures)
+    values = spice.run_job(spice.Job("aged_maxcap", text, {"bench": ["fall", "rise"]}), tmp_path).points["bench"].values
+    assert max(values["fall"], values["rise"]) * 1e9 == pytest.approx(1.5, rel=0.05)
+
+
+# what the aged corners hold
+
+def test_aged_tables_are_the_model_at_the_corner_shifts():
+    written = data(AGED, INVERTER)
+    model = agingmodel.read(build.project_root() / written.model, INVERTER)
+    shifts = model.group_shifts({item.device: item.shift_mv for item in build.corner_shifts(INVERTER, AGED)})
+    arc = written.arcs[0]
+    for i, j in ((0, 0), (3, 5), (len(arc.slews) - 1, len(arc.loads) - 1)):
+        delay, transition = model.value(model.arcs[0], "rise", arc.slews[i], arc.loads[j], shifts)
+        assert arc.tables["cell_rise"][i][j] == pytest.approx(delay, rel=1e-12)
+        assert arc.tables["rise_transition"][i][j] == pytest.approx(transition, rel=1e-12)
+        assert delay > model.arcs[0].fresh["cell_rise"][i][j]
+
+
+def test_aged_leakage_by_a_second_simulation(tmp_path):
+    # the operating point of the aged inverter on a deck of the test's own, at the leakage gmin of 1e-15 S
+    written = dict(data(AGED, INVERTER).leakage)
+    fresh = dict(data(FRESH, INVERTER).leakage)
+    measures = ["let leak = -1.8 * (i(vkapwr) + i(vvpwr) + i(vvpb))", "print leak"]
+    for state, volts in (("!A", 0.0), ("A", 1.8)):
+        text = deck(f"leakage of {INVERTER} at {AGED}, {state}", INVERTER, build.corner_netlist_path(AGED, INVERTER),
+                    {"A": f"DC {volts}"}, "1f", "op", measures)
+        text = text.replace(".option temp=25 reltol=1e-5", ".option temp=25 reltol=1e-5 gmin=1e-15")
+        values = spice.run_job(spice.Job(f"aged_leakage_{volts:g}", text, {"bench": ["leak"]}), tmp_path)
+        assert written[state] == pytest.approx(values.points["bench"].values["leak"] * 1e9, rel=0.02)
+
+    # with A low the NMOS leaks below threshold, and its higher threshold cuts that by more than half;
+    # with A high the PMOS's drain leakage at its gate rises instead (R6-3)
+    assert written["!A"] < 0.5 * fresh["!A"]
+    assert written["A"] > fresh["A"]
+
+
+def test_latch_constraints_were_bisected_on_the_aged_netlist():
+    fresh, written = data(FRESH, LATCH), data(AGED, LATCH)
+    assert written.netlist == str(build.corner_netlist_path(AGED, LATCH))
+    assert [table.timing_type for table in written.constraints] == [table.timing_type for table in fresh.constraints]
+    pulse = [table for table in written.constraints if table.timing_type == "min_pulse_width"][0]
+    fresh_pulse = [table for table in fresh.constraints if table.timing_type == "min_pulse_width"][0]
+    # the aged latch needs a wider pulse at every slew
+    for value, before in zip(pulse.rise_constraint, fresh_pulse.rise_constraint):
+        assert value > before

@@ -1,0 +1,242 @@
+import json
+import math
+
+import pytest
+
+from madeup import LEVELS, LOADS, SLEWS, TABLE, bilinear_by_hand, hand_bilinear, made_up_model
+from threshager import agingmodel, build, netlist
+from threshager.agingmodel import ModelError
+
+GROUP_COUNTS = {
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2": 2,
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_8": 4,
+    "sky130_fd_sc_hd__lpflow_inputiso0p_1": 8,
+    "sky130_fd_sc_hd__lpflow_inputiso1n_1": 8,
+    "sky130_fd_sc_hd__lpflow_isobufsrc_4": 6,
+    "sky130_fd_sc_hd__lpflow_inputisolatch_1": 16,
+}
+
+
+# device groups
+
+@pytest.mark.parametrize("cell, count", sorted(GROUP_COUNTS.items()))
+def test_group_counts_match_the_architecture(cell, count):
+    build.extract([cell])
+    assert len(netlist.device_groups(netlist.read(build.extracted_path(cell), cell))) == count
+
+
+def test_group_shift_is_the_mean_of_its_devices():
+    model = made_up_model()
+    assert model.group_shifts({"X1": 30.0, "X2": 50.0, "X0": -10.0}) == {"p": 40.0, "n": -10.0}
+    with pytest.raises(ModelError, match="missing"):
+        model.group_shifts({"X1": 30.0, "X0": -10.0})
+
+
+# the range of shifts
+
+@pytest.mark.parametrize("shift", [-80.001, 120.001, math.nan, math.inf])
+def test_a_shift_past_the_level_range_is_refused(shift):
+    with pytest.raises(ModelError, match="does not extrapolate"):
+        agingmodel.check_shift("p", shift)
+    model = made_up_model()
+    with pytest.raises(ModelError, match="does not extrapolate"):
+        model.group_shifts({"X1": shift, "X2": shift, "X0": 0.0})
+
+
+@pytest.mark.parametrize("shift", [-80.0, 120.0])
+def test_the_ends_of_the_level_range_are_taken(shift):
+    model = made_up_model()
+    arc = model.arcs[0]
+    shifts = model.group_shifts({"X1": shift, "X2": shift, "X0": 0.0})
+    delay, _ = model.value(arc, "rise", 0.2, 2.0, shifts)
+    # at a level the change is that level's table: 5.0 * shift / 40 ps
+    assert delay == pytest.approx(1.0 + 5.0 * shift / 40.0 / 1000.0)
+
+
+# dropping
+
+@pytest.mark.parametrize("delay_ps, slew_pct, dropped", [
+    (0.0499, 0.0, True), (0.05, 0.0, False), (0.0501, 0.0, False), (-0.0501, 0.0, False),
+    (0.0, 0.0999, True), (0.0, 0.1, False), (0.0, 0.1001, False), (0.0, -0.1001, False),
+])
+def test_drop_threshold_at_and_just_past_its_value(delay_ps, slew_pct, dropped):
+    assert agingmodel.negligible([0.001, delay_ps, -0.002], [0.0, slew_pct]) is dropped
+
+
+# between levels
+
+def test_levels_of_a_straight_line_are_reproduced():
+    values = [2.0 * level for level in LEVELS]
+    for shift in (-60.0, 10.0, 100.0, 117.0):
+        assert agingmodel.single_change(LEVELS, values, shift) == pytest.approx(2.0 * shift)
+
+
+def test_monotone_cubic_in_the_last_interval_by_hand():
+    values = [-8.0, -3.0, 2.0, 5.0, 9.0]
+    # levels -80 -40 0 40 80 120 with values -8 -3 0 2 5 9; every interval is 40 mV wide
+    # secants 0.125 0.075 0.05 0.075 0.1; at 80 mV the slope is the harmonic mean of 0.075 and 0.1
+    # and at 120 mV the end slope is (3 * 0.1 - 0.075) / 2 = 0.1125
+    slope_80 = 2.0 / (1 / 0.075 + 1 / 0.1)
+    slope_120 = 0.1125
+    # at 100 mV, t = 0.5: 0.5 * 5 + 0.125 * 40 * slope_80 + 0.5 * 9 - 0.125 * 40 * slope_120
+    hand = 0.5 * 5.0 + 0.125 * 40.0 * slope_80 + 0.5 * 9.0 - 0.125 * 40.0 * slope_120
+    assert agingmodel.single_change(LEVELS, values, 100.0) == pytest.approx(hand, rel=1e-12)
+    assert agingmodel.single_change(LEVELS, values, 120.0) == pytest.approx(9.0)
+
+
+def test_a_flat_stretch_stays_flat():
+    values = [-2.0, -1.0, 0.0, 0.0, 5.0]
+    for shift in (10.0, 20.0, 39.0):
+        assert agingmodel.single_change(LEVELS, values, shift) == pytest.approx(0.0, abs=1e-12)
+    found = [agingmodel.single_change(LEVELS, values, shift) for shift in range(-80, 121, 5)]
+    assert all(b >= a - 1e-12 for a, b in zip(found, found[1:]))
+
+
+def test_levels_must_rise_and_be_complete():
+    with pytest.raises(ModelError, match="do not rise"):
+        agingmodel.monotone([0.0, 1.0, 1.0], [0.0, 1.0, 2.0], 0.5)
+    with pytest.raises(ModelError, match="values for"):
+        agingmodel.monotone([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+
+
+# a pair of groups
+
+def test_pair_interaction_by_hand():
+    # c(s1 + s2) = 1e-4 * (3 - (s1 + s2) / 160), a straight line the cubic reproduces
+    values = [1e-4 * (3 - 2 * level / 160) * level * level for level in LEVELS]
+    # at 30 and 70 mV: c(100) = 1e-4 * 2.375, times 30 * 70
+    assert agingmodel.pair_change(LEVELS, values, 30.0, 70.0) == pytest.approx(2.375e-4 * 2100)
+    assert agingmodel.pair_change(LEVELS, values, -50.0, 60.0) == pytest.approx(1e-4 * (3 - 10 / 160) * -3000)
+
+
+# on the sub-grid
+
+@pytest.mark.parametrize("slew, load", [(0.13, 1.7), (0.35, 3.1), (0.8, 6.5), (0.2, 5.0), (0.7, 2.0)])
+def test_change_off_the_sub_grid_in_both_axes_and_the_last_interval(slew, load):
+    model = made_up_model()
+    arc = model.arcs[0]
+    # at a level the cubic returns the level itself, so the change is the table, bilinear by hand
+    delay_ps, share = arc.change("rise", slew, load, {"p": 40.0}, LEVELS)
+    assert delay_ps == pytest.approx(hand_bilinear(slew, load))
+    assert share == pytest.approx(hand_bilinear(slew, load) / 1000.0)
+
+
+def test_axes_of_the_sub_grid_are_not_swapped():
+    arc = made_up_model().arcs[0]
+    assert arc.change("rise", 0.2, 8.0, {"p": 40.0}, LEVELS)[0] == pytest.approx(17.0)
+    assert arc.change("rise", 1.0, 2.0, {"p": 40.0}, LEVELS)[0] == pytest.approx(12.0)
+
+
+def test_a_point_outside_the_axes_is_refused():
+    arc = made_up_model().arcs[0]
+    for slew, load in ((1.01, 2.0), (0.2, 0.99)):
+        with pytest.raises(ModelError, match="outside"):
+            arc.change("rise", slew, load, {"p": 40.0}, LEVELS)
+
+
+def test_the_change_of_a_zero_fresh_delay_is_kept():
+    # a fresh delay of zero would lose a relative change; the change is added in ps
+    model = made_up_model(fresh_delay=0.0)
+    delay, transition = model.value(model.arcs[0], "rise", 0.1, 1.0, {"p": 40.0, "n": 0.0})
+    assert delay == pytest.approx(1.0 / 1000.0)
+    assert transition == pytest.approx(0.1 * (1 + 1.0 / 1000.0))
+
+
+def test_aged_tables_on_the_full_grid():
+    model = made_up_model()
+    tables = model.aged_tables(model.arcs[0], {"p": 80.0, "n": 0.0})
+    assert tables["cell_fall"][2][3] == pytest.approx(1.0 + 2 * 30.0 / 1000.0)
+    assert tables["fall_transition"][1][0] == pytest.approx(0.1 * (1 + 2 * 2.0 / 1000.0))
+
+
+# the file
+
+def test_file_round_trip_with_four_digits():
+    model = made_up_model()
+    model.arcs[0].terms["rise"][0].delay_ps[0][0][0] = 12.3456
+    model.arcs[0].terms["rise"][0].delay_ps[0][0][1] = 0.004
+    model.arcs[0].terms["rise"][0].slew_pct[0][0][0] = 1.23456
+    model.arcs[0].terms["rise"][0].slew_pct[0][0][1] = 0.0004
+    text = agingmodel.to_json(model)
+    assert next(iter(json.loads(text))) == "generated"
+    back = agingmodel.from_json(text, "made_up")
+    term = back.arcs[0].terms["rise"][0]
+    assert term.delay_ps[0][0][:2] == [12.35, 0.0]
+    assert term.slew_pct[0][0][:2] == [1.235, 0.0]
+    assert back.arcs[0].slews == SLEWS
+
+
+def _broken(change):
+    data = json.loads(agingmodel.to_json(made_up_model()))
+    change(data)
+    return json.dumps(data)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("arcs"), "'arcs' is missing"),
+    (lambda data: data.pop("levels_mv"), "'levels_mv' is missing"),
+    (lambda data: data["arcs"][0]["terms"]["rise"][0].pop("delay_ps"), "'delay_ps' is missing"),
+    (lambda data: data["arcs"][0]["fresh"].pop("cell_fall"), "'cell_fall' is missing"),
+    (lambda data: data["arcs"][0]["terms"]["rise"][0]["delay_ps"][1][2].__setitem__(1, "fast"), "not a number"),
+    (lambda data: data["arcs"][0]["terms"]["fall"][0]["slew_pct"].pop(), "expected 5 entries"),
+    (lambda data: data["arcs"][0]["sub_loads"].__setitem__(1, 1.5), "not part of the arc's axes"),
+    (lambda data: data["arcs"][0]["terms"]["rise"][0].__setitem__("groups", ["q"]), "does not name"),
+    (lambda data: data.__setitem__("levels_mv", [-80, -40, 40, 80, 100]), "levels"),
+    (lambda data: data.__setitem__("generated", "hand-made"), "generator"),
+])
+def test_a_missing_or_garbled_field_is_refused(change, message):
+    with pytest.raises(ModelError, match=message):
+        agingmodel.from_json(_broken(change), "made_up")
+
+
+def test_a_model_of_another_cell_or_no_json_is_refused(tmp_path):
+    with pytest.raises(ModelError, match="written for made_up, not sky130"):
+        agingmodel.from_json(agingmodel.to_json(made_up_model()), "sky130_fd_sc_hd__lpflow_clkinvkapwr_2")
+    with pytest.raises(ModelError, match="not JSON"):
+        agingmodel.from_json("{\"generated\": ", "made_up")
+    with pytest.raises(ModelError, match="not found"):
+        agingmodel.read(tmp_path / "missing.json", "made_up")
+
+
+def test_fresh_tables_of_another_build_are_refused():
+    from threshager.celldata import ArcTables, CellData
+
+    model = made_up_model()
+    tables = {name: [row[:] for row in values] for name, values in model.arcs[0].fresh.items()}
+    arc = ArcTables("A", "Y", "negative_unate", SLEWS, LOADS, tables, {}, {})
+    data = CellData("made_up", "tt_025C_1v80", "", 1.0, SLEWS, LOADS, [], [], [], [arc], [], {}, 0, 0, 0.0)
+    agingmodel.check_fresh(model, data, "made_up.json")
+    # within the rounding of the fourth digit, then just past it
+    tables["cell_rise"][1][1] = 1.0 * (1 + 4.9e-4)
+    agingmodel.check_fresh(model, data, "made_up.json")
+    tables["cell_rise"][1][1] = 1.0 * (1 + 5.1e-4)
+    with pytest.raises(ModelError, match="run make models"):
+        agingmodel.check_fresh(model, data, "made_up.json")
+
+
+@pytest.mark.parametrize("slew, load", [(0.3, 3.0), (0.15, 1.5), (0.75, 6.0), (0.4, 2.0)])
+def test_delay_change_takes_the_bend_of_the_fresh_transition(slew, load):
+    model = made_up_model()
+    arc = model.arcs[0]
+    # the full grid has one more slew, 0.3 ns, between the sub-grid's 0.2 and 0.5 ns, where the transition bends
+    full_slews = [0.1, 0.2, 0.3, 0.5, 1.0]
+    transition = [[0.1 + 0.02 * i + 0.01 * j + 0.005 * i * j + (0.03 if i == 2 else 0.0) for j in range(4)]
+                  for i in range(5)]
+    arc.slews = full_slews
+    for name in arc.fresh:
+        arc.fresh[name].insert(2, list(arc.fresh[name][1]))
+    arc.fresh["rise_transition"] = transition
+    sub_transition = [transition[i] for i in (0, 1, 3, 4)]
+
+    # bilinear change plus the full grid's miss of the sub-grid transition, times the bilinear change over transition
+    change = TABLE
+    ratio = [[c / t for c, t in zip(change_row, t_row)] for change_row, t_row in zip(change, sub_transition)]
+    miss = (bilinear_by_hand(full_slews, LOADS, transition, slew, load)
+            - bilinear_by_hand(SLEWS, LOADS, sub_transition, slew, load))
+    hand = (bilinear_by_hand(SLEWS, LOADS, change, slew, load)
+            + bilinear_by_hand(SLEWS, LOADS, ratio, slew, load) * miss)
+    assert arc.change("rise", slew, load, {"p": 40.0}, LEVELS)[0] == pytest.approx(hand, rel=1e-12)
+    assert arc.change("rise", slew, load, {"p": 40.0}, LEVELS, bend=False)[0] == pytest.approx(
+        bilinear_by_hand(SLEWS, LOADS, change, slew, load), rel=1e-12)
+    if slew == 0.3:
+        assert miss > 0.02

@@ -1,0 +1,132 @@
+import tomllib
+
+import pytest
+
+from madeup import made_up_model
+from threshager import bti, build, corners, leftout, libparse, liberty, paths, playback
+from threshager.playback import Row
+
+AGED = ["tt_025C_1v80_10y_in50_summed", "tt_025C_1v80_10y_in00_summed", "tt_025C_1v80_10y_in100_summed",
+        "tt_025C_1v80_10y_in50_stacked"]
+
+
+def row(arc="A to Y", quantity="delay", error=0.5, change=0.5, edge="rise"):
+    return Row(arc, edge, quantity, 0.1, 0.01, "made up", "d1", 100.0, 100.0, 1.0, 1.0, error, change)
+
+
+# the bounds
+
+@pytest.mark.parametrize("model_ps, direct_ps, share", [
+    (105.0, 100.0, 1.0), (105.01, 100.0, 1.002), (94.99, 100.0, 1.002),
+    (12.0, 10.0, 1.0), (12.01, 10.0, 1.005), (-2.01, 0.0, 1.005),
+])
+def test_error_share_at_and_just_past_5_percent_or_2_ps(model_ps, direct_ps, share):
+    assert playback.error_share(model_ps, direct_ps) == pytest.approx(share, abs=1e-3)
+
+
+@pytest.mark.parametrize("model_change, direct_change, share", [
+    (11.2, 10.0, 1.0), (11.21, 10.0, 1.0083), (8.79, 10.0, 1.0083), (0.2, 0.0, 1.0), (0.21, 0.0, 1.05),
+    (-1.0, 1.0, 2.0 / 0.3),
+])
+def test_change_share_at_and_just_past_10_percent_plus_0_2_ps(model_change, direct_change, share):
+    assert playback.change_share(model_change, direct_change) == pytest.approx(share, abs=1e-3)
+
+
+@pytest.mark.parametrize("quantity, error, change, misses", [
+    ("delay", 1.0, 1.0, False), ("delay", 1.001, 0.2, True), ("delay", 0.2, 1.001, True),
+    ("transition", 1.001, 0.2, True), ("transition", 0.2, 3.0, False), ("delay", float("nan"), 0.2, True),
+])
+def test_which_rows_miss(quantity, error, change, misses):
+    assert row(quantity=quantity, error=error, change=change).misses is misses
+
+
+# worst picks
+
+@pytest.mark.parametrize("share", ["error_share", "change_share"])
+def test_worst_row_in_both_orders(share):
+    small, large = row(error=0.3, change=0.3), row(error=0.9, change=0.9)
+    assert playback.worst([small, large], share) is large
+    assert playback.worst([large, small], share) is large
+    with pytest.raises(playback.PlaybackError):
+        playback.worst([], share)
+
+
+def test_missed_arcs_keep_the_worst_row_in_both_orders():
+    first, second = row(error=1.2), row(error=1.0, change=1.7)
+    other = row(arc="SLEEP to X", error=2.0, edge="fall")
+    for rows in ([first, second, other, row()], [row(), other, second, first]):
+        found = playback.missed_arcs(rows)
+        assert set(found) == {"A to Y", "SLEEP to X"}
+        assert found["A to Y"] is second
+    assert playback.missed_arcs([row(), row(quantity="transition", change=4.0)]) == {}
+
+
+def test_least_fresh_delay_in_both_orders():
+    model = made_up_model()
+    arc = model.arcs[0]
+    arc.fresh["cell_rise"][2][1] = 0.004
+    arc.fresh["cell_fall"][3][3] = 0.005
+    assert playback.least_fresh_delay(model)[1:4] == ("rise", 2, 1)
+    arc.fresh["cell_rise"][2][1] = 0.006
+    assert playback.least_fresh_delay(model)[1:4] == ("fall", 3, 3)
+
+
+def test_unseen_points_lie_off_the_grid_and_in_the_last_interval():
+    model = made_up_model()
+    points = playback.unseen_points(model)
+    arc = model.arcs[0]
+    for point in points:
+        assert point.slew not in arc.slews and point.load not in arc.loads
+    last = points[2]
+    assert arc.slews[-2] < last.slew < arc.slews[-1] and arc.loads[-2] < last.load < arc.loads[-1]
+
+
+# the draws
+
+def test_draws_use_stresses_that_no_corner_uses():
+    config = tomllib.loads((paths.project_root() / "signoff" / "bti.toml").read_text())
+    used = [corners.parse(item["name"]) for item in config["corner"]]
+    for draw in playback.DRAWS:
+        assert 0.0 < draw.input_duty < 1.0
+        for corner in used:
+            assert bti.parse_stress_time(draw.stress_time) != pytest.approx(corner.stress_s)
+            assert draw.input_duty != pytest.approx(corner.input_duty)
+    assert len({draw.seed for draw in playback.DRAWS}) == len(playback.DRAWS)
+
+
+# the gate on this build
+
+@pytest.fixture(scope="module")
+def played():
+    return {cell: playback.read(cell) for cell in build.library_cells()}
+
+
+def test_every_cell_was_played_back(played):
+    for cell, data in played.items():
+        assert data["rows"], cell
+        assert {row.draw for row in data["rows"]} == {draw.name for draw in playback.DRAWS}
+
+
+def test_no_arc_of_an_aged_library_misses_at_unseen_points(played):
+    left = {(item["cell"], item["arc"]) for item in leftout.read()}
+    for corner in AGED:
+        library = libparse.parse(liberty.library_path(corner).read_text())
+        for cell in library.find("cell"):
+            arcs = {f"{timing.attributes['related_pin']} to {pin.name}" for pin in cell.find("pin")
+                    for timing in pin.find("timing") if timing.attributes.get("timing_type") in
+                    ("combinational", "rising_edge")}
+            for data_row in played[cell.name]["rows"]:
+                if data_row.arc in arcs:
+                    assert not data_row.misses, (corner, cell.name, data_row)
+            for arc in played[cell.name]["missed"]:
+                assert arc not in arcs and (cell.name, arc) in left
+
+
+def test_the_model_keeps_the_change_next_to_the_least_fresh_delay(played):
+    for cell, data in played.items():
+        rows = [item for item in data["rows"] if item.where.startswith("next to the least fresh delay")
+                and item.quantity == "delay"]
+        assert rows, cell
+        largest = max(rows, key=lambda item: abs(item.direct_change_ps))
+        assert largest.direct_change_ps > 0.2, largest
+        assert largest.change_share <= 1.0, largest

@@ -1,0 +1,81 @@
+"""An aged corner of a cell: delay and slew from its aging model, the rest from the fresh data and the aged netlist."""
+
+from __future__ import annotations
+
+import time
+from concurrent.futures import Executor
+from dataclasses import replace
+
+from . import build, characterise, maxcap, power
+from .agingmodel import Model, ModelError
+from .celldata import ArcTables, CellData
+from .progress import Progress
+
+
+def max_capacitance(arcs: list[ArcTables], output: str, target: float, fresh: float) -> float:
+    """The least load at which an aged transition at the slowest slew reaches the target.
+
+    The fresh value stands where no aged edge reaches the target within the table, since the
+    table ends at the fresh max_capacitance and says nothing beyond it.
+    """
+    crossings = []
+    for arc in arcs:
+        if arc.output != output:
+            continue
+        if arc.slews[-1] != maxcap.SLEW:
+            raise ModelError(f"{arc.pin} to {arc.output}: the last slew {arc.slews[-1]} is not the "
+                             f"max_capacitance slew {maxcap.SLEW}")
+        for table in ("rise_transition", "fall_transition"):
+            row = arc.tables[table][-1]
+            if row[0] >= target:
+                raise ModelError(f"{arc.pin} to {arc.output} {table} reaches {target} already at the least load")
+            found = maxcap.crossing(list(zip(arc.loads, row)), target)
+            if found is not None:
+                crossings.append((found, arc.pin, table))
+    if not crossings:
+        return fresh
+    return min(fresh, float(f"{maxcap.smallest(crossings)[0]:.5g}"))
+
+
+def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_path: str, left_out: set[str],
+                executor: Executor, progress: Progress | None = None) -> CellData:
+    """The aged CellData of one corner; arcs named in left_out are not written."""
+    started = time.monotonic()
+    if fresh.cell != cell or model.cell != cell:
+        raise ModelError(f"fresh data of {fresh.cell} and a model of {model.cell} given for {cell}")
+    shifts = model.group_shifts({item.device: item.shift_mv for item in build.corner_shifts(cell, corner)})
+
+    arcs = []
+    for arc in fresh.arcs:
+        if f"{arc.pin} to {arc.output}" in left_out:
+            continue
+        modelled = model.arc(arc.pin, arc.output)
+        if (modelled.slews, modelled.loads) != (arc.slews, arc.loads):
+            raise ModelError(f"{cell} {arc.pin} to {arc.output}: the model's axes differ from the fresh tables'")
+        arcs.append(replace(arc, tables=model.aged_tables(modelled, shifts), between_points_worst={}))
+
+    # leakage, the latch's stored levels and its constraints, from the aged netlist itself
+    setup = build.setup_for(cell, corner, "aged", executor, progress)
+    points = power.operating_points(setup)
+    target = setup.header.default_max_transition
+    outputs = [replace(pin, max_capacitance=max_capacitance(arcs, pin.pin, target, pin.max_capacitance))
+               for pin in fresh.outputs]
+
+    # one constraint load at every corner, the fresh axis's
+    constraints = characterise.latch_constraints(setup, fresh.outputs[0].max_capacitance)
+    return replace(
+        fresh,
+        corner=corner,
+        netlist=str(setup.netlist_path),
+        arcs=arcs,
+        outputs=outputs,
+        leakage=power.leakage_rows(setup, points),
+        between_points_worst={},
+        runs=setup.runs,
+        transients=setup.transients,
+        seconds=round(time.monotonic() - started, 1),
+        grown_windows=setup.grown_windows,
+        constraints=constraints,
+        model=model_path,
+    )
+

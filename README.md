@@ -13,7 +13,7 @@ make build
 make test
 ```
 
-`make build` installs the package, extracts the cells with `signoff extract` and characterises the six cells of the library (the list in signoff/bti.limits.toml) at tt_025C_1v80 and tt_025C_1v80_10y_in50_summed into build/lib/bti_CORNER.lib. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started. `make test` checks that every cell left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS` to limit the number of ngspice processes that run at once (the default is one per core).
+`make build` installs the package, extracts the cells with `signoff extract`, characterises the six cells of the library (the list in signoff/bti.limits.toml) at tt_025C_1v80, builds the aging models of the CI sample (clkinvkapwr_2 and inputiso0p_1) from ngspice and reads the other cells' models from models/, plays every model back against direct runs, and writes build/lib/bti_CORNER.lib for the fresh corner and the four aged corners below. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started. `make test` checks that every cell or arc left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS` to limit the number of ngspice processes that run at once (the default is one per core). `make models` builds every cell's model from ngspice and copies them to models/, which takes about 40 processor minutes more than `make build`, most of it for the latch.
 
 ## Tools
 
@@ -39,19 +39,33 @@ A corner name is the kit's corner followed by the stress: tt_025C_1v80_10y_in50_
 | ..._process | μ_BTI + 3σ_PV |
 | ..._mean | μ_BTI, the drift that a ring on a wafer follows |
 
-Stress times are given as seconds or years (`1s`, `1e5s`, `10y`, a year being 3.156×10⁷ s). Other corners are built with `thresh-ager build --corners NAME ...`.
+The library is built at tt_025C_1v80 and at four aged corners: ten years at input duty 0.5, 0 and 1 with the summed shift (in50_summed, in00_summed, in100_summed) and ten years at input duty 0.5 with the stacked shift (in50_stacked). Stress times are given as seconds or years (`1s`, `1e5s`, `10y`, a year being 3.156×10⁷ s). Other corners are built with `thresh-ager build --corners tt_025C_1v80 NAME ...`.
+
+## Aging model
+
+An aged library is not characterised on its own. Each cell has an aging model, models/CELL.json, written by `thresh-ager build` with four significant digits. It holds the fresh delay and slew tables and the change that each device group adds when it alone is shifted by -80, -40, +40, +80 and +120 mV, on a 4 by 4 sub-grid of the fresh axes. A group is the set of parallel fingers of one type that share their gate and channel nets. Under a slow input the PMOS and NMOS groups of one stage contend, and their changes do not add up, so each such pair is also measured with both groups shifted. The model then holds their interaction, c(s1 + s2)·s1·s2, with c taken at each level.
+
+An aged delay is the fresh delay plus the changes of the groups at their mean shifts in ps, so a fresh delay near zero keeps its change. An aged slew is the fresh slew times one plus the summed relative changes. Between levels a change follows a monotone cubic. Across the sub-grid it is bilinear, and a delay change also takes the bend of the fresh transition between sub-grid points, scaled by the change over the fresh transition. A shift outside -80 to +120 mV or a point outside the tables is an error. A term whose delay change stays below 0.05 ps and whose slew change stays below 0.1% at ±80 mV on every sub-grid point of an arc's edge is dropped from that edge, and the model names it.
+
+Every build plays each model back against direct ngspice runs of netlists that carry each device's own shift, at points off the sub-grid and under four draws of BTI and process shifts at stresses no corner uses. The model must agree within 5% or 2 ps, and its delay change from fresh within 10% of the direct change plus 0.2 ps. An arc that misses is left out of every aged library and written to build/left_out.json with its error.
+
+An aged corner's delay and slew tables come from the model at that corner's group shifts, on the fresh axes. Its pin capacitance, internal and hidden power are the fresh corner's. Its leakage comes from operating points of the aged netlist, its max_capacitance from the aged transition tables (where an aged edge reaches the header's default_max_transition within the table), and the latch's setup, hold and pulse width are bisected on the aged latch netlist at the fresh corner's constraint load.
 
 ## Commands
 
 | command | does |
 |---|---|
-| `thresh-ager build` | characterises the cells at the corners and writes build/lib |
+| `thresh-ager build` | characterises the fresh corner and the aging models, plays the models back, and writes build/lib for every corner |
+| `thresh-ager characterise` | characterises cells directly at any corners into build/direct, without a model |
+| `thresh-ager model` | builds the aging models of cells whose fresh data is in build/cells, into build/aging |
 | `thresh-ager netlists` | writes build/netlists/CORNER/CELL.sp, the netlists that signoff simulates |
-| `thresh-ager liberty` | writes Liberty again from characterised cells in build/cells |
-| `thresh-ager left-out` | fails when a cell left out of a library (build/left_out.json) has no row in signoff/pending |
+| `thresh-ager liberty` | writes Liberty again from the cell data in build/cells |
+| `thresh-ager left-out` | fails when a cell or arc left out of a library (build/left_out.json) has no row in signoff/pending |
 | `thresh-ager report` | writes reports/first_cells.md from the build, the last sign-off run and direct runs at three points |
+| `thresh-ager aging-report` | writes reports/aging_model.md from the build, with a scan of two cells' models across their tables |
 | `thresh-ager trends` | writes reports/trends.md with its CSV files and plots in reports/trends/: the BTI model's mean and sigma against stress time, duty, device size and the spread of the emission times, the corners against the exact tail, the shift of every device of the built cells, and a fanout-of-four delay against stress time from ngspice |
 | `make samples` | copies the built libraries to lib/, the committed samples |
+| `make models` | builds every cell's aging model from ngspice and copies them to models/ |
 | `make signoff` | `signoff run signoff/bti.toml` |
 
 ## Layout
@@ -63,6 +77,7 @@ Stress times are given as seconds or years (`1s`, `1e5s`, `10y`, a year being 3.
 | synth/ | the Yosys mapping script and its design |
 | signoff/ | bti.toml, the locked bti.limits.toml and the pending list |
 | lib/ | committed Liberty samples, generated by `thresh-ager build` |
+| models/ | committed aging models, generated by `thresh-ager build` |
 | tests/ | pytest; tests/cases holds inputs the project wrote, tests/faults deliberate-bug patches |
 | doc/ | the design review table, the latch constraint definitions and notes |
 | reports/ | short results, each naming the command that made it |
@@ -80,4 +95,4 @@ Stress times are given as seconds or years (`1s`, `1e5s`, `10y`, a year being 3.
 
 threshager/cells.toml gives each cell's function, and the latch its Liberty latch group. Ports, rails, arcs and the isolation cells' enable and data pins follow from the netlist and the function. The latch's held states are forced with `.nodeset` on its storage nodes, and its constraints are bisected as doc/constraints.rst defines them.
 
-A failed ngspice run stops the build and names its deck and log under build/runs. Every aged netlist must pass the Vth landing test, each transistor's measured threshold shift within 1 mV of the shift meant for it, before it is characterised.
+A failed ngspice run stops the build and names its deck and log under build/runs. Every aged netlist must pass the Vth landing test, each transistor's measured threshold shift within 1 mV of the shift meant for it, before it is simulated. That holds for the corner netlists, the netlists of the model's terms and the playback draws alike.
