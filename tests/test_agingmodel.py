@@ -240,3 +240,17 @@ def test_delay_change_takes_the_bend_of_the_fresh_transition(slew, load):
         bilinear_by_hand(SLEWS, LOADS, change, slew, load), rel=1e-12)
     if slew == 0.3:
         assert miss > 0.02
+
+
+@pytest.mark.parametrize("axis, expected", [
+    ([0.1 * k for k in range(1, 12)], [0.1, 0.4, 0.8, 1.1]),
+    ([1, 2, 3, 4, 5, 6, 7, 8], [1, 3, 6, 8]),
+    ([1, 2, 3, 4], [1, 2, 3, 4]),
+])
+def test_sub_grid_keeps_the_ends_and_spreads_by_index(axis, expected):
+    assert agingmodel.subgrid(axis) == pytest.approx(expected)
+
+
+def test_an_axis_shorter_than_the_sub_grid_is_refused():
+    with pytest.raises(ModelError, match="no sub-grid of 4"):
+        agingmodel.subgrid([1.0, 2.0, 3.0])

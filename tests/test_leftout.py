@@ -67,3 +67,15 @@ def test_garbled_or_missing_files_fail(tmp_path):
 def test_written_list_reads_back(tmp_path):
     items = [{"key": "thresh-ager:left-out:a/b", "cell": "a", "corner": "b"}]
     assert leftout.read(leftout.write(items, tmp_path / "left_out.json")) == items
+
+
+def test_an_arc_left_out_needs_its_own_row(tmp_path):
+    item = leftout.arc_entry(INVERTER, "A to Y", {"quantity": "delay", "edge": "fall", "error_share": 0.4,
+                                                  "change_share": 1.3})
+    assert item["key"] == f"thresh-ager:left-out:{INVERTER}/A-Y"
+    assert item["share_of_bound"] == 1.3
+    pending = tmp_path / "pending"
+    pending.write_text(f"thresh-ager:left-out:{INVERTER}/SLEEP-X   another arc\n")
+    assert leftout.unlisted([item], leftout.pending_keys(pending)) == [item]
+    pending.write_text(f"{item['key']}   delay fall change 1.3 times the bound\n")
+    assert leftout.unlisted([item], leftout.pending_keys(pending)) == []

@@ -11,7 +11,11 @@ from .celldata import CellData
 from .paths import project_root
 
 SCAN_CORNER = "tt_025C_1v80_10y_in50_summed"
-TIMING = "reports/timing/model_against_direct.json"
+TIMING = "reports/aging/model_against_direct.json"
+CI_BUILD = "reports/aging/build_2_workers.json"
+# the architecture's budgets for the CI sample's characterisation and for .ci/run whole, both on 2 cores
+CI_SAMPLE_BUDGET_S = 12 * 60
+CI_BUDGET_S = 45 * 60
 
 
 class AgingReportError(RuntimeError):
@@ -126,12 +130,32 @@ def timing_lines(record: dict) -> list[str]:
     ]
 
 
+def build_lines(record: dict) -> list[str]:
+    missing = {"command", "stages", "runs", "transients", "seconds", "workers", "cores"} - set(record)
+    if missing:
+        raise AgingReportError(f"{CI_BUILD} lacks {sorted(missing)}")
+    lines = [f"The build that `make build` runs in CI, `{record['command']}`, on {record['workers']} workers and "
+             f"{record['cores']} cores (copied from build/cells/summary.json of that build):", "",
+             "| stage | ngspice runs | transients |", "|---|---|---|"]
+    lines += [f"| {name} | {stage['runs']} | {stage['transients']} |" for name, stage in record["stages"].items()]
+    verdict = "within" if record["seconds"] <= CI_SAMPLE_BUDGET_S else "over"
+    lines += [f"| all | {record['runs']} | {record['transients']} |", "",
+              f"It took {record['seconds'] / 60:.1f} min, {verdict} the {CI_SAMPLE_BUDGET_S // 60} min that the "
+              "architecture sets for the characterisation runs of its two-cell CI sample (about 3,300 transients). "
+              "The build characterises the other four cells at the fresh corner as well, reads their models, and "
+              "bisects the latch's constraints at all five corners. The aged stage counts the operating points and "
+              f"constraint probes of the aged corners. The {CI_BUDGET_S // 60} min of `.ci/run` whole are not "
+              "judged here, since this report does not time CI."]
+    return lines
+
+
 def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: str) -> str:
     corner = SCAN_CORNER
     models = {cell: model_of(cell, corner) for cell in cells}
     results = {cell: playback.read(cell) for cell in cells}
     summary = _read(build.build() / "cells" / "summary.json")
     record = _read(project_root() / TIMING)
+    ci_build = _read(project_root() / CI_BUILD)
     draws = "\n".join(f"| {draw.name} | {draw.stress_time} | {draw.input_duty:g} | {draw.seed} |"
                       for draw in playback.DRAWS)
     return "\n".join([
@@ -161,8 +185,9 @@ def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: 
         "## Playback at unseen points",
         "",
         "Each model is played back against direct ngspice runs of netlists that carry every device's own shift, "
-        "at four points off the sub-grid (the middle of its first, middle and last intervals and the point next "
-        "to the least fresh delay) under four draws of BTI and process shifts at stresses no corner uses. "
+        "at four points off the sub-grid (in its first slew and middle load interval, its middle slew and first "
+        "load interval, its last interval of both axes, and next to the least fresh delay) under four draws of BTI "
+        "and process shifts at stresses no corner uses. "
         "The bounds are 5% or 2 ps on the value and 10% plus 0.2 ps on the change from fresh. A share of 1.00 "
         "is at the bound. The change bound holds on delays, the figure it was set for, and the transition's "
         f"change is given for reference. Results from build/playback, written by `{summary['command']}`.",
@@ -195,6 +220,10 @@ def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: 
         "## Cost against direct characterisation",
         "",
         *timing_lines(record),
+        "",
+        "## The CI build",
+        "",
+        *build_lines(ci_build),
         "",
     ])
 

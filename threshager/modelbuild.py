@@ -17,6 +17,7 @@ from .transient import Setup, Stimulus, arc_cases, case_stimulus, delay, simulat
 
 # an aged edge is slower than the fresh one its window is sized from
 AGING_MARGIN = 1.3
+DROP_INDICES = [LEVELS_MV.index(level) for level in DROP_LEVELS_MV]
 
 
 def level_tag(level: float) -> str:
@@ -204,9 +205,8 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
                         for level in LEVELS_MV]
                 delays = [[[point[0] for point in row] for row in level] for level in grid]
                 shares = [[[100.0 * point[1] for point in row] for row in level] for level in grid]
-                at_drop = [index_ for index_, level in enumerate(LEVELS_MV) if level in DROP_LEVELS_MV]
-                delay_values = [value for k in at_drop for row in delays[k] for value in row]
-                share_values = [value for k in at_drop for row in shares[k] for value in row]
+                delay_values = [value for k in DROP_INDICES for row in delays[k] for value in row]
+                share_values = [value for k in DROP_INDICES for row in shares[k] for value in row]
                 if negligible(delay_values, share_values):
                     dropped.append(Dropped(edge, term.names, max(abs(value) for value in delay_values),
                                            max(abs(value) for value in share_values)))

@@ -13,7 +13,7 @@ make build
 make test
 ```
 
-`make build` installs the package, extracts the cells with `signoff extract`, characterises the six cells of the library (the list in signoff/bti.limits.toml) at tt_025C_1v80, builds the aging models of the CI sample (clkinvkapwr_2 and inputiso0p_1) from ngspice and reads the other cells' models from models/, plays every model back against direct runs, and writes build/lib/bti_CORNER.lib for the fresh corner and the four aged corners below. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started. `make test` checks that every cell or arc left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS` to limit the number of ngspice processes that run at once (the default is one per core). `make models` builds every cell's model from ngspice and copies them to models/, which takes about 40 processor minutes more than `make build`, most of it for the latch.
+`make build` installs the package, extracts the cells with `signoff extract`, characterises the six cells of the library (the list in signoff/bti.limits.toml) at tt_025C_1v80, builds the aging models of the CI sample (clkinvkapwr_2 and inputiso0p_1) from ngspice and reads the other cells' models from models/, plays every model back against direct runs, and writes build/lib/bti_CORNER.lib for the fresh corner and the four aged corners below. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started. `make test` checks that every cell or arc left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS` to limit the number of ngspice processes that run at once (the default is one per core). `make models` builds every cell's model from ngspice and copies them to models/. The run that wrote the committed models took 17 minutes on six cores for 21,928 transients, 8,688 of them for the latch's model.
 
 ## Tools
 

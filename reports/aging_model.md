@@ -23,7 +23,7 @@ A term is dropped from an arc's edge when its delay change stays below 0.05 ps a
 
 ## Playback at unseen points
 
-Each model is played back against direct ngspice runs of netlists that carry every device's own shift, at four points off the sub-grid (the middle of its first, middle and last intervals and the point next to the least fresh delay) under four draws of BTI and process shifts at stresses no corner uses. The bounds are 5% or 2 ps on the value and 10% plus 0.2 ps on the change from fresh. A share of 1.00 is at the bound. The change bound holds on delays, the figure it was set for, and the transition's change is given for reference. Results from build/playback, written by `thresh-ager build --corners tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked`.
+Each model is played back against direct ngspice runs of netlists that carry every device's own shift, at four points off the sub-grid (in its first slew and middle load interval, its middle slew and first load interval, its last interval of both axes, and next to the least fresh delay) under four draws of BTI and process shifts at stresses no corner uses. The bounds are 5% or 2 ps on the value and 10% plus 0.2 ps on the change from fresh. A share of 1.00 is at the bound. The change bound holds on delays, the figure it was set for, and the transition's change is given for reference. Results from build/playback, written by `thresh-ager build --corners tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked`.
 
 | draw | stress time | input duty | seed |
 |---|---|---|---|
@@ -77,3 +77,17 @@ Each command ran as a whole process, the model and then the direct characterisat
 | `thresh-ager characterise --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1 --corners tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked -j 2` | 112 | 2692 | 161.5 s | 319.7 s |
 
 Taken pair by pair over 3 pairs on 2 cores, the model took 1.17 times the wall time and 1.18 times the processor time of the direct characterisation of the four aged corners.
+
+## The CI build
+
+The build that `make build` runs in CI, `thresh-ager build --corners tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked --model-cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1`, on 2 workers and 2 cores (copied from build/cells/summary.json of that build):
+
+| stage | ngspice runs | transients |
+|---|---|---|
+| fresh | 198 | 3176 |
+| model | 175 | 2528 |
+| playback | 62 | 220 |
+| aged | 408 | 2756 |
+| all | 843 | 8680 |
+
+It took 24.9 min, over the 12 min that the architecture sets for the characterisation runs of its two-cell CI sample (about 3,300 transients). The build characterises the other four cells at the fresh corner as well, reads their models, and bisects the latch's constraints at all five corners. The aged stage counts the operating points and constraint probes of the aged corners. The 45 min of `.ci/run` whole are not judged here, since this report does not time CI.
