@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import time
+from collections.abc import Callable
 from concurrent.futures import Executor, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +14,7 @@ from .agingmodel import (DROP_LEVELS_MV, EDGES, LEVELS_MV, ArcModel, Dropped, Gr
 from .celldata import CellData
 from .power import operating_points
 from .progress import Progress
-from .transient import Setup, Stimulus, arc_cases, case_stimulus, delay, simulate, transition, window_for
+from .transient import Setup, arc_cases, case_stimulus, delay, simulate, transition, window_for
 
 # an aged edge is slower than the fresh one its window is sized from
 AGING_MARGIN = 1.3
@@ -97,26 +98,25 @@ def _fresh_arc(fresh: CellData, pin: str, output: str):
     raise ModelError(f"the fresh data of {fresh.cell} has no arc {pin} to {output}")
 
 
-def _stimuli(setup: Setup, cases: dict, fresh: CellData, sub_slews: list[float],
-             sub_loads: list[float]) -> dict[tuple, Stimulus]:
-    """A stimulus for each case at each sub-grid point, its window sized from the fresh transitions there."""
-    found = {}
-    for key, case in cases.items():
-        tables = _fresh_arc(fresh, case.arc.pin, case.arc.output).tables
-        for slew in sub_slews:
-            for load in sub_loads:
-                i, j = fresh.slews.index(slew), fresh.loads.index(load)
-                slowest = max(tables["rise_transition"][i][j], tables["fall_transition"][i][j])
-                found[(key, slew, load)] = case_stimulus(case.arc, case.side, case.rises, slew, load,
-                                                         window_for(setup, slew, AGING_MARGIN * slowest))
-    return found
+def measure(every: dict[str, Setup], cases: dict[tuple, EdgeCase], points: list[tuple[float, float]],
+            slowest: Callable[[tuple, float, float], float]) -> dict[str, dict[tuple, tuple[float, float]]]:
+    """Delay and transition in library units of every setup, by (arc edge, slew, load).
 
-
-def _values(setup: Setup, results: dict, stimuli: dict, cases: dict) -> dict[tuple, tuple[float, float]]:
-    """Delay and transition in library units by (arc edge, slew, load)."""
-    return {point: (delay(setup, results[stimulus.tag()], cases[point[0]].edge),
-                    transition(setup, results[stimulus.tag()], cases[point[0]].edge))
-            for point, stimulus in stimuli.items()}
+    slowest(arc edge, slew, load) is the fresh transition a window is sized from. A transient that serves
+    both edges of an arc runs once.
+    """
+    reference = next(iter(every.values()))
+    stimuli = {(key, slew, load): case_stimulus(case.arc, case.side, case.rises, slew, load,
+                                                window_for(reference, slew, AGING_MARGIN * slowest(key, slew, load)))
+               for key, case in cases.items() for slew, load in points}
+    unique = list({stimulus.tag(): stimulus for stimulus in stimuli.values()}.values())
+    with ThreadPoolExecutor(max_workers=len(every)) as drivers:
+        futures = {name: drivers.submit(simulate, setup, unique, name) for name, setup in every.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    return {name: {point: (delay(every[name], results[name][stimulus.tag()], cases[point[0]].edge),
+                           transition(every[name], results[name][stimulus.tag()], cases[point[0]].edge))
+                   for point, stimulus in stimuli.items()}
+            for name in every}
 
 
 def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
@@ -157,17 +157,17 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
     # transients: the fresh netlist once, then every term and level
     reference = fresh_setup(cell, "model", build.runs_folder("model", cell, "fresh"), executor, progress)
     cases = edge_cases(reference)
-    stimuli = _stimuli(reference, cases, fresh, sub_slews, sub_loads)
-    setups = {(index, level): netlist_setup(path, cell, "model", build.runs_folder("model", cell, path.stem),
-                                            executor, progress, reference.nodesets)
-              for (index, level), path in term_paths.items()}
-    every = {"fresh": reference, **setups}
-    unique = list({stimulus.tag(): stimulus for stimulus in stimuli.values()}.values())
-    with ThreadPoolExecutor(max_workers=len(every)) as drivers:
-        futures = {name: drivers.submit(simulate, setup, unique,
-                                        "fresh" if name == "fresh" else f"term{name[0]:02d}_{level_tag(name[1])}")
-                   for name, setup in every.items()}
-        measured = {name: _values(every[name], future.result(), stimuli, cases) for name, future in futures.items()}
+    every = {"fresh": reference}
+    for (index, level), path in term_paths.items():
+        every[path.stem] = netlist_setup(path, cell, "model", build.runs_folder("model", cell, path.stem), executor,
+                                         progress, reference.nodesets)
+
+    def slowest(key: tuple, slew: float, load: float) -> float:
+        tables = _fresh_arc(fresh, key[0], key[1]).tables
+        i, j = fresh.slews.index(slew), fresh.loads.index(load)
+        return max(tables["rise_transition"][i][j], tables["fall_transition"][i][j])
+
+    measured = measure(every, cases, [(slew, load) for slew in sub_slews for load in sub_loads], slowest)
     runs += sum(setup.runs for setup in every.values())
     transients = sum(setup.transients for setup in every.values())
 
@@ -175,8 +175,8 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
     base = measured["fresh"]
     unit_ps = header.time_unit_s / 1e-12
 
-    def change(name, point) -> tuple[float, float]:
-        (delay_value, slew), (fresh_delay, fresh_slew) = measured[name][point], base[point]
+    def change(term: tuple[int, float], point) -> tuple[float, float]:
+        (delay_value, slew), (fresh_delay, fresh_slew) = measured[term_paths[term].stem][point], base[point]
         return (delay_value - fresh_delay) * unit_ps, slew / fresh_slew - 1.0
 
     single = {group.name: index for index, term in enumerate(shifted) if len(term.groups) == 1

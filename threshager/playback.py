@@ -4,19 +4,16 @@ from __future__ import annotations
 
 import json
 import math
-from concurrent.futures import Executor, ThreadPoolExecutor
+from concurrent.futures import Executor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import bti, build, cells, kit as kit_module, landing, modelbuild, netlist, paths, stress, variation
+from . import bti, build, cells, kit as kit_module, landing, modelbuild, netlist, paths, refine, stress, variation
 from .agingmodel import EDGES, Model, ModelError
 from .progress import Progress
-from .transient import case_stimulus, delay, simulate, transition, window_for
 
-BOUND_SHARE = 0.05
-BOUND_PS = 2.0
 CHANGE_SHARE = 0.10
 CHANGE_PS = 0.2
 
@@ -81,8 +78,14 @@ class Row:
 
 
 def error_share(model_ps: float, direct_ps: float) -> float:
-    """Error as a share of 5% or 2 ps, whichever is larger."""
-    return abs(model_ps - direct_ps) / max(BOUND_SHARE * abs(direct_ps), BOUND_PS)
+    """Error as a share of 5% or 2 ps, whichever is larger, the bound the tables hold between grid points."""
+    return refine.excess(model_ps / 1000.0, direct_ps / 1000.0)
+
+
+def fresh_slowest(model: Model, key: tuple, slew: float, load: float) -> float:
+    """The slower fresh transition of an arc at a point, in library units, to size a window from."""
+    arc = model.arc(key[0], key[1])
+    return max(arc.fresh_value(f"{edge}_transition", slew, load) for edge in EDGES)
 
 
 def change_share(model_change_ps: float, direct_change_ps: float) -> float:
@@ -214,46 +217,32 @@ def run(cell: str, model: Model, executor: Executor, progress: Progress | None =
     reference = modelbuild.fresh_setup(cell, "playback", build.runs_folder("playback", cell, "fresh"), executor,
                                        progress)
     cases = modelbuild.edge_cases(reference)
-    stimuli = {}
-    for key, case in cases.items():
-        arc = model.arc(key[0], key[1])
-        for point in points:
-            slowest = max(arc.fresh_value(f"{edge}_transition", point.slew, point.load) for edge in EDGES)
-            stimuli[(key, point)] = case_stimulus(case.arc, case.side, case.rises, point.slew, point.load,
-                                                  window_for(reference, point.slew, modelbuild.AGING_MARGIN * slowest))
-    unique = list({stimulus.tag(): stimulus for stimulus in stimuli.values()}.values())
     every = {"fresh": reference, **{name: modelbuild.netlist_setup(path, cell, "playback",
                                                                    build.runs_folder("playback", cell, name),
                                                                    executor, progress, reference.nodesets)
                                     for name, path in netlists.items()}}
-    with ThreadPoolExecutor(max_workers=len(every)) as drivers:
-        futures = {name: drivers.submit(simulate, setup, unique, name) for name, setup in every.items()}
-        results = {name: future.result() for name, future in futures.items()}
+    measured = modelbuild.measure(every, cases, [(point.slew, point.load) for point in points],
+                                  lambda key, slew, load: fresh_slowest(model, key, slew, load))
 
     unit_ps = header.time_unit_s / 1e-12
     rows = []
-    for (key, point), stimulus in stimuli.items():
+    for key in cases:
         pin, output, edge = key
         arc = model.arc(pin, output)
-        edge_index = cases[key].edge
-
-        def measured(name: str) -> tuple[float, float]:
-            values = results[name][stimulus.tag()]
-            return delay(every[name], values, edge_index) * unit_ps, transition(every[name], values, edge_index) * unit_ps
-
-        fresh_delay, fresh_slew = measured("fresh")
-        model_fresh = (arc.fresh_value(f"cell_{edge}", point.slew, point.load) * unit_ps,
-                       arc.fresh_value(f"{edge}_transition", point.slew, point.load) * unit_ps)
-        for draw in DRAWS:
-            aged = measured(draw.name)
-            value = [item * unit_ps for item in model.value(arc, edge, point.slew, point.load,
-                                                            drawn[draw.name]["group_shifts_mv"])]
-            for index, quantity in enumerate(("delay", "transition")):
-                model_change = value[index] - model_fresh[index]
-                direct_change = aged[index] - (fresh_delay, fresh_slew)[index]
-                rows.append(Row(arc.name, edge, quantity, point.slew, point.load, point.where, draw.name,
-                                value[index], aged[index], model_change, direct_change,
-                                error_share(value[index], aged[index]), change_share(model_change, direct_change)))
+        for point in points:
+            fresh = [value * unit_ps for value in measured["fresh"][(key, point.slew, point.load)]]
+            model_fresh = (arc.fresh_value(f"cell_{edge}", point.slew, point.load) * unit_ps,
+                           arc.fresh_value(f"{edge}_transition", point.slew, point.load) * unit_ps)
+            for draw in DRAWS:
+                aged = [value * unit_ps for value in measured[draw.name][(key, point.slew, point.load)]]
+                value = [item * unit_ps for item in model.value(arc, edge, point.slew, point.load,
+                                                                drawn[draw.name]["group_shifts_mv"])]
+                for index, quantity in enumerate(("delay", "transition")):
+                    model_change = value[index] - model_fresh[index]
+                    direct_change = aged[index] - fresh[index]
+                    rows.append(Row(arc.name, edge, quantity, point.slew, point.load, point.where, draw.name,
+                                    value[index], aged[index], model_change, direct_change,
+                                    error_share(value[index], aged[index]), change_share(model_change, direct_change)))
     missed = missed_arcs(rows)
     result = {
         "cell": cell,
@@ -300,34 +289,22 @@ def scan(cell: str, model: Model, corner: str, executor: Executor, progress: Pro
     aged = modelbuild.netlist_setup(build.corner_netlist_path(corner, cell), cell, "scan",
                                     build.runs_folder("scan", cell, corner), executor, progress, reference.nodesets)
     cases = modelbuild.edge_cases(reference)
-    stimuli = {}
-    for key, case in cases.items():
-        arc = model.arc(key[0], key[1])
-        for slew, load in points:
-            slowest = max(arc.fresh_value(f"{edge}_transition", slew, load) for edge in EDGES)
-            stimuli[(key, slew, load)] = case_stimulus(case.arc, case.side, case.rises, slew, load,
-                                                       window_for(reference, slew, modelbuild.AGING_MARGIN * slowest))
-    unique = list({stimulus.tag(): stimulus for stimulus in stimuli.values()}.values())
-    with ThreadPoolExecutor(max_workers=2) as drivers:
-        fresh_future = drivers.submit(simulate, reference, unique, "scan_fresh")
-        aged_results = drivers.submit(simulate, aged, unique, "scan_aged").result()
-        fresh_results = fresh_future.result()
+    measured = modelbuild.measure({"scan_fresh": reference, "scan_aged": aged}, cases, points,
+                                  lambda key, slew, load: fresh_slowest(model, key, slew, load))
 
     unit_ps = header.time_unit_s / 1e-12
     shares = {"delay": [], "delay_bilinear": [], "transition": []}
-    for (key, slew, load), stimulus in stimuli.items():
-        edge_index = cases[key].edge
+    for key in cases:
         arc = model.arc(key[0], key[1])
-        delay_ps, share = arc.change(key[2], slew, load, groups, model.levels_mv)
-        straight_ps = arc.change(key[2], slew, load, groups, model.levels_mv, bend=False)[0]
-        fresh_values, aged_values = fresh_results[stimulus.tag()], aged_results[stimulus.tag()]
-        direct_delay = (delay(aged, aged_values, edge_index) - delay(reference, fresh_values, edge_index)) * unit_ps
-        fresh_slew = transition(reference, fresh_values, edge_index) * unit_ps
-        direct_slew = transition(aged, aged_values, edge_index) * unit_ps - fresh_slew
-        model_slew = share * arc.fresh_value(f"{key[2]}_transition", slew, load) * unit_ps
-        shares["delay"].append(change_share(delay_ps, direct_delay))
-        shares["delay_bilinear"].append(change_share(straight_ps, direct_delay))
-        shares["transition"].append(change_share(model_slew, direct_slew))
+        for slew, load in points:
+            delay_ps, share = arc.change(key[2], slew, load, groups, model.levels_mv)
+            straight_ps = arc.change(key[2], slew, load, groups, model.levels_mv, bend=False)[0]
+            (fresh_delay, fresh_slew), (aged_delay, aged_slew) = (measured[name][(key, slew, load)]
+                                                                  for name in ("scan_fresh", "scan_aged"))
+            model_slew = share * arc.fresh_value(f"{key[2]}_transition", slew, load) * unit_ps
+            shares["delay"].append(change_share(delay_ps, (aged_delay - fresh_delay) * unit_ps))
+            shares["delay_bilinear"].append(change_share(straight_ps, (aged_delay - fresh_delay) * unit_ps))
+            shares["transition"].append(change_share(model_slew, (aged_slew - fresh_slew) * unit_ps))
     return {
         "cell": cell,
         "corner": corner,
