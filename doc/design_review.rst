@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, and R7-1 to R7-4 those found while building the aging model. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R7-1 to R7-4 those found while building the aging model, and R8-1 to R8-5 those found while building the delay calculator. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - DR8
      - OpenSTA drops a SPEF net's total capacitance without a *CAP section, silently.
      - high
-     - Wire capacitance on the driver's node with 1 mOhm to each load pin, and ``report_parasitic_annotation`` must show no unannotated driver.
-     - Not built yet: ``thresh-ager:spef``.
+     - Wire capacitance on the driver's node with 1 mOhm to each load pin, and ``report_parasitic_annotation`` must show no unannotated driver. The calculator's SPEF reader refuses a total without *CAP, a coupling capacitor and any resistor above 1 mOhm.
+     - tests/test_sta.py (no unannotated or partially annotated driver, and report_dcalc's loads agree with the calculator, fresh and aged); tests/test_spef.py (each refusal, the resistance limit just inside and just past); the [[fault]] ``spef_without_resistors``.
    * - DR9
      - OpenSTA cuts a ring at a pin of its choosing with a slew of zero.
      - high
@@ -192,3 +192,28 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - medium
      - Terms are dropped from each edge of an arc on their own, values are written no finer than 0.01 ps and 0.001% (near the measures' own accuracy at reltol 1e-4), slew changes in percent, integral values without a fraction and each array of numbers on one line without indentation. The latch's model is 91.4 kB, the largest (reports/aging_model.md).
      - tests/test_modelbuild.py (``test_every_model_names_its_generator_and_fits_the_limit``); the sizes in reports/aging_model.md.
+   * - R8-1
+     - An aged Liberty written from the model's own fresh tables, which hold four significant digits, differs from the fresh Liberty by up to 5×10⁻⁴ of a value at the same shifts of zero, 0.5 ps on a 1 ns delay against the 0.1 ps bound between report_dcalc and the calculator.
+     - high
+     - An aged table is the fresh characterisation plus the model's change at each grid point, in the Liberty and in the calculator alike. The model's fresh tables only check that a model file belongs to the build.
+     - tests/test_aged.py (``test_aged_tables_are_the_model_at_the_corner_shifts``); tests/test_sta.py at tt_025C_1v80_10y_in50_summed.
+   * - R8-2
+     - OpenSTA ends a path at a latch's data pin, where its setup check lies, and starts another at the latch's enable with an arrival of zero. A calculator that carried arrivals through D to Q would report a worst path that OpenSTA does not have, and its arrival could not be compared.
+     - medium
+     - The calculator follows OpenSTA. The data arc still carries its slew to Q.
+     - tests/test_dcalc.py (``test_worst_path_of_the_design``); tests/test_sta.py (every calculator path against OpenSTA's path to the same endpoint and edge).
+   * - R8-3
+     - Yosys writes ``assign f = a`` for a feed-through port. Folding the output into the input's net loses the output's load and its SPEF entry, and OpenSTA then finds net ``a`` partially annotated.
+     - medium
+     - The Verilog reader refuses two ports joined by an assign, with the advice to buffer the feed-through.
+     - tests/test_verilog.py.
+   * - R8-4
+     - A latch's setup, hold and pulse width at a stress that no aged corner was built at cannot come from the aging model, which holds delay and slew only, so an SDF at such a stress would have no checks for it.
+     - medium
+     - The checks come from the aged corner built at exactly the instance's shifts, else they are bisected on a netlist of the instance's own shifts after its landing test and kept under build/dcalc, keyed by the netlist's text. Without a run the calculator names the instance as unchecked.
+     - tests/test_dcalc.py (``test_latch_checks_at_a_stress_of_its_own``).
+   * - R8-5
+     - OpenSTA times a hold check at the least slews that reach its pins and takes a latch output's slew from the enable arc alone, not from the data arc. A calculator that carried the greatest slew of every arc missed report_dcalc by 0.25 ps on the hold of D rising at u7 of the test design and by 0.16 ps on the delay of u8, which Q drives.
+     - medium
+     - The calculator carries the least slews beside the greatest, times hold with them, and leaves the data arc out of a latch output's slew unless nothing else drives it.
+     - tests/test_sta.py (every arc, check and path arc within 0.1 ps, fresh and at tt_025C_1v80_10y_in50_summed).

@@ -65,11 +65,16 @@ def test_aged_tables_are_the_model_at_the_corner_shifts():
     model = agingmodel.read(build.project_root() / written.model, INVERTER)
     shifts = model.group_shifts({item.device: item.shift_mv for item in build.corner_shifts(INVERTER, AGED)})
     arc = written.arcs[0]
+    fresh = data(FRESH, INVERTER).arcs[0].tables
     for i, j in ((0, 0), (3, 5), (len(arc.slews) - 1, len(arc.loads) - 1)):
-        delay, transition = model.value(model.arcs[0], "rise", arc.slews[i], arc.loads[j], shifts)
+        delay, transition = model.aged_point(model.arcs[0], "rise", i, j, shifts, fresh)
         assert arc.tables["cell_rise"][i][j] == pytest.approx(delay, rel=1e-12)
         assert arc.tables["rise_transition"][i][j] == pytest.approx(transition, rel=1e-12)
-        assert delay > model.arcs[0].fresh["cell_rise"][i][j]
+        assert delay > fresh["cell_rise"][i][j]
+
+        # the model's own fresh tables agree with the characterisation to their four digits
+        modelled = model.value(model.arcs[0], "rise", arc.slews[i], arc.loads[j], shifts)[0]
+        assert delay == pytest.approx(modelled, rel=agingmodel.FRESH_AGREEMENT)
 
 
 def test_aged_leakage_by_a_second_simulation(tmp_path):

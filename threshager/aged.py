@@ -4,7 +4,8 @@ from __future__ import annotations
 
 import time
 from concurrent.futures import Executor
-from dataclasses import replace
+from dataclasses import asdict, replace
+from pathlib import Path
 
 from . import build, characterise, maxcap, power
 from .agingmodel import Model, ModelError
@@ -52,7 +53,7 @@ def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_pat
         modelled = model.arc(arc.pin, arc.output)
         if (modelled.slews, modelled.loads) != (arc.slews, arc.loads):
             raise ModelError(f"{cell} {arc.pin} to {arc.output}: the model's axes differ from the fresh tables'")
-        arcs.append(replace(arc, tables=model.aged_tables(modelled, shifts), between_points_worst={}))
+        arcs.append(replace(arc, tables=model.aged_tables(modelled, shifts, arc.tables), between_points_worst={}))
 
     # leakage, the latch's stored levels and its constraints, from the aged netlist itself
     setup = build.setup_for(cell, corner, "aged", executor, progress)
@@ -79,3 +80,49 @@ def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_pat
         model=model_path,
     )
 
+
+
+def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData, label: str,
+                         executor: Executor, folder: Path | None = None) -> list:
+    """A latch's constraints bisected on a netlist of its own shifts, kept under build/dcalc by the netlist's text.
+
+    The netlist passes the landing test first, as every aged netlist does. A kept result whose netlist
+    differs is simulated again.
+    """
+    import hashlib
+    import json
+
+    from . import cells, kit as kit_module, landing, modelheader, netlist
+    from .constraint import from_dict
+    from .transient import Setup
+
+    body = netlist.read(build.extracted_path(cell), cell)
+    text = netlist.write(body, shifts_mv, f"{cell} at {label}, written by thresh-ager dcalc\n"
+                                          "Each Vbti_ source moves its device's gate by the instance's threshold shift.")
+    key = hashlib.sha256(text.encode()).hexdigest()[:16]
+    folder = folder or build.build() / "dcalc" / "constraints"
+    path, kept = folder / f"{cell}_{key}.sp", folder / f"{cell}_{key}.json"
+    if kept.is_file():
+        try:
+            record = json.loads(kept.read_text())
+            if record["netlist"] == text:
+                return [from_dict(item) for item in record["constraints"]]
+        except (ValueError, KeyError, TypeError):
+            pass
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    build.write_corner_netlist(cell, kit_module.FRESH_CORNER)
+    rows = landing.landing(build.corner_netlist_path(kit_module.FRESH_CORNER, cell), path, cell, shifts_mv,
+                           build.runs_folder("dcalc", "landing", key))
+    landing.check(rows)
+
+    kit = kit_module.find()
+    aged_body = netlist.read(path, cell)
+    setup = Setup(kit, kit_module.read_header(kit.liberty()), aged_body, path, cells.describe(aged_body), label,
+                  build.runs_folder("dcalc", label, cell), executor, modelheader.header(kit))
+    power.operating_points(setup)
+    found = characterise.latch_constraints(setup, fresh.outputs[0].max_capacitance)
+    temporary = kept.with_name(f".{kept.name}.tmp")
+    temporary.write_text(json.dumps({"netlist": text, "constraints": [asdict(item) for item in found]}))
+    temporary.replace(kept)
+    return found

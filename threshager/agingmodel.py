@@ -157,10 +157,27 @@ class ArcModel:
         return interpolate.bilinear(self.slews, self.loads, self.fresh[table], slew, load)
 
     def sub_table(self, table: str) -> list[list[float]]:
-        """A fresh table at the sub-grid points."""
-        rows = [self.slews.index(slew) for slew in self.sub_slews]
-        columns = [self.loads.index(load) for load in self.sub_loads]
-        return [[self.fresh[table][i][j] for j in columns] for i in rows]
+        """A fresh table at the sub-grid points, kept once taken."""
+        kept = self.__dict__.setdefault("_sub_tables", {})
+        if table not in kept:
+            rows = [self.slews.index(slew) for slew in self.sub_slews]
+            columns = [self.loads.index(load) for load in self.sub_loads]
+            kept[table] = [[self.fresh[table][i][j] for j in columns] for i in rows]
+        return kept[table]
+
+    def _bend(self, edge: str, slew: float, load: float, spot) -> tuple[list[list[float]], float]:
+        """The fresh transition on the sub-grid and the full grid's departure from it at a point."""
+        transition = self.sub_table(f"{edge}_transition")
+        return transition, self.fresh_value(f"{edge}_transition", slew, load) - interpolate.weighted(
+            spot, lambda i, j: transition[i][j])
+
+    @staticmethod
+    def _delay_change(grid: list[list[float]], spot, bend) -> float:
+        straight = interpolate.weighted(spot, lambda i, j: grid[i][j])
+        if bend is None:
+            return straight
+        transition, miss = bend
+        return straight + interpolate.weighted(spot, lambda i, j: grid[i][j] / transition[i][j]) * miss
 
     def delay_change(self, grid: list[list[float]], edge: str, slew: float, load: float, bend: bool = True) -> float:
         """A delay change on the sub-grid at a point, bilinear plus the bend of the fresh transition there.
@@ -169,14 +186,8 @@ class ArcModel:
         slew-dominated and the load-dominated regions meet. The full-grid fresh transition bends in the same
         place, so its own miss is added, scaled by the change over the fresh transition.
         """
-        straight = interpolate.bilinear(self.sub_slews, self.sub_loads, grid, slew, load)
-        if not bend:
-            return straight
-        transition = self.sub_table(f"{edge}_transition")
-        miss = self.fresh_value(f"{edge}_transition", slew, load) - interpolate.bilinear(
-            self.sub_slews, self.sub_loads, transition, slew, load)
-        ratio = [[change / fresh for change, fresh in zip(row, fresh_row)] for row, fresh_row in zip(grid, transition)]
-        return straight + interpolate.bilinear(self.sub_slews, self.sub_loads, ratio, slew, load) * miss
+        spot = interpolate.weights(self.sub_slews, self.sub_loads, slew, load)
+        return self._delay_change(grid, spot, self._bend(edge, slew, load, spot) if bend else None)
 
     def change(self, edge: str, slew: float, load: float, shifts: dict[str, float],
                levels: list[float], bend: bool = True) -> tuple[float, float]:
@@ -185,11 +196,12 @@ class ArcModel:
         Without bend the delay change is bilinear on the sub-grid alone, for comparison.
         """
         self.inside(slew, load)
+        spot = interpolate.weights(self.sub_slews, self.sub_loads, slew, load)
+        bent = self._bend(edge, slew, load, spot) if bend else None
         delay = share = 0.0
         for term in self.terms[edge]:
-            delays = [self.delay_change(grid, edge, slew, load, bend) for grid in term.delay_ps]
-            shares = [interpolate.bilinear(self.sub_slews, self.sub_loads, grid, slew, load) / 100.0
-                      for grid in term.slew_pct]
+            delays = [self._delay_change(grid, spot, bent) for grid in term.delay_ps]
+            shares = [interpolate.weighted(spot, lambda i, j, grid=grid: grid[i][j]) / 100.0 for grid in term.slew_pct]
             if len(term.groups) == 1:
                 shift = shifts[term.groups[0]]
                 delay += single_change(levels, delays, shift)
@@ -230,19 +242,32 @@ class Model:
                                         / len(group.devices))
                 for group in self.groups}
 
+    def aged(self, delay: float, transition: float, delay_ps: float, share: float) -> tuple[float, float]:
+        """A fresh delay and transition with a change added: the delay's in ps, the transition's as a share."""
+        return delay + delay_ps / self.time_unit_ps, transition * (1.0 + share)
+
     def value(self, arc: ArcModel, edge: str, slew: float, load: float,
               shifts: dict[str, float]) -> tuple[float, float]:
         """Aged delay and transition of an edge in library time units."""
         delay_ps, share = arc.change(edge, slew, load, shifts, self.levels_mv)
-        delay = arc.fresh_value(f"cell_{edge}", slew, load) + delay_ps / self.time_unit_ps
-        return delay, arc.fresh_value(f"{edge}_transition", slew, load) * (1.0 + share)
+        return self.aged(arc.fresh_value(f"cell_{edge}", slew, load), arc.fresh_value(f"{edge}_transition", slew, load),
+                         delay_ps, share)
 
-    def aged_tables(self, arc: ArcModel, shifts: dict[str, float]) -> dict[str, list[list[float]]]:
+    def aged_point(self, arc: ArcModel, edge: str, i: int, j: int, shifts: dict[str, float],
+                   base: dict[str, list[list[float]]]) -> tuple[float, float]:
+        """Aged delay and transition at a grid point, the changes added to the base tables' values there."""
+        delay_ps, share = arc.change(edge, arc.slews[i], arc.loads[j], shifts, self.levels_mv)
+        return self.aged(base[f"cell_{edge}"][i][j], base[f"{edge}_transition"][i][j], delay_ps, share)
+
+    def aged_tables(self, arc: ArcModel, shifts: dict[str, float],
+                    base: dict[str, list[list[float]]] | None = None) -> dict[str, list[list[float]]]:
+        """Aged tables on the full grid; the base is the fresh characterisation, else the model's own fresh tables."""
+        base = arc.fresh if base is None else base
         tables = {name: [[0.0] * len(arc.loads) for _ in arc.slews] for name in TABLES}
-        for i, slew in enumerate(arc.slews):
-            for j, load in enumerate(arc.loads):
+        for i in range(len(arc.slews)):
+            for j in range(len(arc.loads)):
                 for edge in EDGES:
-                    delay, transition = self.value(arc, edge, slew, load, shifts)
+                    delay, transition = self.aged_point(arc, edge, i, j, shifts, base)
                     tables[f"cell_{edge}"][i][j] = delay
                     tables[f"{edge}_transition"][i][j] = transition
         return tables

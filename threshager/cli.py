@@ -10,7 +10,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import agingmodel, agingreport, bti, build, kit as kit_module, leftout, liberty, modelbuild, paths, report, spice
+from . import aged, agingmodel, agingreport, bti, build, kit as kit_module, leftout, liberty, modelbuild, paths, report, spice
 from .celldata import CellData
 from .progress import Progress
 
@@ -180,6 +180,84 @@ def command_trends(args: argparse.Namespace) -> int:
     return 1 if failed else 0
 
 
+def _design(path: Path):
+    from . import dcalc, verilog
+
+    design = verilog.read(path)
+    known = {name: None for name in build.library_cells()}
+    unknown = sorted({instance.cell for instance in design.instances} - set(known))
+    if unknown:
+        raise ValueError(f"{path}: cells {', '.join(unknown)} are not in the library; its cells are "
+                         f"{', '.join(sorted(known))}")
+    library = dcalc.load_library(design)
+    verilog.check_cells(design, dcalc.signal_pins(library),
+                        {name: timing.directions for name, timing in library.items()})
+    return design, library
+
+
+def _stress(args: argparse.Namespace):
+    from . import dcalc
+
+    if args.corner:
+        if args.stress or args.statistic != "fresh" or args.input_duty is not None:
+            raise ValueError("--corner gives the stress; leave out --stress, --statistic and --input-duty")
+        return dcalc.corner_stress(args.corner)
+    return dcalc.Stress(args.stress or "", args.statistic, args.input_duty)
+
+
+def command_spef(args: argparse.Namespace) -> int:
+    from . import dcalc, spef
+
+    design, library = _design(args.design)
+    ports = dcalc.read_ports(args.ports, design)
+    out = paths.build() / "spef" / f"{design.name}.spef"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    directions = {name: timing.directions for name, timing in library.items()}
+    out.write_text(spef.write(design, directions, ports.wires, args.command_line))
+    print(f"wrote {out}")
+    return 0
+
+
+def command_dcalc(args: argparse.Namespace) -> int:
+    from . import dcalc, sdf, spef
+
+    design, library = _design(args.design)
+    ports = dcalc.read_ports(args.ports, design)
+    wires = spef.read(args.spef)
+    if set(wires) != set(design.nets):
+        raise ValueError(f"{args.spef}: nets {sorted(set(wires) - set(design.nets))} are not the design's, "
+                         f"{sorted(set(design.nets) - set(wires))} are missing")
+    stress = _stress(args)
+    workers = args.jobs or spice.default_workers()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        def direct(cell, shifts):
+            print(f"bisecting the constraints of {cell} on a netlist of its instance's shifts ({workers} workers)")
+            return aged.instance_constraints(cell, shifts, library[cell].fresh, stress.label, pool)
+
+        timing = dcalc.time_design(design, library, ports, wires, stress, direct)
+    print("\n".join(dcalc.summary(timing)))
+
+    out = args.csv or paths.build() / "dcalc" / f"{design.name}_{stress.label}.csv"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(dcalc.csv_text(timing))
+    print(f"wrote {out}")
+    delays, checks = dcalc.sdf_entries(timing, library)
+    sdf_path = paths.build() / "sdf" / f"{design.name}_{stress.label}.sdf"
+    sdf_path.parent.mkdir(parents=True, exist_ok=True)
+    sdf_path.write_text(sdf.write(design.name, delays, checks, args.command_line))
+    print(f"wrote {sdf_path}")
+    for instance, reason in timing.unchecked.items():
+        print(f"thresh-ager: {sdf_path} holds no timing checks of {instance}: {reason}", file=sys.stderr)
+    return 0
+
+
+def command_dcalc_report(args: argparse.Namespace) -> int:
+    from . import dcalcreport
+
+    print(f"wrote {dcalcreport.write(args.command_line, paths.build() / 'dcalc' / 'report')}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="thresh-ager", description="BTI-aged timing models of sky130 lpflow cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -239,6 +317,37 @@ def main(argv: list[str] | None = None) -> int:
                      help="stress times of the fanout-of-four delay (default: 1s 1e2s 1e4s 1e5s 1e6s 1e7s 10y)")
     sub.add_argument("--out", type=Path, default=None, help="folder of trends.md and trends/ (default: reports)")
     sub.set_defaults(run=command_trends)
+
+    def design_options(sub):
+        sub.add_argument("design", type=Path, help="gate-level Verilog of library cells")
+        sub.add_argument("--ports", type=Path, required=True,
+                         help="TOML of input slews and duties, output loads and wire capacitance (see sta/allcells.toml)")
+
+    sub = commands.add_parser("spef", help="write build/spef/DESIGN.spef from the wire capacitance in --ports")
+    design_options(sub)
+    sub.set_defaults(run=command_spef)
+
+    sub = commands.add_parser("dcalc", help="stage and path delays of a design at a stress; writes a CSV file "
+                                            "and build/sdf/DESIGN_STRESS.sdf")
+    design_options(sub)
+    sub.add_argument("--spef", type=Path, required=True, help="SPEF of the design's wires (lumped capacitance)")
+    sub.add_argument("--stress", default=None, metavar="TIME", help="stress time, for example 1s, 1e5s or 10y")
+    sub.add_argument("--statistic", default="fresh", choices=["fresh", "mean", "summed", "stacked", "process"],
+                     help="shift of each transistor: mean is the BTI mean alone (default: fresh)")
+    sub.add_argument("--input-duty", type=float, default=None, metavar="DUTY",
+                     help="one input duty on every cell input, as a Liberty corner is written "
+                          "(default: the ports' duties carried through the cell functions)")
+    sub.add_argument("--corner", default=None, help="the uniform stress of a Liberty corner, for example "
+                                                    "tt_025C_1v80_10y_in50_summed")
+    sub.add_argument("--csv", type=Path, default=None, help="default: build/dcalc/DESIGN_STRESS.csv")
+    sub.add_argument("-j", "--jobs", type=int, default=0,
+                     help="ngspice workers for a latch's constraints at a stress no corner was built at "
+                          "(default: THRESHAGER_WORKERS, else the cores available)")
+    sub.set_defaults(run=command_dcalc)
+
+    sub = commands.add_parser("dcalc-report", help="write reports/dcalc.md: the test design against OpenSTA and "
+                                                   "ngspice, and the calculator's cost")
+    sub.set_defaults(run=command_dcalc_report)
 
     words = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(words)

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from bisect import bisect_right
+from typing import Callable
 
 
 class TableError(ValueError):
@@ -30,10 +31,23 @@ def linear(axis: list[float], values: list[float], x: float) -> float:
 def bilinear(rows: list[float], columns: list[float], table: list[list[float]], x: float, y: float) -> float:
     if len(table) != len(rows) or any(len(row) != len(columns) for row in table):
         raise TableError(f"table shape does not match axes of {len(rows)} by {len(columns)}")
+    return bilinear_at(rows, columns, lambda i, j: table[i][j], x, y)
+
+
+def bilinear_at(rows: list[float], columns: list[float], value: Callable[[int, int], float], x: float, y: float) -> float:
+    """The same lookup on a table given as a function of its indices, read at four points only."""
+    return weighted(weights(rows, columns, x, y), value)
+
+
+def weights(rows: list[float], columns: list[float], x: float, y: float) -> tuple[int, int, float, float]:
+    """The interval of a point in both axes and its share of each, for several tables on the same axes."""
     i = _interval(rows, x)
     j = _interval(columns, y)
-    sx = (x - rows[i]) / (rows[i + 1] - rows[i])
-    sy = (y - columns[j]) / (columns[j + 1] - columns[j])
-    low = table[i][j] + sy * (table[i][j + 1] - table[i][j])
-    high = table[i + 1][j] + sy * (table[i + 1][j + 1] - table[i + 1][j])
+    return i, j, (x - rows[i]) / (rows[i + 1] - rows[i]), (y - columns[j]) / (columns[j + 1] - columns[j])
+
+
+def weighted(spot: tuple[int, int, float, float], value: Callable[[int, int], float]) -> float:
+    i, j, sx, sy = spot
+    low = value(i, j) + sy * (value(i, j + 1) - value(i, j))
+    high = value(i + 1, j) + sy * (value(i + 1, j + 1) - value(i + 1, j))
     return low + sx * (high - low)

@@ -16,6 +16,10 @@ class LeftOutError(ValueError):
     pass
 
 
+# the corner of an arc left out of the aged libraries only
+EVERY_AGED_CORNER = "every aged corner"
+
+
 def path() -> Path:
     return build() / "left_out.json"
 
@@ -42,7 +46,7 @@ def arc_entry(cell: str, arc: str, row: dict) -> dict:
     return {
         "key": f"thresh-ager:left-out:{cell}/{arc.replace(' to ', '-')}",
         "cell": cell,
-        "corner": "every aged corner",
+        "corner": EVERY_AGED_CORNER,
         "arc": arc,
         "table": f"{row['quantity']} {row['edge']}",
         "edge": row["edge"],

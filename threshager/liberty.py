@@ -200,8 +200,9 @@ def _check_units(header: Header) -> None:
 def _cell(out: Writer, cell: CellData, templates: dict, header: Header) -> None:
     out.open(f'cell ("{cell.cell}")')
     if cell.model:
-        out.line(f"/* Delay and slew tables from the aging model {cell.model}. Pin capacitance and internal power "
-                 f"are the fresh corner's; leakage, max_capacitance and constraints are from this corner. */")
+        out.line(f"/* Delay and slew tables are the fresh corner's plus the changes of the aging model {cell.model} "
+                 f"at this corner's shifts. Pin capacitance and internal power are the fresh corner's; leakage, "
+                 f"max_capacitance and constraints are from this corner. */")
     out.attribute("area", _number(cell.area))
     if cell.is_isolation_cell:
         out.attribute("is_isolation_cell", "true")

@@ -1,0 +1,60 @@
+# allcells in OpenSTA: the delay calculation of every arc, the SPEF's annotation and, given an SDF, the paths.
+# Set before sourcing: liberty, spef, sdf ("" for none), input_slews and output_loads (port and value pairs),
+# endpoints (pin or port and rise or fall pairs).
+
+read_liberty $liberty
+read_verilog [file join [file dirname [info script]] allcells.v]
+link_design allcells
+read_spef $spef
+foreach {port slew} $input_slews {
+  set_input_transition $slew [get_ports $port]
+}
+foreach {port load} $output_loads {
+  set_load -pin_load $load [get_ports $port]
+}
+
+# annotation
+puts "@@annotation"
+report_parasitic_annotation -report_unannotated
+puts "@@end"
+
+# delay calculation, every input to every pin of its instance; checks at both min and max
+foreach inst [get_cells *] {
+  set pins [get_pins -of_objects $inst]
+  foreach from $pins {
+    if {[get_property $from direction] != "input"} {
+      continue
+    }
+    foreach to $pins {
+      set direction [get_property $to direction]
+      if {$direction != "input" && $direction != "output"} {
+        continue
+      }
+      puts "@@arc [get_full_name $from] [get_full_name $to] max"
+      report_dcalc -from $from -to $to -max -digits 6
+      if {$direction == "input"} {
+        puts "@@arc [get_full_name $from] [get_full_name $to] min"
+        report_dcalc -from $from -to $to -min -digits 6
+      }
+    }
+  }
+}
+puts "@@end"
+
+# paths with the SDF's delays
+if {$sdf != ""} {
+  read_sdf $sdf
+  puts "@@annotated"
+  report_annotated_delay -cell -report_unannotated
+  report_annotated_check -report_unannotated
+  puts "@@end"
+  foreach {name edge} $endpoints {
+    set target [get_ports -quiet $name]
+    if {[llength $target] == 0} {
+      set target [get_pins $name]
+    }
+    puts "@@path $name $edge"
+    report_checks -${edge}_to $target -unconstrained -path_delay max -digits 6
+    puts "@@end"
+  }
+}

@@ -23,6 +23,7 @@ make test
 | ngspice 45 | every simulation, one thread per run |
 | sky130A kit under `$PDK_ROOT` | extracted layouts, device models (the tt section of libs.tech/combined/sky130.lib.spice, written into build/models as a header of its own lines) and the Liberty header of tt_025C_1v80 |
 | Yosys with yosys-abc | maps synth/design.v onto each library |
+| OpenSTA 3.1.0 (`sta`) | times the test design with each library, SPEF and SDF |
 | signoff | the project's sign-off, and `signoff extract` for the cell netlists |
 
 `signoff run signoff/bti.toml` judges what was built. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not built yet.
@@ -49,7 +50,23 @@ An aged delay is the fresh delay plus the changes of the groups at their mean sh
 
 Every build plays each model back against direct ngspice runs of netlists that carry each device's own shift, at points off the sub-grid and under four draws of BTI and process shifts at stresses no corner uses. The model must agree within 5% or 2 ps, and its delay change from fresh within 10% of the direct change plus 0.2 ps. An arc that misses is left out of every aged library and written to build/left_out.json with its error.
 
-An aged corner's delay and slew tables come from the model at that corner's group shifts, on the fresh axes. Its pin capacitance, internal and hidden power are the fresh corner's. Its leakage comes from operating points of the aged netlist, its max_capacitance from the aged transition tables (where an aged edge reaches the header's default_max_transition within the table), and the latch's setup, hold and pulse width are bisected on the aged latch netlist at the fresh corner's constraint load.
+An aged corner's delay and slew tables are the fresh corner's tables plus the model's changes at that corner's group shifts, on the fresh axes. Its pin capacitance, internal and hidden power are the fresh corner's. Its leakage comes from operating points of the aged netlist, its max_capacitance from the aged transition tables (where an aged edge reaches the header's default_max_transition within the table), and the latch's setup, hold and pulse width are bisected on the aged latch netlist at the fresh corner's constraint load.
+
+## Delay calculator
+
+`thresh-ager dcalc` times a gate-level Verilog netlist of the library's cells, as Yosys writes it, fresh or at a stress. It needs a built library (`make build`), a SPEF of the design's wires and a TOML file of the ports: each input's slew (ns, both edges) and duty (the share of time it is high), and each output's load (pF). sta/allcells.toml is an example, and its `[wires]` table gives the wire capacitance (pF) from which `thresh-ager spef` writes build/spef/DESIGN.spef.
+
+```
+thresh-ager spef sta/allcells.v --ports sta/allcells.toml
+thresh-ager dcalc sta/allcells.v --ports sta/allcells.toml --spef build/spef/allcells.spef --stress 10y --statistic mean
+thresh-ager dcalc sta/allcells.v --ports sta/allcells.toml --spef build/spef/allcells.spef --corner tt_025C_1v80_10y_in50_summed
+```
+
+Each instance's input duties follow from the ports' duties through the cell functions, taking inputs as independent, and its device shifts from the stress map and the BTI model at the stress time and statistic (mean, summed, stacked or process). `--input-duty` or `--corner` puts one duty on every cell input instead, as a Liberty corner is written. An instance's tables are the fresh characterisation plus the aging model's change at each grid point, which is what an aged Liberty holds. The lookup is OpenSTA's for lumped loads: bilinear in input slew and load, linear beyond the last index, each fanout pin's rise or fall capacitance by the edge, and the output slew carried to the next stage. Paths start at input ports and at a latch's enable, and end at output ports and at a latch's data pin, as in OpenSTA.
+
+The command prints every arc's delay and the worst path, and writes build/dcalc/DESIGN_STRESS.csv and build/sdf/DESIGN_STRESS.sdf with each instance's IOPATH delays and the latch's SETUP, HOLD and WIDTH checks. A latch's checks come from the aged corner built at exactly its shifts, or else are bisected in ngspice on a netlist of its own shifts and kept under build/dcalc. The SPEF holds lumped capacitance only, on the driver's node with 1 mΩ to each load pin, because OpenSTA drops a net's total capacitance without a *CAP section. A SPEF net with real resistance is refused.
+
+sta/allcells.tcl times the test design in OpenSTA. The tests check that report_dcalc agrees with the calculator within 0.1 ps on every arc and check, fresh and at tt_025C_1v80_10y_in50_summed, that OpenSTA's paths with the SDF read agree within 0.1 ps an arc, and that the longest path simulated in ngspice as one netlist of the extracted cells agrees within 10%, its change from fresh within 10% plus 0.5 ps. `thresh-ager dcalc-report` writes those figures and the calculator's cost to reports/dcalc.md.
 
 ## Commands
 
@@ -63,6 +80,9 @@ An aged corner's delay and slew tables come from the model at that corner's grou
 | `thresh-ager left-out` | fails when a cell or arc left out of a library (build/left_out.json) has no row in signoff/pending |
 | `thresh-ager report` | writes reports/first_cells.md from the build, the last sign-off run and direct runs at three points |
 | `thresh-ager aging-report` | writes reports/aging_model.md from the build, with a scan of two cells' models across their tables |
+| `thresh-ager spef` | writes build/spef/DESIGN.spef from a design's wire capacitance |
+| `thresh-ager dcalc` | times a design fresh or at a stress, and writes a CSV file and build/sdf/DESIGN_STRESS.sdf |
+| `thresh-ager dcalc-report` | writes reports/dcalc.md: the test design against OpenSTA and ngspice, and the calculator's cost |
 | `thresh-ager trends` | writes reports/trends.md with its CSV files and plots in reports/trends/: the BTI model's mean and sigma against stress time, duty, device size and the spread of the emission times, the corners against the exact tail, the shift of every device of the built cells, and a fanout-of-four delay against stress time from ngspice |
 | `make samples` | copies the built libraries to lib/, the committed samples |
 | `make models` | builds every cell's aging model from ngspice and copies them to models/ |
@@ -74,6 +94,7 @@ An aged corner's delay and slew tables come from the model at that corner's grou
 |---|---|
 | threshager/ | the package |
 | decks/ | ngspice deck templates (Jinja2) |
+| sta/ | OpenSTA Tcl, each script beside the design it times |
 | synth/ | the Yosys mapping script and its design |
 | signoff/ | bti.toml, the locked bti.limits.toml and the pending list |
 | lib/ | committed Liberty samples, generated by `thresh-ager build` |
