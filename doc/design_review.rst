@@ -211,7 +211,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - A latch's setup, hold and pulse width at a stress that no aged corner was built at cannot come from the aging model, which holds delay and slew only, so an SDF at such a stress would have no checks for it.
      - medium
      - The checks come from the aged corner built at exactly the instance's shifts, else they are bisected on a netlist of the instance's own shifts after its landing test and kept under build/dcalc, keyed by the netlist's text. Without a run the calculator names the instance as unchecked.
-     - tests/test_dcalc.py (``test_latch_checks_at_a_stress_of_its_own``).
+     - tests/test_dcalc.py (``test_latch_checks_at_a_stress_of_its_own``, where a stand-in replaces the bisection); tests/test_sta.py (``test_sdf_of_every_instance_at_its_own_stress``); the bisection itself at 10y_summed in reports/dcalc.md, section "Latch checks at a stress of its own".
    * - R8-5
      - OpenSTA times a hold check at the least slews that reach its pins and takes a latch output's slew from the enable arc alone, not from the data arc. A calculator that carried the greatest slew of every arc missed report_dcalc by 0.25 ps on the hold of D rising at u7 of the test design and by 0.16 ps on the delay of u8, which Q drives.
      - medium

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from threshager import cli, dcalcreport, paths, sdf, sta
+from threshager import cli, dcalc, dcalcreport, paths, sdf, sta
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "sta" / "allcells.v"
@@ -29,6 +29,26 @@ def test_report_dcalc_and_sdf_paths_agree_with_the_calculator(corner, tmp_path):
     paths_found = sta.path_differences(timing, report)
     assert len(paths_found) >= len(timing.worst) - 1
     assert sta.misses(paths_found) == []
+
+
+def test_sdf_of_every_instance_at_its_own_stress(monkeypatch, tmp_path):
+    # the ports' duties carried through the design give each instance its own shifts, so the SDF's delays
+    # differ from any corner's and OpenSTA's paths follow the SDF alone; the latch's checks, which a build
+    # bisects on its own netlist, are the fresh ones here, to keep the test short
+    fresh = {}
+
+    def direct(cell, shifts):
+        fresh[cell] = shifts
+        return dcalcreport.setup()[1][cell].fresh.constraints
+
+    stress = dcalc.Stress("10y", "summed")
+    timing, report = dcalcreport.opensta("tt_025C_1v80", tmp_path, "pytest tests/test_sta.py", stress, direct)
+    assert list(fresh) == ["sky130_fd_sc_hd__lpflow_inputisolatch_1"]
+    assert report.annotated["cell arcs"] == (13, 13, 0)
+    assert timing.shifts["u1"] != timing.shifts["u6"]
+    routes = sta.path_differences(timing, report)
+    assert len(routes) >= len(timing.worst) - 1
+    assert sta.misses(routes) == []
 
 
 def test_commands_write_what_opensta_reads(tmp_path):

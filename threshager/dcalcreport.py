@@ -48,15 +48,18 @@ def write_files(design: verilog.Design, library: dict, ports: dcalc.Ports, timin
     return spef_path, sdf_path
 
 
-def opensta(corner: str, folder: Path, command: str) -> tuple[dcalc.Timing, sta.StaReport]:
-    """The calculator at a corner's uniform stress, its SPEF and SDF, and OpenSTA on the corner's Liberty."""
+def opensta(corner: str, folder: Path, command: str, stress: dcalc.Stress | None = None,
+            direct_constraints=None) -> tuple[dcalc.Timing, sta.StaReport]:
+    """The calculator at a stress, by default the corner's uniform one, its SPEF and SDF, and OpenSTA on the
+    corner's Liberty and both files."""
     design, library, ports = setup()
     _, script, _ = design_files()
     spef_path = paths.build() / "spef" / f"{design.name}.spef"
     spef_path.parent.mkdir(parents=True, exist_ok=True)
     spef_path.write_text(spef.write(design, {name: item.directions for name, item in library.items()}, ports.wires,
                                     command))
-    timing = dcalc.time_design(design, library, ports, spef.read(spef_path), dcalc.corner_stress(corner))
+    timing = dcalc.time_design(design, library, ports, spef.read(spef_path), stress or dcalc.corner_stress(corner),
+                               direct_constraints)
     _, sdf_path = write_files(design, library, ports, timing, command)
     endpoints = [(path[-1].pin, path[-1].edge) for path in timing.paths]
     variables = sta.settings(liberty.library_path(corner), spef_path, sdf_path, ports.slews, ports.loads, endpoints)

@@ -39,7 +39,6 @@ class Design:
         raise VerilogError(f"design {self.name} has no instance {name}")
 
 
-
 CONSTANTS = {"1'b0": TIE_LOW, "1'h0": TIE_LOW, "1'b1": TIE_HIGH, "1'h1": TIE_HIGH}
 
 DECLARATIONS = ("input", "output", "wire")

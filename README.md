@@ -66,7 +66,7 @@ Each instance's input duties follow from the ports' duties through the cell func
 
 The command prints every arc's delay and the worst path, and writes build/dcalc/DESIGN_STRESS.csv and build/sdf/DESIGN_STRESS.sdf with each instance's IOPATH delays and the latch's SETUP, HOLD and WIDTH checks. A latch's checks come from the aged corner built at exactly its shifts, or else are bisected in ngspice on a netlist of its own shifts and kept under build/dcalc. The SPEF holds lumped capacitance only, on the driver's node with 1 mΩ to each load pin, because OpenSTA drops a net's total capacitance without a *CAP section. A SPEF net with real resistance is refused.
 
-sta/allcells.tcl times the test design in OpenSTA. The tests check that report_dcalc agrees with the calculator within 0.1 ps on every arc and check, fresh and at tt_025C_1v80_10y_in50_summed, that OpenSTA's paths with the SDF read agree within 0.1 ps an arc, and that the longest path simulated in ngspice as one netlist of the extracted cells agrees within 10%, its change from fresh within 10% plus 0.5 ps. `thresh-ager dcalc-report` writes those figures and the calculator's cost to reports/dcalc.md.
+sta/allcells.tcl times the test design in OpenSTA. The tests check that report_dcalc agrees with the calculator within 0.1 ps on every arc and check, fresh and at tt_025C_1v80_10y_in50_summed, that OpenSTA's paths with the SDF read agree within 0.1 ps an arc (also with an SDF whose instances each carry their own shifts), and that the longest path simulated in ngspice as one netlist of the extracted cells agrees within 10%, its change from fresh within 10% plus 0.5 ps. `thresh-ager dcalc-report` writes those figures and the calculator's cost to reports/dcalc.md.
 
 ## Commands
 
