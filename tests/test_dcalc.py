@@ -196,6 +196,14 @@ def test_worst_path_of_the_design(design, library, ports):
     assert timing.loads[("n1", "fall")] == pytest.approx(0.002 + u2.capacitance("A", "fall"))
 
 
+def test_wires_must_be_the_designs_nets(design, library, ports):
+    missing = {net: value for net, value in ports.wires.items() if net != "n3"}
+    with pytest.raises(dcalc.DcalcError, match=r"missing for \['n3'\]"):
+        dcalc.time_design(design, library, ports, missing, dcalc.Stress())
+    with pytest.raises(dcalc.DcalcError, match=r"\['nokit'\], which are not nets"):
+        dcalc.time_design(design, library, ports, {**ports.wires, "nokit": 0.001}, dcalc.Stress())
+
+
 def test_unknown_cell_lists_the_library(tmp_path, capsys):
     text = DESIGN.read_text().replace("sky130_fd_sc_hd__lpflow_clkinvkapwr_2 u8", "nokit_inv_1 u8")
     path = tmp_path / "unknown.v"

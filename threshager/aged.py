@@ -2,12 +2,16 @@
 
 from __future__ import annotations
 
+import hashlib
+import json
 import time
 from concurrent.futures import Executor
 from dataclasses import asdict, replace
 from pathlib import Path
 
-from . import build, characterise, maxcap, power
+from . import build, characterise, landing, maxcap, netlist, power
+from .constraint import from_dict
+from .kit import FRESH_CORNER
 from .agingmodel import Model, ModelError
 from .celldata import ArcTables, CellData
 from .progress import Progress
@@ -81,21 +85,13 @@ def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_pat
     )
 
 
-
 def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData, label: str,
                          executor: Executor, folder: Path | None = None) -> list:
     """A latch's constraints bisected on a netlist of its own shifts, kept under build/dcalc by the netlist's text.
 
     The netlist passes the landing test first, as every aged netlist does. A kept result whose netlist
-    differs is simulated again.
+    differs, or which does not read, is simulated again.
     """
-    import hashlib
-    import json
-
-    from . import cells, kit as kit_module, landing, modelheader, netlist
-    from .constraint import from_dict
-    from .transient import Setup
-
     body = netlist.read(build.extracted_path(cell), cell)
     text = netlist.write(body, shifts_mv, f"{cell} at {label}, written by thresh-ager dcalc\n"
                                           "Each Vbti_ source moves its device's gate by the instance's threshold shift.")
@@ -111,15 +107,11 @@ def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData
             pass
     folder.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
-    build.write_corner_netlist(cell, kit_module.FRESH_CORNER)
-    rows = landing.landing(build.corner_netlist_path(kit_module.FRESH_CORNER, cell), path, cell, shifts_mv,
-                           build.runs_folder("dcalc", "landing", key))
-    landing.check(rows)
+    build.write_corner_netlist(cell, FRESH_CORNER)
+    landing.check(landing.landing(build.corner_netlist_path(FRESH_CORNER, cell), path, cell, shifts_mv,
+                                  build.runs_folder("dcalc", "landing", key)))
 
-    kit = kit_module.find()
-    aged_body = netlist.read(path, cell)
-    setup = Setup(kit, kit_module.read_header(kit.liberty()), aged_body, path, cells.describe(aged_body), label,
-                  build.runs_folder("dcalc", label, cell), executor, modelheader.header(kit))
+    setup = build.setup_at(cell, path, label, "dcalc", executor)
     power.operating_points(setup)
     found = characterise.latch_constraints(setup, fresh.outputs[0].max_capacitance)
     temporary = kept.with_name(f".{kept.name}.tmp")

@@ -146,11 +146,15 @@ def landing_corner(cell: str, corner_name: str) -> list[landing.Row]:
 
 def setup_for(cell: str, corner_name: str, stage: str, executor, progress: Progress | None = None) -> Setup:
     """A cell's written netlist at a corner, ready for transients in the given pool."""
+    return setup_at(cell, corner_netlist_path(corner_name, cell), corner_name, stage, executor, progress)
+
+
+def setup_at(cell: str, path: Path, label: str, stage: str, executor, progress: Progress | None = None) -> Setup:
+    """A cell netlist written anywhere, ready for transients in the given pool, its runs under the label."""
     kit = kit_module.find()
-    path = corner_netlist_path(corner_name, cell)
     body = netlist.read(path, cell)
-    return Setup(kit, kit_module.read_header(kit.liberty()), body, path, cells.describe(body), corner_name,
-                 runs_folder(stage, corner_name, cell), executor, modelheader.header(kit), progress)
+    return Setup(kit, kit_module.read_header(kit.liberty()), body, path, cells.describe(body), label,
+                 runs_folder(stage, label, cell), executor, modelheader.header(kit), progress)
 
 
 def characterise_cells(cell_names: list[str], corner_names: list[str], workers: int,

@@ -10,7 +10,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import aged, agingmodel, agingreport, bti, build, kit as kit_module, leftout, liberty, modelbuild, paths, report, spice
+from . import (agingmodel, agingreport, bti, build, dcalc, kit as kit_module, leftout, liberty, modelbuild,
+               paths, report, spice)
 from .celldata import CellData
 from .progress import Progress
 
@@ -180,24 +181,7 @@ def command_trends(args: argparse.Namespace) -> int:
     return 1 if failed else 0
 
 
-def _design(path: Path):
-    from . import dcalc, verilog
-
-    design = verilog.read(path)
-    known = {name: None for name in build.library_cells()}
-    unknown = sorted({instance.cell for instance in design.instances} - set(known))
-    if unknown:
-        raise ValueError(f"{path}: cells {', '.join(unknown)} are not in the library; its cells are "
-                         f"{', '.join(sorted(known))}")
-    library = dcalc.load_library(design)
-    verilog.check_cells(design, dcalc.signal_pins(library),
-                        {name: timing.directions for name, timing in library.items()})
-    return design, library
-
-
-def _stress(args: argparse.Namespace):
-    from . import dcalc
-
+def _stress(args: argparse.Namespace) -> dcalc.Stress:
     if args.corner:
         if args.stress or args.statistic != "fresh" or args.input_duty is not None:
             raise ValueError("--corner gives the stress; leave out --stress, --statistic and --input-duty")
@@ -206,45 +190,29 @@ def _stress(args: argparse.Namespace):
 
 
 def command_spef(args: argparse.Namespace) -> int:
-    from . import dcalc, spef
-
-    design, library = _design(args.design)
+    design, library = dcalc.read_design(args.design)
     ports = dcalc.read_ports(args.ports, design)
-    out = paths.build() / "spef" / f"{design.name}.spef"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    directions = {name: timing.directions for name, timing in library.items()}
-    out.write_text(spef.write(design, directions, ports.wires, args.command_line))
-    print(f"wrote {out}")
+    print(f"wrote {dcalc.write_spef(design, library, ports.wires, args.command_line)}")
     return 0
 
 
 def command_dcalc(args: argparse.Namespace) -> int:
-    from . import dcalc, sdf, spef
+    from . import spef
 
-    design, library = _design(args.design)
+    design, library = dcalc.read_design(args.design)
     ports = dcalc.read_ports(args.ports, design)
     wires = spef.read(args.spef)
-    if set(wires) != set(design.nets):
-        raise ValueError(f"{args.spef}: nets {sorted(set(wires) - set(design.nets))} are not the design's, "
-                         f"{sorted(set(design.nets) - set(wires))} are missing")
     stress = _stress(args)
     workers = args.jobs or spice.default_workers()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        def direct(cell, shifts):
-            print(f"bisecting the constraints of {cell} on a netlist of its instance's shifts ({workers} workers)")
-            return aged.instance_constraints(cell, shifts, library[cell].fresh, stress.label, pool)
-
-        timing = dcalc.time_design(design, library, ports, wires, stress, direct)
+        timing = dcalc.time_design(design, library, ports, wires, stress, dcalc.bisecting(library, stress, pool, print))
     print("\n".join(dcalc.summary(timing)))
 
     out = args.csv or paths.build() / "dcalc" / f"{design.name}_{stress.label}.csv"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(dcalc.csv_text(timing))
     print(f"wrote {out}")
-    delays, checks = dcalc.sdf_entries(timing, library)
-    sdf_path = paths.build() / "sdf" / f"{design.name}_{stress.label}.sdf"
-    sdf_path.parent.mkdir(parents=True, exist_ok=True)
-    sdf_path.write_text(sdf.write(design.name, delays, checks, args.command_line))
+    sdf_path = dcalc.write_sdf(timing, library, args.command_line)
     print(f"wrote {sdf_path}")
     for instance, reason in timing.unchecked.items():
         print(f"thresh-ager: {sdf_path} holds no timing checks of {instance}: {reason}", file=sys.stderr)
@@ -332,7 +300,7 @@ def main(argv: list[str] | None = None) -> int:
     design_options(sub)
     sub.add_argument("--spef", type=Path, required=True, help="SPEF of the design's wires (lumped capacitance)")
     sub.add_argument("--stress", default=None, metavar="TIME", help="stress time, for example 1s, 1e5s or 10y")
-    sub.add_argument("--statistic", default="fresh", choices=["fresh", "mean", "summed", "stacked", "process"],
+    sub.add_argument("--statistic", default="fresh", choices=dcalc.STATISTICS,
                      help="shift of each transistor: mean is the BTI mean alone (default: fresh)")
     sub.add_argument("--input-duty", type=float, default=None, metavar="DUTY",
                      help="one input duty on every cell input, as a Liberty corner is written "

@@ -69,14 +69,19 @@ class DeviceShift:
 
 def device_shifts(netlist: Netlist, corner: Corner, stress_duties: dict[str, float],
                   params: bti.BtiParams = bti.BtiParams()) -> list[DeviceShift]:
+    if not corner.aged:
+        return [DeviceShift(device.name, device.kind, device.width_nm, device.length_nm, 0.0, 0.0, 0.0, 0.0)
+                for device in netlist.devices]
+    return shifts_at(netlist, stress_duties, corner.stress_s, corner.statistic, params)
+
+
+def shifts_at(netlist: Netlist, stress_duties: dict[str, float], stress_s: float, statistic: str,
+              params: bti.BtiParams = bti.BtiParams()) -> list[DeviceShift]:
+    """Every device's shift after a stress time at a statistic, from its own stress duty."""
     shifts = []
     for device in netlist.devices:
-        if not corner.aged:
-            shifts.append(DeviceShift(device.name, device.kind, device.width_nm, device.length_nm, 0.0, 0.0, 0.0, 0.0))
-            continue
         duty = stress_duties[device.name]
-        mean, sigma = bti.moments(device.width_nm, device.length_nm, duty, corner.stress_s, params)
-        shift = variation.corner_shift(mean, sigma, corner.statistic)
+        mean, sigma = bti.moments(device.width_nm, device.length_nm, duty, stress_s, params)
         shifts.append(DeviceShift(device.name, device.kind, device.width_nm, device.length_nm,
-                                  duty, mean, sigma, shift))
+                                  duty, mean, sigma, variation.corner_shift(mean, sigma, statistic)))
     return shifts

@@ -15,13 +15,14 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import (agingmodel, bti, build, cells as cells_module, corners, interpolate, kit as kit_module, latch as
-               latch_module, leftout, logic, netlist as netlist_module, stress as stress_map, variation)
+from . import (aged, agingmodel, bti, build, cells as cells_module, corners, interpolate, kit as kit_module, latch as
+               latch_module, leftout, logic, netlist as netlist_module, sdf, spef, stress as stress_map, variation,
+               verilog)
 from .celldata import ArcTables, CellData
 from .verilog import TIE_HIGH, TIE_LOW, Design
 
 EDGES = ("rise", "fall")
-STATISTICS = ("fresh", "mean", "summed", "stacked", "process")
+STATISTICS = variation.STATISTICS
 TIES = {TIE_LOW: 0.0, TIE_HIGH: 1.0}
 
 
@@ -194,8 +195,17 @@ def load_library(design: Design) -> dict[str, CellTiming]:
     return {name: load_cell(name) for name in sorted({instance.cell for instance in design.instances})}
 
 
-def signal_pins(library: dict[str, CellTiming]) -> dict[str, set[str]]:
-    return {name: set(timing.directions) for name, timing in library.items()}
+def directions(library: dict[str, CellTiming]) -> dict[str, dict[str, str]]:
+    return {name: timing.directions for name, timing in library.items()}
+
+
+def read_design(path: Path) -> tuple[Design, dict[str, CellTiming]]:
+    """A design and its cells, each cell in the library and each pin known."""
+    design = verilog.read(path)
+    library = load_library(design)
+    found = directions(library)
+    verilog.check_cells(design, {name: set(pins) for name, pins in found.items()}, found)
+    return design, library
 
 
 # duties and shifts
@@ -265,11 +275,8 @@ def instance_shifts(design: Design, library: dict[str, CellTiming], stress: Stre
         else:
             inputs = {pin: duties[net] for pin, net in instance.pins.items() if timing.directions[pin] == "input"}
         stress_duties = stress_map.device_duties(timing.netlist, timing.points(), inputs, timing.cell)
-        found = {}
-        for device in timing.netlist.devices:
-            mean, sigma = bti.moments(device.width_nm, device.length_nm, stress_duties[device.name], stress.seconds)
-            found[device.name] = variation.corner_shift(mean, sigma, stress.statistic)
-        shifts[instance.name] = found
+        shifts[instance.name] = {item.device: item.shift_mv for item in corners.shifts_at(
+            timing.netlist, stress_duties, stress.seconds, stress.statistic)}
     return shifts
 
 
@@ -426,19 +433,14 @@ class Timing:
     def worst(self) -> list[PathPoint]:
         return self.paths[0]
 
-    def arc(self, instance: str, pin: str, in_edge: str, out_edge: str) -> ArcDelay:
-        for item in self.arcs:
-            if (item.instance, item.pin, item.in_edge, item.out_edge) == (instance, pin, in_edge, out_edge):
-                return item
-        raise DcalcError(f"no arc {instance}/{pin} {in_edge} to {out_edge}")
-
 
 def _net_loads(design: Design, library: dict[str, CellTiming], wires: dict[str, float],
                port_loads: dict[str, float]) -> dict[tuple[str, str], float]:
+    if set(wires) != set(design.nets):
+        raise DcalcError(f"wire capacitance given for {sorted(set(wires) - set(design.nets))}, which are not nets "
+                         f"of {design.name}, and missing for {sorted(set(design.nets) - set(wires))}")
     loads = {}
     for net in design.nets:
-        if net not in wires:
-            raise DcalcError(f"net {net} of {design.name} has no wire capacitance")
         for edge in EDGES:
             total = wires[net] + (port_loads.get(net, 0.0) if net in design.outputs else 0.0)
             for instance in design.instances:
@@ -557,6 +559,16 @@ def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wi
                   checks, unchecked)
 
 
+def bisecting(library: dict[str, CellTiming], stress: Stress, executor, announce=None):
+    """The direct_constraints of time_design: a latch's checks bisected on its instance's own netlist."""
+    def direct(cell: str, shifts: dict[str, float]) -> list:
+        if announce is not None:
+            announce(f"bisecting the constraints of {cell} on a netlist of its instance's shifts")
+        return aged.instance_constraints(cell, shifts, library[cell].fresh, stress.label, executor)
+
+    return direct
+
+
 def ordered_endpoints(endpoints: list[PathPoint]) -> list[PathPoint]:
     """Latest arrival first; equal arrivals by pin and edge."""
     return sorted(endpoints, key=lambda point: (-point.arrival, point.pin, point.edge))
@@ -580,10 +592,25 @@ SDF_CHECKS = {"setup": "SETUP", "hold": "HOLD", "width": "WIDTH"}
 SDF_EDGES = {"rise": "posedge", "fall": "negedge"}
 
 
+def write_spef(design: Design, library: dict[str, CellTiming], wires: dict[str, float], command: str) -> Path:
+    """build/spef/DESIGN.spef of the design's wire capacitance."""
+    path = build.build() / "spef" / f"{design.name}.spef"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(spef.write(design, directions(library), wires, command))
+    return path
+
+
+def write_sdf(timing: Timing, library: dict[str, CellTiming], command: str) -> Path:
+    """build/sdf/DESIGN_STRESS.sdf of a timing."""
+    path = build.build() / "sdf" / f"{timing.design.name}_{timing.stress.label}.sdf"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    delays, checks = sdf_entries(timing, library)
+    path.write_text(sdf.write(timing.design.name, delays, checks, command))
+    return path
+
+
 def sdf_entries(timing: Timing, library: dict[str, CellTiming]) -> tuple[list, list]:
     """IOPATH rise and fall delays of every arc, and the latch's checks, for sdf.write."""
-    from . import sdf
-
     paths: dict[tuple[str, str, str], dict] = {}
     for arc in timing.arcs:
         tables = next(item for item in library[arc.cell].fresh.arcs if (item.pin, item.output) == (arc.pin, arc.output))

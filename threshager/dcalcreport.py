@@ -4,9 +4,10 @@ from __future__ import annotations
 
 import json
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import dcalc, liberty, pathgate, pathsim, paths, sdf, spef, sta, verilog
+from . import dcalc, liberty, pathgate, pathsim, paths, spef, spice, sta, verilog
 from .kit import FRESH_CORNER
 
 DESIGN = "sta/allcells.v"
@@ -28,24 +29,8 @@ def design_files() -> tuple[Path, Path, Path]:
 
 def setup() -> tuple[verilog.Design, dict, dcalc.Ports]:
     design_path, _, ports_path = design_files()
-    design = verilog.read(design_path)
-    library = dcalc.load_library(design)
-    verilog.check_cells(design, dcalc.signal_pins(library), {name: item.directions for name, item in library.items()})
+    design, library = dcalc.read_design(design_path)
     return design, library, dcalc.read_ports(ports_path, design)
-
-
-def write_files(design: verilog.Design, library: dict, ports: dcalc.Ports, timing: dcalc.Timing,
-                command: str) -> tuple[Path, Path]:
-    """build/spef/DESIGN.spef and build/sdf/DESIGN_STRESS.sdf of a timing."""
-    spef_path = paths.build() / "spef" / f"{design.name}.spef"
-    sdf_path = paths.build() / "sdf" / f"{design.name}_{timing.stress.label}.sdf"
-    for path in (spef_path, sdf_path):
-        path.parent.mkdir(parents=True, exist_ok=True)
-    spef_path.write_text(spef.write(design, {name: item.directions for name, item in library.items()}, ports.wires,
-                                    command))
-    delays, checks = dcalc.sdf_entries(timing, library)
-    sdf_path.write_text(sdf.write(design.name, delays, checks, command))
-    return spef_path, sdf_path
 
 
 def opensta(corner: str, folder: Path, command: str, stress: dcalc.Stress | None = None,
@@ -54,13 +39,10 @@ def opensta(corner: str, folder: Path, command: str, stress: dcalc.Stress | None
     corner's Liberty and both files."""
     design, library, ports = setup()
     _, script, _ = design_files()
-    spef_path = paths.build() / "spef" / f"{design.name}.spef"
-    spef_path.parent.mkdir(parents=True, exist_ok=True)
-    spef_path.write_text(spef.write(design, {name: item.directions for name, item in library.items()}, ports.wires,
-                                    command))
+    spef_path = dcalc.write_spef(design, library, ports.wires, command)
     timing = dcalc.time_design(design, library, ports, spef.read(spef_path), stress or dcalc.corner_stress(corner),
                                direct_constraints)
-    _, sdf_path = write_files(design, library, ports, timing, command)
+    sdf_path = dcalc.write_sdf(timing, library, command)
     endpoints = [(path[-1].pin, path[-1].edge) for path in timing.paths]
     variables = sta.settings(liberty.library_path(corner), spef_path, sdf_path, ports.slews, ports.loads, endpoints)
     return timing, sta.run(script, variables, folder)
@@ -85,17 +67,11 @@ def cost(design: verilog.Design, library: dict, ports: dcalc.Ports, gate: pathga
             "ratio": round(ngspice_s / calculator_s, 1)}
 
 
-def latch_checks(design: verilog.Design, library: dict, ports: dcalc.Ports, command: str) -> list[dict]:
+def latch_checks(design: verilog.Design, library: dict, ports: dcalc.Ports) -> list[dict]:
     """The latch's checks at the gate's stress, bisected on its instance's own netlist, beside the aged corner's."""
-    from concurrent.futures import ThreadPoolExecutor
-
-    from . import aged, spice
-
     with ThreadPoolExecutor(max_workers=spice.default_workers()) as pool:
-        def direct(cell, shifts):
-            return aged.instance_constraints(cell, shifts, library[cell].fresh, GATE_STRESS.label, pool)
-
-        own = dcalc.time_design(design, library, ports, ports.wires, GATE_STRESS, direct)
+        own = dcalc.time_design(design, library, ports, ports.wires, GATE_STRESS,
+                                dcalc.bisecting(library, GATE_STRESS, pool))
     corner = dcalc.time_design(design, library, ports, ports.wires, dcalc.corner_stress(AGED_CORNER))
     fresh = dcalc.time_design(design, library, ports, ports.wires, dcalc.Stress())
     rows = []
@@ -129,7 +105,7 @@ def write(command: str, folder: Path) -> Path:
 
     gate = pathgate.run(design, library, ports, GATE_STRESS, folder / "gate")
     figures = cost(design, library, ports, gate, folder / "cost")
-    checks = latch_checks(design, library, ports, command)
+    checks = latch_checks(design, library, ports)
     record = {"command": command, "gate": pathgate.record(gate), "cost": figures, "latch_checks": checks}
     (paths.project_root() / "reports" / "dcalc").mkdir(parents=True, exist_ok=True)
     (paths.project_root() / "reports" / "dcalc" / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
