@@ -1,4 +1,9 @@
-PYTHON ?= python3
+# the project's own Python environment, so an install never touches another checkout's
+VENV ?= .venv
+BASE_PYTHON ?= python3
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed \
            tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked
 # the CI sample: these cells' aging models come from ngspice in every build, the others' from models/
@@ -8,15 +13,17 @@ SOURCES := $(wildcard threshager/*.py threshager/*.toml decks/*.j2) pyproject.to
 
 .PHONY: install build test signoff samples models clean
 
-install: build/.installed
+install: $(VENV)/.installed
 
-build/.installed: $(SOURCES)
-	$(PYTHON) -m pip install --quiet ".[test]"
-	mkdir -p build && touch $@
+$(VENV)/.installed: $(SOURCES)
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
+	touch $@
 
 build: $(LIBS)
 
-$(LIBS) &: build/.installed
+# a stopped build keeps its finished ngspice runs in build/cache, and the next one reuses them
+$(LIBS) &: $(VENV)/.installed
 	thresh-ager build --corners $(CORNERS) --model-cells $(MODEL_CELLS)
 
 test: build
@@ -31,7 +38,7 @@ samples: build
 	cp $(LIBS) lib/
 
 # every cell's aging model from ngspice, committed in models/
-models: build/.installed
+models: $(VENV)/.installed
 	thresh-ager build --corners $(CORNERS)
 	mkdir -p models && cp build/aging/*.json models/
 

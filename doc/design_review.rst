@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R7-1 to R7-4 those found while building the aging model, and R8-1 to R8-5 those found while building the delay calculator. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, and R9-1 to R9-5 those found by using a build as a new user would. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,28 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - medium
      - The calculator carries the least slews beside the greatest, times hold with them, and leaves the data arc out of a latch output's slew unless nothing else drives it.
      - tests/test_sta.py (every arc, check and path arc within 0.1 ps, fresh and at tt_025C_1v80_10y_in50_summed).
+   * - R9-1
+     - Ctrl-C during characterisation did nothing. SIGINT sent to the process group 75 s into a build left it starting new decks, because only the main thread saw KeyboardInterrupt and the pools went on, and SIGTERM left one ngspice orphaned. Ctrl-C during the operating points printed a 30-line traceback.
+     - high
+     - SIGINT and SIGTERM set a stop that refuses every new run and ends each child process by its id. Children run in a session of their own, so the terminal's signal never reaches them half-handled. The command prints one line of what was kept and exits with 128 plus the signal. Files are written under a temporary name and renamed.
+     - tests/test_interrupt.py (SIGINT to the group after four kept runs exits 130 with one line and no ngspice left, and the rerun simulates only the rest and gives the build's own tables; SIGTERM during the first run exits 143); tests/test_runcache.py (a stop ends a running child and refuses the next run, a failed rename keeps the old file); the [[fault]] ``stop_leaves_runs_going``.
+   * - R9-2
+     - A rerun repeated every ngspice run, so a stopped build started again from nothing.
+     - medium
+     - Each finished run's output is kept in build/cache under a hash of its deck, every file the deck includes down to the kit's model files, ngspice's version and the project's. A key that differs is never reused, and a kept output that does not parse again is dropped and simulated again.
+     - tests/test_runcache.py (an unchanged deck is reused, a changed deck, netlist or file two includes down is simulated again, five garbled records are refused, failed runs are not kept); the [[fault]] ``cache_key_without_includes``.
+   * - R9-3
+     - ``make build`` installed into the first python3 on PATH and could replace another checkout's install.
+     - low
+     - The Makefile makes .venv from that python3 and installs into it, and CI puts .venv on PATH for signoff's fault tests.
+     - .ci/run, which runs ``make build`` and ``make test`` on a clean clone.
+   * - R9-4
+     - An unknown cell reached ``signoff extract`` before it failed, ``thresh-ager liberty`` before a build gave a bare ``[Errno 2]``, ``thresh-ager report`` did not say that it reads the sign-off report, and a corner at ``1e-5s`` was refused though the stress time is valid.
+     - low
+     - Cells and corners are checked while the arguments are read, with the known cells listed. The two commands name the command to run first, and a corner's stress time is judged by the one parser of stress times.
+     - tests/test_cli.py; tests/test_corners.py.
+   * - R9-5
+     - The normalized driver waveform was declared but no cell named it, and the cells had no cell_footprint and the output pins no max_transition, which flows expect.
+     - low
+     - Every cell names the waveform in driver_waveform_rise and driver_waveform_fall and carries the kit's footprint. An output pin's max_transition is its slowest edge at the greatest input slew and max_capacitance, and an input's is the greatest slew its tables cover.
+     - tests/test_liberty.py (hand values off the grid and past the last load, the worst edge and arc in both orders, garbled names and missing data fail); signoff's liberty check, which reads every written library.

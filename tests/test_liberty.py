@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from threshager import build, cells, kit, libparse, liberty, netlist
-from threshager.celldata import CellData
+from threshager.celldata import ArcTables, CellData, OutputData, PinData
 
 CASES = Path(__file__).parent / "cases"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -179,3 +179,153 @@ def test_constraints_read_back_as_characterised(library, pin, timing_type, table
                 assert row == pytest.approx(wanted, abs=1e-6)
         else:
             assert libparse.numbers(written.first_complex("values")) == pytest.approx(expected, abs=1e-6)
+
+
+# footprint, driver waveform and max_transition
+
+AGED = "tt_025C_1v80_10y_in50_summed"
+
+
+@pytest.mark.parametrize("cell, expected", [
+    (INVERTER, "sky130_fd_sc_hd__clkinvkapwr"),
+    (LATCH, "sky130_fd_sc_hd__inputisolatch"),
+    ("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1", "sky130_fd_sc_hd__lsbuf_lh_isowell_tap"),
+    ("sky130_fd_sc_hd__inv_12", "sky130_fd_sc_hd__inv"),
+])
+def test_footprint_drops_lpflow_and_the_drive(cell, expected):
+    assert liberty.footprint(cell) == expected
+
+
+@pytest.mark.parametrize("cell", [
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr",
+    "lpflow_clkinvkapwr_2",
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2x",
+    "sky130_fd_sc_hd__lpflow__2",
+])
+def test_garbled_name_has_no_footprint(cell):
+    with pytest.raises(liberty.LibertyWriteError, match="no footprint"):
+        liberty.footprint(cell)
+
+
+def test_library_with_a_garbled_name_is_refused(written, header):
+    data, _, _ = written
+    broken = copy.deepcopy(data[0])
+    broken.cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr"
+    with pytest.raises(liberty.LibertyWriteError, match="clkinvkapwr'"):
+        liberty.write([broken], header, FRESH, "case")
+
+
+@pytest.fixture(scope="module")
+def aged(header):
+    data = {cell: CellData.from_json(build.cell_data_path(AGED, cell).read_text()) for cell in LIBRARY}
+    return data, libparse.parse(liberty.write(list(data.values()), header, AGED, "thresh-ager build"))
+
+
+@pytest.mark.parametrize("corner", ["fresh", "aged"])
+def test_every_cell_names_its_footprint_and_the_ramp(library, aged, corner):
+    data, parsed = library if corner == "fresh" else aged
+    ramp = parsed.one("normalized_driver_waveform").attributes["driver_waveform_name"]
+
+    assert len(parsed.find("cell")) == len(data)
+    for cell in parsed.find("cell"):
+        names = list(cell.attributes)
+        assert names[names.index("area") + 1] == "cell_footprint"
+        assert cell.attributes["cell_footprint"] == liberty.footprint(cell.name)
+        assert cell.attributes["driver_waveform_rise"] == ramp
+        assert cell.attributes["driver_waveform_fall"] == ramp
+
+
+@pytest.mark.parametrize("corner", ["fresh", "aged"])
+def test_written_max_transition_of_every_pin(library, aged, corner):
+    data, parsed = library if corner == "fresh" else aged
+    for name, cell in data.items():
+        group = parsed.one("cell", name)
+        for pin in cell.inputs:
+            # the kit's own inputs carry 1.5, the end of our slew axes
+            assert group.one("pin", pin.pin).number("max_transition") == pytest.approx(1.5)
+        for pin in cell.outputs:
+            written = group.one("pin", pin.pin).number("max_transition")
+            assert written == pytest.approx(liberty.output_max_transition(cell, pin), rel=1e-6)
+
+
+SLEWS = [0.1, 0.6]
+LOADS = [0.01, 0.05, 0.2]
+# every corner differs, and only the last row is read at the greatest input slew
+RISE = [[0.03, 0.11, 0.40], [0.09, 0.19, 0.52]]
+
+
+def scaled(factor):
+    return [[factor * value for value in row] for row in RISE]
+
+
+def made_up_arc(pin, rise, fall, slews=SLEWS):
+    tables = {"cell_rise": rise, "cell_fall": fall, "rise_transition": rise, "fall_transition": fall}
+    return ArcTables(pin, "Y", "negative_unate", list(slews), list(LOADS), tables, {}, {})
+
+
+def made_up_cell(arcs, max_capacitance=0.1, hidden_slews=None):
+    hidden = [] if hidden_slews is None else [{"when": "!B", "slews": hidden_slews}]
+    inputs = [PinData("A", "VPWR", 0.002, 0.002, hidden), PinData("B", "VPWR", 0.002, 0.002)]
+    return CellData("sky130_fd_sc_hd__madeup_1", FRESH, "", 1.0, SLEWS, LOADS, [], inputs,
+                    [OutputData("Y", "VPWR", "!A", max_capacitance)], arcs, [], {}, 0, 0, 0.0)
+
+
+@pytest.mark.parametrize("max_capacitance, expected", [
+    (0.1, 0.19 + (0.1 - 0.05) / 0.15 * 0.33),
+    (0.2, 0.52),
+    (0.26, 0.52 + (0.26 - 0.2) / 0.15 * 0.33),
+])
+def test_output_max_transition_by_hand(max_capacitance, expected):
+    cell = made_up_cell([made_up_arc("A", RISE, scaled(0.5))], max_capacitance)
+
+    assert liberty.output_max_transition(cell, cell.outputs[0]) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("fall, expected", [(0.5, 0.30), (1.5, 0.45)])
+def test_output_max_transition_takes_the_slower_edge(fall, expected):
+    cell = made_up_cell([made_up_arc("A", RISE, scaled(fall))])
+
+    assert liberty.output_max_transition(cell, cell.outputs[0]) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("other, expected", [(2.0, 0.60), (0.5, 0.30)])
+def test_output_max_transition_takes_the_slower_arc(other, expected):
+    cell = made_up_cell([made_up_arc("A", RISE, scaled(0.5)), made_up_arc("B", scaled(other), scaled(other))])
+
+    assert liberty.output_max_transition(cell, cell.outputs[0]) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("max_capacitance", [None, 0.0, float("nan")])
+def test_output_without_max_capacitance_is_refused(max_capacitance):
+    cell = made_up_cell([made_up_arc("A", RISE, RISE)], max_capacitance)
+    with pytest.raises(liberty.LibertyWriteError, match="output Y has no max_capacitance"):
+        liberty.output_max_transition(cell, cell.outputs[0])
+
+
+def test_output_without_arcs_is_refused():
+    cell = made_up_cell([])
+    with pytest.raises(liberty.LibertyWriteError, match="no arc ends on output Y"):
+        liberty.output_max_transition(cell, cell.outputs[0])
+
+
+@pytest.mark.parametrize("arc_end, hidden_end", [(0.6, 0.45), (0.45, 0.6)])
+def test_input_max_transition_is_where_every_table_ends(arc_end, hidden_end):
+    cell = made_up_cell([made_up_arc("A", RISE, RISE, [0.1, arc_end])], hidden_slews=[0.1, hidden_end])
+
+    assert liberty.input_max_transition(cell, cell.inputs[0]) == pytest.approx(0.45)
+
+
+def test_input_max_transition_counts_the_constrained_axis(library):
+    latch = copy.deepcopy(library[0][LATCH])
+    setup = next(table for table in latch.constraints if table.timing_type == "setup_falling")
+    setup.constrained_slews = setup.constrained_slews[:-1]
+    pins = {pin.pin: pin for pin in latch.inputs}
+
+    assert liberty.input_max_transition(latch, pins["D"]) == pytest.approx(setup.constrained_slews[-1])
+    assert liberty.input_max_transition(latch, pins["SLEEP_B"]) == pytest.approx(1.5)
+
+
+def test_input_without_tables_is_refused():
+    cell = made_up_cell([made_up_arc("A", RISE, RISE)])
+    with pytest.raises(liberty.LibertyWriteError, match="input B has no tables"):
+        liberty.input_max_transition(cell, cell.inputs[1])

@@ -9,7 +9,7 @@ from concurrent.futures import Executor
 from dataclasses import asdict, replace
 from pathlib import Path
 
-from . import build, characterise, landing, maxcap, netlist, power
+from . import build, characterise, files, landing, maxcap, netlist, power
 from .constraint import from_dict
 from .kit import FRESH_CORNER
 from .agingmodel import Model, ModelError
@@ -105,8 +105,7 @@ def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData
                 return [from_dict(item) for item in record["constraints"]]
         except (ValueError, KeyError, TypeError):
             pass
-    folder.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    files.write_text(path, text)
     build.write_corner_netlist(cell, FRESH_CORNER)
     landing.check(landing.landing(build.corner_netlist_path(FRESH_CORNER, cell), path, cell, shifts_mv,
                                   build.runs_folder("dcalc", "landing", key)))
@@ -114,7 +113,5 @@ def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData
     setup = build.setup_at(cell, path, label, "dcalc", executor)
     power.operating_points(setup)
     found = characterise.latch_constraints(setup, fresh.outputs[0].max_capacitance)
-    temporary = kept.with_name(f".{kept.name}.tmp")
-    temporary.write_text(json.dumps({"netlist": text, "constraints": [asdict(item) for item in found]}))
-    temporary.replace(kept)
+    files.write_text(kept, json.dumps({"netlist": text, "constraints": [asdict(item) for item in found]}))
     return found

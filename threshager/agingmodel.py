@@ -7,7 +7,7 @@ import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import interpolate
+from . import files, interpolate
 from .celldata import TABLES
 
 LEVELS_MV = (-80.0, -40.0, 40.0, 80.0, 120.0)
@@ -453,8 +453,4 @@ def check_fresh(model: Model, fresh, where: str) -> None:
 
 
 def write(model: Model, path: Path) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text(to_json(model))
-    temporary.replace(path)
-    return path
+    return files.write_text(path, to_json(model))

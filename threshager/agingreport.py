@@ -6,7 +6,7 @@ import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import agingmodel, build, playback
+from . import agingmodel, build, files, playback
 from .celldata import CellData
 from .paths import project_root
 
@@ -232,6 +232,6 @@ def write(cells: list[str], scan_cells: list[str], workers: int, command: str) -
     with ThreadPoolExecutor(max_workers=workers) as pool:
         scans = [playback.scan(cell, model_of(cell, SCAN_CORNER)[1], SCAN_CORNER, pool) for cell in scan_cells]
     path = project_root() / "reports" / "aging_model.md"
-    path.write_text(report(cells, scan_cells, scans, command))
+    files.write_text(path, report(cells, scan_cells, scans, command))
     return path
 

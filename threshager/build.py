@@ -3,15 +3,14 @@
 from __future__ import annotations
 
 import json
-import subprocess
 import tomllib
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import (aged, agingmodel, cells, characterise, corners, kit as kit_module, landing, lef, modelbuild,
-               modelheader, netlist, playback, stress)
+from . import (aged, agingmodel, cells, characterise, corners, files, interrupt, kit as kit_module, landing, lef,
+               modelbuild, modelheader, netlist, playback, stress)
 from .celldata import CellData
 from .progress import Progress
 from .transient import Setup
@@ -47,7 +46,13 @@ def extract(cell_names: list[str]) -> None:
     if not missing:
         return
     command = ["signoff", "extract", SIGNOFF_CONFIG, *missing]
-    completed = subprocess.run(command, cwd=project_root(), capture_output=True, text=True)
+    try:
+        completed = interrupt.run(command, cwd=project_root())
+    except interrupt.Stopped:
+        # an extraction cut short may have left part of a netlist
+        for name in missing:
+            extracted_path(name).unlink(missing_ok=True)
+        raise
     if completed.returncode != 0:
         raise BuildError(f"{' '.join(command)} failed:\n{completed.stdout}{completed.stderr}")
     for name in missing:
@@ -105,17 +110,9 @@ def write_corner_netlist(cell: str, corner_name: str) -> Path:
     else:
         text = netlist.write(fresh, {}, f"{cell} at {corner_name}, written by thresh-ager netlists")
     path = corner_netlist_path(corner_name, cell)
-    _replace(path, text)
-    _replace(path.with_suffix(".shifts.json"), json.dumps([asdict(item) for item in shifts], indent=1))
+    files.write_text(path, text)
+    files.write_text(path.with_suffix(".shifts.json"), json.dumps([asdict(item) for item in shifts], indent=1))
     return path
-
-
-def _replace(path: Path, text: str) -> None:
-    """Write under a name of this thread's own and rename, so a reader never sees half a file."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{threading.get_ident()}")
-    temporary.write_text(text)
-    temporary.replace(path)
 
 
 def cell_data_path(corner: str, cell: str, folder: str = "cells") -> Path:
@@ -188,9 +185,7 @@ def characterise_one(cell: str, corner_name: str, executor, progress: Progress |
                      folder: str = "cells") -> CellData:
     setup = setup_for(cell, corner_name, "characterise", executor, progress)
     data = characterise.characterise(setup, lef.area(kit_module.find(), cell))
-    out = cell_data_path(corner_name, cell, folder)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(data.to_json())
+    files.write_text(cell_data_path(corner_name, cell, folder), data.to_json())
     return data
 
 
@@ -235,9 +230,7 @@ def build_cell(cell: str, aged_corners: list[str], model_from_ngspice: bool, exe
         check_landing(cell, name)
         data = aged.corner_data(cell, name, fresh, model, str(path.relative_to(project_root())), left_out,
                                 executor, progress)
-        out = cell_data_path(name, cell)
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(data.to_json())
+        files.write_text(cell_data_path(name, cell), data.to_json())
         return data
 
     with ThreadPoolExecutor(max_workers=max(1, len(aged_corners))) as drivers:

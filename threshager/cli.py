@@ -5,13 +5,14 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import signal
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import (agingmodel, agingreport, bti, build, dcalc, kit as kit_module, leftout, liberty, modelbuild,
-               paths, report, spice)
+from . import (agingmodel, agingreport, bti, build, dcalc, files, interrupt, kit as kit_module, leftout, liberty,
+               modelbuild, paths, report, runcache, spice)
 from .celldata import CellData
 from .progress import Progress
 
@@ -22,9 +23,7 @@ CORNERS = ["tt_025C_1v80", "tt_025C_1v80_10y_in50_summed", "tt_025C_1v80_10y_in0
 def _library(corner: str, cells: list[CellData], command: str) -> None:
     kit = kit_module.find()
     header = kit_module.read_header(kit.liberty())
-    path = liberty.library_path(corner)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.write(cells, header, corner, command))
+    path = files.write_text(liberty.library_path(corner), liberty.write(cells, header, corner, command))
     print(f"wrote {path}")
 
 
@@ -39,14 +38,35 @@ def _record(args: argparse.Namespace, workers: int, started: float, stages: dict
         "runs": sum(runs for runs, _ in stages.values()),
         "transients": sum(transients for _, transients in stages.values()),
         "stages": {name: {"runs": runs, "transients": transients} for name, (runs, transients) in stages.items()},
+        "simulated": runcache.tally.simulated,
+        "reused": runcache.tally.reused,
+        "refused": runcache.tally.refused,
         "seconds": round(elapsed, 1),
         "workers": workers,
         "cores": len(os.sched_getaffinity(0)),
         **extra,
     }
-    (paths.build() / folder / "summary.json").write_text(json.dumps(summary, indent=1))
+    files.write_text(paths.build() / folder / "summary.json", json.dumps(summary, indent=1))
     print(f"{what}: {summary['runs']} ngspice runs, {summary['transients']} transients, {elapsed:.0f} s "
-          f"on {workers} workers")
+          f"on {workers} workers; {_cache_line()}")
+
+
+def _cache_line() -> str:
+    tally = runcache.tally
+    line = f"{tally.simulated} runs simulated and {tally.reused} reused from {runcache.folder(paths.build())}"
+    if tally.refused:
+        line += f", {tally.refused} kept results refused as garbled and simulated again"
+    return line
+
+
+def _stopped(number: int) -> int:
+    """One line on what a stop kept, and the shell's code for the signal."""
+    interrupt.stop(number)
+    print(f"thresh-ager: stopped by {signal.Signals(number).name}, no ngspice run of ours is left running; "
+          f"{runcache.kept(paths.build())} finished ngspice results are kept in {runcache.folder(paths.build())} "
+          f"({runcache.tally.simulated} of them from this run) and every file was written whole, "
+          f"so the same command goes on where this one stopped", file=sys.stderr)
+    return 128 + number
 
 
 def command_build(args: argparse.Namespace) -> int:
@@ -128,7 +148,38 @@ def command_netlists(args: argparse.Namespace) -> int:
     return 0
 
 
+def _cell_name(text: str) -> str:
+    try:
+        known = build.library_cells()
+    except (RuntimeError, FileNotFoundError) as error:
+        raise argparse.ArgumentTypeError(str(error)) from error
+    if text not in known:
+        raise argparse.ArgumentTypeError(f"unknown cell {text!r}; the library's cells (signoff/bti.limits.toml) "
+                                         f"are {', '.join(known)}")
+    return text
+
+
+def _corner_name(text: str) -> str:
+    from . import corners
+
+    try:
+        corners.parse(text)
+    except corners.CornerError as error:
+        raise argparse.ArgumentTypeError(str(error)) from error
+    return text
+
+
+def _check_cell_data(corner_names: list[str], cell_names: list[str]) -> None:
+    missing = [build.cell_data_path(corner, cell) for corner in corner_names for cell in cell_names]
+    missing = [path for path in missing if not path.is_file()]
+    if missing:
+        more = f" and {len(missing) - 1} more cell files" if len(missing) > 1 else ""
+        raise FileNotFoundError(f"{missing[0]} not found{more}; run thresh-ager build (or make build) first, "
+                                "which characterises the cells into build/cells")
+
+
 def command_liberty(args: argparse.Namespace) -> int:
+    _check_cell_data(args.corners, args.cells)
     for corner in args.corners:
         cells = [CellData.from_json(build.cell_data_path(corner, cell).read_text()) for cell in args.cells]
         _library(corner, cells, args.command_line)
@@ -146,11 +197,19 @@ def command_left_out(args: argparse.Namespace) -> int:
     return 1 if missing else 0
 
 
+def _check_signoff_report() -> None:
+    path = report.signoff_report()
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} not found; run make signoff first, which builds the libraries if needed "
+                                "and runs signoff run signoff/bti.toml on them")
+
+
 def command_report(args: argparse.Namespace) -> int:
     fresh = [corner for corner in args.corners if corner == kit_module.FRESH_CORNER]
     aged = [corner for corner in args.corners if corner != kit_module.FRESH_CORNER]
     if len(fresh) != 1 or len(aged) != 1:
         raise ValueError("the report compares one fresh and one aged corner")
+    _check_signoff_report()
     print(f"wrote {report.write(args.cells, fresh[0], aged[0], args.jobs or spice.default_workers())}")
     return 0
 
@@ -209,8 +268,7 @@ def command_dcalc(args: argparse.Namespace) -> int:
     print("\n".join(dcalc.summary(timing)))
 
     out = args.csv or paths.build() / "dcalc" / f"{design.name}_{stress.label}.csv"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(dcalc.csv_text(timing))
+    files.write_text(out, dcalc.csv_text(timing))
     print(f"wrote {out}")
     sdf_path = dcalc.write_sdf(timing, library, args.command_line)
     print(f"wrote {sdf_path}")
@@ -230,26 +288,35 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="thresh-ager", description="BTI-aged timing models of sky130 lpflow cells")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    def cells_option(sub):
+        sub.add_argument("--cells", nargs="+", type=_cell_name, default=None, metavar="CELL",
+                         help="cells (default: the library's list in signoff/bti.limits.toml)")
+
+    def jobs_option(sub, what="ngspice workers"):
+        sub.add_argument("-j", "--jobs", type=int, default=0,
+                         help=f"{what} (default: THRESHAGER_WORKERS, else the cores available)")
+
     def common(sub):
-        sub.add_argument("--cells", nargs="+", default=None, help="default: the library's cells")
-        sub.add_argument("--corners", nargs="+", default=CORNERS)
+        cells_option(sub)
+        sub.add_argument("--corners", nargs="+", type=_corner_name, default=CORNERS, metavar="CORNER",
+                         help=f"corners (default: {' '.join(CORNERS)})")
 
     sub = commands.add_parser("build", help="characterise the fresh corner and the aging model, write every corner's Liberty")
     common(sub)
-    sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
-    sub.add_argument("--model-cells", nargs="*", default=None, metavar="CELL",
+    jobs_option(sub)
+    sub.add_argument("--model-cells", nargs="*", type=_cell_name, default=None, metavar="CELL",
                      help="cells whose aging model is built from ngspice (default: every cell); "
                           "the others read theirs from models/")
     sub.set_defaults(run=command_build)
 
     sub = commands.add_parser("characterise", help="characterise the cells directly at the corners into build/direct")
     common(sub)
-    sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
+    jobs_option(sub)
     sub.set_defaults(run=command_characterise)
 
     sub = commands.add_parser("model", help="build the aging models of the cells from their fresh data in build/cells")
-    sub.add_argument("--cells", nargs="+", default=None, help="default: the library's cells")
-    sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
+    cells_option(sub)
+    jobs_option(sub)
     sub.set_defaults(run=command_model)
 
     sub = commands.add_parser("netlists", help="write the fresh and aged cell netlists")
@@ -264,22 +331,24 @@ def main(argv: list[str] | None = None) -> int:
     sub.set_defaults(run=command_left_out)
 
     sub = commands.add_parser("report", help="write reports/first_cells.md from the build and the sign-off report")
-    sub.add_argument("--cells", nargs="+", default=None, help="default: the library's cells")
-    sub.add_argument("--corners", nargs=2, default=[kit_module.FRESH_CORNER, "tt_025C_1v80_10y_in50_summed"],
-                     metavar="CORNER", help="the fresh corner and one aged corner")
-    sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
+    cells_option(sub)
+    report_corners = [kit_module.FRESH_CORNER, "tt_025C_1v80_10y_in50_summed"]
+    sub.add_argument("--corners", nargs=2, type=_corner_name, default=report_corners, metavar="CORNER",
+                     help=f"the fresh corner and one aged corner (default: {' '.join(report_corners)})")
+    jobs_option(sub)
     sub.set_defaults(run=command_report)
 
     sub = commands.add_parser("aging-report", help="write reports/aging_model.md from the build, with a scan of two "
                                                    "cells' models across their tables")
-    sub.add_argument("--cells", nargs="+", default=None, help="default: the library's cells")
-    sub.add_argument("--scan-cells", nargs="+", default=["sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
-                                                          "sky130_fd_sc_hd__lpflow_inputiso0p_1"], metavar="CELL")
-    sub.add_argument("-j", "--jobs", type=int, default=0, help="ngspice workers (default: the cores available)")
+    cells_option(sub)
+    scan_cells = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_inputiso0p_1"]
+    sub.add_argument("--scan-cells", nargs="+", type=_cell_name, default=scan_cells, metavar="CELL",
+                     help=f"cells whose models are scanned across their tables (default: {' '.join(scan_cells)})")
+    jobs_option(sub)
     sub.set_defaults(run=command_aging_report)
 
     sub = commands.add_parser("trends", help="write reports/trends.md: the BTI model's trends and the corners compared")
-    sub.add_argument("-j", "--jobs", type=int, default=0, help="workers (default: the cores available)")
+    jobs_option(sub, "workers")
     sub.add_argument("--samples", type=int, default=0, help="sampled devices a point (default: 100000)")
     sub.add_argument("--fanout-times", nargs="+", default=None, metavar="TIME",
                      help="stress times of the fanout-of-four delay (default: 1s 1e2s 1e4s 1e5s 1e6s 1e7s 10y)")
@@ -320,13 +389,26 @@ def main(argv: list[str] | None = None) -> int:
     words = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(words)
     args.command_line = " ".join(["thresh-ager", *words])
+    previous = interrupt.install()
     try:
         if "cells" in args and args.cells is None:
             args.cells = build.library_cells()
-        return args.run(args)
+        code = args.run(args)
+    except interrupt.Stopped as stop:
+        return _stopped(stop.number)
+    except KeyboardInterrupt:
+        return _stopped(signal.SIGINT)
     except (ValueError, RuntimeError, FileNotFoundError) as error:
+        # an error that a stop caused is the stop's
+        if interrupt.requested():
+            return _stopped(interrupt.requested())
         print(f"thresh-ager: {error}", file=sys.stderr)
         return 1
+    finally:
+        interrupt.restore(previous)
+    if interrupt.requested():
+        return _stopped(interrupt.requested())
+    return code
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from . import bti, variation
 from .kit import FRESH_CORNER
 from .netlist import Netlist
 
-_AGED = re.compile(r"^(?P<base>[a-z]{2}_\d{3}C_\dv\d{2})_(?P<time>[0-9.e+]+[sy])_in(?P<duty>\d{2,3})_(?P<statistic>summed|stacked|process|mean)$")
+_AGED = re.compile(r"^(?P<base>[a-z]{2}_\d{3}C_\dv\d{2})_(?P<time>[^_\s]+)_in(?P<duty>\d{2,3})_(?P<statistic>summed|stacked|process|mean)$")
 
 
 class CornerError(ValueError):

@@ -15,9 +15,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import (aged, agingmodel, bti, build, cells as cells_module, corners, interpolate, kit as kit_module, latch as
-               latch_module, leftout, logic, netlist as netlist_module, sdf, spef, stress as stress_map, variation,
-               verilog)
+from . import (aged, agingmodel, bti, build, cells as cells_module, corners, files, interpolate, kit as kit_module,
+               latch as latch_module, leftout, logic, netlist as netlist_module, sdf, spef, stress as stress_map,
+               variation, verilog)
 from .celldata import ArcTables, CellData
 from .verilog import TIE_HIGH, TIE_LOW, Design
 
@@ -596,7 +596,7 @@ def write_spef(design: Design, library: dict[str, CellTiming], wires: dict[str, 
     """build/spef/DESIGN.spef of the design's wire capacitance."""
     path = build.build() / "spef" / f"{design.name}.spef"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(spef.write(design, directions(library), wires, command))
+    files.write_text(path, spef.write(design, directions(library), wires, command))
     return path
 
 
@@ -605,7 +605,7 @@ def write_sdf(timing: Timing, library: dict[str, CellTiming], command: str) -> P
     path = build.build() / "sdf" / f"{timing.design.name}_{timing.stress.label}.sdf"
     path.parent.mkdir(parents=True, exist_ok=True)
     delays, checks = sdf_entries(timing, library)
-    path.write_text(sdf.write(timing.design.name, delays, checks, command))
+    files.write_text(path, sdf.write(timing.design.name, delays, checks, command))
     return path
 
 

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import dcalc, liberty, pathgate, pathsim, paths, spef, spice, sta, verilog
+from . import dcalc, files, liberty, pathgate, paths, pathsim, spef, spice, sta, verilog
 from .kit import FRESH_CORNER
 
 DESIGN = "sta/allcells.v"
@@ -107,8 +107,7 @@ def write(command: str, folder: Path) -> Path:
     figures = cost(design, library, ports, gate, folder / "cost")
     checks = latch_checks(design, library, ports)
     record = {"command": command, "gate": pathgate.record(gate), "cost": figures, "latch_checks": checks}
-    (paths.project_root() / "reports" / "dcalc").mkdir(parents=True, exist_ok=True)
-    (paths.project_root() / "reports" / "dcalc" / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
+    files.write_text(paths.project_root() / "reports" / "dcalc" / "figures.json", json.dumps(record, indent=1) + "\n")
 
     latch_rows = "\n".join(f"| {row['kind']} of {row['pin']} | {row['pin_edge']} | {row['fresh_ps']:.2f} | "
                            f"{row['corner_ps']:.2f} | {row['own_ps']:.2f} |" for row in checks)
@@ -162,5 +161,5 @@ The latch u7 sees its own input duties at {GATE_STRESS.label}, so no aged corner
 The calculator timed the design at the ten stress times {', '.join(COST_TIMES)} (statistic {figures['statistic']}) in {figures['calculator_s']} s. One ngspice run of the path above at each of the same ten stresses took {figures['ngspice_s']} s in all, one run after the other in the same process. The calculator is {figures['ratio']} times faster. The calculator's stress map (one operating-point run of each cell) was run before both and is not counted.
 """
     out = paths.project_root() / "reports" / "dcalc.md"
-    out.write_text(text)
+    files.write_text(out, text)
     return out

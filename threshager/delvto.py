@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import build, cells, kit as kit_module, modelheader, netlist, spice
+from . import build, cells, files, kit as kit_module, modelheader, netlist, spice
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 AGREEMENT = 0.02
@@ -176,7 +176,7 @@ def compare(cell: str = CELL, shift_mv: float = 50.0, slew_ns: float = 0.2, load
         aged_cell = f"{cell}_{kind}_gate_sources"
         aged_path = folder / f"{aged_cell}_{shift_mv:g}mV.sp"
         header = f"{cell}, {kind.upper()} devices shifted by {shift_mv:g} mV"
-        aged_path.write_text(netlist.write(replace(fresh, cell=aged_cell), shifts, header))
+        files.write_text(aged_path, netlist.write(replace(fresh, cell=aged_cell), shifts, header))
         stages.append(_stage(kind, aged_cell, aged_path, fresh, output))
         changes = {device.name: delvto_change_v(device.kind, shifts.get(device.name, 0.0)) for device in fresh.devices}
         points.append({"label": kind, "changes": {name: spice.number(value) for name, value in changes.items()}})

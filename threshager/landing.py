@@ -8,7 +8,7 @@ import re
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from . import kit as kit_module, modelheader, netlist, paths, spice
+from . import files, kit as kit_module, modelheader, netlist, paths, spice
 
 CURRENT_PER_SQUARE_A = 100e-9
 DRAIN_V = 0.05
@@ -262,4 +262,4 @@ def result_path(corner: str, cell: str) -> Path:
 
 def write_rows(path: Path, rows: list[Row]) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps([asdict(row) for row in rows], indent=1))
+    files.write_text(path, json.dumps([asdict(row) for row in rows], indent=1))

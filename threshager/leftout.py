@@ -6,6 +6,7 @@ import fnmatch
 import json
 from pathlib import Path
 
+from . import files
 from .celldata import CellData, worst_share, worst_table
 from .paths import build, project_root
 
@@ -59,11 +60,7 @@ def arc_entry(cell: str, arc: str, row: dict) -> dict:
 
 def write(items: list[dict], where: Path | None = None) -> Path:
     where = where or path()
-    where.parent.mkdir(parents=True, exist_ok=True)
-    temporary = where.with_suffix(".tmp")
-    temporary.write_text(json.dumps(items, indent=1))
-    temporary.replace(where)
-    return where
+    return files.write_text(where, json.dumps(items, indent=1))
 
 
 def read(where: Path | None = None) -> list[dict]:

@@ -2,12 +2,18 @@
 
 from __future__ import annotations
 
+import math
+import re
 from pathlib import Path
 
-from .celldata import ArcTables, CellData
+from .celldata import ArcTables, CellData, OutputData, PinData
+from .interpolate import TableError, bilinear
 from .kit import Header
 
 BIAS = {"primary_power": "VPB", "primary_ground": "VNB", "backup_power": None}
+DRIVER_WAVEFORM = "bti_ramp"
+# library prefix, an optional lpflow_ and the drive strength around the footprint's own name
+CELL_NAME = re.compile(r"(?P<library>[a-z0-9_]+?__)(?:lpflow_)?(?P<base>[a-z0-9]+(?:_[a-z0-9]+)*)_(?P<drive>[0-9]+)")
 
 
 class LibertyWriteError(ValueError):
@@ -118,7 +124,7 @@ def write(cells: list[CellData], header: Header, corner: str, command: str) -> s
     out.line(f'index_2 ("{_row(header.waveform_levels)}");')
     out.close()
     out.open('normalized_driver_waveform ("bti_driver_waveform")')
-    out.attribute("driver_waveform_name", "bti_ramp", quoted=True)
+    out.attribute("driver_waveform_name", DRIVER_WAVEFORM, quoted=True)
     out.line(f'index_1 ("{_row(header.waveform_slews)}");')
     out.line(f'index_2 ("{_row(header.waveform_levels)}");')
     out.line("values ( \\")
@@ -152,7 +158,7 @@ def write(cells: list[CellData], header: Header, corner: str, command: str) -> s
         out.close()
 
     for cell in sorted(cells, key=lambda item: item.cell):
-        _cell(out, cell, templates, header)
+        _cell(out, cell, templates)
     out.close()
     return "\n".join(out.lines) + "\n"
 
@@ -197,13 +203,71 @@ def _check_units(header: Header) -> None:
             raise LibertyWriteError(f"the kit header's {name} is {getattr(header, name)}, the writer uses {value}")
 
 
-def _cell(out: Writer, cell: CellData, templates: dict, header: Header) -> None:
+def footprint(cell: str) -> str:
+    """The kit's footprint of a cell: its name without lpflow_ and without the drive strength."""
+    match = CELL_NAME.fullmatch(cell)
+    if match is None:
+        raise LibertyWriteError(f"cell name {cell!r} is not a library prefix, a base name and a drive strength "
+                                f"(as in sky130_fd_sc_hd__lpflow_clkinvkapwr_2), so it has no footprint")
+    return match["library"] + match["base"]
+
+
+def output_max_transition(cell: CellData, pin: OutputData) -> float:
+    """The slowest output edge of every arc ending on the pin, at the arc's greatest input slew and max_capacitance."""
+    load = pin.max_capacitance
+    if not isinstance(load, (int, float)) or not math.isfinite(load) or load <= 0:
+        raise LibertyWriteError(f"{cell.cell} at {cell.corner}: output {pin.pin} has no max_capacitance "
+                                f"(found {load!r})")
+    arcs = [arc for arc in cell.arcs if arc.output == pin.pin]
+    if not arcs:
+        raise LibertyWriteError(f"{cell.cell} at {cell.corner}: no arc ends on output {pin.pin}")
+    worst = None
+    for arc in arcs:
+        if not arc.slews:
+            raise LibertyWriteError(f"{cell.cell} at {cell.corner}: arc {arc.pin} to {arc.output} has no input slews")
+        for name in ("rise_transition", "fall_transition"):
+            if name not in arc.tables:
+                raise LibertyWriteError(f"{cell.cell} at {cell.corner}: arc {arc.pin} to {arc.output} "
+                                        f"has no {name} table")
+            try:
+                value = bilinear(arc.slews, arc.loads, arc.tables[name], arc.slews[-1], load)
+            except TableError as error:
+                raise LibertyWriteError(f"{cell.cell} at {cell.corner}: {name} of {arc.pin} to {arc.output}: "
+                                        f"{error}") from error
+            if worst is None or value > worst:
+                worst = value
+    return worst
+
+
+def input_max_transition(cell: CellData, pin: PinData) -> float:
+    """The greatest slew on the pin that every table with its slew on an axis was characterised at."""
+    axes = [(f"arc {arc.pin} to {arc.output}", arc.slews) for arc in cell.arcs if arc.pin == pin.pin]
+    axes += [(f"hidden power when {row['when']}", row["slews"]) for row in pin.hidden_power]
+    for table in cell.constraints:
+        if table.related_pin == pin.pin:
+            axes.append((f"{table.timing_type} of {table.pin}", table.related_slews))
+        if table.pin == pin.pin and table.constrained_slews:
+            axes.append((f"{table.timing_type} of {table.pin}", table.constrained_slews))
+    if not axes:
+        raise LibertyWriteError(f"{cell.cell} at {cell.corner}: input {pin.pin} has no tables to take its "
+                                f"max_transition from")
+    for label, slews in axes:
+        if not slews:
+            raise LibertyWriteError(f"{cell.cell} at {cell.corner}: {label} has no slews on input {pin.pin}")
+    return min(slews[-1] for _, slews in axes)
+
+
+def _cell(out: Writer, cell: CellData, templates: dict) -> None:
     out.open(f'cell ("{cell.cell}")')
     if cell.model:
         out.line(f"/* Delay and slew tables are the fresh corner's plus the changes of the aging model {cell.model} "
                  f"at this corner's shifts. Pin capacitance and internal power are the fresh corner's; leakage, "
                  f"max_capacitance and constraints are from this corner. */")
     out.attribute("area", _number(cell.area))
+    out.attribute("cell_footprint", footprint(cell.cell), quoted=True)
+    # driver_waveform_name of our ramp (Liberty Reference Manual, normalized_driver_waveform group)
+    out.attribute("driver_waveform_fall", DRIVER_WAVEFORM, quoted=True)
+    out.attribute("driver_waveform_rise", DRIVER_WAVEFORM, quoted=True)
     if cell.is_isolation_cell:
         out.attribute("is_isolation_cell", "true")
     rails = {port: kind for port, kind, _ in cell.supplies}
@@ -245,7 +309,7 @@ def _cell(out: Writer, cell: CellData, templates: dict, header: Header) -> None:
         out.attribute("capacitance", _number((pin.rise_capacitance + pin.fall_capacitance) / 2))
         out.attribute("rise_capacitance", _number(pin.rise_capacitance))
         out.attribute("fall_capacitance", _number(pin.fall_capacitance))
-        out.attribute("max_transition", _number(header.default_max_transition))
+        out.attribute("max_transition", _number(input_max_transition(cell, pin)))
         out.attribute("related_power_pin", pin.rail, quoted=True)
         out.attribute("related_ground_pin", ground[0], quoted=True)
         for row in pin.hidden_power:
@@ -266,6 +330,7 @@ def _cell(out: Writer, cell: CellData, templates: dict, header: Header) -> None:
         function = pin.function if pin.function.isidentifier() else f"({pin.function})"
         out.attribute("function", function, quoted=True)
         out.attribute("max_capacitance", _number(pin.max_capacitance))
+        out.attribute("max_transition", _number(output_max_transition(cell, pin)))
         out.attribute("related_power_pin", pin.rail, quoted=True)
         out.attribute("related_ground_pin", ground[0], quoted=True)
         out.attribute("power_down_function", f"(!{pin.rail}+{ground[0]})", quoted=True)

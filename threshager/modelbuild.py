@@ -8,7 +8,7 @@ from concurrent.futures import Executor, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, cells, kit as kit_module, landing, modelheader, netlist, paths
+from . import build, cells, files, kit as kit_module, landing, modelheader, netlist, paths
 from .agingmodel import (DROP_LEVELS_MV, EDGES, LEVELS_MV, ArcModel, Dropped, Group, Model, ModelError, Term,
                          negligible, subgrid)
 from .celldata import CellData
@@ -139,7 +139,7 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
             shifts = {device.name: level for device in body.devices if device.name in moved}
             path = folder / f"term{index:02d}_{level_tag(level)}.sp"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(netlist.write(body, shifts, f"{cell} with {' and '.join(term.names)} shifted by "
+            files.write_text(path, netlist.write(body, shifts, f"{cell} with {' and '.join(term.names)} shifted by "
                                                         f"{level:g} mV, written by thresh-ager for its aging model"))
             term_paths[(index, level)] = path
             expected[(index, level)] = {device.name: shifts.get(device.name, 0.0) for device in body.devices}

@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import build, cells, kit as kit_module, modelheader, netlist, spice
+from . import build, cells, files, kit as kit_module, modelheader, netlist, spice
 from .delvto import OPTIONS, START_NS, STEP_NS, library_slew
 from .verilog import TIE_HIGH, TIE_LOW, Design
 
@@ -201,7 +201,7 @@ def _aged_subckts(design: Design, library: _Library, shifts_mv: dict[str, dict[s
         path = folder / f"{name}_{labels[instance.name]}.sp"
         text = netlist.write(replace(library.bodies[instance.cell], cell=subckt), shifts_mv[instance.name],
                              f"{instance.cell} of instance {instance.name} in {design.name}, aged")
-        path.write_text(text)
+        files.write_text(path, text)
         found[instance.name] = (subckt, path.resolve())
     return found
 

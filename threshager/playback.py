@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bti, build, cells, kit as kit_module, landing, modelbuild, netlist, paths, refine, stress, variation
+from . import (bti, build, cells, files, kit as kit_module, landing, modelbuild, netlist, paths, refine, stress,
+               variation)
 from .agingmodel import EDGES, Model, ModelError
 from .progress import Progress
 
@@ -204,7 +205,7 @@ def run(cell: str, model: Model, executor: Executor, progress: Progress | None =
             raise PlaybackError(f"{cell} draw {draw.name}: {error}") from error
         drawn[draw.name] = {"draw": asdict(draw), "device_shifts_mv": shifts, "group_shifts_mv": groups}
         netlists[draw.name] = folder / f"{draw.name}.sp"
-        netlists[draw.name].write_text(netlist.write(
+        files.write_text(netlists[draw.name], netlist.write(
             body, shifts, f"{cell} at playback draw {draw.name} ({draw.stress_time}, input duty {draw.input_duty}, "
                           f"seed {draw.seed}), written by thresh-ager"))
     rows_by_draw = landing.landing_many(fresh_path, {name: (path, drawn[name]["device_shifts_mv"])
@@ -255,7 +256,7 @@ def run(cell: str, model: Model, executor: Executor, progress: Progress | None =
     }
     path = result_path(cell)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1))
+    files.write_text(path, json.dumps(result, indent=1))
     return result
 
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import drift, kit as kit_module, kitleakage, landing, leftout
+from . import drift, files, kit as kit_module, kitleakage, landing, leftout
 from .celldata import CellData
 from .paths import build, project_root
 
@@ -168,9 +168,14 @@ def timing_records() -> list[dict]:
     return sorted(records, key=lambda record: -record["workers"])
 
 
+def signoff_report() -> Path:
+    """The last sign-off run's report, which `make signoff` writes."""
+    return build() / "signoff" / "bti" / "report.json"
+
+
 def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> str:
     summary = _read(build() / "cells" / "summary.json")
-    signoff = _read(build() / "signoff" / "bti" / "report.json")
+    signoff = _read(signoff_report())
     if FIGURE not in signoff.get("figures", {}):
         raise ReportError(f"the sign-off report has no figure {FIGURE}")
     median = signoff["figures"][FIGURE]
@@ -285,5 +290,5 @@ def write(cells: list[str], fresh: str, aged: str, workers: int) -> Path:
     aging = drift.table(cells, aged, workers)
     path = project_root() / "reports" / "first_cells.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(first_cells(cells, fresh, aged, aging))
+    files.write_text(path, first_cells(cells, fresh, aged, aging))
     return path

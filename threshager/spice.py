@@ -5,14 +5,14 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
 
-from .paths import project_root
+from . import interrupt, runcache
+from .paths import build, project_root
 
 POINT_MARK = "@@point"
 END_MARK = "@@end"
@@ -154,25 +154,51 @@ def ngspice() -> str:
 
 
 def run_job(job: Job, base: Path) -> Result:
-    """Run one deck in this worker's folder; a failed run raises with its deck and log."""
+    """Run one deck in this worker's folder; a failed run raises with its deck and log.
+
+    A finished run's output is kept under build/cache and used again for a deck whose key matches.
+    """
+    interrupt.check()
     folder = _worker_folder(base)
     deck_path = folder / f"{job.name}.sp"
     log_path = folder / f"{job.name}.log"
     deck_path.write_text(job.deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    completed = subprocess.run(
-        [ngspice(), "-b", deck_path.name],
-        cwd=folder,
-        env=env,
-        stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
-        text=True,
-    )
-    log_path.write_text(completed.stdout)
     where = f"{deck_path} (log {log_path}): "
+    program = ngspice()
+    try:
+        key = runcache.key(job.deck, folder, program)
+    except runcache.CacheError:
+        # ngspice itself names a missing include; such a run is never kept
+        key = None
+
+    if key is not None:
+        try:
+            output = runcache.read(build(), key)
+        except runcache.CacheError:
+            output = None
+            runcache.drop(build(), key)
+            runcache.count("refused")
+        if output is not None:
+            try:
+                points = parse_output(output, job, where)
+            except SpiceError:
+                # a kept output that no longer parses is run again, never used
+                runcache.drop(build(), key)
+                runcache.count("refused")
+            else:
+                log_path.write_text(output)
+                runcache.count("reused")
+                return Result(job, points, deck_path, log_path)
+
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    completed = interrupt.run([program, "-b", deck_path.name], cwd=folder, env=env, merge=True)
+    log_path.write_text(completed.stdout)
     if completed.returncode != 0:
         raise SpiceError(f"{where}ngspice exited with {completed.returncode}")
     points = parse_output(completed.stdout, job, where)
+    runcache.count("simulated")
+    if key is not None:
+        runcache.write(build(), key, job.name, completed.stdout)
     return Result(job, points, deck_path, log_path)
 
 

@@ -14,7 +14,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import bti, delvto, fanout, kit as kit_module, trends, variation  # noqa: E402
+from . import bti, delvto, fanout, files, kit as kit_module, trends, variation  # noqa: E402
 
 FANOUT_TIMES = ("1s", "1e2s", "1e4s", "1e5s", "1e6s", "1e7s", "10y")
 FANOUT_DUTY = "in50"
@@ -78,12 +78,14 @@ def _csv(path: Path, command: str, header: list[str], rows: list[list]) -> None:
     writer.writerow(header)
     for row in rows:
         writer.writerow([f"{value:.6g}" if isinstance(value, float) else value for value in row])
-    path.write_text(buffer.getvalue())
+    files.write_text(path, buffer.getvalue())
 
 
 def _figure(path: Path, command: str, figure) -> None:
     figure.text(0.01, 0.005, f"made by {command}", fontsize=7, color="0.4", ha="left", va="bottom")
-    figure.savefig(path, dpi=110, metadata={"Software": None})
+    image = io.BytesIO()
+    figure.savefig(image, format="png", dpi=110, metadata={"Software": None})
+    files.write_bytes(path, image.getvalue())
     plt.close(figure)
 
 
@@ -474,5 +476,5 @@ def markdown(study: Study) -> str:
 
 def write(study: Study, report_path: Path, folder: Path) -> list[Path]:
     written = write_files(study, folder)
-    report_path.write_text(markdown(study))
+    files.write_text(report_path, markdown(study))
     return [report_path, *written]

@@ -13,7 +13,11 @@ make build
 make test
 ```
 
-`make build` installs the package, extracts the cells with `signoff extract`, characterises the six cells of the library (the list in signoff/bti.limits.toml) at tt_025C_1v80, builds the aging models of the CI sample (clkinvkapwr_2 and inputiso0p_1) from ngspice and reads the other cells' models from models/, plays every model back against direct runs, and writes build/lib/bti_CORNER.lib for the fresh corner and the four aged corners below. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started. `make test` checks that every cell or arc left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS` to limit the number of ngspice processes that run at once (the default is one per core). `make models` builds every cell's model from ngspice and copies them to models/. The run that wrote the committed models took 17 minutes on six cores for 21,928 transients, 8,688 of them for the latch's model.
+`make build` makes the project's own Python environment in .venv and installs the package there, so no other checkout's install is touched. It then extracts the cells with `signoff extract`, characterises the six cells of the library (the list in signoff/bti.limits.toml) at tt_025C_1v80, builds the aging models of the CI sample (clkinvkapwr_2 and inputiso0p_1) from ngspice and reads the other cells' models from models/, plays every model back against direct runs, and writes build/lib/bti_CORNER.lib for the fresh corner and the four aged corners below. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started. `make test` checks that every cell or arc left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS` to limit the number of ngspice processes that run at once (the default is one per core). `make models` builds every cell's aging model from ngspice and copies them to models/. The run that wrote the committed models took 17 minutes on six cores for 21,928 transients, 8,688 of them for the latch's model.
+
+To run `thresh-ager` or `signoff` by hand, put the environment on PATH first with `. .venv/bin/activate`. The environment is made from the first python3 on PATH (3.11 or later), or from `make BASE_PYTHON=...`.
+
+A build can be stopped with Ctrl-C (SIGINT) or SIGTERM. It starts no new run, ends the ngspice processes it started, and exits with 130 or 143 after one line that says what was kept. Every finished ngspice run is kept in build/cache, keyed by a hash of its deck, every file the deck includes (the cell netlist and the kit's model files), ngspice's version and the project's, so a second `make build` simulates only what the first did not finish. A kept result whose key differs is never used, and one that does not parse is simulated again. Every file is written under a temporary name and renamed, so a stopped build leaves no file half-written. `make clean` removes build/ with the kept runs.
 
 ## Tools
 
@@ -26,7 +30,7 @@ make test
 | OpenSTA 3.1.0 (`sta`) | times the test design with each library, SPEF and SDF |
 | signoff | the project's sign-off, and `signoff extract` for the cell netlists |
 
-`signoff run signoff/bti.toml` judges what was built. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not built yet.
+`signoff run signoff/bti.toml` judges what was built. `make signoff` runs it with .venv on PATH, which its fault tests need. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not built yet.
 
 ## Corners
 
@@ -40,7 +44,7 @@ A corner name is the kit's corner followed by the stress: tt_025C_1v80_10y_in50_
 | ..._process | μ_BTI + 3σ_PV |
 | ..._mean | μ_BTI, the drift that a ring on a wafer follows |
 
-The library is built at tt_025C_1v80 and at four aged corners: ten years at input duty 0.5, 0 and 1 with the summed shift (in50_summed, in00_summed, in100_summed) and ten years at input duty 0.5 with the stacked shift (in50_stacked). Stress times are given as seconds or years (`1s`, `1e5s`, `10y`, a year being 3.156×10⁷ s). Other corners are built with `thresh-ager build --corners tt_025C_1v80 NAME ...`.
+The library is built at tt_025C_1v80 and at four aged corners: ten years at input duty 0.5, 0 and 1 with the summed shift (in50_summed, in00_summed, in100_summed) and ten years at input duty 0.5 with the stacked shift (in50_stacked). Stress times are given as seconds or years (`1s`, `1e5s`, `1e-5s`, `10y`, a year being 3.156×10⁷ s). Other corners are built with `thresh-ager build --corners tt_025C_1v80 NAME ...`. Only the kit corner tt_025C_1v80 is characterised, so a name on another process, voltage or temperature corner (ss_100C_1v60_10y_in50_summed, for example) is refused.
 
 ## Aging model
 
@@ -67,6 +71,38 @@ Each instance's input duties follow from the ports' duties through the cell func
 The command prints every arc's delay and the worst path, and writes build/dcalc/DESIGN_STRESS.csv and build/sdf/DESIGN_STRESS.sdf with each instance's IOPATH delays and the latch's SETUP, HOLD and WIDTH checks. A latch's checks come from the aged corner built at exactly its shifts, or else are bisected in ngspice on a netlist of its own shifts and kept under build/dcalc. The SPEF holds lumped capacitance only, on the driver's node with 1 mΩ to each load pin, because OpenSTA drops a net's total capacitance without a *CAP section. A SPEF net with real resistance is refused.
 
 sta/allcells.tcl times the test design in OpenSTA. The tests check that report_dcalc agrees with the calculator within 0.1 ps on every arc and check, fresh and at tt_025C_1v80_10y_in50_summed, that OpenSTA's paths with the SDF read agree within 0.1 ps an arc (also with an SDF whose instances each carry their own shifts), and that the longest path simulated in ngspice as one netlist of the extracted cells agrees within 10%, its change from fresh within 10% plus 0.5 ps. `thresh-ager dcalc-report` writes those figures and the calculator's cost to reports/dcalc.md.
+
+## Using the libraries
+
+Each build/lib/bti_CORNER.lib is plain Liberty, and OpenSTA reads a corner as it reads the kit's own library. Every cell names the library's normalized driver waveform, the ramp of every deck, in driver_waveform_rise and driver_waveform_fall, and carries the kit's cell_footprint (the name without lpflow_ and the drive strength, sky130_fd_sc_hd__clkinvkapwr for clkinvkapwr_2). An input pin's max_transition is the greatest slew its tables were characterised at, and an output pin's is its slowest edge at that slew and at max_capacitance, which at the fresh corner lies within 0.5% of the header's default_max_transition. These lines time the test design at ten years, input duty 0.5 and the summed shift. They follow sta/allcells.tcl, the script the tests run.
+
+```
+read_liberty build/lib/bti_tt_025C_1v80_10y_in50_summed.lib
+read_verilog sta/allcells.v
+link_design allcells
+read_spef build/spef/allcells.spef
+set_input_transition 0.05 [get_ports a]
+set_load -pin_load 0.002 [get_ports y]
+read_sdf build/sdf/allcells_10y_in50_summed.sdf
+report_checks -to [get_ports y] -unconstrained -path_delay max -digits 4
+```
+
+Without `read_sdf`, OpenSTA looks every delay up in the corner's tables. With it, OpenSTA takes the delays that `thresh-ager dcalc --corner tt_025C_1v80_10y_in50_summed` wrote (see Delay calculator above).
+
+For Yosys we map through synth/check_mapped.py. It synthesises synth/design.v (top module iso_clamp, a 4-bit input clamp with a parity bit and latches that hold the data while the block sleeps) onto each library given, with synth/map.tcl, and fails when the mapped design keeps a cell outside the library, when a design latch is left unmapped, or when Yosys or abc reports an error or warning. It prints the mapping route, the cells used and abc's notes on reading the library. tests/test_synth.py runs it on every built library and on the small libraries in tests/cases.
+
+```
+$ python3 synth/check_mapped.py build/lib/bti_tt_025C_1v80.lib
+build/lib/bti_tt_025C_1v80.lib: mapped, 18 cells
+  mapping: abc -liberty (4 function classes)
+  dfflibmap: sky130_fd_sc_hd__lpflow_inputisolatch_1
+      1  sky130_fd_sc_hd__lpflow_clkinvkapwr_2
+      7  sky130_fd_sc_hd__lpflow_inputiso0p_1
+      6  sky130_fd_sc_hd__lpflow_inputiso1n_1
+      4  sky130_fd_sc_hd__lpflow_inputisolatch_1
+```
+
+The script does not always hand the library to `abc -liberty`. abc's Liberty reader (read_lib) groups the combinational cells by function and refuses a library of fewer than three such classes ("Library with only 2 cell classes cannot be used"), so abc has no library to map onto and Yosys stops. The latch is skipped by that reader and does not count. The six cells make four classes (the inverter, the buffer, A & !SLEEP and A | !SLEEP_B), but a library of fewer cells can fall below three. In that case the script has abc map onto plain gates (`abc -g` with the two-input gates the library can build), and techmap then replaces each gate with the library cell of least area that has the same function. Either way dfflibmap maps the design's latches onto inputisolatch_1.
 
 ## Commands
 
