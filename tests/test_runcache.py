@@ -1,5 +1,6 @@
 import json
 import os
+import sys
 import threading
 
 import pytest
@@ -129,7 +130,8 @@ def test_a_stop_ends_a_running_child_and_refuses_the_next(tmp_path):
 
     def sleeper():
         try:
-            interrupt.run(["sh", "-c", f"sleep 20; touch {finished}"])
+            # one process, so that it is our own child and reaped when the run returns
+            interrupt.run([sys.executable, "-c", f"import time; time.sleep(20); open({str(finished)!r}, 'w')"])
         except interrupt.Stopped as stop:
             raised.append(stop.number)
 
@@ -144,7 +146,7 @@ def test_a_stop_ends_a_running_child_and_refuses_the_next(tmp_path):
         assert raised == [2]
         assert interrupt.running() == []
         with pytest.raises(ProcessLookupError):
-            os.killpg(pid, 0)
+            os.kill(pid, 0)
         assert not finished.exists()
         marker = tmp_path / "started"
         with pytest.raises(interrupt.Stopped):
