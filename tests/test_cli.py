@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from threshager import build, cli, report
+from threshager import build, cli, drift, report
 
 ROOT = Path(__file__).resolve().parents[1]
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -32,7 +32,7 @@ def nothing_runs(monkeypatch):
 
     for name in ("extract", "write_corner_netlist", "build_library", "characterise_cells"):
         monkeypatch.setattr(build, name, refuse)
-    monkeypatch.setattr(report, "write", refuse)
+    monkeypatch.setattr(drift, "table", refuse)
 
 
 def refused(arguments, capsys):

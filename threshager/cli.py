@@ -11,8 +11,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import (agingmodel, agingreport, bti, build, dcalc, files, interrupt, kit as kit_module, leftout, liberty,
-               modelbuild, paths, report, runcache, spice)
+from . import (agingmodel, agingreport, bti, build, corners, dcalc, files, interrupt, kit as kit_module, leftout,
+               liberty, modelbuild, paths, report, runcache, spice)
 from .celldata import CellData
 from .progress import Progress
 
@@ -160,8 +160,6 @@ def _cell_name(text: str) -> str:
 
 
 def _corner_name(text: str) -> str:
-    from . import corners
-
     try:
         corners.parse(text)
     except corners.CornerError as error:
@@ -197,19 +195,11 @@ def command_left_out(args: argparse.Namespace) -> int:
     return 1 if missing else 0
 
 
-def _check_signoff_report() -> None:
-    path = report.signoff_report()
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} not found; run make signoff first, which builds the libraries if needed "
-                                "and runs signoff run signoff/bti.toml on them")
-
-
 def command_report(args: argparse.Namespace) -> int:
     fresh = [corner for corner in args.corners if corner == kit_module.FRESH_CORNER]
     aged = [corner for corner in args.corners if corner != kit_module.FRESH_CORNER]
     if len(fresh) != 1 or len(aged) != 1:
         raise ValueError("the report compares one fresh and one aged corner")
-    _check_signoff_report()
     print(f"wrote {report.write(args.cells, fresh[0], aged[0], args.jobs or spice.default_workers())}")
     return 0
 

@@ -595,7 +595,6 @@ SDF_EDGES = {"rise": "posedge", "fall": "negedge"}
 def write_spef(design: Design, library: dict[str, CellTiming], wires: dict[str, float], command: str) -> Path:
     """build/spef/DESIGN.spef of the design's wire capacitance."""
     path = build.build() / "spef" / f"{design.name}.spef"
-    path.parent.mkdir(parents=True, exist_ok=True)
     files.write_text(path, spef.write(design, directions(library), wires, command))
     return path
 
@@ -603,7 +602,6 @@ def write_spef(design: Design, library: dict[str, CellTiming], wires: dict[str, 
 def write_sdf(timing: Timing, library: dict[str, CellTiming], command: str) -> Path:
     """build/sdf/DESIGN_STRESS.sdf of a timing."""
     path = build.build() / "sdf" / f"{timing.design.name}_{timing.stress.label}.sdf"
-    path.parent.mkdir(parents=True, exist_ok=True)
     delays, checks = sdf_entries(timing, library)
     files.write_text(path, sdf.write(timing.design.name, delays, checks, command))
     return path

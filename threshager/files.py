@@ -7,7 +7,7 @@ import threading
 from pathlib import Path
 
 
-def temporary_name(path: Path) -> Path:
+def _temporary(path: Path) -> Path:
     return path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.part")
 
 
@@ -15,7 +15,7 @@ def write_bytes(path: Path, data: bytes) -> Path:
     """A reader, or a build stopped halfway, sees the old file or the new one, never part of one."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = temporary_name(path)
+    temporary = _temporary(path)
     try:
         temporary.write_bytes(data)
         temporary.replace(path)

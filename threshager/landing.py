@@ -261,5 +261,4 @@ def result_path(corner: str, cell: str) -> Path:
 
 
 def write_rows(path: Path, rows: list[Row]) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
     files.write_text(path, json.dumps([asdict(row) for row in rows], indent=1))

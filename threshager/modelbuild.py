@@ -138,7 +138,6 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
         for level in LEVELS_MV:
             shifts = {device.name: level for device in body.devices if device.name in moved}
             path = folder / f"term{index:02d}_{level_tag(level)}.sp"
-            path.parent.mkdir(parents=True, exist_ok=True)
             files.write_text(path, netlist.write(body, shifts, f"{cell} with {' and '.join(term.names)} shifted by "
                                                         f"{level:g} mV, written by thresh-ager for its aging model"))
             term_paths[(index, level)] = path

@@ -4,11 +4,10 @@ from __future__ import annotations
 
 import os
 import re
-import tempfile
 import threading
 from pathlib import Path
 
-from . import paths
+from . import files, paths
 from .kit import Kit
 
 _LIB = re.compile(r"^\.lib\s+(\S+)$", re.IGNORECASE)
@@ -86,15 +85,4 @@ def header(kit: Kit, section: str = "tt") -> Path:
     with _write_lock:
         if path.is_file() and path.read_text() == text:
             return path
-        path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-        try:
-            with os.fdopen(handle, "w") as out:
-                out.write(text)
-            # mkstemp makes the file private, and other users' runs read it
-            os.chmod(temporary, 0o644)
-            os.replace(temporary, path)
-        except BaseException:
-            os.unlink(temporary)
-            raise
-    return path
+        return files.write_text(path, text)

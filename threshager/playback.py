@@ -255,7 +255,6 @@ def run(cell: str, model: Model, executor: Executor, progress: Progress | None =
         "transients": sum(setup.transients for setup in every.values()),
     }
     path = result_path(cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
     files.write_text(path, json.dumps(result, indent=1))
     return result
 

@@ -287,8 +287,10 @@ def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> s
 
 
 def write(cells: list[str], fresh: str, aged: str, workers: int) -> Path:
+    if not signoff_report().is_file():
+        raise ReportError(f"{signoff_report()} not found; run make signoff first, which builds the libraries if "
+                          "needed and runs signoff run signoff/bti.toml on them")
     aging = drift.table(cells, aged, workers)
     path = project_root() / "reports" / "first_cells.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
     files.write_text(path, first_cells(cells, fresh, aged, aging))
     return path
