@@ -39,13 +39,14 @@ def find(name: str = "sky130") -> Kit:
         raise KitError(f"kit {name!r} is not on this machine (known: {', '.join(sorted(KITS))})")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise KitError("PDK_ROOT is not set")
+        raise KitError(f"PDK_ROOT is not set; it must name the folder that holds {KITS[name]}")
     root = Path(pdk_root) / KITS[name]
     if not root.is_dir():
         raise KitError(f"kit {name!r} not found at {root}")
     kit = Kit(name, root)
-    if not kit.models.is_file():
-        raise KitError(f"device models {kit.models} not found")
+    for what, path in (("device models", kit.models), ("Liberty", kit.liberty()), ("LEF", kit.lef(""))):
+        if not path.is_file():
+            raise KitError(f"{what} {path} not found")
     return kit
 
 

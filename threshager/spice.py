@@ -202,10 +202,21 @@ def run_job(job: Job, base: Path) -> Result:
     return Result(job, points, deck_path, log_path)
 
 
-def default_workers() -> int:
+def worker_count(jobs: str | None = None) -> int:
+    """Workers from -j, else from THRESHAGER_WORKERS, else one per core; either route refuses the same values."""
+    if jobs is not None:
+        return _count(f"-j {jobs}", jobs)
     value = os.environ.get("THRESHAGER_WORKERS")
     if value:
-        if not value.isdigit() or int(value) < 1:
-            raise ValueError(f"THRESHAGER_WORKERS={value!r} is not a positive count")
-        return int(value)
+        return _count(f"THRESHAGER_WORKERS={value}", value)
     return max(1, len(os.sched_getaffinity(0)))
+
+
+def _count(given: str, value: str) -> int:
+    if not (value.isascii() and value.isdigit()) or int(value) < 1:
+        raise ValueError(f"{given}: the number of workers must be a whole number of 1 or more")
+    return int(value)
+
+
+def default_workers() -> int:
+    return worker_count()
