@@ -1,4 +1,4 @@
-"""Runs done out of runs started, per cell and corner, one line on stderr per finished stage."""
+"""Runs done out of runs started so far, per cell and corner, one line on stderr per finished stage."""
 
 from __future__ import annotations
 
@@ -26,8 +26,10 @@ class Progress:
             done = sum(item[0] for item in self.counts.values())
             total = sum(item[1] for item in self.counts.values())
             name = cell.removeprefix("sky130_fd_sc_hd__")
+            # Grid refinement and grown windows start runs as the build goes, so the line gives the runs started
+            # so far and never a total for the build.
             self.stream.write(
-                f"[{time.monotonic() - self.started:.0f} s] {name} {corner}: {stage} done, "
-                f"{counts[0]}/{counts[1]} runs; all cells {done}/{total}\n"
+                f"[{time.monotonic() - self.started:.0f} s] {name} {corner}: {stage} done; "
+                f"{counts[0]} of the {counts[1]} runs started so far are done, all cells {done} of {total}\n"
             )
             self.stream.flush()
