@@ -1,16 +1,25 @@
+import json
+import os
 import shutil
+import stat
 from pathlib import Path
 
 import pytest
 
-from threshager import build, cli, drift, report
+from madeup import made_up_model
+from threshager import (aged, agingmodel, agingreport, build, characterise, cli, drift, lef, liberty, modelbuild,
+                        playback, report)
+from threshager.celldata import CellData
 
 ROOT = Path(__file__).resolve().parents[1]
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 BUFFER = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"
+ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 FRESH = "tt_025C_1v80"
+AGED = "tt_025C_1v80_10y_in50_summed"
 CELL_COMMANDS = ["build", "characterise", "model", "netlists", "liberty", "report", "aging-report"]
 JOBS_COMMANDS = ["build", "characterise", "model", "report", "aging-report", "trends", "dcalc"]
+WORKERS_FAULT = "the number of workers must be a whole number of 1 or more"
 
 
 @pytest.fixture
@@ -42,6 +51,19 @@ def refused(arguments, capsys):
     return capsys.readouterr().err
 
 
+def listing(folder):
+    """Every file under the folder with its bytes."""
+    return {path: path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def failed(arguments, capsys):
+    """The one error line of a command refused after its arguments were read."""
+    assert cli.main(arguments) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("thresh-ager: ")
+    return lines[0].removeprefix("thresh-ager: ")
+
+
 # unknown cells
 
 @pytest.mark.parametrize("command", CELL_COMMANDS)
@@ -49,7 +71,9 @@ def test_unknown_cell_lists_the_library(command, checkout, nothing_runs, capsys)
     message = refused([command, "--cells", INVERTER, "foo"], capsys)
 
     assert "argument --cells: unknown cell 'foo'" in message
-    assert all(cell in message for cell in build.library_cells())
+    for cell in build.library_cells():
+        short = cell.removeprefix("sky130_fd_sc_hd__")
+        assert f"{cell} ({short} or {short.removeprefix('lpflow_')})" in message
     assert not (checkout / "build").exists()
 
 
@@ -61,9 +85,40 @@ def test_unknown_model_or_scan_cell_is_refused(arguments, checkout, nothing_runs
     assert "unknown cell 'foo'" in refused(arguments, capsys)
 
 
-@pytest.mark.parametrize("name", [INVERTER + "x", INVERTER[:-1], INVERTER.upper()])
+@pytest.mark.parametrize("name", [INVERTER + "x", INVERTER[:-1], INVERTER.upper(), "clkinvkapwr", "clkinvkapwr_2x",
+                                  "lpflow_clkinvkapwr", "sky130_fd_sc_hd__clkinvkapwr_2", "CLKINVKAPWR_2"])
 def test_near_cell_names_are_refused(name, checkout, nothing_runs, capsys):
     assert f"unknown cell {name!r}" in refused(["netlists", "--cells", name], capsys)
+
+
+def test_short_names_become_the_full_name(checkout, monkeypatch):
+    written = []
+    monkeypatch.setattr(build, "extract", lambda cells: written.append(("extract", tuple(cells))))
+    monkeypatch.setattr(build, "write_corner_netlist", lambda cell, corner: written.append((cell, corner)) or cell)
+
+    # a cell named twice is written once
+    arguments = ["netlists", "--cells", "clkinvkapwr_2", "lpflow_clkbufkapwr_8", ISOLATION, INVERTER, "--corners", FRESH]
+    assert cli.main(arguments) == 0
+    assert written == [("extract", (INVERTER, BUFFER, ISOLATION)), (INVERTER, FRESH), (BUFFER, FRESH),
+                       (ISOLATION, FRESH)]
+
+
+def test_short_model_cells_become_the_full_name(checkout, monkeypatch):
+    called = []
+    monkeypatch.setattr(build, "build_library", lambda cells, aged, model_cells, *rest: called.append(model_cells) or [])
+    monkeypatch.setattr(cli, "_library", lambda *arguments: None)
+
+    assert cli.main(["build", "--cells", "clkinvkapwr_2", "inputiso0p_1", "--model-cells", "lpflow_inputiso0p_1",
+                     "--corners", FRESH, "-j", "1"]) == 0
+    assert called == [[ISOLATION]]
+
+
+def test_short_scan_cells_become_the_full_name(checkout, monkeypatch):
+    called = []
+    monkeypatch.setattr(agingreport, "write", lambda cells, scan, workers, command: called.append((cells, scan)) or "x")
+
+    assert cli.main(["aging-report", "--cells", "inputiso0p_1", "--scan-cells", "clkinvkapwr_2", "-j", "1"]) == 0
+    assert called == [([ISOLATION], [INVERTER])]
 
 
 def test_known_cells_reach_the_command(checkout, monkeypatch):
@@ -109,46 +164,300 @@ def test_negative_exponent_corner_is_taken(checkout, monkeypatch):
 
 # liberty before a build
 
+def made_up_data(cell, corner):
+    return CellData(cell, corner, "", 1.0, [0.1], [0.001], [], [], [], [], [], {"cell_rise": 0.1}, 0, 0, 0.0)
+
+
+def write_cell_data(checkout, cells, corners, folder="cells"):
+    for corner in corners:
+        for cell in cells:
+            path = checkout / "build" / folder / corner / f"{cell}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(made_up_data(cell, corner).to_json())
+
+
+def library_cells_in(path):
+    return [line.removeprefix("cell (").removesuffix(")") for line in path.read_text().splitlines()]
+
+
+@pytest.fixture
+def whole_library(checkout, monkeypatch):
+    """Made-up files of a build of the whole library at two corners, and a Liberty writer that lists the cells."""
+    cells = build.library_cells()
+    write_cell_data(checkout, cells, [FRESH, AGED])
+    for corner in (FRESH, AGED):
+        path = checkout / "build" / "lib" / f"bti_{corner}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("".join(f"cell ({cell})\n" for cell in cells))
+    (checkout / "build" / "left_out.json").write_text("[]")
+    (checkout / "build" / "cells" / "summary.json").write_text(json.dumps({"model_cells": cells}))
+    (checkout / "build" / "aging").mkdir()
+    (checkout / "build" / "aging" / f"{INVERTER}.json").write_text("{}")
+    monkeypatch.setattr(liberty, "write", lambda data, header, corner, command:
+                        "".join(f"cell ({item.cell})\n" for item in data))
+    return listing(checkout / "build")
+
+
 def test_liberty_before_a_build_names_the_build(checkout, capsys):
-    assert cli.main(["liberty", "--cells", INVERTER, "--corners", FRESH]) == 1
+    assert cli.main(["liberty", "--corners", FRESH]) == 1
 
     message = capsys.readouterr().err
-    assert f"build/cells/{FRESH}/{INVERTER}.json not found;" in message
-    assert "run thresh-ager build (or make build) first" in message
+    assert f"build/cells/{FRESH}/{build.library_cells()[0]}.json not found and 5 more cell files;" in message
+    assert "run thresh-ager build (or make build) first, which characterises the cells into build/cells" in message
     assert "Errno" not in message
     assert not (checkout / "build" / "lib").exists()
 
 
-def copy_cell_data(checkout, cell):
-    path = checkout / "build" / "cells" / FRESH / f"{cell}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(ROOT / "build" / "cells" / FRESH / f"{cell}.json", path)
+def test_model_before_a_build_names_the_build(checkout, nothing_runs, monkeypatch, capsys):
+    monkeypatch.setattr(modelbuild, "characterise", lambda *rest: pytest.fail("a model was built without fresh data"))
+
+    message = failed(["model", "--cells", INVERTER, "-j", "1"], capsys)
+
+    assert message.endswith(f"build/cells/{FRESH}/{INVERTER}.json not found; run thresh-ager build (or make build) "
+                            "first, which characterises the cells into build/cells")
+    assert not (checkout / "build").exists()
+
+
+def test_liberty_of_fewer_cells_names_the_partial_build(checkout, whole_library, capsys):
+    assert cli.main(["liberty", "--cells", INVERTER, "--corners", FRESH]) == 1
+
+    message = capsys.readouterr().err
+    assert f"build/partial/cells/{FRESH}/{INVERTER}.json not found;" in message
+    assert f"run thresh-ager build --cells {INVERTER} first, which characterises the cells into build/partial/cells" \
+        in message
+    assert listing(checkout / "build") == whole_library
 
 
 def test_liberty_names_the_one_missing_cell(checkout, capsys):
-    copy_cell_data(checkout, INVERTER)
+    write_cell_data(checkout, [INVERTER], [FRESH], "partial/cells")
 
     assert cli.main(["liberty", "--cells", INVERTER, BUFFER, "--corners", FRESH]) == 1
 
     message = capsys.readouterr().err
-    assert f"{FRESH}/{BUFFER}.json not found;" in message and "more cell files" not in message
+    assert f"partial/cells/{FRESH}/{BUFFER}.json not found;" in message and "more cell files" not in message
 
 
 def test_liberty_counts_the_other_missing_files(checkout, capsys):
-    aged = "tt_025C_1v80_10y_in50_summed"
-
-    assert cli.main(["liberty", "--cells", INVERTER, BUFFER, "--corners", FRESH, aged]) == 1
+    assert cli.main(["liberty", "--cells", INVERTER, BUFFER, "--corners", FRESH, AGED]) == 1
 
     assert f"{FRESH}/{INVERTER}.json not found and 3 more cell files;" in capsys.readouterr().err
 
 
-def test_liberty_after_a_build_writes(checkout, monkeypatch):
-    copy_cell_data(checkout, INVERTER)
-    written = []
-    monkeypatch.setattr(cli, "_library", lambda corner, cells, command: written.append((corner, len(cells))))
+def test_liberty_of_the_whole_list_writes_build_lib(checkout, whole_library, capsys):
+    assert cli.main(["liberty", "--corners", FRESH]) == 0
 
-    assert cli.main(["liberty", "--cells", INVERTER, "--corners", FRESH]) == 0
-    assert written == [(FRESH, 1)]
+    assert library_cells_in(checkout / "build" / "lib" / f"bti_{FRESH}.lib") == build.library_cells()
+    assert not (checkout / "build" / "partial").exists()
+    assert "partial" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("count", [1, 5])
+def test_liberty_of_fewer_cells_leaves_the_whole_library(count, checkout, whole_library, capsys):
+    cells = build.library_cells()[:count]
+    write_cell_data(checkout, cells, [FRESH], "partial/cells")
+    before = listing(checkout / "build")
+
+    assert cli.main(["liberty", "--cells", *cells, "--corners", FRESH]) == 0
+
+    after = listing(checkout / "build")
+    assert {path: after[path] for path in before} == before
+    assert library_cells_in(checkout / "build" / "partial" / "lib" / f"bti_{FRESH}.lib") == cells
+    assert set(after) - set(before) == {checkout / "build" / "partial" / "lib" / f"bti_{FRESH}.lib"}
+    out = capsys.readouterr().out
+    assert f"Liberty of {count} of the library's 6 cells goes from build/partial/cells to build/partial/lib, " \
+           "and build/lib is left as it is" in out
+
+
+# a build of fewer cells
+
+@pytest.fixture
+def made_up_build(monkeypatch):
+    """build_cell on made-up data: every step that would run ngspice or signoff gives made-up results."""
+    monkeypatch.setattr(build, "extract", lambda cells: None)
+    monkeypatch.setattr(build, "write_corner_netlist", lambda cell, corner: None)
+    monkeypatch.setattr(build, "check_landing", lambda cell, corner: [])
+    monkeypatch.setattr(build, "setup_for", lambda cell, *rest: cell)
+    monkeypatch.setattr(characterise, "characterise", lambda cell, area: made_up_data(cell, FRESH))
+    monkeypatch.setattr(lef, "area", lambda kit, cell: 1.0)
+    monkeypatch.setattr(modelbuild, "characterise", lambda *rest: made_up_model())
+    monkeypatch.setattr(agingmodel, "read", lambda path, cell: made_up_model())
+    monkeypatch.setattr(agingmodel, "check_fresh", lambda *rest: None)
+    monkeypatch.setattr(playback, "run", lambda *rest: {"missed": {}, "runs": 0, "transients": 0})
+    monkeypatch.setattr(aged, "corner_data", lambda cell, corner, *rest: made_up_data(cell, corner))
+
+
+@pytest.mark.parametrize("names", [["clkinvkapwr_2"], build.library_cells()[:5]])
+def test_build_of_fewer_cells_leaves_the_whole_library(names, checkout, whole_library, made_up_build, capsys):
+    cells = [build.full_cell_name(name) for name in names]
+
+    assert cli.main(["build", "--cells", *names, "--corners", FRESH, AGED, "-j", "1"]) == 0
+
+    after = listing(checkout / "build")
+    assert {path: after[path] for path in whole_library} == whole_library
+    partial = checkout / "build" / "partial"
+    expected = {partial / "left_out.json", partial / "cells" / "summary.json"}
+    for corner in (FRESH, AGED):
+        expected |= {partial / "lib" / f"bti_{corner}.lib"}
+        expected |= {partial / "cells" / corner / f"{cell}.json" for cell in cells}
+        assert library_cells_in(partial / "lib" / f"bti_{corner}.lib") == cells
+    expected |= {partial / "aging" / f"{cell}.json" for cell in cells}
+    assert set(after) - set(whole_library) == expected
+    assert json.loads((partial / "cells" / "summary.json").read_text())["cells"] == cells
+    out = capsys.readouterr().out
+    assert f"building {len(cells)} of the library's 6 cells: the cell data, models, left-out list, summary and " \
+           "libraries go to build/partial" in out
+    assert f"wrote {partial / 'lib' / f'bti_{FRESH}.lib'}" in out
+
+
+def test_build_of_the_whole_list_writes_build_lib(checkout, whole_library, made_up_build, capsys):
+    assert cli.main(["build", "--model-cells", "--corners", FRESH, AGED, "-j", "1"]) == 0
+
+    for corner in (FRESH, AGED):
+        assert library_cells_in(checkout / "build" / "lib" / f"bti_{corner}.lib") == build.library_cells()
+    assert not (checkout / "build" / "partial").exists()
+    assert "partial" not in capsys.readouterr().out
+
+
+# workers, kit and tools
+
+def jobs_arguments(command):
+    extra = {"dcalc": ["design.v", "--ports", "ports.toml", "--spef", "design.spef"]}
+    return [command, *extra.get(command, [])]
+
+
+def one_worker(command):
+    return [command, "-j", "1"] if command in JOBS_COMMANDS else [command]
+
+
+@pytest.fixture
+def characterised(monkeypatch):
+    """The workers that reach characterise_cells, which stands in for the runs."""
+    workers = []
+    monkeypatch.setattr(build, "characterise_cells", lambda cells, corners, count, *rest: workers.append(count) or [])
+    return workers
+
+
+@pytest.mark.parametrize("jobs, environment", [(["-j", "1"], None), (["-j", "1"], "0"), ([], "1")])
+def test_one_worker_is_taken_by_either_route(jobs, environment, checkout, characterised, monkeypatch):
+    monkeypatch.delenv("THRESHAGER_WORKERS", raising=False)
+    if environment is not None:
+        monkeypatch.setenv("THRESHAGER_WORKERS", environment)
+
+    assert cli.main(["characterise", "--cells", INVERTER, "--corners", FRESH, *jobs]) == 0
+    assert characterised == [1]
+
+
+@pytest.mark.parametrize("command", JOBS_COMMANDS)
+@pytest.mark.parametrize("value", ["0", "-1", "two", "1.5", ""])
+def test_no_workers_is_refused_before_anything_runs(command, value, checkout, nothing_runs, monkeypatch, capsys):
+    monkeypatch.delenv("THRESHAGER_WORKERS", raising=False)
+    before = listing(checkout)
+
+    assert failed([*jobs_arguments(command), "-j", value], capsys) == f"-j {value}: {WORKERS_FAULT}"
+    assert listing(checkout) == before
+
+
+@pytest.mark.parametrize("command", JOBS_COMMANDS)
+@pytest.mark.parametrize("value", ["0", "-1", "two"])
+def test_no_workers_from_the_environment_is_refused_alike(command, value, checkout, nothing_runs, monkeypatch, capsys):
+    monkeypatch.setenv("THRESHAGER_WORKERS", value)
+    before = listing(checkout)
+
+    assert failed(jobs_arguments(command), capsys) == f"THRESHAGER_WORKERS={value}: {WORKERS_FAULT}"
+    assert listing(checkout) == before
+
+
+def fake_tool(folder, name, record):
+    """An executable that notes its arguments in record and does nothing else."""
+    folder.mkdir(exist_ok=True)
+    path = folder / name
+    path.write_text(f"#!/bin/sh\necho \"$@\" >> {record}\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+
+
+@pytest.fixture
+def fake_signoff(tmp_path, monkeypatch):
+    """signoff on PATH is a stand-in that notes each call outside build/, so a call would be seen."""
+    record = tmp_path / "signoff_calls"
+    fake_tool(tmp_path / "bin", "signoff", record)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    return record
+
+
+def test_fake_signoff_is_seen_when_the_kit_is_found(checkout, fake_signoff, capsys):
+    message = failed(["netlists", "--cells", INVERTER, "--corners", FRESH], capsys)
+
+    assert f"signoff extract wrote no {build.extracted_path(INVERTER)}" in message
+    assert fake_signoff.read_text() == f"extract {build.SIGNOFF_CONFIG} {INVERTER}\n"
+
+
+@pytest.mark.parametrize("command", ["build", "characterise", "netlists", "report", "trends"])
+@pytest.mark.parametrize("pdk_root, problem", [
+    (None, "PDK_ROOT is not set; it must name the folder that holds sky130A"),
+    ("nokit", "kit 'sky130' not found at "),
+])
+def test_missing_kit_is_refused_before_signoff_extract(command, pdk_root, problem, checkout, fake_signoff,
+                                                       monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    if pdk_root is not None:
+        monkeypatch.setenv("PDK_ROOT", str(checkout / pdk_root))
+    before = listing(checkout)
+
+    assert failed(one_worker(command), capsys).startswith(problem)
+    assert not fake_signoff.exists()
+    assert listing(checkout) == before
+
+
+@pytest.mark.parametrize("missing", ["libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+                                     "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+                                     "libs.tech/combined/sky130.lib.spice"])
+def test_kit_without_one_of_its_files_is_refused(missing, checkout, fake_signoff, monkeypatch, capsys):
+    kit_copy = checkout / "pdk" / "sky130A"
+    for name in ["libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+                 "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef", "libs.tech/combined/sky130.lib.spice"]:
+        if name != missing:
+            (kit_copy / name).parent.mkdir(parents=True, exist_ok=True)
+            (kit_copy / name).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(checkout / "pdk"))
+
+    assert failed(["build", "--cells", INVERTER, "-j", "1"], capsys).endswith(f"{kit_copy / missing} not found")
+    assert not fake_signoff.exists()
+    assert not (checkout / "build").exists()
+
+
+@pytest.fixture
+def bare_path(tmp_path, monkeypatch):
+    """A PATH of one folder, holding only the tools a test puts there."""
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    return tmp_path / "bin"
+
+
+@pytest.mark.parametrize("command", ["build", "characterise", "model", "netlists", "report", "aging-report", "trends"])
+def test_missing_ngspice_is_refused_before_anything_runs(command, checkout, nothing_runs, bare_path, capsys):
+    fake_tool(bare_path, "signoff", checkout / "signoff_calls")
+
+    assert failed(one_worker(command), capsys) == "ngspice is not on PATH (ngspice runs every simulation)"
+    assert not (checkout / "build").exists() and not (checkout / "signoff_calls").exists()
+
+
+def test_missing_signoff_is_refused_when_a_cell_needs_extraction(checkout, nothing_runs, bare_path, capsys):
+    fake_tool(bare_path, "ngspice", checkout / "ngspice_calls")
+
+    message = failed(["build", "--cells", INVERTER, "-j", "1"], capsys)
+
+    assert message == "signoff is not on PATH (signoff extract extracts the cells into build/extracted)"
+    assert not (checkout / "build").exists()
+
+
+def test_signoff_is_not_needed_once_the_cells_are_extracted(checkout, bare_path, monkeypatch):
+    fake_tool(bare_path, "ngspice", checkout / "ngspice_calls")
+    build.extracted_path(INVERTER).parent.mkdir(parents=True)
+    build.extracted_path(INVERTER).write_text("")
+    written = []
+    monkeypatch.setattr(build, "write_corner_netlist", lambda cell, corner: written.append(cell) or cell)
+
+    assert cli.main(["netlists", "--cells", INVERTER, "--corners", FRESH]) == 0
+    assert written == [INVERTER]
 
 
 # report before sign-off

@@ -18,6 +18,8 @@ from .paths import build, project_root
 
 SIGNOFF_CONFIG = "signoff/bti.toml"
 SIGNOFF_LIMITS = "signoff/bti.limits.toml"
+KIT_PREFIX = "sky130_fd_sc_hd__"
+PARTIAL = "partial"
 
 
 class BuildError(RuntimeError):
@@ -34,6 +36,33 @@ def library_cells() -> list[str]:
     if not cells_listed or not all(isinstance(name, str) for name in cells_listed):
         raise BuildError(f"{path}: [library] cells is not a list of cell names")
     return list(cells_listed)
+
+
+def cell_names() -> dict[str, str]:
+    """Every name a library cell goes by, the kit's full name and the two short ones, to the full name."""
+    names = {}
+    for cell in library_cells():
+        for name in (cell, cell.removeprefix(KIT_PREFIX), cell.removeprefix(KIT_PREFIX + "lpflow_")):
+            names.setdefault(name, cell)
+    return names
+
+
+def full_cell_name(text: str) -> str:
+    names = cell_names()
+    if text not in names:
+        known = [f"{cell} ({' or '.join(name for name, full in names.items() if full == cell and name != cell)})"
+                 for cell in library_cells()]
+        raise BuildError(f"unknown cell {text!r}; the library's cells (signoff/bti.limits.toml) are {', '.join(known)}")
+    return names[text]
+
+
+def output_folder(cell_names: list[str]) -> str:
+    """The folder under build/ of a command's cell data, models, left-out list and libraries.
+
+    A command of fewer cells than the library's list works in build/partial, so it never replaces the whole
+    library's files, which make build, the tests and the sign-off read.
+    """
+    return "" if set(cell_names) >= set(library_cells()) else PARTIAL
 
 
 def extracted_path(cell: str) -> Path:
@@ -119,6 +148,10 @@ def cell_data_path(corner: str, cell: str, folder: str = "cells") -> Path:
     return build() / folder / corner / f"{cell}.json"
 
 
+def cells_folder(output: str) -> str:
+    return str(Path(output, "cells"))
+
+
 def check_landing(cell: str, corner_name: str) -> list[landing.Row]:
     """Landing rows of a written aged netlist, kept in build/landing; fails above 1 mV."""
     rows = landing.landing(
@@ -195,8 +228,8 @@ def committed_model_path(cell: str) -> Path:
     return project_root() / "models" / f"{cell}.json"
 
 
-def built_model_path(cell: str) -> Path:
-    return build() / "aging" / f"{cell}.json"
+def built_model_path(cell: str, output: str = "") -> Path:
+    return build() / output / "aging" / f"{cell}.json"
 
 
 @dataclass
@@ -209,15 +242,15 @@ class CellBuild:
 
 
 def build_cell(cell: str, aged_corners: list[str], model_from_ngspice: bool, executor, command: str,
-               progress: Progress | None = None) -> CellBuild:
+               progress: Progress | None = None, output: str = "") -> CellBuild:
     """Fresh characterisation, the model (built, or read from models/ and checked), playback and aged corners."""
     extract([cell])
     write_corner_netlist(cell, kit_module.FRESH_CORNER)
-    fresh = characterise_one(cell, kit_module.FRESH_CORNER, executor, progress)
+    fresh = characterise_one(cell, kit_module.FRESH_CORNER, executor, progress, cells_folder(output))
     # the model as its file holds it, to four digits, serves playback and every aged corner
     if model_from_ngspice:
         path = agingmodel.write(modelbuild.characterise(cell, fresh, executor, command, progress),
-                                built_model_path(cell))
+                                built_model_path(cell, output))
     else:
         path = committed_model_path(cell)
     model = agingmodel.read(path, cell)
@@ -230,7 +263,7 @@ def build_cell(cell: str, aged_corners: list[str], model_from_ngspice: bool, exe
         check_landing(cell, name)
         data = aged.corner_data(cell, name, fresh, model, str(path.relative_to(project_root())), left_out,
                                 executor, progress)
-        files.write_text(cell_data_path(name, cell), data.to_json())
+        files.write_text(cell_data_path(name, cell, cells_folder(output)), data.to_json())
         return data
 
     with ThreadPoolExecutor(max_workers=max(1, len(aged_corners))) as drivers:
@@ -239,7 +272,7 @@ def build_cell(cell: str, aged_corners: list[str], model_from_ngspice: bool, exe
 
 
 def build_library(cell_names: list[str], aged_corners: list[str], model_cells: list[str], workers: int,
-                  command: str, progress: Progress | None = None) -> list[CellBuild]:
+                  command: str, progress: Progress | None = None, output: str = "") -> list[CellBuild]:
     for name in aged_corners:
         if not corners.parse(name).aged:
             raise BuildError(f"{name} is not an aged corner")
@@ -248,6 +281,7 @@ def build_library(cell_names: list[str], aged_corners: list[str], model_cells: l
         raise BuildError(f"models asked for cells {unknown}, which are not being built")
     with ThreadPoolExecutor(max_workers=workers) as ngspice_pool, \
             ThreadPoolExecutor(max_workers=len(cell_names)) as drivers:
-        futures = [drivers.submit(build_cell, cell, aged_corners, cell in model_cells, ngspice_pool, command, progress)
+        futures = [drivers.submit(build_cell, cell, aged_corners, cell in model_cells, ngspice_pool, command, progress,
+                                  output)
                    for cell in cell_names]
         return [future.result() for future in futures]

@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import shutil
 import signal
 import sys
 import time
@@ -18,12 +19,33 @@ from .progress import Progress
 
 CORNERS = ["tt_025C_1v80", "tt_025C_1v80_10y_in50_summed", "tt_025C_1v80_10y_in00_summed",
            "tt_025C_1v80_10y_in100_summed", "tt_025C_1v80_10y_in50_stacked"]
+TOOLS = {
+    "ngspice": "ngspice runs every simulation",
+    "signoff": "signoff extract extracts the cells into build/extracted",
+    "sta": "OpenSTA times the test design",
+}
 
 
-def _library(corner: str, cells: list[CellData], command: str) -> None:
+def _check_inputs(args: argparse.Namespace) -> None:
+    """Workers, kit and tools, checked before anything runs or is written."""
+    if "jobs" in args:
+        args.jobs = spice.worker_count(args.jobs)
+    if "kit" in args.needs:
+        kit_module.find()
+    tools = [tool for tool in args.needs if tool in TOOLS]
+    if "signoff" in tools:
+        cells = args.cells if "cells" in args else build.library_cells()
+        if all(build.extracted_path(cell).is_file() for cell in cells):
+            tools.remove("signoff")
+    for tool in tools:
+        if shutil.which(tool) is None:
+            raise FileNotFoundError(f"{tool} is not on PATH ({TOOLS[tool]})")
+
+
+def _library(corner: str, cells: list[CellData], command: str, output: str = "") -> None:
     kit = kit_module.find()
     header = kit_module.read_header(kit.liberty())
-    path = files.write_text(liberty.library_path(corner), liberty.write(cells, header, corner, command))
+    path = files.write_text(liberty.library_path(corner, output), liberty.write(cells, header, corner, command))
     print(f"wrote {path}")
 
 
@@ -71,13 +93,18 @@ def _stopped(number: int) -> int:
 
 def command_build(args: argparse.Namespace) -> int:
     started = time.monotonic()
-    workers = args.jobs or spice.default_workers()
+    workers = args.jobs
     fresh_corner = kit_module.FRESH_CORNER
     if fresh_corner not in args.corners:
         raise ValueError(f"the library is built from {fresh_corner}, which --corners must name")
     aged_corners = [corner for corner in args.corners if corner != fresh_corner]
     model_cells = args.cells if args.model_cells is None else args.model_cells
-    built = build.build_library(args.cells, aged_corners, model_cells, workers, args.command_line, Progress())
+    output = build.output_folder(args.cells)
+    if output:
+        print(f"building {len(args.cells)} of the library's {len(build.library_cells())} cells: the cell data, models, "
+              f"left-out list, summary and libraries go to build/{output}, replacing an earlier partial build's, "
+              f"and the whole library's files in build/ are left as they are")
+    built = build.build_library(args.cells, aged_corners, model_cells, workers, args.command_line, Progress(), output)
 
     # cells whose fresh tables miss between grid points, arcs whose model misses at unseen points
     left_out = []
@@ -97,12 +124,14 @@ def command_build(args: argparse.Namespace) -> int:
             print(f"left out of the aged libraries: {arc} of {item.fresh.cell}, whose model misses at an unseen "
                   f"point ({entry['quantity']} {entry['edge']}, {entry['error_share']:.2f} of the 5% or 2 ps bound, "
                   f"{entry['change_share']:.2f} of the change bound)")
-    print(f"wrote {leftout.write(left_out)}")
-    _library(fresh_corner, [item.fresh for item in kept], args.command_line)
+    print(f"wrote {leftout.write(left_out, paths.build() / output / 'left_out.json')}")
+    _library(fresh_corner, [item.fresh for item in kept], args.command_line, output)
     for corner in aged_corners:
-        _library(corner, [data for item in kept for data in item.aged if data.corner == corner], args.command_line)
+        _library(corner, [data for item in kept for data in item.aged if data.corner == corner], args.command_line,
+                 output)
 
-    from_ngspice = [item.model for item in built if item.model_path == build.built_model_path(item.fresh.cell)]
+    from_ngspice = [item.model for item in built
+                    if item.model_path == build.built_model_path(item.fresh.cell, output)]
     stages = {
         "fresh": (sum(item.fresh.runs for item in built), sum(item.fresh.transients for item in built)),
         "model": (sum(model.runs for model in from_ngspice), sum(model.transients for model in from_ngspice)),
@@ -110,7 +139,7 @@ def command_build(args: argparse.Namespace) -> int:
         "aged": (sum(data.runs for item in built for data in item.aged),
                  sum(data.transients for item in built for data in item.aged)),
     }
-    _record(args, workers, started, stages, "cells",
+    _record(args, workers, started, stages, build.cells_folder(output),
             f"built {len(args.cells)} cells, {len(model_cells)} models from ngspice, {len(aged_corners)} aged corners",
             model_cells=model_cells)
     return 0
@@ -118,7 +147,7 @@ def command_build(args: argparse.Namespace) -> int:
 
 def command_characterise(args: argparse.Namespace) -> int:
     started = time.monotonic()
-    workers = args.jobs or spice.default_workers()
+    workers = args.jobs
     data = build.characterise_cells(args.cells, args.corners, workers, Progress(), "direct")
     _record(args, workers, started, {"direct": (sum(item.runs for item in data), sum(item.transients for item in data))},
             "direct", f"characterised {len(args.cells)} cells at {len(args.corners)} corners directly into build/direct")
@@ -127,7 +156,8 @@ def command_characterise(args: argparse.Namespace) -> int:
 
 def command_model(args: argparse.Namespace) -> int:
     started = time.monotonic()
-    workers = args.jobs or spice.default_workers()
+    workers = args.jobs
+    _check_cell_data([kit_module.FRESH_CORNER], args.cells)
     fresh = [CellData.from_json(build.cell_data_path(kit_module.FRESH_CORNER, cell).read_text()) for cell in args.cells]
     with ThreadPoolExecutor(max_workers=workers) as pool, ThreadPoolExecutor(max_workers=len(fresh)) as drivers:
         models = list(drivers.map(lambda data: modelbuild.characterise(data.cell, data, pool, args.command_line,
@@ -150,13 +180,9 @@ def command_netlists(args: argparse.Namespace) -> int:
 
 def _cell_name(text: str) -> str:
     try:
-        known = build.library_cells()
+        return build.full_cell_name(text)
     except (RuntimeError, FileNotFoundError) as error:
         raise argparse.ArgumentTypeError(str(error)) from error
-    if text not in known:
-        raise argparse.ArgumentTypeError(f"unknown cell {text!r}; the library's cells (signoff/bti.limits.toml) "
-                                         f"are {', '.join(known)}")
-    return text
 
 
 def _corner_name(text: str) -> str:
@@ -167,20 +193,28 @@ def _corner_name(text: str) -> str:
     return text
 
 
-def _check_cell_data(corner_names: list[str], cell_names: list[str]) -> None:
-    missing = [build.cell_data_path(corner, cell) for corner in corner_names for cell in cell_names]
+def _check_cell_data(corner_names: list[str], cell_names: list[str], output: str = "") -> None:
+    folder = build.cells_folder(output)
+    missing = [build.cell_data_path(corner, cell, folder) for corner in corner_names for cell in cell_names]
     missing = [path for path in missing if not path.is_file()]
     if missing:
         more = f" and {len(missing) - 1} more cell files" if len(missing) > 1 else ""
-        raise FileNotFoundError(f"{missing[0]} not found{more}; run thresh-ager build (or make build) first, "
-                                "which characterises the cells into build/cells")
+        command = "thresh-ager build (or make build)" if not output else \
+            f"thresh-ager build --cells {' '.join(cell_names)}"
+        raise FileNotFoundError(f"{missing[0]} not found{more}; run {command} first, "
+                                f"which characterises the cells into build/{folder}")
 
 
 def command_liberty(args: argparse.Namespace) -> int:
-    _check_cell_data(args.corners, args.cells)
+    output = build.output_folder(args.cells)
+    _check_cell_data(args.corners, args.cells, output)
+    if output:
+        print(f"Liberty of {len(args.cells)} of the library's {len(build.library_cells())} cells goes from "
+              f"build/{build.cells_folder(output)} to build/{output}/lib, and build/lib is left as it is")
     for corner in args.corners:
-        cells = [CellData.from_json(build.cell_data_path(corner, cell).read_text()) for cell in args.cells]
-        _library(corner, cells, args.command_line)
+        cells = [CellData.from_json(build.cell_data_path(corner, cell, build.cells_folder(output)).read_text())
+                 for cell in args.cells]
+        _library(corner, cells, args.command_line, output)
     return 0
 
 
@@ -205,7 +239,7 @@ def command_report(args: argparse.Namespace) -> int:
 
 
 def command_aging_report(args: argparse.Namespace) -> int:
-    workers = args.jobs or spice.default_workers()
+    workers = args.jobs
     print(f"wrote {agingreport.write(args.cells, args.scan_cells, workers, args.command_line)}")
     return 0
 
@@ -220,7 +254,7 @@ def command_trends(args: argparse.Namespace) -> int:
     for time_text in fanout_times:
         bti.parse_stress_time(time_text)
     out = args.out or paths.project_root() / "reports"
-    workers = args.jobs or spice.default_workers()
+    workers = args.jobs
     study = trendsreport.run(args.command_line, build.library_cells(), build.library_cells(), samples, workers, fanout_times)
     for path in trendsreport.write(study, out / "trends.md", out / "trends"):
         print(f"wrote {path}")
@@ -252,7 +286,7 @@ def command_dcalc(args: argparse.Namespace) -> int:
     ports = dcalc.read_ports(args.ports, design)
     wires = spef.read(args.spef)
     stress = _stress(args)
-    workers = args.jobs or spice.default_workers()
+    workers = args.jobs
     with ThreadPoolExecutor(max_workers=workers) as pool:
         timing = dcalc.time_design(design, library, ports, wires, stress, dcalc.bisecting(library, stress, pool, print))
     print("\n".join(dcalc.summary(timing)))
@@ -283,7 +317,7 @@ def main(argv: list[str] | None = None) -> int:
                          help="cells (default: the library's list in signoff/bti.limits.toml)")
 
     def jobs_option(sub, what="ngspice workers"):
-        sub.add_argument("-j", "--jobs", type=int, default=0,
+        sub.add_argument("-j", "--jobs", default=None, metavar="N",
                          help=f"{what} (default: THRESHAGER_WORKERS, else the cores available)")
 
     def common(sub):
@@ -297,28 +331,28 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_argument("--model-cells", nargs="*", type=_cell_name, default=None, metavar="CELL",
                      help="cells whose aging model is built from ngspice (default: every cell); "
                           "the others read theirs from models/")
-    sub.set_defaults(run=command_build)
+    sub.set_defaults(run=command_build, needs=("kit", "ngspice", "signoff"))
 
     sub = commands.add_parser("characterise", help="characterise the cells directly at the corners into build/direct")
     common(sub)
     jobs_option(sub)
-    sub.set_defaults(run=command_characterise)
+    sub.set_defaults(run=command_characterise, needs=("kit", "ngspice", "signoff"))
 
     sub = commands.add_parser("model", help="build the aging models of the cells from their fresh data in build/cells")
     cells_option(sub)
     jobs_option(sub)
-    sub.set_defaults(run=command_model)
+    sub.set_defaults(run=command_model, needs=("kit", "ngspice"))
 
     sub = commands.add_parser("netlists", help="write the fresh and aged cell netlists")
     common(sub)
-    sub.set_defaults(run=command_netlists)
+    sub.set_defaults(run=command_netlists, needs=("kit", "ngspice", "signoff"))
 
     sub = commands.add_parser("liberty", help="write Liberty from characterised cells")
     common(sub)
-    sub.set_defaults(run=command_liberty)
+    sub.set_defaults(run=command_liberty, needs=("kit",))
 
     sub = commands.add_parser("left-out", help="fail when a cell left out of a library has no row in signoff/pending")
-    sub.set_defaults(run=command_left_out)
+    sub.set_defaults(run=command_left_out, needs=())
 
     sub = commands.add_parser("report", help="write reports/first_cells.md from the build and the sign-off report")
     cells_option(sub)
@@ -326,7 +360,7 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_argument("--corners", nargs=2, type=_corner_name, default=report_corners, metavar="CORNER",
                      help=f"the fresh corner and one aged corner (default: {' '.join(report_corners)})")
     jobs_option(sub)
-    sub.set_defaults(run=command_report)
+    sub.set_defaults(run=command_report, needs=("kit", "ngspice", "signoff"))
 
     sub = commands.add_parser("aging-report", help="write reports/aging_model.md from the build, with a scan of two "
                                                    "cells' models across their tables")
@@ -335,7 +369,7 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_argument("--scan-cells", nargs="+", type=_cell_name, default=scan_cells, metavar="CELL",
                      help=f"cells whose models are scanned across their tables (default: {' '.join(scan_cells)})")
     jobs_option(sub)
-    sub.set_defaults(run=command_aging_report)
+    sub.set_defaults(run=command_aging_report, needs=("kit", "ngspice"))
 
     sub = commands.add_parser("trends", help="write reports/trends.md: the BTI model's trends and the corners compared")
     jobs_option(sub, "workers")
@@ -343,7 +377,7 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_argument("--fanout-times", nargs="+", default=None, metavar="TIME",
                      help="stress times of the fanout-of-four delay (default: 1s 1e2s 1e4s 1e5s 1e6s 1e7s 10y)")
     sub.add_argument("--out", type=Path, default=None, help="folder of trends.md and trends/ (default: reports)")
-    sub.set_defaults(run=command_trends)
+    sub.set_defaults(run=command_trends, needs=("kit", "ngspice", "signoff"))
 
     def design_options(sub):
         sub.add_argument("design", type=Path, help="gate-level Verilog of library cells")
@@ -352,7 +386,7 @@ def main(argv: list[str] | None = None) -> int:
 
     sub = commands.add_parser("spef", help="write build/spef/DESIGN.spef from the wire capacitance in --ports")
     design_options(sub)
-    sub.set_defaults(run=command_spef)
+    sub.set_defaults(run=command_spef, needs=())
 
     sub = commands.add_parser("dcalc", help="stage and path delays of a design at a stress; writes a CSV file "
                                             "and build/sdf/DESIGN_STRESS.sdf")
@@ -367,14 +401,14 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_argument("--corner", default=None, help="the uniform stress of a Liberty corner, for example "
                                                     "tt_025C_1v80_10y_in50_summed")
     sub.add_argument("--csv", type=Path, default=None, help="default: build/dcalc/DESIGN_STRESS.csv")
-    sub.add_argument("-j", "--jobs", type=int, default=0,
+    sub.add_argument("-j", "--jobs", default=None, metavar="N",
                      help="ngspice workers for a latch's constraints at a stress no corner was built at "
                           "(default: THRESHAGER_WORKERS, else the cores available)")
-    sub.set_defaults(run=command_dcalc)
+    sub.set_defaults(run=command_dcalc, needs=())
 
     sub = commands.add_parser("dcalc-report", help="write reports/dcalc.md: the test design against OpenSTA and "
                                                    "ngspice, and the calculator's cost")
-    sub.set_defaults(run=command_dcalc_report)
+    sub.set_defaults(run=command_dcalc_report, needs=("kit", "ngspice", "sta"))
 
     words = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(words)
@@ -383,6 +417,10 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if "cells" in args and args.cells is None:
             args.cells = build.library_cells()
+        for name in ("cells", "model_cells", "scan_cells"):
+            if getattr(args, name, None):
+                setattr(args, name, list(dict.fromkeys(getattr(args, name))))
+        _check_inputs(args)
         code = args.run(args)
     except interrupt.Stopped as stop:
         return _stopped(stop.number)

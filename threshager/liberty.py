@@ -378,7 +378,8 @@ def _constraint(out: Writer, table) -> None:
     out.close()
 
 
-def library_path(corner: str) -> Path:
+def library_path(corner: str, output: str = "") -> Path:
+    """build/lib/bti_CORNER.lib, or the same under the output folder of a command of fewer cells."""
     from .paths import build
 
-    return build() / "lib" / f"bti_{corner}.lib"
+    return build() / output / "lib" / f"bti_{corner}.lib"
