@@ -136,7 +136,7 @@ def test_latch_group_and_its_arcs(library):
     cell = library[1].one("cell", LATCH)
 
     latch = cell.one("latch")
-    assert latch.name == "IQ" or latch.name.startswith("IQ")
+    assert latch.args == ["IQ", "IQ_N"]
     assert (latch.attributes["data_in"], latch.attributes["enable"]) == ("D", "SLEEP_B")
     assert cell.one("pin", "SLEEP_B").attributes["clock"] == "true"
     assert "clock" not in cell.one("pin", "D").attributes

@@ -139,3 +139,78 @@ def test_driver_at_the_last_doubling_passes(monkeypatch):
     load, _ = maxcap.max_capacitance(linear_driver(monkeypatch, 1.5 / 12.7))
 
     assert load == pytest.approx(12.7, rel=0.005)
+
+
+# rise and fall edges of their own
+
+def edge_driver(monkeypatch, rise, fall):
+    """A made-up inverter whose rise and fall transitions (ns) follow their own functions of the load (pF).
+
+    Every window asked for is kept by stage, so a test can see which edge it was sized from.
+    """
+    windows: dict[str, list[float]] = {}
+
+    def simulate(setup, stimuli, stage):
+        seconds = setup.header.time_unit_s * setup.header.slew_derate
+        windows.setdefault(stage, []).extend(s.half for s in stimuli)
+        return {s.tag(): {f"t{edge}": (rise if output_rises else fall)(s.load) * seconds
+                          for edge, output_rises in s.output_edges()} for s in stimuli}
+
+    setup = linear_driver(monkeypatch, 1.0)
+    monkeypatch.setattr(maxcap, "simulate", simulate)
+    return setup, windows
+
+
+def straight(ns_per_pf):
+    return lambda load: ns_per_pf * load
+
+
+def bent(at_1p2, at_1p6):
+    """0.5 ns at 0.8 pF, then steeply to at_1p2 and on to at_1p6: the sweep's chord crosses 1.5 ns late."""
+    points = [(0.0, 0.0), (0.8, 0.5), (1.2, at_1p2), (1.6, at_1p6)]
+
+    def transition(load):
+        for (load0, slew0), (load1, slew1) in zip(points, points[1:]):
+            if load <= load1:
+                return slew0 + (load - load0) * (slew1 - slew0) / (load1 - load0)
+        (load0, slew0), (load1, slew1) = points[-2:]
+        return slew1 + (load - load1) * (slew1 - slew0) / (load1 - load0)
+    return transition
+
+
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_slower_edge_sets_the_load_in_either_order(monkeypatch, slower):
+    # The slower edge (1 ns/pF) reaches 1.5 ns at 1.5 pF, inside the sweep. The faster one (0.4 ns/pF)
+    # gets there only at 3.75 pF, so the sweep is doubled until it does. The inverter's output falls
+    # on the first input edge, so the slower edge is the second edge in one order and the first in the other.
+    edges = {"rise": straight(0.4), "fall": straight(0.4), slower: straight(1.0)}
+    setup, windows = edge_driver(monkeypatch, edges["rise"], edges["fall"])
+
+    load, estimates = maxcap.max_capacitance(setup)
+
+    assert load == pytest.approx(1.5, rel=1e-6)
+    assert "maxcap_double1" in windows
+    # every window of the last check fits the slower edge at that load
+    needed = transient.window_for(setup, maxcap.SLEW, 1.5)
+    assert windows["maxcap_all"] and min(windows["maxcap_all"]) >= needed - 1e-9
+    edge = 1 if slower == "fall" else 2
+    assert estimates[("A", "Y", (), edge)].transition(1.5) == pytest.approx(1.5, rel=1e-6)
+    assert estimates[("A", "Y", (), 3 - edge)].transition(1.5) == pytest.approx(0.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("bending", ["rise", "fall"])
+@pytest.mark.parametrize("at_1p2, at_1p6, reached", [(1.49, 1.52, 1.5125), (1.4845, 1.5145, 1.507)])
+def test_other_edge_past_the_target_at_the_found_load(monkeypatch, bending, at_1p2, at_1p6, reached):
+    # The straight edge crosses 1.5 ns at 1.5 pF. The bent one crosses first (near 1.33 pF), but the
+    # sweep's chord puts it at 1.58 pF, so the straight edge sets the load and the final check must
+    # find the bent edge at 1.5 pF: 1.5125 ns is past 1.5 ns plus 0.5%, 1.507 ns is inside it.
+    edges = {"rise": straight(1.0), "fall": straight(1.0), bending: bent(at_1p2, at_1p6)}
+    setup, _ = edge_driver(monkeypatch, edges["rise"], edges["fall"])
+    assert edges[bending](1.5) == pytest.approx(reached)
+
+    if reached > 1.5 * 1.005:
+        with pytest.raises(CharacterisationError, match=r"at 1\.5\d* pF an edge reaches 1\.512"):
+            maxcap.max_capacitance(setup)
+    else:
+        load, _ = maxcap.max_capacitance(setup)
+        assert load == pytest.approx(1.5, rel=1e-6)

@@ -2,8 +2,8 @@
 
 from __future__ import annotations
 
-from .transient import (CharacterisationError, Estimate, Setup, arc_cases, case_stimulus, simulate, transition,
-                        window)
+from .transient import (CharacterisationError, Estimate, Setup, arc_cases, case_stimulus, larger_estimate, simulate,
+                        transition, window)
 
 RUNS = 4
 TOLERANCE = 0.005
@@ -94,11 +94,12 @@ def max_capacitance(setup: Setup) -> tuple[float, dict[tuple, Estimate]]:
 
 
 def _check_others(setup: Setup, load: float, cases, target: float, estimates) -> float:
-    stimuli = [
-        case_stimulus(arc, side, rises, SLEW, load,
-                      window(setup, SLEW, load, estimates[(arc.pin, arc.output, side, 1)]))
-        for arc, side, rises in cases
-    ]
+    stimuli = []
+    for arc, side, rises in cases:
+        # the window must fit the slower of the two edges, which may be the second
+        edges = case_stimulus(arc, side, rises, SLEW, load, 0).output_edges()
+        estimate = larger_estimate(*[estimates[(arc.pin, arc.output, side, edge)] for edge, _ in edges])
+        stimuli.append(case_stimulus(arc, side, rises, SLEW, load, window(setup, SLEW, load, estimate)))
     results = simulate(setup, stimuli, "maxcap_all")
     worst = max(transition(setup, results[s.tag()], edge) for s in stimuli for edge, _ in s.output_edges())
     if not within_target(worst, target):
