@@ -36,7 +36,7 @@ def test_held_states_carry_both_levels():
 
 def test_state_probability_by_hand():
     # D high 30% of the time, SLEEP_B 60%: while holding, Q is high with D's own duty
-    found = {logic.when_text(state): plain_latch().state_probability(state, {"D": 0.3, "SLEEP_B": 0.6})
+    found = {logic.when_text(state): stress.state_probability(plain_latch(), state, {"D": 0.3, "SLEEP_B": 0.6})
              for state in plain_latch().states(["D", "SLEEP_B"])}
 
     assert found == pytest.approx({

@@ -136,3 +136,13 @@ def test_output_against_its_function(inverter_points):
     )
     with pytest.raises(stress.StressError):
         stress.check_function(weak, description)
+
+
+@pytest.mark.parametrize("duties, expected", [({"A": 0.3, "SLEEP": 0.8}, 0.3 * 0.2), ({"A": 0.8, "SLEEP": 0.3}, 0.8 * 0.7)])
+def test_vector_probability_by_hand_in_both_orders(duties, expected):
+    assert stress.vector_probability({"A": 1, "SLEEP": 0}, duties) == pytest.approx(expected)
+
+
+def test_vector_probability_without_a_duty_fails():
+    with pytest.raises(stress.StressError, match=r"no input duty for SLEEP; duties are given for \['A'\]"):
+        stress.vector_probability({"A": 1, "SLEEP": 0}, {"A": 0.5})

@@ -16,8 +16,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import (aged, agingmodel, bti, build, cells as cells_module, corners, files, interpolate, kit as kit_module,
-               latch as latch_module, leftout, logic, netlist as netlist_module, sdf, spef, stress as stress_map,
-               variation, verilog)
+               leftout, logic, netlist as netlist_module, sdf, spef, stress as stress_map, variation, verilog)
 from .celldata import ArcTables, CellData
 from .verilog import TIE_HIGH, TIE_LOW, Design
 
@@ -244,9 +243,10 @@ def output_duty(timing: CellTiming, output: str, duties: dict[str, float]) -> fl
     """Share of time an output is high, for independent inputs of the given duties."""
     latch = timing.cell.latch
     if latch is not None and output == latch.output:
-        return sum(latch.state_probability(state, duties) for state in timing.cell.states() if state[output])
+        return sum(stress_map.state_probability(latch, state, duties)
+                   for state in timing.cell.states() if state[output])
     function = timing.cell.functions[output]
-    return sum(latch_module.vector_probability(vector, duties)
+    return sum(stress_map.vector_probability(vector, duties)
                for vector in logic.vectors(list(timing.cell.inputs)) if function(vector))
 
 

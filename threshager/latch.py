@@ -41,20 +41,6 @@ class Latch:
             found += [{**vector, self.output: level} for level in levels]
         return found
 
-    def state_probability(self, state: dict[str, int], duties: dict[str, float]) -> float:
-        """Probability of a state for independent inputs of the given duties.
-
-        While holding, the stored level is the data sampled at the last closing edge,
-        which for independent inputs is high with the data function's own probability.
-        """
-        vector = {pin: level for pin, level in state.items() if pin != self.output}
-        probability = vector_probability(vector, duties)
-        if self.enable(vector):
-            return probability if state[self.output] == self.data_in(vector) else 0.0
-        high = sum(vector_probability(other, duties)
-                   for other in logic.vectors(list(duties)) if self.data_in(other))
-        return probability * (high if state[self.output] else 1.0 - high)
-
     def levels(self, pin: str, side: dict[str, int], stored: int) -> tuple[int, int, int]:
         """Output level at the start, after the pin rises and after it falls again."""
         start = self.next_level({**side, pin: 0}, stored)
@@ -108,14 +94,6 @@ class Latch:
                 if start == high == end:
                     found.append((logic.SideState(tuple(sorted(side.items()))), stored))
         return found
-
-
-def vector_probability(vector: dict[str, int], duties: dict[str, float]) -> float:
-    probability = 1.0
-    for pin, level in vector.items():
-        duty = duties[pin]
-        probability *= duty if level else 1.0 - duty
-    return probability
 
 
 def storage_nets(netlist: Netlist) -> list[str]:

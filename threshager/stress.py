@@ -152,7 +152,29 @@ def is_stressed(device: Device, voltages: dict[str, float], vdd: float) -> bool:
     return max(ends) - gate > vdd / 2
 
 
-vector_probability = latch_module.vector_probability
+def vector_probability(vector: dict[str, int], duties: dict[str, float]) -> float:
+    """Probability of an input vector for independent inputs of the given duties."""
+    probability = 1.0
+    for pin, level in vector.items():
+        if pin not in duties:
+            raise StressError(f"no input duty for {pin}; duties are given for {sorted(duties)}")
+        duty = duties[pin]
+        probability *= duty if level else 1.0 - duty
+    return probability
+
+
+def state_probability(latch: latch_module.Latch, state: dict[str, int], duties: dict[str, float]) -> float:
+    """Probability of a latch state, its inputs and the level held, for independent inputs of the given duties.
+
+    While holding, the stored level is the data sampled at the last closing edge,
+    which for independent inputs is high with the data function's own probability.
+    """
+    vector = {pin: level for pin, level in state.items() if pin != latch.output}
+    probability = vector_probability(vector, duties)
+    if latch.enable(vector):
+        return probability if state[latch.output] == latch.data_in(vector) else 0.0
+    high = sum(vector_probability(other, duties) for other in logic.vectors(list(duties)) if latch.data_in(other))
+    return probability * (high if state[latch.output] else 1.0 - high)
 
 
 def device_duties(netlist: Netlist, points: OperatingPoints, input_duties: dict[str, float],
@@ -169,7 +191,7 @@ def device_duties(netlist: Netlist, points: OperatingPoints, input_duties: dict[
             raise StressError(f"{netlist.cell}: input duty {duty} of {pin} lies outside 0 to 1")
     duties = {device.name: 0.0 for device in netlist.devices}
     for vector, voltages in zip(points.vectors, points.voltages):
-        weight = (latch.state_probability(vector, input_duties) if latch is not None
+        weight = (state_probability(latch, vector, input_duties) if latch is not None
                   else vector_probability(vector, input_duties))
         for device in netlist.devices:
             if is_stressed(device, voltages, points.vdd):
