@@ -153,7 +153,13 @@ def test_liberty_after_a_build_writes(checkout, monkeypatch):
 
 # report before sign-off
 
-def test_report_without_signoff_names_make_signoff(checkout, nothing_runs, capsys):
+def test_report_without_signoff_names_make_signoff(checkout, nothing_runs, monkeypatch, capsys):
+    from threshager import deviceleakage
+
+    def refuse(*args):
+        raise AssertionError("the leakage ran before the sign-off report was checked")
+
+    monkeypatch.setattr(deviceleakage, "fresh_and_aged", refuse)
     assert cli.main(["report", "--cells", INVERTER]) == 1
 
     message = capsys.readouterr().err
@@ -161,14 +167,23 @@ def test_report_without_signoff_names_make_signoff(checkout, nothing_runs, capsy
 
 
 def test_report_with_signoff_goes_on(checkout, monkeypatch):
+    from threshager import deviceleakage, landing
+
+    aged = "tt_025C_1v80_10y_in50_summed"
     path = checkout / "build" / "signoff" / "bti" / "report.json"
     path.parent.mkdir(parents=True)
     path.write_text("{}")
     called = []
-    monkeypatch.setattr(report, "write", lambda cells, fresh, aged, workers: called.append((fresh, aged)) or "first")
+    monkeypatch.setattr(landing, "worst_at", lambda corner, cells: called.append(("landing", corner)) or "worst")
+    monkeypatch.setattr(drift, "table", lambda cells, corner, workers: called.append(("drift", corner, workers)) or "rows")
+    monkeypatch.setattr(deviceleakage, "fresh_and_aged",
+                        lambda cell, state, fresh, corner: called.append(("leakage", cell, state)) or "pair")
+    monkeypatch.setattr(report, "write", lambda *args: called.append(("write", *args)) or "first")
 
     assert cli.main(["report", "--cells", INVERTER, "-j", "1"]) == 0
-    assert called == [(FRESH, "tt_025C_1v80_10y_in50_summed")]
+    # the runs come before the formatting, which gets their results
+    assert called == [("landing", aged), ("drift", aged, 1), ("leakage", report.LEAKAGE_CELL, report.LEAKAGE_STATE),
+                      ("write", [INVERTER], FRESH, aged, "rows", "worst", "pair")]
 
 
 # help

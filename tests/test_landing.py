@@ -106,6 +106,19 @@ def test_worst():
     assert landing.worst([first, second]) is first
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_kept_row_names_its_cell_in_both_orders(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(landing.paths, "build", lambda: tmp_path)
+    for cell, miss in (("case_a", 0.2), ("case_b", -0.6)):
+        landing.write_rows(landing.result_path(AGED, cell), [row("X0", miss), row("X1", miss / 2)])
+
+    found = landing.worst_at(AGED, ["case_a", "case_b"][::order])
+
+    assert (found.device, found.miss_mv) == ("X0 of case_b", -0.6)
+    with pytest.raises(LandingError, match="case_c.json not found; run thresh-ager build"):
+        landing.worst_at(AGED, ["case_a", "case_c"])
+
+
 # garbled and missing inputs
 
 def aged_text(extra: str) -> str:

@@ -1,8 +1,12 @@
+import ast
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
 from threshager import build, corners, delvto, drift, report
+from threshager.deviceleakage import Breakdown, DeviceCurrents
+from threshager.landing import Row
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 FRESH = "tt_025C_1v80"
@@ -47,7 +51,39 @@ def test_aging_rows_give_change_and_share():
 def test_missing_inputs_stop_the_report(tmp_path, monkeypatch):
     monkeypatch.setattr(report, "build", lambda: tmp_path)
     with pytest.raises(report.ReportError, match="not found"):
-        report.first_cells([CELL], FRESH, AGED, [])
+        report.first_cells([CELL], FRESH, AGED, [], Row("X1 of case", "pmos", 40.0, 40.1, 0.1), leakage_pair())
+    with pytest.raises(report.ReportError, match="report.json not found; run make signoff first"):
+        report.check_signoff()
+
+
+def test_columns_follow_the_drift_rows():
+    assert report.STATISTICS == drift.STATISTICS
+
+
+def imports(path):
+    """Modules a file imports when it runs: the package's own by name, others as written, none for types only."""
+    found = set()
+    for node in ast.parse(path.read_text()).body:
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            found.update([node.module] if node.module else [alias.name for alias in node.names])
+        elif isinstance(node, ast.ImportFrom):
+            found.add(node.module)
+        elif isinstance(node, ast.Import):
+            found.update(alias.name for alias in node.names)
+    return found
+
+
+def test_report_imports_no_module_that_runs_ngspice():
+    # ngspice is run through spice.run_job or a subprocess of its own
+    package = Path(report.__file__).parent
+    ours = {path.stem for path in package.glob("*.py")}
+    imported = imports(Path(report.__file__)) & ours
+
+    assert imported == {"files", "kit", "kitleakage", "leftout", "celldata", "paths"}
+    for name in imported:
+        assert not imports(package / f"{name}.py") & {"spice", "subprocess"}, name
+    # the modules the command runs are caught by the same test
+    assert imports(package / "deviceleakage.py") & {"spice"} and imports(package / "landing.py") & {"spice"}
 
 
 def test_unmet_refinement_and_grown_windows_are_named():
@@ -160,3 +196,75 @@ def test_unjudged_confirmation_names_its_constraint():
 
     assert (f"  - hold_falling {first.constraint} at {first.related_slew:g} / {first.constrained_slew:g} ns "
             f"({first.value * 1000:+.1f} ps): not judged: a case.") in lines
+
+
+# the leakage section
+
+def device(name, kind, nets, volts, amps, channel_pa, gidl_pa):
+    """A made-up transistor on 1 V rails: its supply power in pW is the current it draws there in pA."""
+    supply_w = sum(current for net, current in zip(nets, amps) if net in ("VPWR", "VPB")) * 1e-12
+    return DeviceCurrents(name, kind, nets, volts, tuple(value * 1e-12 for value in amps), channel_pa * 1e-12,
+                          gidl_pa * 1e-12, supply_w)
+
+
+def leakage_pair(order=1):
+    """P1 carries the leakage, P2 draws a little through its channel, N1 returns P1's current to VGND."""
+    supplies = {"VPWR": 1.0, "VPB": 1.0, "VGND": 0.0, "VNB": 0.0}
+    fresh = [device("P1", "pmos", ("Y", "A", "VPWR", "VPB"), (0.0, 1.0, 1.0, 1.0), (-4.6, 0.0, 1.1, 3.5), 1.1, 3.0),
+             device("P2", "pmos", ("VPWR", "B", "Z", "VPB"), (1.0, 0.0, 1.0, 1.0), (0.4, 0.0, -0.4, 0.0), 0.4, 0.0),
+             device("N1", "nmos", ("Y", "A", "VGND", "VNB"), (0.0, 1.0, 0.0, 0.0), (4.6, 0.0, -4.6, 0.0), 4.6, 0.0)]
+    aged = [device("P1", "pmos", ("Y", "g1", "VPWR", "VPB"), (0.0, 1.05, 1.0, 1.0), (-6.3, 0.0, 0.3, 6.0), 0.3, 6.0),
+            device("P2", "pmos", ("VPWR", "g2", "Z", "VPB"), (1.0, 0.05, 1.0, 1.0), (0.6, 0.0, -0.6, 0.0), 0.6, 0.0),
+            device("N1", "nmos", ("Y", "g3", "VGND", "VNB"), (0.0, 0.95, 0.0, 0.0), (6.3, 0.0, -6.3, 0.0), 6.3, 0.0)]
+    return tuple(Breakdown("sky130_fd_sc_hd__lpflow_case_1", corner, "A&!B", supplies, devices[::order], total,
+                           total * 1.0001)
+                 for corner, devices, total in ((FRESH, fresh, 5.0e-12), (AGED, aged, 6.9e-12)))
+
+
+def test_leakage_section_by_hand():
+    lines = report.device_leakage_lines(*leakage_pair())
+
+    assert lines[0].startswith("lpflow_case_1 in the leakage state A&!B, broken down by transistor")
+    assert lines[4] == ("| P1 (pmos) | Y, A, VPWR, VPB | fresh | 0.0000, 1.0000, 1.0000, 1.0000 | -4.6000 | 0.0000 | "
+                        "1.1000 | 3.5000 | 3.0000 | 4.6000 |")
+    assert lines[5].startswith("| P1 (pmos) | Y, g1, VPWR, VPB | aged | 0.0000, 1.0500, 1.0000, 1.0000 | -6.3000 |")
+    assert lines[-4:-1] == [f"| {FRESH} | 5.0000 | 5.0000 | 5.0005 |", f"| {AGED} | 6.9000 | 6.9000 | 6.9007 |", ""]
+    # P1 draws 4.6 of 5.0 pW and 6.3 of 6.9 pW, 3.0 of its 4.6 pA and 6.0 of 6.3 pA are GIDL and 3.5 and
+    # 6.0 pA come in at VPB; its gate moves 50 mV
+    assert lines[-1] == (
+        "The PMOS P1 draws 92.0% of the supply power fresh and 91.3% aged, and the state's leakage goes from "
+        "5.000 pW to 6.901 pW (+38.0%). Of the current it draws, 65.2% fresh and 95.2% aged is gate-induced drain "
+        "leakage, band-to-band tunnelling under the gate edge at the channel end held at 0.000 V, and 76.1% and "
+        "95.2% of that current enters at its bulk (VPB). The aged netlist's gate source moves its gate by +50.0 mV, "
+        "which widens the voltage from the gate to that end from 1.000 V to 1.050 V, so its GIDL goes from 3.000 pA "
+        "to 6.000 pA (+100.0%) while its channel current goes from 1100.00 fA to 300.00 fA."
+    )
+
+
+def test_leakage_section_names_the_carriers_in_netlist_order():
+    # with the devices listed backwards, P1 still carries the leakage alone
+    assert report.device_leakage_lines(*leakage_pair(-1))[-1].startswith("The PMOS P1 draws 92.0%")
+
+
+@pytest.mark.parametrize("shares, expected", [
+    ((0.6, 0.35, 0.05), ["a", "b"]),
+    ((0.05, 0.35, 0.6), ["c", "b"]),
+    # just short of and just past 90% with two devices
+    ((0.6, 0.299, 0.101), ["a", "b", "c"]),
+    ((0.6, 0.301, 0.099), ["a", "b"]),
+])
+def test_carriers_largest_first_in_both_orders(shares, expected):
+    devices = [DeviceCurrents(name, "pmos", ("Y", "A", "VPWR", "VPB"), (0.0,) * 4, (0.0,) * 4, 0.0, 0.0, share * 1e-12)
+               for name, share in zip("abc", shares)]
+    assert report.carriers(Breakdown("case", FRESH, "A", {}, devices, 1e-12)) == expected
+
+
+def test_leakage_section_refuses_a_mismatched_or_unheld_pair():
+    fresh, aged = leakage_pair()
+    with pytest.raises(report.ReportError, match="the breakdowns are of"):
+        report.device_leakage_lines(fresh, leakage_pair(-1)[1])
+    with pytest.raises(report.ReportError, match="no leakage from build/cells"):
+        report.device_leakage_lines(fresh, Breakdown(aged.cell, aged.corner, aged.when, aged.supplies, aged.devices,
+                                                     aged.supply_w))
+    with pytest.raises(report.ReportError, match="draws 0.000e\\+00 W"):
+        report.carriers(Breakdown(aged.cell, aged.corner, aged.when, aged.supplies, [], 0.0))

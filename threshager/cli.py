@@ -196,11 +196,17 @@ def command_left_out(args: argparse.Namespace) -> int:
 
 
 def command_report(args: argparse.Namespace) -> int:
+    from . import deviceleakage, drift, landing
+
     fresh = [corner for corner in args.corners if corner == kit_module.FRESH_CORNER]
     aged = [corner for corner in args.corners if corner != kit_module.FRESH_CORNER]
     if len(fresh) != 1 or len(aged) != 1:
         raise ValueError("the report compares one fresh and one aged corner")
-    print(f"wrote {report.write(args.cells, fresh[0], aged[0], args.jobs or spice.default_workers())}")
+    report.check_signoff()
+    worst = landing.worst_at(aged[0], args.cells)
+    aging = drift.table(args.cells, aged[0], args.jobs or spice.default_workers())
+    leakage = deviceleakage.fresh_and_aged(report.LEAKAGE_CELL, report.LEAKAGE_STATE, fresh[0], aged[0])
+    print(f"wrote {report.write(args.cells, fresh[0], aged[0], aging, worst, leakage)}")
     return 0
 
 

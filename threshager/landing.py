@@ -262,3 +262,14 @@ def result_path(corner: str, cell: str) -> Path:
 
 def write_rows(path: Path, rows: list[Row]) -> None:
     files.write_text(path, json.dumps([asdict(row) for row in rows], indent=1))
+
+
+def worst_at(corner: str, cell_names: list[str]) -> Row:
+    """The worst landing row the build kept for the cells at a corner, its device named with its cell."""
+    rows = []
+    for cell in cell_names:
+        path = result_path(corner, cell)
+        if not path.is_file():
+            raise LandingError(f"{path} not found; run thresh-ager build (or make build) first")
+        rows += [replace(Row(**row), device=f"{row['device']} of {cell}") for row in json.loads(path.read_text())]
+    return worst(rows)

@@ -1,18 +1,33 @@
-"""reports/first_cells.md from the build, direct runs at three points, the landing runs and the sign-off report."""
+"""reports/first_cells.md from the build, the sign-off report and the results of the report's own runs."""
 
 from __future__ import annotations
 
 import json
 from pathlib import Path
+from typing import TYPE_CHECKING
 
-from . import drift, files, kit as kit_module, kitleakage, landing, leftout
+from . import files, kit as kit_module, kitleakage, leftout
 from .celldata import CellData
 from .paths import build, project_root
+
+# types only: the modules that run ngspice are the command's, never imported here
+if TYPE_CHECKING:
+    from .deviceleakage import Breakdown, DeviceCurrents
+    from .landing import Row
 
 FIGURE = "kit_median_error_tt_025C_1v80_extracted_pct"
 CONSTRAINTS_FIGURE = "kit_median_error_tt_025C_1v80_constraints_pct"
 MODEL_LOADING = "reports/model_loading.txt"
 TIMING = "reports/timing"
+
+# the delay change columns, in the order of the drift rows' keys
+STATISTICS = ("mean", "process", "summed")
+
+# the leakage state broken down by device (the design review, finding R6-3)
+LEAKAGE_CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+LEAKAGE_STATE = {"A": 1}
+# the fewest devices that draw this share of the supply power are named as carrying the leakage
+CARRIER_SHARE = 0.9
 
 # the architecture's budgets that a characterisation of the library's cells is held to, by worker count
 BUDGETS = {
@@ -42,7 +57,7 @@ def aging_lines(rows: list[dict]) -> list[str]:
     ]
     for row in rows:
         changes = [f"{row[f'{name}_ps']:+.2f} ps ({row[f'{name}_ps'] / row['fresh_ps'] * 100:+.1f}%)"
-                   for name in drift.STATISTICS]
+                   for name in STATISTICS]
         lines.append(f"| {_short(row['cell'])} | {row['arc']} | {row['table']} | {row['slew']} | {row['load']} | "
                      f"{row['fresh_ps']:.2f} | {' | '.join(changes)} |")
     return lines
@@ -57,6 +72,113 @@ def leakage_lines(data: list[CellData], unit_w: float) -> list[str]:
         for row in kitleakage.match(item.leakage, kit.states):
             lines.append(f"| {_short(item.cell)} | {row.when} | {row.ours * picowatts:.3f} | "
                          f"{row.kit * picowatts:.3f} | {row.ratio:.2f} |")
+    return lines
+
+
+def _picoamps(amps: float) -> str:
+    # a rounded tiny negative current would print as -0.0000
+    return f"{round(amps * 1e12, 4) + 0.0:.4f}"
+
+
+def _span(values: list[float], form: str) -> str:
+    low, high = min(values), max(values)
+    return form.format(low) if form.format(low) == form.format(high) else f"{form.format(low)} to {form.format(high)}"
+
+
+def _names(items: list[str]) -> str:
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def carriers(breakdown: Breakdown) -> list[str]:
+    """The fewest devices that draw CARRIER_SHARE of the supply power, largest first."""
+    total = breakdown.device_sum_w()
+    if not total > 0:
+        raise ReportError(f"{breakdown.cell} {breakdown.corner} at {breakdown.when} draws {total:.3e} W")
+    found = []
+    drawn = 0.0
+    for device in sorted(breakdown.devices, key=lambda item: -item.supply_w):
+        found.append(device.name)
+        drawn += device.supply_w
+        if drawn >= CARRIER_SHARE * total:
+            return found
+    raise ReportError(f"{breakdown.cell}: the devices' shares do not add up to their sum")
+
+
+def gidl_end(device: DeviceCurrents) -> tuple[float, float]:
+    """Gate voltage and that of the channel end farther from it, where gate-induced drain leakage arises."""
+    drain, gate, source, _ = device.volts
+    return gate, max((drain, source), key=lambda end: abs(gate - end))
+
+
+def device_leakage_lines(fresh: Breakdown, aged: Breakdown) -> list[str]:
+    """The table of every transistor's terminals fresh and aged, the sums, and what carries the leakage."""
+    names = [device.name for device in fresh.devices]
+    if (fresh.cell, fresh.when, names) != (aged.cell, aged.when, [device.name for device in aged.devices]):
+        raise ReportError(f"the breakdowns are of {fresh.cell} {fresh.when} and {aged.cell} {aged.when}")
+    if fresh.written_w is None or aged.written_w is None:
+        raise ReportError("a breakdown has no leakage from build/cells to be held to")
+    lines = [
+        f"{_short(fresh.cell)} in the leakage state {fresh.when}, broken down by transistor in one operating point "
+        f"of the written netlists (build/netlists/CORNER/CELL.sp) at {fresh.corner} (fresh) and {aged.corner} "
+        "(aged). The deck "
+        "is the leakage's own, at a gmin of 1e-15 S with no transient operating point, and it places each "
+        "transistor's four terminals behind 0 V sources (`thresh-ager report`, build/runs/leakage). Currents "
+        "flow into the device. The last column is the power that a device draws from the supplies at its "
+        "terminals, and GIDL is BSIM4's gate-induced drain and source leakage (igidl + igisl).",
+        "",
+        "| device | nets (d, g, s, b) | corner | V (d, g, s, b) | I d (pA) | I g (pA) | I s (pA) | I b (pA) | "
+        "GIDL (pA) | from supplies (pW) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for before, after in zip(fresh.devices, aged.devices):
+        for label, device in (("fresh", before), ("aged", after)):
+            volts = ", ".join(f"{value:.4f}" for value in device.volts)
+            amps = " | ".join(_picoamps(value) for value in device.amps)
+            lines.append(f"| {device.name} ({device.kind}) | {', '.join(device.nets)} | {label} | {volts} | {amps} | "
+                         f"{_picoamps(device.gidl_a)} | {device.supply_w * 1e12:.4f} |")
+    lines += [
+        "",
+        "| corner | sum of the transistors (pW) | supply sources, same run (pW) | build/cells (pW) |",
+        "|---|---|---|---|",
+    ]
+    for item in (fresh, aged):
+        lines.append(f"| {item.corner} | {item.device_sum_w() * 1e12:.4f} | {item.supply_w * 1e12:.4f} | "
+                     f"{item.written_w * 1e12:.4f} |")
+
+    carrying = carriers(aged)
+    chosen = {label: [device for device in item.devices if device.name in carrying]
+              for label, item in (("fresh", fresh), ("aged", aged))}
+    kinds = sorted({device.kind.upper() for device in chosen["aged"]})
+    share = {label: sum(device.supply_w for device in devices) / item.device_sum_w()
+             for (label, devices), item in zip(chosen.items(), (fresh, aged))}
+    drawn = {label: sum(device.drawn_a(item.supplies) for device in devices)
+             for (label, devices), item in zip(chosen.items(), (fresh, aged))}
+    gidl = {label: sum(device.gidl_a for device in devices) for label, devices in chosen.items()}
+    bulk = {label: sum(max(device.amps[3], 0.0) for device in devices) for label, devices in chosen.items()}
+    channel = {label: sum(abs(device.channel_a) for device in devices) for label, devices in chosen.items()}
+    ends = {label: list(map(gidl_end, devices)) for label, devices in chosen.items()}
+    across = {label: [abs(gate - end) for gate, end in found] for label, found in ends.items()}
+    moved = [(after.volts[1] - before.volts[1]) * 1000 for before, after in zip(chosen["fresh"], chosen["aged"])]
+    wells = sorted({device.nets[3] for device in chosen["aged"]})
+    one = len(carrying) == 1
+    their = "its" if one else "their"
+    widens = "widens" if min(across["aged"]) > max(across["fresh"]) else "changes"
+    first = (f"The {' and '.join(kinds)} {_names([device.name for device in chosen['aged']])} "
+             f"{'draws' if one else 'draw'} {share['fresh']:.1%} of the supply power fresh and {share['aged']:.1%} "
+             f"aged, and the state's leakage goes from {fresh.written_w * 1e12:.3f} pW to "
+             f"{aged.written_w * 1e12:.3f} pW ({aged.written_w / fresh.written_w - 1:+.1%}).")
+    second = (f"Of the current {'it draws' if one else 'they draw'}, {gidl['fresh'] / drawn['fresh']:.1%} fresh and "
+              f"{gidl['aged'] / drawn['aged']:.1%} aged is gate-induced drain leakage, band-to-band tunnelling under "
+              f"the gate edge at the channel end held at {_span([end for _, end in ends['aged']], '{:.3f}')} V, and "
+              f"{bulk['fresh'] / drawn['fresh']:.1%} and {bulk['aged'] / drawn['aged']:.1%} of that current enters "
+              f"at {their} bulk ({', '.join(wells)}).")
+    third = (f"The aged netlist's gate {'source moves its gate' if one else 'sources move their gates'} by "
+             f"{_span(moved, '{:+.1f}')} mV, which {widens} the voltage from the gate to that end from "
+             f"{_span(across['fresh'], '{:.3f}')} V to {_span(across['aged'], '{:.3f}')} V, so {their} GIDL goes from "
+             f"{gidl['fresh'] * 1e12:.3f} pA to {gidl['aged'] * 1e12:.3f} pA ({gidl['aged'] / gidl['fresh'] - 1:+.1%}) "
+             f"while {their} channel current goes from {channel['fresh'] * 1e15:.2f} fA to "
+             f"{channel['aged'] * 1e15:.2f} fA.")
+    lines += ["", " ".join((first, second, third))]
     return lines
 
 
@@ -173,7 +295,16 @@ def signoff_report() -> Path:
     return build() / "signoff" / "bti" / "report.json"
 
 
-def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> str:
+def check_signoff() -> None:
+    """The last sign-off run's report must be there before the report's runs start."""
+    if not signoff_report().is_file():
+        raise ReportError(f"{signoff_report()} not found; run make signoff first, which builds the libraries if "
+                          "needed and runs signoff run signoff/bti.toml on them")
+
+
+def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict], landing_worst: Row,
+                leakage: tuple[Breakdown, Breakdown]) -> str:
+    """The report from the build's files, the drift rows, the worst landing row and the leakage of one state."""
     summary = _read(build() / "cells" / "summary.json")
     signoff = _read(signoff_report())
     if FIGURE not in signoff.get("figures", {}):
@@ -181,11 +312,6 @@ def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> s
     median = signoff["figures"][FIGURE]
     constraints_median = signoff["figures"].get(CONSTRAINTS_FIGURE)
     records = timing_records()
-    rows = []
-    for cell in cells:
-        for row in _read(landing.result_path(aged, cell)):
-            rows.append(landing.Row(**{**row, "device": f"{row['device']} of {cell}"}))
-    worst = landing.worst(rows)
     data = [CellData.from_json((build() / "cells" / corner / f"{cell}.json").read_text())
             for corner in (fresh, aged) for cell in cells]
     left_out = leftout.read()
@@ -219,8 +345,8 @@ def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> s
         "",
         "## Vth landing",
         "",
-        f"The worst landing miss at {aged} is {worst.miss_mv:+.3f} mV, on {worst.device} ({worst.kind}), "
-        f"which was meant to move {worst.expected_mv:.3f} mV. The bound is 1 mV. "
+        f"The worst landing miss at {aged} is {landing_worst.miss_mv:+.3f} mV, on {landing_worst.device} "
+        f"({landing_worst.kind}), which was meant to move {landing_worst.expected_mv:.3f} mV. The bound is 1 mV. "
         f"The figure comes from `thresh-ager build`, which runs the landing test on every aged netlist "
         f"before characterising it (build/landing/{aged}).",
         "",
@@ -233,6 +359,10 @@ def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> s
         "",
         "The kit's figures come from its own characterisation, whose netlists and conditions we do not know, "
         "so the ratios are a comparison and not a bound.",
+        "",
+        "## Aged leakage by device",
+        "",
+        *device_leakage_lines(*leakage),
         "",
         "## Grid refinement",
         "",
@@ -286,11 +416,8 @@ def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict]) -> s
     return "\n".join(lines)
 
 
-def write(cells: list[str], fresh: str, aged: str, workers: int) -> Path:
-    if not signoff_report().is_file():
-        raise ReportError(f"{signoff_report()} not found; run make signoff first, which builds the libraries if "
-                          "needed and runs signoff run signoff/bti.toml on them")
-    aging = drift.table(cells, aged, workers)
+def write(cells: list[str], fresh: str, aged: str, aging: list[dict], landing_worst: Row,
+          leakage: tuple[Breakdown, Breakdown]) -> Path:
     path = project_root() / "reports" / "first_cells.md"
-    files.write_text(path, first_cells(cells, fresh, aged, aging))
+    files.write_text(path, first_cells(cells, fresh, aged, aging, landing_worst, leakage))
     return path
