@@ -25,7 +25,7 @@ Xdut {{ ports|join(' ')|lower }} {{ cell }}
 .control
 set num_threads=1
 set numdgt=12
-* the leakage's own operating point: no transient op, the same gmin
+* the leakage's options: no transient op, and the gmin above
 optran 1 1 1 0 0 0
 op
 echo @@point {{ label }}

@@ -225,6 +225,7 @@ def test_leakage_section_by_hand():
     lines = report.device_leakage_lines(*leakage_pair())
 
     assert lines[0].startswith("lpflow_case_1 in the leakage state A&!B, broken down by transistor")
+    assert "a gmin of 1e-15 S" in lines[0]
     assert lines[4] == ("| P1 (pmos) | Y, A, VPWR, VPB | fresh | 0.0000, 1.0000, 1.0000, 1.0000 | -4.6000 | 0.0000 | "
                         "1.1000 | 3.5000 | 3.0000 | 4.6000 |")
     assert lines[5].startswith("| P1 (pmos) | Y, g1, VPWR, VPB | aged | 0.0000, 1.0500, 1.0000, 1.0000 | -6.3000 |")

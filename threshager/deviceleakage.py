@@ -53,6 +53,7 @@ class Breakdown:
     devices: list[DeviceCurrents]
     supply_w: float
     written_w: float | None = None
+    gmin_s: float = stress.LEAKAGE_GMIN
 
     def device_sum_w(self) -> float:
         return sum(device.supply_w for device in self.devices)

@@ -120,11 +120,11 @@ def device_leakage_lines(fresh: Breakdown, aged: Breakdown) -> list[str]:
     lines = [
         f"{_short(fresh.cell)} in the leakage state {fresh.when}, broken down by transistor in one operating point "
         f"of the written netlists (build/netlists/CORNER/CELL.sp) at {fresh.corner} (fresh) and {aged.corner} "
-        "(aged). The deck "
-        "is the leakage's own, at a gmin of 1e-15 S with no transient operating point, and it places each "
-        "transistor's four terminals behind 0 V sources (`thresh-ager report`, build/runs/leakage). Currents "
-        "flow into the device. The last column is the power that a device draws from the supplies at its "
-        "terminals, and GIDL is BSIM4's gate-induced drain and source leakage (igidl + igisl).",
+        f"(aged). The deck has the leakage's options, a gmin of {fresh.gmin_s:g} S and no transient operating "
+        "point, and places each transistor's four terminals behind 0 V sources (`thresh-ager report`, "
+        "build/runs/leakage). Currents flow into the device. The last column is the power that a device draws "
+        "from the supplies at its terminals, and GIDL is BSIM4's gate-induced drain and source leakage "
+        "(igidl + igisl).",
         "",
         "| device | nets (d, g, s, b) | corner | V (d, g, s, b) | I d (pA) | I g (pA) | I s (pA) | I b (pA) | "
         "GIDL (pA) | from supplies (pW) |",
