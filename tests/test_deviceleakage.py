@@ -120,11 +120,14 @@ def test_output_off_its_level_fails(fresh_run):
         deviceleakage.read({**values, "o_0": 0.9}, found, nets)
 
 
-def test_unknown_cell_or_missing_netlist_fails(tmp_path):
+def test_unknown_cell_or_missing_netlist_fails(tmp_path, monkeypatch):
     with pytest.raises(BreakdownError, match="sky130_fd_sc_hd__nokit_1 is not a cell of the library"):
         deviceleakage.run("sky130_fd_sc_hd__nokit_1", FRESH, {"A": 1}, tmp_path)
-    with pytest.raises(BreakdownError, match="tt_025C_1v80_1s_in50_summed/.* not found; run thresh-ager build"):
-        deviceleakage.run(INVERTER, "tt_025C_1v80_1s_in50_summed", {"A": 1}, tmp_path)
+
+    # other tests write netlists of further corners, so this one looks in an empty folder
+    monkeypatch.setattr(build, "corner_netlist_path", lambda corner, cell: tmp_path / corner / f"{cell}.sp")
+    with pytest.raises(BreakdownError, match=f"{AGED}/{INVERTER}.sp not found; run thresh-ager build"):
+        deviceleakage.run(INVERTER, AGED, {"A": 1}, tmp_path)
 
 
 @pytest.mark.parametrize("cell, state", [
