@@ -13,9 +13,11 @@ make build
 make test
 ```
 
-`make build` makes the project's own Python environment in .venv and installs the package there, so no other checkout's install is touched. It then extracts the cells with `signoff extract`, characterises the six cells of the library (the list in signoff/bti.limits.toml) at tt_025C_1v80, builds the aging models of the CI sample (clkinvkapwr_2 and inputiso0p_1) from ngspice and reads the other cells' models from models/, plays every model back against direct runs, and writes build/lib/bti_CORNER.lib for the fresh corner and the four aged corners below. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started. `make test` checks that every cell or arc left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS` to limit the number of ngspice processes that run at once (the default is one per core). `make models` builds every cell's aging model from ngspice and copies them to models/. The run that wrote the committed models took 17 minutes on six cores for 21,928 transients, 8,688 of them for the latch's model.
+`make build` makes the project's own Python environment in .venv and installs the package there, so no other checkout's install is touched. It then extracts the cells with `signoff extract`, characterises the six cells of the library (the list in signoff/bti.limits.toml) at tt_025C_1v80, builds the aging models of the CI sample (clkinvkapwr_2 and inputiso0p_1) from ngspice and reads the other cells' models from models/, plays every model back against direct runs, and writes build/lib/bti_CORNER.lib for the fresh corner and the four aged corners below. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started so far. Grid refinement and grown windows start more runs as the build goes, so the count started is not the build's total. `make test` checks that every cell or arc left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS`, or give a command `-j N`, to limit the number of ngspice processes that run at once (the default is one per core, and `-j` wins over the variable). Either must be a whole number of 1 or more, so 0 is refused. Every command checks its inputs before it runs or writes anything: the worker count, `PDK_ROOT` and the kit's device models, Liberty and LEF under it, and the tools it needs on PATH (ngspice, and signoff while a cell is not extracted yet). `make models` builds every cell's aging model from ngspice and copies them to models/. The run that wrote the committed models took 17 minutes on six cores for 21,928 transients, 8,688 of them for the latch's model.
 
 To run `thresh-ager` or `signoff` by hand, put the environment on PATH first with `. .venv/bin/activate`. The environment is made from the first python3 on PATH (3.11 or later), or from `make BASE_PYTHON=...`.
+
+A cell is named by the kit's full name (sky130_fd_sc_hd__lpflow_clkinvkapwr_2) or without sky130_fd_sc_hd__ or sky130_fd_sc_hd__lpflow_ (lpflow_clkinvkapwr_2, clkinvkapwr_2) in `--cells`, `--model-cells` and `--scan-cells`. A build of fewer cells than the library's list (`thresh-ager build --cells clkinvkapwr_2`) writes its cell data, models, left-out list, summary and libraries under build/partial, in the same layout as build/, and says so. The whole library's files in build/ are left as they are, so `make build` still sees the six-cell library. A later build of fewer cells replaces build/partial. `thresh-ager liberty` of fewer cells reads build/partial/cells and writes build/partial/lib in the same way.
 
 A build can be stopped with Ctrl-C (SIGINT) or SIGTERM. It starts no new run, ends the ngspice processes it started, and exits with 130 or 143 after one line that says what was kept. Every finished ngspice run is kept in build/cache, keyed by a hash of its deck, every file the deck includes (the cell netlist and the kit's model files), ngspice's version and the project's, so a second `make build` simulates only what the first did not finish. A kept result whose key differs is never used, and one that does not parse is simulated again. Every file is written under a temporary name and renamed, so a stopped build leaves no file half-written. `make clean` removes build/ with the kept runs.
 
@@ -108,11 +110,11 @@ The script does not always hand the library to `abc -liberty`. abc's Liberty rea
 
 | command | does |
 |---|---|
-| `thresh-ager build` | characterises the fresh corner and the aging models, plays the models back, and writes build/lib for every corner |
+| `thresh-ager build` | characterises the fresh corner and the aging models, plays the models back, and writes build/lib for every corner (build/partial for fewer cells than the library's list) |
 | `thresh-ager characterise` | characterises cells directly at any corners into build/direct, without a model |
 | `thresh-ager model` | builds the aging models of cells whose fresh data is in build/cells, into build/aging |
 | `thresh-ager netlists` | writes build/netlists/CORNER/CELL.sp, the netlists that signoff simulates |
-| `thresh-ager liberty` | writes Liberty again from the cell data in build/cells |
+| `thresh-ager liberty` | writes Liberty again from the cell data in build/cells into build/lib (from build/partial/cells into build/partial/lib for fewer cells than the library's list) |
 | `thresh-ager left-out` | fails when a cell or arc left out of a library (build/left_out.json) has no row in signoff/pending |
 | `thresh-ager report` | writes reports/first_cells.md from the build, the last sign-off run and direct runs at three points |
 | `thresh-ager aging-report` | writes reports/aging_model.md from the build, with a scan of two cells' models across their tables |
