@@ -1,6 +1,6 @@
 import pytest
 
-from threshager import delvto
+from threshager import delvto, modelcards
 
 PMOS = ("X1", "X2", "X4")
 NMOS = ("X0", "X3")
@@ -8,7 +8,8 @@ NMOS = ("X0", "X3")
 
 @pytest.fixture(scope="module")
 def result():
-    return delvto.compare()
+    # on the kit's cards delvto also lowers the mobility, so the check runs on cards without that term
+    return delvto.compare(cards=modelcards.ZEROED)
 
 
 def test_change_signs():
@@ -47,3 +48,8 @@ def test_alter_agrees_with_gate_sources_on_nmos(result):
         assert slowed["fall_ps"] > 0
         assert slowed["fall_ps"] > slowed["rise_ps"]
     assert point["difference"] < delvto.AGREEMENT
+
+
+def test_unknown_card_set_fails():
+    with pytest.raises(modelcards.ModelCardError, match="unknown card set 'nokit'"):
+        delvto.compare(cards="nokit")

@@ -1,6 +1,6 @@
 import pytest
 
-from threshager import corners, delvto, fanout
+from threshager import corners, delvto, fanout, modelcards
 
 STACKED = "tt_025C_1v80_10y_in50_stacked"
 SUMMED = "tt_025C_1v80_10y_in50_summed"
@@ -11,12 +11,17 @@ EDGES = ("rise_ps", "fall_ps")
 
 @pytest.fixture(scope="module")
 def check():
-    return fanout.alter_check(STACKED)
+    return fanout.alter_check(STACKED, cards=modelcards.KIT)
 
 
 @pytest.fixture(scope="module")
-def pmos_check():
-    return fanout.alter_check(PMOS_STRESSED)
+def zeroed_check():
+    return fanout.alter_check(STACKED, cards=modelcards.ZEROED)
+
+
+@pytest.fixture(scope="module", params=[modelcards.KIT, modelcards.ZEROED])
+def pmos_check(request):
+    return fanout.alter_check(PMOS_STRESSED, cards=request.param)
 
 
 @pytest.fixture(scope="module")
@@ -28,13 +33,32 @@ def _apart(check: dict, edge: str) -> float:
     return abs(check["alter"][edge] - check["gate_source"][edge]) / check["gate_source"][edge]
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as thresh-ager:fanout-alter-delvto: "
-                   "the fall delays lie 2.67% apart against the 2% bound")
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as thresh-ager:fanout-alter-delvto: on the kit's "
+                   "cards delvto also lowers the mobility (mobMod 0), and the fall delays lie 2.67% apart against "
+                   "the 2% bound")
 def test_alter_agrees_with_the_gate_sources_at_the_report_point(check):
     for edge in EDGES:
         assert check["change"]["gate_source"][edge] > 0
         assert check["change"]["alter"][edge] > 0
         assert _apart(check, edge) < delvto.AGREEMENT
+
+
+def test_alter_agrees_with_the_gate_sources_on_zeroed_cards(zeroed_check):
+    # Each change is more than 2% of its delay, so alter at twice the shift or at minus the shift
+    # misses the bound.
+    for edge in EDGES:
+        assert zeroed_check["change"]["gate_source"][edge] > delvto.AGREEMENT * zeroed_check["gate_source"][edge]
+        assert zeroed_check["change"]["alter"][edge] > 0
+        assert _apart(zeroed_check, edge) < delvto.AGREEMENT
+
+
+def test_alter_slows_more_on_the_kit_cards_only(check, zeroed_check):
+    # delvto lowers the mobility on the kit's cards, which adds a fifth or more to each change
+    for edge in EDGES:
+        kit_extra = check["change"]["alter"][edge] / check["change"]["gate_source"][edge] - 1
+        zeroed_extra = zeroed_check["change"]["alter"][edge] / zeroed_check["change"]["gate_source"][edge] - 1
+        assert kit_extra > 0.15
+        assert abs(zeroed_extra) < 0.01
 
 
 def test_alter_agrees_with_the_gate_sources_edge_by_edge(pmos_check):
@@ -50,7 +74,9 @@ def test_alter_agrees_with_the_gate_sources_edge_by_edge(pmos_check):
         assert _apart(pmos_check, edge) < delvto.AGREEMENT
 
 
-def test_alter_moves_the_kit_value(check):
+@pytest.mark.parametrize("cards", ["check", "zeroed_check"])
+def test_alter_moves_the_kit_value(request, cards):
+    check = request.getfixturevalue(cards)
     kit = check["kit_delvto_v"]
     altered = check["alter_delvto_v"]
     assert set(altered) == {"driver", "dut", "side1", "side2", "side3", "load1", "load2", "load3", "load4"}
@@ -75,6 +101,8 @@ def test_bad_inputs_raise():
         fanout.delays(STACKED, slew_ns=0.0)
     with pytest.raises(fanout.FanoutError):
         fanout.delays(STACKED, cell="sky130_fd_sc_hd__lpflow_inputiso0p_1")
+    with pytest.raises(modelcards.ModelCardError, match="unknown card set 'nokit'"):
+        fanout.alter_check(STACKED, cards="nokit")
 
 
 RAMP_BOUND = 0.10

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from threshager import agingmodel, build, delvto, modelbuild, netlist, spice
+from threshager import agingmodel, build, delvto, modelbuild, modelcards, netlist, spice
 from threshager.celldata import CellData
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -22,7 +22,8 @@ def model():
 @pytest.fixture(scope="module")
 def second(model):
     arc = model.arcs[0]
-    return delvto.compare(INVERTER, shift_mv=LEVEL, slew_ns=arc.sub_slews[1], load_pf=arc.sub_loads[1])
+    return delvto.compare(INVERTER, shift_mv=LEVEL, slew_ns=arc.sub_slews[1], load_pf=arc.sub_loads[1],
+                          cards=modelcards.KIT)
 
 
 @pytest.mark.parametrize("kind, edge, group", [("pmos", "rise", "p_A_KAPWR_Y"), ("nmos", "fall", "n_A_VGND_Y")])

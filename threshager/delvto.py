@@ -1,11 +1,11 @@
-"""Stage delays from aged netlists, and the cross-check of the gate sources against alter delvto."""
+"""Stage decks of one cell on the header's waveform, and the cross-check of gate sources against alter delvto."""
 
 from __future__ import annotations
 
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import build, cells, files, kit as kit_module, modelheader, netlist, spice
+from . import build, cells, files, kit as kit_module, modelcards, netlist, spice
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 AGREEMENT = 0.02
@@ -13,7 +13,8 @@ START_NS = 0.05
 OPTIONS = "reltol=1e-4"
 KINDS = ("pmos", "nmos")
 
-# Each edge gets 1 ns after its ramp. An output that has not crossed by then fails its measure.
+# Each edge gets 1 ns after its ramp, in the fanout-of-four circuit for the driver and the cell under test
+# together. An output that has not crossed by then fails its measure.
 SETTLE_NS = 1.0
 STEP_NS = 0.001
 
@@ -33,6 +34,8 @@ class Delays:
 
 @dataclass(frozen=True)
 class Stage:
+    """One copy of a cell in a deck: its instance label, subcircuit, netlist file, nodes and output node."""
+
     label: str
     cell: str
     netlist: Path
@@ -42,7 +45,8 @@ class Stage:
 
 # the circuit around one cell
 
-def _pin_and_output(body: netlist.Netlist) -> tuple[cells.Cell, str, str, bool]:
+def pin_and_output(body: netlist.Netlist) -> tuple[cells.Cell, str, str, bool]:
+    """The cell's description, its one input and one output, and whether the output inverts the input."""
     cell = cells.describe(body)
     if len(cell.inputs) != 1 or len(cell.outputs) != 1:
         raise DelvtoError(f"{body.cell}: stage delays need one input and one output")
@@ -90,24 +94,20 @@ def stimulus(header: kit_module.Header, slew_ns: float, inverting: bool,
     return words, edges, window
 
 
-def _context(body: netlist.Netlist, stages: list[Stage], slew_ns: float, load_pf: float, points: list[dict]) -> dict:
-    if not load_pf > 0:
-        raise DelvtoError(f"load {load_pf} pF must be positive")
-    kit = kit_module.find("sky130")
-    header = kit_module.read_header(kit.liberty())
-    cell, pin, output, inverting = _pin_and_output(body)
+def deck_context(header: kit_module.Header, model_header: Path, body: netlist.Netlist, slew_ns: float,
+                 points: list[dict]) -> dict:
+    """What every deck that drives one cell on the header's waveform fills in."""
+    cell, pin, output, inverting = pin_and_output(body)
     words, edges, window = stimulus(header, slew_ns, inverting, SETTLE_NS)
     return {
         "cell": body.cell,
         "pin": pin,
         "output": output,
-        "model_header": modelheader.header(kit),
+        "model_header": model_header,
         "temp": header.temperature,
         "options": OPTIONS,
         "supplies": [(port, header.voltage_map[port]) for port in cell.supplies],
         "pwl": " ".join(words),
-        "stages": stages,
-        "load": spice.number(load_pf * header.cap_unit_f),
         "edges": edges,
         "points": points,
         "step": f"{spice.number(STEP_NS)}n",
@@ -115,19 +115,32 @@ def _context(body: netlist.Netlist, stages: list[Stage], slew_ns: float, load_pf
     }
 
 
+def _context(body: netlist.Netlist, stages: list[Stage], slew_ns: float, load_pf: float, points: list[dict],
+             cards: str) -> dict:
+    if not load_pf > 0:
+        raise DelvtoError(f"load {load_pf} pF must be positive")
+    kit = kit_module.find("sky130")
+    header = kit_module.read_header(kit.liberty())
+    context = deck_context(header, modelcards.header(kit, cards), body, slew_ns, points)
+    context.update(stages=stages, load=spice.number(load_pf * header.cap_unit_f))
+    return context
+
+
 def _delays(values: dict[str, float], label: str) -> Delays:
     return Delays(values[f"{label}_rise"] * 1e12, values[f"{label}_fall"] * 1e12)
 
 
-def stage_delays(netlist_path: str | Path, cell: str, slew_ns: float, load_pf: float, folder: str | Path) -> Delays:
+def stage_delays(netlist_path: str | Path, cell: str, slew_ns: float, load_pf: float, folder: str | Path,
+                 cards: str = modelcards.KIT) -> Delays:
     """Rise and fall delay in ps of a one-input cell driven on the header's waveform."""
     path = Path(netlist_path)
     body = netlist.read(path, cell)
-    _, _, output, _ = _pin_and_output(body)
+    _, _, output, _ = pin_and_output(body)
     stage = _stage("dut", cell, path, body, output)
-    context = _context(body, [stage], slew_ns, load_pf, [{"label": "delays"}])
+    context = _context(body, [stage], slew_ns, load_pf, [{"label": "delays"}], cards)
     deck = spice.render("stage_delay.sp.j2", **context)
-    job = spice.Job(f"stage_{path.parent.name}_{cell}", deck, {"delays": ["dut_rise", "dut_fall"]})
+    job = spice.Job(f"stage_{path.parent.name}_{cell}{modelcards.suffix(cards)}", deck,
+                    {"delays": ["dut_rise", "dut_fall"]})
     result = spice.run_job(job, Path(folder))
     return _delays(result.points["delays"].values, "dut")
 
@@ -157,14 +170,18 @@ def _relative(first: Delays, second: Delays) -> float:
                abs(first.fall_ps - second.fall_ps) / second.fall_ps)
 
 
-def compare(cell: str = CELL, shift_mv: float = 50.0, slew_ns: float = 0.2, load_pf: float = 0.01) -> dict:
-    """Stage delays with every PMOS, then every NMOS, shifted by shift_mv, from gate sources and from alter delvto."""
+def compare(cell: str = CELL, shift_mv: float = 50.0, slew_ns: float = 0.2, load_pf: float = 0.01, *,
+            cards: str) -> dict:
+    """Stage delays with every PMOS, then every NMOS, shifted by shift_mv, from gate sources and from alter delvto.
+
+    Both methods run on the card set given (modelcards.KIT or modelcards.ZEROED).
+    """
     folder = build.runs_folder("delvto", cell)
     folder.mkdir(parents=True, exist_ok=True)
     build.extract([cell])
     fresh_path = build.extracted_path(cell)
     fresh = netlist.read(fresh_path, cell)
-    _, _, output, _ = _pin_and_output(fresh)
+    _, _, output, _ = pin_and_output(fresh)
     stages = [_stage("fresh", cell, fresh_path, fresh, output)]
     points = [{"label": "fresh", "changes": {device.name: spice.number(0.0) for device in fresh.devices}}]
 
@@ -183,17 +200,18 @@ def compare(cell: str = CELL, shift_mv: float = 50.0, slew_ns: float = 0.2, load
 
     # alter acts on the fresh stage only
     altered = [{"name": device.name, "instance": instance("fresh", device)} for device in fresh.devices]
-    context = _context(fresh, stages, slew_ns, load_pf, points)
+    context = _context(fresh, stages, slew_ns, load_pf, points, cards)
     deck = spice.render("alter_delvto.sp.j2", altered=altered, **context)
     set_names = [f"set_{device.name.lower()}" for device in fresh.devices]
     names = [f"{stage.label}_{edge}" for stage in stages for edge in ("rise", "fall")] + set_names
     required = {"kit": [f"delvto_{device.name.lower()}" for device in fresh.devices]}
     required.update({point["label"]: names for point in points})
-    result = spice.run_job(spice.Job(f"alter_delvto_{cell}", deck, required), folder)
+    result = spice.run_job(spice.Job(f"alter_delvto_{cell}{modelcards.suffix(cards)}", deck, required), folder)
     values = {label: point.values for label, point in result.points.items()}
 
     comparison = {
         "cell": cell,
+        "cards": cards,
         "shift_mv": shift_mv,
         "slew_ns": slew_ns,
         "load_pf": load_pf,

@@ -5,27 +5,17 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, cells, corners, kit as kit_module, modelheader, netlist, spice
-from .delvto import (OPTIONS, START_NS, STEP_NS, Delays, DelvtoError, _pin_and_output, delvto_change_v, instance,
-                     library_slew, stimulus)
+from . import build, cells, corners, kit as kit_module, modelcards, netlist, spice
+from .delvto import (CELL, Delays, DelvtoError, Stage, deck_context, delvto_change_v, instance, library_slew,
+                     pin_and_output)
 
-CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 SLEW_NS = 0.1
 FANOUT = 4
 MEASURES = ["dut_rise", "dut_fall", "dut_rise_transition", "dut_fall_transition"]
 
-# Each edge gets 1 ns after its ramp for the driver and the cell under test together.
-SETTLE_NS = 1.0
-
 
 class FanoutError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Stage:
-    label: str
-    nodes: list[str]
 
 
 @dataclass(frozen=True)
@@ -53,7 +43,7 @@ def _checked(corner_name: str, cell: str, slew_ns: float) -> corners.Corner:
 
 def _describe(body: netlist.Netlist) -> tuple[cells.Cell, str, str, bool]:
     try:
-        return _pin_and_output(body)
+        return pin_and_output(body)
     except DelvtoError as error:
         raise FanoutError(f"{error}, so it has no fanout-of-four stage") from error
 
@@ -69,11 +59,11 @@ def _corner_netlist(cell: str, corner: corners.Corner) -> Path:
 
 # the circuit
 
-def _stages(body: netlist.Netlist, pin: str, output: str) -> list[Stage]:
+def _stages(body: netlist.Netlist, path: Path, pin: str, output: str) -> list[Stage]:
     def wired(label: str, input_node: str, output_node: str) -> Stage:
         nodes = [input_node if port == pin else output_node if port == output else port.lower()
                  for port in body.ports]
-        return Stage(label, nodes)
+        return Stage(label, body.cell, path.resolve(), nodes, output_node)
 
     source, input_node, target = f"{pin}_driver".lower(), f"{pin}_dut".lower(), f"{output}_dut".lower()
     stages = [wired("driver", source, input_node), wired("dut", input_node, target)]
@@ -82,39 +72,28 @@ def _stages(body: netlist.Netlist, pin: str, output: str) -> list[Stage]:
     return stages
 
 
-def _context(body: netlist.Netlist, path: Path, slew_ns: float, points: list[dict], driver: bool = True) -> dict:
+def _context(body: netlist.Netlist, path: Path, slew_ns: float, points: list[dict], cards: str,
+             driver: bool = True) -> dict:
     kit = kit_module.find("sky130")
     header = kit_module.read_header(kit.liberty())
-    cell, pin, output, inverting = _describe(body)
+    _, pin, output, _ = _describe(body)
     vdd = header.vdd
 
-    words, edges, window = stimulus(header, slew_ns, inverting, SETTLE_NS)
-
-    stages = _stages(body, pin, output)
+    stages = _stages(body, path, pin, output)
     if not driver:
         stages = [stage for stage in stages if stage.label == "dut" or stage.label.startswith("load")]
     dut = next(stage for stage in stages if stage.label == "dut")
-    return {
-        "cell": body.cell,
-        "pin": pin,
-        "output": output,
-        "model_header": modelheader.header(kit),
+    context = deck_context(header, modelcards.header(kit, cards), body, slew_ns, points)
+    context.update({
         "netlist": path.resolve(),
-        "temp": header.temperature,
-        "options": OPTIONS,
-        "supplies": [(port, header.voltage_map[port]) for port in cell.supplies],
-        "pwl": " ".join(words),
         "source": stages[0].nodes[body.ports.index(pin)],
         "input": dut.nodes[body.ports.index(pin)],
-        "target": dut.nodes[body.ports.index(output)],
+        "target": dut.output,
         "stages": stages,
-        "edges": edges,
         "slew_lower": spice.number(vdd * header.slew_lower_pct / 100.0),
         "slew_upper": spice.number(vdd * header.slew_upper_pct / 100.0),
-        "points": points,
-        "step": f"{spice.number(STEP_NS)}n",
-        "stop": f"{spice.number(START_NS + 2 * window + 0.02)}n",
-    }
+    })
+    return context
 
 
 def _timing(values: dict[str, float]) -> Timing:
@@ -126,22 +105,23 @@ def _timing(values: dict[str, float]) -> Timing:
 
 # runs
 
-def _run(corner: corners.Corner, cell: str, slew_ns: float, label: str, driver: bool = True) -> dict[str, float]:
+def _run(corner: corners.Corner, cell: str, slew_ns: float, label: str, cards: str,
+         driver: bool = True) -> dict[str, float]:
     path = _corner_netlist(cell, corner)
     body = netlist.read(path, cell)
-    deck = spice.render("fanout.sp.j2", **_context(body, path, slew_ns, [{"label": "delays"}], driver))
-    job = spice.Job(f"{label}_{cell}", deck, {"delays": MEASURES})
+    deck = spice.render("fanout.sp.j2", **_context(body, path, slew_ns, [{"label": "delays"}], cards, driver))
+    job = spice.Job(f"{label}_{cell}{modelcards.suffix(cards)}", deck, {"delays": MEASURES})
     return spice.run_job(job, build.runs_folder("fanout", corner.name)).points["delays"].values
 
 
-def timing(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS) -> Timing:
+def timing(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS, cards: str = modelcards.KIT) -> Timing:
     """Delays and 20-80 transitions in ps of the cell under test, on the corner's written netlist."""
-    return _timing(_run(_checked(corner_name, cell, slew_ns), cell, slew_ns, "fanout"))
+    return _timing(_run(_checked(corner_name, cell, slew_ns), cell, slew_ns, "fanout", cards))
 
 
-def delays(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS) -> Delays:
+def delays(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS, cards: str = modelcards.KIT) -> Delays:
     """Rise and fall delay in ps of the cell under test; an aged netlist passes its landing test first."""
-    return timing(corner_name, cell, slew_ns).delay
+    return timing(corner_name, cell, slew_ns, cards).delay
 
 
 def ramp_delays(corner_name: str, transition: Delays, cell: str = CELL) -> Delays:
@@ -154,7 +134,7 @@ def ramp_delays(corner_name: str, transition: Delays, cell: str = CELL) -> Delay
     for edge, input_edge in (("rise", "fall"), ("fall", "rise")):
         slew_ns = getattr(transition, f"{input_edge}_ps") / 1000.0
         corner = _checked(corner_name, cell, slew_ns)
-        found[edge] = _run(corner, cell, slew_ns, f"fanout_ramp_{edge}", driver=False)[f"dut_{edge}"]
+        found[edge] = _run(corner, cell, slew_ns, f"fanout_ramp_{edge}", modelcards.KIT, driver=False)[f"dut_{edge}"]
     return Delays(found["rise"] * 1e12, found["fall"] * 1e12)
 
 
@@ -163,13 +143,14 @@ def _change(aged: Delays, fresh: Delays) -> dict[str, float]:
 
 
 def alter_check(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS,
-                gate_source: Delays | None = None) -> dict:
+                gate_source: Delays | None = None, *, cards: str) -> dict:
     """Gate-source delays at a corner against the fresh netlist with every delvto altered by the corner's shifts.
 
-    The gate-source delays are run here unless a caller that has just run them passes them in.
+    Both methods run on the card set given (modelcards.KIT or modelcards.ZEROED). The gate-source delays
+    are run here unless a caller that has just run them on the same cards passes them in.
     """
     if gate_source is None:
-        gate_source = delays(corner_name, cell, slew_ns)
+        gate_source = delays(corner_name, cell, slew_ns, cards)
     fresh_path = build.corner_netlist_path(kit_module.FRESH_CORNER, cell)
     fresh = netlist.read(fresh_path, cell)
     shifts = build.corner_shifts(cell, corner_name)
@@ -179,7 +160,7 @@ def alter_check(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS,
         {"label": "aged", "changes": {item.device: spice.number(delvto_change_v(item.kind, item.shift_mv))
                                       for item in shifts}},
     ]
-    context = _context(fresh, fresh_path, slew_ns, points)
+    context = _context(fresh, fresh_path, slew_ns, points, cards)
     altered = [
         {"name": f"{stage.label}_{device.name}".lower(), "stage": stage.label, "device": device.name,
          "instance": instance(stage.label, device)}
@@ -189,7 +170,7 @@ def alter_check(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS,
     set_names = [f"set_{device['name']}" for device in altered]
     required = {"kit": [f"delvto_{device['name']}" for device in altered]}
     required.update({point["label"]: MEASURES + set_names for point in points})
-    job = spice.Job(f"fanout_alter_{cell}", deck, required)
+    job = spice.Job(f"fanout_alter_{cell}{modelcards.suffix(cards)}", deck, required)
     result = spice.run_job(job, build.runs_folder("fanout", corner_name))
     values = {label: point.values for label, point in result.points.items()}
 
@@ -204,6 +185,7 @@ def alter_check(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS,
     return {
         "cell": cell,
         "corner": corner_name,
+        "cards": cards,
         "slew_ns": slew_ns,
         "shifts": {item.device: {"kind": item.kind, "shift_mv": item.shift_mv} for item in shifts},
         "kit_delvto_v": by_stage("kit", "delvto"),
