@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from threshager import bti, build, trends, variation
+from threshager import bti, build, modelcards, trends, trendsreport, variation
 
 HAND = tomllib.loads((Path(__file__).parent / "cases" / "hand_shifts.toml").read_text())
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -213,3 +213,45 @@ def test_device_rows_against_the_hand_shifts():
             entry = summed[(device["width_nm"] * device["length_nm"], device["duty"][1], "10y")]
             stacked = entry["mean_mv"] + 3 * math.sqrt(entry["sigma2_mv2"]) + 30.0
             assert row["tt_025C_1v80_10y_in50_stacked_mv"] == pytest.approx(stacked, abs=0.01)
+
+
+# the alter delvto finding of the report
+
+def _alter_check(fresh: tuple[float, float], gate: tuple[float, float], alter: tuple[float, float]) -> dict:
+    edges = ("rise_ps", "fall_ps")
+    return {
+        "fresh": dict(zip(edges, fresh)),
+        "gate_source": dict(zip(edges, gate)),
+        "alter": dict(zip(edges, alter)),
+        "change": {"gate_source": {edge: g - f for edge, g, f in zip(edges, gate, fresh)},
+                   "alter": {edge: a - f for edge, a, f in zip(edges, alter, fresh)}},
+    }
+
+
+def test_alter_finding_names_the_widest_zeroed_edge_in_either_order():
+    kit = _alter_check((100.0, 90.0), (110.0, 100.0), (111.0, 101.0))
+    for alter, widest in (((221.0, 180.9), "0.50%"), ((222.2, 180.0), "1.00%")):
+        zeroed = _alter_check((200.0, 150.0), (220.0, 180.0), alter)
+        text = trendsreport._alter_finding({modelcards.ZEROED: zeroed, modelcards.KIT: kit})
+        assert f"at most {widest} apart" in text
+        assert "misses" not in text and " miss " not in text
+        assert "rises in 200.00 ps on them against 100.00 ps" in text
+        assert "rise delay 10% and the fall delay 10% more" in text
+
+
+def test_alter_finding_at_the_bound():
+    kit = _alter_check((100.0, 90.0), (110.0, 100.0), (111.0, 101.0))
+    below = _alter_check((200.0, 150.0), (220.0, 180.0), (224.39, 180.0))
+    past = _alter_check((200.0, 150.0), (220.0, 180.0), (224.41, 180.0))
+    text = trendsreport._alter_finding({modelcards.ZEROED: below, modelcards.KIT: kit})
+    assert "no row of signoff/pending" not in text
+    assert "That misses the bound, and no row of signoff/pending covers it." in trendsreport._alter_finding(
+        {modelcards.ZEROED: past, modelcards.KIT: kit})
+
+    zeroed = _alter_check((200.0, 150.0), (220.0, 180.0), (220.0, 180.0))
+    fall = _alter_check((100.0, 90.0), (110.0, 100.0), (111.0, 102.01))
+    both = _alter_check((100.0, 90.0), (110.0, 100.0), (112.21, 102.01))
+    text = trendsreport._alter_finding({modelcards.ZEROED: zeroed, modelcards.KIT: fall})
+    assert "The fall misses the bound there and stands in signoff/pending as thresh-ager:fanout-alter-delvto" in text
+    text = trendsreport._alter_finding({modelcards.ZEROED: zeroed, modelcards.KIT: both})
+    assert "The rise and fall miss the bound there and stand in signoff/pending" in text

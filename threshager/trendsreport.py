@@ -14,7 +14,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import bti, delvto, fanout, files, kit as kit_module, trends, variation  # noqa: E402
+from . import bti, delvto, fanout, files, kit as kit_module, modelcards, paths, trends, variation  # noqa: E402
 
 FANOUT_TIMES = ("1s", "1e2s", "1e4s", "1e5s", "1e6s", "1e7s", "10y")
 FANOUT_DUTY = "in50"
@@ -38,7 +38,7 @@ class Study:
     fanout: dict[str, fanout.Delays]
     fresh_timing: fanout.Timing
     ramp: fanout.Delays
-    alter: dict
+    alter: dict[str, dict]
 
 
 def fanout_corner(time: str, statistic: str) -> str:
@@ -64,7 +64,10 @@ def run(command: str, cells: list[str], built_cells: list[str], samples: int, wo
     # after the pool, since these runs share the corners' run folders
     fresh_timing = timings[kit_module.FRESH_CORNER]
     ramp = fanout.ramp_delays(kit_module.FRESH_CORNER, fresh_timing.transition)
-    alter = fanout.alter_check(ALTER_CORNER, gate_source=delays.get(ALTER_CORNER))
+    alter = {
+        modelcards.ZEROED: fanout.alter_check(ALTER_CORNER, cards=modelcards.ZEROED),
+        modelcards.KIT: fanout.alter_check(ALTER_CORNER, gate_source=delays.get(ALTER_CORNER), cards=modelcards.KIT),
+    }
     return Study(command, samples, workers, cells, built_cells, sizes, moments, checks, tails, devices,
                  tuple(fanout_times), delays, fresh_timing, ramp, alter)
 
@@ -380,16 +383,17 @@ def _fanout_section(study: Study) -> str:
                       f"summed corner and {stacked:+.2f} ps at the stacked one, so the summed corner saves "
                       f"{stacked - summed:.2f} ps, {100 * (stacked - summed) / stacked:.0f}% of the stacked aging")
     ratios = [variation.SIGMA_PV_MV / row.sigma_bti_mv for row in study.tails]
-    alter = study.alter
     header = [f"{statistic} {edge} (ps)" for edge in ("rise", "fall") for statistic in FANOUT_STATISTICS]
     alter_rows = []
-    for edge in ("rise", "fall"):
-        by_gate, by_alter = alter["gate_source"][f"{edge}_ps"], alter["alter"][f"{edge}_ps"]
-        apart = abs(by_alter - by_gate) / by_gate
-        alter_rows.append([edge, f"{alter['fresh'][f'{edge}_ps']:.2f}", f"{by_gate:.2f}", f"{by_alter:.2f}",
-                           f"{alter['change']['gate_source'][f'{edge}_ps']:+.2f}",
-                           f"{alter['change']['alter'][f'{edge}_ps']:+.2f}", f"{100 * apart:.2f}%",
-                           "meets" if apart < delvto.AGREEMENT else "**misses**"])
+    for cards, label in ((modelcards.ZEROED, "zeroed"), (modelcards.KIT, "kit's own")):
+        alter = study.alter[cards]
+        for edge in ("rise", "fall"):
+            by_gate, by_alter = alter["gate_source"][f"{edge}_ps"], alter["alter"][f"{edge}_ps"]
+            apart = abs(by_alter - by_gate) / by_gate
+            alter_rows.append([label, edge, f"{alter['fresh'][f'{edge}_ps']:.2f}", f"{by_gate:.2f}", f"{by_alter:.2f}",
+                               f"{alter['change']['gate_source'][f'{edge}_ps']:+.2f}",
+                               f"{alter['change']['alter'][f'{edge}_ps']:+.2f}", f"{100 * apart:.2f}%",
+                               "meets" if apart < delvto.AGREEMENT else "**misses**"])
     return "\n".join([
         "## Fanout-of-four delay against stress time",
         "",
@@ -417,13 +421,19 @@ def _fanout_section(study: Study) -> str:
         "adds three BTI sigmas in full.",
         "",
         f"A second simulation at {ALTER_CORNER} applies the same shifts with ngspice `alter` on the delvto of "
-        "every device of every copy in the fresh netlist. The architecture bounds the two stage delays at "
-        f"{100 * delvto.AGREEMENT:g}% apart.",
+        "every device of every copy in the fresh netlist. The two methods are not the same device on the kit's "
+        "cards. BSIM4 with mobMod = 0 takes the effective vertical field from Vgsteff + 2·Vth, so a delvto that "
+        "raises the threshold also lowers the mobility, while a gate source moves the I-V curve rigidly, as "
+        "trapped charge does. Both methods therefore also run on copies of the kit's cards with UA, UB, UC and UD, "
+        f"their temperature coefficients and their binning terms zeroed ({_zeroed_header()}, written by "
+        f"threshager.modelcards), and there the architecture bounds the two stage delays at "
+        f"{100 * delvto.AGREEMENT:g}% apart. tests/test_modelcards.py measures the cause on the drain current of "
+        "each device type at 1.8 V.",
         "",
-        _table(["edge", "fresh (ps)", "gate sources (ps)", "alter (ps)", "change, gate sources",
+        _table(["cards", "edge", "fresh (ps)", "gate sources (ps)", "alter (ps)", "change, gate sources",
                 "change, alter", "apart", f"{100 * delvto.AGREEMENT:g}% bound"], alter_rows),
         "",
-        _alter_finding(alter),
+        _alter_finding(study.alter),
     ])
 
 
@@ -437,17 +447,38 @@ def _early(study: Study) -> str:
             f"{3 * variation.SIGMA_PV_MV:g} mV or more from the start.")
 
 
-def _alter_finding(alter: dict) -> str:
-    extra = [alter["change"]["alter"][edge] / alter["change"]["gate_source"][edge] - 1 for edge in ("rise_ps", "fall_ps")]
-    missed = [edge for edge in ("rise_ps", "fall_ps")
-              if abs(alter["alter"][edge] - alter["gate_source"][edge]) / alter["gate_source"][edge] >= delvto.AGREEMENT]
-    text = (f"Alter changes the rise delay {100 * extra[0]:+.0f}% and the fall delay {100 * extra[1]:+.0f}% more than "
-            "the gate sources at the same shifts. A gate source moves the whole I-V curve rigidly. The kit's BSIM4 "
-            "cards use mobMod = 0, whose mobility term also grows with the threshold, so a delvto step lowers the "
-            "mobility as well. That is the likely cause, not traced by a run.")
+def _zeroed_header() -> Path:
+    header = modelcards.zeroed_folder(kit_module.find("sky130")).with_suffix(".spice")
+    return header.relative_to(paths.project_root())
+
+
+def _alter_finding(checks: dict[str, dict]) -> str:
+    def apart(alter: dict, edge: str) -> float:
+        return abs(alter["alter"][edge] - alter["gate_source"][edge]) / alter["gate_source"][edge]
+
+    def extra(alter: dict, edge: str) -> float:
+        return alter["change"]["alter"][edge] / alter["change"]["gate_source"][edge] - 1
+
+    edges = ("rise_ps", "fall_ps")
+    zeroed, kit = checks[modelcards.ZEROED], checks[modelcards.KIT]
+    widest = max(apart(zeroed, edge) for edge in edges)
+    text = (f"On the zeroed cards the two methods lie at most {100 * widest:.2f}% apart, and alter changes the delays "
+            f"{100 * extra(zeroed, 'rise_ps'):+.2f}% (rise) and {100 * extra(zeroed, 'fall_ps'):+.2f}% (fall) more "
+            "than the gate sources. ")
+    if widest >= delvto.AGREEMENT:
+        text += "That misses the bound, and no row of signoff/pending covers it. "
+    text += (f"The zeroed cards are not the kit's device (fresh, the stage rises in "
+             f"{zeroed['fresh']['rise_ps']:.2f} ps on them against {kit['fresh']['rise_ps']:.2f} ps on the kit's "
+             "cards), so they serve this comparison only. "
+             f"On the kit's own cards alter changes the rise delay {100 * extra(kit, 'rise_ps'):.0f}% and the fall "
+             f"delay {100 * extra(kit, 'fall_ps'):.0f}% more than the gate sources, because it also lowers the "
+             "mobility.")
+    missed = [edge for edge in edges if apart(kit, edge) >= delvto.AGREEMENT]
     if missed:
-        text += (f" The {' and '.join(edge.removesuffix('_ps') for edge in missed)} misses the bound and stands in "
-                 "signoff/pending as thresh-ager:fanout-alter-delvto.")
+        names = " and ".join(edge.removesuffix("_ps") for edge in missed)
+        misses, stands = ("misses", "stands") if len(missed) == 1 else ("miss", "stand")
+        text += (f" The {names} {misses} the bound there and {stands} in signoff/pending as "
+                 "thresh-ager:fanout-alter-delvto with its cause.")
     return text
 
 
