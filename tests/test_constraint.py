@@ -5,7 +5,7 @@ from dataclasses import asdict
 import pytest
 
 import setups
-from threshager import constraint, spice
+from threshager import constraint, spice, transient
 from threshager.constraint import HOLD, PULSE, SETUP, Case
 from threshager.transient import CharacterisationError
 
@@ -218,7 +218,7 @@ def test_failed_required_measure_stops(bench, monkeypatch):
     def cut_short(*args):
         # the run stops before the judge time, so FIND ... AT= has nothing to find
         found = original(*args)
-        found["stop"] = spice.number(bench.setup.seconds(constraint.START))
+        found["stop"] = spice.number(bench.setup.seconds(transient.START))
         return found
 
     monkeypatch.setattr(constraint, "point", cut_short)

@@ -236,7 +236,7 @@ def test_latch_checks_at_a_stress_of_its_own(design, library, ports, monkeypatch
     # the bisection itself is the aged corners' own; here it hands back the fresh tables and counts its calls
     calls = []
 
-    def bisect(setup, max_cap):
+    def bisect(setup, max_cap, nodesets):
         calls.append(setup.netlist_path)
         assert "Vbti_" in setup.netlist_path.read_text()
         return library[latch].fresh.constraints

@@ -202,5 +202,5 @@ def test_transient_without_storage_levels_fails():
     setup = transient.Setup(None, None, fresh(LATCH), None, cells.describe(fresh(LATCH)), "tt_025C_1v80", None, None,
                             None)
 
-    with pytest.raises(transient.CharacterisationError, match="operating points must run first"):
+    with pytest.raises(transient.CharacterisationError, match="give the setup the nodesets of its operating points"):
         transient.nodeset(setup, 1)

@@ -67,7 +67,7 @@ def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_pat
                for pin in fresh.outputs]
 
     # one constraint load at every corner, the fresh axis's
-    constraints = characterise.latch_constraints(setup, fresh.outputs[0].max_capacitance)
+    constraints = characterise.latch_constraints(setup, fresh.outputs[0].max_capacitance, points.nodesets)
     return replace(
         fresh,
         corner=corner,
@@ -111,7 +111,7 @@ def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData
                                   build.runs_folder("dcalc", "landing", key)))
 
     setup = build.setup_at(cell, path, label, "dcalc", executor)
-    power.operating_points(setup)
-    found = characterise.latch_constraints(setup, fresh.outputs[0].max_capacitance)
+    found = characterise.latch_constraints(setup, fresh.outputs[0].max_capacitance,
+                                           power.operating_points(setup).nodesets)
     files.write_text(kept, json.dumps({"netlist": text, "constraints": [asdict(item) for item in found]}))
     return found

@@ -35,7 +35,7 @@ def unmet_tables(arc_worst: dict[tuple[str, str], dict[str, float]]) -> list[dic
     return sorted(found, key=lambda item: -item["share"])
 
 
-def latch_constraints(setup: Setup, max_cap: float) -> list:
+def latch_constraints(setup: Setup, max_cap: float, nodesets: dict[int, dict[str, float]]) -> list:
     """Setup, hold and pulse width of a latch at its constraint load, none for any other cell."""
     latch = setup.cell.latch
     if latch is None:
@@ -44,13 +44,14 @@ def latch_constraints(setup: Setup, max_cap: float) -> list:
         setup, single_pin(setup.cell, latch.data_in), single_pin(setup.cell, latch.enable), latch.output,
         refine.log_axis(MIN_LOAD, max_cap, AXIS_POINTS)[CONSTRAINT_LOAD_INDEX],
         refine.log_axis(*SLEW_RANGE, CONSTRAINT_POINTS),
-        {level: dict(nodes) for level, nodes in transient.nodesets(setup).items()},
+        {level: dict(nodes) for level, nodes in transient.deck_nodesets(nodesets).items()},
     )
 
 
 def characterise(setup: Setup, area: float) -> CellData:
     started = time.monotonic()
     points = power.operating_points(setup)
+    setup.nodesets = points.nodesets
     cases = arc_cases(setup)
     leakage = power.leakage_by_case(setup, cases, points)
 
@@ -130,7 +131,7 @@ def characterise(setup: Setup, area: float) -> CellData:
         OutputData(pin, feeding_rail(setup.netlist, pin, rails), setup.cell.functions[pin].text, max_cap)
         for pin in setup.cell.outputs
     ]
-    constraints = latch_constraints(setup, max_cap)
+    constraints = latch_constraints(setup, max_cap, points.nodesets)
     worst = {name: max(tables[name] for tables in arc_worst.values()) for name in TABLES}
     return CellData(
         cell=setup.netlist.cell,

@@ -7,7 +7,7 @@ from collections.abc import Callable
 from dataclasses import dataclass, field
 
 from . import spice
-from .transient import CharacterisationError, Setup, key, window
+from .transient import START, CharacterisationError, Setup, key, window
 
 SETUP = "setup_falling"
 HOLD = "hold_falling"
@@ -19,9 +19,8 @@ RESOLUTION_LIMIT = 0.001
 LEVEL_SHARE = 0.1
 PUSH_OUT = 1.1
 SHORT_SHARE = 0.3
-START = 0.05
 MAX_STEP = 0.002
-POINTS_PER_JOB = 10
+PROBES_PER_DECK = 10
 
 
 # results
@@ -253,7 +252,7 @@ class Bench:
         return f"{self.enable} high with {self.data}={start}"
 
 
-def crossing(setup: Setup, slew: float, rising: bool) -> tuple[list[tuple[float, float]], float]:
+def driver_edge(setup: Setup, slew: float, rising: bool) -> tuple[list[tuple[float, float]], float]:
     """The driver edge at a slew and the time from its start to its input threshold."""
     edge = setup.header.edge_points(slew)
     header = setup.header
@@ -302,7 +301,7 @@ def place(setup: Setup, case: Case, offset: float | None) -> dict[str, Placed]:
     found = {}
     for name, (slew, centre) in edges(case, offset).items():
         rising = name == "rise" or (name == "data" and case.level == 1)
-        shape, half = crossing(setup, slew, rising)
+        shape, half = driver_edge(setup, slew, rising)
         found[name] = Placed(shape, centre - half, centre)
     shift = START - min(edge.start for edge in found.values())
     return {name: Placed(edge.shape, edge.start + shift, edge.centre + shift) for name, edge in found.items()}
@@ -358,7 +357,7 @@ def point(bench: Bench, case: Case, offset: float | None, label: str) -> dict:
 
     # sources: the data from the start level to case.level, the enable held high unless it rises,
     # and a falling edge that is not probed parked past the stop
-    shape = crossing(setup, case.related_slew, True)[0]
+    shape = driver_edge(setup, case.related_slew, True)[0]
     idle, parked = Placed(shape, START, START), Placed(shape, stop + START, stop + START)
     data_first = (1 - case.level) * vdd if "data" in placed else case.level * vdd
     params = source(setup, "d", placed.get("data"), idle, data_first, case.level * vdd)
@@ -427,7 +426,7 @@ def run(bench: Bench, requests: list[tuple[Case, float | None]], stage: str) -> 
     pending = []
     for stored, members in groups.items():
         nodeset = bench.nodeset(stored) if stored is not None else []
-        for part in chunks(members, POINTS_PER_JOB):
+        for part in chunks(members, PROBES_PER_DECK):
             points = [point(bench, *requests[index], f"p{number}") for number, index in enumerate(part)]
             deck = spice.render(
                 "constraint.sp.j2",

@@ -6,7 +6,7 @@ import math
 
 from . import logic
 from .power import internal_energy
-from .transient import CharacterisationError, Setup, case_stimulus, delay, transition
+from .transient import CharacterisationError, Setup, case_stimulus, edge_delay, transition
 
 
 def worst_state(candidates: dict[tuple, float]) -> tuple:
@@ -32,7 +32,7 @@ def edge_values(setup: Setup, arc: logic.Arc, states, values_of, slew: float, lo
             direction = "rise" if output_rises else "fall"
             pin_level = 1 if edge == 1 else 0
             per_edge[direction][side] = (
-                delay(setup, values, edge),
+                edge_delay(setup, values, edge),
                 transition(setup, values, edge),
                 internal_energy(setup, values, edge, output_rises, load, leakage[(arc.pin, side, pin_level)]),
             )

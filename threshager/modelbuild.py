@@ -14,7 +14,7 @@ from .agingmodel import (DROP_LEVELS_MV, EDGES, LEVELS_MV, ArcModel, Dropped, Gr
 from .celldata import CellData
 from .power import operating_points
 from .progress import Progress
-from .transient import Setup, arc_cases, case_stimulus, delay, simulate, transition, window_for
+from .transient import Setup, arc_cases, case_stimulus, edge_delay, simulate, transition, window_for
 
 # an aged edge is slower than the fresh one its window is sized from
 AGING_MARGIN = 1.3
@@ -76,10 +76,8 @@ def netlist_setup(path: Path, cell: str, label: str, folder: Path, executor: Exe
     """Transients of a netlist at a shift of its own, holding a latch's levels as the fresh netlist does."""
     kit = kit_module.find()
     body = netlist.read(path, cell)
-    setup = Setup(kit, kit_module.read_header(kit.liberty()), body, path, cells.describe(body), label, folder,
-                  executor, modelheader.header(kit), progress)
-    setup.nodesets = nodesets
-    return setup
+    return Setup(kit, kit_module.read_header(kit.liberty()), body, path, cells.describe(body), label, folder,
+                 executor, modelheader.header(kit), progress, nodesets=nodesets)
 
 
 def fresh_setup(cell: str, label: str, folder: Path, executor: Executor, progress: Progress | None) -> Setup:
@@ -87,7 +85,7 @@ def fresh_setup(cell: str, label: str, folder: Path, executor: Executor, progres
     setup = netlist_setup(build.corner_netlist_path(kit_module.FRESH_CORNER, cell), cell, label, folder, executor,
                           progress, {})
     if setup.cell.latch is not None:
-        operating_points(setup)
+        setup.nodesets = operating_points(setup).nodesets
     return setup
 
 
@@ -113,7 +111,7 @@ def measure(every: dict[str, Setup], cases: dict[tuple, EdgeCase], points: list[
     with ThreadPoolExecutor(max_workers=len(every)) as drivers:
         futures = {name: drivers.submit(simulate, setup, unique, name) for name, setup in every.items()}
         results = {name: future.result() for name, future in futures.items()}
-    return {name: {point: (delay(every[name], results[name][stimulus.tag()], cases[point[0]].edge),
+    return {name: {point: (edge_delay(every[name], results[name][stimulus.tag()], cases[point[0]].edge),
                            transition(every[name], results[name][stimulus.tag()], cases[point[0]].edge))
                    for point, stimulus in stimuli.items()}
             for name in every}

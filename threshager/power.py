@@ -22,12 +22,14 @@ def energy(setup: Setup, values: dict[str, float], edge: int) -> float:
 
 
 def operating_points(setup: Setup) -> OperatingPoints:
-    """DC operating points of the setup's netlist over every input vector, run in its pool."""
+    """DC operating points of the setup's netlist over every input vector, run in its pool.
+
+    A latch's nodesets come back in the points, for the caller to give to the setup and the constraints.
+    """
     points = setup.executor.submit(
         stress.operating_points, setup.netlist, setup.netlist_path, setup.cell, setup.kit, setup.header, setup.folder,
     ).result()
     setup.runs += 1
-    setup.nodesets = points.nodesets
     return points
 
 

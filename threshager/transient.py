@@ -13,7 +13,7 @@ from .netlist import Netlist
 from .progress import Progress
 
 START = 0.05
-POINTS_PER_JOB = 60
+STIMULI_PER_DECK = 60
 SETTLE_SHARE = 0.02
 CROSSINGS = ("d1", "t1", "d2", "t2")
 
@@ -71,7 +71,11 @@ def case_stimulus(arc: logic.Arc, side: tuple, rises: bool, slew: float, load: f
 
 @dataclass
 class Setup:
-    """A cell's netlist at a corner, with the kit, the pool of ngspice workers and the tallies."""
+    """A cell's netlist at a corner, with the kit, the pool of ngspice workers and the tallies.
+
+    A latch's nodesets (storage net voltages for each held level) come from the operating points of
+    the same netlist, and the caller gives them before any held stimulus is simulated.
+    """
 
     kit: Kit
     header: Header
@@ -245,8 +249,8 @@ def jobs(setup: Setup, stimuli: list[Stimulus], stage: str) -> list[tuple[spice.
         groups.setdefault(group, []).append(stimulus)
     found = []
     for members in groups.values():
-        for start in range(0, len(members), POINTS_PER_JOB):
-            chunk = members[start:start + POINTS_PER_JOB]
+        for start in range(0, len(members), STIMULI_PER_DECK):
+            chunk = members[start:start + STIMULI_PER_DECK]
             first = chunk[0]
             points = [point(setup, stimulus, f"p{index}") for index, stimulus in enumerate(chunk)]
             side = [(pin, setup.vdd if level else 0.0) for pin, level in first.side]
@@ -275,20 +279,22 @@ def jobs(setup: Setup, stimuli: list[Stimulus], stage: str) -> list[tuple[spice.
     return found
 
 
-def nodesets(setup: Setup) -> dict[int, list[tuple[str, str]]]:
-    """For each level a latch can hold, the .nodeset entries of its storage nodes in the deck."""
-    if sorted(setup.nodesets) != [0, 1]:
-        raise CharacterisationError(
-            f"{setup.netlist.cell} {setup.corner}: no storage levels for both held levels; "
-            f"the operating points must run first"
-        )
+def deck_nodesets(nodesets: dict[int, dict[str, float]]) -> dict[int, list[tuple[str, str]]]:
+    """For each level a latch can hold, the .nodeset entries of its storage nets inside Xdut."""
     return {level: [(f"xdut.{net.lower()}", spice.number(volts)) for net, volts in nets.items()]
-            for level, nets in setup.nodesets.items()}
+            for level, nets in nodesets.items()}
 
 
 def nodeset(setup: Setup, stored: int | None) -> list[tuple[str, str]]:
     """.nodeset entries that make the latch hold a level at the start, none where nothing is held."""
-    return [] if stored is None else nodesets(setup)[stored]
+    if stored is None:
+        return []
+    if sorted(setup.nodesets) != [0, 1]:
+        raise CharacterisationError(
+            f"{setup.netlist.cell} {setup.corner}: no storage levels for both held levels; "
+            f"give the setup the nodesets of its operating points"
+        )
+    return deck_nodesets(setup.nodesets)[stored]
 
 
 # running and settling
@@ -368,7 +374,8 @@ def transition(setup: Setup, values: dict[str, float], edge: int) -> float:
     return values[name] / setup.header.time_unit_s / setup.header.slew_derate
 
 
-def delay(setup: Setup, values: dict[str, float], edge: int) -> float:
+def edge_delay(setup: Setup, values: dict[str, float], edge: int) -> float:
+    """Delay of edge 1 or 2 in library time units."""
     name = f"d{edge}"
     if name not in values:
         raise CharacterisationError(f"the output did not cross its delay threshold on edge {edge}")
