@@ -1,7 +1,7 @@
 import pytest
 
 from benchdeck import deck
-from threshager import aged, agingmodel, build, spice
+from threshager import aged, agingmodel, build, constraint, spice
 from threshager.agingmodel import ModelError
 from threshager.celldata import ArcTables, CellData
 
@@ -101,6 +101,12 @@ def test_latch_constraints_were_bisected_on_the_aged_netlist():
     assert [table.timing_type for table in written.constraints] == [table.timing_type for table in fresh.constraints]
     pulse = [table for table in written.constraints if table.timing_type == "min_pulse_width"][0]
     fresh_pulse = [table for table in fresh.constraints if table.timing_type == "min_pulse_width"][0]
-    # the aged latch needs a wider pulse at every slew
-    for value, before in zip(pulse.rise_constraint, fresh_pulse.rise_constraint):
+    # the aged latch needs a wider pulse at every slew, where the full ramp of SLEEP_B does not hold both
+    for value, before in zip(pulse.bisection.bisected, fresh_pulse.bisection.bisected):
         assert value > before
+    assert pulse.bisection.floors == fresh_pulse.bisection.floors
+    assert pulse.rise_constraint == [max(value, floor) for value, floor in zip(pulse.bisection.bisected,
+                                                                               pulse.bisection.floors)]
+
+    # at the one constraint load of every corner
+    assert {table.load for table in fresh.constraints + written.constraints} == {constraint.OUTPUT_LOAD}

@@ -1,11 +1,15 @@
 import json
 import math
+import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
+from pathlib import Path
 
 import pytest
 
 import setups
-from threshager import constraint, spice, transient
+from benchdeck import points_deck
+from threshager import build, characterise, constraint, kit, power, spice, transient
 from threshager.constraint import HOLD, PULSE, SETUP, Case
 from threshager.transient import CharacterisationError
 
@@ -163,14 +167,113 @@ def test_tables_by_edge_and_index():
         for related, width in zip(slews, widths):
             confirmation = constraint.Confirmation("rise", related, None, level, width, 0.0, "failed")
             found[Case(PULSE, level, related, None)] = constraint.Found(width, 0.0007, 12, confirmation)
-    bench = constraint.Bench(None, "D", "SLEEP_B", "Q", 0.0091, HELD)
-    setup_table, hold_table, pulse_table = constraint.tables(bench, slews, found)
+    bench = constraint.Bench(None, "D", "SLEEP_B", "Q", 0.0084, HELD)
+    setup_table, hold_table, pulse_table = constraint.tables(bench, slews, found, [0.0166667, 0.25])
     assert (setup_table.pin, setup_table.related_pin, setup_table.timing_type) == ("D", "SLEEP_B", SETUP)
+    assert setup_table.load == hold_table.load == pulse_table.load == 0.0084
     assert setup_table.rise_constraint == [[1.0, 1.01], [1.1, 1.11]]
     assert hold_table.fall_constraint == [[0.0, 0.01], [0.1, 0.11]]
     assert (pulse_table.pin, pulse_table.related_pin, pulse_table.constrained_slews) == ("SLEEP_B", "SLEEP_B", [])
     assert pulse_table.rise_constraint == [0.26, 0.40] and pulse_table.fall_constraint is None
     assert pulse_table.bisection.widths_by_level == {"high": [0.11, 0.40], "low": [0.26, 0.35]}
+    assert pulse_table.bisection.bisected == [0.26, 0.40] and pulse_table.bisection.floors == [0.0166667, 0.25]
+
+
+# the pulse width floor
+
+def pulse_found(slews, widths):
+    """Made-up bisection results: every setup and hold value 0.1 ns, the pulse widths as given by level."""
+    found = {}
+    for timing_type in (SETUP, HOLD):
+        for level in (1, 0):
+            for related in slews:
+                for constrained in slews:
+                    confirmation = constraint.Confirmation("", related, constrained, level, 0.1, 0.07, "failed")
+                    found[Case(timing_type, level, related, constrained)] = constraint.Found(0.1, 0.0007, 13,
+                                                                                             confirmation)
+    for level, by_slew in widths.items():
+        for related, width in zip(slews, by_slew):
+            confirmation = constraint.Confirmation("rise", related, None, level, width, 0.7 * width, "failed")
+            found[Case(PULSE, level, related, None)] = constraint.Found(width, 0.0007, 12, confirmation)
+    return found
+
+
+@pytest.mark.parametrize("bisected, written", [(2.4999, 2.5), (2.5001, 2.5001)], ids=["floor_holds", "bisection_holds"])
+def test_pulse_width_just_inside_and_past_the_floor(bisected, written):
+    bench = constraint.Bench(None, "D", "SLEEP_B", "Q", 0.0084, HELD)
+    pulse = constraint.tables(bench, [1.5], pulse_found([1.5], {1: [0.2], 0: [bisected]}), [2.5])[2]
+    assert pulse.rise_constraint == [written]
+    assert pulse.bisection.bisected == [bisected] and pulse.bisection.floors == [2.5]
+
+
+def test_floor_is_the_full_ramp_from_the_slew_thresholds():
+    found = kit.find()
+    header = kit.read_header(found.liberty())
+    setup = transient.Setup(found, header, None, None, None, "tt_025C_1v80", None, None, None)
+    # rail to rail is the slew over the 20% to 80% share of the swing, times the derate
+    share = (header.slew_upper_pct - header.slew_lower_pct) / 100
+    assert (header.slew_lower_pct, header.slew_upper_pct, header.slew_derate) == (20.0, 80.0, 1.0)
+    for slew in (0.01, 0.122474, 1.5):
+        assert setup.ramp_length(slew) == pytest.approx(slew * header.slew_derate / share, rel=1e-7)
+    assert setup.ramp_length(1.5) == pytest.approx(2.5, rel=1e-9)
+
+
+def test_confirmation_where_the_floor_holds_probes_short_of_the_bisected_width():
+    # R6-4's point: 0.352 ns bisected at a 1.5 ns slew, under the 2.5 ns ramp
+    case = Case(PULSE, 0, 1.5, None)
+    log = []
+    found = constraint.search([case], threshold_probe({case: 0.352}, log))[case]
+    assert 0.352 <= found.value < 0.352 + found.resolution
+    assert found.confirmation.probe == pytest.approx(0.7 * found.value)
+    assert found.confirmation.outcome == "failed" and ("confirm", 1) in log
+    bench = constraint.Bench(None, "D", "SLEEP_B", "Q", 0.0084, HELD)
+    every = {**pulse_found([1.5], {1: [0.245], 0: [found.value]}), case: found}
+    pulse = constraint.tables(bench, [1.5], every, [2.5])[2]
+    assert pulse.rise_constraint == [2.5]
+    assert pulse.bisection.confirmations[1] == found.confirmation
+
+
+# one constraint load
+
+def test_constraint_load_is_the_documents():
+    text = (Path(__file__).parents[1] / "doc" / "constraints.rst").read_text()
+    stated = re.findall(r"([0-9.]+) fF on Q\b", text)
+    assert len(stated) == 1, f"doc/constraints.rst states the load on Q {len(stated)} times, not once: {stated}"
+    assert float(stated[0]) * 1e-15 == pytest.approx(constraint.OUTPUT_LOAD * 1e-12, rel=1e-12)
+
+
+def loaded(load, timing_type=SETUP):
+    return constraint.ConstraintTable("D", "SLEEP_B", timing_type, load, [0.01], [0.01], [[0.1]], [[0.1]],
+                                      constraint.Bisection([-3.0, 3.0], 13, 15, 0.0007))
+
+
+@pytest.mark.parametrize("first, second", [
+    (0.0084, math.nextafter(0.0084, 1.0)),
+    (math.nextafter(0.0084, 1.0), 0.0084),
+    (0.0084, 0.00805),
+    (0.00805, 0.0084),
+])
+def test_corners_of_different_constraint_loads_are_refused(first, second):
+    with pytest.raises(CharacterisationError, match="different output loads"):
+        constraint.common_load({"tt_025C_1v80": [loaded(first)],
+                                "tt_025C_1v80_10y_in50_summed": [loaded(second, HOLD)]})
+
+
+def test_corners_of_one_constraint_load_pass():
+    assert constraint.common_load({"tt_025C_1v80": [loaded(0.0084), loaded(0.0084, PULSE)],
+                                   "tt_025C_1v80_10y_in50_summed": [loaded(0.0084)]}) == 0.0084
+    assert constraint.common_load({"tt_025C_1v80": [], "tt_025C_1v80_10y_in50_summed": []}) is None
+
+
+@pytest.mark.parametrize("load", [None, "8.4f", math.nan, 0.0, -0.0084])
+def test_table_without_a_load_is_refused(load):
+    record = asdict(loaded(0.0084))
+    if load is None:
+        del record["load"]
+    else:
+        record["load"] = load
+    with pytest.raises(CharacterisationError, match="records no output load"):
+        constraint.from_dict(record)
 
 
 def test_table_round_trips_through_json():
@@ -178,12 +281,12 @@ def test_table_round_trips_through_json():
         constraint.Confirmation("rise", 0.01, 0.01, 1, 0.25, 0.175, "failed"),
         constraint.Confirmation("fall", 0.01, 1.5, 0, -0.001, -0.0013, "not judged"),
     ])
-    table = constraint.ConstraintTable("D", "SLEEP_B", SETUP, [0.01, 1.5], [0.01, 1.5],
+    table = constraint.ConstraintTable("D", "SLEEP_B", SETUP, 0.0084, [0.01, 1.5], [0.01, 1.5],
                                        [[0.25, 0.1], [0.2, 0.3]], [[-0.001, 0.0], [0.1, 0.2]], record)
     assert constraint.from_dict(json.loads(json.dumps(asdict(table)))) == table
-    pulse = constraint.ConstraintTable("SLEEP_B", "SLEEP_B", PULSE, [0.01], [], [0.26], None,
+    pulse = constraint.ConstraintTable("SLEEP_B", "SLEEP_B", PULSE, 0.0084, [0.01], [], [0.26], None,
                                        constraint.Bisection([0.0, 3.0], 12, 14, 0.0007, [],
-                                                            {"high": [0.11], "low": [0.26]}))
+                                                            {"high": [0.11], "low": [0.26]}, [0.26], [0.0166667]))
     assert constraint.from_dict(json.loads(json.dumps(asdict(pulse)))) == pulse
 
 
@@ -196,7 +299,7 @@ def setup(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def bench(setup):
-    found = constraint.Bench(setup, "D", "SLEEP_B", "Q", 0.0091, HELD)
+    found = constraint.Bench(setup, "D", "SLEEP_B", "Q", constraint.OUTPUT_LOAD, HELD)
     constraint.measure_references(found, [Case(SETUP, 0, 0.01, 0.01)])
     return found
 
@@ -232,7 +335,7 @@ def test_failed_required_measure_stops(bench, monkeypatch):
     {0: {"xdut.missing_node": 1.8}, 1: {"xdut.missing_node": 0.0}},
 ], ids=["swapped", "unknown_nodes"])
 def test_state_the_operating_point_does_not_hold_stops(setup, nodesets):
-    wrong = constraint.Bench(setup, "D", "SLEEP_B", "Q", 0.0091, nodesets)
+    wrong = constraint.Bench(setup, "D", "SLEEP_B", "Q", constraint.OUTPUT_LOAD, nodesets)
     with pytest.raises(CharacterisationError, match=r"does not hold stored Q=0 with D=1 and SLEEP_B low"):
         constraint.measure_references(wrong, [Case(PULSE, 1, 0.01, None)])
 
@@ -240,5 +343,221 @@ def test_state_the_operating_point_does_not_hold_stops(setup, nodesets):
 def test_missing_nodeset_stops_before_any_run(setup):
     runs = setup.runs
     with pytest.raises(CharacterisationError, match="no nodeset is given to hold Q=1"):
-        constraint.latch_constraints(setup, "D", "SLEEP_B", "Q", 0.0091, [0.01], {0: HELD[0]})
+        constraint.latch_constraints(setup, "D", "SLEEP_B", "Q", constraint.OUTPUT_LOAD, [0.01], {0: HELD[0]})
     assert setup.runs == runs
+
+
+# the fresh tables against a bench of the test's own
+
+RELATED, CONSTRAINED, FLOORED = 0.122474, 0.01, 1.5
+# the kit header's slew thresholds are 20% and 80% with no derate, so an edge runs rail to rail in slew / 0.6
+RAMP_PER_SLEW = 1 / 0.6
+MARGIN = 0.002
+FIRST_EDGE = 2.0
+
+
+@pytest.fixture(scope="module")
+def written(setup):
+    """The fresh latch's tables as the characterisation writes them, at the constraint load."""
+    tables = characterise.latch_constraints(setup, power.operating_points(setup).nodesets)
+    return {table.timing_type: table for table in tables}
+
+
+def edge_params(prefix, first, last, at, slew, count):
+    """PWL corners of a source that sits at first and moves to last with its 50% point at `at` (ns).
+
+    A source with count corners repeats its last one, so every point sets the same parameters.
+    """
+    half = slew * RAMP_PER_SLEW / 2
+    corners = [(at - half, first), (at + half, last)]
+    corners += [(at + half + index + 1.0, last) for index in range(count - 2)]
+    found = {f"{prefix}v": first}
+    for index, (time, volts) in enumerate(corners):
+        found[f"{prefix}t{index}"], found[f"{prefix}v{index}"] = f"{time}n", volts
+    return found
+
+
+def pulse_params(rise_at, width, slew):
+    """SLEEP_B from low, rising at rise_at and falling width later (ns), a triangle where the ramps meet."""
+    ramp = slew * RAMP_PER_SLEW
+    start, end = rise_at - ramp / 2, rise_at + width + ramp / 2
+    if width >= ramp:
+        corners = [(start, 0.0), (start + ramp, VDD), (end - ramp, VDD), (end, 0.0)]
+    else:
+        apex = (start + end) / 2
+        peak = VDD * (apex - start) / ramp
+        corners = [(start, 0.0), (apex, peak), ((apex + end) / 2, peak / 2), (end, 0.0)]
+    found = {"sv": 0.0}
+    for index, (time, volts) in enumerate(corners):
+        found[f"st{index}"], found[f"sv{index}"] = f"{time}n", volts
+    return found
+
+
+def sources():
+    return {"D": "PWL(0 {dv} {dt0} {dv0} {dt1} {dv1})",
+            "SLEEP_B": "PWL(0 {sv} {st0} {sv0} {st1} {sv1} {st2} {sv2} {st3} {sv3})"}
+
+
+def bench_points(requests):
+    """(label, parameters, tran, measures) of each request, with every measure named as the definitions say.
+
+    A request is (label, kind, level, parameters, judge, trigger, earliest): kind is setup, hold, pulse or
+    reference, level is where D ends, judge the judge time in ns (None for a reference), trigger the input
+    whose edge starts the delay, and earliest the start of the earlier edge of a hold probe (ns).
+    """
+    found = []
+    for label, kind, level, parameters, judge, trigger, earliest in requests:
+        out = "RISE" if level == 1 else "FALL"
+        direction = "RISE" if trigger == "sleep_b" or level == 1 else "FALL"
+        delay = f"delay TRIG v({trigger}) VAL=0.9 {direction}=1 TARG v(q) VAL=0.9 {out}=1"
+        measures = ["meas tran q0 FIND v(q) AT=0.5n"]
+        if judge is None:
+            low, high = (0.36, 1.44) if level == 1 else (1.44, 0.36)
+            measures += [f"meas tran {delay}",
+                         f"meas tran slope TRIG v(q) VAL={low} {out}=1 TARG v(q) VAL={high} {out}=1"]
+            stop = 10.0
+        else:
+            measures.append(f"meas tran qend FIND v(q) AT={judge}n")
+            measures.append(f"meas tran top MAX v(sleep_b) FROM=0.5n TO={judge}n")
+            if kind == "hold":
+                assert level == 1, "the bench judges the hold of D rising only"
+                measures.append(f"meas tran peak MAX v(q) FROM={earliest}n TO={judge}n")
+            else:
+                measures.append(f"meas tran {delay}")
+            stop = judge + 0.1
+        found.append((label, parameters, f"tran 0.5p {stop}n 0 0.5p", measures))
+    return found
+
+
+def run_bench(groups, folder, title):
+    """Values of every point, one deck per start state, two at a time."""
+    path = build.extracted_path(LATCH)
+    jobs = []
+    for stored, requests in groups.items():
+        points = bench_points(requests)
+        text = points_deck(f"{title}, {'transparent' if stored is None else f'stored Q={stored}'}", LATCH, path,
+                           sources(), "8.4f", points, None if stored is None else HELD[stored])
+        required = {label: ["q0"] for label, *_ in points}
+        optional = {label: ["delay", "slope", "qend", "top", "peak"] for label, *_ in points}
+        jobs.append(spice.Job(f"bench_{title.replace(' ', '_')}_{stored}", text, required, optional))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda job: spice.run_job(job, folder), jobs))
+    values = {}
+    for (stored, requests), result in zip(groups.items(), results):
+        for label, kind, level, *_ in requests:
+            found = dict(result.points[label].values)
+            start = 1 - level
+            assert abs(found["q0"] - start * VDD) <= 0.1 * VDD, f"{label} does not start from Q={start}"
+            values[label] = found
+    return values
+
+
+def bench_passes(kind, level, values, reference):
+    """The definitions' judgement, written for this test: 10% level checks and 1.1 times the reference delay."""
+    if kind == "hold":
+        # D rising, so Q keeps 0 and its excursion is the MAX from the earlier edge on
+        return abs(values["qend"]) <= 0.1 * VDD and values["peak"] <= 0.1 * VDD
+    if abs(values["qend"] - level * VDD) > 0.1 * VDD or "delay" not in values:
+        return False
+    return values["delay"] <= reference + 0.1 * abs(reference)
+
+
+@pytest.fixture(scope="module")
+def bench_results(written, tmp_path_factory):
+    """The bench's judgement 2 ps on the easy and the hard side of each written value at one grid point."""
+    folder = tmp_path_factory.mktemp("bench")
+    setup_table, hold_table, pulse_table = written[SETUP], written[HOLD], written[PULSE]
+    row, column = setup_table.related_slews.index(RELATED), setup_table.constrained_slews.index(CONSTRAINED)
+    ramp = {slew: slew * RAMP_PER_SLEW for slew in (RELATED, CONSTRAINED, FLOORED)}
+    parked = edge_params("s", VDD, VDD, 50.0, RELATED, 4)
+
+    # references: D with SLEEP_B held high, and a SLEEP_B pulse that never falls
+    references = {None: [(f"ref_d{level}", "reference", level, {**edge_params("d", (1 - level) * VDD, level * VDD,
+                                                                              FIRST_EDGE, CONSTRAINED, 2), **parked},
+                          None, "d", None) for level in (1, 0)]}
+    for stored in (0, 1):
+        level = 1 - stored
+        references[stored] = [(f"ref_pulse{level}_{slew}", "reference", level,
+                               {**edge_params("d", level * VDD, level * VDD, 1.0, CONSTRAINED, 2),
+                                **pulse_params(FIRST_EDGE, 20.0, slew)}, None, "sleep_b", None)
+                              for slew in (RELATED, FLOORED)]
+    measured = run_bench(references, folder, "latch references")
+    reference = {label: (values["delay"] * 1e9, values["slope"] * 1e9) for label, values in measured.items()}
+
+    def judge(late, ramps, label):
+        delay, transition = reference[label]
+        return late + ramps + 2 * (delay + transition)
+
+    # probes
+    cases = {"setup_rise": ("setup", 1, setup_table.rise_constraint[row][column]),
+             "setup_fall": ("setup", 0, setup_table.fall_constraint[row][column]),
+             "hold_rise": ("hold", 1, hold_table.rise_constraint[row][column])}
+    probes = {None: [], 0: [], 1: []}
+    expected = {}
+    for name, (kind, level, value) in cases.items():
+        for side, offset in (("easy", MARGIN), ("hard", -MARGIN)):
+            label = f"{name}_{side}"
+            if kind == "setup":
+                data_at, close_at = FIRST_EDGE, FIRST_EDGE + value + offset
+                data = edge_params("d", (1 - level) * VDD, level * VDD, data_at, CONSTRAINED, 2)
+            else:
+                close_at, data_at = FIRST_EDGE, FIRST_EDGE + value + offset
+                data = edge_params("d", 0.0, VDD, data_at, CONSTRAINED, 2)
+            close = edge_params("s", VDD, 0.0, close_at, RELATED, 4)
+            earliest = min(data_at - ramp[CONSTRAINED] / 2, close_at - ramp[RELATED] / 2)
+            at = judge(max(data_at, close_at), ramp[RELATED] + ramp[CONSTRAINED], f"ref_d{level}")
+            probes[None].append((label, kind, level, {**data, **close}, at, "d", earliest))
+            expected[label] = (kind, level, f"ref_d{level}", value + offset)
+
+    bisected = pulse_table.bisection.bisected[pulse_table.related_slews.index(FLOORED)]
+    widths = {"pulse_easy": (RELATED, pulse_table.rise_constraint[pulse_table.related_slews.index(RELATED)] + MARGIN),
+              "pulse_hard": (RELATED, pulse_table.rise_constraint[pulse_table.related_slews.index(RELATED)] - MARGIN),
+              "floor": (FLOORED, pulse_table.rise_constraint[pulse_table.related_slews.index(FLOORED)]),
+              "floored_easy": (FLOORED, bisected + MARGIN),
+              "floored_hard": (FLOORED, bisected - MARGIN)}
+    for stored in (0, 1):
+        level = 1 - stored
+        for name, (slew, width) in widths.items():
+            label = f"{name}_d{level}"
+            at = judge(FIRST_EDGE + width, 2 * ramp[slew], f"ref_pulse{level}_{slew}")
+            probes[stored].append((label, "pulse", level, {**edge_params("d", level * VDD, level * VDD, 1.0,
+                                                                         CONSTRAINED, 2),
+                                                            **pulse_params(FIRST_EDGE, width, slew)},
+                                   at, "sleep_b", None))
+            expected[label] = ("pulse", level, f"ref_pulse{level}_{slew}", width)
+    values = run_bench(probes, folder, "latch probes")
+    return {label: (bench_passes(kind, level, values[label], reference[name][0] * 1e-9), value, values[label])
+            for label, (kind, level, name, value) in expected.items()}
+
+
+@pytest.mark.parametrize("name", ["setup_rise", "setup_fall", "hold_rise"])
+def test_setup_and_hold_against_the_bench(bench_results, name):
+    easy, hard = bench_results[f"{name}_easy"], bench_results[f"{name}_hard"]
+    assert easy[0], f"{name}: the bench fails a probe 2 ps on the easy side, at {easy[1]:.5f} ns ({easy[2]})"
+    assert not hard[0], f"{name}: the bench passes a probe 2 ps on the hard side, at {hard[1]:.5f} ns ({hard[2]})"
+
+
+def test_bisected_pulse_width_against_the_bench(written, bench_results):
+    pulse = written[PULSE]
+    index = pulse.related_slews.index(RELATED)
+    assert pulse.rise_constraint[index] == pulse.bisection.bisected[index] > pulse.bisection.floors[index]
+    assert bench_results["pulse_easy_d1"][0] and bench_results["pulse_easy_d0"][0]
+    assert not (bench_results["pulse_hard_d1"][0] and bench_results["pulse_hard_d0"][0])
+
+
+def test_floored_pulse_width_reaches_the_rail(written, bench_results):
+    pulse = written[PULSE]
+    index = pulse.related_slews.index(FLOORED)
+    ramp = FLOORED * RAMP_PER_SLEW
+    assert pulse.rise_constraint[index] == pulse.bisection.floors[index] == pytest.approx(ramp, rel=1e-7)
+    assert pulse.bisection.bisected[index] < ramp
+    for level in (1, 0):
+        passes, _, values = bench_results[f"floor_d{level}"]
+        assert passes and values["top"] == pytest.approx(VDD, abs=1e-3)
+
+    # the bisected width is a triangle short of the rail, which the bench also puts on either side
+    bisected = pulse.bisection.bisected[index]
+    assert bench_results["floored_easy_d0"][2]["top"] == pytest.approx(VDD * (0.5 + (bisected + MARGIN) / (2 * ramp)),
+                                                                      abs=2e-3)
+    assert bench_results["floored_easy_d1"][0] and bench_results["floored_easy_d0"][0]
+    assert not (bench_results["floored_hard_d1"][0] and bench_results["floored_hard_d0"][0])

@@ -224,9 +224,13 @@ def test_a_loop_is_refused(design, library):
 
 
 def test_latch_checks_at_a_stress_of_its_own(design, library, ports, monkeypatch, tmp_path):
+    import json
+    import math
     from concurrent.futures import ThreadPoolExecutor
+    from dataclasses import replace
 
     from threshager import aged, characterise
+    from threshager.transient import CharacterisationError
 
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
     stress = dcalc.Stress("10y", "summed")
@@ -236,7 +240,7 @@ def test_latch_checks_at_a_stress_of_its_own(design, library, ports, monkeypatch
     # the bisection itself is the aged corners' own; here it hands back the fresh tables and counts its calls
     calls = []
 
-    def bisect(setup, max_cap, nodesets):
+    def bisect(setup, nodesets):
         calls.append(setup.netlist_path)
         assert "Vbti_" in setup.netlist_path.read_text()
         return library[latch].fresh.constraints
@@ -264,6 +268,20 @@ def test_latch_checks_at_a_stress_of_its_own(design, library, ports, monkeypatch
             record.write_text(record.read_text()[:-20])
         aged.instance_constraints(latch, shifts, library[latch].fresh, stress.label, pool, tmp_path)
         assert len(calls) == 3 and kept.is_file()
+
+        # a kept result at another load is bisected again, and an instance's load must be the fresh corner's
+        written = max(tmp_path.glob(f"{latch}_*.json"), key=lambda path: path.stat().st_mtime_ns)
+        record = json.loads(written.read_text())
+        for table in record["constraints"]:
+            table["load"] = math.nextafter(table["load"], 1.0)
+        written.write_text(json.dumps(record))
+        aged.instance_constraints(latch, shifts, library[latch].fresh, stress.label, pool, tmp_path)
+        assert len(calls) == 4
+        other_load = [replace(table, load=math.nextafter(table.load, 1.0))
+                      for table in library[latch].fresh.constraints]
+        monkeypatch.setattr(characterise, "latch_constraints", lambda setup, nodesets: other_load)
+        with pytest.raises(CharacterisationError, match="different output loads"):
+            aged.instance_constraints(latch, other, library[latch].fresh, "elsewhere", pool, tmp_path / "other")
 
 
 def test_left_out_cells_and_arcs_are_refused(design, ports, monkeypatch):

@@ -9,12 +9,12 @@ from concurrent.futures import Executor
 from dataclasses import asdict, replace
 from pathlib import Path
 
-from . import build, characterise, files, landing, maxcap, netlist, power
-from .constraint import from_dict
+from . import build, characterise, constraint, files, landing, maxcap, netlist, power
 from .kit import FRESH_CORNER
 from .agingmodel import Model, ModelError
 from .celldata import ArcTables, CellData
 from .progress import Progress
+from .transient import CharacterisationError
 
 
 def max_capacitance(arcs: list[ArcTables], output: str, target: float, fresh: float) -> float:
@@ -66,8 +66,9 @@ def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_pat
     outputs = [replace(pin, max_capacitance=max_capacitance(arcs, pin.pin, target, pin.max_capacitance))
                for pin in fresh.outputs]
 
-    # one constraint load at every corner, the fresh axis's
-    constraints = characterise.latch_constraints(setup, fresh.outputs[0].max_capacitance, points.nodesets)
+    # at the one constraint load, checked against the fresh corner's
+    constraints = characterise.latch_constraints(setup, points.nodesets)
+    constraint.common_load({fresh.corner: fresh.constraints, corner: constraints})
     return replace(
         fresh,
         corner=corner,
@@ -85,12 +86,24 @@ def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_pat
     )
 
 
+def kept_constraints(path: Path, text: str) -> list | None:
+    """Constraints kept for exactly this netlist text at the constraint load, else None."""
+    try:
+        record = json.loads(path.read_text())
+        if record["netlist"] != text:
+            return None
+        found = [constraint.from_dict(item) for item in record["constraints"]]
+    except (ValueError, KeyError, TypeError, CharacterisationError):
+        return None
+    return found if found and all(table.load == constraint.OUTPUT_LOAD for table in found) else None
+
+
 def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData, label: str,
                          executor: Executor, folder: Path | None = None) -> list:
     """A latch's constraints bisected on a netlist of its own shifts, kept under build/dcalc by the netlist's text.
 
     The netlist passes the landing test first, as every aged netlist does. A kept result whose netlist
-    differs, or which does not read, is simulated again.
+    or load differs, or which does not read, is simulated again.
     """
     body = netlist.read(build.extracted_path(cell), cell)
     text = netlist.write(body, shifts_mv, f"{cell} at {label}, written by thresh-ager dcalc\n"
@@ -98,20 +111,17 @@ def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData
     key = hashlib.sha256(text.encode()).hexdigest()[:16]
     folder = folder or build.build() / "dcalc" / "constraints"
     path, kept = folder / f"{cell}_{key}.sp", folder / f"{cell}_{key}.json"
-    if kept.is_file():
-        try:
-            record = json.loads(kept.read_text())
-            if record["netlist"] == text:
-                return [from_dict(item) for item in record["constraints"]]
-        except (ValueError, KeyError, TypeError):
-            pass
+    found = kept_constraints(kept, text) if kept.is_file() else None
+    if found is not None:
+        constraint.common_load({fresh.corner: fresh.constraints, label: found})
+        return found
     files.write_text(path, text)
     build.write_corner_netlist(cell, FRESH_CORNER)
     landing.check(landing.landing(build.corner_netlist_path(FRESH_CORNER, cell), path, cell, shifts_mv,
                                   build.runs_folder("dcalc", "landing", key)))
 
     setup = build.setup_at(cell, path, label, "dcalc", executor)
-    found = characterise.latch_constraints(setup, fresh.outputs[0].max_capacitance,
-                                           power.operating_points(setup).nodesets)
+    found = characterise.latch_constraints(setup, power.operating_points(setup).nodesets)
+    constraint.common_load({fresh.corner: fresh.constraints, label: found})
     files.write_text(kept, json.dumps({"netlist": text, "constraints": [asdict(item) for item in found]}))
     return found

@@ -13,8 +13,6 @@ SLEW_RANGE = (0.01, 1.5)
 MIN_LOAD = 0.0005
 AXIS_POINTS = 7
 CONSTRAINT_POINTS = 3
-# the latch's constraints are taken at this point of the first load axis
-CONSTRAINT_LOAD_INDEX = 3
 
 
 def _stimuli(setup: Setup, cases, points, estimates) -> list[Stimulus]:
@@ -35,15 +33,14 @@ def unmet_tables(arc_worst: dict[tuple[str, str], dict[str, float]]) -> list[dic
     return sorted(found, key=lambda item: -item["share"])
 
 
-def latch_constraints(setup: Setup, max_cap: float, nodesets: dict[int, dict[str, float]]) -> list:
-    """Setup, hold and pulse width of a latch at its constraint load, none for any other cell."""
+def latch_constraints(setup: Setup, nodesets: dict[int, dict[str, float]]) -> list:
+    """Setup, hold and pulse width of a latch at the constraint load, none for any other cell."""
     latch = setup.cell.latch
     if latch is None:
         return []
     return constraint.latch_constraints(
         setup, single_pin(setup.cell, latch.data_in), single_pin(setup.cell, latch.enable), latch.output,
-        refine.log_axis(MIN_LOAD, max_cap, AXIS_POINTS)[CONSTRAINT_LOAD_INDEX],
-        refine.log_axis(*SLEW_RANGE, CONSTRAINT_POINTS),
+        constraint.OUTPUT_LOAD, refine.log_axis(*SLEW_RANGE, CONSTRAINT_POINTS),
         {level: dict(nodes) for level, nodes in transient.deck_nodesets(nodesets).items()},
     )
 
@@ -131,7 +128,7 @@ def characterise(setup: Setup, area: float) -> CellData:
         OutputData(pin, feeding_rail(setup.netlist, pin, rails), setup.cell.functions[pin].text, max_cap)
         for pin in setup.cell.outputs
     ]
-    constraints = latch_constraints(setup, max_cap, points.nodesets)
+    constraints = latch_constraints(setup, points.nodesets)
     worst = {name: max(tables[name] for tables in arc_worst.values()) for name in TABLES}
     return CellData(
         cell=setup.netlist.cell,

@@ -21,6 +21,8 @@ PUSH_OUT = 1.1
 SHORT_SHARE = 0.3
 MAX_STEP = 0.002
 PROBES_PER_DECK = 10
+# pF on Q at every corner, as doc/constraints.rst gives it
+OUTPUT_LOAD = 0.0084
 
 
 # results
@@ -40,7 +42,11 @@ class Confirmation:
 
 @dataclass
 class Bisection:
-    """How a table's values were found, for the report."""
+    """How a table's values were found, for the report.
+
+    A pulse width table also keeps the wider bisected width and the input's full ramp at each slew,
+    and writes the greater of the two.
+    """
 
     bracket: list[float]
     halvings: int
@@ -48,15 +54,21 @@ class Bisection:
     resolution: float
     confirmations: list[Confirmation] = field(default_factory=list)
     widths_by_level: dict[str, list[float]] = field(default_factory=dict)
+    bisected: list[float] = field(default_factory=list)
+    floors: list[float] = field(default_factory=list)
 
 
 @dataclass
 class ConstraintTable:
-    """One Liberty constraint group, with index_1 the related pin's slew and index_2 the constrained pin's."""
+    """One Liberty constraint group, with index_1 the related pin's slew and index_2 the constrained pin's.
+
+    load is the capacitance on the output, in library units, that every probe of the table had.
+    """
 
     pin: str
     related_pin: str
     timing_type: str
+    load: float
     related_slews: list[float]
     constrained_slews: list[float]
     rise_constraint: list | None
@@ -65,9 +77,28 @@ class ConstraintTable:
 
 
 def from_dict(data: dict) -> ConstraintTable:
+    if not isinstance(data.get("load"), (int, float)) or not math.isfinite(data["load"]) or data["load"] <= 0:
+        raise CharacterisationError(f"the {data.get('timing_type')} table records no output load it was bisected "
+                                    f"at ({data.get('load')!r}); bisect it again")
     record = dict(data["bisection"])
     record["confirmations"] = [Confirmation(**item) for item in record["confirmations"]]
     return ConstraintTable(**{**data, "bisection": Bisection(**record)})
+
+
+def common_load(by_corner: dict[str, list[ConstraintTable]]) -> float | None:
+    """The one output load of every corner's constraint tables, None where no corner has any.
+
+    Corners written or compared together must have been bisected at the same load, so any two that
+    differ are refused.
+    """
+    found: dict[float, list[str]] = {}
+    for corner, tables in by_corner.items():
+        for table in tables:
+            found.setdefault(table.load, []).append(f"{corner} {table.timing_type}")
+    if len(found) > 1:
+        listed = "; ".join(f"{load:.9g} pF at {', '.join(names)}" for load, names in found.items())
+        raise CharacterisationError(f"constraint tables bisected at different output loads: {listed}")
+    return next(iter(found), None)
 
 
 # cases
@@ -145,6 +176,11 @@ def judge(case: Case, values: dict[str, float], vdd: float, reference_delay: flo
 def pulse_widths(by_level: dict[int, list[float]]) -> list[float]:
     """The wider of the data-high and data-low pulse widths at each slew."""
     return [max(widths) for widths in zip(*by_level.values(), strict=True)]
+
+
+def floored(widths: list[float], floors: list[float]) -> list[float]:
+    """Each pulse width raised to its input's full ramp, so that a written pulse reaches the rail."""
+    return [max(width, floor) for width, floor in zip(widths, floors, strict=True)]
 
 
 # bisection
@@ -512,7 +548,8 @@ def probe(bench: Bench, requests: list[tuple[Case, float]], stage: str) -> list[
 
 # tables
 
-def tables(bench: Bench, slews: list[float], found: dict[Case, Found]) -> list[ConstraintTable]:
+def tables(bench: Bench, slews: list[float], found: dict[Case, Found], floors: list[float]) -> list[ConstraintTable]:
+    """The setup, hold and pulse width tables; floors are the enable's full ramp at each slew."""
     slews = [key(slew) for slew in slews]
     found_tables = []
     for timing_type in (SETUP, HOLD):
@@ -520,7 +557,7 @@ def tables(bench: Bench, slews: list[float], found: dict[Case, Found]) -> list[C
                           for constrained in slews] for related in slews] for level in (1, 0)}
         every = [item for grid in grids.values() for row in grid for item in row]
         found_tables.append(ConstraintTable(
-            bench.data, bench.enable, timing_type, list(slews), list(slews),
+            bench.data, bench.enable, timing_type, bench.load, list(slews), list(slews),
             [[item.value for item in row] for row in grids[1]],
             [[item.value for item in row] for row in grids[0]],
             record(timing_type, every),
@@ -530,10 +567,11 @@ def tables(bench: Bench, slews: list[float], found: dict[Case, Found]) -> list[C
     pulse_record = record(PULSE, every)
     pulse_record.widths_by_level = {"high": [item.value for item in by_level[1]],
                                     "low": [item.value for item in by_level[0]]}
+    pulse_record.bisected = pulse_widths({level: [item.value for item in items] for level, items in by_level.items()})
+    pulse_record.floors = list(floors)
     found_tables.append(ConstraintTable(
-        bench.enable, bench.enable, PULSE, list(slews), [],
-        pulse_widths({level: [item.value for item in items] for level, items in by_level.items()}),
-        None, pulse_record,
+        bench.enable, bench.enable, PULSE, bench.load, list(slews), [],
+        floored(pulse_record.bisected, pulse_record.floors), None, pulse_record,
     ))
     return found_tables
 
@@ -558,4 +596,4 @@ def latch_constraints(setup: Setup, data_pin: str, enable_pin: str, output: str,
         bench.nodeset(level)
     measure_references(bench, cases)
     found = search(cases, lambda requests, stage: probe(bench, requests, stage))
-    return tables(bench, slews, found)
+    return tables(bench, slews, found, [setup.ramp_length(slew) for slew in slews])
