@@ -3,7 +3,7 @@ Latch constraints
 
 The isolation latch (sky130_fd_sc_hd__lpflow_inputisolatch_1) is transparent while SLEEP_B is high and holds while SLEEP_B is low, with Q following D. We give it three Liberty constraint groups: ``setup_falling`` and ``hold_falling`` of D against SLEEP_B falling, and the ``min_pulse_width`` of SLEEP_B high. Every value comes from our own ngspice runs in threshager/constraint.py, found by bisection on probes. A probe is one transient, judged by the voltage of Q at a fixed time and, where the rule asks for it, by a delay. The judgement never depends on a crossing that may be absent, so a probe whose D arrives too late simply fails and the bisection goes on (design review DR1).
 
-Every probe has 8.4 fF on Q. The load is the same at the fresh corner, at every aged corner and on the netlist of a dcalc instance at its own shifts, so an aged value differs from the fresh one by aging alone (design review R6-5). Before, the load was the fourth point of each corner's load axis, which follows max_capacitance, and it was 8.41 fF fresh and 8.05 fF at tt_025C_1v80_10y_in50_summed. The fixed value is the fresh one rounded to two digits, which moved no fresh value by more than one bisection step (0.73 ps), and it is about the input capacitance of four of the library's pins (1.7 to 1.9 fF each). The code holds it as ``constraint.OUTPUT_LOAD``, and a test fails when the two differ.
+Every probe has 8.4 fF on Q. The load is the same at the fresh corner, at every aged corner and on the netlist of a dcalc instance at its own shifts, so an aged value differs from the fresh one by aging alone (design review R6-5). A load taken from a corner's load axis follows that corner's max_capacitance (the fourth point was 8.41 fF fresh and 8.05 fF at tt_025C_1v80_10y_in50_summed), so the load is a fixed value. It is the fresh fourth point rounded to two digits, which moved no fresh value by more than one bisection step (0.73 ps), and it is about the input capacitance of four of the library's pins (1.7 to 1.9 fF each). The code holds it as ``constraint.OUTPUT_LOAD``, and a test fails when the two differ.
 
 Definitions
 -----------
@@ -121,6 +121,6 @@ A table holds its Liberty indices and values, with ``rise_constraint`` and ``fal
 
 The ``bisection`` record says how the values were found: the bracket, the count of halvings and rounds, the resolution, and the confirmation of every point. The pulse width record also holds the widths with D high and with D low, the wider of them (``bisected``) and the full ramp (``floors``), so a report can show which of the two set each written width. At the fresh corner the bisection sets it at 10 ps and 122 ps (0.254 and 0.248 ns, against ramps of 0.017 and 0.204 ns), and the floor sets it at 1.5 ns (2.5 ns, against a bisected 0.352 ns).
 
-A pulse-width probe starts from a held state that the deck forces with ``.nodeset``, from the latch's DC operating point at that level. That is the state of a latch that has held for a long time. A latch that has only just closed is slower to open. We measured this on the fresh corner netlist in ngspice 45 at the constraint load, SLEEP_B and D at 10 ps slew, and the pulse width stepped in 0.25 ps and judged by the definitions above. With D low, the level that sets the written width, the least passing width was 254.25 ps from the ``.nodeset`` and 260.50 ps when the held state came from a real close of SLEEP_B 1 ns (or 10 ns) before the pulse, with D falling 0.3 ns after the close. A real close therefore needs about 6 ps more (6.25 ps). With D high the two were 110.25 ps and 111.00 ps. The close leaves the node between the two NMOS of the D input stack (a_381_47) at about -0.3 V, because the falling D pulls it below ground as its own NMOS turns off, while the NMOS on the buffered SLEEP_B is already off. At DC that node sits near 0 V, and in a transient of the same netlist with a 100 ns step limit it was still at -0.07 V 100 µs after the close. The written widths are for the long hold. A design that opens the latch within microseconds of closing it needs the extra margin.
+A pulse-width probe starts from a held state that the deck forces with ``.nodeset``, from the latch's DC operating point at that level. That is the state of a latch that has held for a long time. A latch that has only just closed is slower to open. We measured this on the fresh corner netlist in ngspice 45 at the constraint load, SLEEP_B and D at 10 ps slew, and the pulse width stepped in 0.25 ps and judged by the definitions above. With D low, the level that sets the written width, the least passing width was 254.25 ps from the ``.nodeset`` and 260.50 ps when the held state came from a real close of SLEEP_B 1 ns (or 10 ns) before the pulse, with D falling 0.3 ns after the close. Each was judged against its own reference delay (354.14 ps and 360.59 ps). A real close therefore needs about 6 ps more (6.25 ps). With D high the two were 110.25 ps and 111.00 ps. The close leaves the node between the two NMOS of the D input stack (a_381_47) at about -0.3 V, because the falling D pulls it below ground as its own NMOS turns off, while the NMOS on the buffered SLEEP_B is already off. At DC that node sits near 0 V. The held state from the ``.nodeset`` with that node alone started at -0.33 V (by ``.ic``) needed 261.00 ps, so its charge accounts for the difference. It leaks away slowly, and in a transient of the same netlist with a 100 ns step limit it was still at -0.07 V 100 µs after the close. The written widths are for the long hold. A design that opens the latch within microseconds of closing it needs the extra margin. The decks of this measurement were written for it alone and are not kept in the project.
 
 The setup, hold and pulse-width probes each cost one transient, and ``setup.runs`` and ``setup.transients`` count them. tests/test_constraint.py covers the bisection, the judgement, the floor and the load check without ngspice. In ngspice it bisects the fresh latch's tables as the characterisation does, and compares the setup of D rising and of D falling and the hold of D rising (at a SLEEP_B slew of 122 ps and a D slew of 10 ps), and the pulse width at 122 ps, with a bench of the test's own. That bench loads the kit through ``.lib``, builds its own edges and judges by these definitions with its own reference delays, and a probe 2 ps on the easy side of each written value must pass there and one 2 ps on the hard side must fail. It also shows that the floored width at 1.5 ns reaches the rail and passes, and that the bisected width under it lies within 2 ps of the bench's own edge. The module also covers a required measure that fails and stored states that the operating point does not hold.
