@@ -30,9 +30,9 @@ def delays(cell: str, corner_name: str, points, executor: Executor, progress: Pr
         build.write_corner_netlist(cell, corner_name)
     setup = build.setup_for(cell, corner_name, "drift", executor, progress)
     cases = arc_cases(setup)
-    points = power.operating_points(setup)
-    setup.nodesets = points.nodesets
-    leakage = power.leakage_by_case(setup, cases, points)
+    operating = power.operating_points(setup)
+    setup.nodesets = operating.nodesets
+    leakage = power.leakage_by_case(setup, cases, operating)
     stimuli = [case_stimulus(arc, side, rises, slew, load, window(setup, slew, load, None))
                for arc, side, rises in cases for slew, load in points]
     results = simulate(setup, stimuli, "drift")
