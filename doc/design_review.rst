@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, and R9-1 to R9-5 those found by using a build as a new user would. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-2 to R6-5 the cases of the third review, measured on the landed build (R6-1 belongs to the rings), R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, and R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - The ``alter delvto`` cross-check overwrites the kit's own delvto of the PMOS and moves it the wrong way, so the cell gets faster.
      - medium
      - The deck reads each instance's delvto and alters it to that value minus the shift for a PMOS and plus the shift for an NMOS.
-     - tests/test_delvto.py, with every PMOS and, separately, every NMOS shifted, and the [[fault]] ``delvto_sign`` in signoff/bti.toml, whose patch flips the sign of the change and fails the cross-check.
+     - tests/test_delvto.py on the cards with the mobility terms zeroed (R6-2), with every PMOS and, separately, every NMOS shifted, and the [[fault]] ``delvto_sign`` in signoff/bti.toml, whose patch flips the sign of the change and fails the cross-check.
    * - DR11
      - Input duty and device stress duty were mixed up, so a PMOS held stressed got the relaxed occupancy and a corner named by device duty gave the wrong shift.
      - medium
@@ -70,8 +70,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R2-1
      - Aged libraries would repeat the fresh setup, hold and minimum pulse width of the latch, because the aging model holds delay and slew only and the SDF carries IOPATH delays only.
      - high
-     - Constraint bisections run on each aged latch netlist, written to the aged Liberty and as SDF timing checks, and compared with direct runs at unseen points. Every aged corner written from the model bisects the latch's setup, hold and pulse width on its own aged latch netlist, at the fresh corner's constraint load.
-     - tests/test_aged.py (``test_latch_constraints_were_bisected_on_the_aged_netlist``); reports/first_cells.md (section "Latch constraints", fresh against aged); signoff's arcs check at each aged corner. The SDF checks and the comparison at unseen stresses stand in ``thresh-ager:sdf``.
+     - Constraint bisections run on each aged latch netlist, written to the aged Liberty and as SDF timing checks, and compared with direct runs at unseen points. Every aged corner written from the model bisects the latch's setup, hold and pulse width on its own aged latch netlist, at the one constraint load that doc/constraints.rst gives for every corner, and a corner whose tables record another load than the fresh corner's is refused.
+     - tests/test_aged.py (``test_latch_constraints_were_bisected_on_the_aged_netlist``, which also holds the load); reports/first_cells.md (section "Latch constraints", fresh against aged); signoff's arcs check at each aged corner. The SDF checks and the comparison at unseen stresses stand in ``thresh-ager:sdf``.
    * - R2-2
      - A time unit or process sigma wrong in code that the ring and the calculator share passes both comparisons, and a hand case at ten years passes because the occupancy has saturated.
      - high
@@ -128,10 +128,10 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - A missing crossing stops with a message that names the edge, and max_capacitance is compared with a deck of its own at the written load.
      - tests/test_maxcap.py.
    * - R4-1
-     - At the stacked corner after ten years, ``alter delvto`` slows a fanout-of-four clkinvkapwr_2 by 21% (rise) and 27% (fall) more than the gate sources do, and the fall delays lie 2.67% apart against the 2% bound. The bound applies to whole delays, so at the 50 mV NMOS point of tests/test_delvto.py it passes a gap of 13% in the change (9.18 ps from the gate sources against 10.35 ps from alter).
+     - At the stacked corner after ten years, on the kit's cards, ``alter delvto`` slows a fanout-of-four clkinvkapwr_2 by 21% (rise) and 27% (fall) more than the gate sources do, and the fall delays lie 2.67% apart against the 2% bound. The bound applies to whole delays, so at the 50 mV NMOS point of tests/test_delvto.py it passes a gap of 13% in the change (9.18 ps from the gate sources against 10.35 ps from alter).
      - medium
-     - None yet. The gate source stays the method because it moves the I-V curve rigidly, which is what a trapped-charge shift does, while the kit's mobMod = 0 cards also lower the mobility when delvto rises (the likely cause, not traced by a run). The miss stands in signoff/pending as thresh-ager:fanout-alter-delvto.
-     - tests/test_fanout.py (the report point kept as an expected failure, and a point with every input low where the two methods meet 2% and a swapped edge or a change off by a factor of 2 would not), reports/trends.md.
+     - The cause is the mobility term of the kit's mobMod 0 cards (R6-2). The cross-check runs both methods on cards whose mobility degradation terms are zeroed. There the stage agrees within 0.01%, and each change is well above 2% of its delay (8.0% rise, 16.9% fall), so a change off by a factor of 2 or of the wrong sign misses the bound. The kit-card point stays in signoff/pending as thresh-ager:fanout-alter-delvto.
+     - tests/test_fanout.py (the kit-card report point as an expected failure, the zeroed-card point, the extra change on the kit's cards only, and the point with every input low on both card sets); tests/test_delvto.py; reports/trends.md.
    * - R4-2
      - The stage-delay decks passed a slew in ns where the header expects its own time unit. It is right only because the kit's unit is 1 ns.
      - low
@@ -172,6 +172,26 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - medium
      - Each bisection ends within 0.73 ps, and every value is probed again 30% short of it in the same build and must fail there. A point where 30% of the value lies within twice the resolution is recorded as not judged.
      - The confirmations in reports/first_cells.md; tests/test_constraint.py.
+   * - R6-2
+     - The ``alter delvto`` cross-check misses 2% on the fanout-of-four clkinvkapwr_2 stage at tt_025C_1v80_10y_in50_stacked (fall 2.67%, rise 1.86%). BSIM4 with mobMod 0 takes the effective field from Vgsteff + 2·Vth, so on the kit's cards a delvto that raises the threshold also lowers the mobility. At 1.8 V and 50 mV, delvto lowers the drain current 31.7% more than a gate source for the nfet_01v8 and 21.3% more for the pfet_01v8_hvt (tests/test_modelcards.py).
+     - medium
+     - The gate source stays the method, because trapped charge moves the flat-band voltage and leaves the depletion charge alone. threshager/modelcards.py writes copies of the kit's cards under build/models with UA, UB, UC and UD, their temperature coefficients and every binning term zeroed in each BSIM4 card (the cards' TNOM is 30 C, so UA1 to UD1 would leave a mobility term at 25 C), and a header that includes them. ``delvto.compare`` and ``fanout.alter_check`` take the card set as an argument, and on the zeroed cards both methods must agree within 2% (0.01% on the fanout stage, 0.003% and 0.000% at the PMOS and NMOS points). On the zeroed cards the drain currents agree to 0.0000%. The kit-card difference stays in signoff/pending with its cause.
+     - tests/test_modelcards.py (a hand-written card in tests/cases, garbled cards and include trees refused, every reachable BSIM4 card free of the terms, the kit's files changed only in those values, and the drain-current drop of each device type more than 15% apart on the kit's cards and less than 0.5% apart on the zeroed ones); tests/test_fanout.py (``test_alter_agrees_with_the_gate_sources_on_zeroed_cards``, ``test_alter_slows_more_on_the_kit_cards_only`` and the kit-card expected failure); tests/test_delvto.py on the zeroed cards with the [[fault]] ``delvto_sign``; reports/trends.md.
+   * - R6-3
+     - Leakage of isobufsrc_4 in !A&SLEEP is 11.0 pW against the kit's 0.48 pW, and at tt_025C_1v80_10y_in50_summed twenty of the 22 states rise 28 to 37% (clkinvkapwr_2 with A high from 8.13 to 11.14 pW). Nothing in the report said why.
+     - low
+     - Leakage stays a comparison with the kit, not a bound. ``thresh-ager report`` breaks clkinvkapwr_2 with A high down by transistor, fresh and aged, in one operating point with the leakage's options and each terminal behind a 0 V source (reports/first_cells.md, section "Aged leakage by device"). The three PMOS carry it as gate-induced drain leakage entering at VPB, and the gate sources raise their gates by 66.3 mV, so their GIDL rises 37.5%.
+     - tests/test_deviceleakage.py (the devices' sum against the written leakage for four states at both corners within 0.1% or 0.001 pW, X1's aged to fresh GIDL against BSIM4's formula by hand within 1e-6, a terminal left out, a missing or garbled value, an output off its level, an unknown cell or state and a missing netlist refused, each limit just inside and just past); tests/test_report.py (the section by hand, the carriers in both orders); the [[fault]] ``gidl_at_the_drain_only``.
+   * - R6-4
+     - At a 1.5 ns SLEEP_B slew the written minimum pulse width of inputisolatch_1 was 0.352 ns, a triangle that peaks at 1.03 V. The latch captures only because its SLEEP_B inverter trips near 1.0 V, and OpenSTA passes such a pulse.
+     - medium
+     - A written pulse width is never less than the full ramp of SLEEP_B (slew / 0.6 for the kit's header), so the pulse reaches the rail. The record keeps the bisected width beside the floor, and the confirmation probes 30% short of the bisected width (doc/constraints.rst). At 1.5 ns the fresh latch now gets 2.5 ns.
+     - tests/test_constraint.py (``test_pulse_width_just_inside_and_past_the_floor``, ``test_floor_is_the_full_ramp_from_the_slew_thresholds``, ``test_confirmation_where_the_floor_holds_probes_short_of_the_bisected_width``, ``test_floored_pulse_width_reaches_the_rail``); tests/test_aged.py (``test_latch_constraints_were_bisected_on_the_aged_netlist``).
+   * - R6-5
+     - The latch's constraints were bisected at the fourth point of each corner's load axis, which follows max_capacitance (8.41 fF fresh, 8.05 fF aged when aged corners were characterised directly), so an aged change mixed BTI with a 4% load change, and the constraint document gave a third figure. The only ngspice test of setup and hold took any value between -1 and 1 ns and judged it with the product's own probe, so a push-out of 1.5 instead of 1.1 passed.
+     - medium
+     - One load on Q at every corner and for a delay-calculator instance, given once in doc/constraints.rst (8.4 fF) and held as ``constraint.OUTPUT_LOAD``. Every table records its load, ``constraint.common_load`` refuses an aged corner or instance whose load differs from the fresh corner's, and a kept instance result at another load is bisected again. Setup of D rising and falling, hold of D rising and the pulse width (bisected and floored) are held at one grid point to a testbench of the test's own within 2 ps.
+     - tests/test_constraint.py (``test_constraint_load_is_the_documents``, ``test_corners_of_different_constraint_loads_are_refused`` just past equality in both orders, ``test_table_without_a_load_is_refused``, ``test_setup_and_hold_against_the_bench`` and the pulse-width bench tests); tests/test_dcalc.py (``test_latch_checks_at_a_stress_of_its_own``); tests/test_aged.py; the [[fault]] ``push_out_loose``.
    * - R7-1
      - The sum of single-group changes misses the change bound where a stage's PMOS and NMOS groups contend under a slow input. On clkinvkapwr_2 with both groups at +80 mV, at 1.5 ns and 0.5 fF, the stage-delay deck gives a rise change of 61.07 ps against 51.70 ps from the two groups alone, 1.49 times the bound of 10% plus 0.2 ps.
      - high
@@ -242,3 +262,43 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - low
      - Every cell names the waveform in driver_waveform_rise and driver_waveform_fall and carries the kit's footprint. An output pin's max_transition is its slowest edge at the greatest input slew and max_capacitance, and an input's is the greatest slew its tables cover.
      - tests/test_liberty.py (hand values off the grid and past the last load, the worst edge and arc in both orders, garbled names and missing data fail); signoff's liberty check, which reads every written library.
+   * - R11-1
+     - ``thresh-ager build --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 --corners tt_025C_1v80`` rewrote build/lib/bti_tt_025C_1v80.lib with one cell instead of six, and build/left_out.json and build/cells/summary.json with its own, so ``make build`` found the library up to date. ``thresh-ager liberty --cells`` did the same.
+     - high
+     - A build or ``liberty`` of fewer cells than the list in signoff/bti.limits.toml works in build/partial, laid out like build/, and its first line says so. A folder of its own was chosen over a merge, because a merge puts cells of two builds, possibly with models from different sources, into one library and one left-out list.
+     - tests/test_cli.py (a build of one and of five made-up cells leaves every file of a made-up six-cell build unchanged byte for byte and writes only under build/partial, a ``liberty`` of one and of five does the same, and a build and a ``liberty`` of all six write build/lib and no build/partial).
+   * - R11-2
+     - The short names of the README and the reports (clkinvkapwr_2, lpflow_clkinvkapwr_2) were refused by ``--cells``, ``--model-cells`` and ``--scan-cells``, and a cell named twice by two of its names would have been built twice at once into the same files.
+     - low
+     - The full name and both short names are taken and turned into the full name, and a name repeated after that is dropped. The error lists every cell with its short names.
+     - tests/test_cli.py (both short names and the full name through netlists, build and aging-report, eight near names refused, the list in the error of every cell command, ``test_short_names_become_the_full_name``).
+   * - R11-3
+     - ``-j 0`` silently meant the default while ``THRESHAGER_WORKERS=0`` was refused, and ``-j -3`` wrote two netlists before it failed.
+     - low
+     - One worker count for both routes, a whole number of 1 or more, checked before anything runs, with the same words either way. ``-j`` wins over the variable.
+     - tests/test_cli.py (``-j 1`` and ``THRESHAGER_WORKERS=1`` taken, ``-j`` at 0, -1, two, 1.5 and empty and the variable at 0, -1 and two refused by every command with ``-j``, with no file written).
+   * - R11-4
+     - Without PDK_ROOT, ``signoff extract`` of all six cells ran before the error. A missing ngspice or signoff was found at the first run, a kit without its LEF failed only after the fresh characterisation, and ``thresh-ager model`` before a build failed with a bare ``[Errno 2]``.
+     - medium
+     - Each command checks the kit (PDK_ROOT, device models, Liberty, LEF) and the tools it needs on PATH (ngspice, signoff while a cell is not extracted, sta for dcalc-report) in one step after its arguments are read. ``model`` checks its fresh data first and names ``thresh-ager build``.
+     - tests/test_cli.py (a stand-in signoff on PATH is called when the kit is found and not without PDK_ROOT or with a PDK_ROOT that holds no sky130A, for five commands, each of the three kit files missing, ngspice missing for seven commands, signoff missing only while a cell is not extracted, ``test_model_before_a_build_names_the_build``).
+   * - R11-5
+     - Progress printed "all cells 2/22" and the total grew to 378 as the build went on.
+     - low
+     - Every line counts the runs started so far ("N of the M runs started so far are done"). A count made up front is not sound, because grid refinement and grown windows add runs as the build goes.
+     - tests/test_progress.py (counts after runs are added, and one cell at two corners counted apart).
+   * - R11-6
+     - tests/test_maxcap.py drove every edge with one slope, so max_capacitance passed with min and max swapped in the least-transition pick or in the worst-edge check, and with the convergence measured on the first edge instead of the picked one.
+     - medium
+     - Made-up drivers whose rise and fall edges differ, in both orders, and one with a bent edge that passes the target at the found load.
+     - tests/test_maxcap.py (``test_slower_edge_sets_the_load_in_either_order``, ``test_other_edge_past_the_target_at_the_found_load``); the [[fault]] ``maxcap_other_edges_least``.
+   * - R11-7
+     - The last check of max_capacitance sized every window from the first edge's estimate, so a slower second edge (the inverter's rising output) got a window sized for the faster one. No window grew in the build.
+     - low
+     - The window comes from the larger of the two edges' estimates.
+     - tests/test_maxcap.py (``test_slower_edge_sets_the_load_in_either_order[rise]``).
+   * - R11-8
+     - The latch group test accepted ``latch ("IQ")`` with one state name.
+     - low
+     - Both names, IQ and IQ_N, are asserted as written.
+     - tests/test_liberty.py (``test_latch_group_and_its_arcs``).

@@ -27,7 +27,7 @@ A build can be stopped with Ctrl-C (SIGINT) or SIGTERM. It starts no new run, en
 |---|---|
 | Python 3.11 with pip | the `threshager` package and its tests |
 | ngspice 45 | every simulation, one thread per run |
-| sky130A kit under `$PDK_ROOT` | extracted layouts, device models (the tt section of libs.tech/combined/sky130.lib.spice, written into build/models as a header of its own lines) and the Liberty header of tt_025C_1v80 |
+| sky130A kit under `$PDK_ROOT` | extracted layouts, device models (the tt section of libs.tech/combined/sky130.lib.spice, written into build/models as a header of its own lines, and a copy with the mobility degradation terms zeroed for the `alter delvto` cross-check) and the Liberty header of tt_025C_1v80 |
 | Yosys with yosys-abc | maps synth/design.v onto each library |
 | OpenSTA 3.1.0 (`sta`) | times the test design with each library, SPEF and SDF |
 | signoff | the project's sign-off, and `signoff extract` for the cell netlists |
@@ -56,7 +56,7 @@ An aged delay is the fresh delay plus the changes of the groups at their mean sh
 
 Every build plays each model back against direct ngspice runs of netlists that carry each device's own shift, at points off the sub-grid and under four draws of BTI and process shifts at stresses no corner uses. The model must agree within 5% or 2 ps, and its delay change from fresh within 10% of the direct change plus 0.2 ps. An arc that misses is left out of every aged library and written to build/left_out.json with its error.
 
-An aged corner's delay and slew tables are the fresh corner's tables plus the model's changes at that corner's group shifts, on the fresh axes. Its pin capacitance, internal and hidden power are the fresh corner's. Its leakage comes from operating points of the aged netlist, its max_capacitance from the aged transition tables (where an aged edge reaches the header's default_max_transition within the table), and the latch's setup, hold and pulse width are bisected on the aged latch netlist at the fresh corner's constraint load.
+An aged corner's delay and slew tables are the fresh corner's tables plus the model's changes at that corner's group shifts, on the fresh axes. Its pin capacitance, internal and hidden power are the fresh corner's. Its leakage comes from operating points of the aged netlist, its max_capacitance from the aged transition tables (where an aged edge reaches the header's default_max_transition within the table), and the latch's setup, hold and pulse width are bisected on the aged latch netlist at the one constraint load of every corner (doc/constraints.rst), with a pulse width never less than the full ramp of SLEEP_B.
 
 ## Delay calculator
 
@@ -116,7 +116,7 @@ The script does not always hand the library to `abc -liberty`. abc's Liberty rea
 | `thresh-ager netlists` | writes build/netlists/CORNER/CELL.sp, the netlists that signoff simulates |
 | `thresh-ager liberty` | writes Liberty again from the cell data in build/cells into build/lib (from build/partial/cells into build/partial/lib for fewer cells than the library's list) |
 | `thresh-ager left-out` | fails when a cell or arc left out of a library (build/left_out.json) has no row in signoff/pending |
-| `thresh-ager report` | writes reports/first_cells.md from the build, the last sign-off run and direct runs at three points |
+| `thresh-ager report` | writes reports/first_cells.md from the build, the last sign-off run, direct runs at three points and one state's leakage broken down by transistor |
 | `thresh-ager aging-report` | writes reports/aging_model.md from the build, with a scan of two cells' models across their tables |
 | `thresh-ager spef` | writes build/spef/DESIGN.spef from a design's wire capacitance |
 | `thresh-ager dcalc` | times a design fresh or at a stress, and writes a CSV file and build/sdf/DESIGN_STRESS.sdf |
