@@ -1,4 +1,5 @@
 import json
+from dataclasses import replace
 import os
 import shutil
 import stat
@@ -7,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from madeup import made_up_model
-from threshager import (aged, agingmodel, agingreport, build, characterise, cli, drift, lef, liberty, modelbuild,
-                        playback, report)
+from threshager import (aged, agingmodel, agingreport, build, characterise, cli, constraint, drift, files, lef,
+                        liberty, modelbuild, playback, report)
 from threshager.celldata import CellData
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -193,6 +194,8 @@ def whole_library(checkout, monkeypatch):
     (checkout / "build" / "cells" / "summary.json").write_text(json.dumps({"model_cells": cells}))
     (checkout / "build" / "aging").mkdir()
     (checkout / "build" / "aging" / f"{INVERTER}.json").write_text("{}")
+    (checkout / "build" / "playback").mkdir()
+    (checkout / "build" / "playback" / f"{INVERTER}.json").write_text("{}")
     monkeypatch.setattr(liberty, "write", lambda data, header, corner, command:
                         "".join(f"cell ({item.cell})\n" for item in data))
     return listing(checkout / "build")
@@ -268,6 +271,22 @@ def test_liberty_of_fewer_cells_leaves_the_whole_library(count, checkout, whole_
            "and build/lib is left as it is" in out
 
 
+
+@pytest.mark.parametrize("fresh_load, aged_load", [(0.0084, 0.00841), (0.00841, 0.0084)])
+def test_liberty_of_corners_whose_constraint_loads_differ_is_refused(checkout, whole_library, fresh_load, aged_load,
+                                                                     capsys):
+    latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    for corner, load in ((FRESH, fresh_load), (AGED, aged_load)):
+        table = constraint.ConstraintTable("D", "SLEEP_B", "setup_falling", load, [0.01], [0.01], [[0.1]], [[0.1]],
+                                           constraint.Bisection([-3.0, 3.0], 13, 15, 0.0007))
+        path = checkout / "build" / "cells" / corner / f"{latch}.json"
+        path.write_text(replace(made_up_data(latch, corner), constraints=[table]).to_json())
+    before = listing(checkout / "build")
+
+    assert cli.main(["liberty", "--corners", FRESH, AGED]) == 1
+    assert "constraint tables bisected at different output loads" in capsys.readouterr().err
+    assert listing(checkout / "build") == before
+
 # a build of fewer cells
 
 @pytest.fixture
@@ -282,7 +301,12 @@ def made_up_build(monkeypatch):
     monkeypatch.setattr(modelbuild, "characterise", lambda *rest: made_up_model())
     monkeypatch.setattr(agingmodel, "read", lambda path, cell: made_up_model())
     monkeypatch.setattr(agingmodel, "check_fresh", lambda *rest: None)
-    monkeypatch.setattr(playback, "run", lambda *rest: {"missed": {}, "runs": 0, "transients": 0})
+
+    def made_up_playback(cell, model, executor, progress=None, output=""):
+        files.write_text(playback.result_path(cell, output), "{}")
+        return {"missed": {}, "runs": 0, "transients": 0}
+
+    monkeypatch.setattr(playback, "run", made_up_playback)
     monkeypatch.setattr(aged, "corner_data", lambda cell, corner, *rest: made_up_data(cell, corner))
 
 
@@ -301,6 +325,7 @@ def test_build_of_fewer_cells_leaves_the_whole_library(names, checkout, whole_li
         expected |= {partial / "cells" / corner / f"{cell}.json" for cell in cells}
         assert library_cells_in(partial / "lib" / f"bti_{corner}.lib") == cells
     expected |= {partial / "aging" / f"{cell}.json" for cell in cells}
+    expected |= {partial / "playback" / f"{cell}.json" for cell in cells}
     assert set(after) - set(whole_library) == expected
     assert json.loads((partial / "cells" / "summary.json").read_text())["cells"] == cells
     out = capsys.readouterr().out
@@ -484,14 +509,16 @@ def test_report_with_signoff_goes_on(checkout, monkeypatch):
     path.write_text("{}")
     called = []
     monkeypatch.setattr(landing, "worst_at", lambda corner, cells: called.append(("landing", corner)) or "worst")
-    monkeypatch.setattr(drift, "table", lambda cells, corner, workers: called.append(("drift", corner, workers)) or "rows")
+    monkeypatch.setattr(drift, "table", lambda cells, corner, statistics, workers:
+                        called.append(("drift", corner, statistics, workers)) or "rows")
     monkeypatch.setattr(deviceleakage, "fresh_and_aged",
                         lambda cell, state, fresh, corner: called.append(("leakage", cell, state)) or "pair")
     monkeypatch.setattr(report, "write", lambda *args: called.append(("write", *args)) or "first")
 
     assert cli.main(["report", "--cells", INVERTER, "-j", "1"]) == 0
     # the runs come before the formatting, which gets their results
-    assert called == [("landing", aged), ("drift", aged, 1), ("leakage", report.LEAKAGE_CELL, report.LEAKAGE_STATE),
+    assert called == [("landing", aged), ("drift", aged, report.STATISTICS, 1),
+                      ("leakage", report.LEAKAGE_CELL, report.LEAKAGE_STATE),
                       ("write", [INVERTER], FRESH, aged, "rows", "worst", "pair")]
 
 

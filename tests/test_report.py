@@ -56,8 +56,11 @@ def test_missing_inputs_stop_the_report(tmp_path, monkeypatch):
         report.check_signoff()
 
 
-def test_columns_follow_the_drift_rows():
-    assert report.STATISTICS == drift.STATISTICS
+def test_a_drift_row_without_a_column_stops_the_report():
+    row = {"cell": CELL, "arc": "A to Y", "table": "cell_rise", "slew": 0.1, "load": 0.01, "fresh_ps": 100.0,
+           "mean_ps": 4.0, "summed_ps": 9.0}
+    with pytest.raises(KeyError, match="process_ps"):
+        report.aging_lines([row])
 
 
 def imports(path):
@@ -171,8 +174,33 @@ def test_latch_constraints_at_both_corners():
     assert f"{setup.rise_constraint[0][0]:.4f} / {aged.rise_constraint[0][0]:.4f}" in first
     assert sum("were probed again 30% short" in line for line in lines) == 2
 
+    # at 1.5 ns the full ramp of SLEEP_B, 2.5 ns, is above the bisected width at both corners
+    floored = [line for line in lines if "is the full ramp of SLEEP_B" in line]
+    assert len(floored) == 2
+    assert all(line.startswith("  - min_pulse_width at 1.5 ns is the full ramp of SLEEP_B (2.5000 ns), above the "
+                               "bisected 0.") for line in floored)
+
     with pytest.raises(report.ReportError, match="not at both"):
         report.constraint_lines(data[:1], FRESH, AGED)
+
+
+def test_floor_lines_just_inside_and_past_the_floor():
+    from dataclasses import replace
+    from threshager.celldata import CellData
+    latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    item = CellData.from_json(build.cell_data_path(FRESH, latch).read_text())
+    pulse = next(table for table in item.constraints if table.timing_type == "min_pulse_width")
+
+    def with_record(bisected, floors):
+        record = replace(pulse.bisection, bisected=bisected, floors=floors)
+        return replace(item, constraints=[replace(pulse, bisection=record)])
+
+    assert report.floor_lines(FRESH, with_record([0.3, 0.3, 0.3], [0.1, 0.3, 0.2])) == []
+    lines = report.floor_lines(FRESH, with_record([0.3, 0.3, 0.3], [0.1, 0.30001, 0.2]))
+    assert lines == ["  - min_pulse_width at 0.122474 ns is the full ramp of SLEEP_B (0.3000 ns), above the bisected "
+                     "0.3000 ns, so that the pulse reaches the rail."]
+    with pytest.raises(report.ReportError, match="does not hold a bisected width and a floor"):
+        report.floor_lines(FRESH, with_record([0.3, 0.3], [0.1, 0.3, 0.2]))
 
 
 @pytest.mark.parametrize("seconds, verdict", [(720.0, "within"), (720.1, "over")])

@@ -255,7 +255,7 @@ def build_cell(cell: str, aged_corners: list[str], model_from_ngspice: bool, exe
         path = committed_model_path(cell)
     model = agingmodel.read(path, cell)
     agingmodel.check_fresh(model, fresh, str(path))
-    played = playback.run(cell, model, executor, progress)
+    played = playback.run(cell, model, executor, progress, output)
     left_out = set(played["missed"])
 
     def corner(name: str) -> CellData:

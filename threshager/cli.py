@@ -12,8 +12,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import (agingmodel, agingreport, bti, build, corners, dcalc, files, interrupt, kit as kit_module, leftout,
-               liberty, modelbuild, paths, report, runcache, spice)
+from . import (agingmodel, agingreport, bti, build, constraint, corners, dcalc, files, interrupt, kit as kit_module,
+               leftout, liberty, modelbuild, paths, report, runcache, spice)
 from .celldata import CellData
 from .progress import Progress
 
@@ -211,9 +211,13 @@ def command_liberty(args: argparse.Namespace) -> int:
     if output:
         print(f"Liberty of {len(args.cells)} of the library's {len(build.library_cells())} cells goes from "
               f"build/{build.cells_folder(output)} to build/{output}/lib, and build/lib is left as it is")
-    for corner in args.corners:
-        cells = [CellData.from_json(build.cell_data_path(corner, cell, build.cells_folder(output)).read_text())
-                 for cell in args.cells]
+    by_corner = {corner: [CellData.from_json(build.cell_data_path(corner, cell, build.cells_folder(output)).read_text())
+                          for cell in args.cells]
+                 for corner in args.corners}
+    # corners written together carry constraints bisected at one load
+    for index, cell in enumerate(args.cells):
+        constraint.common_load({corner: data[index].constraints for corner, data in by_corner.items()})
+    for corner, cells in by_corner.items():
         _library(corner, cells, args.command_line, output)
     return 0
 
@@ -238,7 +242,7 @@ def command_report(args: argparse.Namespace) -> int:
         raise ValueError("the report compares one fresh and one aged corner")
     report.check_signoff()
     worst = landing.worst_at(aged[0], args.cells)
-    aging = drift.table(args.cells, aged[0], args.jobs or spice.default_workers())
+    aging = drift.table(args.cells, aged[0], report.STATISTICS, args.jobs)
     leakage = deviceleakage.fresh_and_aged(report.LEAKAGE_CELL, report.LEAKAGE_STATE, fresh[0], aged[0])
     print(f"wrote {report.write(args.cells, fresh[0], aged[0], aging, worst, leakage)}")
     return 0

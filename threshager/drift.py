@@ -10,7 +10,6 @@ from .transient import arc_cases, case_stimulus, simulate, window
 
 # slew in ns and load in pF: a fast edge into a light load, the middle, a slow edge into a heavy load
 POINTS = ((0.0231, 0.0015), (0.1225, 0.0145), (0.6507, 0.1372))
-STATISTICS = ("mean", "process", "summed")
 
 
 def corner_with(aged: str, statistic: str) -> str:
@@ -46,9 +45,10 @@ def delays(cell: str, corner_name: str, points, executor: Executor, progress: Pr
     return found
 
 
-def table(cell_names: list[str], aged: str, workers: int, progress: Progress | None = None) -> list[dict]:
+def table(cell_names: list[str], aged: str, statistics: tuple[str, ...], workers: int,
+          progress: Progress | None = None) -> list[dict]:
     """Fresh delay and its change at each statistic, per cell, arc, table and point."""
-    names = {"fresh": kit_module.FRESH_CORNER, **{statistic: corner_with(aged, statistic) for statistic in STATISTICS}}
+    names = {"fresh": kit_module.FRESH_CORNER, **{statistic: corner_with(aged, statistic) for statistic in statistics}}
     with ThreadPoolExecutor(max_workers=workers) as pool, ThreadPoolExecutor(max_workers=len(cell_names) * len(names)) as drivers:
         futures = {(cell, statistic): drivers.submit(delays, cell, corner, POINTS, pool, progress)
                    for cell in cell_names for statistic, corner in names.items()}
@@ -59,7 +59,7 @@ def table(cell_names: list[str], aged: str, workers: int, progress: Progress | N
         for point, before in fresh.items():
             arc, table_name, slew, load = point
             row = {"cell": cell, "arc": arc, "table": table_name, "slew": slew, "load": load, "fresh_ps": before * 1000}
-            for statistic in STATISTICS:
+            for statistic in statistics:
                 row[f"{statistic}_ps"] = (found[(cell, statistic)][point] - before) * 1000
             rows.append(row)
     return rows

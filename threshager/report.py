@@ -20,7 +20,7 @@ CONSTRAINTS_FIGURE = "kit_median_error_tt_025C_1v80_constraints_pct"
 MODEL_LOADING = "reports/model_loading.txt"
 TIMING = "reports/timing"
 
-# the delay change columns, in the order of the drift rows' keys
+# the delay change columns, which the command has the drift runs give
 STATISTICS = ("mean", "process", "summed")
 
 # the leakage state broken down by device (the design review, finding R6-3)
@@ -253,7 +253,25 @@ def constraint_lines(data: list[CellData], fresh: str, aged: str) -> list[str]:
                         slews += f" / {confirmation.constrained_slew:g}"
                     lines.append(f"  - {timing_type} {confirmation.constraint} at {slews} ns "
                                  f"({confirmation.value * 1000:+.1f} ps): {confirmation.outcome}.")
+            lines += floor_lines(corner, item)
         lines.append("")
+    return lines
+
+
+def floor_lines(corner: str, item: CellData) -> list[str]:
+    """The pulse widths that the full ramp of the enable sets rather than the bisection."""
+    lines = []
+    for table in item.constraints:
+        record = table.bisection
+        if not record.floors:
+            continue
+        if len(record.floors) != len(table.related_slews) or len(record.bisected) != len(table.related_slews):
+            raise ReportError(f"{item.cell} at {corner}: the {table.timing_type} record does not hold a bisected "
+                              "width and a floor at every slew")
+        for slew, width, floor in zip(table.related_slews, record.bisected, record.floors):
+            if floor > width:
+                lines.append(f"  - {table.timing_type} at {slew:g} ns is the full ramp of {table.related_pin} "
+                             f"({floor:.4f} ns), above the bisected {width:.4f} ns, so that the pulse reaches the rail.")
     return lines
 
 
