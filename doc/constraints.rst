@@ -123,4 +123,4 @@ The ``bisection`` record says how the values were found: the bracket, the count 
 
 A pulse-width probe starts from a held state that the deck forces with ``.nodeset``, from the latch's DC operating point at that level. That is the state of a latch that has held for a long time. A latch that has only just closed is slower to open. We measured this on the fresh corner netlist in ngspice 45 at the constraint load, SLEEP_B and D at 10 ps slew, and the pulse width stepped in 0.25 ps and judged by the definitions above. With D low, the level that sets the written width, the least passing width was 254.25 ps from the ``.nodeset`` and 260.50 ps when the held state came from a real close of SLEEP_B 1 ns (or 10 ns) before the pulse, with D falling 0.3 ns after the close. Each was judged against its own reference delay (354.14 ps and 360.59 ps). A real close therefore needs about 6 ps more (6.25 ps). With D high the two were 110.25 ps and 111.00 ps. The close leaves the node between the two NMOS of the D input stack (a_381_47) at about -0.3 V, because the falling D pulls it below ground as its own NMOS turns off, while the NMOS on the buffered SLEEP_B is already off. At DC that node sits near 0 V. The held state from the ``.nodeset`` with that node alone started at -0.33 V (by ``.ic``) needed 261.00 ps, so its charge accounts for the difference. It leaks away slowly, and in a transient of the same netlist with a 100 ns step limit it was still at -0.07 V 100 µs after the close. The written widths are for the long hold. A design that opens the latch within microseconds of closing it needs the extra margin. The decks of this measurement were written for it alone and are not kept in the project.
 
-The setup, hold and pulse-width probes each cost one transient, and ``setup.runs`` and ``setup.transients`` count them. tests/test_constraint.py covers the bisection, the judgement, the floor and the load check without ngspice. In ngspice it bisects the fresh latch's tables as the characterisation does, and compares the setup of D rising and of D falling and the hold of D rising (at a SLEEP_B slew of 122 ps and a D slew of 10 ps), and the pulse width at 122 ps, with a bench of the test's own. That bench loads the kit through ``.lib``, builds its own edges and judges by these definitions with its own reference delays, and a probe 2 ps on the easy side of each written value must pass there and one 2 ps on the hard side must fail. It also shows that the floored width at 1.5 ns reaches the rail and passes, and that the bisected width under it lies within 2 ps of the bench's own edge. The module also covers a required measure that fails and stored states that the operating point does not hold.
+The setup, hold and pulse-width probes each cost one transient, and ``setup.runs`` and ``setup.transients`` count them. tests/test_constraint.py covers the bisection, the judgement, the floor and the load check without ngspice. In ngspice it bisects the fresh latch at one slew of both pins (122 ps), holds the result to the build's tables at that grid point within the resolution, and compares the setup of D rising and of D falling, the hold of D rising and the pulse width there with a bench of the test's own. That bench loads the kit through ``.lib``, builds its own edges and judges by these definitions with its own reference delays, and a probe 2 ps on the easy side of each written value must pass there and one 2 ps on the hard side must fail. It also shows that the build's floored width at 1.5 ns reaches the rail and passes, and that the bisected width under it lies within 2 ps of the bench's own edge. The module also covers a required measure that fails and stored states that the operating point does not hold.

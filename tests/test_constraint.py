@@ -9,11 +9,13 @@ import pytest
 
 import setups
 from benchdeck import points_deck
-from threshager import build, characterise, constraint, kit, power, spice, transient
+from threshager import build, constraint, kit, power, spice, transient
+from threshager.celldata import CellData
 from threshager.constraint import HOLD, PULSE, SETUP, Case
 from threshager.transient import CharacterisationError
 
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+FRESH = "tt_025C_1v80"
 VDD = 1.8
 HELD = {0: {"xdut.a_476_47": 1.8, "xdut.a_629_21": 0.0}, 1: {"xdut.a_476_47": 0.0, "xdut.a_629_21": 1.8}}
 
@@ -349,7 +351,7 @@ def test_missing_nodeset_stops_before_any_run(setup):
 
 # the fresh tables against a bench of the test's own
 
-RELATED, CONSTRAINED, FLOORED = 0.122474, 0.01, 1.5
+RELATED, CONSTRAINED, FLOORED = 0.122474, 0.122474, 1.5
 # the kit header's slew thresholds are 20% and 80% with no derate, so an edge runs rail to rail in slew / 0.6
 RAMP_PER_SLEW = 1 / 0.6
 MARGIN = 0.002
@@ -358,9 +360,37 @@ FIRST_EDGE = 2.0
 
 @pytest.fixture(scope="module")
 def written(setup):
-    """The fresh latch's tables as the characterisation writes them, at the constraint load."""
-    tables = characterise.latch_constraints(setup, power.operating_points(setup).nodesets)
+    """The fresh latch's tables at one slew of both pins, bisected by the product at the constraint load.
+
+    One slew costs six bisections against the build's 42, and the build's own tables hold the same grid point.
+    """
+    held = transient.deck_nodesets(power.operating_points(setup).nodesets)
+    tables = constraint.latch_constraints(setup, "D", "SLEEP_B", "Q", constraint.OUTPUT_LOAD, [RELATED],
+                                          {level: dict(nodes) for level, nodes in held.items()})
     return {table.timing_type: table for table in tables}
+
+
+@pytest.fixture(scope="module")
+def built():
+    """The fresh latch's tables as the build wrote them, with the floored pulse width at 1.5 ns."""
+    data = CellData.from_json(build.cell_data_path(FRESH, LATCH).read_text())
+    return {table.timing_type: table for table in data.constraints}
+
+
+def test_one_slew_bisects_as_the_build(written, built):
+    # the same probes at the same point, whatever else shares their decks
+    for timing_type, table in written.items():
+        other = built[timing_type]
+        row = other.related_slews.index(RELATED)
+        for name in ("rise_constraint", "fall_constraint"):
+            values, others = getattr(table, name), getattr(other, name)
+            if values is None:
+                assert others is None
+            elif table.constrained_slews:
+                column = other.constrained_slews.index(CONSTRAINED)
+                assert values[0][0] == pytest.approx(others[row][column], abs=table.bisection.resolution)
+            else:
+                assert values[0] == pytest.approx(others[row], abs=table.bisection.resolution)
 
 
 def edge_params(prefix, first, last, at, slew, count):
@@ -463,10 +493,11 @@ def bench_passes(kind, level, values, reference):
 
 
 @pytest.fixture(scope="module")
-def bench_results(written, tmp_path_factory):
+def bench_results(written, built, tmp_path_factory):
     """The bench's judgement 2 ps on the easy and the hard side of each written value at one grid point."""
     folder = tmp_path_factory.mktemp("bench")
     setup_table, hold_table, pulse_table = written[SETUP], written[HOLD], written[PULSE]
+    floored_table = built[PULSE]
     row, column = setup_table.related_slews.index(RELATED), setup_table.constrained_slews.index(CONSTRAINED)
     ramp = {slew: slew * RAMP_PER_SLEW for slew in (RELATED, CONSTRAINED, FLOORED)}
     parked = edge_params("s", VDD, VDD, 50.0, RELATED, 4)
@@ -509,10 +540,10 @@ def bench_results(written, tmp_path_factory):
             probes[None].append((label, kind, level, {**data, **close}, at, "d", earliest))
             expected[label] = (kind, level, f"ref_d{level}", value + offset)
 
-    bisected = pulse_table.bisection.bisected[pulse_table.related_slews.index(FLOORED)]
+    bisected = floored_table.bisection.bisected[floored_table.related_slews.index(FLOORED)]
     widths = {"pulse_easy": (RELATED, pulse_table.rise_constraint[pulse_table.related_slews.index(RELATED)] + MARGIN),
               "pulse_hard": (RELATED, pulse_table.rise_constraint[pulse_table.related_slews.index(RELATED)] - MARGIN),
-              "floor": (FLOORED, pulse_table.rise_constraint[pulse_table.related_slews.index(FLOORED)]),
+              "floor": (FLOORED, floored_table.rise_constraint[floored_table.related_slews.index(FLOORED)]),
               "floored_easy": (FLOORED, bisected + MARGIN),
               "floored_hard": (FLOORED, bisected - MARGIN)}
     for stored in (0, 1):
@@ -545,8 +576,8 @@ def test_bisected_pulse_width_against_the_bench(written, bench_results):
     assert not (bench_results["pulse_hard_d1"][0] and bench_results["pulse_hard_d0"][0])
 
 
-def test_floored_pulse_width_reaches_the_rail(written, bench_results):
-    pulse = written[PULSE]
+def test_floored_pulse_width_reaches_the_rail(built, bench_results):
+    pulse = built[PULSE]
     index = pulse.related_slews.index(FLOORED)
     ramp = FLOORED * RAMP_PER_SLEW
     assert pulse.rise_constraint[index] == pulse.bisection.floors[index] == pytest.approx(ramp, rel=1e-7)
