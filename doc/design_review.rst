@@ -190,8 +190,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R6-5
      - The latch's constraints were bisected at the fourth point of each corner's load axis, which follows max_capacitance (8.41 fF fresh, 8.05 fF aged when aged corners were characterised directly), so an aged change mixed BTI with a 4% load change, and the constraint document gave a third figure. The only ngspice test of setup and hold took any value between -1 and 1 ns and judged it with the product's own probe, so a push-out of 1.5 instead of 1.1 passed.
      - medium
-     - One load on Q at every corner and for a delay-calculator instance, given once in doc/constraints.rst (8.4 fF) and held as ``constraint.OUTPUT_LOAD``. Every table records its load, ``constraint.common_load`` refuses an aged corner or instance whose load differs from the fresh corner's, and a kept instance result at another load is bisected again. Setup of D rising and falling, hold of D rising and the pulse width (bisected and floored) are held at one grid point to a testbench of the test's own within 2 ps.
-     - tests/test_constraint.py (``test_constraint_load_is_the_documents``, ``test_corners_of_different_constraint_loads_are_refused`` just past equality in both orders, ``test_table_without_a_load_is_refused``, ``test_setup_and_hold_against_the_bench`` and the pulse-width bench tests); tests/test_dcalc.py (``test_latch_checks_at_a_stress_of_its_own``); tests/test_aged.py; the [[fault]] ``push_out_loose``.
+     - One load on Q at every corner and for a delay-calculator instance, given once in doc/constraints.rst (8.4 fF) and held as ``constraint.OUTPUT_LOAD``. Every table records its load, ``constraint.common_load`` refuses an aged corner or instance whose load differs from the fresh corner's, and a kept instance result at another load is bisected again. Setup of D rising and falling, hold of D rising and the pulse width (bisected at 122 ps, and the build's floored width at 1.5 ns) are held at one grid point to a testbench of the test's own within 2 ps.
+     - tests/test_constraint.py (``test_constraint_load_is_the_documents``, ``test_corners_of_different_constraint_loads_are_refused`` just past equality in both orders, ``test_table_without_a_load_is_refused``, ``test_one_slew_bisects_as_the_build``, ``test_setup_and_hold_against_the_bench`` and the pulse-width bench tests); tests/test_dcalc.py (``test_latch_checks_at_a_stress_of_its_own``); tests/test_aged.py; the [[fault]] ``push_out_loose``.
    * - R7-1
      - The sum of single-group changes misses the change bound where a stage's PMOS and NMOS groups contend under a slow input. On clkinvkapwr_2 with both groups at +80 mV, at 1.5 ns and 0.5 fF, the stage-delay deck gives a rise change of 61.07 ps against 51.70 ps from the two groups alone, 1.49 times the bound of 10% plus 0.2 ps.
      - high
