@@ -297,3 +297,11 @@ def test_leakage_section_refuses_a_mismatched_or_unheld_pair():
                                                      aged.supply_w))
     with pytest.raises(report.ReportError, match="draws 0.000e\\+00 W"):
         report.carriers(Breakdown(aged.cell, aged.corner, aged.when, aged.supplies, [], 0.0))
+
+
+def test_reuse_sentence_names_the_kept_runs():
+    assert report.reuse_sentence({"simulated": 843, "reused": 0}) == ""
+    assert report.reuse_sentence({"simulated": 484, "reused": 403}).startswith(
+        "It took 403 ngspice results from build/cache, kept by an earlier build, and simulated 484 ")
+    with pytest.raises(report.ReportError, match="reused"):
+        report.reuse_sentence({"simulated": 843})

@@ -275,6 +275,18 @@ def floor_lines(corner: str, item: CellData) -> list[str]:
     return lines
 
 
+def reuse_sentence(summary: dict) -> str:
+    """How many of a build's runs came from build/cache, which its time does not pay for."""
+    reused = summary.get("reused")
+    if reused is None:
+        raise ReportError("build/cells/summary.json does not say how many runs were reused from build/cache")
+    if not reused:
+        return ""
+    return (f"It took {reused} ngspice results from build/cache, kept by an earlier build, and simulated "
+            f"{summary['simulated']} (both counts take in the landing and operating-point runs as well), so the "
+            "time is not that of a build from nothing. ")
+
+
 def timing_lines(records: list[dict]) -> list[str]:
     lines = ["| command | workers | cores | ngspice runs | transients | time | budget |", "|---|---|---|---|---|---|---|"]
     for record in records:
@@ -412,8 +424,8 @@ def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict], land
         "",
         f"The last build, `{summary['command']}`, ran {summary['runs']} ngspice processes with "
         f"{summary['transients']} transients in {summary['seconds']:.0f} s on {summary['workers']} workers "
-        f"({summary['cores']} cores available). Each ngspice process reads the tt section of the kit's model "
-        "library once, through a header written from that section, and steps through its points.",
+        f"({summary['cores']} cores available). {reuse_sentence(summary)}Each ngspice process reads the tt section "
+        "of the kit's model library once, through a header written from that section, and steps through its points.",
         "",
         f"Builds of the library's cells at both corners, timed with the worker count limited (records in {TIMING}, "
         "each copied from build/cells/summary.json of that build), against the architecture's budgets. The cores "

@@ -24,7 +24,7 @@ OpenSTA 3.1.0 reads the corner's Liberty, the design, the SPEF written by `thres
 
 | corner | arcs | checks | worst delay | worst slew | worst check | path arcs | worst path arc | unannotated / partial | result |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 26 | 5 | 0.0005 ps | 0.0005 ps | 0.0004 ps | 32 | 0.0004 ps | 0 / 0 | pass |
+| tt_025C_1v80 | 26 | 5 | 0.0005 ps | 0.0005 ps | 0.0005 ps | 32 | 0.0004 ps | 0 / 0 | pass |
 | tt_025C_1v80_10y_in50_summed | 26 | 5 | 0.0005 ps | 0.0005 ps | 0.0004 ps | 32 | 0.0005 ps | 0 / 0 | pass |
 
 ## Longest path against ngspice
@@ -43,11 +43,11 @@ The latch u7 sees its own input duties at 10y_summed, so no aged corner holds it
 | check | pin edge | fresh | tt_025C_1v80_10y_in50_summed | own shifts at 10y_summed |
 |---|---|---|---|---|
 | setup of D | rise | -13.64 | -16.33 | -15.60 |
-| setup of D | fall | 259.45 | 296.02 | 296.15 |
+| setup of D | fall | 259.45 | 296.02 | 296.13 |
 | hold of D | rise | 33.62 | 39.10 | 38.37 |
 | hold of D | fall | -192.55 | -223.90 | -224.64 |
-| width of SLEEP_B | rise | 253.71 | 288.87 | 289.47 |
+| width of SLEEP_B | rise | 253.11 | 288.74 | 289.47 |
 
 ## Cost
 
-The calculator timed the design at the ten stress times 1s, 10s, 100s, 1e3s, 1e4s, 1e5s, 1e6s, 1e7s, 1e8s, 10y (statistic summed) in 0.782 s. One ngspice run of the path above at each of the same ten stresses took 116.81 s in all, one run after the other in the same process. The calculator is 149.3 times faster. The calculator's stress map (one operating-point run of each cell) was run before both and is not counted.
+The calculator timed the design at the ten stress times 1s, 10s, 100s, 1e3s, 1e4s, 1e5s, 1e6s, 1e7s, 1e8s, 10y (statistic summed) in 1.098 s. One ngspice run of the path above at each of the same ten stresses took 111.02 s in all, one run after the other in the same process. The calculator is 101.1 times faster. The calculator's stress map (one operating-point run of each cell) was run before both and is not counted.

@@ -110,6 +110,30 @@ Our leakage in each state, measured at a gmin of 1e-15 S, next to the kit's tabl
 
 The kit's figures come from its own characterisation, whose netlists and conditions we do not know, so the ratios are a comparison and not a bound.
 
+## Aged leakage by device
+
+lpflow_clkinvkapwr_2 in the leakage state A, broken down by transistor in one operating point of the written netlists (build/netlists/CORNER/CELL.sp) at tt_025C_1v80 (fresh) and tt_025C_1v80_10y_in50_summed (aged). The deck has the leakage's options, a gmin of 1e-15 S and no transient operating point, and places each transistor's four terminals behind 0 V sources (`thresh-ager report`, build/runs/leakage). Currents flow into the device. The last column is the power that a device draws from the supplies at its terminals, and GIDL is BSIM4's gate-induced drain and source leakage (igidl + igisl).
+
+| device | nets (d, g, s, b) | corner | V (d, g, s, b) | I d (pA) | I g (pA) | I s (pA) | I b (pA) | GIDL (pA) | from supplies (pW) |
+|---|---|---|---|---|---|---|---|---|---|
+| X0 (nmos) | Y, A, VGND, VNB | fresh | 0.0000, 1.8000, 0.0000, 0.0000 | 2.2586 | 0.0000 | -2.2586 | 0.0000 | 0.0000 | 0.0000 |
+| X0 (nmos) | Y, bti_X0_g, VGND, VNB | aged | 0.0000, 1.7329, 0.0000, 0.0000 | 3.0956 | 0.0000 | -3.0956 | 0.0000 | 0.0000 | 0.0000 |
+| X1 (pmos) | Y, A, KAPWR, VPB | fresh | 0.0000, 1.8000, 1.8000, 1.8000 | -1.5056 | 0.0000 | 0.0046 | 1.5010 | 1.4991 | 2.7100 |
+| X1 (pmos) | Y, bti_X1_g, KAPWR, VPB | aged | 0.0000, 1.8663, 1.8000, 1.8000 | -2.0636 | 0.0000 | 0.0006 | 2.0629 | 2.0610 | 3.7144 |
+| X2 (pmos) | KAPWR, A, Y, VPB | fresh | 1.8000, 1.8000, 0.0000, 1.8000 | 0.0046 | 0.0000 | -1.5061 | 1.5015 | 1.4991 | 2.7110 |
+| X2 (pmos) | KAPWR, bti_X2_g, Y, VPB | aged | 1.8000, 1.8663, 0.0000, 1.8000 | 0.0006 | 0.0000 | -2.0641 | 2.0634 | 2.0610 | 3.7154 |
+| X3 (nmos) | VGND, A, Y, VNB | fresh | 0.0000, 1.8000, 0.0000, 0.0000 | -2.2586 | 0.0000 | 2.2586 | 0.0000 | 0.0000 | 0.0000 |
+| X3 (nmos) | VGND, bti_X3_g, Y, VNB | aged | 0.0000, 1.7329, 0.0000, 0.0000 | -3.0956 | 0.0000 | 3.0956 | 0.0000 | 0.0000 | 0.0000 |
+| X4 (pmos) | KAPWR, A, Y, VPB | fresh | 1.8000, 1.8000, 0.0000, 1.8000 | 0.0046 | 0.0000 | -1.5056 | 1.5010 | 1.4991 | 2.7100 |
+| X4 (pmos) | KAPWR, bti_X4_g, Y, VPB | aged | 1.8000, 1.8663, 0.0000, 1.8000 | 0.0006 | 0.0000 | -2.0636 | 2.0629 | 2.0610 | 3.7144 |
+
+| corner | sum of the transistors (pW) | supply sources, same run (pW) | build/cells (pW) |
+|---|---|---|---|
+| tt_025C_1v80 | 8.1310 | 8.1310 | 8.1311 |
+| tt_025C_1v80_10y_in50_summed | 11.1442 | 11.1442 | 11.1442 |
+
+The PMOS X1, X2 and X4 draw 100.0% of the supply power fresh and 100.0% aged, and the state's leakage goes from 8.131 pW to 11.144 pW (+37.1%). Of the current they draw, 99.6% fresh and 99.9% aged is gate-induced drain leakage, band-to-band tunnelling under the gate edge at the channel end held at 0.000 V, and 99.7% and 100.0% of that current enters at their bulk (VPB). The aged netlist's gate sources move their gates by +66.3 mV, which widens the voltage from the gate to that end from 1.800 V to 1.866 V, so their GIDL goes from 4.497 pA to 6.183 pA (+37.5%) while their channel current goes from 13.71 fA to 1.92 fA.
+
 ## Grid refinement
 
 - lpflow_inputiso0p_1 at tt_025C_1v80: every table is within half the bound between grid points after 1 refinement round (8 slews, 7 loads).
@@ -124,17 +148,17 @@ The kit's figures come from its own characterisation, whose netlists and conditi
   - No window was grown.
 - lpflow_inputisolatch_1 at tt_025C_1v80: every table is within half the bound between grid points after 1 refinement round (8 slews, 7 loads).
   - No window was grown.
-- lpflow_inputiso0p_1 at tt_025C_1v80_10y_in50_summed: every table is within half the bound between grid points after 1 refinement round (8 slews, 7 loads).
+- lpflow_inputiso0p_1 at tt_025C_1v80_10y_in50_summed: written from the aging model build/aging/sky130_fd_sc_hd__lpflow_inputiso0p_1.json on the fresh axes; its accuracy off the grid is the playback's (reports/aging_model.md).
   - No window was grown.
-- lpflow_inputiso1n_1 at tt_025C_1v80_10y_in50_summed: every table is within half the bound between grid points after 1 refinement round (9 slews, 7 loads).
+- lpflow_inputiso1n_1 at tt_025C_1v80_10y_in50_summed: written from the aging model models/sky130_fd_sc_hd__lpflow_inputiso1n_1.json on the fresh axes; its accuracy off the grid is the playback's (reports/aging_model.md).
   - No window was grown.
-- lpflow_isobufsrc_4 at tt_025C_1v80_10y_in50_summed: every table is within half the bound between grid points after 1 refinement round (11 slews, 9 loads).
+- lpflow_isobufsrc_4 at tt_025C_1v80_10y_in50_summed: written from the aging model models/sky130_fd_sc_hd__lpflow_isobufsrc_4.json on the fresh axes; its accuracy off the grid is the playback's (reports/aging_model.md).
   - No window was grown.
-- lpflow_clkinvkapwr_2 at tt_025C_1v80_10y_in50_summed: every table is within half the bound between grid points after 2 refinement rounds (11 slews, 11 loads).
+- lpflow_clkinvkapwr_2 at tt_025C_1v80_10y_in50_summed: written from the aging model build/aging/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.json on the fresh axes; its accuracy off the grid is the playback's (reports/aging_model.md).
   - No window was grown.
-- lpflow_clkbufkapwr_8 at tt_025C_1v80_10y_in50_summed: every table is within half the bound between grid points after 1 refinement round (8 slews, 7 loads).
+- lpflow_clkbufkapwr_8 at tt_025C_1v80_10y_in50_summed: written from the aging model models/sky130_fd_sc_hd__lpflow_clkbufkapwr_8.json on the fresh axes; its accuracy off the grid is the playback's (reports/aging_model.md).
   - No window was grown.
-- lpflow_inputisolatch_1 at tt_025C_1v80_10y_in50_summed: every table is within half the bound between grid points after no refinement (7 slews, 7 loads).
+- lpflow_inputisolatch_1 at tt_025C_1v80_10y_in50_summed: written from the aging model models/sky130_fd_sc_hd__lpflow_inputisolatch_1.json on the fresh axes; its accuracy off the grid is the playback's (reports/aging_model.md).
   - No window was grown.
 
 ## Latch constraints
@@ -145,28 +169,30 @@ lpflow_inputisolatch_1, in ns, fresh and at tt_025C_1v80_10y_in50_summed (fresh 
 
 | constraint | edge | related slew (ns) | 0.01 ns | 0.122474 ns | 1.5 ns |
 |---|---|---|---|---|---|
-| setup_falling | rise | 0.01 | -0.0088 / -0.0117 | 0.0227 / 0.0234 | 0.1846 / 0.2710 |
+| setup_falling | rise | 0.01 | -0.0088 / -0.0117 | 0.0227 / 0.0234 | 0.1846 / 0.2703 |
 | setup_falling | rise | 0.122474 | -0.0557 / -0.0623 | -0.0249 / -0.0264 | 0.1333 / 0.2168 |
-| setup_falling | rise | 1.5 | -0.4167 / -0.4937 | -0.3875 / -0.4578 | -0.2681 / -0.2534 |
-| setup_falling | fall | 0.01 | 0.2600 / 0.2937 | 0.3003 / 0.3391 | 0.6782 / 0.7888 |
-| setup_falling | fall | 0.122474 | 0.2161 / 0.2446 | 0.2563 / 0.2900 | 0.6372 / 0.7419 |
-| setup_falling | fall | 1.5 | 0.0586 / 0.0637 | 0.0938 / 0.1062 | 0.4138 / 0.4863 |
-| hold_falling | rise | 0.01 | 0.0286 / 0.0344 | -0.0044 / -0.0029 | -0.1589 / -0.2410 |
-| hold_falling | rise | 0.122474 | 0.0762 / 0.0857 | 0.0432 / 0.0469 | -0.1084 / -0.1875 |
-| hold_falling | rise | 1.5 | 0.4446 / 0.5229 | 0.4153 / 0.4878 | 0.2944 / 0.2834 |
-| hold_falling | fall | 0.01 | -0.1926 / -0.2227 | -0.2344 / -0.2688 | -0.6108 / -0.7170 |
-| hold_falling | fall | 0.122474 | -0.1501 / -0.1750 | -0.1912 / -0.2212 | -0.5669 / -0.6694 |
-| hold_falling | fall | 1.5 | 0.0732 / 0.0894 | 0.0286 / 0.0366 | -0.3135 / -0.3779 |
-| min_pulse_width | rise | 0.01 | 0.2549 / 0.2886 |  |  |
-| min_pulse_width | rise | 0.122474 | 0.2483 / 0.2812 |  |  |
-| min_pulse_width | rise | 1.5 | 0.3523 / 0.5061 |  |  |
+| setup_falling | rise | 1.5 | -0.4167 / -0.4937 | -0.3875 / -0.4570 | -0.2681 / -0.2542 |
+| setup_falling | fall | 0.01 | 0.2600 / 0.2959 | 0.3003 / 0.3413 | 0.6782 / 0.7903 |
+| setup_falling | fall | 0.122474 | 0.2161 / 0.2468 | 0.2563 / 0.2922 | 0.6365 / 0.7427 |
+| setup_falling | fall | 1.5 | 0.0586 / 0.0645 | 0.0938 / 0.1069 | 0.4138 / 0.4885 |
+| hold_falling | rise | 0.01 | 0.0286 / 0.0344 | -0.0044 / -0.0029 | -0.1589 / -0.2417 |
+| hold_falling | rise | 0.122474 | 0.0762 / 0.0850 | 0.0432 / 0.0469 | -0.1084 / -0.1882 |
+| hold_falling | rise | 1.5 | 0.4446 / 0.5229 | 0.4153 / 0.4878 | 0.2944 / 0.2827 |
+| hold_falling | fall | 0.01 | -0.1926 / -0.2234 | -0.2344 / -0.2695 | -0.6108 / -0.7185 |
+| hold_falling | fall | 0.122474 | -0.1501 / -0.1758 | -0.1912 / -0.2227 | -0.5669 / -0.6709 |
+| hold_falling | fall | 1.5 | 0.0732 / 0.0886 | 0.0286 / 0.0359 | -0.3135 / -0.3794 |
+| min_pulse_width | rise | 0.01 | 0.2542 / 0.2900 |  |  |
+| min_pulse_width | rise | 0.122474 | 0.2483 / 0.2827 |  |  |
+| min_pulse_width | rise | 1.5 | 2.5000 / 2.5000 |  |  |
 
 - At tt_025C_1v80, 41 of 42 values were probed again 30% short of the value and failed there, as they must.
   - hold_falling rise at 0.01 / 0.122474 ns (-4.4 ps): not judged: 30% of the value lies within twice the resolution.
+  - min_pulse_width at 1.5 ns is the full ramp of SLEEP_B (2.5000 ns), above the bisected 0.3523 ns, so that the pulse reaches the rail.
 - At tt_025C_1v80_10y_in50_summed, 41 of 42 values were probed again 30% short of the value and failed there, as they must.
   - hold_falling rise at 0.01 / 0.122474 ns (-2.9 ps): not judged: 30% of the value lies within twice the resolution.
+  - min_pulse_width at 1.5 ns is the full ramp of SLEEP_B (2.5000 ns), above the bisected 0.5061 ns, so that the pulse reaches the rail.
 
-The kit's own constraint tables follow other definitions. `signoff run` reports ours 22.8% from them at the median (kit_median_error_tt_025C_1v80_constraints_pct) and does not judge them.
+The kit's own constraint tables follow other definitions. `signoff run` reports ours 22.3% from them at the median (kit_median_error_tt_025C_1v80_constraints_pct) and does not judge them.
 
 ## Cells left out
 
@@ -174,7 +200,7 @@ No cell was left out of a library (build/left_out.json).
 
 ## Characterisation runs
 
-The last build, `thresh-ager build -j 2`, ran 390 ngspice processes with 6143 transients in 879 s on 2 workers (2 cores available). Each ngspice process reads the tt section of the kit's model library once, through a header written from that section, and steps through its points.
+The last build, `thresh-ager build --corners tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked --model-cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1`, ran 843 ngspice processes with 8680 transients in 340 s on 6 workers (8 cores available). It took 403 ngspice results from build/cache, kept by an earlier build, and simulated 484 (both counts take in the landing and operating-point runs as well), so the time is not that of a build from nothing. Each ngspice process reads the tt section of the kit's model library once, through a header written from that section, and steps through its points.
 
 Builds of the library's cells at both corners, timed with the worker count limited (records in reports/timing, each copied from build/cells/summary.json of that build), against the architecture's budgets. The cores column counts the cores the build could run on.
 
