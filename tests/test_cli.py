@@ -302,8 +302,8 @@ def made_up_build(monkeypatch):
     monkeypatch.setattr(agingmodel, "read", lambda path, cell: made_up_model())
     monkeypatch.setattr(agingmodel, "check_fresh", lambda *rest: None)
 
-    def made_up_playback(cell, model, executor, progress=None, output=""):
-        files.write_text(playback.result_path(cell, output), "{}")
+    def made_up_playback(cell, model, executor, progress=None, build_folder=""):
+        files.write_text(playback.result_path(cell, build_folder), "{}")
         return {"missed": {}, "runs": 0, "transients": 0}
 
     monkeypatch.setattr(playback, "run", made_up_playback)

@@ -177,11 +177,13 @@ def draw_shifts(body: netlist.Netlist, duties: dict[str, float], draw: Draw) -> 
 
 # direct runs
 
-def result_path(cell: str, output: str = "") -> Path:
-    return paths.build() / output / "playback" / f"{cell}.json"
+def result_path(cell: str, build_folder: str = "") -> Path:
+    """The playback record under build/, or under a folder of it such as build/partial."""
+    return paths.build() / build_folder / "playback" / f"{cell}.json"
 
 
-def run(cell: str, model: Model, executor: Executor, progress: Progress | None = None, output: str = "") -> dict:
+def run(cell: str, model: Model, executor: Executor, progress: Progress | None = None,
+        build_folder: str = "") -> dict:
     """Model and direct runs at every unseen point under every draw; the rows and the arcs that miss."""
     header = kit_module.read_header(kit_module.find().liberty())
     fresh_path = build.corner_netlist_path(kit_module.FRESH_CORNER, cell)
@@ -254,7 +256,7 @@ def run(cell: str, model: Model, executor: Executor, progress: Progress | None =
         "runs": sum(setup.runs for setup in every.values()) + 1,
         "transients": sum(setup.transients for setup in every.values()),
     }
-    path = result_path(cell, output)
+    path = result_path(cell, build_folder)
     files.write_text(path, json.dumps(result, indent=1))
     return result
 
