@@ -15,7 +15,7 @@ LEVEL = 80.0
 @pytest.fixture(scope="module")
 def model():
     fresh = CellData.from_json(build.cell_data_path(FRESH, INVERTER).read_text())
-    with ThreadPoolExecutor(spice.default_workers()) as pool:
+    with ThreadPoolExecutor(spice.worker_count()) as pool:
         return modelbuild.characterise(INVERTER, fresh, pool, "thresh-ager build")
 
 

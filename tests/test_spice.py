@@ -71,13 +71,13 @@ def test_failed_run_names_its_deck_and_log(tmp_path):
 
 def test_worker_count_from_environment(monkeypatch):
     monkeypatch.setenv("THRESHAGER_WORKERS", "3")
-    assert spice.default_workers() == 3
+    assert spice.worker_count() == 3
     monkeypatch.setenv("THRESHAGER_WORKERS", "0")
     with pytest.raises(ValueError):
-        spice.default_workers()
+        spice.worker_count()
     monkeypatch.setenv("THRESHAGER_WORKERS", "two")
     with pytest.raises(ValueError):
-        spice.default_workers()
+        spice.worker_count()
 
 
 @pytest.mark.parametrize("value", ["-3.29989e-1X", "1.2.3e-12", "nan"])

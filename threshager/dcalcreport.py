@@ -69,7 +69,7 @@ def cost(design: verilog.Design, library: dict, ports: dcalc.Ports, gate: pathga
 
 def latch_checks(design: verilog.Design, library: dict, ports: dcalc.Ports) -> list[dict]:
     """The latch's checks at the gate's stress, bisected on its instance's own netlist, beside the aged corner's."""
-    with ThreadPoolExecutor(max_workers=spice.default_workers()) as pool:
+    with ThreadPoolExecutor(max_workers=spice.worker_count()) as pool:
         own = dcalc.time_design(design, library, ports, ports.wires, GATE_STRESS,
                                 dcalc.bisecting(library, GATE_STRESS, pool))
     corner = dcalc.time_design(design, library, ports, ports.wires, dcalc.corner_stress(AGED_CORNER))

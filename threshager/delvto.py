@@ -156,15 +156,6 @@ def delvto_change_v(kind: str, shift_mv: float) -> float:
     raise DelvtoError(f"unknown device type {kind!r}")
 
 
-def instance(stage_label: str, device: netlist.Device) -> str:
-    """ngspice's name of the BSIM4 instance inside the kit's device subcircuit.
-
-    The kit's subcircuit of each device holds one M line named after the model,
-    and ngspice names it by its path: m.<cell instance>.<device>.m<model>.
-    """
-    return f"m.x{stage_label}.{device.name}.m{device.model}".lower()
-
-
 def _relative(first: Delays, second: Delays) -> float:
     return max(abs(first.rise_ps - second.rise_ps) / second.rise_ps,
                abs(first.fall_ps - second.fall_ps) / second.fall_ps)
@@ -199,7 +190,7 @@ def compare(cell: str = CELL, shift_mv: float = 50.0, slew_ns: float = 0.2, load
         points.append({"label": kind, "changes": {name: spice.number(value) for name, value in changes.items()}})
 
     # alter acts on the fresh stage only
-    altered = [{"name": device.name, "instance": instance("fresh", device)} for device in fresh.devices]
+    altered = [{"name": device.name, "instance": netlist.bsim4_instance("fresh", device)} for device in fresh.devices]
     context = _context(fresh, stages, slew_ns, load_pf, points, cards)
     deck = spice.render("alter_delvto.sp.j2", altered=altered, **context)
     set_names = [f"set_{device.name.lower()}" for device in fresh.devices]

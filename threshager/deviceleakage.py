@@ -119,11 +119,6 @@ def probed(text: str, body: netlist_module.Netlist) -> tuple[str, dict[str, tupl
     return "\n".join(lines) + "\n", nets
 
 
-def instance(device: netlist_module.Device) -> str:
-    """The BSIM4 instance inside the kit's device subcircuit, which names it M and the model."""
-    return f"m.xdut.{device.name.lower()}.m{device.model.lower()}"
-
-
 def vectors(body: netlist_module.Netlist, described: cells.Cell) -> list[tuple[str, str]]:
     """(name, ngspice expression) of every value the deck prints."""
     found = [(f"s_{index}", f"i(vsupply_{port.lower()})") for index, port in enumerate(described.supplies)]
@@ -133,8 +128,9 @@ def vectors(body: netlist_module.Netlist, described: cells.Cell) -> list[tuple[s
             probe = f"{device.name}_{terminal}".lower()
             found.append((f"a_{index}_{terminal}", f"i(v.xdut.vprobe_{probe})"))
             found.append((f"v_{index}_{terminal}", f"v(xdut.probe_{probe})"))
-        found.append((f"c_{index}", f"@{instance(device)}[id]"))
-        found.append((f"g_{index}", f"@{instance(device)}[igidl] + @{instance(device)}[igisl]"))
+        instance = netlist_module.bsim4_instance("dut", device)
+        found.append((f"c_{index}", f"@{instance}[id]"))
+        found.append((f"g_{index}", f"@{instance}[igidl] + @{instance}[igisl]"))
     return found
 
 

@@ -6,8 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import build, cells, corners, kit as kit_module, modelcards, netlist, spice
-from .delvto import (CELL, Delays, DelvtoError, Stage, deck_context, delvto_change_v, instance, library_slew,
-                     pin_and_output)
+from .delvto import CELL, Delays, DelvtoError, Stage, deck_context, delvto_change_v, library_slew, pin_and_output
 
 SLEW_NS = 0.1
 FANOUT = 4
@@ -163,7 +162,7 @@ def alter_check(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS,
     context = _context(fresh, fresh_path, slew_ns, points, cards)
     altered = [
         {"name": f"{stage.label}_{device.name}".lower(), "stage": stage.label, "device": device.name,
-         "instance": instance(stage.label, device)}
+         "instance": netlist.bsim4_instance(stage.label, device)}
         for stage in context["stages"] for device in fresh.devices
     ]
     deck = spice.render("fanout_alter.sp.j2", altered=altered, **context)

@@ -225,6 +225,15 @@ def device_line(device: Device, gate: str | None = None) -> str:
     return " ".join(words)
 
 
+def bsim4_instance(stage: str, device: Device) -> str:
+    """ngspice's name of the BSIM4 instance inside the kit's device subcircuit, in cell instance X<stage>.
+
+    The kit's subcircuit of each device holds one M line named after the model,
+    and ngspice names it by its path: m.<cell instance>.<device>.m<model>.
+    """
+    return f"m.x{stage}.{device.name}.m{device.model}".lower()
+
+
 def gate_node(device: Device) -> str:
     return f"bti_{device.name}_g"
 

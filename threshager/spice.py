@@ -216,7 +216,3 @@ def _count(given: str, value: str) -> int:
     if not (value.isascii() and value.isdigit()) or int(value) < 1:
         raise ValueError(f"{given}: the number of workers must be a whole number of 1 or more")
     return int(value)
-
-
-def default_workers() -> int:
-    return worker_count()
