@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-2 to R6-5 the cases of the third review, measured on the landed build (R6-1 belongs to the rings), R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, and R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, and R12-1 to R12-3 those found while building the rings. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - The aging is smaller than the bounds meant to check it, so a calculator with no aging or double aging passes a 10% period bound and a 1 ps sigma bound.
      - high
      - Gates on the change from fresh: period change within 10% plus 0.5 ps, model change within 10% plus 0.2 ps, sigma within 10% plus 0.05 ps at a ring stage and at a slow point.
-     - The model's gate: tests/test_playback.py (the change bound at and just past 10% plus 0.2 ps, which rows miss, and the gate on every arc of the four aged libraries) and the [[fault]] ``change_bound_doubled``. The rings and Monte Carlo gates: ``thresh-ager:rings``, ``thresh-ager:monte-carlo``.
+     - The model's gate: tests/test_playback.py (the change bound at and just past 10% plus 0.2 ps, which rows miss, and the gate on every arc of the four aged libraries) and the [[fault]] ``change_bound_doubled``. The ring gates: tests/test_ring.py (the clkinvkapwr_2 and isobufsrc_4 rings running and parked at ten years, mean and summed, and the period and change bounds just inside and just past) and reports/rings.md (all six cells, 24 gates, from ``thresh-ager ring-report -j 6``). The Monte Carlo gates: ``thresh-ager:monte-carlo``.
    * - DR3
      - A plain operating point of the latch with SLEEP_B low follows D, so the held states never appear in the stress map or in leakage.
      - high
@@ -31,7 +31,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - A parked ring of buffers holds every node at one level, and an assumed alternation marks the wrong devices.
      - medium
      - Parked node levels come from one DC operating point of the parked ring.
-     - Not built yet: ``thresh-ager:rings``.
+     - tests/test_ring.py (``test_a_parked_buffer_ring_holds_every_node_at_one_level``, the inverter ring's alternation, a node 10% of the supply from both rails refused) and the [[fault]] ``parked_levels_alternate``.
    * - DR5
      - Monte Carlo tails of relaxed devices pass the lowest shift level and stop the run.
      - medium
@@ -56,7 +56,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - OpenSTA cuts a ring at a pin of its choosing with a slew of zero.
      - high
      - Rings are timed in OpenSTA as an open chain of one lap with the converged loop slew on its input.
-     - Not built yet: ``thresh-ager:rings``.
+     - tests/test_ring.py (report_dcalc of the clkinvkapwr_2 and isobufsrc_4 chains within 0.1 ps of the calculator on every arc, fresh and with the SDF of two stresses) and reports/rings.md (all six chains). The latch ring's chain misses, row R12-1.
    * - DR10
      - The ``alter delvto`` cross-check overwrites the kit's own delvto of the PMOS and moves it the wrong way, so the cell gets faster.
      - medium
@@ -76,7 +76,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - A time unit or process sigma wrong in code that the ring and the calculator share passes both comparisons, and a hand case at ten years passes because the occupancy has saturated.
      - high
      - Corner shifts are compared with hand values at 1 s, where the occupancy is far from saturated, and at ten years, starting from the stress-time text. The drawn process shifts are tested against 0 mV mean and 10 mV sigma.
-     - tests/test_bti.py and tests/cases/bti_hand.toml (1 s and ten years from "1s" and "10y"), tests/test_landing.py with tests/cases/landing_hand.toml, tests/test_variation.py. The rings and Monte Carlo parts carry the rule in ``thresh-ager:rings`` and ``thresh-ager:monte-carlo``.
+     - tests/test_bti.py and tests/cases/bti_hand.toml (1 s and ten years from "1s" and "10y"), tests/test_landing.py with tests/cases/landing_hand.toml, tests/test_variation.py. The rings: tests/test_hand_shifts.py (``test_ring_netlist_shifts``, every device of every instance of the clkinvkapwr_2 and isobufsrc_4 rings, running and parked, at "1s" and "10y", mean and summed) and the [[fault]] ``ring_time_in_hours``. Monte Carlo carries the rule in ``thresh-ager:monte-carlo``.
    * - R2-3
      - An arc whose fresh delay passes through zero keeps a zero aged delay when the model stores relative changes, whatever the shift.
      - high
@@ -172,6 +172,11 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - medium
      - Each bisection ends within 0.73 ps, and every value is probed again 30% short of it in the same build and must fail there. A point where 30% of the value lies within twice the resolution is recorded as not judged.
      - The confirmations in reports/first_cells.md; tests/test_constraint.py.
+   * - R6-1
+     - An 11-stage clkinvkapwr_2 ring timed in OpenSTA from the built libraries gave its change from fresh 11.5% short of a transistor-level ring's at 10y_in50_summed, past the 10% plus 0.5 ps gate, while the period stayed within 3.4%.
+     - high
+     - The gates stay. Every ring was measured against them as built, with the header's ramp (R10-10) and the fresh pin capacitance kept at every corner. All 24 gates of the six cells pass, so no characterisation candidate was needed. The clkinvkapwr_2 ring is 1.8% fast fresh, its change at 10y running summed 2.0% short (share 0.19). The closest is isobufsrc_4 running mean, whose change is 9.9% above the ring's (share 0.94), row R12-2.
+     - reports/rings.md from ``thresh-ager ring-report -j 6``; tests/test_ring.py for the two CI cells.
    * - R6-2
      - The ``alter delvto`` cross-check misses 2% on the fanout-of-four clkinvkapwr_2 stage at tt_025C_1v80_10y_in50_stacked (fall 2.67%, rise 1.86%). BSIM4 with mobMod 0 takes the effective field from Vgsteff + 2·Vth, so on the kit's cards a delvto that raises the threshold also lowers the mobility. At 1.8 V and 50 mV, delvto lowers the drain current 31.7% more than a gate source for the nfet_01v8 and 21.3% more for the pfet_01v8_hvt (tests/test_modelcards.py).
      - medium
@@ -302,3 +307,18 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - low
      - Both names, IQ and IQ_N, are asserted as written.
      - tests/test_liberty.py (``test_latch_group_and_its_arcs``).
+   * - R12-1
+     - OpenSTA takes a latch output's slew from its enable arc and carries none through D to Q. In the inputisolatch_1 ring's open chain, with SLEEP_B tied high, every D after the first sees 0 ps, and report_dcalc gives D to Q up to 27.18 ps (fall) and 16.76 ps (rise) shorter than the calculator, which carries the D to Q transition. The transistor-level ring bears the calculator out (fresh period 0.25% apart).
+     - medium
+     - None in the calculator, whose ring period holds its gate with the carried slew. The miss stands in signoff/pending as ``thresh-ager:ring-latch-opensta``. With the calculator's SDF read, OpenSTA's annotated delays agree within 0.0004 ps.
+     - tests/test_ring.py (``test_report_dcalc_of_the_latch_ring_agrees_with_the_calculator``, an expected failure); reports/rings.md.
+   * - R12-2
+     - The isobufsrc_4 ring's change from fresh comes out 9.5% above the transistor-level ring's at ten years running summed (share 0.93 of its gate) and 9.9% above at running mean (share 0.94), and its fresh period 2.7% slow where the inverter rings are fast. The same chain simulated in ngspice from a ramp at the loop slew gives a change of 196.4 ps against the calculator's 212.1 ps and the closed ring's 193.6 ps, so most of the excess lies in the aged tables at the stages' own points and not in the loop.
+     - medium
+     - None needed for the gate, which passes. The figure is kept in reports/rings.md as the change closest to its gate.
+     - tests/test_ring.py (``test_ring_gate`` on isobufsrc_4); reports/rings.md.
+   * - R12-3
+     - The calculator timed a ring as slow as the gates allow: three laps of every stage's aged table points for each of 40 stresses, 4.1 s on one core against the 1 s budget.
+     - low
+     - Stages of one cell at equal shifts share their table points across laps and instances, equal instances share their shifts, and the last lap's timing is kept. The same 40 points take 0.97 s.
+     - reports/rings.md, section "Cost".

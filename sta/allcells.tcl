@@ -19,27 +19,8 @@ report_parasitic_annotation -report_unannotated
 puts "@@end"
 
 # delay calculation, every input to every pin of its instance; checks at both min and max
-foreach inst [get_cells *] {
-  set pins [get_pins -of_objects $inst]
-  foreach from $pins {
-    if {[get_property $from direction] != "input"} {
-      continue
-    }
-    foreach to $pins {
-      set direction [get_property $to direction]
-      if {$direction != "input" && $direction != "output"} {
-        continue
-      }
-      puts "@@arc [get_full_name $from] [get_full_name $to] max"
-      report_dcalc -from $from -to $to -max -digits 6
-      if {$direction == "input"} {
-        puts "@@arc [get_full_name $from] [get_full_name $to] min"
-        report_dcalc -from $from -to $to -min -digits 6
-      }
-    }
-  }
-}
-puts "@@end"
+source [file join [file dirname [info script]] arcs.tcl]
+report_every_arc
 
 # paths with the SDF's delays
 if {$sdf != ""} {

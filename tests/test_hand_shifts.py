@@ -268,3 +268,74 @@ def test_comparison_catches(mutation):
         first, second = mutation.split()[1], mutation.split()[3].rstrip(",")
         assert duties[first] != duties[second]
     assert set(misses(with_gate_volts(text, volts), cell, BUILT)) == set(volts)
+
+
+# the shifts that reach each transistor-level ring (R2-2), from the stress time as a user gives it
+
+RING_TIMES = ("1s", "10y")
+# each instance's cell and input duties, worked by hand from the ring's stages: running, every ring node at
+# 0.5 and the side pins at their tied levels; parked, u1's enable pin A at 0 holds n1 at 0, each inverting stage
+# flips the level and ten of them bring the loop node n11 back to 0
+CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+ISO0P = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+RING_DUTIES = {
+    (CLKINV, "running"): {"u1": (ISO0P, {"A": 1.0, "SLEEP": 0.5}),
+                          **{f"u{k}": (CLKINV, {"A": 0.5}) for k in range(2, 12)}},
+    (CLKINV, "parked"): {"u1": (ISO0P, {"A": 0.0, "SLEEP": 0.0}),
+                         **{f"u{k}": (CLKINV, {"A": float(k % 2)}) for k in range(2, 12)}},
+    (ISOBUF, "running"): {f"u{k}": (ISOBUF, {"A": 1.0, "SLEEP": 0.5}) for k in range(1, 12)},
+    (ISOBUF, "parked"): {"u1": (ISOBUF, {"A": 0.0, "SLEEP": 0.0}),
+                         **{f"u{k}": (ISOBUF, {"A": 1.0, "SLEEP": float(k % 2)}) for k in range(2, 12)}},
+}
+_OCCUPANCY_CACHE = {}
+
+
+def pin_weight(vector: str, duties: dict[str, float]) -> float:
+    levels = dict(item.split("=") for item in vector.split())
+    assert sorted(levels) == sorted(duties), f"vector {vector!r} does not set exactly {sorted(duties)}"
+    return math.prod(duties[pin] if level == "1" else 1.0 - duties[pin] for pin, level in levels.items())
+
+
+def hand_ring_shift(device: dict, duties: dict[str, float], time: str, statistic: str) -> float:
+    duty = sum(pin_weight(vector, duties) for vector in device["stressed"])
+    key = (round(duty, 12), time)
+    if key not in _OCCUPANCY_CACHE:
+        _OCCUPANCY_CACHE[key] = mean_occupancy(duty, HAND["times"][time])
+    mean = 9000.0 * 4e-3 * _OCCUPANCY_CACHE[key]
+    if statistic == "mean":
+        return mean
+    sigma2 = 2.0 * 9000.0 / (device["width_nm"] * device["length_nm"]) * mean
+    return mean + 3.0 * math.sqrt(sigma2 + 10.0**2)
+
+
+@pytest.mark.parametrize("statistic", ["mean", "summed"])
+@pytest.mark.parametrize("time", RING_TIMES)
+@pytest.mark.parametrize("cell, mode", sorted(RING_DUTIES))
+def test_ring_netlist_shifts(cell, mode, time, statistic, tmp_path):
+    from threshager import ring
+
+    item = ring.make(cell)
+    library = ring.load_library(item)
+    levels = ring.parked_levels(item, build.build() / "rings" / "runs") if mode == "parked" else None
+    stress = ring.stress_of(mode, time, statistic)
+    written = ring.aged_netlists(item, ring.shifts(item, library, stress, levels), tmp_path, stress.label)
+    expected = RING_DUTIES[(cell, mode)]
+    assert sorted(written) == sorted(expected)
+    for instance, (instance_cell, duties) in expected.items():
+        sources = gate_sources(written[instance][1].read_text())
+        devices = CELLS[instance_cell]["device"]
+        assert sorted(sources) == sorted(device["name"] for device in devices), instance
+        for device in devices:
+            gate, volts = sources[device["name"]]
+            shift = (-volts if device["kind"] == "nmos" else volts) * 1000.0
+            hand = hand_ring_shift(device, duties, time, statistic)
+            assert gate == device["gate"], (instance, device["name"])
+            assert shift == pytest.approx(hand, abs=TOLERANCE_MV), (instance, device["name"], duties)
+
+
+def test_ring_hand_values_tell_the_times_apart():
+    # the R2-2 time-unit error (seconds read as hours) moves a 1 s shift well past the tolerance
+    device = next(device for device in CELLS[CLKINV]["device"] if device["name"] == "X0")
+    at_one_second = hand_ring_shift(device, {"A": 0.5}, "1s", "mean")
+    assert abs(mean_occupancy(0.5, 1.0 / 3600.0) * 36.0 - at_one_second) > 100 * TOLERANCE_MV

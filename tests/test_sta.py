@@ -97,6 +97,14 @@ def test_report_parsing():
     assert report.arcs == [sta.StaArc("u1/A", "u1/Y", "rise", "fall", "combinational", "max", 0.048122, 0.03, None)]
 
 
+def test_an_annotated_delay_is_read_beside_the_calculated_one():
+    report = sta.parse(GOOD.replace("Slew = 0.030000\n", "Slew = 0.030000\nAnnotated value = 0.051809\n"), "sdf")
+    assert report.arcs[0].delay == 0.048122 and report.arcs[0].annotated == 0.051809
+    with pytest.raises(sta.StaError, match="a second Annotated value"):
+        sta.parse(GOOD.replace("Slew = 0.030000\n", "Annotated value = 0.05\nAnnotated value = 0.06\n"
+                                                       "Slew = 0.030000\n"), "sdf")
+
+
 @pytest.mark.parametrize("text, message", [
     (GOOD.replace("Slew = 0.030000\n", ""), "lacks a Delay or a Slew"),
     (GOOD.replace("@@arc u1/A u1/Y max", "@@arc u1/A u1/Y"), "garbled arc mark"),

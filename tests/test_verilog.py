@@ -144,3 +144,23 @@ def test_yosys_netlist_against_its_cells():
     del known[ISOLATION]
     with pytest.raises(VerilogError, match=f"instance _0_ uses cell {ISOLATION}"):
         verilog.check_cells(design, known)
+
+
+def test_written_netlist_reads_back():
+    design = verilog.Design("chain", ["a"], ["y"], [
+        verilog.Instance("u1", "sky130_fd_sc_hd__lpflow_inputiso0p_1", {"A": verilog.TIE_HIGH, "SLEEP": "a", "X": "n1"}),
+        verilog.Instance("u2", "sky130_fd_sc_hd__lpflow_clkinvkapwr_2", {"A": "n1", "Y": "y"}),
+    ], ["a", "y", "n1"])
+    text = verilog.write(design, "written by a test")
+    assert text.startswith("// written by a test\nmodule chain (a, y);\n")
+    assert verilog.parse(text, "written") == design
+
+
+@pytest.mark.parametrize("name", ["n-1", "1n", "wire", "a b"])
+def test_a_name_verilog_cannot_hold_plainly_is_refused(name):
+    design = verilog.Design("chain", ["a"], ["y"], [
+        verilog.Instance("u1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_2", {"A": "a", "Y": name})], ["a", "y", name])
+    with pytest.raises(verilog.VerilogError, match="plain Verilog names"):
+        verilog.write(design, "test")
+    with pytest.raises(verilog.VerilogError, match="one line"):
+        verilog.write(verilog.Design("chain", ["a"], [], [], ["a"]), "two\nlines")

@@ -318,6 +318,42 @@ def command_dcalc_report(args: argparse.Namespace) -> int:
     return 0
 
 
+def command_ring(args: argparse.Namespace) -> int:
+    from . import ring, ringreport
+
+    item = ring.make(args.cell, args.stages, args.wire)
+    args.times = list(dict.fromkeys(args.times or ring.STRESS_TIMES))
+    for time_text in args.times:
+        ring.stress_of(args.modes[0], time_text, args.statistics[0])
+    library = ring.load_library(item)
+    levels = ring.parked_levels(item, paths.build() / "rings" / "runs") if "parked" in args.modes else None
+    fresh = ring.calculate(item, library, ring.stress_of("running", "", "fresh"))
+    points = ring.curve(item, library, fresh, args.modes, args.statistics, args.times, levels)
+    print("\n".join(ringreport.table_lines(item, fresh, points)))
+    folder = ring.folder_of(item)
+    csv_path = args.csv or folder / f"{item.name}.csv"
+    print(f"wrote {files.write_csv(csv_path, args.command_line, ringreport.CSV_HEADER, ringreport.csv_rows(item, fresh, points))}")
+    print(f"wrote {ringreport.plot(args.plot or folder / f'{item.name}.png', args.command_line, item, fresh, points)}")
+    print(f"wrote {ring.write_ring(item, folder, args.command_line)}")
+    for path in ring.write_chain(item, library, folder, args.command_line):
+        print(f"wrote {path}")
+    return 0
+
+
+def command_ring_report(args: argparse.Namespace) -> int:
+    from . import ringreport
+
+    out = args.out or paths.project_root() / "reports"
+    study = ringreport.run(args.command_line, args.cells, args.jobs)
+    for path in ringreport.write(study, out / "rings.md", out / "rings"):
+        print(f"wrote {path}")
+    missed = [gate for cell in study.cells for gate in cell.gates if not gate.passed]
+    for gate in missed:
+        print(f"thresh-ager: the ring of {gate.cell} at {gate.stress} misses its gate: period share "
+              f"{gate.period_share:.2f}, change share {gate.change_share:.2f}", file=sys.stderr)
+    return 1 if missed else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="thresh-ager", description="BTI-aged timing models of sky130 lpflow cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -419,6 +455,30 @@ def main(argv: list[str] | None = None) -> int:
     sub = commands.add_parser("dcalc-report", help="write reports/dcalc.md: the test design against OpenSTA and "
                                                    "ngspice, and the calculator's cost")
     sub.set_defaults(run=command_dcalc_report, needs=("kit", "ngspice", "sta"))
+
+    sub = commands.add_parser("ring", help="a cell's ring oscillator: period and frequency against stress time, "
+                                           "as a table, a CSV file and a plot")
+    sub.add_argument("cell", type=_cell_name, help="the cell whose ring it is, by its full or short name")
+    sub.add_argument("--stages", type=int, default=11, help="odd count of stages, the enable stage included (default: 11)")
+    sub.add_argument("--modes", nargs="+", choices=("running", "parked"), default=["running", "parked"],
+                     help="running: every ring node at input duty 0.5; parked: each node at its level in the parked "
+                          "ring's operating point (default: both)")
+    sub.add_argument("--statistics", nargs="+", choices=("mean", "summed", "stacked", "process"),
+                     default=["mean", "summed", "stacked", "process"], help="shift of each transistor (default: all four)")
+    sub.add_argument("--times", nargs="+", default=None, metavar="TIME",
+                     help="stress times, such as 1s, 1e5s or 10y (default: 1 s to ten years in decades)")
+    sub.add_argument("--wire", type=float, default=0.001, metavar="PF",
+                     help="wire capacitance of every ring node in pF (default: 0.001)")
+    sub.add_argument("--csv", type=Path, default=None, help="default: build/rings/RING/RING.csv")
+    sub.add_argument("--plot", type=Path, default=None, help="default: build/rings/RING/RING.png")
+    sub.set_defaults(run=command_ring, needs=("kit", "ngspice"))
+
+    sub = commands.add_parser("ring-report", help="write reports/rings.md: every cell's ring against transistor-level "
+                                                  "rings, its frequency against stress time, and the cost")
+    cells_option(sub)
+    jobs_option(sub)
+    sub.add_argument("--out", type=Path, default=None, help="folder of rings.md and rings/ (default: reports)")
+    sub.set_defaults(run=command_ring_report, needs=("kit", "ngspice", "sta"))
 
     words = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(words)

@@ -83,10 +83,22 @@ def corner_stress(corner_name: str) -> Stress:
 
 @dataclass
 class Ports:
-    slews: dict[str, float]
+    """Input slews and duties, output loads and wires; a slew or load is one value for both edges, or
+    a dict of one value for each edge (a ring's loop slews and the load of its first stage)."""
+
+    slews: dict[str, float | dict[str, float]]
     duties: dict[str, float]
-    loads: dict[str, float]
+    loads: dict[str, float | dict[str, float]]
     wires: dict[str, float] = field(default_factory=dict)
+
+
+def by_edge(value: float | dict[str, float], edge: str, what: str, allow_zero: bool = True) -> float:
+    """A port's value for one edge, from one value for both or a dict of exactly rise and fall."""
+    if isinstance(value, dict):
+        if set(value) != set(EDGES):
+            raise DcalcError(f"{what} gives edges {sorted(value)}, not exactly rise and fall")
+        value = value[edge]
+    return _positive(value, f"{what} ({edge})", allow_zero=allow_zero)
 
 
 def _positive(value, what: str, allow_zero: bool = False) -> float:
@@ -265,6 +277,8 @@ def instance_shifts(design: Design, library: dict[str, CellTiming], stress: Stre
                     duties: dict[str, float]) -> dict[str, dict[str, float]]:
     """Threshold shift in mV of every device of every instance."""
     shifts = {}
+    # instances of one cell at the same input duties get the same shifts
+    found: dict[tuple, dict[str, float]] = {}
     for instance in design.instances:
         timing = library[instance.cell]
         if not stress.aged:
@@ -274,9 +288,12 @@ def instance_shifts(design: Design, library: dict[str, CellTiming], stress: Stre
             inputs = {pin: stress.uniform_duty for pin in timing.cell.inputs}
         else:
             inputs = {pin: duties[net] for pin, net in instance.pins.items() if timing.directions[pin] == "input"}
-        stress_duties = stress_map.device_duties(timing.netlist, timing.points(), inputs, timing.cell)
-        shifts[instance.name] = {item.device: item.shift_mv for item in corners.shifts_at(
-            timing.netlist, stress_duties, stress.seconds, stress.statistic)}
+        key = (timing.name, tuple(sorted(inputs.items())))
+        if key not in found:
+            stress_duties = stress_map.device_duties(timing.netlist, timing.points(), inputs, timing.cell)
+            found[key] = {item.device: item.shift_mv for item in corners.shifts_at(
+                timing.netlist, stress_duties, stress.seconds, stress.statistic)}
+        shifts[instance.name] = dict(found[key])
     return shifts
 
 
@@ -435,13 +452,14 @@ class Timing:
 
 
 def _net_loads(design: Design, library: dict[str, CellTiming], wires: dict[str, float],
-               port_loads: dict[str, float]) -> dict[tuple[str, str], float]:
+               given_loads: dict[str, float | dict[str, float]]) -> dict[tuple[str, str], float]:
     if set(wires) != set(design.nets):
         raise DcalcError(f"wire capacitance given for {sorted(set(wires) - set(design.nets))}, which are not nets "
                          f"of {design.name}, and missing for {sorted(set(design.nets) - set(wires))}")
     loads = {}
     for net in design.nets:
         for edge in EDGES:
+            port_loads = {port: by_edge(value, edge, f"load of {port}") for port, value in given_loads.items()}
             total = wires[net] + (port_loads.get(net, 0.0) if net in design.outputs else 0.0)
             for instance in design.instances:
                 timing = library[instance.cell]
@@ -459,18 +477,27 @@ def is_latch_data(timing: CellTiming, pin: str) -> bool:
 
 
 def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wires: dict[str, float],
-                stress: Stress, direct_constraints=None) -> Timing:
+                stress: Stress, direct_constraints=None, shifts: dict[str, dict[str, float]] | None = None,
+                lookups: dict | None = None) -> Timing:
     """Every arc's delay and transition, slews carried stage to stage, and the paths by arrival, worst first.
 
     A latch's constraints come from the fresh data, from an aged corner built at exactly the instance's
     shifts, or else from direct_constraints(cell, shifts), which bisects them on the instance's own netlist.
-    Without that function such an instance is listed as unchecked.
+    Without that function such an instance is listed as unchecked. Shifts, when given, are the instances'
+    own (a parked ring's, from its operating point) and replace those of the ports' duties at the stress.
+    A dict given as lookups keeps each arc's table points at its group shifts from one call to the next.
     """
     for port in design.inputs:
         if port not in ports.slews:
             raise DcalcError(f"input port {port} has no slew")
     duties = net_duties(design, library, ports.duties)
-    shifts = instance_shifts(design, library, stress, duties)
+    if shifts is None:
+        shifts = instance_shifts(design, library, stress, duties)
+    elif not stress.aged:
+        raise DcalcError("shifts were given for a fresh timing")
+    elif set(shifts) != {instance.name for instance in design.instances}:
+        raise DcalcError(f"shifts name instances {sorted(shifts)}, the design has "
+                         f"{sorted(instance.name for instance in design.instances)}")
     loads = _net_loads(design, library, wires, ports.loads)
 
     # slews at their greatest, which time delays and setup, and at their least, which time hold as OpenSTA does
@@ -479,7 +506,8 @@ def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wi
     arrivals: dict[tuple[str, str], PathPoint] = {}
     for port in design.inputs:
         for edge in EDGES:
-            slews[(port, edge)] = least[(port, edge)] = ports.slews[port]
+            slews[(port, edge)] = least[(port, edge)] = by_edge(ports.slews[port], edge, f"slew of {port}",
+                                                                   allow_zero=False)
             arrivals[(port, edge)] = PathPoint(port, port, edge, 0.0)
 
     arcs: list[ArcDelay] = []
@@ -497,7 +525,12 @@ def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wi
             if stress.aged and name in timing.left_out:
                 raise DcalcError(f"{instance.name} ({timing.name}): arc {name} is left out of the aged libraries, "
                                  "since its model missed at an unseen point")
-            lookup = ArcLookup(timing, arc, groups)
+            key = (timing.name, arc.pin, arc.output, None if groups is None else tuple(sorted(groups.items())))
+            lookup = lookups.get(key) if lookups is not None else None
+            if lookup is None:
+                lookup = ArcLookup(timing, arc, groups)
+                if lookups is not None:
+                    lookups[key] = lookup
             launches = timing.cell.latch is not None and arc.timing_type != "combinational"
             data = is_latch_data(timing, arc.pin)
             for in_edge in EDGES:

@@ -28,12 +28,12 @@ class PathTimes:
 
 
 @dataclass(frozen=True)
-class _Library:
+class CellLibrary:
     bodies: dict[str, netlist.Netlist]
     described: dict[str, cells.Cell]
 
 
-def _unique_names(names: list[str], prefix: str, taken: set[str]) -> dict[str, str]:
+def unique_names(names: list[str], prefix: str, taken: set[str]) -> dict[str, str]:
     """SPICE names of Verilog names, lower case and safe, with a count added where two would meet."""
     found = {}
     for name in names:
@@ -49,17 +49,17 @@ def _unique_names(names: list[str], prefix: str, taken: set[str]) -> dict[str, s
 
 # checks of the design
 
-def _library(design: Design) -> _Library:
+def cell_library(design: Design) -> CellLibrary:
     bodies, described = {}, {}
     for instance in design.instances:
         if instance.cell not in bodies:
             body = netlist.read(build.extracted_path(instance.cell), instance.cell)
             bodies[instance.cell] = body
             described[instance.cell] = cells.describe(body)
-    return _Library(bodies, described)
+    return CellLibrary(bodies, described)
 
 
-def _design_nets(design: Design, library: _Library) -> list[str]:
+def design_nets(design: Design, library: CellLibrary) -> list[str]:
     """Every net of the design in port, wire and pin order, each checked to have exactly one driver."""
     names = [instance.name for instance in design.instances]
     repeated = sorted({name for name in names if names.count(name) > 1})
@@ -130,7 +130,7 @@ def _check_arguments(design: Design, nets: list[str], wires_pf, loads_pf, start,
         raise PathSimError(f"design {design.name}: nets {repeated} are measured twice")
 
 
-def _check_shifts(design: Design, library: _Library, shifts_mv: dict[str, dict[str, float]]) -> None:
+def _check_shifts(design: Design, library: CellLibrary, shifts_mv: dict[str, dict[str, float]]) -> None:
     placed = {instance.name: instance for instance in design.instances}
     for name, shifts in shifts_mv.items():
         if name not in placed:
@@ -187,14 +187,14 @@ def _measures(header: kit_module.Header, start_node: str, nodes: list[str], wind
     return lines
 
 
-def _aged_subckts(design: Design, library: _Library, shifts_mv: dict[str, dict[str, float]], folder: Path,
+def aged_subckts(design: Design, library: CellLibrary, shifts_mv: dict[str, dict[str, float]], folder: Path,
                   name: str) -> dict[str, tuple[str, Path]]:
     """An own renamed copy of its cell for each instance with shifts, written under folder."""
     aged = [instance for instance in design.instances if shifts_mv.get(instance.name)]
     if not aged:
         return {}
     folder.mkdir(parents=True, exist_ok=True)
-    labels = _unique_names([instance.name for instance in aged], "", set())
+    labels = unique_names([instance.name for instance in aged], "", set())
     found = {}
     for instance in aged:
         subckt = f"{instance.cell}_{labels[instance.name]}"
@@ -206,7 +206,7 @@ def _aged_subckts(design: Design, library: _Library, shifts_mv: dict[str, dict[s
     return found
 
 
-def _supplies(design: Design, library: _Library, header: kit_module.Header) -> list[tuple[str, float]]:
+def supply_levels(design: Design, library: CellLibrary, header: kit_module.Header) -> list[tuple[str, float]]:
     ports = dict.fromkeys(port for instance in design.instances for port in library.described[instance.cell].supplies)
     missing = sorted(set(ports) - set(header.voltage_map))
     if missing:
@@ -214,25 +214,25 @@ def _supplies(design: Design, library: _Library, header: kit_module.Header) -> l
     return [(port, header.voltage_map[port]) for port in ports]
 
 
-def simulate(design: Design, wires_pf: dict[str, float], loads_pf: dict[str, float], start: str,
-             levels: dict[str, int], nets: list[str], slew_ns: float,
-             shifts_mv: dict[str, dict[str, float]], folder: Path, name: str, window_ns: float) -> PathTimes:
-    """Delays in ns from the start port's 50% to each net's first 50% crossing, start rising and falling."""
-    if not design.instances:
-        raise PathSimError(f"design {design.name} places no cells")
-    library = _library(design)
-    design_nets = _design_nets(design, library)
-    _check_arguments(design, design_nets, wires_pf, loads_pf, start, levels, nets)
-    _check_shifts(design, library, shifts_mv)
-    kit = kit_module.find()
-    header = kit_module.read_header(kit.liberty())
-    ramp_ns = _check_header(header, slew_ns, window_ns)
-    supplies = _supplies(design, library, header)
-    folder = Path(folder)
+@dataclass
+class Circuit:
+    """A design placed for a deck: supply and tie sources, SPICE node of every net, instance lines and includes."""
+
+    supplies: list[tuple[str, float]]
+    ties: list[tuple[str, float]]
+    nodes: dict[str, str]
+    instances: list[tuple[str, list[str], str]]
+    netlists: list[Path]
+
+
+def circuit(design: Design, library: CellLibrary, header: kit_module.Header, shifts_mv: dict[str, dict[str, float]],
+            folder: Path, name: str, nets_in_order: list[str]) -> Circuit:
+    """Nodes, sources and cells of a design, each shifted instance an aged copy of its cell written under folder."""
+    supplies = supply_levels(design, library, header)
 
     # nodes
     taken = {port.lower() for port, _ in supplies} | {node for node, _ in TIE_NODES.values()}
-    nodes = _unique_names(design_nets, NET_PREFIX, taken)
+    nodes = unique_names(nets_in_order, NET_PREFIX, taken)
     used_ties = dict.fromkeys(net for instance in design.instances for net in instance.pins.values()
                               if net in TIE_NODES)
     ties = [(TIE_NODES[net][0], header.voltage_map[TIE_NODES[net][1]]) for net in used_ties]
@@ -240,8 +240,8 @@ def simulate(design: Design, wires_pf: dict[str, float], loads_pf: dict[str, flo
         nodes[constant] = node
 
     # cells
-    aged = _aged_subckts(design, library, shifts_mv, folder, name)
-    labels = _unique_names([instance.name for instance in design.instances], "x", set())
+    aged = aged_subckts(design, library, shifts_mv, folder, name)
+    labels = unique_names([instance.name for instance in design.instances], "x", set())
     instances = []
     for instance in design.instances:
         body = library.bodies[instance.cell]
@@ -251,6 +251,25 @@ def simulate(design: Design, wires_pf: dict[str, float], loads_pf: dict[str, flo
         instances.append((labels[instance.name], wired, subckt))
     netlists = [build.extracted_path(cell).resolve() for cell in library.bodies]
     netlists += [path for _, path in aged.values()]
+    return Circuit(supplies, ties, nodes, instances, netlists)
+
+def simulate(design: Design, wires_pf: dict[str, float], loads_pf: dict[str, float], start: str,
+             levels: dict[str, int], nets: list[str], slew_ns: float,
+             shifts_mv: dict[str, dict[str, float]], folder: Path, name: str, window_ns: float) -> PathTimes:
+    """Delays in ns from the start port's 50% to each net's first 50% crossing, start rising and falling."""
+    if not design.instances:
+        raise PathSimError(f"design {design.name} places no cells")
+    library = cell_library(design)
+    nets_in_order = design_nets(design, library)
+    _check_arguments(design, nets_in_order, wires_pf, loads_pf, start, levels, nets)
+    _check_shifts(design, library, shifts_mv)
+    kit = kit_module.find()
+    header = kit_module.read_header(kit.liberty())
+    ramp_ns = _check_header(header, slew_ns, window_ns)
+    placed = circuit(design, library, header, shifts_mv, Path(folder), name, nets_in_order)
+    supplies, ties, nodes, instances, netlists = (placed.supplies, placed.ties, placed.nodes, placed.instances,
+                                                  placed.netlists)
+    folder = Path(folder)
 
     # capacitors
     capacitors = [(f"Cwire_{nodes[net]}", nodes[net], f"{spice.number(value)}p")

@@ -153,10 +153,11 @@ def ngspice() -> str:
     return path
 
 
-def run_job(job: Job, base: Path) -> Result:
+def run_job(job: Job, base: Path, cache: bool = True) -> Result:
     """Run one deck in this worker's folder; a failed run raises with its deck and log.
 
-    A finished run's output is kept under build/cache and used again for a deck whose key matches.
+    A finished run's output is kept under build/cache and used again for a deck whose key matches,
+    unless cache is false: then the deck is simulated, as a run that is timed must be, and nothing is kept.
     """
     interrupt.check()
     folder = _worker_folder(base)
@@ -166,7 +167,7 @@ def run_job(job: Job, base: Path) -> Result:
     where = f"{deck_path} (log {log_path}): "
     program = ngspice()
     try:
-        key = runcache.key(job.deck, folder, program)
+        key = runcache.key(job.deck, folder, program) if cache else None
     except runcache.CacheError:
         # ngspice itself names a missing include; such a run is never kept
         key = None

@@ -17,7 +17,7 @@ EDGE_MARKS = {"^": "rise", "v": "fall"}
 CHECK_TYPES = {"setup": "setup", "hold": "hold", "width": "width"}
 
 _EDGE_LINE = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
-_VALUE = re.compile(r"^(Delay|Slew|Check) = (-?[0-9.]+(?:e[-+]?\d+)?)$")
+_VALUE = re.compile(r"^(Delay|Slew|Check|Annotated value) = (-?[0-9.]+(?:e[-+]?\d+)?)$")
 _MARK = re.compile(r"^@@(\w+)(?: (.*))?$")
 _PATH_LINE = re.compile(r"^\s*(-?[0-9.]+)\s+(-?[0-9.]+) ([\^v]) (\S+) \((.+)\)$")
 _ANNOTATION = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
@@ -41,6 +41,8 @@ class StaArc:
     delay: float | None = None
     slew: float | None = None
     check: float | None = None
+    # the delay an SDF gave the arc, once one is read
+    annotated: float | None = None
 
 
 @dataclass
@@ -114,7 +116,8 @@ def parse(text: str, where: str) -> StaReport:
         elif not {"Delay", "Slew"} <= set(values):
             raise StaError(f"{where}: {entry['line']} lacks a Delay or a Slew")
         report.arcs.append(StaArc(entry["source"], entry["target"], entry["source_edge"], entry["target_edge"], kind,
-                                  arc[2], values.get("Delay"), values.get("Slew"), values.get("Check")))
+                                  arc[2], values.get("Delay"), values.get("Slew"), values.get("Check"),
+                                  values.get("Annotated value")))
         entry = None
 
     for number, line in enumerate(text.splitlines(), 1):

@@ -247,6 +247,31 @@ def read(path: Path) -> Design:
     return parse(text, str(path))
 
 
+
+_PLAIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
+
+
+def write(design: Design, comment: str) -> str:
+    """One flat module of cell instances, as Yosys writes it; every name must be a plain identifier."""
+    names = [design.name, *design.inputs, *design.outputs, *design.nets]
+    names += [name for instance in design.instances for name in (instance.name, instance.cell, *instance.pins)]
+    names += [net for instance in design.instances for net in instance.pins.values() if net not in (TIE_LOW, TIE_HIGH)]
+    bad = sorted({name for name in names if not _PLAIN_NAME.fullmatch(name) or name in KEYWORDS})
+    if bad:
+        raise VerilogError(f"design {design.name}: {bad} cannot be written as plain Verilog names")
+    if "\n" in comment:
+        raise VerilogError("the comment of a written netlist is one line")
+    ports = [*design.inputs, *design.outputs]
+    lines = [f"// {comment}", f"module {design.name} ({', '.join(ports)});"]
+    lines += [f"  input {port};" for port in design.inputs]
+    lines += [f"  output {port};" for port in design.outputs]
+    lines += [f"  wire {net};" for net in design.nets if net not in ports]
+    for instance in design.instances:
+        pins = ", ".join(f".{pin}({net})" for pin, net in instance.pins.items())
+        lines.append(f"  {instance.cell} {instance.name} ({pins});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
 def _header(parser: _Parser) -> _Module:
     token = parser.take()
     if token.text != "module":
