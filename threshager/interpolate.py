@@ -48,6 +48,7 @@ def weights(rows: list[float], columns: list[float], x: float, y: float) -> tupl
 
 def weighted(spot: tuple[int, int, float, float], value: Callable[[int, int], float]) -> float:
     i, j, sx, sy = spot
-    low = value(i, j) + sy * (value(i, j + 1) - value(i, j))
-    high = value(i + 1, j) + sy * (value(i + 1, j + 1) - value(i + 1, j))
+    corner, above = value(i, j), value(i + 1, j)
+    low = corner + sy * (value(i, j + 1) - corner)
+    high = above + sy * (value(i + 1, j + 1) - above)
     return low + sx * (high - low)
