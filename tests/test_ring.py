@@ -422,3 +422,21 @@ def test_every_calculator_arc_needs_its_annotated_delay():
         ring.annotated_differences(timing, sta.StaReport("", arcs=[theirs, other]))
     with pytest.raises(ring.RingError, match="only in the calculator"):
         ring.annotated_differences(timing, sta.StaReport("", arcs=[]))
+
+
+def test_given_shifts_must_name_every_instance_of_an_aged_timing():
+    item = ring.make(CLKINV, 3)
+    library = ring.load_library(item)
+    chain = item.chain(item.enable.run_level)
+    ports = ring.chain_ports(item, library, (0.02, 0.02))
+    stress = ring.stress_of("running", "10y", "summed")
+    found = ring.shifts(item, library, stress)
+    with pytest.raises(dcalc.DcalcError, match="shifts were given for a fresh timing"):
+        dcalc.time_design(chain, library, ports, item.wires(), dcalc.Stress(), shifts=found)
+    fewer = {name: value for name, value in found.items() if name != "u3"}
+    with pytest.raises(dcalc.DcalcError, match="shifts name instances"):
+        dcalc.time_design(chain, library, ports, item.wires(), stress.stress, shifts=fewer)
+    # given shifts equal to the duties' own time the chain as the duties would
+    own = dcalc.time_design(chain, library, ports, item.wires(), stress.stress)
+    given = dcalc.time_design(chain, library, ports, item.wires(), stress.stress, shifts=found)
+    assert [arc.delay for arc in given.arcs] == [arc.delay for arc in own.arcs]

@@ -456,10 +456,12 @@ def _net_loads(design: Design, library: dict[str, CellTiming], wires: dict[str, 
     if set(wires) != set(design.nets):
         raise DcalcError(f"wire capacitance given for {sorted(set(wires) - set(design.nets))}, which are not nets "
                          f"of {design.name}, and missing for {sorted(set(design.nets) - set(wires))}")
+    edge_loads = {edge: {port: by_edge(value, edge, f"load of {port}") for port, value in given_loads.items()}
+                  for edge in EDGES}
     loads = {}
     for net in design.nets:
         for edge in EDGES:
-            port_loads = {port: by_edge(value, edge, f"load of {port}") for port, value in given_loads.items()}
+            port_loads = edge_loads[edge]
             total = wires[net] + (port_loads.get(net, 0.0) if net in design.outputs else 0.0)
             for instance in design.instances:
                 timing = library[instance.cell]

@@ -76,10 +76,9 @@ def sensitising_levels(design: Design, library: dict[str, CellTiming], start: st
     raise PathGateError(f"no levels of {others} let {start} toggle every net of the path {nets}")
 
 
-@dataclass
-class EdgeResult:
-    start_edge: str
-    end_edge: str
+class ChangeGate:
+    """The gate on a delay and on its change from fresh, for a result with calculator and simulated values."""
+
     calculator_fresh: float
     calculator_aged: float
     simulated_fresh: float
@@ -87,7 +86,7 @@ class EdgeResult:
 
     @property
     def delay_share(self) -> float:
-        """The aged path delay's error as a share of the 10% bound."""
+        """The aged delay's error as a share of the 10% bound."""
         return abs(self.calculator_aged - self.simulated_aged) / (DELAY_SHARE * self.simulated_aged)
 
     @property
@@ -104,6 +103,16 @@ class EdgeResult:
     @property
     def passed(self) -> bool:
         return max(self.delay_share, self.fresh_share, self.change_share) <= 1.0
+
+
+@dataclass
+class EdgeResult(ChangeGate):
+    start_edge: str
+    end_edge: str
+    calculator_fresh: float
+    calculator_aged: float
+    simulated_fresh: float
+    simulated_aged: float
 
 
 def path_delay(timing: Timing, steps: list[Step], start_edge: str) -> tuple[float, str]:

@@ -23,7 +23,7 @@ from pathlib import Path
 from . import (build, cells as cells_module, dcalc, files, kit as kit_module, liberty, logic, modelheader,
                netlist as netlist_module, pathsim, sdf, spef, spice, sta, verilog)
 from .delvto import OPTIONS, START_NS, STEP_NS
-from .pathgate import CHANGE_FLOOR_PS, CHANGE_SHARE, DELAY_SHARE
+from .pathgate import ChangeGate
 from .verilog import TIE_HIGH, TIE_LOW, Design, Instance
 
 STAGES = 11
@@ -511,7 +511,7 @@ def curve(ring: Ring, library: dict[str, dcalc.CellTiming], fresh: Calculated, m
 # the gates
 
 @dataclass
-class GateResult:
+class GateResult(ChangeGate):
     """The calculator's period against the transistor-level ring, fresh and at one stress, in ns."""
 
     cell: str
@@ -523,23 +523,7 @@ class GateResult:
 
     @property
     def period_share(self) -> float:
-        """The aged period's error as a share of the 10% bound."""
-        return abs(self.calculator_aged - self.simulated_aged) / (DELAY_SHARE * self.simulated_aged)
-
-    @property
-    def fresh_share(self) -> float:
-        return abs(self.calculator_fresh - self.simulated_fresh) / (DELAY_SHARE * self.simulated_fresh)
-
-    @property
-    def change_share(self) -> float:
-        """The change's error as a share of 10% of the ring's change plus 0.5 ps."""
-        simulated = self.simulated_aged - self.simulated_fresh
-        calculated = self.calculator_aged - self.calculator_fresh
-        return abs(calculated - simulated) / (CHANGE_SHARE * abs(simulated) + CHANGE_FLOOR_PS * 1e-3)
-
-    @property
-    def passed(self) -> bool:
-        return max(self.period_share, self.fresh_share, self.change_share) <= 1.0
+        return self.delay_share
 
     def record(self) -> dict:
         return {
