@@ -184,8 +184,20 @@ def run(command: str, cells: list[str], workers: int) -> Study:
 
 # the report
 
-def _share_at_one_second(points: list[ring.CurvePoint], mode: str, statistic: str) -> float:
+def closest_change(gates: list[ring.GateResult]) -> ring.GateResult:
+    """The gate whose change comes closest to its bound; a share that is not a number is refused."""
+    if not gates or any(not math.isfinite(gate.change_share) for gate in gates):
+        raise ValueError(f"no change share to rank among {len(gates)} gates")
+    return max(gates, key=lambda gate: gate.change_share)
+
+
+def share_at_one_second(points: list[ring.CurvePoint], mode: str, statistic: str) -> float:
+    """The share of the ten-year change of the period that the ring has at 1 s."""
     rows = {point.time: point for point in points if (point.mode, point.statistic) == (mode, statistic)}
+    if not {"1s", "10y"} <= set(rows):
+        raise ValueError(f"the {mode} {statistic} curve has no point at 1s or at 10y (it has {sorted(rows)})")
+    if not rows["10y"].change_ns > 0:
+        raise ValueError(f"the {mode} {statistic} curve does not slow by ten years ({rows['10y'].change_ns} ns)")
     return rows["1s"].change_ns / rows["10y"].change_ns
 
 
@@ -288,8 +300,8 @@ def markdown_lines(study: Study, folder: Path, base: Path) -> list[str]:
                     f"| {short(cell.prepared.ring.cell)} | {mode} | {statistic} | "
                     + " | ".join(f"{rows[time].calculated.frequency_hz / 1e6:.1f}" for time in ("1s", "1e4s", "1e8s", "10y"))
                     + f" | {100 * rows['10y'].change_ns / rows['10y'].fresh_period_ns:+.2f}% | "
-                    f"{_share_at_one_second(cell.points, mode, statistic):.2f} |")
-    shares = [_share_at_one_second(cell.points, mode, statistic)
+                    f"{share_at_one_second(cell.points, mode, statistic):.2f} |")
+    shares = [share_at_one_second(cell.points, mode, statistic)
               for cell in study.cells for mode in ring.MODES for statistic in REPORT_STATISTICS]
     lines += [
         "",
@@ -359,9 +371,9 @@ def markdown_lines(study: Study, folder: Path, base: Path) -> list[str]:
     fast = [cell for cell in study.cells if cell.prepared.fresh.period_ns < cell.simulated["fresh"].period_ns]
     slow = [cell for cell in study.cells if cell not in fast]
     lines += ["", f"In this run the calculator is fast on {', '.join(short(cell.prepared.ring.cell) for cell in fast) or 'no ring'}"
-                  f" and slow on {', '.join(short(cell.prepared.ring.cell) for cell in slow) or 'no ring'}, so the "
-                  "residual has no one sign across the cells."]
-    closest = max((gate for cell in study.cells for gate in cell.gates), key=lambda gate: gate.change_share)
+                  f" and slow on {', '.join(short(cell.prepared.ring.cell) for cell in slow) or 'no ring'}"
+                  + (", so the residual has no one sign across the cells." if fast and slow else ".")]
+    closest = closest_change([gate for cell in study.cells for gate in cell.gates])
     calculated = closest.calculator_aged - closest.calculator_fresh
     simulated = closest.simulated_aged - closest.simulated_fresh
     lines += ["", f"The change closest to its gate is {short(closest.cell)} at {closest.stress}, share "
