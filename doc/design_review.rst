@@ -313,7 +313,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - None in the calculator, whose ring period holds its gate with the carried slew. The miss stands in signoff/pending as ``thresh-ager:ring-latch-opensta``. With the calculator's SDF read, OpenSTA's annotated delays agree within 0.0004 ps.
      - tests/test_ring.py (``test_report_dcalc_of_the_latch_ring_agrees_with_the_calculator``, an expected failure); reports/rings.md.
    * - R12-2
-     - The isobufsrc_4 ring's change from fresh comes out 9.5% above the transistor-level ring's at ten years running summed (share 0.93 of its gate) and 9.9% above at running mean (share 0.94), and its fresh period 2.7% slow where the inverter rings are fast. The same chain simulated in ngspice from a ramp at the loop slew gives a change of 196.4 ps against the calculator's 212.1 ps and the closed ring's 193.6 ps, so most of the excess lies in the aged tables at the stages' own points and not in the loop.
+     - The isobufsrc_4 ring's change from fresh comes out 9.5% above the transistor-level ring's at ten years running summed (share 0.93 of its gate) and 9.9% above at running mean (share 0.94), and its fresh period 2.7% slow where the inverter rings are fast. One lap of the same chain simulated in ngspice from a ramp at the mean loop slew changes by 196.86 ps, against the calculator's 212.08 ps and the closed ring's 193.63 ps, so most of the excess lies in the aged tables at the stages' own points and not in the loop (reports/rings.md, open chain table).
      - medium
      - None needed for the gate, which passes. The figure is kept in reports/rings.md as the change closest to its gate.
      - tests/test_ring.py (``test_ring_gate`` on isobufsrc_4); reports/rings.md.

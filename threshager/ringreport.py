@@ -13,7 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import bti, build, files, kit as kit_module, ring, runcache, sta  # noqa: E402
+from . import bti, build, files, kit as kit_module, pathsim, ring, runcache, sta  # noqa: E402
 
 CSV_HEADER = ["cell", "stages", "mode", "statistic", "stress_time", "stress_s", "period_ps", "frequency_mhz",
               "change_ps", "change_pct", "loop_rise_slew_ps", "loop_fall_slew_ps", "laps"]
@@ -101,6 +101,8 @@ class CellStudy:
     sta_fresh: list[sta.Difference]
     sta_aged: list[sta.Difference]
     sta_label: str
+    # one lap of the open chain in ngspice from a ramp, fresh and at CHAIN_LABEL: rise plus fall in ns
+    chain_laps: dict[str, float] = field(default_factory=dict)
 
 
 @dataclass
@@ -159,6 +161,22 @@ def _timed(pool, workers: int, folder: Path) -> Timed:
                  workers, periods)
 
 
+CHAIN_LABEL = "running_10y_summed"
+
+
+def chain_lap(prepared: ring.Prepared, label: str, folder: Path) -> float:
+    """One lap of the open chain simulated in ngspice, driven by a ramp at the mean of the calculator's loop slews
+    and loaded on loop_out by the mean of the first stage's two pin capacitances: start rising plus start falling."""
+    item = prepared.ring
+    calculated, found = (prepared.fresh, {}) if label == "fresh" else prepared.aged[label]
+    ports = ring.chain_ports(item, prepared.library, calculated.loop_slews)
+    load = sum(ports.loads[ring.LOOP_OUT].values()) / 2
+    times = pathsim.simulate(item.chain(item.enable.run_level), item.wires(), {ring.LOOP_OUT: load}, ring.LOOP_IN, {},
+                             [ring.LOOP_OUT], sum(calculated.loop_slews) / 2, found, folder, f"{item.name}_chain_{label}",
+                             2 * calculated.period_ns + 1.0)
+    return times.rise[ring.LOOP_OUT] + times.fall[ring.LOOP_OUT]
+
+
 def run(command: str, cells: list[str], workers: int) -> Study:
     started = clock.perf_counter()
     before = (runcache.tally.simulated, runcache.tally.reused)
@@ -167,16 +185,17 @@ def run(command: str, cells: list[str], workers: int) -> Study:
     with ThreadPoolExecutor(max_workers=workers) as pool:
         prepared = list(pool.map(lambda cell: ring.prepare(cell, folder / "runs"), cells))
         futures = [ring.submit(item, pool, folder / "runs") for item in prepared]
-        for item, found in zip(prepared, futures):
+        laps = [{label: pool.submit(chain_lap, item, label, folder / "runs") for label in ("fresh", CHAIN_LABEL)}
+                for item in prepared]
+        for item, found, lap in zip(prepared, futures, laps):
             simulated = {label: future.result() for label, future in found.items()}
             points = ring.curve(item.ring, item.library, item.fresh, ring.MODES, REPORT_STATISTICS, ring.STRESS_TIMES,
                                 item.levels)
             sta_folder = ring.folder_of(item.ring)
             sta_fresh = ring.opensta(item.ring, item.library, item.fresh, sta_folder, command)
-            label = f"running_10y_summed"
-            sta_aged = ring.opensta(item.ring, item.library, item.aged[label][0], sta_folder, command)
+            sta_aged = ring.opensta(item.ring, item.library, item.aged[CHAIN_LABEL][0], sta_folder, command)
             studies.append(CellStudy(item, simulated, ring.gate_results(item, simulated), points, sta_fresh, sta_aged,
-                                     label))
+                                     CHAIN_LABEL, {label: future.result() for label, future in lap.items()}))
         timed = _timed(pool, workers, folder / "runs")
     return Study(command, workers, studies, timed, clock.perf_counter() - started,
                  runcache.tally.simulated - before[0], runcache.tally.reused - before[1])
@@ -379,4 +398,22 @@ def markdown_lines(study: Study, folder: Path, base: Path) -> list[str]:
     lines += ["", f"The change closest to its gate is {short(closest.cell)} at {closest.stress}, share "
                   f"{closest.change_share:.2f}: the calculator gives {calculated * 1e3:.2f} ps against the ring's "
                   f"{simulated * 1e3:.2f} ps ({100 * (calculated / simulated - 1):+.1f}%)."]
+    lines += [
+        "",
+        "To tell the tables from the loop, one lap of each open chain was also simulated in ngspice, driven by a "
+        "ramp at the mean of the two loop slews and loaded by the mean of the first stage's two pin capacitances. "
+        "A lap is the delay from loop_in to loop_out for a rising start plus that for a falling start, which the "
+        f"calculator's period sums stage by stage. The change is from fresh to {CHAIN_LABEL}.",
+        "",
+        "| cell | calculator ps | open chain ps | ring ps | calculator change ps | open chain change ps | "
+        "ring change ps |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for cell in study.cells:
+        calculated = (cell.prepared.fresh.period_ns, cell.prepared.aged[CHAIN_LABEL][0].period_ns)
+        chain = (cell.chain_laps["fresh"], cell.chain_laps[CHAIN_LABEL])
+        closed = (cell.simulated["fresh"].period_ns, cell.simulated[CHAIN_LABEL].period_ns)
+        lines.append(f"| {short(cell.prepared.ring.cell)} | {calculated[0] * 1e3:.1f} | {chain[0] * 1e3:.1f} | "
+                     f"{closed[0] * 1e3:.1f} | {(calculated[1] - calculated[0]) * 1e3:.2f} | "
+                     f"{(chain[1] - chain[0]) * 1e3:.2f} | {(closed[1] - closed[0]) * 1e3:.2f} |")
     return lines
