@@ -85,7 +85,7 @@ thresh-ager ring isobufsrc_4 --stages 21 --modes parked --statistics summed --ti
 
 The cell forms every stage but the first, an enable stage that parks the ring (doc/rings.rst has each cell's ring). Running, every ring node is stressed at input duty 0.5. Parked, each node sits at its level in the DC operating point of the parked ring, which takes one short ngspice run. The stress times run from 1 s to ten years in decades by default, and the statistics are mean, summed, stacked and process. The calculator carries the loop slews round the ring until they repeat within 0.01 ps and sums every stage's rise and fall delay.
 
-Transistor-level rings of the same extracted and aged netlists and the same wire capacitance are the reference. The tests hold the calculator's period within 10% of the ring's and its change from fresh within 10% plus 0.5 ps, for the clkinvkapwr_2 and isobufsrc_4 rings running and parked at ten years (mean and summed). They also hold OpenSTA's report_dcalc of the open chain within 0.1 ps of the calculator on every arc, fresh and with the calculator's SDF. `thresh-ager ring-report` runs the same gates on all six cells and writes reports/rings.md with the curves in reports/rings/.
+Transistor-level rings of the same extracted and aged netlists and the same wire capacitance are the reference. The tests hold the calculator's period within 10% of the ring's and its change from fresh within 10% plus 0.5 ps, for the clkinvkapwr_2 and isobufsrc_4 rings running and parked at ten years (mean and summed). They also hold OpenSTA's report_dcalc of the open chain within 0.1 ps of the calculator on every arc, fresh and with the calculator's SDF. `thresh-ager ring-report` runs the same gates on all six cells and writes reports/rings.md with the curves in reports/rings/. All 24 gates pass there. OpenSTA carries no slew through a latch's D to Q arc, so its report_dcalc of the latch ring's chain stays up to 27 ps from the calculator, which stands in signoff/pending with its cause.
 
 ## Using the libraries
 
