@@ -21,7 +21,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import (build, cells as cells_module, dcalc, files, kit as kit_module, liberty, logic, modelheader,
-               netlist as netlist_module, pathsim, sdf, spef, spice, sta, verilog)
+               netlist as netlist_module, paths, pathsim, sdf, spef, spice, sta, verilog)
 from .delvto import OPTIONS, START_NS, STEP_NS
 from .pathgate import ChangeGate
 from .verilog import TIE_HIGH, TIE_LOW, Design, Instance
@@ -542,9 +542,6 @@ class GateResult(ChangeGate):
 
 # OpenSTA
 
-STA_SCRIPT = Path(__file__).resolve().parents[1] / "sta" / "ring.tcl"
-
-
 def folder_of(ring: Ring) -> Path:
     return build.build() / "rings" / ring.name
 
@@ -613,7 +610,7 @@ def opensta(ring: Ring, library: dict[str, dcalc.CellTiming], calculated: Calcul
         files.write_text(sdf_path, sdf.write(chain.name, delays, checks, command))
     variables = sta_settings(liberty.library_path(kit_module.FRESH_CORNER), verilog_path, chain.name, spef_path,
                              sdf_path, calculated, library)
-    report = sta.run(STA_SCRIPT, variables, folder / "sta" / calculated.stress.label)
+    report = sta.run(paths.project_root() / "sta" / "ring.tcl", variables, folder / "sta" / calculated.stress.label)
     if report.unannotated != 0 or report.partial != 0 or report.not_annotated:
         raise RingError(f"OpenSTA found {report.unannotated} unannotated and {report.partial} partially annotated "
                         f"drivers in {spef_path}: {report.not_annotated}")
