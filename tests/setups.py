@@ -2,14 +2,14 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
-from threshager import build, cells, kit, modelheader, netlist, transient
+from threshager import cells, cellset, kit, modelheader, netlist, transient
 
 
 def extracted(cell, folder, workers=1):
     """A fresh Setup on the extracted netlist, yielded with its pool of workers and shut down after."""
-    build.extract([cell])
+    cellset.extract([cell])
     found = kit.find()
-    path = build.extracted_path(cell)
+    path = cellset.extracted_path(cell)
     body = netlist.read(path, cell)
     pool = ThreadPoolExecutor(workers)
     yield transient.Setup(found, kit.read_header(found.liberty()), body, path, cells.describe(body), "tt_025C_1v80",

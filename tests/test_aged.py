@@ -1,7 +1,7 @@
 import pytest
 
 from benchdeck import deck
-from threshager import aged, agingmodel, build, constraint, spice
+from threshager import aged, agingmodel, cellsetup, constraint, cornernets, paths, spice
 from threshager.agingmodel import ModelError
 from threshager.celldata import ArcTables, CellData
 
@@ -13,7 +13,7 @@ LOADS = [0.01, 0.1, 0.2, 0.4]
 
 
 def data(corner, cell):
-    return CellData.from_json(build.cell_data_path(corner, cell).read_text())
+    return CellData.from_json(cellsetup.cell_data_path(corner, cell).read_text())
 
 
 def transitions(last_row_rise, last_row_fall, output="Y", pin="A"):
@@ -52,7 +52,7 @@ def test_aged_max_capacitance_by_a_second_simulation(tmp_path):
     measures = ["meas tran fall TRIG v(y) VAL=1.44 FALL=1 TARG v(y) VAL=0.36 FALL=1",
                 "meas tran rise TRIG v(y) VAL=0.36 RISE=1 TARG v(y) VAL=1.44 RISE=1"]
     text = deck(f"output transitions of {INVERTER} at {AGED} and its max_capacitance", INVERTER,
-                build.corner_netlist_path(AGED, INVERTER), {"A": "PWL(0 0 0.1n 0 2.6n 1.8 15.1n 1.8 17.6n 0)"},
+                cornernets.corner_netlist_path(AGED, INVERTER), {"A": "PWL(0 0 0.1n 0 2.6n 1.8 15.1n 1.8 17.6n 0)"},
                 f"{load}p", "tran 1p 30n 0 1p", measures)
     values = spice.run_job(spice.Job("aged_maxcap", text, {"bench": ["fall", "rise"]}), tmp_path).points["bench"].values
     assert max(values["fall"], values["rise"]) * 1e9 == pytest.approx(1.5, rel=0.05)
@@ -62,8 +62,8 @@ def test_aged_max_capacitance_by_a_second_simulation(tmp_path):
 
 def test_aged_tables_are_the_model_at_the_corner_shifts():
     written = data(AGED, INVERTER)
-    model = agingmodel.read(build.project_root() / written.model, INVERTER)
-    shifts = model.group_shifts({item.device: item.shift_mv for item in build.corner_shifts(INVERTER, AGED)})
+    model = agingmodel.read(paths.project_root() / written.model, INVERTER)
+    shifts = model.group_shifts({item.device: item.shift_mv for item in cornernets.corner_shifts(INVERTER, AGED)})
     arc = written.arcs[0]
     fresh = data(FRESH, INVERTER).arcs[0].tables
     for i, j in ((0, 0), (3, 5), (len(arc.slews) - 1, len(arc.loads) - 1)):
@@ -83,7 +83,7 @@ def test_aged_leakage_by_a_second_simulation(tmp_path):
     fresh = dict(data(FRESH, INVERTER).leakage)
     measures = ["let leak = -1.8 * (i(vkapwr) + i(vvpwr) + i(vvpb))", "print leak"]
     for state, volts in (("!A", 0.0), ("A", 1.8)):
-        text = deck(f"leakage of {INVERTER} at {AGED}, {state}", INVERTER, build.corner_netlist_path(AGED, INVERTER),
+        text = deck(f"leakage of {INVERTER} at {AGED}, {state}", INVERTER, cornernets.corner_netlist_path(AGED, INVERTER),
                     {"A": f"DC {volts}"}, "1f", "op", measures)
         text = text.replace(".option temp=25 reltol=1e-5", ".option temp=25 reltol=1e-5 gmin=1e-15")
         values = spice.run_job(spice.Job(f"aged_leakage_{volts:g}", text, {"bench": ["leak"]}), tmp_path)
@@ -97,7 +97,7 @@ def test_aged_leakage_by_a_second_simulation(tmp_path):
 
 def test_latch_constraints_were_bisected_on_the_aged_netlist():
     fresh, written = data(FRESH, LATCH), data(AGED, LATCH)
-    assert written.netlist == str(build.corner_netlist_path(AGED, LATCH))
+    assert written.netlist == str(cornernets.corner_netlist_path(AGED, LATCH))
     assert [table.timing_type for table in written.constraints] == [table.timing_type for table in fresh.constraints]
     pulse = [table for table in written.constraints if table.timing_type == "min_pulse_width"][0]
     fresh_pulse = [table for table in fresh.constraints if table.timing_type == "min_pulse_width"][0]

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from madeup import LEVELS, LOADS, SLEWS, TABLE, bilinear_by_hand, hand_bilinear, made_up_model
-from threshager import agingmodel, build, netlist
+from threshager import agingmodel, cellset, netlist
 from threshager.agingmodel import ModelError
 
 GROUP_COUNTS = {
@@ -21,8 +21,8 @@ GROUP_COUNTS = {
 
 @pytest.mark.parametrize("cell, count", sorted(GROUP_COUNTS.items()))
 def test_group_counts_match_the_architecture(cell, count):
-    build.extract([cell])
-    assert len(netlist.device_groups(netlist.read(build.extracted_path(cell), cell))) == count
+    cellset.extract([cell])
+    assert len(netlist.device_groups(netlist.read(cellset.extracted_path(cell), cell))) == count
 
 
 def test_group_shift_is_the_mean_of_its_devices():

@@ -1,7 +1,7 @@
 import pytest
 
 import setups
-from threshager import build, celldata, delay, maxcap, transient
+from threshager import celldata, cellsetup, delay, maxcap, transient
 from threshager.transient import CharacterisationError, Stimulus
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -110,7 +110,7 @@ def test_window_estimate_takes_the_slower_of_both_edges(first, second):
     ({"cell_rise": 1.2, "cell_fall": 0.4, "rise_transition": 0.3, "fall_transition": 0.1}, 1.2),
 ])
 def test_worst_share_in_both_orders(worst, expected):
-    data = celldata.CellData.from_json(build.cell_data_path("tt_025C_1v80", INVERTER).read_text())
+    data = celldata.CellData.from_json(cellsetup.cell_data_path("tt_025C_1v80", INVERTER).read_text())
     data.between_points_worst = worst
     assert celldata.worst_share(data) == expected
     data.between_points_worst = {}

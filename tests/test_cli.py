@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from madeup import made_up_model
-from threshager import (aged, agingmodel, agingreport, build, characterise, cli, constraint, drift, files, lef,
-                        liberty, modelbuild, playback, report)
+from threshager import (aged, agingmodel, agingreport, build, cellset, cellsetup, characterise, cli, constraint,
+                        cornernets, drift, files, lef, liberty, modelbuild, playback, report)
 from threshager.celldata import CellData
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,7 +29,7 @@ def checkout(tmp_path, monkeypatch):
     (tmp_path / "decks").mkdir()
     (tmp_path / "pyproject.toml").write_text("")
     (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / build.SIGNOFF_LIMITS, tmp_path / build.SIGNOFF_LIMITS)
+    shutil.copy(ROOT / cellset.SIGNOFF_LIMITS, tmp_path / cellset.SIGNOFF_LIMITS)
     monkeypatch.setenv("THRESHAGER_ROOT", str(tmp_path))
     monkeypatch.chdir(tmp_path)
     return tmp_path
@@ -40,8 +40,9 @@ def nothing_runs(monkeypatch):
     def refuse(*args, **kwargs):
         raise AssertionError("a step ran before the input was checked")
 
-    for name in ("extract", "write_corner_netlist", "build_library", "characterise_cells"):
-        monkeypatch.setattr(build, name, refuse)
+    for module, name in ((cellset, "extract"), (cornernets, "write_corner_netlist"), (build, "build_library"),
+                         (build, "characterise_cells")):
+        monkeypatch.setattr(module, name, refuse)
     monkeypatch.setattr(drift, "table", refuse)
 
 
@@ -72,7 +73,7 @@ def test_unknown_cell_lists_the_library(command, checkout, nothing_runs, capsys)
     message = refused([command, "--cells", INVERTER, "foo"], capsys)
 
     assert "argument --cells: unknown cell 'foo'" in message
-    for cell in build.library_cells():
+    for cell in cellset.library_cells():
         short = cell.removeprefix("sky130_fd_sc_hd__")
         assert f"{cell} ({short} or {short.removeprefix('lpflow_')})" in message
     assert not (checkout / "build").exists()
@@ -94,8 +95,8 @@ def test_near_cell_names_are_refused(name, checkout, nothing_runs, capsys):
 
 def test_short_names_become_the_full_name(checkout, monkeypatch):
     written = []
-    monkeypatch.setattr(build, "extract", lambda cells: written.append(("extract", tuple(cells))))
-    monkeypatch.setattr(build, "write_corner_netlist", lambda cell, corner: written.append((cell, corner)) or cell)
+    monkeypatch.setattr(cellset, "extract", lambda cells: written.append(("extract", tuple(cells))))
+    monkeypatch.setattr(cornernets, "write_corner_netlist", lambda cell, corner: written.append((cell, corner)) or cell)
 
     # a cell named twice is written once
     arguments = ["netlists", "--cells", "clkinvkapwr_2", "lpflow_clkbufkapwr_8", ISOLATION, INVERTER, "--corners", FRESH]
@@ -124,15 +125,15 @@ def test_short_scan_cells_become_the_full_name(checkout, monkeypatch):
 
 def test_known_cells_reach_the_command(checkout, monkeypatch):
     written = []
-    monkeypatch.setattr(build, "extract", lambda cells: written.append(("extract", tuple(cells))))
-    monkeypatch.setattr(build, "write_corner_netlist", lambda cell, corner: written.append((cell, corner)) or cell)
+    monkeypatch.setattr(cellset, "extract", lambda cells: written.append(("extract", tuple(cells))))
+    monkeypatch.setattr(cornernets, "write_corner_netlist", lambda cell, corner: written.append((cell, corner)) or cell)
 
     assert cli.main(["netlists", "--cells", INVERTER, BUFFER, "--corners", FRESH]) == 0
     assert written == [("extract", (INVERTER, BUFFER)), (INVERTER, FRESH), (BUFFER, FRESH)]
 
 
 def test_missing_cell_list_fails(checkout, nothing_runs, capsys):
-    (checkout / build.SIGNOFF_LIMITS).unlink()
+    (checkout / cellset.SIGNOFF_LIMITS).unlink()
 
     message = refused(["netlists", "--cells", INVERTER], capsys)
 
@@ -156,8 +157,8 @@ def test_bad_corner_fails_before_anything_runs(corner, problem, checkout, nothin
 def test_negative_exponent_corner_is_taken(checkout, monkeypatch):
     corner = "tt_025C_1v80_1e-5s_in50_summed"
     written = []
-    monkeypatch.setattr(build, "extract", lambda cells: None)
-    monkeypatch.setattr(build, "write_corner_netlist", lambda cell, name: written.append(name) or cell)
+    monkeypatch.setattr(cellset, "extract", lambda cells: None)
+    monkeypatch.setattr(cornernets, "write_corner_netlist", lambda cell, name: written.append(name) or cell)
 
     assert cli.main(["netlists", "--cells", INVERTER, "--corners", corner]) == 0
     assert written == [corner]
@@ -184,7 +185,7 @@ def library_cells_in(path):
 @pytest.fixture
 def whole_library(checkout, monkeypatch):
     """Made-up files of a build of the whole library at two corners, and a Liberty writer that lists the cells."""
-    cells = build.library_cells()
+    cells = cellset.library_cells()
     write_cell_data(checkout, cells, [FRESH, AGED])
     for corner in (FRESH, AGED):
         path = checkout / "build" / "lib" / f"bti_{corner}.lib"
@@ -205,7 +206,7 @@ def test_liberty_before_a_build_names_the_build(checkout, capsys):
     assert cli.main(["liberty", "--corners", FRESH]) == 1
 
     message = capsys.readouterr().err
-    assert f"build/cells/{FRESH}/{build.library_cells()[0]}.json not found and 5 more cell files;" in message
+    assert f"build/cells/{FRESH}/{cellset.library_cells()[0]}.json not found and 5 more cell files;" in message
     assert "run thresh-ager build (or make build) first, which characterises the cells into build/cells" in message
     assert "Errno" not in message
     assert not (checkout / "build" / "lib").exists()
@@ -249,14 +250,14 @@ def test_liberty_counts_the_other_missing_files(checkout, capsys):
 def test_liberty_of_the_whole_list_writes_build_lib(checkout, whole_library, capsys):
     assert cli.main(["liberty", "--corners", FRESH]) == 0
 
-    assert library_cells_in(checkout / "build" / "lib" / f"bti_{FRESH}.lib") == build.library_cells()
+    assert library_cells_in(checkout / "build" / "lib" / f"bti_{FRESH}.lib") == cellset.library_cells()
     assert not (checkout / "build" / "partial").exists()
     assert "partial" not in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("count", [1, 5])
 def test_liberty_of_fewer_cells_leaves_the_whole_library(count, checkout, whole_library, capsys):
-    cells = build.library_cells()[:count]
+    cells = cellset.library_cells()[:count]
     write_cell_data(checkout, cells, [FRESH], "partial/cells")
     before = listing(checkout / "build")
 
@@ -292,10 +293,10 @@ def test_liberty_of_corners_whose_constraint_loads_differ_is_refused(checkout, w
 @pytest.fixture
 def made_up_build(monkeypatch):
     """build_cell on made-up data: every step that would run ngspice or signoff gives made-up results."""
-    monkeypatch.setattr(build, "extract", lambda cells: None)
-    monkeypatch.setattr(build, "write_corner_netlist", lambda cell, corner: None)
-    monkeypatch.setattr(build, "check_landing", lambda cell, corner: [])
-    monkeypatch.setattr(build, "setup_for", lambda cell, *rest: cell)
+    monkeypatch.setattr(cellset, "extract", lambda cells: None)
+    monkeypatch.setattr(cornernets, "write_corner_netlist", lambda cell, corner: None)
+    monkeypatch.setattr(cornernets, "check_landing", lambda cell, corner: [])
+    monkeypatch.setattr(cellsetup, "setup_for", lambda cell, *rest: cell)
     monkeypatch.setattr(characterise, "characterise", lambda cell, area: made_up_data(cell, FRESH))
     monkeypatch.setattr(lef, "area", lambda kit, cell: 1.0)
     monkeypatch.setattr(modelbuild, "characterise", lambda *rest: made_up_model())
@@ -310,9 +311,9 @@ def made_up_build(monkeypatch):
     monkeypatch.setattr(aged, "corner_data", lambda cell, corner, *rest: made_up_data(cell, corner))
 
 
-@pytest.mark.parametrize("names", [["clkinvkapwr_2"], build.library_cells()[:5]])
+@pytest.mark.parametrize("names", [["clkinvkapwr_2"], cellset.library_cells()[:5]])
 def test_build_of_fewer_cells_leaves_the_whole_library(names, checkout, whole_library, made_up_build, capsys):
-    cells = [build.full_cell_name(name) for name in names]
+    cells = [cellset.full_cell_name(name) for name in names]
 
     assert cli.main(["build", "--cells", *names, "--corners", FRESH, AGED, "-j", "1"]) == 0
 
@@ -338,7 +339,7 @@ def test_build_of_the_whole_list_writes_build_lib(checkout, whole_library, made_
     assert cli.main(["build", "--model-cells", "--corners", FRESH, AGED, "-j", "1"]) == 0
 
     for corner in (FRESH, AGED):
-        assert library_cells_in(checkout / "build" / "lib" / f"bti_{corner}.lib") == build.library_cells()
+        assert library_cells_in(checkout / "build" / "lib" / f"bti_{corner}.lib") == cellset.library_cells()
     assert not (checkout / "build" / "partial").exists()
     assert "partial" not in capsys.readouterr().out
 
@@ -412,8 +413,8 @@ def fake_signoff(tmp_path, monkeypatch):
 def test_fake_signoff_is_seen_when_the_kit_is_found(checkout, fake_signoff, capsys):
     message = failed(["netlists", "--cells", INVERTER, "--corners", FRESH], capsys)
 
-    assert f"signoff extract wrote no {build.extracted_path(INVERTER)}" in message
-    assert fake_signoff.read_text() == f"extract {build.SIGNOFF_CONFIG} {INVERTER}\n"
+    assert f"signoff extract wrote no {cellset.extracted_path(INVERTER)}" in message
+    assert fake_signoff.read_text() == f"extract {cellset.SIGNOFF_CONFIG} {INVERTER}\n"
 
 
 @pytest.mark.parametrize("command", ["build", "characterise", "netlists", "report", "trends"])
@@ -476,10 +477,10 @@ def test_missing_signoff_is_refused_when_a_cell_needs_extraction(checkout, nothi
 
 def test_signoff_is_not_needed_once_the_cells_are_extracted(checkout, bare_path, monkeypatch):
     fake_tool(bare_path, "ngspice", checkout / "ngspice_calls")
-    build.extracted_path(INVERTER).parent.mkdir(parents=True)
-    build.extracted_path(INVERTER).write_text("")
+    cellset.extracted_path(INVERTER).parent.mkdir(parents=True)
+    cellset.extracted_path(INVERTER).write_text("")
     written = []
-    monkeypatch.setattr(build, "write_corner_netlist", lambda cell, corner: written.append(cell) or cell)
+    monkeypatch.setattr(cornernets, "write_corner_netlist", lambda cell, corner: written.append(cell) or cell)
 
     assert cli.main(["netlists", "--cells", INVERTER, "--corners", FRESH]) == 0
     assert written == [INVERTER]

@@ -9,7 +9,7 @@ import pytest
 
 import setups
 from benchdeck import points_deck
-from threshager import build, constraint, kit, power, spice, transient
+from threshager import cellset, cellsetup, constraint, kit, power, spice, transient
 from threshager.celldata import CellData
 from threshager.constraint import HOLD, PULSE, SETUP, Case
 from threshager.transient import CharacterisationError
@@ -373,7 +373,7 @@ def written(setup):
 @pytest.fixture(scope="module")
 def built():
     """The fresh latch's tables as the build wrote them, with the floored pulse width at 1.5 ns."""
-    data = CellData.from_json(build.cell_data_path(FRESH, LATCH).read_text())
+    data = CellData.from_json(cellsetup.cell_data_path(FRESH, LATCH).read_text())
     return {table.timing_type: table for table in data.constraints}
 
 
@@ -461,7 +461,7 @@ def bench_points(requests):
 
 def run_bench(groups, folder, title):
     """Values of every point, one deck per start state, two at a time."""
-    path = build.extracted_path(LATCH)
+    path = cellset.extracted_path(LATCH)
     jobs = []
     for stored, requests in groups.items():
         points = bench_points(requests)

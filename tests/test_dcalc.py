@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from threshager import bti, build, cli, dcalc, variation, verilog
+from threshager import bti, cli, cornernets, dcalc, variation, verilog
 from threshager.celldata import ArcTables
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,7 +120,7 @@ def test_shifts_of_one_instance_by_hand(design, library, ports):
 def test_a_corner_stress_gives_the_corner_shifts(design, library, ports):
     stress = dcalc.corner_stress("tt_025C_1v80_10y_in50_summed")
     shifts = dcalc.instance_shifts(design, library, stress, {})
-    built = {item.device: item.shift_mv for item in build.corner_shifts(INVERTER, "tt_025C_1v80_10y_in50_summed")}
+    built = {item.device: item.shift_mv for item in cornernets.corner_shifts(INVERTER, "tt_025C_1v80_10y_in50_summed")}
     assert shifts["u1"] == pytest.approx(built, rel=1e-12)
 
 

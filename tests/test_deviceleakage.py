@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from threshager import build, deviceleakage, spice
+from threshager import cornernets, deviceleakage, paths, spice
 from threshager.deviceleakage import Breakdown, BreakdownError, DeviceCurrents
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -125,7 +125,7 @@ def test_unknown_cell_or_missing_netlist_fails(tmp_path, monkeypatch):
         deviceleakage.run("sky130_fd_sc_hd__nokit_1", FRESH, {"A": 1}, tmp_path)
 
     # other tests write netlists of further corners, so this one looks in an empty folder
-    monkeypatch.setattr(build, "corner_netlist_path", lambda corner, cell: tmp_path / corner / f"{cell}.sp")
+    monkeypatch.setattr(cornernets, "corner_netlist_path", lambda corner, cell: tmp_path / corner / f"{cell}.sp")
     with pytest.raises(BreakdownError, match=f"{AGED}/{INVERTER}.sp not found; run thresh-ager build"):
         deviceleakage.run(INVERTER, AGED, {"A": 1}, tmp_path)
 
@@ -221,7 +221,7 @@ def test_fresh_and_aged_hold_to_the_written_leakage(monkeypatch):
     assert [item.corner for item in found] == [FRESH, AGED]
     for item in found:
         assert item.written_w == deviceleakage.written_leakage_w(INVERTER, item.corner, "A")
-    assert build.runs_folder("leakage", AGED, INVERTER).is_dir()
+    assert paths.runs_folder("leakage", AGED, INVERTER).is_dir()
 
     # a build whose written leakage differs by 1% stops it
     written = deviceleakage.written_leakage_w

@@ -1,7 +1,7 @@
 import pytest
 
 from benchdeck import RAILS, VDD, deck
-from threshager import build, netlist, spice
+from threshager import cellsetup, cornernets, netlist, spice
 from threshager.celldata import CellData
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -12,7 +12,7 @@ FRESH = "tt_025C_1v80"
 def supply_energy(cell, pin, held, slew, load, folder):
     """Supply energy in pJ of a rising and then a falling edge on pin, each in a window of 5 ns."""
     ramp = slew / 0.6
-    path = build.corner_netlist_path(FRESH, cell)
+    path = cornernets.corner_netlist_path(FRESH, cell)
     inputs = {name: f"{VDD * level}" for name, level in held.items()}
     inputs[pin] = f"PWL(0 0 0.1n 0 {0.1 + ramp}n {VDD} 5.1n {VDD} {5.1 + ramp}n 0)"
     supplies = [f"v{port.lower()}" for port in netlist.read(path, cell).ports if RAILS.get(port)]
@@ -32,7 +32,7 @@ def supply_energy(cell, pin, held, slew, load, folder):
 
 
 def test_energy_per_edge_against_a_second_simulation(tmp_path):
-    data = CellData.from_json(build.cell_data_path(FRESH, CELL).read_text())
+    data = CellData.from_json(cellsetup.cell_data_path(FRESH, CELL).read_text())
     arc = data.arcs[0]
     i, j = 4, 4
     slew, load = arc.slews[i], arc.loads[j]
@@ -50,7 +50,7 @@ def test_energy_per_edge_against_a_second_simulation(tmp_path):
 
 def test_hidden_power_against_a_second_simulation(tmp_path):
     # inputiso0p_1 with A held low: SLEEP switches and X stays low, so the supplies see hidden power only
-    data = CellData.from_json(build.cell_data_path(FRESH, ISOLATION).read_text())
+    data = CellData.from_json(cellsetup.cell_data_path(FRESH, ISOLATION).read_text())
     rows = [row for pin in data.inputs if pin.pin == "SLEEP" for row in pin.hidden_power if row["when"] == "!A"]
     assert len(rows) == 1
     index = 3

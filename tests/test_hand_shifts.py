@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from handcalc import mean_occupancy
-from threshager import build
+from threshager import cellset, cornernets, paths
 
 HAND = tomllib.loads((Path(__file__).parent / "cases" / "hand_shifts.toml").read_text())
 CELLS = {cell["name"]: cell for cell in HAND["cell"]}
@@ -52,7 +52,7 @@ def hand_duties(cell: str, corner: str) -> dict[str, float]:
 
 def extracted_devices(cell: str) -> dict[str, dict]:
     devices = {}
-    for line in build.extracted_path(cell).read_text().splitlines():
+    for line in cellset.extracted_path(cell).read_text().splitlines():
         words = line.split()
         if not words or not words[0].startswith("X"):
             continue
@@ -213,16 +213,16 @@ def test_device_table(cell):
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_built_netlist(cell):
-    check_netlist(build.corner_netlist_path(BUILT, cell), cell, BUILT)
+    check_netlist(cornernets.corner_netlist_path(BUILT, cell), cell, BUILT)
 
 
 @pytest.mark.parametrize("corner", UNBUILT)
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_written_netlist(cell, corner, tmp_path, monkeypatch):
     # write_corner_netlist has no output folder of its own, so its build paths are pointed at tmp_path
-    monkeypatch.setattr(build, "corner_netlist_path", lambda corner, cell: tmp_path / corner / f"{cell}.sp")
-    monkeypatch.setattr(build, "runs_folder", lambda *parts: tmp_path.joinpath("runs", *parts))
-    path = build.write_corner_netlist(cell, corner)
+    monkeypatch.setattr(cornernets, "corner_netlist_path", lambda corner, cell: tmp_path / corner / f"{cell}.sp")
+    monkeypatch.setattr(paths, "runs_folder", lambda *parts: tmp_path.joinpath("runs", *parts))
+    path = cornernets.write_corner_netlist(cell, corner)
     assert path.is_relative_to(tmp_path)
     check_netlist(path, cell, corner)
 
@@ -259,7 +259,7 @@ MUTATIONS = {
 @pytest.mark.parametrize("mutation", sorted(MUTATIONS))
 def test_comparison_catches(mutation):
     cell, change = MUTATIONS[mutation]
-    text = build.corner_netlist_path(BUILT, cell).read_text()
+    text = cornernets.corner_netlist_path(BUILT, cell).read_text()
     assert not misses(text, cell, BUILT)
 
     volts = change(gate_sources(text))
@@ -317,7 +317,7 @@ def test_ring_netlist_shifts(cell, mode, time, statistic, tmp_path):
 
     item = ring.make(cell)
     library = ring.load_library(item)
-    levels = ring.parked_levels(item, build.build() / "rings" / "runs") if mode == "parked" else None
+    levels = ring.parked_levels(item, paths.build() / "rings" / "runs") if mode == "parked" else None
     stress = ring.stress_of(mode, time, statistic)
     written = ring.aged_netlists(item, ring.shifts(item, library, stress, levels), tmp_path, stress.label)
     expected = RING_DUTIES[(cell, mode)]

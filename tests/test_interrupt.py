@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from threshager import build
+from threshager import cellset, cellsetup
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -23,9 +23,9 @@ def root(tmp_path):
     for name in ("decks", "signoff"):
         shutil.copytree(ROOT / name, tmp_path / name)
     shutil.copy(ROOT / "pyproject.toml", tmp_path)
-    build.extract([CELL])
+    cellset.extract([CELL])
     (tmp_path / "build" / "extracted").mkdir(parents=True)
-    shutil.copy(build.extracted_path(CELL), tmp_path / "build" / "extracted")
+    shutil.copy(cellset.extracted_path(CELL), tmp_path / "build" / "extracted")
     return tmp_path
 
 
@@ -95,7 +95,7 @@ def test_sigint_after_four_runs_keeps_them_and_the_rerun_does_the_rest(root):
     assert summary["refused"] == 0
 
     # the same tables as the build's own characterisation, which ran without a stop
-    uninterrupted = build.cell_data_path("tt_025C_1v80", CELL)
+    uninterrupted = cellsetup.cell_data_path("tt_025C_1v80", CELL)
     assert uninterrupted.is_file(), f"{uninterrupted} is missing; run make build first"
     assert cell_data(root / "build" / "direct" / "tt_025C_1v80" / f"{CELL}.json") == cell_data(uninterrupted)
 

@@ -1,6 +1,6 @@
 import pytest
 
-from threshager import build, cells, logic, netlist
+from threshager import cells, cellset, logic, netlist
 
 LIBRARY = {
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_2": None,
@@ -14,8 +14,8 @@ LIBRARY = {
 
 @pytest.mark.parametrize("name", sorted(LIBRARY))
 def test_isolation_pins_of_the_library(name):
-    build.extract([name])
-    found = cells.isolation(cells.describe(netlist.read(build.extracted_path(name), name)))
+    cellset.extract([name])
+    found = cells.isolation(cells.describe(netlist.read(cellset.extracted_path(name), name)))
 
     assert (None if found is None else (found.enable, found.data)) == LIBRARY[name]
 

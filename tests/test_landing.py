@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from handcalc import mean_occupancy
-from threshager import build, delvto, landing, netlist
+from threshager import cellset, cornernets, delvto, landing, netlist
 from threshager.kit import FRESH_CORNER
 from threshager.landing import LandingError, Row
 from threshager.spice import SpiceError
@@ -45,7 +45,7 @@ def test_hand_arithmetic(name):
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_corner_shifts_match_hand(name):
     case = CASES[name]
-    shifts = [item for item in build.corner_shifts(CELL, case["corner"]) if item.kind == case["kind"]]
+    shifts = [item for item in cornernets.corner_shifts(CELL, case["corner"]) if item.kind == case["kind"]]
     assert len(shifts) == (2 if case["kind"] == "nmos" else 3)
     for item in shifts:
         assert (item.width_nm, item.length_nm) == (case["width_nm"], case["length_nm"])
@@ -57,7 +57,7 @@ def test_corner_shifts_match_hand(name):
 # the landing test on the cell
 
 def test_landing_at_ten_years():
-    rows = build.landing_corner(CELL, AGED)
+    rows = cornernets.landing_corner(CELL, AGED)
     assert [row.device for row in rows] == ["X0", "X1", "X2", "X3", "X4"]
     assert abs(landing.worst(rows).miss_mv) <= 1.0
     for row in rows:
@@ -65,7 +65,7 @@ def test_landing_at_ten_years():
 
 
 def test_landing_catches_wrong_sign(tmp_path):
-    fresh = netlist.read(build.extracted_path(CELL), CELL)
+    fresh = netlist.read(cellset.extracted_path(CELL), CELL)
     shifts = {"X0": 67.1305, "X1": 66.2749}
     aged = netlist.write(fresh, shifts)
     volts = netlist.gate_offset_v(fresh.device("X0"), 67.1305)
@@ -73,7 +73,7 @@ def test_landing_catches_wrong_sign(tmp_path):
     (tmp_path / "aged.sp").write_text(aged)
     expected = {device.name: shifts.get(device.name, 0.0) for device in fresh.devices}
 
-    rows = landing.landing(build.extracted_path(CELL), tmp_path / "aged.sp", CELL, expected, tmp_path)
+    rows = landing.landing(cellset.extracted_path(CELL), tmp_path / "aged.sp", CELL, expected, tmp_path)
     assert {row.device: round(row.measured_mv) for row in rows} == {"X0": -67, "X1": 66, "X2": 0, "X3": 0, "X4": 0}
     with pytest.raises(LandingError, match=r"on X0 nmos -134\.\d+ mV; worst X0"):
         landing.check(rows)
@@ -122,7 +122,7 @@ def test_worst_kept_row_names_its_cell_in_both_orders(tmp_path, monkeypatch, ord
 # garbled and missing inputs
 
 def aged_text(extra: str) -> str:
-    fresh = netlist.read(build.extracted_path(CELL), CELL)
+    fresh = netlist.read(cellset.extracted_path(CELL), CELL)
     text = netlist.write(fresh, {"X1": 50.0})
     return text.replace(f".ends {CELL}", f"{extra}\n.ends {CELL}")
 
@@ -147,7 +147,7 @@ def test_missing_netlist(tmp_path):
 
 
 def test_expected_shifts_must_name_every_device(tmp_path):
-    path = build.extracted_path(CELL)
+    path = cellset.extracted_path(CELL)
     with pytest.raises(LandingError, match=r"missing for \['X4'\]"):
         landing.landing(path, path, CELL, {"X0": 0.0, "X1": 0.0, "X2": 0.0, "X3": 0.0}, tmp_path)
 
@@ -155,13 +155,13 @@ def test_expected_shifts_must_name_every_device(tmp_path):
 def test_unresolved_threshold(tmp_path):
     # one ampere per square is never reached, so every WHEN measure fails
     with pytest.raises(SpiceError, match="measure vth of point cell_X0 failed"):
-        landing.thresholds(build.extracted_path(CELL), CELL, tmp_path, current_per_square_a=1.0)
+        landing.thresholds(cellset.extracted_path(CELL), CELL, tmp_path, current_per_square_a=1.0)
 
 
 @pytest.mark.parametrize("current", [0.0, -0.0, -1e-12, -CURRENT, math.nan, math.inf])
 def test_threshold_current_must_be_positive(tmp_path, current):
     with pytest.raises(LandingError, match="must be positive"):
-        landing.thresholds(build.extracted_path(CELL), CELL, tmp_path, current_per_square_a=current)
+        landing.thresholds(cellset.extracted_path(CELL), CELL, tmp_path, current_per_square_a=current)
     assert not list(tmp_path.iterdir())
 
 
@@ -169,8 +169,8 @@ def test_threshold_current_must_be_positive(tmp_path, current):
 
 def test_rise_degrades_more_at_input_duty_zero(tmp_path):
     # At input duty 0 the PMOS is stressed all the time (66.6 mV) and the NMOS only relaxes (30.4 mV).
-    fresh = delvto.stage_delays(build.write_corner_netlist(CELL, FRESH_CORNER), CELL, 0.1, 0.01, tmp_path)
-    aged = delvto.stage_delays(build.write_corner_netlist(CELL, RELAXED), CELL, 0.1, 0.01, tmp_path)
+    fresh = delvto.stage_delays(cornernets.write_corner_netlist(CELL, FRESH_CORNER), CELL, 0.1, 0.01, tmp_path)
+    aged = delvto.stage_delays(cornernets.write_corner_netlist(CELL, RELAXED), CELL, 0.1, 0.01, tmp_path)
     rise_growth = aged.rise_ps - fresh.rise_ps
     fall_growth = aged.fall_ps - fresh.fall_ps
     assert fall_growth > 0

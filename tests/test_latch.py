@@ -2,7 +2,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from threshager import build, cells, latch, logic, netlist, stress, transient
+from threshager import cells, cellset, cellsetup, cornernets, kit, latch, logic, netlist, stress, transient
 from threshager.latch import Latch, LatchError
 
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
@@ -15,13 +15,13 @@ def plain_latch():
 
 @pytest.fixture(scope="module")
 def latch_points():
-    build.extract([LATCH])
-    return build.operating_points(LATCH)
+    cellset.extract([LATCH])
+    return cornernets.operating_points(LATCH)
 
 
 def fresh(cell):
-    build.extract([cell])
-    return netlist.read(build.extracted_path(cell), cell)
+    cellset.extract([cell])
+    return netlist.read(cellset.extracted_path(cell), cell)
 
 
 # states, arcs and quiet edges from the latch group
@@ -162,11 +162,11 @@ def test_held_state_the_operating_point_does_not_hold_fails(monkeypatch, tmp_pat
                         lambda nets, voltages, vdd, where: {net: vdd - volts
                                                             for net, volts in real(nets, voltages, vdd, where).items()})
     body = fresh(LATCH)
-    found = build.kit_module.find()
+    found = kit.find()
 
     with pytest.raises(stress.StressError, match=r"the held state Q = [01] gives"):
-        stress.operating_points(body, build.extracted_path(LATCH), cells.describe(body), found,
-                                build.kit_module.read_header(found.liberty()), tmp_path)
+        stress.operating_points(body, cellset.extracted_path(LATCH), cells.describe(body), found,
+                                kit.read_header(found.liberty()), tmp_path)
 
 
 def test_latch_device_duty_by_hand(latch_points):
@@ -187,9 +187,9 @@ def test_latch_duties_need_the_cell(latch_points):
 # a transient that starts from a held level
 
 def test_transient_whose_latch_does_not_hold_its_level_fails(latch_points):
-    build.write_corner_netlist(LATCH, "tt_025C_1v80")
+    cornernets.write_corner_netlist(LATCH, "tt_025C_1v80")
     with ThreadPoolExecutor(max_workers=1) as pool:
-        setup = build.setup_for(LATCH, "tt_025C_1v80", "test_latch", pool)
+        setup = cellsetup.setup_for(LATCH, "tt_025C_1v80", "test_latch", pool)
         setup.nodesets = {level: latch_points.nodesets[1 - level] for level in (0, 1)}
         arc = setup.cell.arcs()[1]
         stimulus = transient.case_stimulus(arc, (("D", 1),), True, 0.1, 0.005, 2.0)

@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from threshager import build, cells, kit, kitleakage, logic, netlist, spice, stress
+from threshager import cells, cellset, cornernets, kit, kitleakage, logic, netlist, spice, stress
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -40,8 +40,8 @@ run
 @pytest.fixture(scope="module")
 def points():
     def get(cell):
-        build.extract([cell])
-        return build.operating_points(cell)
+        cellset.extract([cell])
+        return cornernets.operating_points(cell)
 
     return get
 
@@ -51,7 +51,7 @@ def held_leakage(cell, levels, folder):
     sources += [f"V{pin} {pin} 0 {VDD * level}" for pin, level in levels.items()]
     powered = [port for port in PORTS[cell] if RAILS.get(port)]
     measures = [f".meas tran mean_{port} avg i(V{port}) from=0 to=1u" for port in powered]
-    deck = HELD.format(cell=cell, models=kit.find().models, netlist=build.extracted_path(cell),
+    deck = HELD.format(cell=cell, models=kit.find().models, netlist=cellset.extracted_path(cell),
                        sources="\n".join(sources), ports=" ".join(PORTS[cell]), measures="\n".join(measures))
     (folder / "held.sp").write_text(deck)
     completed = subprocess.run(["ngspice", "-b", "held.sp"], cwd=folder, capture_output=True, text=True,
@@ -92,8 +92,8 @@ def test_unsolved_operating_point_stops(monkeypatch, tmp_path):
         return text.replace(".control", extra + ".control", 1), nets
 
     monkeypatch.setattr(stress, "deck", with_rootless_node)
-    build.extract([INVERTER])
-    path = build.extracted_path(INVERTER)
+    cellset.extract([INVERTER])
+    path = cellset.extracted_path(INVERTER)
     fresh = netlist.read(path, INVERTER)
     found = kit.find()
     with pytest.raises(stress.StressError, match="gmin 1e-15"):

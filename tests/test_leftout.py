@@ -1,6 +1,6 @@
 import pytest
 
-from threshager import build, leftout
+from threshager import cellsetup, leftout
 from threshager.celldata import CellData, CellDataError, worst_table
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -9,7 +9,7 @@ FRESH = "tt_025C_1v80"
 
 @pytest.fixture
 def data():
-    return CellData.from_json(build.cell_data_path(FRESH, INVERTER).read_text())
+    return CellData.from_json(cellsetup.cell_data_path(FRESH, INVERTER).read_text())
 
 
 def with_worst(data, rise, fall):

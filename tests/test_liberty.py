@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from threshager import build, cells, kit, libparse, liberty, netlist
+from threshager import cells, cellsetup, kit, liberty, libparse, netlist
 from threshager.celldata import ArcTables, CellData, OutputData, PinData
 
 CASES = Path(__file__).parent / "cases"
@@ -19,7 +19,7 @@ def header():
 
 @pytest.fixture(scope="module")
 def written(header):
-    data = [CellData.from_json(build.cell_data_path(FRESH, cell).read_text()) for cell in (INVERTER, ISOLATION)]
+    data = [CellData.from_json(cellsetup.cell_data_path(FRESH, cell).read_text()) for cell in (INVERTER, ISOLATION)]
     text = liberty.write(data, header, FRESH, "thresh-ager build")
     return data, text, libparse.parse(text)
 
@@ -104,7 +104,7 @@ LIBRARY = [INVERTER, ISOLATION, "sky130_fd_sc_hd__lpflow_inputiso1n_1", "sky130_
 
 @pytest.fixture(scope="module")
 def library(header):
-    data = {cell: CellData.from_json(build.cell_data_path(FRESH, cell).read_text()) for cell in LIBRARY}
+    data = {cell: CellData.from_json(cellsetup.cell_data_path(FRESH, cell).read_text()) for cell in LIBRARY}
     return data, libparse.parse(liberty.write(list(data.values()), header, FRESH, "thresh-ager build"))
 
 
@@ -217,7 +217,7 @@ def test_library_with_a_garbled_name_is_refused(written, header):
 
 @pytest.fixture(scope="module")
 def aged(header):
-    data = {cell: CellData.from_json(build.cell_data_path(AGED, cell).read_text()) for cell in LIBRARY}
+    data = {cell: CellData.from_json(cellsetup.cell_data_path(AGED, cell).read_text()) for cell in LIBRARY}
     return data, libparse.parse(liberty.write(list(data.values()), header, AGED, "thresh-ager build"))
 
 

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from benchdeck import deck
-from threshager import build, cells, kit, maxcap, modelheader, netlist, spice, transient
+from threshager import cells, cellset, cellsetup, cornernets, kit, maxcap, modelheader, netlist, spice, transient
 from threshager.transient import CharacterisationError
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -15,13 +15,13 @@ FRESH = "tt_025C_1v80"
 def test_max_capacitance_by_a_second_simulation(tmp_path, cell, output):
     # the slower output edge at the written load takes the header's default_max_transition
     # of 1.5 ns from 20% to 80% (slew_derate_from_library is 1); the buffer's load came from the doubled sweep
-    data = json.loads(build.cell_data_path(FRESH, cell).read_text())
+    data = json.loads(cellsetup.cell_data_path(FRESH, cell).read_text())
     load = data["outputs"][0]["max_capacitance"]
     # a 1.5 ns slew is a 2.5 ns linear ramp, rising at 0.1 ns and falling at 15.1 ns
     measures = [f"meas tran fall TRIG v({output}) VAL=1.44 FALL=1 TARG v({output}) VAL=0.36 FALL=1",
                 f"meas tran rise TRIG v({output}) VAL=0.36 RISE=1 TARG v({output}) VAL=1.44 RISE=1"]
     text = deck(f"output transitions of {cell} at max_capacitance", cell,
-                build.corner_netlist_path(FRESH, cell), {"A": "PWL(0 0 0.1n 0 2.6n 1.8 15.1n 1.8 17.6n 0)"},
+                cornernets.corner_netlist_path(FRESH, cell), {"A": "PWL(0 0 0.1n 0 2.6n 1.8 15.1n 1.8 17.6n 0)"},
                 f"{load}p", "tran 1p 30n 0 1p", measures)
     values = spice.run_job(spice.Job("maxcap", text, {"bench": ["fall", "rise"]}), tmp_path).points["bench"].values
     slowest = max(values["fall"], values["rise"]) * 1e9
@@ -69,7 +69,7 @@ def test_smallest_of_nothing_stops():
 @pytest.fixture(scope="module")
 def setup(tmp_path_factory):
     found = kit.find()
-    path = build.extracted_path(INVERTER)
+    path = cellset.extracted_path(INVERTER)
     body = netlist.read(path, INVERTER)
     with ThreadPoolExecutor(1) as pool:
         yield transient.Setup(found, kit.read_header(found.liberty()), body, path, cells.describe(body), FRESH,
@@ -116,7 +116,7 @@ def linear_driver(monkeypatch, ns_per_pf):
         return {s.tag(): {"t1": ns_per_pf * s.load * seconds, "t2": ns_per_pf * s.load * seconds} for s in stimuli}
 
     monkeypatch.setattr(maxcap, "simulate", simulate)
-    body = netlist.read(build.extracted_path(INVERTER), INVERTER)
+    body = netlist.read(cellset.extracted_path(INVERTER), INVERTER)
     found = kit.find()
     return transient.Setup(found, kit.read_header(found.liberty()), body, None, cells.describe(body), FRESH, None,
                            None, None)

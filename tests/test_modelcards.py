@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from threshager import build, kit, modelcards, netlist, paths
+from threshager import cellset, kit, modelcards, netlist, paths
 from threshager.modelcards import ModelCardError
 
 CASES = Path(__file__).parent / "cases"
@@ -328,8 +328,8 @@ def drain_drops(folder: Path, models: str, device: netlist.Device) -> dict[str, 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_delvto_lowers_the_mobility_on_the_kit_cards_only(sky130, zeroed, tmp_path, kind):
-    build.extract([CELL])
-    device = next(device for device in netlist.read(build.extracted_path(CELL), CELL).devices if device.kind == kind)
+    cellset.extract([CELL])
+    device = next(device for device in netlist.read(cellset.extracted_path(CELL), CELL).devices if device.kind == kind)
     found = {
         "kit": drain_drops(tmp_path / "kit", f'.lib "{sky130.models}" tt', device),
         "zeroed": drain_drops(tmp_path / "zeroed", f'.include "{zeroed}"', device),

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from threshager import bti, build, netlist
+from threshager import bti, cellset, netlist
 
 CASES = Path(__file__).parent / "cases"
 HAND = tomllib.loads((CASES / "bti_hand.toml").read_text())
@@ -25,8 +25,8 @@ def test_sizes_become_nm_once():
 
 def test_kit_device_sigma_by_hand():
     # the extracted NMOS of clkinvkapwr_2 is 0.42 um by 0.15 um; a width left in um is refused
-    build.extract([INVERTER])
-    cell = netlist.read(build.extracted_path(INVERTER), INVERTER)
+    cellset.extract([INVERTER])
+    cell = netlist.read(cellset.extracted_path(INVERTER), INVERTER)
     device = cell.device("X0")
     assert (device.width_nm, device.length_nm) == (420.0, 150.0)
     case = HAND["nmos_ten_years"]
@@ -91,9 +91,9 @@ def test_aged_netlist_faults_are_refused():
 
 def test_device_groups_of_the_kit_cells():
     # parallel fingers share their type, gate and channel nets
-    build.extract([INVERTER, ISOLATION])
-    inverter = netlist.read(build.extracted_path(INVERTER), INVERTER)
-    isolation = netlist.read(build.extracted_path(ISOLATION), ISOLATION)
+    cellset.extract([INVERTER, ISOLATION])
+    inverter = netlist.read(cellset.extracted_path(INVERTER), INVERTER)
+    isolation = netlist.read(cellset.extracted_path(ISOLATION), ISOLATION)
     assert len(netlist.device_groups(inverter)) == 2
     assert len(netlist.device_groups(isolation)) == 8
     sizes = sorted(len(group.devices) for group in netlist.device_groups(inverter))

@@ -1,6 +1,6 @@
 import pytest
 
-from threshager import build, delvto, kit, netlist, pathsim, spice
+from threshager import cellset, delvto, kit, netlist, pathsim, spice
 from threshager.verilog import TIE_LOW, Design, Instance
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -14,7 +14,7 @@ SHIFT_MV = 50.0
 
 def ramp_ns() -> float:
     header = kit.read_header(kit.find().liberty())
-    return header.edge_points(delvto.library_slew(header, SLEW_NS))[-1][0] * header.time_unit_s * 1e9
+    return header.edge_points(spice.library_slew(header, SLEW_NS))[-1][0] * header.time_unit_s * 1e9
 
 
 def inverter_design() -> Design:
@@ -36,7 +36,7 @@ def fresh(tmp_path_factory):
 
 
 def test_one_stage_matches_the_stage_delay_deck(fresh, tmp_path):
-    stage = delvto.stage_delays(build.extracted_path(INVERTER), INVERTER, SLEW_NS, WIRE_PF + LOAD_PF, tmp_path)
+    stage = delvto.stage_delays(cellset.extracted_path(INVERTER), INVERTER, SLEW_NS, WIRE_PF + LOAD_PF, tmp_path)
 
     # the start rising makes the inverter's output fall
     assert fresh.rise["y"] * 1000 == pytest.approx(stage.fall_ps, abs=0.2)
@@ -45,7 +45,7 @@ def test_one_stage_matches_the_stage_delay_deck(fresh, tmp_path):
 
 
 def test_aged_copy_slows_both_edges(fresh, tmp_path):
-    body = netlist.read(build.extracted_path(INVERTER), INVERTER)
+    body = netlist.read(cellset.extracted_path(INVERTER), INVERTER)
     shifts = {"u1": {device.name: SHIFT_MV for device in body.devices}}
     aged = run_inverter(tmp_path, "aged", shifts)
     assert (aged.rise["y"] - fresh.rise["y"]) * 1000 > 0.5

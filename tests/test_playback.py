@@ -3,7 +3,7 @@ import tomllib
 import pytest
 
 from madeup import made_up_model
-from threshager import bti, build, corners, leftout, libparse, liberty, paths, playback
+from threshager import bti, cellset, corners, leftout, liberty, libparse, paths, playback
 from threshager.playback import Row
 
 AGED = ["tt_025C_1v80_10y_in50_summed", "tt_025C_1v80_10y_in00_summed", "tt_025C_1v80_10y_in100_summed",
@@ -98,7 +98,7 @@ def test_draws_use_stresses_that_no_corner_uses():
 
 @pytest.fixture(scope="module")
 def played():
-    return {cell: playback.read(cell) for cell in build.library_cells()}
+    return {cell: playback.read(cell) for cell in cellset.library_cells()}
 
 
 def test_every_cell_was_played_back(played):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from threshager import build, corners, delvto, drift, report
+from threshager import cellsetup, cornernets, corners, delvto, drift, report
 from threshager.deviceleakage import Breakdown, DeviceCurrents
 from threshager.landing import Row
 
@@ -20,8 +20,8 @@ def test_mean_change_at_one_point_against_a_second_simulation(tmp_path):
     with ThreadPoolExecutor(2) as pool:
         fresh = drift.delays(CELL, FRESH, [(slew, load)], pool)
         mean = drift.delays(CELL, MEAN, [(slew, load)], pool)
-    direct_fresh = delvto.stage_delays(build.corner_netlist_path(FRESH, CELL), CELL, slew, load, tmp_path / "fresh")
-    direct_mean = delvto.stage_delays(build.corner_netlist_path(MEAN, CELL), CELL, slew, load, tmp_path / "mean")
+    direct_fresh = delvto.stage_delays(cornernets.corner_netlist_path(FRESH, CELL), CELL, slew, load, tmp_path / "fresh")
+    direct_mean = delvto.stage_delays(cornernets.corner_netlist_path(MEAN, CELL), CELL, slew, load, tmp_path / "mean")
     for table, before, after in (("cell_rise", direct_fresh.rise_ps, direct_mean.rise_ps),
                                  ("cell_fall", direct_fresh.fall_ps, direct_mean.fall_ps)):
         point = ("A to Y", table, slew, load)
@@ -91,7 +91,7 @@ def test_report_imports_no_module_that_runs_ngspice():
 
 def test_unmet_refinement_and_grown_windows_are_named():
     from threshager.celldata import CellData, Refinement
-    data = CellData.from_json(build.cell_data_path(FRESH, CELL).read_text())
+    data = CellData.from_json(cellsetup.cell_data_path(FRESH, CELL).read_text())
     data.refinement = Refinement(3, False, [{"arc": "A to Y", "table": "cell_fall", "share": 0.62}])
     data.grown_windows = [{"stage": "grid", "grown": 2, "of": 98, "points": []}]
     lines = report.refinement_lines([data])
@@ -105,7 +105,7 @@ def test_unmet_refinement_and_grown_windows_are_named():
 
 def test_leakage_rows_in_picowatts():
     from threshager.celldata import CellData
-    data = CellData.from_json(build.cell_data_path(FRESH, CELL).read_text())
+    data = CellData.from_json(cellsetup.cell_data_path(FRESH, CELL).read_text())
     kit_states = report.kitleakage.read(CELL).states
     ours = dict(data.leakage)
     lines = report.leakage_lines([data], 1e-9)
@@ -162,7 +162,7 @@ def test_timing_records_widest_first(tmp_path, monkeypatch):
 def test_latch_constraints_at_both_corners():
     from threshager.celldata import CellData
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
-    data = [CellData.from_json(build.cell_data_path(corner, latch).read_text()) for corner in (FRESH, AGED)]
+    data = [CellData.from_json(cellsetup.cell_data_path(corner, latch).read_text()) for corner in (FRESH, AGED)]
     lines = report.constraint_lines(data, FRESH, AGED)
 
     rows = [line for line in lines if line.startswith("| setup") or line.startswith("| hold")
@@ -188,7 +188,7 @@ def test_floor_lines_just_inside_and_past_the_floor():
     from dataclasses import replace
     from threshager.celldata import CellData
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
-    item = CellData.from_json(build.cell_data_path(FRESH, latch).read_text())
+    item = CellData.from_json(cellsetup.cell_data_path(FRESH, latch).read_text())
     pulse = next(table for table in item.constraints if table.timing_type == "min_pulse_width")
 
     def with_record(bisected, floors):
@@ -215,7 +215,7 @@ def test_budget_just_past_its_limit(seconds, verdict):
 def test_unjudged_confirmation_names_its_constraint():
     from threshager.celldata import CellData
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
-    data = [CellData.from_json(build.cell_data_path(corner, latch).read_text()) for corner in (FRESH, AGED)]
+    data = [CellData.from_json(cellsetup.cell_data_path(corner, latch).read_text()) for corner in (FRESH, AGED)]
     hold = next(table for table in data[0].constraints if table.timing_type == "hold_falling")
     hold.bisection.confirmations[0].outcome = "not judged: a case"
     first = hold.bisection.confirmations[0]

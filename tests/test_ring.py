@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 import ringdeck
-from threshager import build, dcalc, paths, ring, spice, sta, verilog
+from threshager import cellset, dcalc, paths, ring, spice, sta, verilog
 
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 CLKBUF = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"
@@ -250,7 +250,7 @@ def test_fresh_period_against_a_ring_of_the_tests_own():
     # state gives, measured at n5's falling crossings 6 to 11 instead of the loop node's rising ones
     item = ring.make(CLKINV)
     simulated = ring.simulate(item, {}, runs(), "fresh", 1.3)
-    cells = {CLKINV: build.extracted_path(CLKINV), ISO0P: build.extracted_path(ISO0P)}
+    cells = {CLKINV: cellset.extracted_path(CLKINV), ISO0P: cellset.extracted_path(ISO0P)}
     stages = [(ISO0P, {"A": 1, "SLEEP": "n11", "X": "n1"})]
     stages += [(CLKINV, {"A": f"n{index - 1}", "Y": f"n{index}"}) for index in range(2, 12)]
     initial = ".ic " + " ".join(f"v(n{index})={ringdeck.VDD * (index % 2)}" for index in range(1, 12))
@@ -289,7 +289,7 @@ def test_ring_gate(gates, cell, label):
     # the accuracy gates: period within 10% of the transistor-level ring, change within 10% plus 0.5 ps
     _, results = gates[cell]
     result = next(item for item in results if item.stress == label)
-    record = paths.build() / "rings" / "gates" / f"{build.full_cell_name(cell)}_{label}.txt"
+    record = paths.build() / "rings" / "gates" / f"{cellset.full_cell_name(cell)}_{label}.txt"
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(repr(result.record()) + "\n")
     # ten years move every ring by tens of ps, well above the 0.5 ps floor

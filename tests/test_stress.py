@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from threshager import build, netlist, stress
+from threshager import cellset, cornernets, netlist, stress
 from threshager.netlist import Device
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -72,19 +72,19 @@ def test_voltage_that_is_not_a_number_fails(kind, node):
 
 @pytest.fixture(scope="module")
 def inverter_points():
-    build.extract([INVERTER])
-    return build.operating_points(INVERTER)
+    cellset.extract([INVERTER])
+    return cornernets.operating_points(INVERTER)
 
 
 @pytest.fixture(scope="module")
 def isolation_points():
-    build.extract([ISOLATION])
-    return build.operating_points(ISOLATION)
+    cellset.extract([ISOLATION])
+    return cornernets.operating_points(ISOLATION)
 
 
 def test_inverter_device_duty_is_not_its_input_duty(inverter_points):
     # input duty 0.2: the NMOS is stressed while A is high, the PMOS while A is low
-    cell = netlist.read(build.extracted_path(INVERTER), INVERTER)
+    cell = netlist.read(cellset.extracted_path(INVERTER), INVERTER)
     duties = stress.device_duties(cell, inverter_points, {"A": 0.2})
     for item in cell.devices:
         assert duties[item.name] == pytest.approx(0.2 if item.kind == "nmos" else 0.8)
@@ -92,7 +92,7 @@ def test_inverter_device_duty_is_not_its_input_duty(inverter_points):
 
 def test_isolation_gate_with_sleep_held_low(isolation_points):
     # SLEEP at 0: the PMOS on SLEEP is stressed all the time and the NMOS on SLEEP never
-    cell = netlist.read(build.extracted_path(ISOLATION), ISOLATION)
+    cell = netlist.read(cellset.extracted_path(ISOLATION), ISOLATION)
     duties = stress.device_duties(cell, isolation_points, {"A": 0.5, "SLEEP": 0.0})
     on_sleep = {item.kind: duties[item.name] for item in cell.devices if item.gate == "SLEEP"}
     assert on_sleep == {"pmos": 1.0, "nmos": 0.0}
@@ -102,7 +102,7 @@ def test_isolation_gate_with_sleep_held_low(isolation_points):
 
 
 def test_weights_of_unequal_duties_in_both_orders(isolation_points):
-    cell = netlist.read(build.extracted_path(ISOLATION), ISOLATION)
+    cell = netlist.read(cellset.extracted_path(ISOLATION), ISOLATION)
     first = stress.device_duties(cell, isolation_points, {"A": 0.9, "SLEEP": 0.1})
     second = stress.device_duties(cell, isolation_points, {"A": 0.1, "SLEEP": 0.9})
     nmos_on_sleep = next(item.name for item in cell.devices if item.gate == "SLEEP" and item.kind == "nmos")
@@ -112,13 +112,13 @@ def test_weights_of_unequal_duties_in_both_orders(isolation_points):
 
 @pytest.mark.parametrize("duties", [{"A": 1.0001}, {"A": -0.0001}, {}, {"A": 0.5, "B": 0.5}])
 def test_bad_input_duties_are_refused(inverter_points, duties):
-    cell = netlist.read(build.extracted_path(INVERTER), INVERTER)
+    cell = netlist.read(cellset.extracted_path(INVERTER), INVERTER)
     with pytest.raises(stress.StressError):
         stress.device_duties(cell, inverter_points, duties)
 
 
 def test_output_against_its_function(inverter_points):
-    cell = netlist.read(build.extracted_path(INVERTER), INVERTER)
+    cell = netlist.read(cellset.extracted_path(INVERTER), INVERTER)
     from threshager import cells
 
     description = cells.describe(cell)

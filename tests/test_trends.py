@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from threshager import bti, build, modelcards, trends, trendsreport, variation
+from threshager import bti, cellset, modelcards, paths, trends, trendsreport, variation
 
 HAND = tomllib.loads((Path(__file__).parent / "cases" / "hand_shifts.toml").read_text())
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -123,15 +123,15 @@ def test_kit_sizes_of_the_inverter():
 
 
 def test_library_cells_come_from_the_specification(tmp_path, monkeypatch):
-    assert len(build.library_cells()) == 6
+    assert len(cellset.library_cells()) == 6
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "bti.limits.toml").write_text("[library]\ncells = [1, 2]\n")
-    monkeypatch.setattr(build, "project_root", lambda: tmp_path)
-    with pytest.raises(build.BuildError):
-        build.library_cells()
+    monkeypatch.setattr(paths, "project_root", lambda: tmp_path)
+    with pytest.raises(cellset.CellSetError):
+        cellset.library_cells()
     (tmp_path / "signoff" / "bti.limits.toml").write_text("[library\n")
-    with pytest.raises(build.BuildError):
-        build.library_cells()
+    with pytest.raises(cellset.CellSetError):
+        cellset.library_cells()
 
 
 # corners and the exact tail

@@ -9,7 +9,7 @@ from concurrent.futures import Executor
 from dataclasses import asdict, replace
 from pathlib import Path
 
-from . import build, characterise, constraint, files, landing, maxcap, netlist, power
+from . import cellset, cellsetup, characterise, constraint, cornernets, files, landing, maxcap, netlist, paths, power
 from .kit import FRESH_CORNER
 from .agingmodel import Model, ModelError
 from .celldata import ArcTables, CellData
@@ -48,7 +48,7 @@ def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_pat
     started = time.monotonic()
     if fresh.cell != cell or model.cell != cell:
         raise ModelError(f"fresh data of {fresh.cell} and a model of {model.cell} given for {cell}")
-    shifts = model.group_shifts({item.device: item.shift_mv for item in build.corner_shifts(cell, corner)})
+    shifts = model.group_shifts({item.device: item.shift_mv for item in cornernets.corner_shifts(cell, corner)})
 
     arcs = []
     for arc in fresh.arcs:
@@ -60,7 +60,7 @@ def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_pat
         arcs.append(replace(arc, tables=model.aged_tables(modelled, shifts, arc.tables), between_points_worst={}))
 
     # leakage, the latch's stored levels and its constraints, from the aged netlist itself
-    setup = build.setup_for(cell, corner, "aged", executor, progress)
+    setup = cellsetup.setup_for(cell, corner, "aged", executor, progress)
     points = power.operating_points(setup)
     target = setup.header.default_max_transition
     outputs = [replace(pin, max_capacitance=max_capacitance(arcs, pin.pin, target, pin.max_capacitance))
@@ -105,22 +105,22 @@ def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData
     The netlist passes the landing test first, as every aged netlist does. A kept result whose netlist
     or load differs, or which does not read, is simulated again.
     """
-    body = netlist.read(build.extracted_path(cell), cell)
+    body = netlist.read(cellset.extracted_path(cell), cell)
     text = netlist.write(body, shifts_mv, f"{cell} at {label}, written by thresh-ager dcalc\n"
                                           "Each Vbti_ source moves its device's gate by the instance's threshold shift.")
     key = hashlib.sha256(text.encode()).hexdigest()[:16]
-    folder = folder or build.build() / "dcalc" / "constraints"
+    folder = folder or paths.build() / "dcalc" / "constraints"
     path, kept = folder / f"{cell}_{key}.sp", folder / f"{cell}_{key}.json"
     found = kept_constraints(kept, text) if kept.is_file() else None
     if found is not None:
         constraint.common_load({fresh.corner: fresh.constraints, label: found})
         return found
     files.write_text(path, text)
-    build.write_corner_netlist(cell, FRESH_CORNER)
-    landing.check(landing.landing(build.corner_netlist_path(FRESH_CORNER, cell), path, cell, shifts_mv,
-                                  build.runs_folder("dcalc", "landing", key)))
+    cornernets.write_corner_netlist(cell, FRESH_CORNER)
+    landing.check(landing.landing(cornernets.corner_netlist_path(FRESH_CORNER, cell), path, cell, shifts_mv,
+                                  paths.runs_folder("dcalc", "landing", key)))
 
-    setup = build.setup_at(cell, path, label, "dcalc", executor)
+    setup = cellsetup.setup_at(cell, path, label, "dcalc", executor)
     found = characterise.latch_constraints(setup, power.operating_points(setup).nodesets)
     constraint.common_load({fresh.corner: fresh.constraints, label: found})
     files.write_text(kept, json.dumps({"netlist": text, "constraints": [asdict(item) for item in found]}))

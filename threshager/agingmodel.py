@@ -7,7 +7,7 @@ import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import files, interpolate
+from . import files, interpolate, paths
 from .celldata import TABLES
 
 LEVELS_MV = (-80.0, -40.0, 40.0, 80.0, 120.0)
@@ -454,3 +454,13 @@ def check_fresh(model: Model, fresh, where: str) -> None:
 
 def write(model: Model, path: Path) -> Path:
     return files.write_text(path, to_json(model))
+
+
+# where a model file lies
+
+def committed_model_path(cell: str) -> Path:
+    return paths.project_root() / "models" / f"{cell}.json"
+
+
+def built_model_path(cell: str, output: str = "") -> Path:
+    return paths.build() / output / "aging" / f"{cell}.json"

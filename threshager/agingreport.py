@@ -6,7 +6,7 @@ import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import agingmodel, build, files, playback
+from . import agingmodel, cellsetup, files, paths, playback
 from .celldata import CellData
 from .paths import project_root
 
@@ -34,7 +34,7 @@ def _read(path: Path) -> dict:
 
 def model_of(cell: str, corner: str) -> tuple[str, agingmodel.Model]:
     """The model file that the aged corner of a cell was written from, and the model."""
-    path = build.cell_data_path(corner, cell)
+    path = cellsetup.cell_data_path(corner, cell)
     if not path.is_file():
         raise AgingReportError(f"{path} not found; run thresh-ager build first")
     name = CellData.from_json(path.read_text()).model
@@ -49,7 +49,7 @@ def term_lines(models: dict[str, tuple[str, agingmodel.Model]]) -> list[str]:
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, (name, model) in models.items():
         size = (project_root() / name).stat().st_size
-        fresh = CellData.from_json(build.cell_data_path(model.corner, cell).read_text())
+        fresh = CellData.from_json(cellsetup.cell_data_path(model.corner, cell).read_text())
         pairs = {tuple(item.groups) for arc in model.arcs for edge in agingmodel.EDGES
                  for item in arc.terms[edge] + [drop for drop in arc.dropped if drop.edge == edge]
                  if len(item.groups) == 2}
@@ -153,7 +153,7 @@ def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: 
     corner = SCAN_CORNER
     models = {cell: model_of(cell, corner) for cell in cells}
     results = {cell: playback.read(cell) for cell in cells}
-    summary = _read(build.build() / "cells" / "summary.json")
+    summary = _read(paths.build() / "cells" / "summary.json")
     record = _read(project_root() / TIMING)
     ci_build = _read(project_root() / CI_BUILD)
     draws = "\n".join(f"| {draw.name} | {draw.stress_time} | {draw.input_duty:g} | {draw.seed} |"

@@ -8,8 +8,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+# the model's refusal of sizes below 100 nm lives with the netlist reader, where sizes are read
+from .netlist import MIN_SIZE_NM, check_size  # noqa: F401
+
 YEAR_S = 3.156e7
-MIN_SIZE_NM = 100.0
 
 
 @dataclass(frozen=True)
@@ -51,16 +53,6 @@ def parse_stress_time(text: str) -> float:
 
 
 # input checks
-
-def check_size(width_nm: float, length_nm: float) -> None:
-    for name, value in (("width", width_nm), ("length", length_nm)):
-        value = float(value)
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"{name} {value} nm is not a finite positive size")
-        if value < MIN_SIZE_NM:
-            raise ValueError(f"{name} {value:g} nm is below {MIN_SIZE_NM:g} nm; "
-                             "the value looks like um where nm is expected")
-
 
 def check_duty(duty: float) -> float:
     duty = float(duty)

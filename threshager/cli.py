@@ -12,8 +12,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import (agingmodel, agingreport, bti, build, constraint, corners, dcalc, files, interrupt, kit as kit_module,
-               leftout, liberty, modelbuild, paths, report, runcache, spice)
+from . import (agingmodel, agingreport, bti, build, cellset, cellsetup, constraint, cornernets, corners, dcalc, files,
+               interrupt, kit as kit_module, leftout, liberty, modelbuild, paths, report, runcache, spice)
 from .celldata import CellData
 from .progress import Progress
 
@@ -34,8 +34,8 @@ def _check_inputs(args: argparse.Namespace) -> None:
         kit_module.find()
     tools = [tool for tool in args.needs if tool in TOOLS]
     if "signoff" in tools:
-        cells = args.cells if "cells" in args else build.library_cells()
-        if all(build.extracted_path(cell).is_file() for cell in cells):
+        cells = args.cells if "cells" in args else cellset.library_cells()
+        if all(cellset.extracted_path(cell).is_file() for cell in cells):
             tools.remove("signoff")
     for tool in tools:
         if shutil.which(tool) is None:
@@ -101,7 +101,7 @@ def command_build(args: argparse.Namespace) -> int:
     model_cells = args.cells if args.model_cells is None else args.model_cells
     output = build.output_folder(args.cells)
     if output:
-        print(f"building {len(args.cells)} of the library's {len(build.library_cells())} cells: the cell data, models, "
+        print(f"building {len(args.cells)} of the library's {len(cellset.library_cells())} cells: the cell data, models, "
               f"left-out list, summary and libraries go to build/{output}, replacing an earlier partial build's, "
               f"and the whole library's files in build/ are left as they are")
     built = build.build_library(args.cells, aged_corners, model_cells, workers, args.command_line, Progress(), output)
@@ -131,7 +131,7 @@ def command_build(args: argparse.Namespace) -> int:
                  output)
 
     from_ngspice = [item.model for item in built
-                    if item.model_path == build.built_model_path(item.fresh.cell, output)]
+                    if item.model_path == agingmodel.built_model_path(item.fresh.cell, output)]
     stages = {
         "fresh": (sum(item.fresh.runs for item in built), sum(item.fresh.transients for item in built)),
         "model": (sum(model.runs for model in from_ngspice), sum(model.transients for model in from_ngspice)),
@@ -139,7 +139,7 @@ def command_build(args: argparse.Namespace) -> int:
         "aged": (sum(data.runs for item in built for data in item.aged),
                  sum(data.transients for item in built for data in item.aged)),
     }
-    _record(args, workers, started, stages, build.cells_folder(output),
+    _record(args, workers, started, stages, cellsetup.cells_folder(output),
             f"built {len(args.cells)} cells, {len(model_cells)} models from ngspice, {len(aged_corners)} aged corners",
             model_cells=model_cells)
     return 0
@@ -158,12 +158,12 @@ def command_model(args: argparse.Namespace) -> int:
     started = time.monotonic()
     workers = args.jobs
     _check_cell_data([kit_module.FRESH_CORNER], args.cells)
-    fresh = [CellData.from_json(build.cell_data_path(kit_module.FRESH_CORNER, cell).read_text()) for cell in args.cells]
+    fresh = [CellData.from_json(cellsetup.cell_data_path(kit_module.FRESH_CORNER, cell).read_text()) for cell in args.cells]
     with ThreadPoolExecutor(max_workers=workers) as pool, ThreadPoolExecutor(max_workers=len(fresh)) as drivers:
         models = list(drivers.map(lambda data: modelbuild.characterise(data.cell, data, pool, args.command_line,
                                                                        Progress()), fresh))
     for model in models:
-        print(f"wrote {agingmodel.write(model, build.built_model_path(model.cell))}")
+        print(f"wrote {agingmodel.write(model, agingmodel.built_model_path(model.cell))}")
     elapsed = time.monotonic() - started
     print(f"built {len(models)} aging models: {sum(model.runs for model in models)} ngspice runs, "
           f"{sum(model.transients for model in models)} transients, {elapsed:.0f} s on {workers} workers")
@@ -171,16 +171,16 @@ def command_model(args: argparse.Namespace) -> int:
 
 
 def command_netlists(args: argparse.Namespace) -> int:
-    build.extract(args.cells)
+    cellset.extract(args.cells)
     for corner in args.corners:
         for cell in args.cells:
-            print(f"wrote {build.write_corner_netlist(cell, corner)}")
+            print(f"wrote {cornernets.write_corner_netlist(cell, corner)}")
     return 0
 
 
 def _cell_name(text: str) -> str:
     try:
-        return build.full_cell_name(text)
+        return cellset.full_cell_name(text)
     except (RuntimeError, FileNotFoundError) as error:
         raise argparse.ArgumentTypeError(str(error)) from error
 
@@ -194,8 +194,8 @@ def _corner_name(text: str) -> str:
 
 
 def _check_cell_data(corner_names: list[str], cell_names: list[str], output: str = "") -> None:
-    folder = build.cells_folder(output)
-    missing = [build.cell_data_path(corner, cell, folder) for corner in corner_names for cell in cell_names]
+    folder = cellsetup.cells_folder(output)
+    missing = [cellsetup.cell_data_path(corner, cell, folder) for corner in corner_names for cell in cell_names]
     missing = [path for path in missing if not path.is_file()]
     if missing:
         more = f" and {len(missing) - 1} more cell files" if len(missing) > 1 else ""
@@ -209,9 +209,9 @@ def command_liberty(args: argparse.Namespace) -> int:
     output = build.output_folder(args.cells)
     _check_cell_data(args.corners, args.cells, output)
     if output:
-        print(f"Liberty of {len(args.cells)} of the library's {len(build.library_cells())} cells goes from "
-              f"build/{build.cells_folder(output)} to build/{output}/lib, and build/lib is left as it is")
-    by_corner = {corner: [CellData.from_json(build.cell_data_path(corner, cell, build.cells_folder(output)).read_text())
+        print(f"Liberty of {len(args.cells)} of the library's {len(cellset.library_cells())} cells goes from "
+              f"build/{cellsetup.cells_folder(output)} to build/{output}/lib, and build/lib is left as it is")
+    by_corner = {corner: [CellData.from_json(cellsetup.cell_data_path(corner, cell, cellsetup.cells_folder(output)).read_text())
                           for cell in args.cells]
                  for corner in args.corners}
     # corners written together carry constraints bisected at one load
@@ -265,7 +265,7 @@ def command_trends(args: argparse.Namespace) -> int:
         bti.parse_stress_time(time_text)
     out = args.out or paths.project_root() / "reports"
     workers = args.jobs
-    study = trendsreport.run(args.command_line, build.library_cells(), build.library_cells(), samples, workers, fanout_times)
+    study = trendsreport.run(args.command_line, cellset.library_cells(), cellset.library_cells(), samples, workers, fanout_times)
     for path in trendsreport.write(study, out / "trends.md", out / "trends"):
         print(f"wrote {path}")
     failed = [check for check in study.checks if not check.passed]
@@ -486,7 +486,7 @@ def main(argv: list[str] | None = None) -> int:
     previous = interrupt.install()
     try:
         if "cells" in args and args.cells is None:
-            args.cells = build.library_cells()
+            args.cells = cellset.library_cells()
         for name in ("cells", "model_cells", "scan_cells"):
             if getattr(args, name, None):
                 setattr(args, name, list(dict.fromkeys(getattr(args, name))))

@@ -15,8 +15,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import (aged, agingmodel, bti, build, cells as cells_module, corners, files, interpolate, kit as kit_module,
-               leftout, logic, netlist as netlist_module, sdf, spef, stress as stress_map, variation, verilog)
+from . import (aged, agingmodel, bti, cells as cells_module, cellset, cellsetup, cornernets, corners, files,
+               interpolate, kit as kit_module, leftout, logic, netlist as netlist_module, paths, sdf, spef,
+               stress as stress_map, variation, verilog)
 from .celldata import ArcTables, CellData
 from .verilog import TIE_HIGH, TIE_LOW, Design
 
@@ -169,32 +170,32 @@ class CellTiming:
 
     def points(self):
         if self._points is None:
-            self._points = build.operating_points(self.name)
+            self._points = cornernets.operating_points(self.name)
         return self._points
 
 
 def model_path(cell: str) -> Path:
     """The model the last build wrote the aged corners from: built for its model cells, else committed."""
-    summary = build.cell_data_path(kit_module.FRESH_CORNER, cell).parents[1] / "summary.json"
+    summary = cellsetup.cell_data_path(kit_module.FRESH_CORNER, cell).parents[1] / "summary.json"
     try:
         model_cells = json.loads(summary.read_text())["model_cells"]
     except (OSError, ValueError, KeyError) as error:
         raise DcalcError(f"{summary} names no model cells ({error}); run make build first") from error
-    return build.built_model_path(cell) if cell in model_cells else build.committed_model_path(cell)
+    return agingmodel.built_model_path(cell) if cell in model_cells else agingmodel.committed_model_path(cell)
 
 
 def load_cell(cell: str) -> CellTiming:
-    known = build.library_cells()
+    known = cellset.library_cells()
     if cell not in known:
         raise DcalcError(f"unknown cell {cell}; the library's cells are {', '.join(sorted(known))}")
-    path = build.cell_data_path(kit_module.FRESH_CORNER, cell)
+    path = cellsetup.cell_data_path(kit_module.FRESH_CORNER, cell)
     if not path.is_file():
         raise DcalcError(f"no fresh characterisation of {cell} at {path}; run make build first")
     fresh = CellData.from_json(path.read_text())
     location = model_path(cell)
     model = agingmodel.read(location, cell)
     agingmodel.check_fresh(model, fresh, str(location))
-    body = netlist_module.read(build.extracted_path(cell), cell)
+    body = netlist_module.read(cellset.extracted_path(cell), cell)
     items = [item for item in leftout.read() if item.get("cell") == cell]
     if any(item.get("corner") != leftout.EVERY_AGED_CORNER for item in items):
         raise DcalcError(f"{cell} is left out of every library ({leftout.path()})")
@@ -362,11 +363,11 @@ class CheckValue:
 
 def corner_constraints(cell: str, shifts: dict[str, float]) -> list | None:
     """The constraints bisected on an aged corner netlist whose device shifts are exactly these, if one was built."""
-    for written in sorted(build.cell_data_path(kit_module.FRESH_CORNER, cell).parents[1].glob(f"*/{cell}.json")):
+    for written in sorted(cellsetup.cell_data_path(kit_module.FRESH_CORNER, cell).parents[1].glob(f"*/{cell}.json")):
         corner_name = written.parent.name
         if corner_name == kit_module.FRESH_CORNER:
             continue
-        shift_file = build.corner_netlist_path(corner_name, cell).with_suffix(".shifts.json")
+        shift_file = cornernets.corner_netlist_path(corner_name, cell).with_suffix(".shifts.json")
         if not shift_file.is_file():
             continue
         built = {item["device"]: item["shift_mv"] for item in json.loads(shift_file.read_text())}
@@ -629,14 +630,14 @@ SDF_EDGES = {"rise": "posedge", "fall": "negedge"}
 
 def write_spef(design: Design, library: dict[str, CellTiming], wires: dict[str, float], command: str) -> Path:
     """build/spef/DESIGN.spef of the design's wire capacitance."""
-    path = build.build() / "spef" / f"{design.name}.spef"
+    path = paths.build() / "spef" / f"{design.name}.spef"
     files.write_text(path, spef.write(design, directions(library), wires, command))
     return path
 
 
 def write_sdf(timing: Timing, library: dict[str, CellTiming], command: str) -> Path:
     """build/sdf/DESIGN_STRESS.sdf of a timing."""
-    path = build.build() / "sdf" / f"{timing.design.name}_{timing.stress.label}.sdf"
+    path = paths.build() / "sdf" / f"{timing.design.name}_{timing.stress.label}.sdf"
     delays, checks = sdf_entries(timing, library)
     files.write_text(path, sdf.write(timing.design.name, delays, checks, command))
     return path

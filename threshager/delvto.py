@@ -5,18 +5,16 @@ from __future__ import annotations
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import build, cells, files, kit as kit_module, modelcards, netlist, spice
+from . import cells, cellset, files, kit as kit_module, modelcards, netlist, paths, spice
+from .spice import OPTIONS, START_NS, STEP_NS, library_slew
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 AGREEMENT = 0.02
-START_NS = 0.05
-OPTIONS = "reltol=1e-4"
 KINDS = ("pmos", "nmos")
 
 # Each edge gets 1 ns after its ramp, in the fanout-of-four circuit for the driver and the cell under test
 # together. An output that has not crossed by then fails its measure.
 SETTLE_NS = 1.0
-STEP_NS = 0.001
 
 
 class DelvtoError(RuntimeError):
@@ -60,11 +58,6 @@ def pin_and_output(body: netlist.Netlist) -> tuple[cells.Cell, str, str, bool]:
 def _stage(label: str, cell_name: str, path: Path, body: netlist.Netlist, output: str) -> Stage:
     nodes = [f"{port.lower()}_{label}" if port == output else port.lower() for port in body.ports]
     return Stage(label, cell_name, path.resolve(), nodes, f"{output.lower()}_{label}")
-
-
-def library_slew(header: kit_module.Header, slew_ns: float) -> float:
-    """A slew in ns in the header's own time unit."""
-    return slew_ns * 1e-9 / header.time_unit_s
 
 
 def stimulus(header: kit_module.Header, slew_ns: float, inverting: bool,
@@ -167,10 +160,10 @@ def compare(cell: str = CELL, shift_mv: float = 50.0, slew_ns: float = 0.2, load
 
     Both methods run on the card set given (modelcards.KIT or modelcards.ZEROED).
     """
-    folder = build.runs_folder("delvto", cell)
+    folder = paths.runs_folder("delvto", cell)
     folder.mkdir(parents=True, exist_ok=True)
-    build.extract([cell])
-    fresh_path = build.extracted_path(cell)
+    cellset.extract([cell])
+    fresh_path = cellset.extracted_path(cell)
     fresh = netlist.read(fresh_path, cell)
     _, _, output, _ = pin_and_output(fresh)
     stages = [_stage("fresh", cell, fresh_path, fresh, output)]

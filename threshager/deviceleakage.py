@@ -5,7 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import build, cells, kit as kit_module, logic, modelheader, netlist as netlist_module, spice, stress
+from . import (cells, cellset, cellsetup, cornernets, kit as kit_module, logic, modelheader,
+               netlist as netlist_module, paths, spice, stress)
 from .celldata import CellData
 from .kit import Header, Kit
 
@@ -75,10 +76,10 @@ class Case:
 
 
 def case(cell: str, corner: str, state: dict[str, int]) -> Case:
-    library = build.library_cells()
+    library = cellset.library_cells()
     if cell not in library:
         raise BreakdownError(f"{cell} is not a cell of the library ({', '.join(library)})")
-    path = build.corner_netlist_path(corner, cell)
+    path = cornernets.corner_netlist_path(corner, cell)
     if not path.is_file():
         raise BreakdownError(f"{path} not found; run thresh-ager build (or make build) first")
     text = path.read_text()
@@ -211,7 +212,7 @@ def run(cell: str, corner: str, state: dict[str, int], folder: Path) -> Breakdow
 
 def written_leakage_w(cell: str, corner: str, when: str) -> float:
     """The leakage of one state as the build wrote it in build/cells, in watts."""
-    path = build.cell_data_path(corner, cell)
+    path = cellsetup.cell_data_path(corner, cell)
     if not path.is_file():
         raise BreakdownError(f"{path} not found; run thresh-ager build (or make build) first")
     data = CellData.from_json(path.read_text())
@@ -235,7 +236,7 @@ def fresh_and_aged(cell: str, state: dict[str, int], fresh: str, aged: str) -> t
     """The state at both corners, each held to the leakage the build wrote for it."""
     found = []
     for corner in (fresh, aged):
-        breakdown = run(cell, corner, state, build.runs_folder("leakage", corner, cell))
+        breakdown = run(cell, corner, state, paths.runs_folder("leakage", corner, cell))
         written = written_leakage_w(cell, corner, breakdown.when)
         check_written(breakdown, written)
         found.append(replace(breakdown, written_w=written))

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from concurrent.futures import Executor, ThreadPoolExecutor
 
-from . import build, corners, delay, kit as kit_module, power
+from . import cellset, cellsetup, cornernets, corners, delay, kit as kit_module, power
 from .progress import Progress
 from .transient import arc_cases, case_stimulus, simulate, window
 
@@ -23,11 +23,11 @@ def corner_with(aged: str, statistic: str) -> str:
 def delays(cell: str, corner_name: str, points, executor: Executor, progress: Progress | None = None) -> dict:
     """Worst-state cell_rise and cell_fall in ns by (arc, table, slew, load), from one netlist at one corner."""
     if corners.parse(corner_name).aged:
-        build.landing_corner(cell, corner_name)
+        cornernets.landing_corner(cell, corner_name)
     else:
-        build.extract([cell])
-        build.write_corner_netlist(cell, corner_name)
-    setup = build.setup_for(cell, corner_name, "drift", executor, progress)
+        cellset.extract([cell])
+        cornernets.write_corner_netlist(cell, corner_name)
+    setup = cellsetup.setup_for(cell, corner_name, "drift", executor, progress)
     cases = arc_cases(setup)
     operating = power.operating_points(setup)
     setup.nodesets = operating.nodesets

@@ -5,8 +5,9 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, cells, corners, kit as kit_module, modelcards, netlist, spice
-from .delvto import CELL, Delays, DelvtoError, Stage, deck_context, delvto_change_v, library_slew, pin_and_output
+from . import cells, cellset, cornernets, corners, kit as kit_module, modelcards, netlist, paths, spice
+from .delvto import CELL, Delays, DelvtoError, Stage, deck_context, delvto_change_v, pin_and_output
+from .spice import library_slew
 
 SLEW_NS = 0.1
 FANOUT = 4
@@ -35,8 +36,8 @@ def _checked(corner_name: str, cell: str, slew_ns: float) -> corners.Corner:
     except kit_module.KitError as error:
         raise FanoutError(f"slew {slew_ns} ns: {error}") from error
 
-    build.extract([cell])
-    _describe(netlist.read(build.extracted_path(cell), cell))
+    cellset.extract([cell])
+    _describe(netlist.read(cellset.extracted_path(cell), cell))
     return corner
 
 
@@ -49,11 +50,11 @@ def _describe(body: netlist.Netlist) -> tuple[cells.Cell, str, str, bool]:
 
 def _corner_netlist(cell: str, corner: corners.Corner) -> Path:
     if corner.aged:
-        build.landing_corner(cell, corner.name)
+        cornernets.landing_corner(cell, corner.name)
     else:
-        build.extract([cell])
-        build.write_corner_netlist(cell, corner.name)
-    return build.corner_netlist_path(corner.name, cell)
+        cellset.extract([cell])
+        cornernets.write_corner_netlist(cell, corner.name)
+    return cornernets.corner_netlist_path(corner.name, cell)
 
 
 # the circuit
@@ -110,7 +111,7 @@ def _run(corner: corners.Corner, cell: str, slew_ns: float, label: str, cards: s
     body = netlist.read(path, cell)
     deck = spice.render("fanout.sp.j2", **_context(body, path, slew_ns, [{"label": "delays"}], cards, driver))
     job = spice.Job(f"{label}_{cell}{modelcards.suffix(cards)}", deck, {"delays": MEASURES})
-    return spice.run_job(job, build.runs_folder("fanout", corner.name)).points["delays"].values
+    return spice.run_job(job, paths.runs_folder("fanout", corner.name)).points["delays"].values
 
 
 def timing(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS, cards: str = modelcards.KIT) -> Timing:
@@ -150,9 +151,9 @@ def alter_check(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS,
     """
     if gate_source is None:
         gate_source = delays(corner_name, cell, slew_ns, cards)
-    fresh_path = build.corner_netlist_path(kit_module.FRESH_CORNER, cell)
+    fresh_path = cornernets.corner_netlist_path(kit_module.FRESH_CORNER, cell)
     fresh = netlist.read(fresh_path, cell)
-    shifts = build.corner_shifts(cell, corner_name)
+    shifts = cornernets.corner_shifts(cell, corner_name)
 
     points = [
         {"label": "fresh", "changes": {item.device: spice.number(0.0) for item in shifts}},
@@ -170,7 +171,7 @@ def alter_check(corner_name: str, cell: str = CELL, slew_ns: float = SLEW_NS,
     required = {"kit": [f"delvto_{device['name']}" for device in altered]}
     required.update({point["label"]: MEASURES + set_names for point in points})
     job = spice.Job(f"fanout_alter_{cell}{modelcards.suffix(cards)}", deck, required)
-    result = spice.run_job(job, build.runs_folder("fanout", corner_name))
+    result = spice.run_job(job, paths.runs_folder("fanout", corner_name))
     values = {label: point.values for label, point in result.points.items()}
 
     def by_stage(label: str, prefix: str) -> dict[str, dict[str, float]]:

@@ -8,7 +8,7 @@ from concurrent.futures import Executor, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, cells, files, kit as kit_module, landing, modelheader, netlist, paths
+from . import cells, cornernets, files, kit as kit_module, landing, modelheader, netlist, paths
 from .agingmodel import (DROP_LEVELS_MV, EDGES, LEVELS_MV, ArcModel, Dropped, Group, Model, ModelError, Term,
                          negligible, subgrid)
 from .celldata import CellData
@@ -82,7 +82,7 @@ def netlist_setup(path: Path, cell: str, label: str, folder: Path, executor: Exe
 
 def fresh_setup(cell: str, label: str, folder: Path, executor: Executor, progress: Progress | None) -> Setup:
     """The fresh corner's netlist, with a latch's stored levels from its operating points."""
-    setup = netlist_setup(build.corner_netlist_path(kit_module.FRESH_CORNER, cell), cell, label, folder, executor,
+    setup = netlist_setup(cornernets.corner_netlist_path(kit_module.FRESH_CORNER, cell), cell, label, folder, executor,
                           progress, {})
     if setup.cell.latch is not None:
         setup.nodesets = operating_points(setup).nodesets
@@ -122,7 +122,7 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
     """Every term at every level on the 4 by 4 sub-grid of the fresh axes, and the model they make."""
     started = time.monotonic()
     header = kit_module.read_header(kit_module.find().liberty())
-    fresh_path = build.corner_netlist_path(kit_module.FRESH_CORNER, cell)
+    fresh_path = cornernets.corner_netlist_path(kit_module.FRESH_CORNER, cell)
     body = netlist.read(fresh_path, cell)
     groups, shifted = terms(body)
     sub_slews, sub_loads = subgrid(fresh.slews), subgrid(fresh.loads)
@@ -143,7 +143,7 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
     landings = [executor.submit(landing.landing_many, fresh_path,
                                 {level_tag(level): (term_paths[(index, level)], expected[(index, level)])
                                  for level in LEVELS_MV},
-                                cell, build.runs_folder("landing", "model", cell, f"term{index:02d}"))
+                                cell, paths.runs_folder("landing", "model", cell, f"term{index:02d}"))
                 for index in range(len(shifted))]
     runs = 0
     for future in landings:
@@ -152,11 +152,11 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
         runs += 1
 
     # transients: the fresh netlist once, then every term and level
-    reference = fresh_setup(cell, "model", build.runs_folder("model", cell, "fresh"), executor, progress)
+    reference = fresh_setup(cell, "model", paths.runs_folder("model", cell, "fresh"), executor, progress)
     cases = edge_cases(reference)
     every = {"fresh": reference}
     for (index, level), path in term_paths.items():
-        every[path.stem] = netlist_setup(path, cell, "model", build.runs_folder("model", cell, path.stem), executor,
+        every[path.stem] = netlist_setup(path, cell, "model", paths.runs_folder("model", cell, path.stem), executor,
                                          progress, reference.nodesets)
 
     def slowest(key: tuple, slew: float, load: float) -> float:

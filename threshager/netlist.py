@@ -6,9 +6,9 @@ import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import bti
-
 UM_TO_NM = 1000.0
+# the BTI model refuses smaller sizes, which are a um value read as nm
+MIN_SIZE_NM = 100.0
 
 
 class NetlistError(ValueError):
@@ -200,8 +200,18 @@ def _parse_device(words: list[str]) -> Device:
         params=tuple(params.items()),
     )
     device_kind(model)
-    bti.check_size(device.width_nm, device.length_nm)
+    check_size(device.width_nm, device.length_nm)
     return device
+
+
+def check_size(width_nm: float, length_nm: float) -> None:
+    for name, value in (("width", width_nm), ("length", length_nm)):
+        value = float(value)
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} {value} nm is not a finite positive size")
+        if value < MIN_SIZE_NM:
+            raise ValueError(f"{name} {value:g} nm is below {MIN_SIZE_NM:g} nm; "
+                             "the value looks like um where nm is expected")
 
 
 def read(path: str | Path, cell: str | None = None) -> Netlist:

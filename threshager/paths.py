@@ -18,3 +18,7 @@ def project_root() -> Path:
 
 def build() -> Path:
     return project_root() / "build"
+
+
+def runs_folder(*parts: str) -> Path:
+    return build().joinpath("runs", *parts)

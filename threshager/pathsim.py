@@ -7,8 +7,8 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import build, cells, files, kit as kit_module, modelheader, netlist, spice
-from .delvto import OPTIONS, START_NS, STEP_NS, library_slew
+from . import cells, cellset, files, kit as kit_module, modelheader, netlist, spice
+from .spice import OPTIONS, START_NS, STEP_NS, library_slew
 from .verilog import TIE_HIGH, TIE_LOW, Design
 
 POINT = "path"
@@ -53,7 +53,7 @@ def cell_library(design: Design) -> CellLibrary:
     bodies, described = {}, {}
     for instance in design.instances:
         if instance.cell not in bodies:
-            body = netlist.read(build.extracted_path(instance.cell), instance.cell)
+            body = netlist.read(cellset.extracted_path(instance.cell), instance.cell)
             bodies[instance.cell] = body
             described[instance.cell] = cells.describe(body)
     return CellLibrary(bodies, described)
@@ -249,7 +249,7 @@ def circuit(design: Design, library: CellLibrary, header: kit_module.Header, shi
         wired = [port.lower() if port in supply_ports else nodes[instance.pins[port]] for port in body.ports]
         subckt = aged[instance.name][0] if instance.name in aged else instance.cell
         instances.append((labels[instance.name], wired, subckt))
-    netlists = [build.extracted_path(cell).resolve() for cell in library.bodies]
+    netlists = [cellset.extracted_path(cell).resolve() for cell in library.bodies]
     netlists += [path for _, path in aged.values()]
     return Circuit(supplies, ties, nodes, instances, netlists)
 

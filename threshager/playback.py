@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import (bti, build, cells, files, kit as kit_module, landing, modelbuild, netlist, paths, refine, stress,
+from . import (bti, cells, cornernets, files, kit as kit_module, landing, modelbuild, netlist, paths, refine, stress,
                variation)
 from .agingmodel import EDGES, Model, ModelError
 from .progress import Progress
@@ -186,11 +186,11 @@ def run(cell: str, model: Model, executor: Executor, progress: Progress | None =
         build_folder: str = "") -> dict:
     """Model and direct runs at every unseen point under every draw; the rows and the arcs that miss."""
     header = kit_module.read_header(kit_module.find().liberty())
-    fresh_path = build.corner_netlist_path(kit_module.FRESH_CORNER, cell)
+    fresh_path = cornernets.corner_netlist_path(kit_module.FRESH_CORNER, cell)
     body = netlist.read(fresh_path, cell)
     description = cells.describe(body)
     points = unseen_points(model)
-    operating = build.operating_points(cell)
+    operating = cornernets.operating_points(cell)
 
     # draws, their netlists and the landing test
     drawn = {}
@@ -212,16 +212,16 @@ def run(cell: str, model: Model, executor: Executor, progress: Progress | None =
                           f"seed {draw.seed}), written by thresh-ager"))
     rows_by_draw = landing.landing_many(fresh_path, {name: (path, drawn[name]["device_shifts_mv"])
                                                      for name, path in netlists.items()},
-                                        cell, build.runs_folder("landing", "playback", cell))
+                                        cell, paths.runs_folder("landing", "playback", cell))
     for rows in rows_by_draw.values():
         landing.check(rows)
 
     # transients on the fresh netlist and on each draw's
-    reference = modelbuild.fresh_setup(cell, "playback", build.runs_folder("playback", cell, "fresh"), executor,
+    reference = modelbuild.fresh_setup(cell, "playback", paths.runs_folder("playback", cell, "fresh"), executor,
                                        progress)
     cases = modelbuild.edge_cases(reference)
     every = {"fresh": reference, **{name: modelbuild.netlist_setup(path, cell, "playback",
-                                                                   build.runs_folder("playback", cell, name),
+                                                                   paths.runs_folder("playback", cell, name),
                                                                    executor, progress, reference.nodesets)
                                     for name, path in netlists.items()}}
     measured = modelbuild.measure(every, cases, [(point.slew, point.load) for point in points],
@@ -280,16 +280,16 @@ def read(cell: str) -> dict:
 def scan(cell: str, model: Model, corner: str, executor: Executor, progress: Progress | None = None) -> dict:
     """Model against direct changes at every grid point and interval midpoint off the sub-grid, at one corner."""
     header = kit_module.read_header(kit_module.find().liberty())
-    groups = model.group_shifts({item.device: item.shift_mv for item in build.corner_shifts(cell, corner)})
+    groups = model.group_shifts({item.device: item.shift_mv for item in cornernets.corner_shifts(cell, corner)})
     first = model.arcs[0]
     slews = sorted(set(first.slews) | {(a + b) / 2 for a, b in zip(first.slews, first.slews[1:])})
     loads = sorted(set(first.loads) | {(a + b) / 2 for a, b in zip(first.loads, first.loads[1:])})
     points = [(slew, load) for slew in slews for load in loads
               if not (slew in first.sub_slews and load in first.sub_loads)]
 
-    reference = modelbuild.fresh_setup(cell, "scan", build.runs_folder("scan", cell, "fresh"), executor, progress)
-    aged = modelbuild.netlist_setup(build.corner_netlist_path(corner, cell), cell, "scan",
-                                    build.runs_folder("scan", cell, corner), executor, progress, reference.nodesets)
+    reference = modelbuild.fresh_setup(cell, "scan", paths.runs_folder("scan", cell, "fresh"), executor, progress)
+    aged = modelbuild.netlist_setup(cornernets.corner_netlist_path(corner, cell), cell, "scan",
+                                    paths.runs_folder("scan", cell, corner), executor, progress, reference.nodesets)
     cases = modelbuild.edge_cases(reference)
     measured = modelbuild.measure({"scan_fresh": reference, "scan_aged": aged}, cases, points,
                                   lambda key, slew, load: fresh_slowest(model, key, slew, load))

@@ -20,9 +20,9 @@ import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import (build, cells as cells_module, dcalc, files, kit as kit_module, liberty, logic, modelheader,
+from . import (cells as cells_module, cellset, dcalc, files, kit as kit_module, liberty, logic, modelheader,
                netlist as netlist_module, paths, pathsim, sdf, spef, spice, sta, verilog)
-from .delvto import OPTIONS, START_NS, STEP_NS
+from .spice import OPTIONS, START_NS, STEP_NS
 from .pathgate import ChangeGate
 from .verilog import TIE_HIGH, TIE_LOW, Design, Instance
 
@@ -140,7 +140,7 @@ class Ring:
 
     @property
     def name(self) -> str:
-        return f"ring_{self.cell.removeprefix(build.KIT_PREFIX).removeprefix('lpflow_')}_{self.stages}"
+        return f"ring_{self.cell.removeprefix(cellset.KIT_PREFIX).removeprefix('lpflow_')}_{self.stages}"
 
     @property
     def nodes(self) -> list[str]:
@@ -186,14 +186,14 @@ class Ring:
 
 
 def _described(cell: str) -> cells_module.Cell:
-    return cells_module.describe(netlist_module.read(build.extracted_path(cell), cell))
+    return cells_module.describe(netlist_module.read(cellset.extracted_path(cell), cell))
 
 
 def make(cell: str, stages: int = STAGES, wire_pf: float = WIRE_PF) -> Ring:
     """The ring of a library cell, by its full or short name; refused for an even or short stage count."""
     try:
-        full = build.full_cell_name(cell)
-    except build.BuildError as error:
+        full = cellset.full_cell_name(cell)
+    except cellset.CellSetError as error:
         raise RingError(str(error)) from error
     if isinstance(stages, bool) or not isinstance(stages, int) or stages < 3 or stages % 2 == 0:
         raise RingError(f"a ring has an odd count of stages, 3 or more, not {stages!r}")
@@ -543,7 +543,7 @@ class GateResult(ChangeGate):
 # OpenSTA
 
 def folder_of(ring: Ring) -> Path:
-    return build.build() / "rings" / ring.name
+    return paths.build() / "rings" / ring.name
 
 
 def write_chain(ring: Ring, library: dict[str, dcalc.CellTiming], folder: Path, command: str) -> tuple[Path, Path]:

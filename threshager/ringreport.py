@@ -13,7 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import bti, build, files, kit as kit_module, pathsim, ring, runcache, sta  # noqa: E402
+from . import bti, cellset, files, kit as kit_module, paths, pathsim, ring, runcache, sta
 
 CSV_HEADER = ["cell", "stages", "mode", "statistic", "stress_time", "stress_s", "period_ps", "frequency_mhz",
               "change_ps", "change_pct", "loop_rise_slew_ps", "loop_fall_slew_ps", "laps"]
@@ -25,7 +25,7 @@ TIMED_MODE = "running"
 
 
 def short(cell: str) -> str:
-    return cell.removeprefix(build.KIT_PREFIX)
+    return cell.removeprefix(cellset.KIT_PREFIX)
 
 
 def time_label(seconds: float) -> str:
@@ -180,7 +180,7 @@ def chain_lap(prepared: ring.Prepared, label: str, folder: Path) -> float:
 def run(command: str, cells: list[str], workers: int) -> Study:
     started = clock.perf_counter()
     before = (runcache.tally.simulated, runcache.tally.reused)
-    folder = build.build() / "rings"
+    folder = paths.build() / "rings"
     studies = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
         prepared = list(pool.map(lambda cell: ring.prepare(cell, folder / "runs"), cells))

@@ -27,6 +27,11 @@ _FATAL = re.compile(
 )
 
 
+# stage, path and ring decks: the first edge at START_NS, time steps of STEP_NS at most
+START_NS = 0.05
+STEP_NS = 0.001
+OPTIONS = "reltol=1e-4"
+
 class SpiceError(RuntimeError):
     pass
 
@@ -48,6 +53,11 @@ def render(template: str, **context) -> str:
 def number(value: float) -> str:
     """A SPICE number with enough digits for picosecond and attofarad steps."""
     return f"{value:.9g}"
+
+
+def library_slew(header: "kit.Header", slew_ns: float) -> float:
+    """A slew in ns in the header's own time unit."""
+    return slew_ns * 1e-9 / header.time_unit_s
 
 
 @dataclass

@@ -9,7 +9,7 @@ from statistics import NormalDist
 
 import numpy as np
 
-from . import bti, build, landing, netlist, variation
+from . import bti, cellset, cornernets, landing, netlist, variation
 
 SAMPLES = 100_000
 SEED = 2016
@@ -123,11 +123,11 @@ def kit_sizes(cell_names: list[str]) -> list[KitSize]:
     """Every W and L in the cells' extracted netlists, with the models and the number of devices of each."""
     if not cell_names:
         raise TrendError("no cells to read device sizes from")
-    build.extract(cell_names)
+    cellset.extract(cell_names)
     models: dict[tuple[float, float], set[str]] = {}
     counts: dict[tuple[float, float], int] = {}
     for cell in cell_names:
-        for device in netlist.read(build.extracted_path(cell), cell).devices:
+        for device in netlist.read(cellset.extracted_path(cell), cell).devices:
             size = (device.width_nm, device.length_nm)
             models.setdefault(size, set()).add(device.model)
             counts[size] = counts.get(size, 0) + 1
@@ -182,11 +182,11 @@ SHIFT_CORNERS = (
 
 def device_rows(cell_names: list[str], corner_names=SHIFT_CORNERS) -> list[dict]:
     """Stress duty and shift of every device of each cell at each corner, from the stress map."""
-    build.extract(cell_names)
+    cellset.extract(cell_names)
     rows = []
     for cell in cell_names:
-        by_corner = {name: {item.device: item for item in build.corner_shifts(cell, name)} for name in corner_names}
-        for device in netlist.read(build.extracted_path(cell), cell).devices:
+        by_corner = {name: {item.device: item for item in cornernets.corner_shifts(cell, name)} for name in corner_names}
+        for device in netlist.read(cellset.extracted_path(cell), cell).devices:
             row = {"cell": cell, "device": device.name, "kind": device.kind, "model": device.model,
                    "gate": device.gate, "width_nm": device.width_nm, "length_nm": device.length_nm}
             for name in corner_names:
