@@ -9,14 +9,16 @@ CORNERS ?= tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summe
 # the CI sample: these cells' aging models come from ngspice in every build, the others' from models/
 MODEL_CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1
 LIBS := $(foreach corner,$(CORNERS),build/lib/bti_$(corner).lib)
-SOURCES := $(wildcard threshager/*.py threshager/*.toml decks/*.j2) pyproject.toml
+SOURCES := $(wildcard threshager/*.py threshager/*/*.py threshager/*/*.toml decks/*.j2) pyproject.toml
 
 .PHONY: install build test signoff samples models clean
 
 install: $(VENV)/.installed
 
+# setuptools keeps what it built before in build/python, so a module that moved would be installed twice
 $(VENV)/.installed: $(SOURCES)
 	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
+	rm -rf build/python
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 	touch $@
 

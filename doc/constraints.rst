@@ -1,7 +1,7 @@
 Latch constraints
 =================
 
-The isolation latch (sky130_fd_sc_hd__lpflow_inputisolatch_1) is transparent while SLEEP_B is high and holds while SLEEP_B is low, with Q following D. We give it three Liberty constraint groups: ``setup_falling`` and ``hold_falling`` of D against SLEEP_B falling, and the ``min_pulse_width`` of SLEEP_B high. Every value comes from our own ngspice runs in threshager/constraint.py, found by bisection on probes. A probe is one transient, judged by the voltage of Q at a fixed time and, where the rule asks for it, by a delay. The judgement never depends on a crossing that may be absent, so a probe whose D arrives too late simply fails and the bisection goes on (design review DR1).
+The isolation latch (sky130_fd_sc_hd__lpflow_inputisolatch_1) is transparent while SLEEP_B is high and holds while SLEEP_B is low, with Q following D. We give it three Liberty constraint groups: ``setup_falling`` and ``hold_falling`` of D against SLEEP_B falling, and the ``min_pulse_width`` of SLEEP_B high. Every value comes from our own ngspice runs in threshager/characterise/constraint.py, found by bisection on probes. A probe is one transient, judged by the voltage of Q at a fixed time and, where the rule asks for it, by a delay. The judgement never depends on a crossing that may be absent, so a probe whose D arrives too late simply fails and the bisection goes on (design review DR1).
 
 Every probe has 8.4 fF on Q. The load is the same at the fresh corner, at every aged corner and on the netlist of a dcalc instance at its own shifts, so an aged value differs from the fresh one by aging alone (design review R6-5). A load taken from a corner's load axis follows that corner's max_capacitance (the fourth point was 8.41 fF fresh and 8.05 fF at tt_025C_1v80_10y_in50_summed), so the load is a fixed value. It is the fresh fourth point rounded to two digits, which moved no fresh value by more than one bisection step (0.73 ps), and it is about the input capacitance of four of the single-drive isolation pins (1.55 to 1.93 fF each at the fresh corner). The code holds it as ``constraint.OUTPUT_LOAD``, and a test fails when the two differ.
 

@@ -103,7 +103,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - A hand table gives each device of each built cell its stress duty from the topology and its summed shift at 1 s and ten years at input duties 0, 0.5 and 1.
      - tests/test_hand_shifts.py with tests/cases/hand_shifts.toml, including a swap of two gate sources that must fail.
    * - R3-4
-     - A wrong-sign point inside threshager/delvto.py was a planted case in the product.
+     - A wrong-sign point inside threshager/studies/delvto.py was a planted case in the product.
      - medium
      - The point was removed and became a patch applied to a copy.
      - The [[fault]] ``delvto_sign``.
@@ -180,7 +180,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R6-2
      - The ``alter delvto`` cross-check misses 2% on the fanout-of-four clkinvkapwr_2 stage at tt_025C_1v80_10y_in50_stacked (fall 2.67%, rise 1.86%). BSIM4 with mobMod 0 takes the effective field from Vgsteff + 2·Vth, so on the kit's cards a delvto that raises the threshold also lowers the mobility. At 1.8 V and 50 mV, delvto lowers the drain current 31.7% more than a gate source for the nfet_01v8 and 21.3% more for the pfet_01v8_hvt (tests/test_modelcards.py).
      - medium
-     - The gate source stays the method, because trapped charge moves the flat-band voltage and leaves the depletion charge alone. threshager/modelcards.py writes copies of the kit's cards under build/models with UA, UB, UC and UD, their temperature coefficients and every binning term zeroed in each BSIM4 card (the cards' TNOM is 30 C, so UA1 to UD1 would leave a mobility term at 25 C), and a header that includes them. ``delvto.compare`` and ``fanout.alter_check`` take the card set as an argument, and on the zeroed cards both methods must agree within 2% (0.01% on the fanout stage, 0.003% and 0.000% at the PMOS and NMOS points). On the zeroed cards the drain currents agree to 0.0000%. The kit-card difference stays in signoff/pending with its cause.
+     - The gate source stays the method, because trapped charge moves the flat-band voltage and leaves the depletion charge alone. threshager/kit/modelcards.py writes copies of the kit's cards under build/models with UA, UB, UC and UD, their temperature coefficients and every binning term zeroed in each BSIM4 card (the cards' TNOM is 30 C, so UA1 to UD1 would leave a mobility term at 25 C), and a header that includes them. ``delvto.compare`` and ``fanout.alter_check`` take the card set as an argument, and on the zeroed cards both methods must agree within 2% (0.01% on the fanout stage, 0.003% and 0.000% at the PMOS and NMOS points). On the zeroed cards the drain currents agree to 0.0000%. The kit-card difference stays in signoff/pending with its cause.
      - tests/test_modelcards.py (a hand-written card in tests/cases, garbled cards and include trees refused, every reachable BSIM4 card free of the terms, the kit's files changed only in those values, and the drain-current drop of each device type more than 15% apart on the kit's cards and less than 0.5% apart on the zeroed ones); tests/test_fanout.py (``test_alter_agrees_with_the_gate_sources_on_zeroed_cards``, ``test_alter_slows_more_on_the_kit_cards_only`` and the kit-card expected failure); tests/test_delvto.py on the zeroed cards with the [[fault]] ``delvto_sign``; reports/trends.md.
    * - R6-3
      - Leakage of isobufsrc_4 in !A&SLEEP is 11.0 pW against the kit's 0.48 pW, and at tt_025C_1v80_10y_in50_summed twenty of the 22 states rise 28 to 37% (clkinvkapwr_2 with A high from 8.13 to 11.14 pW). Nothing in the report said why.

@@ -38,7 +38,7 @@ The loop arc of a cell is its first inverting arc, taking pins in netlist order 
      - inputiso0p_1, SLEEP to X, enable on A
      - A low, every node at 0
 
-The enable stage is the cell itself where a side pin of its loop arc holds the output at one of its levels. Otherwise it is inputiso0p_1. threshager/ring.py derives the whole table from the cell functions, and tests/test_ring.py checks it.
+The enable stage is the cell itself where a side pin of its loop arc holds the output at one of its levels. Otherwise it is inputiso0p_1. threshager/timing/ring.py derives the whole table from the cell functions, and tests/test_ring.py checks it.
 
 Stress modes
 ------------

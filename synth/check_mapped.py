@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from threshager import libparse, logic  # noqa: E402
+from threshager.kit import libparse, logic  # noqa: E402
 
 SCRIPT = Path(__file__).resolve().parent / "map.tcl"
 

@@ -1,6 +1,6 @@
 """Testbenches of the tests' own, written apart from the product's decks and measures."""
 
-from threshager import kit, netlist
+from threshager.kit import kit, netlist
 
 VDD = 1.8
 RAILS = {"KAPWR": VDD, "VPWR": VDD, "VPB": VDD, "VGND": 0.0, "VNB": 0.0}

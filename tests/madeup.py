@@ -2,8 +2,8 @@
 
 import copy
 
-from threshager import agingmodel
-from threshager.agingmodel import ArcModel, Group, Model, Term
+from threshager.model import agingmodel
+from threshager.model.agingmodel import ArcModel, Group, Model, Term
 
 LEVELS = list(agingmodel.LEVELS_MV)
 SLEWS = [0.1, 0.2, 0.5, 1.0]

@@ -2,7 +2,8 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
-from threshager import cells, cellset, kit, modelheader, netlist, transient
+from threshager.kit import cells, cellset, kit, modelheader, netlist
+from threshager.spice import transient
 
 
 def extracted(cell, folder, workers=1):

@@ -1,9 +1,13 @@
 import pytest
 
 from benchdeck import deck
-from threshager import aged, agingmodel, cellsetup, constraint, cornernets, paths, spice
-from threshager.agingmodel import ModelError
-from threshager.celldata import ArcTables, CellData
+from threshager.characterise import cellsetup, constraint
+from threshager.kit import paths
+from threshager.model import aged, agingmodel
+from threshager.shifts import cornernets
+from threshager.spice import spice
+from threshager.model.agingmodel import ModelError
+from threshager.characterise.celldata import ArcTables, CellData
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"

@@ -4,8 +4,9 @@ import math
 import pytest
 
 from madeup import LEVELS, LOADS, SLEWS, TABLE, bilinear_by_hand, hand_bilinear, made_up_model
-from threshager import agingmodel, cellset, netlist
-from threshager.agingmodel import ModelError
+from threshager.kit import cellset, netlist
+from threshager.model import agingmodel
+from threshager.model.agingmodel import ModelError
 
 GROUP_COUNTS = {
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_2": 2,
@@ -199,7 +200,7 @@ def test_a_model_of_another_cell_or_no_json_is_refused(tmp_path):
 
 
 def test_fresh_tables_of_another_build_are_refused():
-    from threshager.celldata import ArcTables, CellData
+    from threshager.characterise.celldata import ArcTables, CellData
 
     model = made_up_model()
     tables = {name: [row[:] for row in values] for name, values in model.arcs[0].fresh.items()}

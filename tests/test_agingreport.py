@@ -1,7 +1,7 @@
 import pytest
 
-from threshager import agingreport
-from threshager.playback import Row
+from threshager.studies import agingreport
+from threshager.model.playback import Row
 
 
 def row(change, where="next to the least fresh delay, A to Y cell_rise 16.89 ps", quantity="delay"):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from threshager import bti
+from threshager.shifts import bti
 
 HAND = tomllib.loads((Path(__file__).parent / "cases" / "bti_hand.toml").read_text())
 SAMPLES = 100_000

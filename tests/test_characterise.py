@@ -1,8 +1,9 @@
 import pytest
 
 import setups
-from threshager import celldata, cellsetup, delay, maxcap, transient
-from threshager.transient import CharacterisationError, Stimulus
+from threshager.characterise import celldata, cellsetup, delay, maxcap
+from threshager.spice import transient
+from threshager.spice.transient import CharacterisationError, Stimulus
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"

@@ -8,9 +8,14 @@ from pathlib import Path
 import pytest
 
 from madeup import made_up_model
-from threshager import (aged, agingmodel, agingreport, build, cellset, cellsetup, characterise, cli, constraint,
-                        cornernets, drift, files, lef, liberty, modelbuild, playback, report)
-from threshager.celldata import CellData
+from threshager import build, cli
+from threshager.characterise import cellsetup, characterise, constraint
+from threshager.formats import liberty
+from threshager.kit import cellset, files, lef
+from threshager.model import aged, agingmodel, modelbuild, playback
+from threshager.shifts import cornernets
+from threshager.studies import agingreport, drift, report
+from threshager.characterise.celldata import CellData
 
 ROOT = Path(__file__).resolve().parents[1]
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -489,7 +494,7 @@ def test_signoff_is_not_needed_once_the_cells_are_extracted(checkout, bare_path,
 # report before sign-off
 
 def test_report_without_signoff_names_make_signoff(checkout, nothing_runs, monkeypatch, capsys):
-    from threshager import deviceleakage
+    from threshager.studies import deviceleakage
 
     def refuse(*args):
         raise AssertionError("the leakage ran before the sign-off report was checked")
@@ -502,7 +507,8 @@ def test_report_without_signoff_names_make_signoff(checkout, nothing_runs, monke
 
 
 def test_report_with_signoff_goes_on(checkout, monkeypatch):
-    from threshager import deviceleakage, landing
+    from threshager.shifts import landing
+    from threshager.studies import deviceleakage
 
     aged = "tt_025C_1v80_10y_in50_summed"
     path = checkout / "build" / "signoff" / "bti" / "report.json"

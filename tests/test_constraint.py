@@ -9,10 +9,12 @@ import pytest
 
 import setups
 from benchdeck import points_deck
-from threshager import cellset, cellsetup, constraint, kit, power, spice, transient
-from threshager.celldata import CellData
-from threshager.constraint import HOLD, PULSE, SETUP, Case
-from threshager.transient import CharacterisationError
+from threshager.characterise import cellsetup, constraint, power
+from threshager.kit import cellset, kit
+from threshager.spice import spice, transient
+from threshager.characterise.celldata import CellData
+from threshager.characterise.constraint import Case, HOLD, PULSE, SETUP
+from threshager.spice.transient import CharacterisationError
 
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 FRESH = "tt_025C_1v80"

@@ -5,9 +5,11 @@ import subprocess
 
 import pytest
 
-from threshager import corners, kit, liberty, paths
-from threshager.celldata import CellData
-from threshager.kit import FRESH_CORNER
+from threshager.formats import liberty
+from threshager.kit import kit, paths
+from threshager.shifts import corners
+from threshager.characterise.celldata import CellData
+from threshager.kit.kit import FRESH_CORNER
 
 
 def test_fresh_and_aged_names():

@@ -2,8 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from threshager import bti, cli, cornernets, dcalc, variation, verilog
-from threshager.celldata import ArcTables
+from threshager import cli
+from threshager.formats import verilog
+from threshager.shifts import bti, cornernets, variation
+from threshager.timing import dcalc
+from threshager.characterise.celldata import ArcTables
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "sta" / "allcells.v"
@@ -229,8 +232,9 @@ def test_latch_checks_at_a_stress_of_its_own(design, library, ports, monkeypatch
     from concurrent.futures import ThreadPoolExecutor
     from dataclasses import replace
 
-    from threshager import aged, characterise
-    from threshager.transient import CharacterisationError
+    from threshager.characterise import characterise
+    from threshager.model import aged
+    from threshager.spice.transient import CharacterisationError
 
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
     stress = dcalc.Stress("10y", "summed")
@@ -285,7 +289,7 @@ def test_latch_checks_at_a_stress_of_its_own(design, library, ports, monkeypatch
 
 
 def test_left_out_cells_and_arcs_are_refused(design, ports, monkeypatch):
-    from threshager import leftout
+    from threshager.model import leftout
 
     arc = {"key": "k", "cell": INVERTER, "corner": leftout.EVERY_AGED_CORNER, "arc": "A to Y"}
     monkeypatch.setattr(leftout, "read", lambda: [arc])

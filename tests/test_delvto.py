@@ -1,6 +1,7 @@
 import pytest
 
-from threshager import delvto, modelcards
+from threshager.kit import modelcards
+from threshager.studies import delvto
 
 PMOS = ("X1", "X2", "X4")
 NMOS = ("X0", "X3")

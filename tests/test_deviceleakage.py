@@ -3,8 +3,11 @@ import re
 
 import pytest
 
-from threshager import cornernets, deviceleakage, paths, spice
-from threshager.deviceleakage import Breakdown, BreakdownError, DeviceCurrents
+from threshager.kit import paths
+from threshager.shifts import cornernets
+from threshager.spice import spice
+from threshager.studies import deviceleakage
+from threshager.studies.deviceleakage import Breakdown, BreakdownError, DeviceCurrents
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 SOURCE = "sky130_fd_sc_hd__lpflow_isobufsrc_4"

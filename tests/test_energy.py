@@ -1,8 +1,11 @@
 import pytest
 
 from benchdeck import RAILS, VDD, deck
-from threshager import cellsetup, cornernets, netlist, spice
-from threshager.celldata import CellData
+from threshager.characterise import cellsetup
+from threshager.kit import netlist
+from threshager.shifts import cornernets
+from threshager.spice import spice
+from threshager.characterise.celldata import CellData
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"

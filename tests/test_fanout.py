@@ -1,6 +1,8 @@
 import pytest
 
-from threshager import corners, delvto, fanout, modelcards
+from threshager.kit import modelcards
+from threshager.shifts import corners
+from threshager.studies import delvto, fanout
 
 STACKED = "tt_025C_1v80_10y_in50_stacked"
 SUMMED = "tt_025C_1v80_10y_in50_summed"

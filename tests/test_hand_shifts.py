@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from handcalc import mean_occupancy
-from threshager import cellset, cornernets, paths
+from threshager.kit import cellset, paths
+from threshager.shifts import cornernets
 
 HAND = tomllib.loads((Path(__file__).parent / "cases" / "hand_shifts.toml").read_text())
 CELLS = {cell["name"]: cell for cell in HAND["cell"]}
@@ -313,7 +314,7 @@ def hand_ring_shift(device: dict, duties: dict[str, float], time: str, statistic
 @pytest.mark.parametrize("time", RING_TIMES)
 @pytest.mark.parametrize("cell, mode", sorted(RING_DUTIES))
 def test_ring_netlist_shifts(cell, mode, time, statistic, tmp_path):
-    from threshager import ring
+    from threshager.timing import ring
 
     item = ring.make(cell)
     library = ring.load_library(item)

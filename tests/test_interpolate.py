@@ -1,6 +1,6 @@
 import pytest
 
-from threshager import interpolate
+from threshager.characterise import interpolate
 
 ROWS = [0.1, 0.2, 0.5]
 COLUMNS = [1.0, 2.0, 4.0]

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from threshager import cellset, cellsetup
+from threshager.characterise import cellsetup
+from threshager.kit import cellset
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

@@ -1,6 +1,6 @@
 import pytest
 
-from threshager import cells, cellset, logic, netlist
+from threshager.kit import cells, cellset, logic, netlist
 
 LIBRARY = {
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_2": None,

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from threshager import kit, lef
+from threshager.kit import kit, lef
 
 
 @pytest.fixture(scope="module")

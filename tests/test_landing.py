@@ -6,10 +6,12 @@ from pathlib import Path
 import pytest
 
 from handcalc import mean_occupancy
-from threshager import cellset, cornernets, delvto, landing, netlist
-from threshager.kit import FRESH_CORNER
-from threshager.landing import LandingError, Row
-from threshager.spice import SpiceError
+from threshager.kit import cellset, netlist
+from threshager.shifts import cornernets, landing
+from threshager.studies import delvto
+from threshager.kit.kit import FRESH_CORNER
+from threshager.shifts.landing import LandingError, Row
+from threshager.spice.spice import SpiceError
 
 HAND = tomllib.loads((Path(__file__).parent / "cases" / "landing_hand.toml").read_text())
 CELL = HAND["cell"]

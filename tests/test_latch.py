@@ -2,8 +2,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from threshager import cells, cellset, cellsetup, cornernets, kit, latch, logic, netlist, stress, transient
-from threshager.latch import Latch, LatchError
+from threshager.characterise import cellsetup
+from threshager.kit import cells, cellset, kit, latch, logic, netlist
+from threshager.shifts import cornernets, stress
+from threshager.spice import transient
+from threshager.kit.latch import Latch, LatchError
 
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

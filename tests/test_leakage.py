@@ -4,7 +4,9 @@ import subprocess
 
 import pytest
 
-from threshager import cells, cellset, cornernets, kit, kitleakage, logic, netlist, spice, stress
+from threshager.kit import cells, cellset, kit, kitleakage, logic, netlist
+from threshager.shifts import cornernets, stress
+from threshager.spice import spice
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"

@@ -1,7 +1,8 @@
 import pytest
 
-from threshager import cellsetup, leftout
-from threshager.celldata import CellData, CellDataError, worst_table
+from threshager.characterise import cellsetup
+from threshager.model import leftout
+from threshager.characterise.celldata import CellData, CellDataError, worst_table
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 FRESH = "tt_025C_1v80"

@@ -3,8 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from threshager import cells, cellsetup, kit, liberty, libparse, netlist
-from threshager.celldata import ArcTables, CellData, OutputData, PinData
+from threshager.characterise import cellsetup
+from threshager.formats import liberty
+from threshager.kit import cells, kit, libparse, netlist
+from threshager.characterise.celldata import ArcTables, CellData, OutputData, PinData
 
 CASES = Path(__file__).parent / "cases"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

@@ -1,6 +1,6 @@
 import pytest
 
-from threshager import logic
+from threshager.kit import logic
 
 
 def test_arcs_of_an_isolation_gate():

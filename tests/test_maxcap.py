@@ -4,8 +4,11 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from benchdeck import deck
-from threshager import cells, cellset, cellsetup, cornernets, kit, maxcap, modelheader, netlist, spice, transient
-from threshager.transient import CharacterisationError
+from threshager.characterise import cellsetup, maxcap
+from threshager.kit import cells, cellset, kit, modelheader, netlist
+from threshager.shifts import cornernets
+from threshager.spice import spice, transient
+from threshager.spice.transient import CharacterisationError
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 FRESH = "tt_025C_1v80"

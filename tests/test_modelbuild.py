@@ -3,8 +3,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from threshager import agingmodel, cellset, cellsetup, delvto, modelbuild, modelcards, netlist, spice
-from threshager.celldata import CellData
+from threshager.characterise import cellsetup
+from threshager.kit import cellset, modelcards, netlist
+from threshager.model import agingmodel, modelbuild
+from threshager.spice import spice
+from threshager.studies import delvto
+from threshager.characterise.celldata import CellData
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 FRESH = "tt_025C_1v80"

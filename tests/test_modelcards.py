@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from threshager import cellset, kit, modelcards, netlist, paths
-from threshager.modelcards import ModelCardError
+from threshager.kit import cellset, kit, modelcards, netlist, paths
+from threshager.kit.modelcards import ModelCardError
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from threshager import kit, modelheader
-from threshager.modelheader import ModelHeaderError
+from threshager.kit import kit, modelheader
+from threshager.kit.modelheader import ModelHeaderError
 
 
 @pytest.fixture(scope="module")

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from threshager import bti, cellset, netlist
+from threshager.kit import cellset, netlist
+from threshager.shifts import bti
 
 CASES = Path(__file__).parent / "cases"
 HAND = tomllib.loads((CASES / "bti_hand.toml").read_text())

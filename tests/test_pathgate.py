@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from threshager import dcalc, pathgate, paths, verilog
+from threshager.formats import verilog
+from threshager.kit import paths
+from threshager.timing import dcalc, pathgate
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "sta" / "allcells.v"

@@ -1,7 +1,10 @@
 import pytest
 
-from threshager import cellset, delvto, kit, netlist, pathsim, spice
-from threshager.verilog import TIE_LOW, Design, Instance
+from threshager.kit import cellset, kit, netlist
+from threshager.spice import spice
+from threshager.studies import delvto
+from threshager.timing import pathsim
+from threshager.formats.verilog import Design, Instance, TIE_LOW
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"

@@ -3,8 +3,11 @@ import tomllib
 import pytest
 
 from madeup import made_up_model
-from threshager import bti, cellset, corners, leftout, liberty, libparse, paths, playback
-from threshager.playback import Row
+from threshager.formats import liberty
+from threshager.kit import cellset, libparse, paths
+from threshager.model import leftout, playback
+from threshager.shifts import bti, corners
+from threshager.model.playback import Row
 
 AGED = ["tt_025C_1v80_10y_in50_summed", "tt_025C_1v80_10y_in00_summed", "tt_025C_1v80_10y_in100_summed",
         "tt_025C_1v80_10y_in50_stacked"]

@@ -1,7 +1,7 @@
 import io
 import re
 
-from threshager.progress import Progress
+from threshager.spice.progress import Progress
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 BUFFER = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"

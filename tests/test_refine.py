@@ -1,7 +1,7 @@
 import pytest
 
-from threshager import refine
-from threshager.celldata import TABLES
+from threshager.characterise import refine
+from threshager.characterise.celldata import TABLES
 
 @pytest.mark.parametrize("model, reference, inside", [
     (105.0 - 1e-6, 100.0, True),

@@ -4,9 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from threshager import cellsetup, cornernets, corners, delvto, drift, report
-from threshager.deviceleakage import Breakdown, DeviceCurrents
-from threshager.landing import Row
+from threshager.characterise import cellsetup
+from threshager.shifts import cornernets, corners
+from threshager.studies import delvto, drift, report
+from threshager.studies.deviceleakage import Breakdown, DeviceCurrents
+from threshager.shifts.landing import Row
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 FRESH = "tt_025C_1v80"
@@ -63,12 +65,18 @@ def test_a_drift_row_without_a_column_stops_the_report():
         report.aging_lines([row])
 
 
-def imports(path):
+SUBPACKAGES = {"kit", "spice", "shifts", "characterise", "model", "formats", "timing", "studies"}
+
+
+def imports(path: Path) -> set[str]:
     """Modules a file imports when it runs: the package's own by name, others as written, none for types only."""
     found = set()
     for node in ast.parse(path.read_text()).body:
-        if isinstance(node, ast.ImportFrom) and node.level == 1:
-            found.update([node.module] if node.module else [alias.name for alias in node.names])
+        if isinstance(node, ast.ImportFrom) and node.level >= 1:
+            if node.module is None or node.module in SUBPACKAGES:
+                found.update(alias.name for alias in node.names)
+            else:
+                found.add(node.module.split(".")[-1])
         elif isinstance(node, ast.ImportFrom):
             found.add(node.module)
         elif isinstance(node, ast.Import):
@@ -78,19 +86,18 @@ def imports(path):
 
 def test_report_imports_no_module_that_runs_ngspice():
     # ngspice is run through spice.run_job or a subprocess of its own
-    package = Path(report.__file__).parent
-    ours = {path.stem for path in package.glob("*.py")}
-    imported = imports(Path(report.__file__)) & ours
+    modules = {path.stem: path for path in Path(report.__file__).parents[1].rglob("*.py")}
+    imported = imports(Path(report.__file__)) & set(modules)
 
     assert imported == {"files", "kit", "kitleakage", "leftout", "celldata", "paths"}
     for name in imported:
-        assert not imports(package / f"{name}.py") & {"spice", "subprocess"}, name
+        assert not imports(modules[name]) & {"spice", "subprocess"}, name
     # the modules the command runs are caught by the same test
-    assert imports(package / "deviceleakage.py") & {"spice"} and imports(package / "landing.py") & {"spice"}
+    assert imports(modules["deviceleakage"]) & {"spice"} and imports(modules["landing"]) & {"spice"}
 
 
 def test_unmet_refinement_and_grown_windows_are_named():
-    from threshager.celldata import CellData, Refinement
+    from threshager.characterise.celldata import CellData, Refinement
     data = CellData.from_json(cellsetup.cell_data_path(FRESH, CELL).read_text())
     data.refinement = Refinement(3, False, [{"arc": "A to Y", "table": "cell_fall", "share": 0.62}])
     data.grown_windows = [{"stage": "grid", "grown": 2, "of": 98, "points": []}]
@@ -104,7 +111,7 @@ def test_unmet_refinement_and_grown_windows_are_named():
 
 
 def test_leakage_rows_in_picowatts():
-    from threshager.celldata import CellData
+    from threshager.characterise.celldata import CellData
     data = CellData.from_json(cellsetup.cell_data_path(FRESH, CELL).read_text())
     kit_states = report.kitleakage.read(CELL).states
     ours = dict(data.leakage)
@@ -160,7 +167,7 @@ def test_timing_records_widest_first(tmp_path, monkeypatch):
 
 
 def test_latch_constraints_at_both_corners():
-    from threshager.celldata import CellData
+    from threshager.characterise.celldata import CellData
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
     data = [CellData.from_json(cellsetup.cell_data_path(corner, latch).read_text()) for corner in (FRESH, AGED)]
     lines = report.constraint_lines(data, FRESH, AGED)
@@ -186,7 +193,7 @@ def test_latch_constraints_at_both_corners():
 
 def test_floor_lines_just_inside_and_past_the_floor():
     from dataclasses import replace
-    from threshager.celldata import CellData
+    from threshager.characterise.celldata import CellData
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
     item = CellData.from_json(cellsetup.cell_data_path(FRESH, latch).read_text())
     pulse = next(table for table in item.constraints if table.timing_type == "min_pulse_width")
@@ -213,7 +220,7 @@ def test_budget_just_past_its_limit(seconds, verdict):
 
 
 def test_unjudged_confirmation_names_its_constraint():
-    from threshager.celldata import CellData
+    from threshager.characterise.celldata import CellData
     latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
     data = [CellData.from_json(cellsetup.cell_data_path(corner, latch).read_text()) for corner in (FRESH, AGED)]
     hold = next(table for table in data[0].constraints if table.timing_type == "hold_falling")

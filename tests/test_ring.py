@@ -5,7 +5,10 @@ from pathlib import Path
 import pytest
 
 import ringdeck
-from threshager import cellset, dcalc, paths, ring, spice, sta, verilog
+from threshager.formats import verilog
+from threshager.kit import cellset, paths
+from threshager.spice import spice
+from threshager.timing import dcalc, ring, sta
 
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 CLKBUF = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"

@@ -3,7 +3,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from threshager import ring, ringreport
+from threshager.studies import ringreport
+from threshager.timing import ring
 
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 

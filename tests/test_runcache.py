@@ -5,7 +5,8 @@ import threading
 
 import pytest
 
-from threshager import files, interrupt, runcache, spice
+from threshager.kit import files, interrupt
+from threshager.spice import runcache, spice
 
 DECK = """* divider kept between runs
 .include "divider.sp"

@@ -3,8 +3,8 @@ import re
 
 import pytest
 
-from threshager import sdf
-from threshager.sdf import Check, IoPath, SdfError
+from threshager.formats import sdf
+from threshager.formats.sdf import Check, IoPath, SdfError
 
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

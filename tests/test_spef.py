@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from threshager import spef, verilog
-from threshager.spef import SpefError
+from threshager.formats import spef, verilog
+from threshager.formats.spef import SpefError
 
 CASES = Path(__file__).parent / "cases"
 

@@ -1,6 +1,6 @@
 import pytest
 
-from threshager import spice
+from threshager.spice import spice
 
 OUTPUT = """\
 Circuit: * deck

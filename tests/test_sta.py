@@ -2,7 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from threshager import cli, dcalc, dcalcreport, paths, sdf, sta
+from threshager import cli
+from threshager.formats import sdf
+from threshager.kit import paths
+from threshager.studies import dcalcreport
+from threshager.timing import dcalc, sta
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "sta" / "allcells.v"

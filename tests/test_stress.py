@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from threshager import cellset, cornernets, netlist, stress
-from threshager.netlist import Device
+from threshager.kit import cellset, netlist
+from threshager.shifts import cornernets, stress
+from threshager.kit.netlist import Device
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
@@ -119,7 +120,7 @@ def test_bad_input_duties_are_refused(inverter_points, duties):
 
 def test_output_against_its_function(inverter_points):
     cell = netlist.read(cellset.extracted_path(INVERTER), INVERTER)
-    from threshager import cells
+    from threshager.kit import cells
 
     description = cells.describe(cell)
     stress.check_function(inverter_points, description)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from threshager import logic
+from threshager.kit import logic
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

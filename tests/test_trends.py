@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from threshager import bti, cellset, modelcards, paths, trends, trendsreport, variation
+from threshager.kit import cellset, modelcards, paths
+from threshager.shifts import bti, variation
+from threshager.studies import trends, trendsreport
 
 HAND = tomllib.loads((Path(__file__).parent / "cases" / "hand_shifts.toml").read_text())
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from threshager import variation
-from threshager.variation import corner_shift, sample_process
+from threshager.shifts import variation
+from threshager.shifts.variation import corner_shift, sample_process
 
 HAND = tomllib.loads((Path(__file__).parent / "cases" / "bti_hand.toml").read_text())
 SAMPLES = 100_000

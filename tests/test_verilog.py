@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from threshager import verilog
-from threshager.verilog import TIE_HIGH, TIE_LOW, VerilogError
+from threshager.formats import verilog
+from threshager.formats.verilog import TIE_HIGH, TIE_LOW, VerilogError
 
 CASES = Path(__file__).parent / "cases"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"

@@ -6,11 +6,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import (aged, agingmodel, cellset, cellsetup, characterise, cornernets, corners, files, kit as kit_module, lef,
-               modelbuild, playback)
-from .celldata import CellData
-from .paths import project_root
-from .progress import Progress
+from .characterise import cellsetup, characterise
+from .kit import cellset, files, kit as kit_module, lef
+from .model import aged, agingmodel, modelbuild, playback
+from .shifts import cornernets, corners
+from .characterise.celldata import CellData
+from .kit.paths import project_root
+from .spice.progress import Progress
 
 PARTIAL = "partial"
 

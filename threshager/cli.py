@@ -12,10 +12,17 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import (agingmodel, agingreport, bti, build, cellset, cellsetup, constraint, cornernets, corners, dcalc, files,
-               interrupt, kit as kit_module, leftout, liberty, modelbuild, paths, report, runcache, spice)
-from .celldata import CellData
-from .progress import Progress
+from . import build
+from .characterise import cellsetup, constraint
+from .formats import liberty
+from .kit import cellset, files, interrupt, kit as kit_module, paths
+from .model import agingmodel, leftout, modelbuild
+from .shifts import bti, cornernets, corners
+from .spice import runcache, spice
+from .studies import agingreport, report
+from .timing import dcalc
+from .characterise.celldata import CellData
+from .spice.progress import Progress
 
 CORNERS = ["tt_025C_1v80", "tt_025C_1v80_10y_in50_summed", "tt_025C_1v80_10y_in00_summed",
            "tt_025C_1v80_10y_in100_summed", "tt_025C_1v80_10y_in50_stacked"]
@@ -234,7 +241,8 @@ def command_left_out(args: argparse.Namespace) -> int:
 
 
 def command_report(args: argparse.Namespace) -> int:
-    from . import deviceleakage, drift, landing
+    from .shifts import landing
+    from .studies import deviceleakage, drift
 
     fresh = [corner for corner in args.corners if corner == kit_module.FRESH_CORNER]
     aged = [corner for corner in args.corners if corner != kit_module.FRESH_CORNER]
@@ -255,7 +263,7 @@ def command_aging_report(args: argparse.Namespace) -> int:
 
 
 def command_trends(args: argparse.Namespace) -> int:
-    from . import trends, trendsreport
+    from .studies import trends, trendsreport
 
     samples = args.samples or trends.SAMPLES
     if samples < 2:
@@ -290,7 +298,7 @@ def command_spef(args: argparse.Namespace) -> int:
 
 
 def command_dcalc(args: argparse.Namespace) -> int:
-    from . import spef
+    from .formats import spef
 
     design, library = dcalc.read_design(args.design)
     ports = dcalc.read_ports(args.ports, design)
@@ -312,14 +320,15 @@ def command_dcalc(args: argparse.Namespace) -> int:
 
 
 def command_dcalc_report(args: argparse.Namespace) -> int:
-    from . import dcalcreport
+    from .studies import dcalcreport
 
     print(f"wrote {dcalcreport.write(args.command_line, paths.build() / 'dcalc' / 'report')}")
     return 0
 
 
 def command_ring(args: argparse.Namespace) -> int:
-    from . import ring, ringreport
+    from .studies import ringreport
+    from .timing import ring
 
     item = ring.make(args.cell, args.stages, args.wire)
     args.times = list(dict.fromkeys(args.times or ring.STRESS_TIMES))
@@ -341,7 +350,7 @@ def command_ring(args: argparse.Namespace) -> int:
 
 
 def command_ring_report(args: argparse.Namespace) -> int:
-    from . import ringreport
+    from .studies import ringreport
 
     out = args.out or paths.project_root() / "reports"
     study = ringreport.run(args.command_line, args.cells, args.jobs)

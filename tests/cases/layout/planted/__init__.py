@@ -1,0 +1,1 @@
+"""A package planted for tests/test_layout.py: two modules in a circle and one that imports a later stage."""

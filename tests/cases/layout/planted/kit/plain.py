@@ -1,0 +1,3 @@
+"""A first-stage module that imports only its own stage."""
+
+from .beta import VALUE

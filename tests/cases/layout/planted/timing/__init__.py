@@ -1,0 +1,1 @@
+"""A later stage of the planted package."""

@@ -1,0 +1,1 @@
+"""NLDM tables, constraints, power, leakage, pin capacitance, max_capacitance and grid refinement."""

@@ -1,0 +1,1 @@
+"""Liberty, SDF, SPEF and Verilog readers and writers."""

@@ -1,0 +1,1 @@
+"""What is read from the kit and the specification: file locations, the model header, extracted netlists, cell functions."""

@@ -1,0 +1,1 @@
+"""The aging model, its build, its playback against direct runs and the aged corners written from it."""

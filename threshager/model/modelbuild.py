@@ -1,0 +1,227 @@
+"""The aging model of a cell from ngspice runs with one group, or one contending pair, shifted at a time."""
+
+from __future__ import annotations
+
+import time
+from collections.abc import Callable
+from concurrent.futures import Executor, ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..kit import cells, files, kit as kit_module, modelheader, netlist, paths
+from ..shifts import cornernets, landing
+from .agingmodel import (ArcModel, DROP_LEVELS_MV, Dropped, EDGES, Group, LEVELS_MV, Model, ModelError, Term,
+                         negligible, subgrid)
+from ..characterise.celldata import CellData
+from ..characterise.power import operating_points
+from ..spice.progress import Progress
+from ..spice.transient import Setup, arc_cases, case_stimulus, edge_delay, simulate, transition, window_for
+
+# an aged edge is slower than the fresh one its window is sized from
+AGING_MARGIN = 1.3
+DROP_INDICES = [LEVELS_MV.index(level) for level in DROP_LEVELS_MV]
+
+
+def level_tag(level: float) -> str:
+    return f"{'m' if level < 0 else 'p'}{abs(level):g}"
+
+
+@dataclass(frozen=True)
+class EdgeCase:
+    """The one side state in which an arc moves its output one way, and the input edge that does it."""
+
+    arc: object
+    side: tuple
+    rises: bool
+    edge: int
+
+
+def edge_cases(setup: Setup) -> dict[tuple[str, str, str], EdgeCase]:
+    found: dict[tuple[str, str, str], EdgeCase] = {}
+    for arc, side, rises in arc_cases(setup):
+        for edge, output_rises in case_stimulus(arc, side, rises, 1.0, 1.0, 1.0).output_edges():
+            key = (arc.pin, arc.output, "rise" if output_rises else "fall")
+            if key in found:
+                raise ModelError(f"{setup.netlist.cell}: {arc.pin} to {arc.output} {key[2]} has more than one side "
+                                 "state, and the model holds the change of one")
+            found[key] = EdgeCase(arc, side, rises, edge)
+    for arc in setup.cell.arcs():
+        for edge in EDGES:
+            if (arc.pin, arc.output, edge) not in found:
+                raise ModelError(f"{setup.netlist.cell}: {arc.pin} to {arc.output} never has an output {edge}")
+    return found
+
+
+@dataclass(frozen=True)
+class Shifted:
+    """A term of the model: one group, or a PMOS and an NMOS group of one stage."""
+
+    groups: tuple[netlist.DeviceGroup, ...]
+
+    @property
+    def names(self) -> list[str]:
+        return [group.name for group in self.groups]
+
+    def devices(self) -> list[str]:
+        return [device for group in self.groups for device in group.devices]
+
+
+def terms(body: netlist.Netlist) -> tuple[list[netlist.DeviceGroup], list[Shifted]]:
+    groups = netlist.device_groups(body)
+    pairs = netlist.stage_pairs(body, groups, set(cells.PG_TYPES))
+    return groups, [Shifted((group,)) for group in groups] + [Shifted(pair) for pair in pairs]
+
+
+def netlist_setup(path: Path, cell: str, label: str, folder: Path, executor: Executor, progress: Progress | None,
+                  nodesets: dict) -> Setup:
+    """Transients of a netlist at a shift of its own, holding a latch's levels as the fresh netlist does."""
+    kit = kit_module.find()
+    body = netlist.read(path, cell)
+    return Setup(kit, kit_module.read_header(kit.liberty()), body, path, cells.describe(body), label, folder,
+                 executor, modelheader.header(kit), progress, nodesets=nodesets)
+
+
+def fresh_setup(cell: str, label: str, folder: Path, executor: Executor, progress: Progress | None) -> Setup:
+    """The fresh corner's netlist, with a latch's stored levels from its operating points."""
+    setup = netlist_setup(cornernets.corner_netlist_path(kit_module.FRESH_CORNER, cell), cell, label, folder, executor,
+                          progress, {})
+    if setup.cell.latch is not None:
+        setup.nodesets = operating_points(setup).nodesets
+    return setup
+
+
+def _fresh_arc(fresh: CellData, pin: str, output: str):
+    for arc in fresh.arcs:
+        if (arc.pin, arc.output) == (pin, output):
+            return arc
+    raise ModelError(f"the fresh data of {fresh.cell} has no arc {pin} to {output}")
+
+
+def measure(every: dict[str, Setup], cases: dict[tuple, EdgeCase], points: list[tuple[float, float]],
+            slowest: Callable[[tuple, float, float], float]) -> dict[str, dict[tuple, tuple[float, float]]]:
+    """Delay and transition in library units of every setup, by (arc edge, slew, load).
+
+    slowest(arc edge, slew, load) is the fresh transition a window is sized from. A transient that serves
+    both edges of an arc runs once.
+    """
+    reference = next(iter(every.values()))
+    stimuli = {(key, slew, load): case_stimulus(case.arc, case.side, case.rises, slew, load,
+                                                window_for(reference, slew, AGING_MARGIN * slowest(key, slew, load)))
+               for key, case in cases.items() for slew, load in points}
+    unique = list({stimulus.tag(): stimulus for stimulus in stimuli.values()}.values())
+    with ThreadPoolExecutor(max_workers=len(every)) as drivers:
+        futures = {name: drivers.submit(simulate, setup, unique, name) for name, setup in every.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    return {name: {point: (edge_delay(every[name], results[name][stimulus.tag()], cases[point[0]].edge),
+                           transition(every[name], results[name][stimulus.tag()], cases[point[0]].edge))
+                   for point, stimulus in stimuli.items()}
+            for name in every}
+
+
+def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
+                 progress: Progress | None = None) -> Model:
+    """Every term at every level on the 4 by 4 sub-grid of the fresh axes, and the model they make."""
+    started = time.monotonic()
+    header = kit_module.read_header(kit_module.find().liberty())
+    fresh_path = cornernets.corner_netlist_path(kit_module.FRESH_CORNER, cell)
+    body = netlist.read(fresh_path, cell)
+    groups, shifted = terms(body)
+    sub_slews, sub_loads = subgrid(fresh.slews), subgrid(fresh.loads)
+    folder = paths.build() / "aging" / "netlists" / cell
+
+    # netlists, each term at each level, and their landing test
+    term_paths: dict[tuple[int, float], Path] = {}
+    expected: dict[tuple[int, float], dict[str, float]] = {}
+    for index, term in enumerate(shifted):
+        moved = set(term.devices())
+        for level in LEVELS_MV:
+            shifts = {device.name: level for device in body.devices if device.name in moved}
+            path = folder / f"term{index:02d}_{level_tag(level)}.sp"
+            files.write_text(path, netlist.write(body, shifts, f"{cell} with {' and '.join(term.names)} shifted by "
+                                                        f"{level:g} mV, written by thresh-ager for its aging model"))
+            term_paths[(index, level)] = path
+            expected[(index, level)] = {device.name: shifts.get(device.name, 0.0) for device in body.devices}
+    landings = [executor.submit(landing.landing_many, fresh_path,
+                                {level_tag(level): (term_paths[(index, level)], expected[(index, level)])
+                                 for level in LEVELS_MV},
+                                cell, paths.runs_folder("landing", "model", cell, f"term{index:02d}"))
+                for index in range(len(shifted))]
+    runs = 0
+    for future in landings:
+        for rows in future.result().values():
+            landing.check(rows)
+        runs += 1
+
+    # transients: the fresh netlist once, then every term and level
+    reference = fresh_setup(cell, "model", paths.runs_folder("model", cell, "fresh"), executor, progress)
+    cases = edge_cases(reference)
+    every = {"fresh": reference}
+    for (index, level), path in term_paths.items():
+        every[path.stem] = netlist_setup(path, cell, "model", paths.runs_folder("model", cell, path.stem), executor,
+                                         progress, reference.nodesets)
+
+    def slowest(key: tuple, slew: float, load: float) -> float:
+        tables = _fresh_arc(fresh, key[0], key[1]).tables
+        i, j = fresh.slews.index(slew), fresh.loads.index(load)
+        return max(tables["rise_transition"][i][j], tables["fall_transition"][i][j])
+
+    measured = measure(every, cases, [(slew, load) for slew in sub_slews for load in sub_loads], slowest)
+    runs += sum(setup.runs for setup in every.values())
+    transients = sum(setup.transients for setup in every.values())
+
+    # changes from the fresh netlist, pairs less what their groups give alone
+    base = measured["fresh"]
+    unit_ps = header.time_unit_s / 1e-12
+
+    def change(term: tuple[int, float], point) -> tuple[float, float]:
+        (delay_value, slew), (fresh_delay, fresh_slew) = measured[term_paths[term].stem][point], base[point]
+        return (delay_value - fresh_delay) * unit_ps, slew / fresh_slew - 1.0
+
+    single = {group.name: index for index, term in enumerate(shifted) if len(term.groups) == 1
+              for group in term.groups}
+
+    def term_change(index: int, level: float, point) -> tuple[float, float]:
+        delay_ps, share = change((index, level), point)
+        if len(shifted[index].groups) == 2:
+            for name in shifted[index].names:
+                alone = change((single[name], level), point)
+                delay_ps -= alone[0]
+                share -= alone[1]
+        return delay_ps, share
+
+    arcs = []
+    for arc in reference.cell.arcs():
+        fresh_arc = _fresh_arc(fresh, arc.pin, arc.output)
+        if fresh_arc.slews != fresh.slews or fresh_arc.loads != fresh.loads:
+            raise ModelError(f"{cell}: {arc.pin} to {arc.output} has axes of its own")
+        kept: dict[str, list[Term]] = {edge: [] for edge in EDGES}
+        dropped = []
+        for index, term in enumerate(shifted):
+            for edge in EDGES:
+                key = (arc.pin, arc.output, edge)
+                grid = [[[term_change(index, level, (key, slew, load)) for load in sub_loads] for slew in sub_slews]
+                        for level in LEVELS_MV]
+                delays = [[[point[0] for point in row] for row in level] for level in grid]
+                shares = [[[100.0 * point[1] for point in row] for row in level] for level in grid]
+                delay_values = [value for k in DROP_INDICES for row in delays[k] for value in row]
+                share_values = [value for k in DROP_INDICES for row in shares[k] for value in row]
+                if negligible(delay_values, share_values):
+                    dropped.append(Dropped(edge, term.names, max(abs(value) for value in delay_values),
+                                           max(abs(value) for value in share_values)))
+                else:
+                    kept[edge].append(Term(term.names, delays, shares))
+        arcs.append(ArcModel(arc.pin, arc.output, fresh_arc.sense, fresh_arc.timing_type, list(fresh.slews),
+                             list(fresh.loads), {name: fresh_arc.tables[name] for name in fresh_arc.tables},
+                             sub_slews, sub_loads, kept, dropped))
+    return Model(
+        generated=f"Generated by `{command}` from thresh-ager's own ngspice runs; do not edit.",
+        cell=cell,
+        corner=fresh.corner,
+        time_unit_ps=unit_ps,
+        levels_mv=list(LEVELS_MV),
+        groups=[Group(group.name, group.kind, list(group.devices)) for group in groups],
+        arcs=arcs,
+        runs=runs,
+        transients=transients,
+        seconds=round(time.monotonic() - started, 1),
+    )

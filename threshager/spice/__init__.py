@@ -1,0 +1,1 @@
+"""ngspice runs: decks from templates, the run cache, transients and their measures."""

@@ -1,0 +1,239 @@
+"""reports/aging_model.md: the model's terms and size, its playback, a scan across its tables and its cost."""
+
+from __future__ import annotations
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..characterise import cellsetup
+from ..kit import files, paths
+from ..model import agingmodel, playback
+from ..characterise.celldata import CellData
+from ..kit.paths import project_root
+
+SCAN_CORNER = "tt_025C_1v80_10y_in50_summed"
+TIMING = "reports/aging/model_against_direct.json"
+CI_BUILD = "reports/aging/build_2_workers.json"
+# the architecture's budgets for the CI sample's characterisation and for .ci/run whole, both on 2 cores
+CI_SAMPLE_BUDGET_S = 12 * 60
+CI_BUDGET_S = 45 * 60
+
+
+class AgingReportError(RuntimeError):
+    pass
+
+
+def _short(cell: str) -> str:
+    return cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def _read(path: Path) -> dict:
+    if not path.is_file():
+        raise AgingReportError(f"{path} not found; run thresh-ager build first")
+    return json.loads(path.read_text())
+
+
+def model_of(cell: str, corner: str) -> tuple[str, agingmodel.Model]:
+    """The model file that the aged corner of a cell was written from, and the model."""
+    path = cellsetup.cell_data_path(corner, cell)
+    if not path.is_file():
+        raise AgingReportError(f"{path} not found; run thresh-ager build first")
+    name = CellData.from_json(path.read_text()).model
+    if not name:
+        raise AgingReportError(f"{path} was characterised directly, not written from a model")
+    return name, agingmodel.read(project_root() / name, cell)
+
+
+def term_lines(models: dict[str, tuple[str, agingmodel.Model]]) -> list[str]:
+    lines = ["| cell | groups | pairs | arc | terms kept (rise / fall) | dropped pairs | dropped groups | file | size | "
+             "transients | fresh corner's transients times four |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell, (name, model) in models.items():
+        size = (project_root() / name).stat().st_size
+        fresh = CellData.from_json(cellsetup.cell_data_path(model.corner, cell).read_text())
+        pairs = {tuple(item.groups) for arc in model.arcs for edge in agingmodel.EDGES
+                 for item in arc.terms[edge] + [drop for drop in arc.dropped if drop.edge == edge]
+                 if len(item.groups) == 2}
+        for index, arc in enumerate(model.arcs):
+            groups = ", ".join(f"{drop.groups[0]} ({drop.edge})" for drop in arc.dropped if len(drop.groups) == 1)
+            dropped_pairs = sum(1 for drop in arc.dropped if len(drop.groups) == 2)
+            cells = [_short(cell), str(len(model.groups)), str(len(pairs))] if index == 0 else ["", "", ""]
+            tail = ([name, f"{size / 1000:.1f} kB", str(model.transients), str(4 * fresh.transients)] if index == 0
+                    else ["", "", "", ""])
+            lines.append("| " + " | ".join([*cells, arc.name, f"{len(arc.terms['rise'])} / {len(arc.terms['fall'])}",
+                                           str(dropped_pairs), groups or "none", *tail]) + " |")
+    return lines
+
+
+def playback_lines(results: dict[str, dict]) -> list[str]:
+    lines = ["| cell | rows | worst error, delay | worst error, transition | worst change, delay | "
+             "worst change, transition (not gated) | arcs that miss |",
+             "|---|---|---|---|---|---|---|"]
+    for cell, data in results.items():
+        rows = data["rows"]
+
+        def worst(quantity: str, share: str) -> str:
+            found = playback.worst([row for row in rows if row.quantity == quantity], share)
+            return f"{getattr(found, share):.2f} ({found.arc} {found.edge}, {found.draw})"
+
+        missed = ", ".join(data["missed"]) or "none"
+        lines.append(f"| {_short(cell)} | {len(rows)} | {worst('delay', 'error_share')} | "
+                     f"{worst('transition', 'error_share')} | {worst('delay', 'change_share')} | "
+                     f"{worst('transition', 'change_share')} | {missed} |")
+    return lines
+
+
+def least_delay_lines(results: dict[str, dict]) -> list[str]:
+    lines = ["| cell | point | slew (ns) | load (pF) | draw | model change (ps) | direct change (ps) | share |",
+             "|---|---|---|---|---|---|---|---|"]
+    for cell, data in results.items():
+        rows = [row for row in data["rows"] if row.where.startswith("next to the least fresh delay")
+                and row.quantity == "delay"]
+        if not rows:
+            raise AgingReportError(f"the playback of {cell} has no point next to the least fresh delay")
+        row = max(rows, key=lambda item: abs(item.direct_change_ps))
+        lines.append(f"| {_short(cell)} | {row.where.removeprefix('next to the least fresh delay, ')} | "
+                     f"{row.slew:g} | {row.load:g} | {row.draw} | {row.model_change_ps:.2f} | "
+                     f"{row.direct_change_ps:.2f} | {row.change_share:.2f} |")
+    return lines
+
+
+def scan_lines(scans: list[dict]) -> list[str]:
+    lines = ["| cell | change | worst share of the bound | edges and points over it |", "|---|---|---|---|"]
+    names = {"delay": "delay, as the model takes it", "delay_bilinear": "delay, bilinear on the sub-grid alone",
+             "transition": "transition"}
+    for item in scans:
+        for index, (quantity, name) in enumerate(names.items()):
+            found = item[quantity]
+            lines.append(f"| {_short(item['cell']) if index == 0 else ''} | {name} | {found['worst']:.2f} | "
+                         f"{found['over']} of {found['of']} |")
+    return lines
+
+
+def timing_lines(record: dict) -> list[str]:
+    missing = {"model", "direct", "pairs", "cores", "wall_ratio_median", "cpu_ratio_median", "run"} - set(record)
+    if missing:
+        raise AgingReportError(f"{TIMING} lacks {sorted(missing)}")
+    model, direct = record["model"], record["direct"]
+    return [
+        f"{record['run']}",
+        "",
+        "| command | ngspice runs | transients | wall time, median | processor time, median |",
+        "|---|---|---|---|---|",
+        f"| `{model['command']}` | {model['runs']} | {model['transients']} | {model['wall_s']:.1f} s | "
+        f"{model['cpu_s']:.1f} s |",
+        f"| `{direct['command']}` | {direct['runs']} | {direct['transients']} | {direct['wall_s']:.1f} s | "
+        f"{direct['cpu_s']:.1f} s |",
+        "",
+        f"Taken pair by pair over {record['pairs']} pairs on {record['cores']} cores, the model took "
+        f"{record['wall_ratio_median']:.2f} times the wall time and {record['cpu_ratio_median']:.2f} times the "
+        "processor time of the direct characterisation of the four aged corners.",
+    ]
+
+
+def build_lines(record: dict) -> list[str]:
+    missing = {"command", "stages", "runs", "transients", "seconds", "workers", "cores"} - set(record)
+    if missing:
+        raise AgingReportError(f"{CI_BUILD} lacks {sorted(missing)}")
+    lines = [f"The build that `make build` runs in CI, `{record['command']}`, on {record['workers']} workers and "
+             f"{record['cores']} cores (copied from build/cells/summary.json of that build):", "",
+             "| stage | ngspice runs | transients |", "|---|---|---|"]
+    lines += [f"| {name} | {stage['runs']} | {stage['transients']} |" for name, stage in record["stages"].items()]
+    verdict = "within" if record["seconds"] <= CI_SAMPLE_BUDGET_S else "over"
+    lines += [f"| all | {record['runs']} | {record['transients']} |", "",
+              f"It took {record['seconds'] / 60:.1f} min, {verdict} the {CI_SAMPLE_BUDGET_S // 60} min that the "
+              "architecture sets for the characterisation runs of its two-cell CI sample (about 3,300 transients). "
+              "The build characterises the other four cells at the fresh corner as well, reads their models, and "
+              "bisects the latch's constraints at all five corners. The aged stage counts the operating points and "
+              f"constraint probes of the aged corners. The {CI_BUDGET_S // 60} min of `.ci/run` whole are not "
+              "judged here, since this report does not time CI."]
+    return lines
+
+
+def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: str) -> str:
+    corner = SCAN_CORNER
+    models = {cell: model_of(cell, corner) for cell in cells}
+    results = {cell: playback.read(cell) for cell in cells}
+    summary = _read(paths.build() / "cells" / "summary.json")
+    record = _read(project_root() / TIMING)
+    ci_build = _read(project_root() / CI_BUILD)
+    draws = "\n".join(f"| {draw.name} | {draw.stress_time} | {draw.input_duty:g} | {draw.seed} |"
+                      for draw in playback.DRAWS)
+    return "\n".join([
+        "# Aging model",
+        "",
+        f"Generated by `{command}` from the files named below; do not edit.",
+        "",
+        "Each cell's aging model holds its fresh delay and slew tables and, for every device group and every "
+        "contending PMOS and NMOS pair of one stage, the change it adds at -80, -40, +40, +80 and +120 mV on a "
+        "4 by 4 sub-grid of the fresh axes. An aged table is the fresh table plus the sum of those changes at "
+        "each group's mean shift. The models and aged corners below come from "
+        f"`{summary['command']}` (build/cells/summary.json), with the models of "
+        f"{', '.join(_short(cell) for cell in summary.get('model_cells', [])) or 'no cell'} built from ngspice "
+        "in that run and the others read from models/.",
+        "",
+        "## Terms and size",
+        "",
+        "A term is dropped from an arc's edge when its delay change stays below 0.05 ps and its slew change "
+        "below 0.1% at -80 and +80 mV on every sub-grid point. The dropped pairs are counted per arc, edges "
+        "together, and the dropped groups named with their edge. The size is that of the file, against a limit of "
+        "100 kB. The transients are those that built the model, with four times the fresh corner's transients "
+        "beside them, near what direct characterisation of the four aged corners takes (for the two cells timed "
+        "below it took 2692 against 2756).",
+        "",
+        *term_lines(models),
+        "",
+        "## Playback at unseen points",
+        "",
+        "Each model is played back against direct ngspice runs of netlists that carry every device's own shift, "
+        "at four points off the sub-grid (in its first slew and middle load interval, its middle slew and first "
+        "load interval, its last interval of both axes, and next to the least fresh delay) under four draws of BTI "
+        "and process shifts at stresses no corner uses. "
+        "The bounds are 5% or 2 ps on the value and 10% plus 0.2 ps on the change from fresh. A share of 1.00 "
+        "is at the bound. The change bound holds on delays, the figure it was set for, and the transition's "
+        f"change is given for reference. Results from build/playback, written by `{summary['command']}`.",
+        "",
+        "| draw | stress time | input duty | seed |",
+        "|---|---|---|---|",
+        draws,
+        "",
+        *playback_lines(results),
+        "",
+        "### Next to the least fresh delay",
+        "",
+        "A delay change kept as a share of a fresh delay near zero would vanish there. The model adds changes "
+        "in ps, and at the point next to each cell's least fresh delay the draw with the largest direct change "
+        "gives these figures.",
+        "",
+        *least_delay_lines(results),
+        "",
+        "## Scan across the tables",
+        "",
+        f"A score and not a gate. At {corner}, a shift vector that neither the fits nor the playback draws use, "
+        f"the model's change is compared with direct runs at every grid point and interval midpoint off the "
+        f"sub-grid of {', '.join(_short(cell) for cell in scan_cells)}, by `{command}`. The delay change is "
+        "bilinear on the sub-grid plus the bend of the fresh transition between sub-grid points, scaled by the "
+        "change over the fresh transition. That form was chosen on such scans of these two cells at this "
+        "corner and at playback draw d2, so the figures show how far it holds and are no independent test.",
+        "",
+        *scan_lines(scans),
+        "",
+        "## Cost against direct characterisation",
+        "",
+        *timing_lines(record),
+        "",
+        "## The CI build",
+        "",
+        *build_lines(ci_build),
+        "",
+    ])
+
+
+def write(cells: list[str], scan_cells: list[str], workers: int, command: str) -> Path:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        scans = [playback.scan(cell, model_of(cell, SCAN_CORNER)[1], SCAN_CORNER, pool) for cell in scan_cells]
+    path = project_root() / "reports" / "aging_model.md"
+    files.write_text(path, report(cells, scan_cells, scans, command))
+    return path
+

@@ -1,0 +1,698 @@
+"""Stage and path delays of a gate-level design, fresh or aged at a stress.
+
+The lookup is OpenSTA's for lumped loads: NLDM tables bilinear in input slew and load and linear beyond
+the last index, each fanout pin's rise or fall capacitance by the edge, wire capacitance from SPEF, and
+slews carried from stage to stage. An aged table is the fresh characterisation plus the aging model's
+change at each grid point, which is what an aged Liberty holds, so the calculator and OpenSTA read the
+same numbers. Duties follow from the ports' duties through the cell functions, with inputs independent.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..characterise import cellsetup, interpolate
+from ..formats import sdf, spef, verilog
+from ..kit import cells as cells_module, cellset, files, kit as kit_module, logic, netlist as netlist_module, paths
+from ..model import aged, agingmodel, leftout
+from ..shifts import bti, cornernets, corners, stress as stress_map, variation
+from ..characterise.celldata import ArcTables, CellData
+from ..formats.verilog import Design, TIE_HIGH, TIE_LOW
+
+EDGES = ("rise", "fall")
+STATISTICS = variation.STATISTICS
+TIES = {TIE_LOW: 0.0, TIE_HIGH: 1.0}
+
+
+class DcalcError(ValueError):
+    pass
+
+
+# the stress
+
+@dataclass(frozen=True)
+class Stress:
+    """A stress time as given, a statistic, and either the ports' duties carried through the design or one
+    duty on every cell input, as a Liberty corner is written."""
+
+    time: str = ""
+    statistic: str = "fresh"
+    uniform_duty: float | None = None
+
+    def __post_init__(self) -> None:
+        if self.statistic not in STATISTICS:
+            raise DcalcError(f"unknown statistic {self.statistic!r} (known: {', '.join(STATISTICS)})")
+        if (self.statistic == "fresh") != (self.time == ""):
+            raise DcalcError(f"statistic {self.statistic} with stress time {self.time!r}: a stress needs both, "
+                             "fresh neither")
+        if self.time:
+            try:
+                bti.parse_stress_time(self.time)
+            except ValueError as error:
+                raise DcalcError(str(error)) from error
+        if self.uniform_duty is not None and not 0.0 <= self.uniform_duty <= 1.0:
+            raise DcalcError(f"input duty {self.uniform_duty} lies outside 0 to 1")
+
+    @property
+    def aged(self) -> bool:
+        return self.statistic != "fresh"
+
+    @property
+    def seconds(self) -> float:
+        return bti.parse_stress_time(self.time) if self.time else 0.0
+
+    @property
+    def label(self) -> str:
+        if not self.aged:
+            return "fresh"
+        if self.uniform_duty is None:
+            return f"{self.time}_{self.statistic}"
+        return f"{self.time}_in{round(self.uniform_duty * 100):02d}_{self.statistic}"
+
+
+def corner_stress(corner_name: str) -> Stress:
+    """The uniform stress a Liberty corner was written at."""
+    corner = corners.parse(corner_name)
+    if not corner.aged:
+        return Stress()
+    return Stress(corner.stress_time, corner.statistic, corner.input_duty)
+
+
+# ports and wires
+
+@dataclass
+class Ports:
+    """Input slews and duties, output loads and wires; a slew or load is one value for both edges, or
+    a dict of one value for each edge (a ring's loop slews and the load of its first stage)."""
+
+    slews: dict[str, float | dict[str, float]]
+    duties: dict[str, float]
+    loads: dict[str, float | dict[str, float]]
+    wires: dict[str, float] = field(default_factory=dict)
+
+
+def by_edge(value: float | dict[str, float], edge: str, what: str, allow_zero: bool = True) -> float:
+    """A port's value for one edge, from one value for both or a dict of exactly rise and fall."""
+    if isinstance(value, dict):
+        if set(value) != set(EDGES):
+            raise DcalcError(f"{what} gives edges {sorted(value)}, not exactly rise and fall")
+        value = value[edge]
+    return _positive(value, f"{what} ({edge})", allow_zero=allow_zero)
+
+
+def _positive(value, what: str, allow_zero: bool = False) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value < 0 or (value == 0 and not allow_zero):
+        raise DcalcError(f"{what} is {value!r}, not a {'non-negative' if allow_zero else 'positive'} number")
+    return float(value)
+
+
+def read_ports(path: Path, design: Design) -> Ports:
+    """Input slews (ns) and duties, output loads (pF) and wire capacitance (pF) of a design, from TOML."""
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DcalcError(f"{path}: {error}") from error
+    unknown = set(data) - {"ports", "wires"}
+    if unknown:
+        raise DcalcError(f"{path}: unknown tables {sorted(unknown)}; expected [ports.NAME] and [wires]")
+    ports = data.get("ports", {})
+    named = set(design.inputs) | set(design.outputs)
+    if set(ports) != named:
+        raise DcalcError(f"{path}: ports {sorted(set(ports) - named)} are not the design's, "
+                         f"{sorted(named - set(ports))} are missing")
+    slews, duties, loads = {}, {}, {}
+    for port, entry in ports.items():
+        wanted = {"slew", "duty"} if port in design.inputs else {"load"}
+        if set(entry) != wanted:
+            raise DcalcError(f"{path}: port {port} has {sorted(entry)}, an "
+                             f"{'input' if port in design.inputs else 'output'} needs exactly {sorted(wanted)}")
+        if port in design.inputs:
+            slews[port] = _positive(entry["slew"], f"{path}: slew of {port}")
+            duty = _positive(entry["duty"], f"{path}: duty of {port}", allow_zero=True)
+            if duty > 1.0:
+                raise DcalcError(f"{path}: duty of {port} is {duty}, above 1")
+            duties[port] = duty
+        else:
+            loads[port] = _positive(entry["load"], f"{path}: load of {port}", allow_zero=True)
+    wires = {net: _positive(value, f"{path}: wire {net}", allow_zero=True) for net, value in data.get("wires", {}).items()}
+    unknown_nets = set(wires) - set(design.nets)
+    if unknown_nets:
+        raise DcalcError(f"{path}: wires {sorted(unknown_nets)} are not nets of {design.name}")
+    return Ports(slews, duties, loads, wires)
+
+
+# the cells
+
+@dataclass
+class CellTiming:
+    """What the calculator knows of one cell: fresh tables, aging model, netlist and stress map."""
+
+    name: str
+    fresh: CellData
+    model: agingmodel.Model
+    netlist: netlist_module.Netlist
+    cell: cells_module.Cell
+    left_out: set[str]
+    _points: object = None
+
+    @property
+    def directions(self) -> dict[str, str]:
+        return {**{pin: "input" for pin in self.cell.inputs}, **{pin: "output" for pin in self.cell.outputs}}
+
+    def capacitance(self, pin: str, edge: str) -> float:
+        for data in self.fresh.inputs:
+            if data.pin == pin:
+                return data.rise_capacitance if edge == "rise" else data.fall_capacitance
+        raise DcalcError(f"{self.name} has no input pin {pin}")
+
+    def points(self):
+        if self._points is None:
+            self._points = cornernets.operating_points(self.name)
+        return self._points
+
+
+def model_path(cell: str) -> Path:
+    """The model the last build wrote the aged corners from: built for its model cells, else committed."""
+    summary = cellsetup.cell_data_path(kit_module.FRESH_CORNER, cell).parents[1] / "summary.json"
+    try:
+        model_cells = json.loads(summary.read_text())["model_cells"]
+    except (OSError, ValueError, KeyError) as error:
+        raise DcalcError(f"{summary} names no model cells ({error}); run make build first") from error
+    return agingmodel.built_model_path(cell) if cell in model_cells else agingmodel.committed_model_path(cell)
+
+
+def load_cell(cell: str) -> CellTiming:
+    known = cellset.library_cells()
+    if cell not in known:
+        raise DcalcError(f"unknown cell {cell}; the library's cells are {', '.join(sorted(known))}")
+    path = cellsetup.cell_data_path(kit_module.FRESH_CORNER, cell)
+    if not path.is_file():
+        raise DcalcError(f"no fresh characterisation of {cell} at {path}; run make build first")
+    fresh = CellData.from_json(path.read_text())
+    location = model_path(cell)
+    model = agingmodel.read(location, cell)
+    agingmodel.check_fresh(model, fresh, str(location))
+    body = netlist_module.read(cellset.extracted_path(cell), cell)
+    items = [item for item in leftout.read() if item.get("cell") == cell]
+    if any(item.get("corner") != leftout.EVERY_AGED_CORNER for item in items):
+        raise DcalcError(f"{cell} is left out of every library ({leftout.path()})")
+    left_out = {item["arc"] for item in items}
+    return CellTiming(cell, fresh, model, body, cells_module.describe(body), left_out)
+
+
+def load_library(design: Design) -> dict[str, CellTiming]:
+    return {name: load_cell(name) for name in sorted({instance.cell for instance in design.instances})}
+
+
+def directions(library: dict[str, CellTiming]) -> dict[str, dict[str, str]]:
+    return {name: timing.directions for name, timing in library.items()}
+
+
+def read_design(path: Path) -> tuple[Design, dict[str, CellTiming]]:
+    """A design and its cells, each cell in the library and each pin known."""
+    design = verilog.read(path)
+    library = load_library(design)
+    found = directions(library)
+    verilog.check_cells(design, {name: set(pins) for name, pins in found.items()}, found)
+    return design, library
+
+
+# duties and shifts
+
+def topological(design: Design, library: dict[str, CellTiming]) -> list:
+    """Instances in an order where every input net is driven before it is read; a loop is refused."""
+    driver = {}
+    for instance in design.instances:
+        for pin, net in instance.pins.items():
+            if library[instance.cell].directions[pin] == "output":
+                driver[net] = instance.name
+    order, state = [], {}
+    by_name = {instance.name: instance for instance in design.instances}
+
+    def visit(name: str, trail: list[str]) -> None:
+        if state.get(name) == "done":
+            return
+        if state.get(name) == "open":
+            loop = trail[trail.index(name):] + [name]
+            raise DcalcError(f"{design.name}: combinational loop through {' -> '.join(loop)}; "
+                             "the calculator times loop-free designs, rings as open chains")
+        state[name] = "open"
+        instance = by_name[name]
+        for pin, net in instance.pins.items():
+            if library[instance.cell].directions[pin] == "input" and net in driver:
+                visit(driver[net], trail + [name])
+        state[name] = "done"
+        order.append(instance)
+
+    for instance in design.instances:
+        visit(instance.name, [])
+    return order
+
+
+def output_duty(timing: CellTiming, output: str, duties: dict[str, float]) -> float:
+    """Share of time an output is high, for independent inputs of the given duties."""
+    latch = timing.cell.latch
+    if latch is not None and output == latch.output:
+        return sum(stress_map.state_probability(latch, state, duties)
+                   for state in timing.cell.states() if state[output])
+    function = timing.cell.functions[output]
+    return sum(stress_map.vector_probability(vector, duties)
+               for vector in logic.vectors(list(timing.cell.inputs)) if function(vector))
+
+
+def net_duties(design: Design, library: dict[str, CellTiming], port_duties: dict[str, float]) -> dict[str, float]:
+    duties = {**TIES, **port_duties}
+    for instance in topological(design, library):
+        timing = library[instance.cell]
+        inputs = {pin: duties[net] for pin, net in instance.pins.items() if timing.directions[pin] == "input"}
+        for pin, net in instance.pins.items():
+            if timing.directions[pin] == "output":
+                duties[net] = output_duty(timing, pin, inputs)
+    return duties
+
+
+def instance_shifts(design: Design, library: dict[str, CellTiming], stress: Stress,
+                    duties: dict[str, float]) -> dict[str, dict[str, float]]:
+    """Threshold shift in mV of every device of every instance."""
+    shifts = {}
+    # instances of one cell at the same input duties get the same shifts
+    found: dict[tuple, dict[str, float]] = {}
+    for instance in design.instances:
+        timing = library[instance.cell]
+        if not stress.aged:
+            shifts[instance.name] = {device.name: 0.0 for device in timing.netlist.devices}
+            continue
+        if stress.uniform_duty is not None:
+            inputs = {pin: stress.uniform_duty for pin in timing.cell.inputs}
+        else:
+            inputs = {pin: duties[net] for pin, net in instance.pins.items() if timing.directions[pin] == "input"}
+        key = (timing.name, tuple(sorted(inputs.items())))
+        if key not in found:
+            stress_duties = stress_map.device_duties(timing.netlist, timing.points(), inputs, timing.cell)
+            found[key] = {item.device: item.shift_mv for item in corners.shifts_at(
+                timing.netlist, stress_duties, stress.seconds, stress.statistic)}
+        shifts[instance.name] = dict(found[key])
+    return shifts
+
+
+# table lookup
+
+def arc_edges(arc: ArcTables, in_edge: str) -> list[str]:
+    """Output edges an input edge causes through an arc."""
+    if arc.timing_type == "rising_edge":
+        return list(EDGES) if in_edge == "rise" else []
+    if arc.timing_type == "falling_edge":
+        return list(EDGES) if in_edge == "fall" else []
+    if arc.sense == "positive_unate":
+        return [in_edge]
+    if arc.sense == "negative_unate":
+        return ["fall" if in_edge == "rise" else "rise"]
+    return list(EDGES)
+
+
+class ArcLookup:
+    """An arc's delay and transition tables at one instance's shifts, aged points computed as needed."""
+
+    def __init__(self, timing: CellTiming, arc: ArcTables, group_shifts: dict[str, float] | None):
+        self.timing = timing
+        self.arc = arc
+        self.group_shifts = group_shifts
+        self.modelled = timing.model.arc(arc.pin, arc.output) if group_shifts is not None else None
+        self.cache: dict[tuple[str, int, int], tuple[float, float]] = {}
+
+    def point(self, edge: str, i: int, j: int) -> tuple[float, float]:
+        if self.modelled is None:
+            return self.arc.tables[f"cell_{edge}"][i][j], self.arc.tables[f"{edge}_transition"][i][j]
+        key = (edge, i, j)
+        if key not in self.cache:
+            self.cache[key] = self.timing.model.aged_point(self.modelled, edge, i, j, self.group_shifts, self.arc.tables)
+        return self.cache[key]
+
+    def values(self, edge: str, slew: float, load: float) -> tuple[float, float]:
+        delay = interpolate.bilinear_at(self.arc.slews, self.arc.loads, lambda i, j: self.point(edge, i, j)[0],
+                                        slew, load)
+        transition = interpolate.bilinear_at(self.arc.slews, self.arc.loads, lambda i, j: self.point(edge, i, j)[1],
+                                             slew, load)
+        return delay, transition
+
+
+# timing checks of a latch
+
+CHECK_KINDS = {"setup_falling": ("setup", "fall"), "setup_rising": ("setup", "rise"),
+               "hold_falling": ("hold", "fall"), "hold_rising": ("hold", "rise")}
+
+
+@dataclass(frozen=True)
+class CheckValue:
+    """A setup, hold or pulse width at one instance; for a width, pin and related are the same pin."""
+
+    instance: str
+    cell: str
+    kind: str
+    pin: str
+    pin_edge: str
+    related: str
+    related_edge: str
+    related_slew: float
+    constrained_slew: float | None
+    value: float
+
+
+def corner_constraints(cell: str, shifts: dict[str, float]) -> list | None:
+    """The constraints bisected on an aged corner netlist whose device shifts are exactly these, if one was built."""
+    for written in sorted(cellsetup.cell_data_path(kit_module.FRESH_CORNER, cell).parents[1].glob(f"*/{cell}.json")):
+        corner_name = written.parent.name
+        if corner_name == kit_module.FRESH_CORNER:
+            continue
+        shift_file = cornernets.corner_netlist_path(corner_name, cell).with_suffix(".shifts.json")
+        if not shift_file.is_file():
+            continue
+        built = {item["device"]: item["shift_mv"] for item in json.loads(shift_file.read_text())}
+        if built.keys() == shifts.keys() and all(abs(built[name] - shifts[name]) <= 1e-9 for name in shifts):
+            return CellData.from_json(written.read_text()).constraints
+    return None
+
+
+def check_values(instance, timing: CellTiming, tables: list, slews: dict[tuple[str, str], float],
+                 least: dict[tuple[str, str], float]) -> list[CheckValue]:
+    """Setup and pulse width at the greatest slews, hold at the least."""
+    found = []
+    for table in tables:
+        pin_net, related_net = instance.pins.get(table.pin), instance.pins.get(table.related_pin)
+        if pin_net is None or related_net is None or pin_net in TIES or related_net in TIES:
+            continue
+        if table.timing_type == "min_pulse_width":
+            for edge, values in (("rise", table.rise_constraint), ("fall", table.fall_constraint)):
+                if values is None:
+                    continue
+                slew = slews[(related_net, edge)]
+                found.append(CheckValue(instance.name, timing.name, "width", table.pin, edge, table.related_pin, edge,
+                                        slew, None, interpolate.linear(table.related_slews, values, slew)))
+            continue
+        if table.timing_type not in CHECK_KINDS:
+            raise DcalcError(f"{timing.name}: timing check {table.timing_type} of {table.pin} is not timed")
+        kind, related_edge = CHECK_KINDS[table.timing_type]
+        chosen = least if kind == "hold" else slews
+        for edge, values in (("rise", table.rise_constraint), ("fall", table.fall_constraint)):
+            if values is None:
+                continue
+            related_slew, constrained_slew = chosen[(related_net, related_edge)], chosen[(pin_net, edge)]
+            found.append(CheckValue(instance.name, timing.name, kind, table.pin, edge, table.related_pin, related_edge,
+                                    related_slew, constrained_slew,
+                                    interpolate.bilinear(table.related_slews, table.constrained_slews, values,
+                                                         related_slew, constrained_slew)))
+    return found
+
+
+# the design
+
+@dataclass(frozen=True)
+class ArcDelay:
+    instance: str
+    cell: str
+    pin: str
+    output: str
+    in_edge: str
+    out_edge: str
+    slew: float
+    load: float
+    delay: float
+    transition: float
+
+
+@dataclass
+class PathPoint:
+    pin: str
+    net: str
+    edge: str
+    arrival: float
+    arc: ArcDelay | None = None
+    previous: "PathPoint | None" = None
+
+
+@dataclass
+class Timing:
+    design: Design
+    stress: Stress
+    duties: dict[str, float]
+    shifts: dict[str, dict[str, float]]
+    arcs: list[ArcDelay]
+    slews: dict[tuple[str, str], float]
+    loads: dict[tuple[str, str], float]
+    paths: list[list[PathPoint]]
+    checks: list[CheckValue] = field(default_factory=list)
+    # instances whose constraints at this stress no run has given, with the reason
+    unchecked: dict[str, str] = field(default_factory=dict)
+
+    @property
+    def worst(self) -> list[PathPoint]:
+        return self.paths[0]
+
+
+def _net_loads(design: Design, library: dict[str, CellTiming], wires: dict[str, float],
+               given_loads: dict[str, float | dict[str, float]]) -> dict[tuple[str, str], float]:
+    if set(wires) != set(design.nets):
+        raise DcalcError(f"wire capacitance given for {sorted(set(wires) - set(design.nets))}, which are not nets "
+                         f"of {design.name}, and missing for {sorted(set(design.nets) - set(wires))}")
+    edge_loads = {edge: {port: by_edge(value, edge, f"load of {port}") for port, value in given_loads.items()}
+                  for edge in EDGES}
+    loads = {}
+    for net in design.nets:
+        for edge in EDGES:
+            port_loads = edge_loads[edge]
+            total = wires[net] + (port_loads.get(net, 0.0) if net in design.outputs else 0.0)
+            for instance in design.instances:
+                timing = library[instance.cell]
+                for pin, other in instance.pins.items():
+                    if other == net and timing.directions[pin] == "input":
+                        total += timing.capacitance(pin, edge)
+            loads[(net, edge)] = total
+    return loads
+
+
+def is_latch_data(timing: CellTiming, pin: str) -> bool:
+    """A latch's transparent data pin, where OpenSTA ends a path at a timing check."""
+    return timing.cell.latch is not None and any(
+        arc.pin == pin and arc.timing_type == "combinational" for arc in timing.fresh.arcs)
+
+
+def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wires: dict[str, float],
+                stress: Stress, direct_constraints=None, shifts: dict[str, dict[str, float]] | None = None,
+                lookups: dict | None = None) -> Timing:
+    """Every arc's delay and transition, slews carried stage to stage, and the paths by arrival, worst first.
+
+    A latch's constraints come from the fresh data, from an aged corner built at exactly the instance's
+    shifts, or else from direct_constraints(cell, shifts), which bisects them on the instance's own netlist.
+    Without that function such an instance is listed as unchecked. Shifts, when given, are the instances'
+    own (a parked ring's, from its operating point) and replace those of the ports' duties at the stress.
+    A dict given as lookups keeps each arc's table points at its group shifts from one call to the next.
+    """
+    for port in design.inputs:
+        if port not in ports.slews:
+            raise DcalcError(f"input port {port} has no slew")
+    duties = net_duties(design, library, ports.duties)
+    if shifts is None:
+        shifts = instance_shifts(design, library, stress, duties)
+    elif not stress.aged:
+        raise DcalcError("shifts were given for a fresh timing")
+    elif set(shifts) != {instance.name for instance in design.instances}:
+        raise DcalcError(f"shifts name instances {sorted(shifts)}, the design has "
+                         f"{sorted(instance.name for instance in design.instances)}")
+    loads = _net_loads(design, library, wires, ports.loads)
+
+    # slews at their greatest, which time delays and setup, and at their least, which time hold as OpenSTA does
+    slews: dict[tuple[str, str], float] = {}
+    least: dict[tuple[str, str], float] = {}
+    arrivals: dict[tuple[str, str], PathPoint] = {}
+    for port in design.inputs:
+        for edge in EDGES:
+            slews[(port, edge)] = least[(port, edge)] = by_edge(ports.slews[port], edge, f"slew of {port}",
+                                                                   allow_zero=False)
+            arrivals[(port, edge)] = PathPoint(port, port, edge, 0.0)
+
+    arcs: list[ArcDelay] = []
+    endpoints: list[PathPoint] = []
+    for instance in topological(design, library):
+        timing = library[instance.cell]
+        groups = timing.model.group_shifts(shifts[instance.name]) if stress.aged else None
+        outputs: dict[tuple[str, str], list[tuple[float, float, bool, PathPoint | None]]] = {}
+        for arc in timing.fresh.arcs:
+            net = instance.pins.get(arc.pin)
+            output_net = instance.pins.get(arc.output)
+            if net is None or output_net is None or net in TIES:
+                continue
+            name = f"{arc.pin} to {arc.output}"
+            if stress.aged and name in timing.left_out:
+                raise DcalcError(f"{instance.name} ({timing.name}): arc {name} is left out of the aged libraries, "
+                                 "since its model missed at an unseen point")
+            key = (timing.name, arc.pin, arc.output, None if groups is None else tuple(sorted(groups.items())))
+            lookup = lookups.get(key) if lookups is not None else None
+            if lookup is None:
+                lookup = ArcLookup(timing, arc, groups)
+                if lookups is not None:
+                    lookups[key] = lookup
+            launches = timing.cell.latch is not None and arc.timing_type != "combinational"
+            data = is_latch_data(timing, arc.pin)
+            for in_edge in EDGES:
+                for out_edge in arc_edges(arc, in_edge):
+                    load = loads[(output_net, out_edge)]
+                    delay, transition = lookup.values(out_edge, slews[(net, in_edge)], load)
+                    smallest = lookup.values(out_edge, least[(net, in_edge)], load)[1]
+                    item = ArcDelay(instance.name, timing.name, arc.pin, arc.output, in_edge, out_edge,
+                                    slews[(net, in_edge)], load, delay, transition)
+                    arcs.append(item)
+                    # a latch's enable launches a path from zero; its data pin ends one
+                    if launches:
+                        start = PathPoint(f"{instance.name}/{arc.pin}", net, in_edge, 0.0)
+                        step = PathPoint(f"{instance.name}/{arc.output}", output_net, out_edge, delay, item, start)
+                    elif data or (net, in_edge) not in arrivals:
+                        step = None
+                    else:
+                        before = arrivals[(net, in_edge)]
+                        step = PathPoint(f"{instance.name}/{arc.output}", output_net, out_edge,
+                                         before.arrival + delay, item, before)
+                    outputs.setdefault((output_net, out_edge), []).append((transition, smallest, data, step))
+        for (output_net, out_edge), found in outputs.items():
+            # OpenSTA takes a latch output's slew from its enable arc, not from the data arc
+            carried = [item for item in found if not item[2]] or found
+            slews[(output_net, out_edge)] = max(item[0] for item in carried)
+            least[(output_net, out_edge)] = min(item[1] for item in carried)
+            steps = [item[3] for item in found if item[3] is not None]
+            if steps:
+                arrivals[(output_net, out_edge)] = latest(steps)
+        for pin, net in instance.pins.items():
+            if is_latch_data(timing, pin):
+                for edge in EDGES:
+                    if (net, edge) in arrivals:
+                        end = arrivals[(net, edge)]
+                        endpoints.append(PathPoint(f"{instance.name}/{pin}", net, edge, end.arrival, None, end))
+    for port in design.outputs:
+        for edge in EDGES:
+            if (port, edge) in arrivals:
+                end = arrivals[(port, edge)]
+                endpoints.append(PathPoint(port, port, edge, end.arrival, None, end))
+    if not endpoints:
+        raise DcalcError(f"{design.name}: no timed path reaches an output port or a latch's data pin")
+    ordered = ordered_endpoints(endpoints)
+
+    checks, unchecked = [], {}
+    for instance in design.instances:
+        timing = library[instance.cell]
+        if not timing.fresh.constraints:
+            continue
+        tables = corner_constraints(timing.name, shifts[instance.name]) if stress.aged else timing.fresh.constraints
+        if tables is None and direct_constraints is not None:
+            tables = direct_constraints(timing.name, shifts[instance.name])
+        if tables is None:
+            unchecked[instance.name] = (f"no aged corner was built at the shifts of {instance.name} at {stress.label}, "
+                                        "and its constraints come from direct runs only")
+            continue
+        checks += check_values(instance, timing, tables, slews, least)
+    return Timing(design, stress, duties, shifts, arcs, slews, loads, [trace(point) for point in ordered],
+                  checks, unchecked)
+
+
+def bisecting(library: dict[str, CellTiming], stress: Stress, executor, announce=None):
+    """The direct_constraints of time_design: a latch's checks bisected on its instance's own netlist."""
+    def direct(cell: str, shifts: dict[str, float]) -> list:
+        if announce is not None:
+            announce(f"bisecting the constraints of {cell} on a netlist of its instance's shifts")
+        return aged.instance_constraints(cell, shifts, library[cell].fresh, stress.label, executor)
+
+    return direct
+
+
+def ordered_endpoints(endpoints: list[PathPoint]) -> list[PathPoint]:
+    """Latest arrival first; equal arrivals by pin and edge."""
+    return sorted(endpoints, key=lambda point: (-point.arrival, point.pin, point.edge))
+
+
+def latest(steps: list[PathPoint]) -> PathPoint:
+    """The step of greatest arrival; equal arrivals go to the first pin by name, so the pick never depends on order."""
+    return sorted(steps, key=lambda step: (-step.arrival, step.previous.pin if step.previous else ""))[0]
+
+
+def trace(end: PathPoint) -> list[PathPoint]:
+    points = [end]
+    while points[-1].previous is not None:
+        points.append(points[-1].previous)
+    return points[::-1]
+
+
+# files and printing
+
+SDF_CHECKS = {"setup": "SETUP", "hold": "HOLD", "width": "WIDTH"}
+SDF_EDGES = {"rise": "posedge", "fall": "negedge"}
+
+
+def write_spef(design: Design, library: dict[str, CellTiming], wires: dict[str, float], command: str) -> Path:
+    """build/spef/DESIGN.spef of the design's wire capacitance."""
+    path = paths.build() / "spef" / f"{design.name}.spef"
+    files.write_text(path, spef.write(design, directions(library), wires, command))
+    return path
+
+
+def write_sdf(timing: Timing, library: dict[str, CellTiming], command: str) -> Path:
+    """build/sdf/DESIGN_STRESS.sdf of a timing."""
+    path = paths.build() / "sdf" / f"{timing.design.name}_{timing.stress.label}.sdf"
+    delays, checks = sdf_entries(timing, library)
+    files.write_text(path, sdf.write(timing.design.name, delays, checks, command))
+    return path
+
+
+def sdf_entries(timing: Timing, library: dict[str, CellTiming]) -> tuple[list, list]:
+    """IOPATH rise and fall delays of every arc, and the latch's checks, for sdf.write."""
+    paths: dict[tuple[str, str, str], dict] = {}
+    for arc in timing.arcs:
+        tables = next(item for item in library[arc.cell].fresh.arcs if (item.pin, item.output) == (arc.pin, arc.output))
+        edge = {"rising_edge": "posedge", "falling_edge": "negedge"}.get(tables.timing_type, "")
+        entry = paths.setdefault((arc.instance, arc.pin, arc.output), {"cell": arc.cell, "edge": edge})
+        if arc.out_edge in entry:
+            raise DcalcError(f"{arc.instance} {arc.pin} to {arc.output}: two input edges give the output "
+                             f"{arc.out_edge}, which one IOPATH cannot hold")
+        entry[arc.out_edge] = arc.delay
+    written = []
+    for (instance, pin, output), entry in paths.items():
+        if not {"rise", "fall"} <= set(entry):
+            raise DcalcError(f"{instance} {pin} to {output} has no delay for the output "
+                             f"{'rise' if 'rise' not in entry else 'fall'}")
+        written.append(sdf.IoPath(instance, entry["cell"], pin, output, entry["rise"], entry["fall"], entry["edge"]))
+    checks = [sdf.Check(check.instance, check.cell, SDF_CHECKS[check.kind], check.pin, SDF_EDGES[check.pin_edge],
+                        "" if check.kind == "width" else check.related,
+                        "" if check.kind == "width" else SDF_EDGES[check.related_edge], check.value)
+              for check in timing.checks]
+    return written, checks
+
+
+CSV_FIELDS = ("instance", "cell", "pin", "output", "in_edge", "out_edge", "slew_ns", "load_pf", "delay_ns",
+              "transition_ns")
+
+
+def csv_text(timing: Timing) -> str:
+    rows = [",".join(CSV_FIELDS)]
+    for arc in timing.arcs:
+        rows.append(",".join([arc.instance, arc.cell, arc.pin, arc.output, arc.in_edge, arc.out_edge,
+                              *(f"{value:.9g}" for value in (arc.slew, arc.load, arc.delay, arc.transition))]))
+    return "\n".join(rows) + "\n"
+
+
+def summary(timing: Timing) -> list[str]:
+    lines = [f"{timing.design.name} at {timing.stress.label}", "",
+             f"{'instance':10} {'arc':16} {'edges':10} {'slew ps':>8} {'load fF':>8} {'delay ps':>9} {'slew out ps':>11}"]
+    for arc in timing.arcs:
+        lines.append(f"{arc.instance:10} {arc.pin + ' to ' + arc.output:16} {arc.in_edge + '>' + arc.out_edge:10} "
+                     f"{arc.slew * 1e3:8.2f} {arc.load * 1e3:8.3f} {arc.delay * 1e3:9.2f} {arc.transition * 1e3:11.2f}")
+    for check in timing.checks:
+        lines.append(f"{check.instance:10} {check.kind + ' ' + check.pin:16} {check.pin_edge + '/' + check.related_edge:10} "
+                     f"{check.related_slew * 1e3:8.2f} {'':8} {check.value * 1e3:9.2f}")
+    for instance, reason in timing.unchecked.items():
+        lines.append(f"{instance:10} no timing checks: {reason}")
+    lines += ["", f"worst path, {timing.worst[-1].arrival * 1e3:.2f} ps:"]
+    for point in timing.worst:
+        lines.append(f"  {point.pin:12} {point.edge:4} {point.arrival * 1e3:9.2f} ps")
+    return lines

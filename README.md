@@ -145,7 +145,15 @@ The script does not always hand the library to `abc -liberty`. abc's Liberty rea
 
 | path | holds |
 |---|---|
-| threshager/ | the package |
+| threshager/ | the package: cli.py and build.py on top of one subpackage for each stage of the data flow |
+| threshager/kit/ | what is read from the kit and the specification: file locations and the model header (kit.py, modelheader.py), the library's cell list, names and extraction (cellset.py), extracted netlists (netlist.py), cell functions and the latch (cells.py, cells.toml, logic.py, latch.py), area (lef.py) |
+| threshager/spice/ | ngspice runs: decks from templates (spice.py), the run cache, transients and their measures, progress lines |
+| threshager/shifts/ | the BTI model, process variation, stress map, corners, corner netlists and the Vth landing test |
+| threshager/characterise/ | NLDM tables, constraints, power and leakage, pin capacitance, max_capacitance, grid refinement, the cell data and the setup of a cell at a corner |
+| threshager/model/ | the aging model, its build, its playback, the aged corners written from it and the cells or arcs left out |
+| threshager/formats/ | Liberty, SDF, SPEF and Verilog writers and readers |
+| threshager/timing/ | the delay calculator, path simulation and its gate, OpenSTA runs and ring oscillators |
+| threshager/studies/ | the trends, fanout, delvto, drift and leakage-breakdown studies and the reports |
 | decks/ | ngspice deck templates (Jinja2) |
 | sta/ | OpenSTA Tcl: allcells.tcl beside the test design it times, ring.tcl for a ring's open chain under build/rings, and arcs.tcl, which both source |
 | synth/ | the Yosys mapping script and its design |
@@ -155,6 +163,19 @@ The script does not always hand the library to `abc -liberty`. abc's Liberty rea
 | tests/ | pytest; tests/cases holds inputs the project wrote, tests/faults deliberate-bug patches |
 | doc/ | the design review table, the latch constraint definitions and notes |
 | reports/ | short results, each naming the command that made it |
+
+A module imports only from its own stage and the stages before it, in the order of the table, and no two modules import each other (tests/test_layout.py). A few modules sit apart from the architecture's table, each where its data flow puts it:
+
+| module | stage | why |
+|---|---|---|
+| paths.py, files.py | kit | the project's folders, run folders and whole-file writes serve every stage, so they live in the first |
+| interrupt.py | kit | stopping is listed with the ngspice runs, but `signoff extract` of the kit's cells is the first child process and must end on a stop as every ngspice run does |
+| libparse.py | kit | a Liberty reader belongs with the formats, but the kit's own Liberty header is read with it before anything is simulated |
+| modelcards.py, kitleakage.py | kit | copies of the kit's model cards and the kit's own leakage states are read from the kit like its header |
+| netlist.py | kit | the writer of aged netlists shares the reader's format and device lines; which shifts it writes is decided in shifts/cornernets.py |
+| interpolate.py | characterise | grid refinement is the first stage that reads a table between its points; the model, the Liberty writer and the calculator read it from there |
+| leftout.py | model | a cell or arc is left out of a library for a table that misses between points or a model that misses at unseen points, and both are known once the model is played back |
+| deviceleakage.py | studies | the leakage breakdown by transistor explains one state for the report and writes nothing the library uses |
 
 ## Cells
 
@@ -167,6 +188,6 @@ The script does not always hand the library to `abc -liberty`. abc's Liberty rea
 | isobufsrc_4 | X = A & !SLEEP | A and SLEEP to X |
 | inputisolatch_1 | latch, transparent while SLEEP_B is high | D to Q, SLEEP_B to Q (rising_edge), setup and hold of D to SLEEP_B falling, pulse width of SLEEP_B high |
 
-threshager/cells.toml gives each cell's function, and the latch its Liberty latch group. Ports, rails, arcs and the isolation cells' enable and data pins follow from the netlist and the function. The latch's held states are forced with `.nodeset` on its storage nodes, and its constraints are bisected as doc/constraints.rst defines them.
+threshager/kit/cells.toml gives each cell's function, and the latch its Liberty latch group. Ports, rails, arcs and the isolation cells' enable and data pins follow from the netlist and the function. The latch's held states are forced with `.nodeset` on its storage nodes, and its constraints are bisected as doc/constraints.rst defines them.
 
 A failed ngspice run stops the build and names its deck and log under build/runs. Every aged netlist must pass the Vth landing test, each transistor's measured threshold shift within 1 mV of the shift meant for it, before it is simulated. That holds for the corner netlists, the netlists of the model's terms and the playback draws alike.
