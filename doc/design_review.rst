@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, and R12-1 to R12-3 those found while building the rings. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, and R12-1 to R12-5 those found while building the rings and while moving the package into its stages. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,13 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - low
      - Stages of one cell at equal shifts share their table points across laps and instances, equal instances share their shifts, and the last lap's timing is kept. The same 40 points take 0.97 s.
      - reports/rings.md, section "Cost".
+   * - R12-4
+     - The ring's OpenSTA script was found from the module's own file (``Path(__file__).parents[1]``), which is site-packages once the package is installed without ``-e``, so ``thresh-ager ring-report`` from an installed package would look for sta/ring.tcl there. The tests import the checkout's own package and could not show it.
+     - medium
+     - The script is taken from the checkout (``paths.project_root()``), as every other OpenSTA run and deck template is.
+     - ``thresh-ager ring`` run from a package installed from a wheel into its own folder (the closing note of this change); tests/test_ring.py (``test_report_dcalc_agrees_with_the_calculator``).
+   * - R12-5
+     - setuptools builds into build/python and keeps what it built before, so after the move a wheel of the package held the 55 old flat modules and the old cells.toml beside the new subpackages.
+     - medium
+     - ``make install`` removes build/python before it installs.
+     - A wheel built after the change holds only __init__.py, build.py and cli.py at the top and cells.toml only under kit/ (the closing note of this change); tests/test_layout.py for the checkout.
