@@ -332,3 +332,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - medium
      - ``make install`` removes build/python before it installs.
      - A wheel built after the change holds only __init__.py, build.py and cli.py at the top and cells.toml only under kit/ (the closing note of this change); tests/test_layout.py for the checkout.
+   * - R10-11
+     - The path gate's aged netlists are renamed, shifted copies that were simulated without the Vth landing test, while the README says every aged netlist passes it. The rings' copies, written the same way, had the same gap.
+     - medium
+     - Every copy that ``pathsim`` writes, for a path or a ring, passes the landing test before the deck runs, the copies of one cell in one ngspice run, and the run stops naming the copy that misses.
+     - tests/test_pathsim.py (``test_a_copy_that_misses_its_shift_is_not_simulated``, a copy written at 1.1 times its shifts); tests/test_landing.py (a renamed copy read by its own subcircuit name); the [[fault]] ``copies_not_landed``.

@@ -50,7 +50,7 @@ The stress time is given as text (``1s``, ``1e5s``, ``10y``) and read once. The 
 Transistor-level ring
 ---------------------
 
-The closed ring is one ngspice deck of the kit's extracted cells, each shifted instance replaced by an aged copy with its own gate sources. ngspice starts from the operating point of the parked ring with no initial conditions, and the enable pin is released 50 ps in with a 20 ps edge. The first 3 cycles are left out and the next 5 are averaged, timed between the loop node's mid-supply rising crossings. The simulated window lasts 9.5 of the calculator's periods with 15% to spare. It is doubled once when the last crossing is missing, and a second miss stops the run with its deck and log.
+The closed ring is one ngspice deck of the kit's extracted cells, each shifted instance replaced by an aged copy with its own gate sources. Every copy passes the Vth landing test before the ring is simulated. ngspice starts from the operating point of the parked ring with no initial conditions, and the enable pin is released 50 ps in with a 20 ps edge. The first 3 cycles are left out and the next 5 are averaged, timed between the loop node's mid-supply rising crossings. The simulated window lasts 9.5 of the calculator's periods with 15% to spare. It is doubled once when the last crossing is missing, and a second miss stops the run with its deck and log.
 
 Calculator
 ----------

@@ -1,6 +1,7 @@
 import math
 import re
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -178,3 +179,21 @@ def test_rise_degrades_more_at_input_duty_zero(tmp_path):
     assert fall_growth > 0
     assert rise_growth > fall_growth
     assert rise_growth / fresh.rise_ps > fall_growth / fresh.fall_ps
+
+
+def test_a_renamed_copy_is_read_by_its_own_subcircuit_name(tmp_path):
+    cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+    body = netlist.read(cellset.extracted_path(cell), cell)
+    shifts = {device.name: 30.0 for device in body.devices}
+    copy = tmp_path / "copy.sp"
+    copy.write_text(netlist.write(replace(body, cell=f"{cell}_u7"), shifts, "a renamed copy"))
+    rows = landing.landing_many(cellset.extracted_path(cell), {"copy_u7": (copy, shifts)}, cell, tmp_path / "runs",
+                                {"copy_u7": f"{cell}_u7"})["copy_u7"]
+    landing.check(rows)
+    assert [row.device for row in rows] == [device.name for device in body.devices]
+    with pytest.raises(landing.LandingError, match="not among the aged netlists"):
+        landing.landing_many(cellset.extracted_path(cell), {"copy_u7": (copy, shifts)}, cell, tmp_path / "runs",
+                             {"copy_u8": f"{cell}_u7"})
+    # read under the cell's own name, the copy has no devices of that subcircuit
+    with pytest.raises(landing.LandingError):
+        landing.landing_many(cellset.extracted_path(cell), {"copy_u7": (copy, shifts)}, cell, tmp_path / "runs")

@@ -59,6 +59,35 @@ def test_aged_copy_slows_both_edges(fresh, tmp_path):
     assert text.count("Vbti_") == len(body.devices)
 
 
+def test_a_copy_that_misses_its_shift_is_not_simulated(tmp_path, monkeypatch):
+    # the copy is written with each gate source at 1.1 times its shift, so it lands 5 mV off at 50 mV
+    body = netlist.read(cellset.extracted_path(INVERTER), INVERTER)
+    shifts = {"u1": {device.name: SHIFT_MV for device in body.devices}}
+    written = netlist.write
+    monkeypatch.setattr(netlist, "write", lambda cell, given, header: written(
+        cell, {device: 1.1 * value for device, value in given.items()}, header))
+    run_job, simulated = spice.run_job, []
+
+    def recorded(job, *arguments, **options):
+        simulated.append(job.name)
+        return run_job(job, *arguments, **options)
+
+    monkeypatch.setattr(spice, "run_job", recorded)
+    with pytest.raises(pathsim.PathSimError, match=r"aged_u1\.sp of instance u1: threshold shift misses its target"):
+        run_inverter(tmp_path, "aged", shifts)
+    # the landing deck ran and the path deck did not
+    assert simulated and all(name.startswith("vth_") for name in simulated)
+
+
+def test_a_copy_checked_with_a_partial_shift_list_expects_zero_on_the_rest(fresh, tmp_path):
+    body = netlist.read(cellset.extracted_path(INVERTER), INVERTER)
+    first = body.devices[0].name
+    aged = run_inverter(tmp_path, "partial", {"u1": {first: SHIFT_MV}})
+    assert aged.rise["y"] != fresh.rise["y"] or aged.fall["y"] != fresh.fall["y"]
+    text = (tmp_path / "partial_u1.sp").read_text()
+    assert text.count("Vbti_") >= 1
+
+
 def test_window_just_long_enough_and_just_too_short(fresh, tmp_path):
     ramp = ramp_ns()
     slowest = max(fresh.rise["y"], fresh.fall["y"])

@@ -209,15 +209,22 @@ def landing(fresh_path: str | Path, aged_path: str | Path, cell: str, expected_m
 
 
 def landing_many(fresh_path: str | Path, aged: dict[str, tuple[str | Path, dict[str, float]]], cell: str,
-                 folder: str | Path) -> dict[str, list[Row]]:
-    """Landing rows of several aged netlists of one cell, measured in one run against the fresh one."""
+                 folder: str | Path, aged_cells: dict[str, str] | None = None) -> dict[str, list[Row]]:
+    """Landing rows of several aged netlists of one cell, measured in one run against the fresh one.
+
+    An aged netlist whose subcircuit is a renamed copy of the cell names it in aged_cells by its tag.
+    """
     fresh = _read(fresh_path, cell)
     names = [device.name for device in fresh.body.devices]
     measured = {"fresh": fresh}
+    renamed = aged_cells or {}
+    unknown = sorted(set(renamed) - set(aged))
+    if unknown:
+        raise LandingError(f"subcircuit names given for {unknown}, which are not among the aged netlists")
     for tag, (path, expected_mv) in aged.items():
         if tag == "fresh":
             raise LandingError("an aged netlist may not take the tag 'fresh'")
-        measured[tag] = _read(path, cell)
+        measured[tag] = _read(path, renamed.get(tag, cell))
         _same_devices(fresh, measured[tag])
         if set(expected_mv) != set(names):
             missing = sorted(set(names) - set(expected_mv))

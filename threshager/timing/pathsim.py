@@ -8,6 +8,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..kit import cells, cellset, files, kit as kit_module, modelheader, netlist
+from ..shifts import landing
 from ..spice import spice
 from ..spice.spice import OPTIONS, START_NS, STEP_NS, library_slew
 from ..formats.verilog import Design, TIE_HIGH, TIE_LOW
@@ -204,6 +205,21 @@ def aged_subckts(design: Design, library: CellLibrary, shifts_mv: dict[str, dict
                              f"{instance.cell} of instance {instance.name} in {design.name}, aged")
         files.write_text(path, text)
         found[instance.name] = (subckt, path.resolve())
+
+    # every copy passes the Vth landing test before it is simulated, the copies of one cell in one run
+    for cell in dict.fromkeys(instance.cell for instance in aged):
+        devices = [device.name for device in library.bodies[cell].devices]
+        copies = {f"copy_{labels[instance.name]}": instance for instance in aged if instance.cell == cell}
+        entries = {tag: (found[instance.name][1], {device: float(shifts_mv[instance.name].get(device, 0.0))
+                                                   for device in devices})
+                   for tag, instance in copies.items()}
+        rows = landing.landing_many(cellset.extracted_path(cell), entries, cell, folder / "landing",
+                                    {tag: found[instance.name][0] for tag, instance in copies.items()})
+        for tag, instance in copies.items():
+            try:
+                landing.check(rows[tag])
+            except landing.LandingError as error:
+                raise PathSimError(f"{found[instance.name][1]} of instance {instance.name}: {error}") from error
     return found
 
 

@@ -190,4 +190,4 @@ A module imports only from its own stage and the stages before it, in the order 
 
 threshager/kit/cells.toml gives each cell's function, and the latch its Liberty latch group. Ports, rails, arcs and the isolation cells' enable and data pins follow from the netlist and the function. The latch's held states are forced with `.nodeset` on its storage nodes, and its constraints are bisected as doc/constraints.rst defines them.
 
-A failed ngspice run stops the build and names its deck and log under build/runs. Every aged netlist must pass the Vth landing test, each transistor's measured threshold shift within 1 mV of the shift meant for it, before it is simulated. That holds for the corner netlists, the netlists of the model's terms and the playback draws alike.
+A failed ngspice run stops the build and names its deck and log under build/runs. Every aged netlist must pass the Vth landing test, each transistor's measured threshold shift within 1 mV of the shift meant for it, before it is simulated. That holds for the corner netlists, the netlists of the model's terms, the playback draws and the aged copies of each instance that a path or ring simulation includes alike.
