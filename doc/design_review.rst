@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, and R12-1 to R12-5 those found while building the rings and while moving the package into its stages. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R10-1 to R10-14 the cases of the fourth review, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, and R12-1 to R12-5 those found while building the rings and while moving the package into its stages. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R2-1
      - Aged libraries would repeat the fresh setup, hold and minimum pulse width of the latch, because the aging model holds delay and slew only and the SDF carries IOPATH delays only.
      - high
-     - Constraint bisections run on each aged latch netlist, written to the aged Liberty and as SDF timing checks, and compared with direct runs at unseen points. Every aged corner written from the model bisects the latch's setup, hold and pulse width on its own aged latch netlist, at the one constraint load that doc/constraints.rst gives for every corner, and a corner whose tables record another load than the fresh corner's is refused.
-     - tests/test_aged.py (``test_latch_constraints_were_bisected_on_the_aged_netlist``, which also holds the load); reports/first_cells.md (section "Latch constraints", fresh against aged); signoff's arcs check at each aged corner. The SDF checks and the comparison at unseen stresses stand in ``thresh-ager:sdf``.
+     - The latch's setup, hold and pulse width are always bisected on the aged latch netlist at the shifts in question and written to the aged Liberty and as SDF SETUP, HOLD and WIDTH checks. Every aged corner written from the model bisects them on its own aged latch netlist, and a dcalc instance at a stress of its own on a netlist of its own shifts, at the one constraint load that doc/constraints.rst gives for every corner. They are direct runs, so they have no model error to compare at unseen stresses, and their second simulation is the separate constraint deck of the characterisation (R10-12). A corner whose tables record another load than the fresh corner's is refused.
+     - tests/test_aged.py (``test_latch_constraints_were_bisected_on_the_aged_netlist``, which also holds the load); tests/test_constraint.py (the bench of its own against the product's bisection); tests/test_dcalc.py and tests/test_sdf.py (the SDF checks of an instance at its own stress); reports/first_cells.md (section "Latch constraints", fresh against aged); signoff's arcs check at each aged corner.
    * - R2-2
      - A time unit or process sigma wrong in code that the ring and the calculator share passes both comparisons, and a hand case at ten years passes because the occupancy has saturated.
      - high
@@ -267,6 +267,76 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - low
      - Every cell names the waveform in driver_waveform_rise and driver_waveform_fall and carries the kit's footprint. An output pin's max_transition is its slowest edge at the greatest input slew and max_capacitance, and an input's is the greatest slew its tables cover.
      - tests/test_liberty.py (hand values off the grid and past the last load, the worst edge and arc in both orders, garbled names and missing data fail); signoff's liberty check, which reads every written library.
+   * - R10-1
+     - A design in which two cells drive one net was timed without a word, the later driver overwriting the earlier, and an input port that a cell also drives was taken as a port.
+     - high
+     - The calculator refuses a net with two drivers and an input port that a cell drives, naming both.
+     - tests/test_dcalc.py (``test_a_net_with_two_drivers_is_refused`` in both orders, ``test_an_input_port_driven_by_a_cell_is_refused``).
+   * - R10-2
+     - The aging model's tests give rise and fall the same made-up terms and flat fresh tables, and two tests derive their expected aged values with the model's own aged_point, so an edge mix-up passes.
+     - high
+     - Not built yet: ``thresh-ager:madeup-fall-terms``.
+     - ``thresh-ager:madeup-fall-terms``.
+   * - R10-3
+     - A kept latch-constraint record whose netlist matches but whose constraint list is empty or lacks a group gave the instance fewer SDF checks, and the command exited 0. The dcalc report paired the checks of three timings with zip, which stops at the shortest.
+     - medium
+     - A kept record or a bisected list whose groups differ from the fresh constraints' is bisected again or refused, a timing refuses such a list, and the dcalc report refuses checks that are missing or differ between its three timings.
+     - tests/test_dcalc.py (``test_latch_checks_at_a_stress_of_its_own``: an empty and a short kept list are bisected again, a short bisection and a short list given to a timing stop).
+   * - R10-4
+     - The playback's worst pick returned a row that was not a number when it came first and raised when it came second.
+     - medium
+     - Every row is checked before the pick, the first included.
+     - tests/test_playback.py (``test_worst_refuses_a_row_that_is_not_a_number_in_both_orders``).
+   * - R10-5
+     - ``--input-duty 0.5`` without ``--stress`` timed the design fresh and labelled it fresh.
+     - low
+     - A uniform duty without a stress time and statistic is refused, before anything is read.
+     - tests/test_dcalc.py (``test_stress_labels_and_refusals``, ``test_the_command_refuses_a_duty_without_a_stress``).
+   * - R10-6
+     - CI writes four cells from committed data, and a changed stress map or BTI parameter would leave their committed data at the old shifts.
+     - high
+     - Not built yet: ``thresh-ager:ci-sample``.
+     - ``thresh-ager:ci-sample``.
+   * - R10-7
+     - A new-seed score found three rows past the delay-change bound, rising delays in the last slew interval at the lightest load (clkinvkapwr_2 A to Y, shares 1.24 and 1.01; isobufsrc_4 SLEEP to X, 1.09).
+     - high
+     - Not built yet. The fix joins the three rows to the playback's fixed gate once the sub-grid gains full-grid points where a change between its points misses half its bound, since under the gate as it stands A to Y would be left out and take every ring and path gate through the inverter with it. The gate is an accuracy gate, so the rows do not stand on the pending list, and the open issue of the fourth review's repairs carries them.
+     - None yet.
+   * - R10-8
+     - The transition's change misses 10% plus 0.2 ps at 164 of 896 new-seed rows and at 441 of 850 scan points of clkinvkapwr_2.
+     - medium
+     - Not built yet: ``thresh-ager:transition-change``.
+     - ``thresh-ager:transition-change``.
+   * - R10-9
+     - A sampled 0.135% quantile from 50 samples lies near 2.1 sigma, and a ring-period sigma bound of 10% plus 0.5 ps passes a doubled variance.
+     - medium
+     - Not built yet: ``thresh-ager:monte-carlo``.
+     - ``thresh-ager:monte-carlo``.
+   * - R10-10
+     - Shaping the characterisation edge like a stage's output would close the ring's last few percent, but the kit header's normalized_driver_waveform is a ramp.
+     - medium
+     - The edge stays the header's ramp, and reports/rings.md states the residual of every ring with an open chain simulated in ngspice beside it.
+     - reports/rings.md (sections "Fresh period and frequency" and "The residual of NLDM timing under the header's ramp").
+   * - R10-11
+     - The path gate's aged netlists are renamed, shifted copies that were simulated without the Vth landing test, while the README says every aged netlist passes it. The rings' copies, written the same way, had the same gap.
+     - medium
+     - Every copy that ``pathsim`` writes, for a path or a ring, passes the landing test before the deck runs, the copies of one cell in one ngspice run, and the run stops naming the copy that misses.
+     - tests/test_pathsim.py (``test_a_copy_that_misses_its_shift_is_not_simulated``, a copy written at 1.1 times its shifts); tests/test_landing.py (a renamed copy read by its own subcircuit name); the [[fault]] ``copies_not_landed``.
+   * - R10-12
+     - Row R2-1 said the aged latch constraints are compared with direct runs at unseen stresses, yet they are direct runs themselves.
+     - low
+     - Row R2-1 now says that the constraints are always bisected at the shifts in question, with the constraint deck as their second simulation.
+     - Row R2-1.
+   * - R10-13
+     - The playback's draw d2 informed the choice of the bend form (R7-2), yet the playback section calls every draw unseen.
+     - medium
+     - Not built yet, with R10-7.
+     - None yet.
+   * - R10-14
+     - .ci/run on a clean clone with 2 cores took 37.5 minutes, 28.3 of them in the build, against 12 minutes for the CI sample's characterisation, which leaves no room for rings and Monte Carlo.
+     - high
+     - Not built yet: ``thresh-ager:ci-sample``. With the rings, .ci/run on a clean clone of 60515a9 took 49 minutes on 2 cores (build 28.0, tests 12.9, signoff 8.4).
+     - ``thresh-ager:ci-sample``.
    * - R11-1
      - ``thresh-ager build --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 --corners tt_025C_1v80`` rewrote build/lib/bti_tt_025C_1v80.lib with one cell instead of six, and build/left_out.json and build/cells/summary.json with its own, so ``make build`` found the library up to date. ``thresh-ager liberty --cells`` did the same.
      - high
@@ -332,8 +402,3 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - medium
      - ``make install`` removes build/python before it installs.
      - A wheel built after the change holds only __init__.py, build.py and cli.py at the top and cells.toml only under kit/ (the closing note of this change); tests/test_layout.py for the checkout.
-   * - R10-11
-     - The path gate's aged netlists are renamed, shifted copies that were simulated without the Vth landing test, while the README says every aged netlist passes it. The rings' copies, written the same way, had the same gap.
-     - medium
-     - Every copy that ``pathsim`` writes, for a path or a ring, passes the landing test before the deck runs, the copies of one cell in one ngspice run, and the run stops naming the copy that misses.
-     - tests/test_pathsim.py (``test_a_copy_that_misses_its_shift_is_not_simulated``, a copy written at 1.1 times its shifts); tests/test_landing.py (a renamed copy read by its own subcircuit name); the [[fault]] ``copies_not_landed``.

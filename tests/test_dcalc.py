@@ -142,6 +142,10 @@ def test_stress_labels_and_refusals():
         dcalc.Stress("10y", "summed", 1.001)
     with pytest.raises(dcalc.DcalcError):
         dcalc.Stress("10 years", "summed")
+    # R10-5: a duty alone would time the design fresh and label it so
+    with pytest.raises(dcalc.DcalcError, match="without a stress time"):
+        dcalc.Stress("", "fresh", 0.5)
+    assert dcalc.Stress("", "fresh", None).label == "fresh"
 
 
 # the ports file
@@ -226,6 +230,37 @@ def test_a_loop_is_refused(design, library):
         dcalc.net_duties(looped, {INVERTER: library[INVERTER]}, {"a": 0.5})
 
 
+def test_the_command_refuses_a_duty_without_a_stress(tmp_path, capsys):
+    from threshager import cli
+
+    code = cli.main(["dcalc", str(DESIGN), "--ports", str(PORTS), "--spef", str(tmp_path / "none.spef"),
+                     "--input-duty", "0.5"])
+    assert code == 1
+    assert "without a stress time" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_net_with_two_drivers_is_refused(library, order):
+    # R10-1: the later driver used to overwrite the earlier one without a word, in either order
+    drivers = [verilog.Instance("u1", INVERTER, {"A": "a", "Y": "n1"}), verilog.Instance("u2", INVERTER, {"A": "b", "Y": "n1"})]
+    if order:
+        drivers.reverse()
+    design = verilog.Design("two_drivers", ["a", "b"], ["y"], drivers + [verilog.Instance("u3", INVERTER, {"A": "n1", "Y": "y"})],
+                            ["a", "b", "y", "n1"])
+    first, second = (drivers[0].name, drivers[1].name)
+    with pytest.raises(dcalc.DcalcError, match=f"net n1 has two drivers, {first} and {second}"):
+        dcalc.net_duties(design, {INVERTER: library[INVERTER]}, {"a": 0.5, "b": 0.5})
+
+
+def test_an_input_port_driven_by_a_cell_is_refused(library):
+    design = verilog.Design("driven_input", ["a"], ["y"], [
+        verilog.Instance("u1", INVERTER, {"A": "y", "Y": "a"}),
+        verilog.Instance("u2", INVERTER, {"A": "a", "Y": "y"}),
+    ], ["a", "y"])
+    with pytest.raises(dcalc.DcalcError, match="input port a is also driven by u1"):
+        dcalc.net_duties(design, {INVERTER: library[INVERTER]}, {"a": 0.5})
+
+
 def test_latch_checks_at_a_stress_of_its_own(design, library, ports, monkeypatch, tmp_path):
     import json
     import math
@@ -286,6 +321,24 @@ def test_latch_checks_at_a_stress_of_its_own(design, library, ports, monkeypatch
         monkeypatch.setattr(characterise, "latch_constraints", lambda setup, nodesets: other_load)
         with pytest.raises(CharacterisationError, match="different output loads"):
             aged.instance_constraints(latch, other, library[latch].fresh, "elsewhere", pool, tmp_path / "other")
+
+        # R10-3: a kept record with an empty list or a group missing is bisected again
+        monkeypatch.setattr(characterise, "latch_constraints", bisect)
+        for kept_list in ([], record["constraints"][1:]):
+            record["constraints"] = kept_list
+            written.write_text(json.dumps(record))
+            before = len(calls)
+            aged.instance_constraints(latch, shifts, library[latch].fresh, stress.label, pool, tmp_path)
+            assert len(calls) == before + 1
+            written = max(tmp_path.glob(f"{latch}_*.json"), key=lambda path: path.stat().st_mtime_ns)
+            record = json.loads(written.read_text())
+        # and a bisection whose groups differ from the fresh ones stops, as does a timing given such a list
+        monkeypatch.setattr(characterise, "latch_constraints", lambda setup, nodesets: library[latch].fresh.constraints[1:])
+        with pytest.raises(CharacterisationError, match="the constraints from the netlist of elsewhere"):
+            aged.instance_constraints(latch, other, library[latch].fresh, "elsewhere", pool, tmp_path / "third")
+    with pytest.raises(dcalc.DcalcError, match="u7 at 10y_summed are"):
+        dcalc.time_design(design, library, ports, ports.wires, stress,
+                          lambda cell, found: library[latch].fresh.constraints[1:])
 
 
 def test_left_out_cells_and_arcs_are_refused(design, ports, monkeypatch):

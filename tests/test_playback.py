@@ -54,6 +54,15 @@ def test_worst_row_in_both_orders(share):
         playback.worst([], share)
 
 
+@pytest.mark.parametrize("share", ["error_share", "change_share"])
+def test_worst_refuses_a_row_that_is_not_a_number_in_both_orders(share):
+    # R10-4: a NaN row that came first used to be returned as the worst
+    good, broken = row(error=0.3, change=0.3), row(error=float("nan"), change=float("nan"))
+    for rows in ([broken, good], [good, broken], [broken]):
+        with pytest.raises(playback.PlaybackError, match=f"{share} is nan"):
+            playback.worst(rows, share)
+
+
 def test_missed_arcs_keep_the_worst_row_in_both_orders():
     first, second = row(error=1.2), row(error=1.0, change=1.7)
     other = row(arc="SLEEP to X", error=2.0, edge="fall")

@@ -300,10 +300,10 @@ def command_spef(args: argparse.Namespace) -> int:
 def command_dcalc(args: argparse.Namespace) -> int:
     from .formats import spef
 
+    stress = _stress(args)
     design, library = dcalc.read_design(args.design)
     ports = dcalc.read_ports(args.ports, design)
     wires = spef.read(args.spef)
-    stress = _stress(args)
     workers = args.jobs
     with ThreadPoolExecutor(max_workers=workers) as pool:
         timing = dcalc.time_design(design, library, ports, wires, stress, dcalc.bisecting(library, stress, pool, print))

@@ -76,6 +76,18 @@ class ConstraintTable:
     bisection: Bisection
 
 
+
+def kinds(tables: list[ConstraintTable]) -> list[tuple[str, str, str]]:
+    """The timing type, pin and related pin of every table, in one order."""
+    return sorted((table.timing_type, table.pin, table.related_pin) for table in tables)
+
+
+def check_kinds(cell: str, fresh: list[ConstraintTable], tables: list[ConstraintTable], where: str) -> None:
+    """Constraints of an aged netlist must be the fresh ones' groups, no more and no fewer."""
+    if kinds(tables) != kinds(fresh):
+        raise CharacterisationError(f"{cell}: the constraints from {where} are {kinds(tables)}, "
+                                    f"the fresh ones {kinds(fresh)}")
+
 def from_dict(data: dict) -> ConstraintTable:
     if not isinstance(data.get("load"), (int, float)) or not math.isfinite(data["load"]) or data["load"] <= 0:
         raise CharacterisationError(f"the {data.get('timing_type')} table records no output load it was bisected "

@@ -88,8 +88,8 @@ def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_pat
     )
 
 
-def kept_constraints(path: Path, text: str) -> list | None:
-    """Constraints kept for exactly this netlist text at the constraint load, else None."""
+def kept_constraints(path: Path, text: str, fresh: list) -> list | None:
+    """Constraints kept for exactly this netlist text at the constraint load, with the fresh ones' groups, else None."""
     try:
         record = json.loads(path.read_text())
         if record["netlist"] != text:
@@ -97,7 +97,9 @@ def kept_constraints(path: Path, text: str) -> list | None:
         found = [constraint.from_dict(item) for item in record["constraints"]]
     except (ValueError, KeyError, TypeError, CharacterisationError):
         return None
-    return found if found and all(table.load == constraint.OUTPUT_LOAD for table in found) else None
+    if constraint.kinds(found) != constraint.kinds(fresh):
+        return None
+    return found if all(table.load == constraint.OUTPUT_LOAD for table in found) else None
 
 
 def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData, label: str,
@@ -113,7 +115,7 @@ def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData
     key = hashlib.sha256(text.encode()).hexdigest()[:16]
     folder = folder or paths.build() / "dcalc" / "constraints"
     path, kept = folder / f"{cell}_{key}.sp", folder / f"{cell}_{key}.json"
-    found = kept_constraints(kept, text) if kept.is_file() else None
+    found = kept_constraints(kept, text, fresh.constraints) if kept.is_file() else None
     if found is not None:
         constraint.common_load({fresh.corner: fresh.constraints, label: found})
         return found
@@ -124,6 +126,7 @@ def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData
 
     setup = cellsetup.setup_at(cell, path, label, "dcalc", executor)
     found = characterise.latch_constraints(setup, power.operating_points(setup).nodesets)
+    constraint.check_kinds(cell, fresh.constraints, found, f"the netlist of {label}")
     constraint.common_load({fresh.corner: fresh.constraints, label: found})
     files.write_text(kept, json.dumps({"netlist": text, "constraints": [asdict(item) for item in found]}))
     return found

@@ -100,12 +100,13 @@ def worst(rows: list[Row], share: str) -> Row:
     """The row with the largest error_share or change_share; ties keep the first."""
     if not rows:
         raise PlaybackError("no playback rows to pick from")
-    found = rows[0]
-    for row in rows[1:]:
+    for row in rows:
         value = getattr(row, share)
         if not math.isfinite(value):
             raise PlaybackError(f"{row.arc} {row.edge} {row.quantity}: {share} is {value}")
-        if value > getattr(found, share):
+    found = rows[0]
+    for row in rows[1:]:
+        if getattr(row, share) > getattr(found, share):
             found = row
     return found
 

@@ -77,6 +77,11 @@ def latch_checks(design: verilog.Design, library: dict, ports: dcalc.Ports) -> l
                                 dcalc.bisecting(library, GATE_STRESS, pool))
     corner = dcalc.time_design(design, library, ports, ports.wires, dcalc.corner_stress(AGED_CORNER))
     fresh = dcalc.time_design(design, library, ports, ports.wires, dcalc.Stress())
+    keys = [[(check.instance, check.kind, check.pin, check.pin_edge, check.related_edge) for check in timing.checks]
+            for timing in (own, corner, fresh)]
+    if not keys[0] or keys[1] != keys[0] or keys[2] != keys[0]:
+        raise DcalcReportError(f"the latch's checks differ or are missing: {len(keys[0])} bisected on its own "
+                               f"netlist, {len(keys[1])} at {AGED_CORNER}, {len(keys[2])} fresh")
     rows = []
     for check, at_corner, at_fresh in zip(own.checks, corner.checks, fresh.checks):
         rows.append({"instance": check.instance, "kind": check.kind, "pin": check.pin, "pin_edge": check.pin_edge,

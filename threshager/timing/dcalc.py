@@ -15,7 +15,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..characterise import cellsetup, interpolate
+from ..characterise import cellsetup, constraint, interpolate
 from ..formats import sdf, spef, verilog
 from ..kit import cells as cells_module, cellset, files, kit as kit_module, logic, netlist as netlist_module, paths
 from ..model import aged, agingmodel, leftout
@@ -56,6 +56,9 @@ class Stress:
                 raise DcalcError(str(error)) from error
         if self.uniform_duty is not None and not 0.0 <= self.uniform_duty <= 1.0:
             raise DcalcError(f"input duty {self.uniform_duty} lies outside 0 to 1")
+        if self.uniform_duty is not None and self.statistic == "fresh":
+            raise DcalcError(f"input duty {self.uniform_duty} without a stress time and statistic: a fresh timing "
+                             "has no duty, so give --stress and --statistic with it")
 
     @property
     def aged(self) -> bool:
@@ -230,6 +233,10 @@ def topological(design: Design, library: dict[str, CellTiming]) -> list:
     for instance in design.instances:
         for pin, net in instance.pins.items():
             if library[instance.cell].directions[pin] == "output":
+                if net in driver:
+                    raise DcalcError(f"{design.name}: net {net} has two drivers, {driver[net]} and {instance.name}")
+                if net in design.inputs:
+                    raise DcalcError(f"{design.name}: input port {net} is also driven by {instance.name}")
                 driver[net] = instance.name
     order, state = [], {}
     by_name = {instance.name: instance for instance in design.instances}
@@ -592,6 +599,10 @@ def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wi
             unchecked[instance.name] = (f"no aged corner was built at the shifts of {instance.name} at {stress.label}, "
                                         "and its constraints come from direct runs only")
             continue
+        try:
+            constraint.check_kinds(timing.name, timing.fresh.constraints, tables, f"{instance.name} at {stress.label}")
+        except constraint.CharacterisationError as error:
+            raise DcalcError(str(error)) from error
         checks += check_values(instance, timing, tables, slews, least)
     return Timing(design, stress, duties, shifts, arcs, slews, loads, [trace(point) for point in ordered],
                   checks, unchecked)
