@@ -275,8 +275,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R10-2
      - The aging model's tests give rise and fall the same made-up terms and flat fresh tables, and two tests derive their expected aged values with the model's own aged_point, so an edge mix-up passes.
      - high
-     - Not built yet: ``thresh-ager:madeup-fall-terms``.
-     - ``thresh-ager:madeup-fall-terms``.
+     - The made-up model's fall edge has its own change table and fresh values (twice the rise delay, twice the transition), a made-up model on a 7 by 7 grid over its 4 by 4 sub-grid has curved transitions of each edge's own shape, and the aged values in tests/test_aged.py and tests/test_dcalc.py are composed in the test from the terms at sub-grid points or from a level's table, never by aged_point.
+     - tests/test_agingmodel.py (``test_the_fall_edge_reads_its_own_terms``, ``test_the_bend_of_each_edge_by_hand`` on both edges, the fall axes and the full-grid fall values); tests/test_aged.py (``test_aged_tables_are_the_model_at_the_corner_shifts``, both edges); tests/test_dcalc.py (``test_aged_lookup_is_bilinear_on_the_aged_grid``, both edges). A bend read from the rise transition, or a change read from the rise terms, was planted by hand and failed these tests.
    * - R10-3
      - A kept latch-constraint record whose netlist matches but whose constraint list is empty or lacks a group gave the instance fewer SDF checks, and the command exited 0. The dcalc report paired the checks of three timings with zip, which stops at the shortest.
      - medium

@@ -70,15 +70,32 @@ def test_aged_tables_are_the_model_at_the_corner_shifts():
     shifts = model.group_shifts({item.device: item.shift_mv for item in cornernets.corner_shifts(INVERTER, AGED)})
     arc = written.arcs[0]
     fresh = data(FRESH, INVERTER).arcs[0].tables
-    for i, j in ((0, 0), (3, 5), (len(arc.slews) - 1, len(arc.loads) - 1)):
-        delay, transition = model.aged_point(model.arcs[0], "rise", i, j, shifts, fresh)
-        assert arc.tables["cell_rise"][i][j] == pytest.approx(delay, rel=1e-12)
-        assert arc.tables["rise_transition"][i][j] == pytest.approx(transition, rel=1e-12)
-        assert delay > fresh["cell_rise"][i][j]
+    modelled_arc = model.arcs[0]
+    # R10-2: at sub-grid points, where the fresh transition has no bend, the change is the terms' own values at
+    # the point, each taken through its levels and summed here, for both edges
+    for i_sub, j_sub in ((0, 0), (1, 2), (len(modelled_arc.sub_slews) - 1, len(modelled_arc.sub_loads) - 1)):
+        i, j = arc.slews.index(modelled_arc.sub_slews[i_sub]), arc.loads.index(modelled_arc.sub_loads[j_sub])
+        for edge in ("rise", "fall"):
+            delay_ps = share = 0.0
+            for term in modelled_arc.terms[edge]:
+                delays = [grid[i_sub][j_sub] for grid in term.delay_ps]
+                shares = [grid[i_sub][j_sub] / 100.0 for grid in term.slew_pct]
+                if len(term.groups) == 1:
+                    delay_ps += agingmodel.single_change(model.levels_mv, delays, shifts[term.groups[0]])
+                    share += agingmodel.single_change(model.levels_mv, shares, shifts[term.groups[0]])
+                else:
+                    first, second = (shifts[name] for name in term.groups)
+                    delay_ps += agingmodel.pair_change(model.levels_mv, delays, first, second)
+                    share += agingmodel.pair_change(model.levels_mv, shares, first, second)
+            delay = fresh[f"cell_{edge}"][i][j] + delay_ps / model.time_unit_ps
+            transition = fresh[f"{edge}_transition"][i][j] * (1.0 + share)
+            assert arc.tables[f"cell_{edge}"][i][j] == pytest.approx(delay, rel=1e-12), (edge, i, j)
+            assert arc.tables[f"{edge}_transition"][i][j] == pytest.approx(transition, rel=1e-12), (edge, i, j)
+            assert delay > fresh[f"cell_{edge}"][i][j]
 
-        # the model's own fresh tables agree with the characterisation to their four digits
-        modelled = model.value(model.arcs[0], "rise", arc.slews[i], arc.loads[j], shifts)[0]
-        assert delay == pytest.approx(modelled, rel=agingmodel.FRESH_AGREEMENT)
+            # the model's own fresh tables agree with the characterisation to their four digits
+            modelled = model.value(modelled_arc, edge, arc.slews[i], arc.loads[j], shifts)[0]
+            assert delay == pytest.approx(modelled, rel=agingmodel.FRESH_AGREEMENT)
 
 
 def test_aged_leakage_by_a_second_simulation(tmp_path):

@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from madeup import LEVELS, LOADS, SLEWS, TABLE, bilinear_by_hand, hand_bilinear, made_up_model
+from madeup import (FALL_TABLE, FULL_LOADS, FULL_SLEWS, LEVELS, LOADS, SLEWS, TABLE, bent_model, bilinear_by_hand,
+                    curved_transition, hand_bilinear, made_up_model)
 from threshager.kit import cellset, netlist
 from threshager.model import agingmodel
 from threshager.model.agingmodel import ModelError
@@ -122,10 +123,46 @@ def test_change_off_the_sub_grid_in_both_axes_and_the_last_interval(slew, load):
     assert share == pytest.approx(hand_bilinear(slew, load) / 1000.0)
 
 
+@pytest.mark.parametrize("slew, load", [(0.13, 1.7), (0.8, 6.5)])
+def test_the_fall_edge_reads_its_own_terms(slew, load):
+    # R10-2: the fall terms are FALL_TABLE, so a change that read the rise terms would give TABLE's values
+    arc = made_up_model().arcs[0]
+    delay_ps, share = arc.change("fall", slew, load, {"p": 40.0}, LEVELS)
+    assert delay_ps == pytest.approx(bilinear_by_hand(SLEWS, LOADS, FALL_TABLE, slew, load))
+    assert share == pytest.approx(bilinear_by_hand(SLEWS, LOADS, FALL_TABLE, slew, load) / 1000.0)
+    assert abs(delay_ps - hand_bilinear(slew, load)) > 0.5
+
+
 def test_axes_of_the_sub_grid_are_not_swapped():
     arc = made_up_model().arcs[0]
     assert arc.change("rise", 0.2, 8.0, {"p": 40.0}, LEVELS)[0] == pytest.approx(17.0)
     assert arc.change("rise", 1.0, 2.0, {"p": 40.0}, LEVELS)[0] == pytest.approx(12.0)
+    assert arc.change("fall", 0.2, 8.0, {"p": 40.0}, LEVELS)[0] == pytest.approx(20.0)
+    assert arc.change("fall", 1.0, 2.0, {"p": 40.0}, LEVELS)[0] == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_the_bend_of_each_edge_by_hand(edge):
+    # off the sub-grid in both axes: the straight change plus the change over the fresh transition, times the
+    # full grid's departure from the sub-grid's transition there, each edge with its own transition
+    arc = bent_model().arcs[0]
+    slew, load = 0.3, 2.5
+    table = FALL_TABLE if edge == "fall" else TABLE
+    sub_transition = [[curved_transition(s, l, edge) for l in LOADS] for s in SLEWS]
+    full_transition = [[curved_transition(s, l, edge) for l in FULL_LOADS] for s in FULL_SLEWS]
+    miss = (bilinear_by_hand(FULL_SLEWS, FULL_LOADS, full_transition, slew, load)
+            - bilinear_by_hand(SLEWS, LOADS, sub_transition, slew, load))
+    ratio = [[table[i][j] / sub_transition[i][j] for j in range(4)] for i in range(4)]
+    hand = bilinear_by_hand(SLEWS, LOADS, table, slew, load) + bilinear_by_hand(SLEWS, LOADS, ratio, slew, load) * miss
+    assert abs(miss) > 1e-3
+    assert arc.change(edge, slew, load, {"p": 40.0}, LEVELS)[0] == pytest.approx(hand, rel=1e-12)
+    # the other edge's transition would bend the change by another amount
+    other = "rise" if edge == "fall" else "fall"
+    other_sub = [[curved_transition(s, l, other) for l in LOADS] for s in SLEWS]
+    other_full = [[curved_transition(s, l, other) for l in FULL_LOADS] for s in FULL_SLEWS]
+    other_miss = (bilinear_by_hand(FULL_SLEWS, FULL_LOADS, other_full, slew, load)
+                  - bilinear_by_hand(SLEWS, LOADS, other_sub, slew, load))
+    assert abs(other_miss - miss) > 1e-3
 
 
 def test_a_point_outside_the_axes_is_refused():
@@ -144,10 +181,13 @@ def test_the_change_of_a_zero_fresh_delay_is_kept():
 
 
 def test_aged_tables_on_the_full_grid():
+    # at 80 mV each change is twice its table; the fall edge's fresh values are 2.0 and 0.2
     model = made_up_model()
     tables = model.aged_tables(model.arcs[0], {"p": 80.0, "n": 0.0})
-    assert tables["cell_fall"][2][3] == pytest.approx(1.0 + 2 * 30.0 / 1000.0)
-    assert tables["fall_transition"][1][0] == pytest.approx(0.1 * (1 + 2 * 2.0 / 1000.0))
+    assert tables["cell_fall"][2][3] == pytest.approx(2.0 + 2 * 33.0 / 1000.0)
+    assert tables["fall_transition"][1][0] == pytest.approx(0.2 * (1 + 2 * 3.0 / 1000.0))
+    assert tables["cell_rise"][2][3] == pytest.approx(1.0 + 2 * 30.0 / 1000.0)
+    assert tables["rise_transition"][1][0] == pytest.approx(0.1 * (1 + 2 * 2.0 / 1000.0))
 
 
 # the file

@@ -67,21 +67,32 @@ def test_lookup_by_hand(slew, load, expected):
 
 
 def test_aged_lookup_is_bilinear_on_the_aged_grid(library):
-    timing = library[INVERTER]
-    arc = timing.fresh.arcs[0]
-    groups = {group.name: 40.0 + 10.0 * index for index, group in enumerate(timing.model.groups)}
-    aged = dcalc.ArcLookup(timing, arc, groups)
-    fresh = dcalc.ArcLookup(timing, arc, None)
+    # R10-2: the made-up model at 40 mV, a level, adds its fall table in ps to a fresh fall delay of 2.0 at
+    # every point, so the aged corners are known by hand without the model's own aged_point
+    from types import SimpleNamespace
 
-    # off the grid in both axes, in the last interval: the four aged points weighted by hand
-    i, j = len(arc.slews) - 2, len(arc.loads) - 2
-    slew = arc.slews[i] + 0.3 * (arc.slews[i + 1] - arc.slews[i])
-    load = arc.loads[j] + 0.6 * (arc.loads[j + 1] - arc.loads[j])
-    corners = [timing.model.aged_point(timing.model.arc("A", "Y"), "fall", a, b, groups, arc.tables)[0]
-               for a, b in ((i, j), (i, j + 1), (i + 1, j), (i + 1, j + 1))]
-    expected = 0.7 * 0.4 * corners[0] + 0.7 * 0.6 * corners[1] + 0.3 * 0.4 * corners[2] + 0.3 * 0.6 * corners[3]
-    assert aged.values("fall", slew, load)[0] == pytest.approx(expected, rel=1e-12)
-    assert aged.values("fall", slew, load)[0] > fresh.values("fall", slew, load)[0]
+    from madeup import FALL_TABLE, LOADS as MADE_UP_LOADS, SLEWS as MADE_UP_SLEWS, TABLE, made_up_model
+
+    model = made_up_model()
+    arc = SimpleNamespace(pin="A", output="Y", slews=MADE_UP_SLEWS, loads=MADE_UP_LOADS, tables=model.arcs[0].fresh)
+    aged = dcalc.ArcLookup(SimpleNamespace(model=model), arc, {"p": 40.0, "n": 0.0})
+
+    # off the grid in both axes, in the last interval
+    i, j = 2, 2
+    slew = MADE_UP_SLEWS[i] + 0.3 * (MADE_UP_SLEWS[i + 1] - MADE_UP_SLEWS[i])
+    load = MADE_UP_LOADS[j] + 0.6 * (MADE_UP_LOADS[j + 1] - MADE_UP_LOADS[j])
+    for edge, table, fresh in (("fall", FALL_TABLE, 2.0), ("rise", TABLE, 1.0)):
+        corners = [fresh + table[a][b] / 1000.0 for a, b in ((i, j), (i, j + 1), (i + 1, j), (i + 1, j + 1))]
+        expected = 0.7 * 0.4 * corners[0] + 0.7 * 0.6 * corners[1] + 0.3 * 0.4 * corners[2] + 0.3 * 0.6 * corners[3]
+        assert aged.values(edge, slew, load)[0] == pytest.approx(expected, rel=1e-12), edge
+
+    # the built inverter ages on every edge
+    timing = library[INVERTER]
+    built = timing.fresh.arcs[0]
+    groups = {group.name: 40.0 + 10.0 * index for index, group in enumerate(timing.model.groups)}
+    for edge in dcalc.EDGES:
+        assert (dcalc.ArcLookup(timing, built, groups).values(edge, 0.3, 0.01)[0]
+                > dcalc.ArcLookup(timing, built, None).values(edge, 0.3, 0.01)[0])
 
 
 # duties and shifts
