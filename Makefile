@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CORNERS ?= tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed \
            tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked
-# the CI sample: these cells' aging models come from ngspice in every build, the others' from models/
+# the CI sample: these cells are measured in ngspice in every build, the others read from their committed data in models/
 MODEL_CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1
 LIBS := $(foreach corner,$(CORNERS),build/lib/bti_$(corner).lib)
 SOURCES := $(wildcard threshager/*.py threshager/*/*.py threshager/*/*.toml decks/*.j2) pyproject.toml
@@ -39,10 +39,10 @@ signoff: build
 samples: build
 	cp $(LIBS) lib/
 
-# every cell's aging model from ngspice, committed in models/
+# every cell measured in ngspice, its aging model and data committed in models/ with the digest of what made them
 models: $(VENV)/.installed
 	thresh-ager build --corners $(CORNERS)
-	mkdir -p models && cp build/aging/*.json models/
+	thresh-ager commit-data
 
 clean:
 	rm -rf build

@@ -208,10 +208,10 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - A delay change also takes the bend of the fresh transition between sub-grid points (the full grid's fresh transition less its bilinear value on the sub-grid), scaled by the change over the fresh transition, which never nears zero. The same scan then finds 10 of 850 over the bound on clkinvkapwr_2 (worst 1.23) and 5 of 716 on inputiso0p_1 (worst 1.04). At the playback's unseen points the delay change of every cell holds, at worst 0.79 of the bound. The form was chosen on such scans of these two cells at this corner and at playback draw d2. No fix yet for the remaining points, short of a denser sub-grid than the architecture's.
      - tests/test_agingmodel.py (``test_delay_change_takes_the_bend_of_the_fresh_transition``); the playback gate at every build; the scan in reports/aging_model.md, a score and not a gate.
    * - R7-3
-     - The change of a transition cannot be held to 10% plus 0.2 ps by interpolation between table points. Where the fresh output transition is comparable to the input slew, its relative change falls to near zero between regions where it is about the same, in a valley narrower than an interval of the fresh grid. On clkinvkapwr_2 under playback draw d2 over its whole grid (a run not kept in the project) the valley lay where the fresh output transition is about 0.4 of the input slew, with about 4% on both sides. The scan of ``thresh-ager aging-report`` at tt_025C_1v80_10y_in50_summed finds the transition's change past 10% plus 0.2 ps at 441 of 850 edges and points of clkinvkapwr_2 (worst 38.8 times) and at 85 of 716 of inputiso0p_1 (worst 3.7), and the playback at its unseen points up to 9.48 times (isobufsrc_4).
+     - The change of a transition cannot be held to 10% plus 0.2 ps by interpolation between table points. Where the fresh output transition is comparable to the input slew, its relative change falls to near zero between regions where it is about the same. The dip follows the line where the fresh output transition is about 0.4 of the input slew, which crosses the table diagonally, so it is not a valley narrower than one grid interval: bilinear interpolation of the relative change misses over about half of clkinvkapwr_2's table (R10-8). On clkinvkapwr_2 under playback draw d2 over its whole grid (a run not kept in the project) the valley lay where the fresh output transition is about 0.4 of the input slew, with about 4% on both sides. The scan of ``thresh-ager aging-report`` at tt_025C_1v80_10y_in50_summed finds the transition's change past 10% plus 0.2 ps at 441 of 850 edges and points of clkinvkapwr_2 (worst 38.8 times) and at 85 of 716 of inputiso0p_1 (worst 3.7), and the playback at its unseen points up to 9.48 times (isobufsrc_4).
      - medium
-     - None. The change bound holds on delays, where the architecture sets it and for the figure it names (a ring stage's delay), and the transition's whole value holds to 5% or 2 ps at every unseen point. The transition's change is measured and reported. Its effect on timing reaches the next stage's delay, which the period-change bound of the rings measures (``thresh-ager:rings``).
-     - reports/aging_model.md (the transition's change at the unseen points and in the scan); tests/test_playback.py (``test_which_rows_miss``).
+     - The bound stays (R10-8). The transition's whole value holds to 5% or 2 ps at every unseen point, and its change is measured at every build. Each arc whose transition change misses stands on signoff/pending with its worst share until the model holds it, and ``thresh-ager left-out`` fails when one is not listed. Its effect on timing reaches the next stage's delay, which the period-change gates of the rings measure (reports/rings.md).
+     - reports/aging_model.md (the transition's change at the unseen points and in the scan); tests/test_playback.py (``test_which_rows_miss``, the transition misses by arc); ``thresh-ager left-out`` in ``make test``.
    * - R7-4
      - The latch's model came to 198 kB at four significant digits in its first build (``thresh-ager build`` with the first writer), with every value indented and each term kept on both edges of an arc, against the 100 kB limit.
      - medium
@@ -295,8 +295,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R10-6
      - CI writes four cells from committed data, and a changed stress map or BTI parameter would leave their committed data at the old shifts.
      - high
-     - Not built yet: ``thresh-ager:ci-sample``.
-     - ``thresh-ager:ci-sample``.
+     - Each committed data file (models/CELL.data.json, written by ``make models`` beside the aging model) carries a SHA-256 of every deck template, every source file of the spice, shifts, characterise and model stages, the cell's extracted netlist, the model header and the shifts of every corner it holds, and of the model file. A build that reads a committed cell computes them again and stops on any difference, naming what changed and ``make models``.
+     - tests/test_committed.py (the committed data of every cell is current; a changed deck, a new deck, a changed stage source, a changed corner shift and another model are each refused; missing, garbled or short data is refused).
    * - R10-7
      - A new-seed score found three rows past the delay-change bound, rising delays in the last slew interval at the lightest load (clkinvkapwr_2 A to Y, shares 1.24 and 1.01; isobufsrc_4 SLEEP to X, 1.09).
      - high
@@ -305,8 +305,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R10-8
      - The transition's change misses 10% plus 0.2 ps at 164 of 896 new-seed rows and at 441 of 850 scan points of clkinvkapwr_2.
      - medium
-     - Not built yet: ``thresh-ager:transition-change``.
-     - ``thresh-ager:transition-change``.
+     - The bound stays, and the rows are computed at every build. Each arc whose transition change misses stands on signoff/pending with its worst share and where it lies (8 arcs of the build of this change, worst 9.48 on isobufsrc_4 SLEEP to X fall), and ``thresh-ager left-out`` fails when a miss has no row, when a row gives another share, or when a row stands for an arc that no longer misses. The equivalent-load form of the architecture has not been tried yet.
+     - tests/test_playback.py (``test_transition_misses_keep_each_arcs_worst_in_both_orders``, ``test_pending_rows_for_transition_misses``); ``thresh-ager left-out`` in ``make test``.
    * - R10-9
      - A sampled 0.135% quantile from 50 samples lies near 2.1 sigma, and a ring-period sigma bound of 10% plus 0.5 ps passes a doubled variance.
      - medium
@@ -335,8 +335,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R10-14
      - .ci/run on a clean clone with 2 cores took 37.5 minutes, 28.3 of them in the build, against 12 minutes for the CI sample's characterisation, which leaves no room for rings and Monte Carlo.
      - high
-     - Not built yet: ``thresh-ager:ci-sample``. With the rings, .ci/run on a clean clone of 60515a9 took 49 minutes on 2 cores (build 28.0, tests 12.9, signoff 8.4).
-     - ``thresh-ager:ci-sample``.
+     - CI measures only clkinvkapwr_2 and inputiso0p_1 in ngspice, fresh and aged (3,277 transients), and writes the other four cells from their committed data under the digest of R10-6. Every library is still written afresh, byte-identical to one whose six cells were all measured in the same run, and signoff judges all six cells. With the rings and before this change, .ci/run on a clean clone of 60515a9 took 49 minutes on 2 cores (build 28.0, tests 12.9, signoff 8.4).
+     - The closing note of this change gives the CI build time on 2 cores; tests/test_committed.py.
    * - R11-1
      - ``thresh-ager build --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 --corners tt_025C_1v80`` rewrote build/lib/bti_tt_025C_1v80.lib with one cell instead of six, and build/left_out.json and build/cells/summary.json with its own, so ``make build`` found the library up to date. ``thresh-ager liberty --cells`` did the same.
      - high

@@ -12,7 +12,7 @@ from threshager import build, cli
 from threshager.characterise import cellsetup, characterise, constraint
 from threshager.formats import liberty
 from threshager.kit import cellset, files, lef
-from threshager.model import aged, agingmodel, modelbuild, playback
+from threshager.model import aged, agingmodel, committed, modelbuild, playback
 from threshager.shifts import cornernets
 from threshager.studies import agingreport, drift, report
 from threshager.characterise.celldata import CellData
@@ -314,6 +314,11 @@ def made_up_build(monkeypatch):
 
     monkeypatch.setattr(playback, "run", made_up_playback)
     monkeypatch.setattr(aged, "corner_data", lambda cell, corner, *rest: made_up_data(cell, corner))
+    # a cell outside --model-cells reads made-up committed data
+    monkeypatch.setattr(committed, "read", lambda cell, corners: {
+        "fresh": made_up_data(cell, FRESH), "corners": {corner: {} for corner in corners},
+        "playback": {"missed": {}, "runs": 0, "transients": 0}})
+    monkeypatch.setattr(committed, "aged_parts", lambda measured, corner: ([], []))
 
 
 @pytest.mark.parametrize("names", [["clkinvkapwr_2"], cellset.library_cells()[:5]])

@@ -80,3 +80,12 @@ def test_an_arc_left_out_needs_its_own_row(tmp_path):
     assert leftout.unlisted([item], leftout.pending_keys(pending)) == [item]
     pending.write_text(f"{item['key']}   delay fall change 1.3 times the bound\n")
     assert leftout.unlisted([item], leftout.pending_keys(pending)) == []
+
+
+def test_a_pending_row_that_stands_twice_is_refused(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# a comment\nthresh-ager:a   unmet: first\nthresh-ager:b   not built yet\n")
+    assert leftout.pending_rows(pending) == {"thresh-ager:a": "unmet: first", "thresh-ager:b": "not built yet"}
+    pending.write_text("thresh-ager:a   unmet: first\nthresh-ager:a   unmet: again\n")
+    with pytest.raises(leftout.LeftOutError, match="stands twice"):
+        leftout.pending_rows(pending)

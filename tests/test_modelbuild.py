@@ -5,7 +5,7 @@ import pytest
 
 from threshager.characterise import cellsetup
 from threshager.kit import cellset, modelcards, netlist
-from threshager.model import agingmodel, modelbuild
+from threshager.model import agingmodel, committed, modelbuild
 from threshager.spice import spice
 from threshager.studies import delvto
 from threshager.characterise.celldata import CellData
@@ -78,7 +78,9 @@ def test_built_sample_models_equal_the_committed_ones():
 
 
 def test_every_model_names_its_generator_and_fits_the_limit():
-    paths = sorted(agingmodel.committed_model_path(INVERTER).parent.glob("*.json"))
+    # the committed data files beside the models are test_committed.py's
+    paths = sorted(path for path in agingmodel.committed_model_path(INVERTER).parent.glob("*.json")
+                   if not path.name.endswith(committed.DATA_SUFFIX))
     assert {path.stem for path in paths} == set(cellset.library_cells())
     for path in paths + sorted(agingmodel.built_model_path(INVERTER).parent.glob("*.json")):
         model = agingmodel.read(path, path.stem)

@@ -142,3 +142,35 @@ def test_the_model_keeps_the_change_next_to_the_least_fresh_delay(played):
         largest = max(rows, key=lambda item: abs(item.direct_change_ps))
         assert largest.direct_change_ps > 0.2, largest
         assert largest.change_share <= 1.0, largest
+
+
+# the transition's change, listed by arc (R10-8)
+
+def transition_row(arc="A to Y", edge="rise", change=0.5):
+    return row(arc=arc, quantity="transition", edge=edge, change=change)
+
+
+def test_transition_misses_keep_each_arcs_worst_in_both_orders():
+    worse, better = transition_row(edge="fall", change=2.5), transition_row(change=1.2)
+    other = transition_row(arc="SLEEP to X", change=1.001)
+    delay = row(change=9.0)
+    for rows in ([worse, better, other, delay, transition_row(change=1.0)], [delay, other, better, worse]):
+        found = playback.transition_misses(rows)
+        assert found == {"A to Y": worse, "SLEEP to X": other}
+    # a share at the bound is held, and a delay row is never a transition miss
+    assert playback.transition_misses([transition_row(change=1.0), delay]) == {}
+    with pytest.raises(playback.PlaybackError, match="change_share is nan"):
+        playback.transition_misses([transition_row(change=float("nan"))])
+
+
+def test_pending_rows_for_transition_misses():
+    from threshager.model import leftout
+
+    key = leftout.transition_key("cellx", "A to Y")
+    assert key == "thresh-ager:transition-change:cellx/A-Y"
+    misses = {"cellx": {"A to Y": 2.345}}
+    assert leftout.transition_problems(misses, {key: "unmet: worst share 2.35 at ..."}) == []
+    assert "has no row" in leftout.transition_problems(misses, {})[0]
+    assert "does not give the measured worst share 2.35" in leftout.transition_problems(misses, {key: "share 2.34"})[0]
+    stale = leftout.transition_key("cellx", "SLEEP to X")
+    assert "no longer misses" in leftout.transition_problems(misses, {key: "2.35", stale: "1.10"})[0]

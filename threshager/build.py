@@ -1,14 +1,16 @@
-"""The build: every cell characterised, its aging model built or read, played back, and its aged corners written."""
+"""The build: every cell characterised, its aging model built, played back and its aged corners written, or all of
+that read from a cell's committed data."""
 
 from __future__ import annotations
 
+import json
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .characterise import cellsetup, characterise
 from .kit import cellset, files, kit as kit_module, lef
-from .model import aged, agingmodel, modelbuild, playback
+from .model import aged, agingmodel, committed, modelbuild, playback
 from .shifts import cornernets, corners
 from .characterise.celldata import CellData
 from .kit.paths import project_root
@@ -74,36 +76,48 @@ class CellBuild:
     model_path: Path
     playback: dict
     aged: list[CellData]
+    # read from models/ rather than measured in this build
+    committed: bool = False
 
 
-def build_cell(cell: str, aged_corners: list[str], model_from_ngspice: bool, executor, command: str,
+def build_cell(cell: str, aged_corners: list[str], from_ngspice: bool, executor, command: str,
                progress: Progress | None = None, output: str = "") -> CellBuild:
-    """Fresh characterisation, the model (built, or read from models/ and checked), playback and aged corners."""
+    """Fresh characterisation, the model, its playback and the aged corners: measured in ngspice, or read from the
+    cell's committed data under models/, which is refused when anything that made it has changed."""
     cellset.extract([cell])
     cornernets.write_corner_netlist(cell, kit_module.FRESH_CORNER)
-    fresh = characterise_one(cell, kit_module.FRESH_CORNER, executor, progress, cellsetup.cells_folder(output))
-    # the model as its file holds it, to four digits, serves playback and every aged corner
-    if model_from_ngspice:
+    kept = None if from_ngspice else committed.read(cell, [kit_module.FRESH_CORNER, *aged_corners])
+    if kept is None:
+        fresh = characterise_one(cell, kit_module.FRESH_CORNER, executor, progress, cellsetup.cells_folder(output))
+        # the model as its file holds it, to four digits, serves playback and every aged corner
         path = agingmodel.write(modelbuild.characterise(cell, fresh, executor, command, progress),
                                 agingmodel.built_model_path(cell, output))
     else:
+        fresh = kept["fresh"]
+        files.write_text(cellsetup.cell_data_path(kit_module.FRESH_CORNER, cell, cellsetup.cells_folder(output)),
+                         fresh.to_json())
         path = agingmodel.committed_model_path(cell)
     model = agingmodel.read(path, cell)
     agingmodel.check_fresh(model, fresh, str(path))
-    played = playback.run(cell, model, executor, progress, output)
+    if kept is None:
+        played = playback.run(cell, model, executor, progress, output)
+    else:
+        played = kept["playback"]
+        files.write_text(playback.result_path(cell, output), json.dumps(played, indent=1))
     left_out = set(played["missed"])
 
     def corner(name: str) -> CellData:
         cornernets.write_corner_netlist(cell, name)
         cornernets.check_landing(cell, name)
+        measured = None if kept is None else committed.aged_parts(kept["corners"], name)
         data = aged.corner_data(cell, name, fresh, model, str(path.relative_to(project_root())), left_out,
-                                executor, progress)
+                                executor, progress, measured)
         files.write_text(cellsetup.cell_data_path(name, cell, cellsetup.cells_folder(output)), data.to_json())
         return data
 
     with ThreadPoolExecutor(max_workers=max(1, len(aged_corners))) as drivers:
         written = list(drivers.map(corner, aged_corners))
-    return CellBuild(fresh, model, path, played, written)
+    return CellBuild(fresh, model, path, played, written, kept is not None)
 
 
 def build_library(cell_names: list[str], aged_corners: list[str], model_cells: list[str], workers: int,

@@ -137,18 +137,44 @@ def command_build(args: argparse.Namespace) -> int:
         _library(corner, [data for item in kept for data in item.aged if data.corner == corner], args.command_line,
                  output)
 
-    from_ngspice = [item.model for item in built
-                    if item.model_path == agingmodel.built_model_path(item.fresh.cell, output)]
+    # the runs of this build: a committed cell's were those of the build that measured it
+    measured = [item for item in built if not item.committed]
     stages = {
-        "fresh": (sum(item.fresh.runs for item in built), sum(item.fresh.transients for item in built)),
-        "model": (sum(model.runs for model in from_ngspice), sum(model.transients for model in from_ngspice)),
-        "playback": (sum(item.playback["runs"] for item in built), sum(item.playback["transients"] for item in built)),
-        "aged": (sum(data.runs for item in built for data in item.aged),
-                 sum(data.transients for item in built for data in item.aged)),
+        "fresh": (sum(item.fresh.runs for item in measured), sum(item.fresh.transients for item in measured)),
+        "model": (sum(item.model.runs for item in measured), sum(item.model.transients for item in measured)),
+        "playback": (sum(item.playback["runs"] for item in measured),
+                     sum(item.playback["transients"] for item in measured)),
+        "aged": (sum(data.runs for item in measured for data in item.aged),
+                 sum(data.transients for item in measured for data in item.aged)),
     }
     _record(args, workers, started, stages, cellsetup.cells_folder(output),
-            f"built {len(args.cells)} cells, {len(model_cells)} models from ngspice, {len(aged_corners)} aged corners",
-            model_cells=model_cells)
+            f"built {len(args.cells)} cells, {len(measured)} measured in ngspice and {len(built) - len(measured)} read "
+            f"from models/, {len(aged_corners)} aged corners",
+            model_cells=model_cells, committed_cells=[item.fresh.cell for item in built if item.committed])
+    return 0
+
+
+def command_commit_data(args: argparse.Namespace) -> int:
+    from .model import committed, playback
+
+    summary_path = paths.build() / "cells" / "summary.json"
+    try:
+        summary = json.loads(summary_path.read_text())
+        measured, corners = summary["model_cells"], summary["corners"]
+    except (OSError, ValueError, KeyError) as error:
+        raise ValueError(f"{summary_path}: no whole build to commit ({error}); run thresh-ager build first") from error
+    unmeasured = sorted(set(args.cells) - set(measured))
+    if unmeasured:
+        raise ValueError(f"the last build read {unmeasured} from models/ rather than measuring them; "
+                         "run thresh-ager build with every cell measured (make models)")
+    aged_corners = [corner for corner in corners if corner != kit_module.FRESH_CORNER]
+    for cell in args.cells:
+        fresh = CellData.from_json(cellsetup.cell_data_path(kit_module.FRESH_CORNER, cell).read_text())
+        aged = [CellData.from_json(cellsetup.cell_data_path(corner, cell).read_text()) for corner in aged_corners]
+        played = json.loads(playback.result_path(cell).read_text())
+        model = files.write_text(agingmodel.committed_model_path(cell), agingmodel.built_model_path(cell).read_text())
+        print(f"wrote {model}")
+        print(f"wrote {committed.write(cell, fresh, aged, played, model, args.command_line)}")
     return 0
 
 
@@ -230,14 +256,30 @@ def command_liberty(args: argparse.Namespace) -> int:
 
 
 def command_left_out(args: argparse.Namespace) -> int:
+    from .model import playback
+
     items = leftout.read()
-    missing = leftout.unlisted(items, leftout.pending_keys())
+    rows = leftout.pending_rows()
+    missing = leftout.unlisted(items, list(rows))
     for item in missing:
         print(f"thresh-ager: {item['cell']} at {item['corner']} was left out ({item['table']} of {item['arc']}, "
               f"{item['share_of_bound']:.2f} times the bound) and signoff/pending has no row {item['key']}",
               file=sys.stderr)
     print(f"{len(items)} cells or arcs left out of the libraries, {len(items) - len(missing)} of them listed in signoff/pending")
-    return 1 if missing else 0
+
+    # the transition's change, measured at every build and listed by arc until the model holds it (R10-8)
+    misses = {}
+    for cell in cellset.library_cells():
+        played = playback.read(cell)
+        found = playback.transition_misses(played["rows"])
+        misses[cell] = {arc: row.change_share for arc, row in found.items()}
+    problems = leftout.transition_problems(misses, rows)
+    for problem in problems:
+        print(f"thresh-ager: {problem}", file=sys.stderr)
+    count = sum(len(arcs) for arcs in misses.values())
+    print(f"{count} arcs whose transition change misses 10% plus 0.2 ps, {count - len([p for p in problems if 'has no row' in p])} "
+          "of them listed in signoff/pending")
+    return 1 if missing or problems else 0
 
 
 def command_report(args: argparse.Namespace) -> int:
@@ -384,9 +426,16 @@ def main(argv: list[str] | None = None) -> int:
     common(sub)
     jobs_option(sub)
     sub.add_argument("--model-cells", nargs="*", type=_cell_name, default=None, metavar="CELL",
-                     help="cells whose aging model is built from ngspice (default: every cell); "
-                          "the others read theirs from models/")
+                     help="cells measured in ngspice, fresh tables, aging model, playback and aged corners "
+                          "(default: every cell); the others read all of that from their committed data in models/, "
+                          "which is refused when a deck, a measuring stage's source, the netlist, the model header "
+                          "or a corner's shifts has changed since")
     sub.set_defaults(run=command_build, needs=("kit", "ngspice", "signoff"))
+
+    sub = commands.add_parser("commit-data", help="write models/CELL.json and models/CELL.data.json of cells the last "
+                                                  "build measured, with the digest of what made them")
+    cells_option(sub)
+    sub.set_defaults(run=command_commit_data, needs=("kit",))
 
     sub = commands.add_parser("characterise", help="characterise the cells directly at the corners into build/direct")
     common(sub)

@@ -45,8 +45,12 @@ def max_capacitance(arcs: list[ArcTables], output: str, target: float, fresh: fl
 
 
 def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_path: str, left_out: set[str],
-                executor: Executor, progress: Progress | None = None) -> CellData:
-    """The aged CellData of one corner; arcs named in left_out are not written."""
+                executor: Executor, progress: Progress | None = None, measured: tuple | None = None) -> CellData:
+    """The aged CellData of one corner; arcs named in left_out are not written.
+
+    The leakage and the latch's constraints are measured on the aged netlist, or given as measured, a pair of
+    the leakage rows and the constraint tables that a full build measured (a committed cell).
+    """
     started = time.monotonic()
     if fresh.cell != cell or model.cell != cell:
         raise ModelError(f"fresh data of {fresh.cell} and a model of {model.cell} given for {cell}")
@@ -63,13 +67,18 @@ def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_pat
 
     # leakage, the latch's stored levels and its constraints, from the aged netlist itself
     setup = cellsetup.setup_for(cell, corner, "aged", executor, progress)
-    points = power.operating_points(setup)
     target = setup.header.default_max_transition
     outputs = [replace(pin, max_capacitance=max_capacitance(arcs, pin.pin, target, pin.max_capacitance))
                for pin in fresh.outputs]
+    if measured is None:
+        points = power.operating_points(setup)
+        leakage = power.leakage_rows(setup, points)
+        constraints = characterise.latch_constraints(setup, points.nodesets)
+    else:
+        leakage, constraints = measured
 
-    # at the one constraint load, checked against the fresh corner's
-    constraints = characterise.latch_constraints(setup, points.nodesets)
+    # at the one constraint load, with the fresh corner's groups
+    constraint.check_kinds(cell, fresh.constraints, constraints, f"the aged netlist at {corner}")
     constraint.common_load({fresh.corner: fresh.constraints, corner: constraints})
     return replace(
         fresh,
@@ -77,7 +86,7 @@ def corner_data(cell: str, corner: str, fresh: CellData, model: Model, model_pat
         netlist=str(setup.netlist_path),
         arcs=arcs,
         outputs=outputs,
-        leakage=power.leakage_rows(setup, points),
+        leakage=leakage,
         between_points_worst={},
         runs=setup.runs,
         transients=setup.transients,

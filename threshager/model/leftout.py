@@ -58,6 +58,32 @@ def arc_entry(cell: str, arc: str, row: dict) -> dict:
     }
 
 
+TRANSITION_PREFIX = "thresh-ager:transition-change:"
+
+
+def transition_key(cell: str, arc: str) -> str:
+    return f"{TRANSITION_PREFIX}{cell}/{arc.replace(' to ', '-')}"
+
+
+def transition_problems(misses: dict[str, dict[str, float]], rows: dict[str, str]) -> list[str]:
+    """What signoff/pending lacks or holds too many of, against each arc's worst transition-change share.
+
+    misses maps a cell to its arcs' worst shares; rows maps each pending key to its reason. Every miss needs its
+    row, whose reason gives the share to two decimals, and a row whose arc no longer misses must go.
+    """
+    problems = []
+    wanted = {transition_key(cell, arc): share for cell, arcs in misses.items() for arc, share in arcs.items()}
+    for key, share in sorted(wanted.items()):
+        if key not in rows:
+            problems.append(f"signoff/pending has no row {key} (worst share {share:.2f})")
+        elif f"{share:.2f}" not in rows[key]:
+            problems.append(f"the row {key} does not give the measured worst share {share:.2f}: {rows[key]!r}")
+    for key in sorted(rows):
+        if key.startswith(TRANSITION_PREFIX) and key not in wanted:
+            problems.append(f"the row {key} names an arc whose transition change no longer misses; remove it")
+    return problems
+
+
 def write(items: list[dict], where: Path | None = None) -> Path:
     where = where or path()
     return files.write_text(where, json.dumps(items, indent=1))
@@ -76,18 +102,25 @@ def read(where: Path | None = None) -> list[dict]:
     return items
 
 
-def pending_keys(where: Path | None = None) -> list[str]:
+def pending_rows(where: Path | None = None) -> dict[str, str]:
+    """Each row of signoff/pending: its key and its reason."""
     where = where or project_root() / "signoff" / "pending"
     if not where.is_file():
         raise LeftOutError(f"{where} not found")
-    keys = []
+    rows = {}
     for line in where.read_text().splitlines():
-        words = line.split()
+        words = line.split(maxsplit=1)
         if words and not words[0].startswith("#"):
             if len(words) < 2:
                 raise LeftOutError(f"{where}: row {line.strip()!r} has no reason")
-            keys.append(words[0])
-    return keys
+            if words[0] in rows:
+                raise LeftOutError(f"{where}: row {words[0]} stands twice")
+            rows[words[0]] = words[1].strip()
+    return rows
+
+
+def pending_keys(where: Path | None = None) -> list[str]:
+    return list(pending_rows(where))
 
 
 def unlisted(items: list[dict], keys: list[str]) -> list[dict]:

@@ -122,6 +122,21 @@ def missed_arcs(rows: list[Row]) -> dict[str, Row]:
     return found
 
 
+def transition_misses(rows: list[Row]) -> dict[str, Row]:
+    """Each arc whose transition change misses 10% plus 0.2 ps at some row, with its worst such row."""
+    found: dict[str, Row] = {}
+    for row in rows:
+        if row.quantity != "transition":
+            continue
+        if not math.isfinite(row.change_share):
+            raise PlaybackError(f"{row.arc} {row.edge} transition: change_share is {row.change_share}")
+        if row.change_share > 1.0:
+            known = found.get(row.arc)
+            if known is None or row.change_share > known.change_share:
+                found[row.arc] = row
+    return found
+
+
 # points and shifts
 
 def _inside(axis: list[float], index: int) -> float:

@@ -13,7 +13,7 @@ make build
 make test
 ```
 
-`make build` makes the project's own Python environment in .venv and installs the package there, so no other checkout's install is touched. It then extracts the cells with `signoff extract`, characterises the six cells of the library (the list in signoff/bti.limits.toml) at tt_025C_1v80, builds the aging models of the CI sample (clkinvkapwr_2 and inputiso0p_1) from ngspice and reads the other cells' models from models/, plays every model back against direct runs, and writes build/lib/bti_CORNER.lib for the fresh corner and the four aged corners below. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started so far. Grid refinement and grown windows start more runs as the build goes, so the count started is not the build's total. `make test` checks that every cell or arc left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS`, or give a command `-j N`, to limit the number of ngspice processes that run at once (the default is one per core, and `-j` wins over the variable). Either must be a whole number of 1 or more, so 0 is refused. Every command checks its inputs before it runs or writes anything: the worker count, `PDK_ROOT` and the kit's device models, Liberty and LEF under it, and the tools it needs on PATH (ngspice, and signoff while a cell is not extracted yet). `make models` builds every cell's aging model from ngspice and copies them to models/. The run that wrote the committed models took 17 minutes on six cores for 21,928 transients, 8,688 of them for the latch's model.
+`make build` makes the project's own Python environment in .venv and installs the package there, so no other checkout's install is touched. It then extracts the cells with `signoff extract`, measures the CI sample (clkinvkapwr_2 and inputiso0p_1) in ngspice (fresh tables at tt_025C_1v80, aging model, its playback against direct runs, and the leakage and latch constraints of every aged corner), reads the other four cells' measured data from models/, and writes build/lib/bti_CORNER.lib of all six cells (the list in signoff/bti.limits.toml) for the fresh corner and the four aged corners below. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started so far. Grid refinement and grown windows start more runs as the build goes, so the count started is not the build's total. `make test` checks that every cell or arc left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS`, or give a command `-j N`, to limit the number of ngspice processes that run at once (the default is one per core, and `-j` wins over the variable). Either must be a whole number of 1 or more, so 0 is refused. Every command checks its inputs before it runs or writes anything: the worker count, `PDK_ROOT` and the kit's device models, Liberty and LEF under it, and the tools it needs on PATH (ngspice, and signoff while a cell is not extracted yet). `make models` measures every cell in ngspice and writes models/CELL.json (the aging model) and models/CELL.data.json (the fresh tables, the aged corners' leakage and latch constraints, and the playback) with `thresh-ager commit-data`. Each data file carries a SHA-256 of every input that made it: the deck templates, the source of the spice, shifts, characterise and model stages, the cell's extracted netlist, the model header and the shifts of every corner. A build that reads a committed cell computes them again and stops on any difference, naming what changed and `make models`, so a change to a deck, a measure, a BTI parameter or the stress map always asks for the committed cells to be measured again.
 
 To run `thresh-ager` or `signoff` by hand, put the environment on PATH first with `. .venv/bin/activate`. The environment is made from the first python3 on PATH (3.11 or later), or from `make BASE_PYTHON=...`.
 
@@ -138,7 +138,8 @@ The script does not always hand the library to `abc -liberty`. abc's Liberty rea
 | `thresh-ager ring-report` | writes reports/rings.md: every cell's ring against transistor-level rings, its frequency against stress time and the calculator's cost |
 | `thresh-ager trends` | writes reports/trends.md with its CSV files and plots in reports/trends/: the BTI model's mean and sigma against stress time, duty, device size and the spread of the emission times, the corners against the exact tail, the shift of every device of the built cells, and a fanout-of-four delay against stress time from ngspice |
 | `make samples` | copies the built libraries to lib/, the committed samples |
-| `make models` | builds every cell's aging model from ngspice and copies them to models/ |
+| `make models` | measures every cell in ngspice and commits its aging model and data to models/ (`thresh-ager commit-data`) |
+| `thresh-ager commit-data` | writes models/CELL.json and models/CELL.data.json, with the digest of what made them, from a build that measured the cells |
 | `make signoff` | `signoff run signoff/bti.toml` |
 
 ## Layout
@@ -159,7 +160,7 @@ The script does not always hand the library to `abc -liberty`. abc's Liberty rea
 | synth/ | the Yosys mapping script and its design |
 | signoff/ | bti.toml, the locked bti.limits.toml and the pending list |
 | lib/ | committed Liberty samples, generated by `thresh-ager build` |
-| models/ | committed aging models, generated by `thresh-ager build` |
+| models/ | committed aging models and measured data of every cell, generated by `make models` |
 | tests/ | pytest; tests/cases holds inputs the project wrote, tests/faults deliberate-bug patches |
 | doc/ | the design review table, the latch constraint definitions and notes |
 | reports/ | short results, each naming the command that made it |
