@@ -13,7 +13,7 @@ make build
 make test
 ```
 
-`make build` makes the project's own Python environment in .venv and installs the package there, so no other checkout's install is touched. It then extracts the cells with `signoff extract`, measures the CI sample (clkinvkapwr_2 and inputiso0p_1) in ngspice (fresh tables at tt_025C_1v80, aging model, its playback against direct runs, and the leakage and latch constraints of every aged corner), reads the other four cells' measured data from models/, and writes build/lib/bti_CORNER.lib of all six cells (the list in signoff/bti.limits.toml) for the fresh corner and the four aged corners below. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started so far. Grid refinement and grown windows start more runs as the build goes, so the count started is not the build's total. `make test` checks that every cell or arc left out of a library has its row in signoff/pending and passes the tests. Set `THRESHAGER_WORKERS`, or give a command `-j N`, to limit the number of ngspice processes that run at once (the default is one per core, and `-j` wins over the variable). Either must be a whole number of 1 or more, so 0 is refused. Every command checks its inputs before it runs or writes anything: the worker count, `PDK_ROOT` and the kit's device models, Liberty and LEF under it, and the tools it needs on PATH (ngspice, and signoff while a cell is not extracted yet). `make models` measures every cell in ngspice and writes models/CELL.json (the aging model) and models/CELL.data.json (the fresh tables, the aged corners' leakage and latch constraints, and the playback) with `thresh-ager commit-data`. Each data file carries a SHA-256 of every input that made it: the deck templates, the source of the spice, shifts, characterise and model stages, the cell's extracted netlist, the model header and the shifts of every corner. A build that reads a committed cell computes them again and stops on any difference, naming what changed and `make models`, so a change to a deck, a measure, a BTI parameter or the stress map always asks for the committed cells to be measured again.
+`make build` makes the project's own Python environment in .venv and installs the package there, so no other checkout's install is touched. It then extracts the cells with `signoff extract`, measures the CI sample (clkinvkapwr_2 and inputiso0p_1) in ngspice (fresh tables at tt_025C_1v80, aging model, its playback against direct runs, and the leakage and latch constraints of every aged corner), reads the other four cells' measured data from models/, and writes build/lib/bti_CORNER.lib of all six cells (the list in signoff/bti.limits.toml) for the fresh corner and the four aged corners below. It prints a line on stderr as each stage of a cell finishes, with the ngspice runs done out of those started so far. Grid refinement and grown windows start more runs as the build goes, so the count started is not the build's total. `make test` checks that every cell or arc left out of a library, and every arc whose transition change misses 10% plus 0.2 ps at the playback's unseen points, has its row in signoff/pending (the latter with its worst share), and passes the tests. Set `THRESHAGER_WORKERS`, or give a command `-j N`, to limit the number of ngspice processes that run at once (the default is one per core, and `-j` wins over the variable). Either must be a whole number of 1 or more, so 0 is refused. Every command checks its inputs before it runs or writes anything: the worker count, `PDK_ROOT` and the kit's device models, Liberty and LEF under it, and the tools it needs on PATH (ngspice, and signoff while a cell is not extracted yet). `make models` measures every cell in ngspice and writes models/CELL.json (the aging model) and models/CELL.data.json (the fresh tables, the aged corners' leakage and latch constraints, and the playback) with `thresh-ager commit-data`. Each data file carries a SHA-256 of every input that made it: the deck templates, the source of the spice, shifts, characterise and model stages, the cell's extracted netlist, the model header and the shifts of every corner. A build that reads a committed cell computes them again and stops on any difference, naming what changed and `make models`, so a change to a deck, a measure, a BTI parameter or the stress map always asks for the committed cells to be measured again.
 
 To run `thresh-ager` or `signoff` by hand, put the environment on PATH first with `. .venv/bin/activate`. The environment is made from the first python3 on PATH (3.11 or later), or from `make BASE_PYTHON=...`.
 
@@ -128,7 +128,7 @@ The script does not always hand the library to `abc -liberty`. abc's Liberty rea
 | `thresh-ager model` | builds the aging models of cells whose fresh data is in build/cells, into build/aging |
 | `thresh-ager netlists` | writes build/netlists/CORNER/CELL.sp, the netlists that signoff simulates |
 | `thresh-ager liberty` | writes Liberty again from the cell data in build/cells into build/lib (from build/partial/cells into build/partial/lib for fewer cells than the library's list) |
-| `thresh-ager left-out` | fails when a cell or arc left out of a library (build/left_out.json) has no row in signoff/pending |
+| `thresh-ager left-out` | fails when a cell or arc left out of a library (build/left_out.json), or an arc whose transition change misses, has no row in signoff/pending, or a transition row gives another share or names an arc that no longer misses |
 | `thresh-ager report` | writes reports/first_cells.md from the build, the last sign-off run, direct runs at three points and one state's leakage broken down by transistor |
 | `thresh-ager aging-report` | writes reports/aging_model.md from the build, with a scan of two cells' models across their tables |
 | `thresh-ager spef` | writes build/spef/DESIGN.spef from a design's wire capacitance |
