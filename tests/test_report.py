@@ -312,3 +312,11 @@ def test_reuse_sentence_names_the_kept_runs():
         "It took 403 ngspice results from build/cache, kept by an earlier build, and simulated 484 ")
     with pytest.raises(report.ReportError, match="reused"):
         report.reuse_sentence({"simulated": 843})
+
+
+def test_committed_sentence_names_the_cells_read_from_models():
+    summary = {"model_cells": ["cell_a", "cell_b"], "committed_cells": ["cell_c"]}
+    sentence = report.committed_sentence(summary)
+    assert sentence.startswith("It measured cell_a, cell_b and read cell_c from their committed data in models/")
+    assert report.committed_sentence({"model_cells": ["cell_a"], "committed_cells": []}) == ""
+    assert report.committed_sentence({"model_cells": ["cell_a"]}) == ""

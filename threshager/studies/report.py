@@ -276,6 +276,15 @@ def floor_lines(corner: str, item: CellData) -> list[str]:
     return lines
 
 
+def committed_sentence(summary: dict) -> str:
+    """Which cells the build read from their committed data rather than measuring them."""
+    kept = summary.get("committed_cells", [])
+    if not kept:
+        return ""
+    return (f"It measured {', '.join(summary['model_cells'])} and read {', '.join(kept)} from their committed data in "
+            "models/, which the full build of `make models` measured and whose digest the build checked. ")
+
+
 def reuse_sentence(summary: dict) -> str:
     """How many of a build's runs came from build/cache, which its time does not pay for."""
     reused = summary.get("reused")
@@ -425,7 +434,8 @@ def first_cells(cells: list[str], fresh: str, aged: str, aging: list[dict], land
         "",
         f"The last build, `{summary['command']}`, ran {summary['runs']} ngspice processes with "
         f"{summary['transients']} transients in {summary['seconds']:.0f} s on {summary['workers']} workers "
-        f"({summary['cores']} cores available). {reuse_sentence(summary)}Each ngspice process reads the tt section "
+        f"({summary['cores']} cores available). {committed_sentence(summary)}{reuse_sentence(summary)}Each ngspice "
+        "process reads the tt section "
         "of the kit's model library once, through a header written from that section, and steps through its points.",
         "",
         f"Builds of the library's cells at both corners, timed with the worker count limited (records in {TIMING}, "
