@@ -106,6 +106,13 @@ def test_draws_use_stresses_that_no_corner_uses():
     assert len({draw.seed for draw in playback.DRAWS}) == len(playback.DRAWS)
 
 
+def test_the_gate_holds_a_draw_no_choice_of_form_has_seen():
+    # R10-13: d2 informed the bend form, so it is named, and d5 came after every choice
+    seen = {draw.name: draw.seen for draw in playback.DRAWS}
+    assert "bend form" in seen["d2"]
+    assert seen["d5"] == ""
+
+
 # the gate on this build
 
 @pytest.fixture(scope="module")

@@ -34,19 +34,25 @@ class PlaybackError(RuntimeError):
 
 @dataclass(frozen=True)
 class Draw:
-    """A shift vector: BTI and process shifts drawn for every device at a stress no corner uses."""
+    """A shift vector: BTI and process shifts drawn for every device at a stress no corner uses.
+
+    seen names a choice of the model's form that looked at this draw's rows; a draw with none is unseen.
+    """
 
     name: str
     stress_time: str
     input_duty: float
     seed: int
+    seen: str = ""
 
 
 DRAWS = (
     Draw("d1", "1e4s", 0.3, 9101),
-    Draw("d2", "3e6s", 0.7, 9102),
+    Draw("d2", "3e6s", 0.7, 9102, "the bend form of R7-2 was chosen on its rows"),
     Draw("d3", "2e8s", 0.85, 9103),
     Draw("d4", "5e7s", 0.15, 9104),
+    # added after every choice of form, so that the gate holds one draw no choice has seen (R10-13)
+    Draw("d5", "7e5s", 0.45, 9105),
 )
 
 

@@ -54,7 +54,7 @@ An aged library is not characterised on its own. Each cell has an aging model, m
 
 An aged delay is the fresh delay plus the changes of the groups at their mean shifts in ps, so a fresh delay near zero keeps its change. An aged slew is the fresh slew times one plus the summed relative changes. Between levels a change follows a monotone cubic. Across the sub-grid it is bilinear, and a delay change also takes the bend of the fresh transition between sub-grid points, scaled by the change over the fresh transition. A shift outside -80 to +120 mV or a point outside the tables is an error. A term whose delay change stays below 0.05 ps and whose slew change stays below 0.1% at ±80 mV on every sub-grid point of an arc's edge is dropped from that edge, and the model names it.
 
-Every build plays each model back against direct ngspice runs of netlists that carry each device's own shift, at points off the sub-grid and under four draws of BTI and process shifts at stresses no corner uses. The model must agree within 5% or 2 ps, and its delay change from fresh within 10% of the direct change plus 0.2 ps. An arc that misses is left out of every aged library and written to build/left_out.json with its error.
+Every build plays each model back against direct ngspice runs of netlists that carry each device's own shift, at points off the sub-grid and under five draws of BTI and process shifts at stresses no corner uses. The rows of draw d2 informed the choice of the bend form, and d5 was added after every choice of form, so that the gate holds a draw no choice has seen. The model must agree within 5% or 2 ps, and its delay change from fresh within 10% of the direct change plus 0.2 ps. An arc that misses is left out of every aged library and written to build/left_out.json with its error.
 
 An aged corner's delay and slew tables are the fresh corner's tables plus the model's changes at that corner's group shifts, on the fresh axes. Its pin capacitance, internal and hidden power are the fresh corner's. Its leakage comes from operating points of the aged netlist, its max_capacitance from the aged transition tables (where an aged edge reaches the header's default_max_transition within the table), and the latch's setup, hold and pulse width are bisected on the aged latch netlist at the one constraint load of every corner (doc/constraints.rst), with a pulse width never less than the full ramp of SLEEP_B.
 
