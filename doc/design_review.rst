@@ -330,7 +330,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R10-13
      - The playback's draw d2 informed the choice of the bend form (R7-2), yet the playback section calls every draw unseen.
      - medium
-     - The draws carry the choice of form that saw them: d2 is named as the draw whose rows chose the bend form, and d5 (7e5 s, input duty 0.45, seed 9105) was added after every choice of form, so the gate holds a draw no choice has seen. reports/aging_model.md gives the draws with that column once it is written again.
+     - Each draw carries what is known of it and the choices of form: d2 is named as the draw whose rows informed the bend form, and d5 (7e5 s, input duty 0.45, seed 9105) was added after every choice of form, so the gate holds a draw no choice has seen. reports/aging_model.md gives the draws with that column.
      - tests/test_playback.py (``test_the_gate_holds_a_draw_no_choice_of_form_has_seen``, and the gate on every arc of the aged libraries, now with d5's rows).
    * - R10-14
      - .ci/run on a clean clone with 2 cores took 37.5 minutes, 28.3 of them in the build, against 12 minutes for the CI sample's characterisation, which leaves no room for rings and Monte Carlo.

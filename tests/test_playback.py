@@ -108,9 +108,9 @@ def test_draws_use_stresses_that_no_corner_uses():
 
 def test_the_gate_holds_a_draw_no_choice_of_form_has_seen():
     # R10-13: d2 informed the bend form, so it is named, and d5 came after every choice
-    seen = {draw.name: draw.seen for draw in playback.DRAWS}
-    assert "bend form" in seen["d2"]
-    assert seen["d5"] == ""
+    history = {draw.name: draw.history for draw in playback.DRAWS}
+    assert "bend form" in history["d2"]
+    assert history["d5"].startswith("added after every choice of form")
 
 
 # the gate on this build

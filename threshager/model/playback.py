@@ -36,23 +36,23 @@ class PlaybackError(RuntimeError):
 class Draw:
     """A shift vector: BTI and process shifts drawn for every device at a stress no corner uses.
 
-    seen names a choice of the model's form that looked at this draw's rows; a draw with none is unseen.
+    history says what is known of the draw and the model's form: a choice made on its rows, or that it came
+    after every choice.
     """
 
     name: str
     stress_time: str
     input_duty: float
     seed: int
-    seen: str = ""
+    history: str = ""
 
 
 DRAWS = (
     Draw("d1", "1e4s", 0.3, 9101),
-    Draw("d2", "3e6s", 0.7, 9102, "the bend form of R7-2 was chosen on its rows"),
+    Draw("d2", "3e6s", 0.7, 9102, "its rows informed the choice of the bend form (R7-2)"),
     Draw("d3", "2e8s", 0.85, 9103),
     Draw("d4", "5e7s", 0.15, 9104),
-    # added after every choice of form, so that the gate holds one draw no choice has seen (R10-13)
-    Draw("d5", "7e5s", 0.45, 9105),
+    Draw("d5", "7e5s", 0.45, 9105, "added after every choice of form, so no choice has seen it (R10-13)"),
 )
 
 

@@ -159,7 +159,7 @@ def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: 
     record = _read(project_root() / TIMING)
     ci_build = _read(project_root() / CI_BUILD)
     draws = "\n".join(f"| {draw.name} | {draw.stress_time} | {draw.input_duty:g} | {draw.seed} | "
-                      f"{draw.seen or 'unseen by any choice of form'} |" for draw in playback.DRAWS)
+                      f"{draw.history or 'no choice of form is recorded against it'} |" for draw in playback.DRAWS)
     return "\n".join([
         "# Aging model",
         "",
@@ -189,13 +189,13 @@ def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: 
         "Each model is played back against direct ngspice runs of netlists that carry every device's own shift, "
         "at four points off the sub-grid (in its first slew and middle load interval, its middle slew and first "
         f"load interval, its last interval of both axes, and next to the least fresh delay) under {len(playback.DRAWS)} "
-        "draws of BTI and process shifts at stresses no corner uses. A draw whose rows informed a choice of the "
-        "model's form is named so in the table, and the others were seen by no such choice. "
+        "draws of BTI and process shifts at stresses no corner uses. The table says what is known of each draw and "
+        "the choices of the model's form. "
         "The bounds are 5% or 2 ps on the value and 10% plus 0.2 ps on the change from fresh. A share of 1.00 "
         "is at the bound. The change bound holds on delays, the figure it was set for, and the transition's "
         f"change is given for reference. Results from build/playback, written by `{summary['command']}`.",
         "",
-        "| draw | stress time | input duty | seed | form choices |",
+        "| draw | stress time | input duty | seed | choices of form |",
         "|---|---|---|---|---|",
         draws,
         "",
