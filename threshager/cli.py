@@ -277,8 +277,8 @@ def command_left_out(args: argparse.Namespace) -> int:
     for problem in problems:
         print(f"thresh-ager: {problem}", file=sys.stderr)
     count = sum(len(arcs) for arcs in misses.values())
-    print(f"{count} arcs whose transition change misses 10% plus 0.2 ps, {count - len([p for p in problems if 'has no row' in p])} "
-          "of them listed in signoff/pending")
+    listed = sum(1 for cell, arcs in misses.items() for arc in arcs if leftout.transition_key(cell, arc) in rows)
+    print(f"{count} arcs whose transition change misses 10% plus 0.2 ps, {listed} of them listed in signoff/pending")
     return 1 if missing or problems else 0
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import jinja2
 
 from . import runcache
-from ..kit import interrupt
+from ..kit import interrupt, kit as kit_module
 from ..kit.paths import build, project_root
 
 POINT_MARK = "@@point"
@@ -56,7 +56,7 @@ def number(value: float) -> str:
     return f"{value:.9g}"
 
 
-def library_slew(header: "kit.Header", slew_ns: float) -> float:
+def library_slew(header: kit_module.Header, slew_ns: float) -> float:
     """A slew in ns in the header's own time unit."""
     return slew_ns * 1e-9 / header.time_unit_s
 

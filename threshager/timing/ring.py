@@ -278,12 +278,17 @@ class Simulated:
     log: Path
 
 
+def copies_name(ring: Ring, label: str) -> str:
+    """The name the aged copies of a ring's instances are written under, for the deck and for aged_netlists."""
+    return f"{ring.name}_{label}"
+
+
 def aged_netlists(ring: Ring, shifts_mv: dict[str, dict[str, float]], folder: Path,
                   label: str) -> dict[str, tuple[str, Path]]:
     """The aged copy of each shifted instance's cell that the transistor-level ring includes: its subcircuit
     name and file, by instance."""
     design = ring.closed()
-    return pathsim.aged_subckts(design, pathsim.cell_library(design), shifts_mv, Path(folder), f"{ring.name}_{label}")
+    return pathsim.aged_subckts(design, pathsim.cell_library(design), shifts_mv, Path(folder), copies_name(ring, label))
 
 
 def _deck(ring: Ring, shifts_mv: dict[str, dict[str, float]], folder: Path, label: str, release: bool,
@@ -292,7 +297,7 @@ def _deck(ring: Ring, shifts_mv: dict[str, dict[str, float]], folder: Path, labe
     library = pathsim.cell_library(design)
     kit = kit_module.find()
     header = kit_module.read_header(kit.liberty())
-    placed = pathsim.circuit(design, library, header, shifts_mv, Path(folder), f"{ring.name}_{label}",
+    placed = pathsim.circuit(design, library, header, shifts_mv, Path(folder), copies_name(ring, label),
                              pathsim.design_nets(design, library))
     nodes = placed.nodes
     volts = {level: spice.number(level * header.vdd) for level in (0, 1)}
