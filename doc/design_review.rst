@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R10-1 to R10-14 the cases of the fourth review, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, and R12-1 to R12-5 those found while building the rings and while moving the package into its stages. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R10-1 to R10-14 the cases of the fourth review, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, R12-1 to R12-5 those found while building the rings and while moving the package into its stages, and R13-1 to R13-3 those found while building the sub-grid's check and while timing Yosys netlists as written. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -215,8 +215,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R7-4
      - The latch's model came to 198 kB at four significant digits in its first build (``thresh-ager build`` with the first writer), with every value indented and each term kept on both edges of an arc, against the 100 kB limit.
      - medium
-     - Terms are dropped from each edge of an arc on their own, values are written no finer than 0.01 ps and 0.001% (near the measures' own accuracy at reltol 1e-4), slew changes in percent, integral values without a fraction and each array of numbers on one line without indentation. The latch's model is 91.4 kB, the largest (reports/aging_model.md).
-     - tests/test_modelbuild.py (``test_every_model_names_its_generator_and_fits_the_limit``); the sizes in reports/aging_model.md.
+     - Terms are dropped from each edge of an arc on their own, values are written no finer than 0.01 ps and 0.001% (near the measures' own accuracy at reltol 1e-4), slew changes in percent, integral values without a fraction and each array of numbers on one line without indentation. The latch's model came to 91.4 kB, the largest, until the sub-grid's check of R10-7 took four models past the limit again (R13-2).
+     - tests/test_modelbuild.py (``test_each_model_fits_the_limit``, four cells listed as expected failures); the sizes in reports/aging_model.md.
    * - R8-1
      - An aged Liberty written from the model's own fresh tables, which hold four significant digits, differs from the fresh Liberty by up to 5×10⁻⁴ of a value at the same shifts of zero, 0.5 ps on a 1 ns delay against the 0.1 ps bound between report_dcalc and the calculator.
      - high
@@ -300,13 +300,13 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R10-7
      - A new-seed score found three rows past the delay-change bound, rising delays in the last slew interval at the lightest load (clkinvkapwr_2 A to Y, shares 1.24 and 1.01; isobufsrc_4 SLEEP to X, 1.09).
      - high
-     - Not built yet. The fix joins the three rows to the playback's fixed gate once the sub-grid gains full-grid points where a change between its points misses half its bound, since under the gate as it stands A to Y would be left out and take every ring and path gate through the inverter with it. The gate is an accuracy gate, so the rows do not stand on the pending list, and the open issue of the fourth review's repairs carries them.
-     - None yet.
+     - The sub-grid of every model starts at 4 by 4 and is checked at the full-grid point nearest the middle of each interval, in each axis and in both, against direct runs at the shifts of the four aged corners. A delay change that misses by more than half its bound (5% of the direct change plus 0.1 ps) adds its point, and the new intervals are checked in turn until a round adds nothing. In the build of this change the check took clkinvkapwr_2 to 9 by 10 points in three rounds, isobufsrc_4 to 10 by 9, and the latch to its whole 8 by 7 grid. The three score rows are in the playback's fixed list as draws s1 to s3, each at its cell and point; they pass at 0.10, 0.30 and 0.19 of the change bound, and no arc is left out. A check that needs a left-out arc fails and names it: ``thresh-ager dcalc`` and the ring refuse such an arc at a stress.
+     - tests/test_modelbuild.py (the middle point of an interval, the points checked, a share just past half the bound, the worst check in both orders and with a share that is no number, the values a miss adds, and the CI sample's built models ending within half the bound); tests/test_playback.py (``test_the_score_cases_are_kept_as_found``, ``test_the_score_cases_pass_the_gate``, a score case on the grid refused); the [[fault]] entries ``subgrid_never_refined`` and ``score_cases_dropped``; reports/aging_model.md, sections "The sub-grid's check" and "Playback at unseen points".
    * - R10-8
      - The transition's change misses 10% plus 0.2 ps at 164 of 896 new-seed rows and at 441 of 850 scan points of clkinvkapwr_2.
      - medium
-     - The bound stays, and the rows are computed at every build. Each arc whose transition change misses stands on signoff/pending with its worst share and where it lies (8 arcs of the build of this change, worst 9.48 on isobufsrc_4 SLEEP to X fall), and ``thresh-ager left-out`` fails when a miss has no row, when a row gives another share, or when a row stands for an arc that no longer misses. The equivalent-load form of the architecture has not been tried yet.
-     - tests/test_playback.py (``test_transition_misses_keep_each_arcs_worst_in_both_orders``, ``test_pending_rows_for_transition_misses``); ``thresh-ager left-out`` in ``make test``.
+     - The bound stays, and the rows are computed at every build. Each arc whose transition change misses stands on signoff/pending with its worst share and where it lies, and ``thresh-ager left-out`` fails when a miss has no row, when a row gives another share, or when a row stands for an arc that no longer misses. The sub-grid's check of R10-7 took the arcs that miss from 8 to 3 (worst 1.27, clkbufkapwr_8 A to X rise), and the scan's misses on clkinvkapwr_2 to 109 of 702 points at tt_025C_1v80_3y_in80_summed. The equivalent-load form of the architecture was tried on the playback's rows and the scan (reports/aging_model.md, section "The transition's change in an equivalent-load form, a trial"). It takes the misses of inputiso0p_1 from 2 rows to 1 and of the scan from 109 to 100 and from 19 to 16 points, but it adds misses on four cells (clkbufkapwr_8 from 3 rows to 7, the latch from 0 to 6), so the model keeps the relative form and the rows stay listed.
+     - tests/test_playback.py (``test_transition_misses_keep_each_arcs_worst_in_both_orders``, ``test_pending_rows_for_transition_misses``); tests/test_equivalentload.py (the equivalent load by hand, inside, past the last load and below the first; a row that hardly follows load just past 1%; the trial's change by hand off the grid in both axes and in the last interval); ``thresh-ager left-out`` in ``make test``.
    * - R10-9
      - A sampled 0.135% quantile from 50 samples lies near 2.1 sigma, and a ring-period sigma bound of 10% plus 0.5 ps passes a doubled variance.
      - medium
@@ -402,3 +402,18 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - medium
      - ``make install`` removes build/python before it installs.
      - A wheel built after the change holds only __init__.py, build.py and cli.py at the top and cells.toml only under kit/ (the closing note of this change); tests/test_layout.py for the checkout.
+   * - R13-1
+     - The aged libraries' delay changes missed the change bound at full-grid points, not only between them. At tt_025C_1v80_10y_in100_summed the model's change of clkinvkapwr_2 A to Y rise at 1.0754 ns and 4.7 fF missed by 3.28 times half the bound (1.64 times the bound), with the NMOS group shifted 67.5 mV and the PMOS group 30.4 mV. The playback's draws never set the two that far apart, and the whole value's gate of 5% or 2 ps let the table through.
+     - high
+     - The sub-grid's check of R10-7 runs at the shifts of all four aged corners, in00 and in100 among them, so every aged library's grid points between sub-grid points are held to half the change bound where the check reaches them.
+     - The first round of each model in reports/aging_model.md, section "The sub-grid's check"; tests/test_modelbuild.py (``test_the_built_sub_grid_check_ends_within_half_the_bound``).
+   * - R13-2
+     - The sub-grid's check costs runs and size. The CI sample's two models took 8,329 transients against 2,528 before it, and the build's characterising stages 9,106 against 3,289. Four models pass the 100 kB limit of R7-4 (the latch's 258 kB on its whole grid, isobufsrc_4 152 kB, inputiso1n_1 120 kB, inputiso0p_1 107 kB), and the committed data of three committed cells comes to 204 to 383 kB against the architecture's 100 kB.
+     - medium
+     - None yet: the sizes stand on signoff/pending as ``thresh-ager:committed-size``, and each model past the limit is a listed expected failure of ``test_each_model_fits_the_limit``. A sub-grid of each arc's own, or of each term's, would hold fewer points.
+     - tests/test_modelbuild.py (``test_each_model_fits_the_limit``); signoff/pending; the CI build time in the closing note of this change.
+   * - R13-3
+     - The SDF writer refused an instance whose Verilog name is escaped (``\u1.g``) as not a plain identifier, so a Yosys netlist with such an instance could not be timed, although the Verilog reader and the SPEF took it.
+     - medium
+     - Such a name is written with a backslash before each character that is not a letter, digit or underscore, and before a leading digit, and read back the same way.
+     - tests/test_sdf.py (``test_an_escaped_verilog_instance_name_is_escaped_and_read_back``); tests/test_dcalc_command.py (OpenSTA reads the escaped names of tests/cases/bus_yosys.v with the SPEF and the SDF).

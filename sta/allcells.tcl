@@ -1,10 +1,15 @@
 # allcells in OpenSTA: the delay calculation of every arc, the SPEF's annotation and, given an SDF, the paths.
 # Set before sourcing: liberty, spef, sdf ("" for none), input_slews and output_loads (port and value pairs),
-# endpoints (pin or port and rise or fall pairs).
+# endpoints (pin or port and rise or fall pairs), and for a design other than allcells.v its netlist and top.
 
 read_liberty $liberty
-read_verilog [file join [file dirname [info script]] allcells.v]
-link_design allcells
+# another netlist, such as one Yosys mapped, when netlist and top are set
+if {![info exists netlist] || $netlist eq ""} {
+  set netlist [file join [file dirname [info script]] allcells.v]
+  set top allcells
+}
+read_verilog $netlist
+link_design $top
 read_spef $spef
 foreach {port slew} $input_slews {
   set_input_transition $slew [get_ports $port]

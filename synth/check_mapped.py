@@ -1,4 +1,5 @@
-"""Map synth/design.v onto each Liberty file and fail on any cell that is not in it."""
+"""Map a design (synth/design.v unless --design names another) onto each Liberty file and fail on any cell that
+is not in it; with --write, keep the mapped netlist as Yosys wrote it."""
 
 import itertools
 import json
@@ -208,6 +209,9 @@ def abc_notes(liberty, folder, abc):
             if "skipped" in line or "cannot be used" in line]
 
 
+DESIGN = Path(__file__).resolve().parent / "design.v"
+
+
 def run_yosys(liberty, folder, yosys, extra):
     # Each run gets its own short TMPDIR. abc hangs where TERM is unset or dumb and
     # TMPDIR is long, and Yosys caches the converted library under TMPDIR keyed by
@@ -221,9 +225,13 @@ def run_yosys(liberty, folder, yosys, extra):
     return run, text + run.stdout + run.stderr
 
 
-def check(liberty, yosys, abc):
-    """Problems, counts of the cells used, abc's notes and the mapping path."""
+def check(liberty, yosys, abc, design=DESIGN, write=None):
+    """Problems, counts of the cells used, abc's notes and the mapping path; with write, a mapping without
+    problems is copied there as Yosys wrote it."""
     liberty = Path(liberty).resolve()
+    design = Path(design).resolve()
+    if not design.is_file():
+        return [f"no design at {design}"], Counter(), [], []
     if not liberty.is_file():
         return [f"no Liberty file at {liberty}"], Counter(), [], []
     try:
@@ -244,6 +252,7 @@ def check(liberty, yosys, abc):
         storage = sorted(cell.name for cell in library if cell.storage)
         latches = sorted(cell.name for cell in library if cell.storage == "latch")
         extra["THRESHAGER_DFFLIBMAP"] = "1" if storage else "0"
+        extra["THRESHAGER_DESIGN"] = str(design)
         route.append(f"dfflibmap: {', '.join(storage)}" if storage
                      else "dfflibmap: skipped, no flip-flop or latch cell")
         run, output = run_yosys(liberty, folder, yosys, extra)
@@ -271,14 +280,31 @@ def check(liberty, yosys, abc):
             problems.append(f"design latches not mapped: {listed}{reason}")
         if not counts:
             problems.append("the mapped design has no cell")
+        if write is not None and not problems:
+            Path(write).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(folder / "design.v", write)
         return problems, counts, notes, route
     finally:
         shutil.rmtree(folder, ignore_errors=True)
 
 
+USAGE = "usage: python3 synth/check_mapped.py [--design FILE.v] [--write FILE.v] LIB [LIB ...]"
+
+
 def main(arguments):
+    arguments = list(arguments)
+    options = {"--design": DESIGN, "--write": None}
+    while arguments and arguments[0] in options:
+        if len(arguments) < 2 or arguments[1].startswith("-"):
+            print(f"{arguments[0]} needs a file\n{USAGE}", file=sys.stderr)
+            return 2
+        options[arguments[0]] = Path(arguments[1])
+        arguments = arguments[2:]
     if not arguments or arguments[0].startswith("-"):
-        print("usage: python3 synth/check_mapped.py LIB [LIB ...]", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
+        return 2
+    if options["--write"] is not None and len(arguments) != 1:
+        print(f"--write keeps the netlist of one library, and {len(arguments)} were given\n{USAGE}", file=sys.stderr)
         return 2
     tools = {name: shutil.which(name) for name in ("yosys", "yosys-abc")}
     missing = [name for name, path in tools.items() if path is None]
@@ -288,7 +314,8 @@ def main(arguments):
 
     failed = 0
     for liberty in arguments:
-        problems, counts, notes, route = check(liberty, tools["yosys"], tools["yosys-abc"])
+        problems, counts, notes, route = check(liberty, tools["yosys"], tools["yosys-abc"], options["--design"],
+                                               options["--write"])
         cells = {name: count for name, count in counts.items() if not name.startswith("$")}
         print(f"{liberty}: FAIL" if problems else f"{liberty}: mapped, {sum(cells.values())} cells")
         for line in route:
@@ -299,6 +326,8 @@ def main(arguments):
             print(f"  ABC read_lib: {note}")
         for problem in problems:
             print(f"  {problem}")
+        if options["--write"] is not None and not problems:
+            print(f"wrote {options['--write']}")
         failed += bool(problems)
     return 1 if failed else 0
 

@@ -17,8 +17,17 @@ read_liberty -lib $liberty
 
 # the held bits are latches on purpose
 logger -nowarn {Latch inferred for signal `\\iso_clamp\.\\held'}
-read_verilog [file join $here design.v]
-synth -flatten -top iso_clamp
+# synth/design.v unless THRESHAGER_DESIGN names another, its top module found by Yosys
+if {[info exists ::env(THRESHAGER_DESIGN)] && $::env(THRESHAGER_DESIGN) ne ""} {
+    set design $::env(THRESHAGER_DESIGN)
+} else {
+    set design [file join $here design.v]
+}
+if {![file isfile $design]} {
+    error "no design at $design"
+}
+read_verilog $design
+synth -flatten -auto-top
 
 # generic netlist, read back when a later step stops
 write_json $stem.premap.json

@@ -221,6 +221,13 @@ def _broken(change):
     (lambda data: data["arcs"][0]["terms"]["rise"][0]["delay_ps"][1][2].__setitem__(1, "fast"), "not a number"),
     (lambda data: data["arcs"][0]["terms"]["fall"][0]["slew_pct"].pop(), "expected 5 entries"),
     (lambda data: data["arcs"][0]["sub_loads"].__setitem__(1, 1.5), "not part of the arc's axes"),
+    (lambda data: data["arcs"][0]["sub_loads"].pop(1), "smaller than 4 by 4"),
+    (lambda data: data.pop("subgrid_checks"), "'subgrid_checks' is missing"),
+    (lambda data: data.__setitem__("subgrid_checks", [{"round": 1, "points": 33, "worst_share": 2.0}]),
+     "'added' is missing"),
+    (lambda data: data.__setitem__("subgrid_checks", [{"round": 1, "points": 33, "worst_share": 2.0,
+                                                       "added": [{"axis": "slew", "value": 0.2}]}]),
+     "last round added points"),
     (lambda data: data["arcs"][0]["terms"]["rise"][0].__setitem__("groups", ["q"]), "does not name"),
     (lambda data: data.__setitem__("levels_mv", [-80, -40, 40, 80, 100]), "levels"),
     (lambda data: data.__setitem__("generated", "hand-made"), "generator"),
@@ -295,3 +302,36 @@ def test_sub_grid_keeps_the_ends_and_spreads_by_index(axis, expected):
 def test_an_axis_shorter_than_the_sub_grid_is_refused():
     with pytest.raises(ModelError, match="no sub-grid of 4"):
         agingmodel.subgrid([1.0, 2.0, 3.0])
+
+
+def test_a_refined_sub_grid_is_read_with_terms_of_its_own_shape():
+    # the bent model's sub-grid gains the full grid's 0.35 ns slew; its terms then hold 5 slews by 4 loads
+    model = bent_model()
+    arc = model.arcs[0]
+    arc.sub_slews = [0.1, 0.2, 0.35, 0.5, 1.0]
+    for edge in agingmodel.EDGES:
+        for term in arc.terms[edge]:
+            for grid in (term.delay_ps, term.slew_pct):
+                for level in grid:
+                    level.insert(2, [(a + b) / 2 for a, b in zip(level[1], level[2])])
+    back = agingmodel.from_json(agingmodel.to_json(model), "made_up")
+    assert back.arcs[0].sub_slews == [0.1, 0.2, 0.35, 0.5, 1.0]
+    assert len(back.arcs[0].terms["rise"][0].delay_ps[0]) == 5
+    data = json.loads(agingmodel.to_json(model))
+    data["arcs"][0]["terms"]["rise"][0]["delay_ps"][0].pop()
+    with pytest.raises(ModelError, match="expected 5 entries"):
+        agingmodel.from_dict(data, "made_up", "model")
+
+
+def test_a_sub_grid_short_of_the_axes_ends_is_refused():
+    model = bent_model()
+    model.arcs[0].sub_slews = [0.15, 0.2, 0.5, 1.0]
+    with pytest.raises(ModelError, match="does not reach the ends"):
+        agingmodel.from_json(agingmodel.to_json(model), "made_up")
+
+
+def test_change_share_by_hand():
+    # 10% of 20 ps plus 0.2 ps is 2.2 ps, and 19 ps misses 20 ps by 1 ps of it, either way round
+    assert agingmodel.change_share(19.0, 20.0) == pytest.approx(1.0 / 2.2)
+    assert agingmodel.change_share(21.0, 20.0) == pytest.approx(1.0 / 2.2)
+    assert agingmodel.change_share(-1.0, 0.0) == pytest.approx(5.0)

@@ -215,3 +215,49 @@ def test_sample_seeded_and_empty():
     assert np.array_equal(first, second)
     assert np.all(first >= 0)
     assert bti.sample(420.0, 150.0, 0.5, 1.0, 0, np.random.default_rng(3)).shape == (0,)
+
+
+# defects drawn once and read at any stress time (the Monte Carlo's sampler, R2-2)
+
+def within_three_standard_errors(values: np.ndarray, mean: float, sigma: float) -> None:
+    """The sample mean and sigma against exact ones, each within 3 standard errors of its estimate; the error of
+    the sigma comes from the sample's fourth central moment, since the shift is far from normal."""
+    count = values.size
+    assert abs(values.mean() - mean) <= 3 * sigma / math.sqrt(count)
+    fourth = float(np.mean((values - values.mean()) ** 4))
+    sigma_error = math.sqrt(max(fourth - sigma ** 4, 0.0) / count) / (2 * sigma)
+    assert abs(values.std(ddof=1) - sigma) <= 3 * sigma_error
+
+
+def hand_one_second_p_bar(case) -> float:
+    # midpoint sum over log10(tau_el), 0.001 decade per step on [-9, 9], as test_hand_one_second takes it
+    x = -9.0 + 0.001 * (np.arange(18_000) + 0.5)
+    weight = np.exp(-0.5 * (x / 3.0) ** 2)
+    weight /= weight.sum()
+    saturation = case["capture"] / (case["capture"] + case["emission"])
+    return float(np.sum(weight * saturation * (1 - np.exp(-case["time_s"] * (case["capture"] + case["emission"])
+                                                          / 10.0**x))))
+
+
+@pytest.mark.parametrize("name", ["nmos_one_second", "nmos_ten_years"])
+def test_defects_read_at_a_stress_time_give_the_hand_mean_and_sigma(name):
+    case = HAND[name]
+    if "mean_mv" in case:
+        mean, sigma = case["mean_mv"], case["sigma_mv"]
+    else:
+        # 36 mV at full occupancy times p_bar, and sigma = sqrt(2 eta mean) of the compound distribution
+        mean = 36.0 * hand_one_second_p_bar(case)
+        sigma = math.sqrt(2 * case["eta_mv"] * mean)
+    defects = bti.draw_defects(case["width_nm"], case["length_nm"], case["duty"], SAMPLES, np.random.default_rng(7))
+    within_three_standard_errors(defects.shifts(bti.parse_stress_time(case["time"])), mean, sigma)
+
+
+def test_one_draw_of_defects_ages_with_stress_time():
+    defects = bti.draw_defects(420.0, 150.0, 0.5, 2000, np.random.default_rng(3))
+    early, late = defects.shifts(1.0), defects.shifts(10 * bti.YEAR_S)
+    # a defect occupied early stays occupied later at this duty, so no device's shift falls
+    assert np.all(late >= early - 1e-9) and late.sum() > early.sum()
+    with pytest.raises(ValueError, match="must be finite and above zero"):
+        defects.shifts(0.0)
+    with pytest.raises(ValueError, match="must lie in"):
+        bti.draw_defects(420.0, 150.0, 1.5, 10, np.random.default_rng(3))

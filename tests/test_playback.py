@@ -2,7 +2,7 @@ import tomllib
 
 import pytest
 
-from madeup import made_up_model
+from madeup import bent_model, made_up_model
 from threshager.formats import liberty
 from threshager.kit import cellset, libparse, paths
 from threshager.model import leftout, playback
@@ -93,6 +93,17 @@ def test_unseen_points_lie_off_the_grid_and_in_the_last_interval():
     assert arc.slews[-2] < last.slew < arc.slews[-1] and arc.loads[-2] < last.load < arc.loads[-1]
 
 
+def test_unseen_points_of_a_sub_grid_refined_in_one_axis():
+    # five sub-grid slews and four loads: each axis takes its own middle and last interval
+    model = bent_model()
+    arc = model.arcs[0]
+    arc.sub_slews = [0.1, 0.2, 0.35, 0.5, 1.0]
+    first, middle, last = playback.unseen_points(model)[:3]
+    assert 0.1 < first.slew < 0.2 and 2.0 < first.load < 4.0
+    assert 0.35 < middle.slew < 0.5 and 1.0 < middle.load < 2.0
+    assert 0.5 < last.slew < 1.0 and 4.0 < last.load < 8.0
+
+
 # the draws
 
 def test_draws_use_stresses_that_no_corner_uses():
@@ -113,6 +124,35 @@ def test_the_gate_holds_a_draw_no_choice_of_form_has_seen():
     assert history["d5"].startswith("added after every choice of form")
 
 
+def test_the_score_cases_are_kept_as_found():
+    # R10-7: the three rows of the fourth review's new-seed score, at their cells, points and draws
+    found = {(case.cell.removeprefix("sky130_fd_sc_hd__lpflow_"), case.arc, case.edge, case.slew, case.load,
+              case.draw.stress_time, case.draw.input_duty, case.draw.seed) for case in playback.SCORE_CASES}
+    assert found == {("clkinvkapwr_2", "A to Y", "rise", 1.24163, 0.00232314, "4e7s", 0.6, 424244),
+                     ("clkinvkapwr_2", "A to Y", "rise", 1.24163, 0.00232314, "3e8s", 0.4, 424249),
+                     ("isobufsrc_4", "SLEEP to X", "rise", 1.24163, 0.0027614, "3e8s", 0.95, 424245)}
+    names = [draw.name for cell in cellset.library_cells() for draw in playback.draws_of(cell)]
+    assert len(set(names)) == len(playback.DRAWS) + len(playback.SCORE_CASES)
+
+
+def test_a_cell_without_score_cases_keeps_the_fixed_draws_and_points():
+    model = made_up_model()
+    assert playback.draws_of("made_up") == list(playback.DRAWS)
+    assert playback.points_of(model) == playback.unseen_points(model)
+
+
+def test_a_score_case_on_the_grid_is_refused(monkeypatch):
+    model = made_up_model()
+    case = playback.ScoreCase("made_up", "A to Y", "rise", model.arcs[0].slews[1], 1.5,
+                              playback.Draw("s9", "1e5s", 0.5, 1))
+    monkeypatch.setattr(playback, "SCORE_CASES", (case,))
+    with pytest.raises(playback.PlaybackError, match="s9 lies on the grid"):
+        playback.points_of(model)
+    monkeypatch.setattr(playback, "SCORE_CASES", (playback.ScoreCase("made_up", "A to Y", "rise", 0.15, 1.5,
+                                                                     case.draw),))
+    assert playback.points_of(model)[-1] == playback.Point(0.15, 1.5, "the score case of draw s9 (R10-7)")
+
+
 # the gate on this build
 
 @pytest.fixture(scope="module")
@@ -123,7 +163,17 @@ def played():
 def test_every_cell_was_played_back(played):
     for cell, data in played.items():
         assert data["rows"], cell
-        assert {row.draw for row in data["rows"]} == {draw.name for draw in playback.DRAWS}
+        assert {row.draw for row in data["rows"]} == {draw.name for draw in playback.draws_of(cell)}
+
+
+def test_the_score_cases_pass_the_gate(played):
+    # each case's row as found, on the arc and edge the score named, within the change bound
+    for case in playback.SCORE_CASES:
+        rows = [item for item in played[case.cell]["rows"] if item.draw == case.draw.name and item.slew == case.slew
+                and item.load == case.load and item.quantity == "delay" and (item.arc, item.edge) == (case.arc,
+                                                                                                     case.edge)]
+        assert len(rows) == 1, case
+        assert rows[0].change_share <= 1.0, rows[0]
 
 
 def test_no_arc_of_an_aged_library_misses_at_unseen_points(played):

@@ -103,8 +103,9 @@ def test_timescale_is_converted_to_ns(scale, rise_ns):
     ("(0.1:0.2:0.3)", "(0.1::0.3)", "line 10: IOPATH A Y of u1 '0.1::0.3' has no typical value"),
     ("(0.1:0.2:0.3)", "(0.1:0.2)", "line 10: IOPATH A Y of u1 '0.1:0.2' is neither one value"),
     ("(0.4))", "(0.4) (0.5) (0.6))", "line 10: IOPATH must hold two ports and one or two delays"),
-    ("(INSTANCE u1)", "(INSTANCE top/u1)", "line 7: instance 'top/u1' is not a plain identifier"),
-    ("(INSTANCE u1)", "(INSTANCE *)", "line 7: instance '*' is not a plain identifier"),
+    ("(INSTANCE u1)", "(INSTANCE top/u1)", "line 7: instance 'top/u1' is not an identifier"),
+    ("(INSTANCE u1)", "(INSTANCE *)", "line 7: instance '*' is not an identifier"),
+    ("(INSTANCE u1)", "(INSTANCE 1u)", "line 7: instance '1u' is not an identifier"),
     ("(INSTANCE u1)", "(INSTANCE \\u1[0] )", "line 7: instance"),
     ("(IOPATH A Y", "(IOPATH (01 A) Y", "line 10: expected IOPATH input, plain or with posedge or negedge"),
     ("(DESIGN", "(DESIGNER", "line 3: unknown construct 'DESIGNER' in the header"),
@@ -117,8 +118,8 @@ def test_garbled_sdf_is_refused(old, new, message):
 
 
 @pytest.mark.parametrize("field, value, message", [
-    ("instance", "top/u1", "instance 'top/u1' is not a plain identifier"),
-    ("instance", "u1[0]", "instance 'u1[0]' is not a plain identifier"),
+    ("instance", "u 1", "instance 'u 1' cannot be written in SDF, even escaped"),
+    ("instance", "", "instance '' cannot be written in SDF, even escaped"),
     ("from_pin", "A B", "input of path A B to Y of instance u1 'A B' is not a plain identifier"),
     ("edge", "rising", "has edge 'rising', expected posedge, negedge or none"),
     ("rise", math.nan, "rise delay of path A to Y of instance u1 is nan"),
@@ -150,3 +151,11 @@ def test_write_refuses_checks_and_repeats():
 def test_missing_file_is_named(tmp_path):
     with pytest.raises(SdfError, match="missing.sdf"):
         sdf.read(tmp_path / "missing.sdf")
+
+
+@pytest.mark.parametrize("name, written", [("u1.g", "u1\\.g"), ("held_reg[0]", "held_reg\\[0\\]"),
+                                           ("top/u1", "top\\/u1"), ("1u", "\\1u"), ("_04_", "_04_")])
+def test_an_escaped_verilog_instance_name_is_escaped_and_read_back(name, written):
+    text = sdf.write("d", [IoPath(name, INVERTER, "A", "Y", 0.1, 0.2)], [], "test")
+    assert f"(INSTANCE {written})" in text
+    assert sdf.parse(text, "escaped.sdf")[0][0].instance == name

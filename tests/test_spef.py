@@ -170,3 +170,23 @@ def test_name_map_is_resolved():
 def test_missing_file_is_named(tmp_path):
     with pytest.raises(SpefError, match="missing.spef"):
         spef.read(tmp_path / "missing.spef")
+
+
+def test_bus_bits_keep_their_brackets_and_escaped_names_are_escaped():
+    design = verilog.read(CASES / "bus_yosys.v")
+    directions = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2": {"A": "input", "Y": "output"},
+                  "sky130_fd_sc_hd__lpflow_inputiso0p_1": {"A": "input", "SLEEP": "input", "X": "output"},
+                  "sky130_fd_sc_hd__lpflow_inputiso1n_1": {"A": "input", "SLEEP_B": "input", "X": "output"}}
+    wires = {net: (index + 1) / 1000 for index, net in enumerate(design.nets)}
+    text = spef.write(design, directions, wires, "test")
+    assert "*D_NET data[2] 0.002\n" in text
+    assert "*D_NET flag\\.out 0.01\n" in text
+    assert "*P clamped[3] O" in text and "*I u1\\.g:X O" in text
+    assert spef.parse(text, "bus.spef") == wires
+
+
+def test_a_spef_of_another_design_is_refused_with_both_names():
+    text = written()
+    assert spef.parse(text, "fan.spef", "fan") == WIRES
+    with pytest.raises(SpefError, match="fan.spef line 2: the SPEF is of design fan, the Verilog's design is fan2"):
+        spef.parse(text, "fan.spef", "fan2")

@@ -67,7 +67,17 @@ def test_empty_output_connection_is_left_out():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("wire n1;", "wire [3:0] n1;", "line 4: wire with a range is not supported"),
+    ("wire n1;", "wire [3:0] n1;", "line 5: pin Y of instance u1 is connected to 4 bits"),
+    ("wire n1;", "wire [3:] n1;", "line 4: expected a number for the right index"),
+    ("wire n1;", "wire [3:0] n1;\n  wire [3:0] n2 = n1;", "line 5: expected ';'"),
+    ("wire n1;", "wire n1;\n  wire [3:0] b;\n  assign b[4] = a;", "line 6: bit 4 of b lies outside its range [3:0]"),
+    ("wire n1;", "wire n1;\n  wire [1:0] w;\n  assign w = n1;", "line 6: the assign sets 2 bits from 1"),
+    ("wire n1;", "wire n1;\n  wire [3:0] w;\n  assign w = 4'b10x1;", "line 6: constant 4'b10x1 has unknown"),
+    ("wire n1;", "wire n1;\n  wire [2:0] w;\n  assign w = 3'b1111;", "line 6: constant 3'b1111 does not fit"),
+    ("wire n1;", "wire n1;\n  wire [3:0] w;\n  assign w = {4{n1}};", "line 6: a repeated concatenation"),
+    ("wire n1;", "wire n1;\n  wire [1:0] w;\n  assign w = {n1, a;", "line 6: expected '}'"),
+    ("output y;", "output y;\n  wire [1:0] y;", "line 4: y is declared again with another range"),
+    ("wire n1;", "wire n1;\n  wire [1:0] m;\n  wire \\m[0] ;", "line 6: net m[0] has the name of bit m[0] of bus m"),
     ("output y;", "output y;\n  inout b;", "line 4: inout ports are not supported"),
     ("endmodule\n", "endmodule\nmodule other;\nendmodule\n", "line 8: a second module"),
     ("wire n1;", "wire n1;\n  always @(a) n1 = a;", "line 5: 'always' is outside the gate-level subset"),
@@ -80,8 +90,9 @@ def test_empty_output_connection_is_left_out():
     ("wire n1;", "wire n1;\n  wire w;\n  assign w = a;\n  assign w = n1;", "line 7: net w is driven by two assigns"),
     ("(.A(a), .Y(n1))", "(a, n1)", "line 5: instance u1 has a positional connection"),
     (".A(a)", ".A(a@)", "line 5: garbled token '@),'"),
-    (".A(a)", ".A(2'b00)", "line 5: constant 2'b00 is not supported"),
-    (".A(a)", ".A(a[0])", "line 5: bit select of a"),
+    (".A(a)", ".A(2'b00)", "line 5: pin A of instance u1 is connected to 2 bits"),
+    (".A(a)", ".A(a[0])", "line 5: a is a scalar net, so it has no bit 0"),
+    (".A(a)", ".A(b[0])", "line 5: net b is not declared"),
     ("wire n1;", "wire n1; /* open", "line 4: comment is never closed"),
     ("output y;", "wire y;", "line 1: port y of module top is not declared"),
     ("wire n1;", "wire n1;\n  wire n1;", "line 5: n1 is already declared on line 4"),
@@ -105,6 +116,29 @@ def test_ambiguous_aliases_are_refused():
             verilog.parse(text, "case.v")
     with pytest.raises(VerilogError, match="line 6: assigns of p, r form a loop with no port"):
         small("wire n1;", "wire n1;\n  wire p, r;\n  assign p = r;\n  assign r = p;")
+
+
+def test_yosys_buses_selects_concatenations_and_escaped_names():
+    design = verilog.read(CASES / "bus_yosys.v")
+    assert design.inputs == ["data[3]", "data[2]", "data[1]", "data[0]", "sleep"]
+    assert design.outputs == ["clamped[3]", "clamped[2]", "clamped[1]", "clamped[0]", "held[1]", "held[0]",
+                              "flag.out"]
+    assert design.buses["data"] == ["data[3]", "data[2]", "data[1]", "data[0]"]
+    assert design.bit("data[2]") == ("data", 2) and design.bit("flag.out") is None
+    # the concatenation names the escaped net clamped[3] and _01_[2] clamped[2], and ties the two low bits;
+    # held[1:0] takes the names of _01_[1:0]
+    assert design.instance("u1.g").pins == {"A": "data[3]", "SLEEP": "sleep", "X": "clamped[3]"}
+    assert design.instance("_03_").pins["X"] == "clamped[2]"
+    assert design.instance("_04_").pins == {"A": "clamped[2]", "SLEEP_B": "_00_", "X": "flag.out"}
+    assert design.instance("_05_").pins == {"A": "data[1]", "Y": "held[1]"}
+    assert "_01_[2]" not in design.nets and "u1.n" not in design.nets
+    assert design.nets == ["data[3]", "data[2]", "data[1]", "data[0]", "sleep", "clamped[3]", "clamped[2]",
+                           "held[1]", "held[0]", "flag.out", "_00_"]
+
+
+def test_a_bus_declared_right_to_left_keeps_its_order():
+    design = small("wire n1;", "wire n1;\n  wire [0:1] m;\n  assign m = {a, n1};")
+    assert design.buses["m"] == ["m[0]", "m[1]"]
 
 
 def test_missing_file_is_named(tmp_path):

@@ -76,13 +76,15 @@ def _record(args: argparse.Namespace, workers: int, started: float, stages: dict
         **extra,
     }
     files.write_text(paths.build() / folder / "summary.json", json.dumps(summary, indent=1))
-    print(f"{what}: {summary['runs']} ngspice runs, {summary['transients']} transients, {elapsed:.0f} s "
-          f"on {workers} workers; {_cache_line()}")
+    print(f"{what}: {_cache_line()}; {summary['transients']} transients in the characterising stages, "
+          f"{elapsed:.0f} s on {workers} workers")
 
 
 def _cache_line() -> str:
+    """Every ngspice run of the command counted once, as simulated or as reused from the cache."""
     tally = runcache.tally
-    line = f"{tally.simulated} runs simulated and {tally.reused} reused from {runcache.folder(paths.build())}"
+    line = (f"{tally.simulated + tally.reused} ngspice runs, {tally.simulated} simulated and {tally.reused} reused "
+            f"from {runcache.folder(paths.build())}")
     if tally.refused:
         line += f", {tally.refused} kept results refused as garbled and simulated again"
     return line
@@ -324,37 +326,72 @@ def command_trends(args: argparse.Namespace) -> int:
     return 1 if failed else 0
 
 
+MEAN_NOTE = ("thresh-ager: --stress without --statistic takes the mean, the drift that a ring on a wafer follows; "
+             "give --statistic summed, stacked or process for a corner's shift")
+
+
 def _stress(args: argparse.Namespace) -> dcalc.Stress:
     if args.corner:
-        if args.stress or args.statistic != "fresh" or args.input_duty is not None:
+        if args.stress or args.statistic is not None or args.input_duty is not None:
             raise ValueError("--corner gives the stress; leave out --stress, --statistic and --input-duty")
         return dcalc.corner_stress(args.corner)
-    return dcalc.Stress(args.stress or "", args.statistic, args.input_duty)
+    statistic = args.statistic
+    if statistic is None:
+        statistic = "mean" if args.stress else "fresh"
+    return dcalc.Stress(args.stress or "", statistic, args.input_duty)
+
+
+def _output(args: argparse.Namespace) -> Path:
+    """The folder that takes spef/, dcalc/ and sdf/: --out, else build/."""
+    return args.out if args.out is not None else paths.build()
 
 
 def command_spef(args: argparse.Namespace) -> int:
     design, library = dcalc.read_design(args.design)
     ports = dcalc.read_ports(args.ports, design)
-    print(f"wrote {dcalc.write_spef(design, library, ports.wires, args.command_line)}")
+    wires = dict(ports.wires)
+    if args.wire_cap is not None:
+        missing = [net for net in design.nets if net not in wires]
+        wires.update({net: args.wire_cap for net in missing})
+        print(f"{len(missing)} of the {len(design.nets)} nets of {design.name} took the default wire capacitance of "
+              f"{args.wire_cap:g} pF, and {len(design.nets) - len(missing)} their [wires] entry")
+    print(f"wrote {dcalc.write_spef(design, library, wires, args.command_line, _output(args))}")
     return 0
 
 
 def command_dcalc(args: argparse.Namespace) -> int:
     from .formats import spef
 
+    if args.stress and args.statistic is None and not args.corner:
+        print(MEAN_NOTE)
     stress = _stress(args)
     design, library = dcalc.read_design(args.design)
     ports = dcalc.read_ports(args.ports, design)
-    wires = spef.read(args.spef)
+    wires = spef.read(args.spef, design.name)
     workers = args.jobs
+    bisected = dcalc.instances_to_bisect(design, library, ports, stress)
+    if bisected:
+        print(f"{len(bisected)} latch instances have no aged corner at their shifts, so their constraints are "
+              f"bisected in ngspice: {', '.join(bisected)}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        timing = dcalc.time_design(design, library, ports, wires, stress, dcalc.bisecting(library, stress, pool, print))
-    print("\n".join(dcalc.summary(timing)))
+        timing = dcalc.time_design(design, library, ports, wires, stress,
+                                   dcalc.bisecting(library, stress, pool, print, len(bisected), Progress()))
+        fresh = dcalc.time_design(design, library, ports, wires, dcalc.Stress()) if stress.aged else None
+    if fresh is None:
+        print("\n".join(dcalc.summary(timing)))
+        if args.start or args.end:
+            path = dcalc.path_between(timing, library, args.start, args.end)
+            print("")
+            print(f"path {path[0].pin} to {path[-1].pin}, {path[-1].arrival * 1e3:.2f} ps:")
+            print("\n".join(f"  {point.pin:12} {point.edge:4} {point.arrival * 1e3:9.2f} ps" for point in path))
+    else:
+        print("\n".join([*dcalc.checks_summary(timing), *dcalc.comparison(fresh, timing, library, args.start,
+                                                                          args.end)]))
 
-    out = args.csv or paths.build() / "dcalc" / f"{design.name}_{stress.label}.csv"
-    files.write_text(out, dcalc.csv_text(timing))
+    out = args.csv or _output(args) / "dcalc" / f"{design.name}_{stress.label}.csv"
+    files.write_text(out, dcalc.csv_text(timing, fresh))
     print(f"wrote {out}")
-    sdf_path = dcalc.write_sdf(timing, library, args.command_line)
+    sdf_path = dcalc.write_sdf(timing, library, args.command_line, _output(args))
     print(f"wrote {sdf_path}")
     for instance, reason in timing.unchecked.items():
         print(f"thresh-ager: {sdf_path} holds no timing checks of {instance}: {reason}", file=sys.stderr)
@@ -405,8 +442,48 @@ def command_ring_report(args: argparse.Namespace) -> int:
     return 1 if missed else 0
 
 
+# options whose value may start with a minus sign, which argparse would take for an option
+VALUE_OPTIONS = ("--stress",)
+
+
+def _joined(words: list[str]) -> list[str]:
+    """--stress -1s as --stress=-1s, so that a negative time reaches the project's own check."""
+    joined: list[str] = []
+    index = 0
+    while index < len(words):
+        word = words[index]
+        if word in VALUE_OPTIONS and index + 1 < len(words) and words[index + 1].startswith("-") and \
+                words[index + 1][1:2].isdigit():
+            joined.append(f"{word}={words[index + 1]}")
+            index += 2
+            continue
+        joined.append(word)
+        index += 1
+    return joined
+
+
+def _project(folder: Path) -> None:
+    """Work in the checkout at folder, from wherever the command was started."""
+    if not ((folder / "decks").is_dir() and (folder / "pyproject.toml").is_file()):
+        raise FileNotFoundError(f"--project {folder} is not a thresh-ager checkout (decks/ and pyproject.toml)")
+    os.environ["THRESHAGER_ROOT"] = str(folder.resolve())
+
+
+def _capacitance(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a capacitance in pF") from None
+    if not (value >= 0 and value < float("inf")):
+        raise argparse.ArgumentTypeError(f"wire capacitance {text} pF is not a finite value of zero or more")
+    return value
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="thresh-ager", description="BTI-aged timing models of sky130 lpflow cells")
+    parser.add_argument("--project", type=Path, default=None, metavar="DIR",
+                        help="the thresh-ager checkout to work in (default: the working folder or the one above it "
+                             "that holds decks/ and pyproject.toml)")
     commands = parser.add_subparsers(dest="command", required=True)
 
     def cells_option(sub):
@@ -488,23 +565,38 @@ def main(argv: list[str] | None = None) -> int:
         sub.add_argument("--ports", type=Path, required=True,
                          help="TOML of input slews and duties, output loads and wire capacitance (see sta/allcells.toml)")
 
+    def out_option(sub):
+        sub.add_argument("--out", type=Path, default=None, metavar="DIR",
+                         help="folder of spef/, dcalc/ and sdf/ (default: build/ of the checkout)")
+
     sub = commands.add_parser("spef", help="write build/spef/DESIGN.spef from the wire capacitance in --ports")
     design_options(sub)
+    sub.add_argument("--wire-cap", type=_capacitance, default=None, metavar="PF",
+                     help="wire capacitance in pF of every net that the [wires] table does not name "
+                          "(default: none, and such a net is refused)")
+    out_option(sub)
     sub.set_defaults(run=command_spef, needs=())
 
     sub = commands.add_parser("dcalc", help="stage and path delays of a design at a stress; writes a CSV file "
                                             "and build/sdf/DESIGN_STRESS.sdf")
     design_options(sub)
     sub.add_argument("--spef", type=Path, required=True, help="SPEF of the design's wires (lumped capacitance)")
-    sub.add_argument("--stress", default=None, metavar="TIME", help="stress time, for example 1s, 1e5s or 10y")
-    sub.add_argument("--statistic", default="fresh", choices=dcalc.STATISTICS,
-                     help="shift of each transistor: mean is the BTI mean alone (default: fresh)")
+    sub.add_argument("--stress", default=None, metavar="TIME", help="stress time, for example 1s, 1e5s or 10y; "
+                                                                      "the delays are printed fresh and at it")
+    sub.add_argument("--statistic", default=None, choices=dcalc.STATISTICS,
+                     help="shift of each transistor: mean is the BTI mean alone, the drift a ring on a wafer follows "
+                          "(default: mean with --stress, else fresh)")
+    sub.add_argument("--from", dest="start", default=None, metavar="PORT|INSTANCE/PIN",
+                     help="a path from this input port or pin instead of the worst path")
+    sub.add_argument("--to", dest="end", default=None, metavar="PORT|INSTANCE/PIN",
+                     help="a path to this output port or pin instead of the worst path")
     sub.add_argument("--input-duty", type=float, default=None, metavar="DUTY",
                      help="one input duty on every cell input, as a Liberty corner is written "
                           "(default: the ports' duties carried through the cell functions)")
     sub.add_argument("--corner", default=None, help="the uniform stress of a Liberty corner, for example "
                                                     "tt_025C_1v80_10y_in50_summed")
-    sub.add_argument("--csv", type=Path, default=None, help="default: build/dcalc/DESIGN_STRESS.csv")
+    sub.add_argument("--csv", type=Path, default=None, help="default: dcalc/DESIGN_STRESS.csv in --out")
+    out_option(sub)
     sub.add_argument("-j", "--jobs", default=None, metavar="N",
                      help="ngspice workers for a latch's constraints at a stress no corner was built at "
                           "(default: THRESHAGER_WORKERS, else the cores available)")
@@ -539,10 +631,13 @@ def main(argv: list[str] | None = None) -> int:
     sub.set_defaults(run=command_ring_report, needs=("kit", "ngspice", "sta"))
 
     words = sys.argv[1:] if argv is None else list(argv)
-    args = parser.parse_args(words)
+    args = parser.parse_args(_joined(words))
     args.command_line = " ".join(["thresh-ager", *words])
     previous = interrupt.install()
+    root = os.environ.get("THRESHAGER_ROOT")
     try:
+        if args.project is not None:
+            _project(args.project)
         if "cells" in args and args.cells is None:
             args.cells = cellset.library_cells()
         for name in ("cells", "model_cells", "scan_cells"):
@@ -562,6 +657,11 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     finally:
         interrupt.restore(previous)
+        if args.project is not None:
+            if root is None:
+                os.environ.pop("THRESHAGER_ROOT", None)
+            else:
+                os.environ["THRESHAGER_ROOT"] = root
     if interrupt.requested():
         return _stopped(interrupt.requested())
     return code

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from bisect import bisect_right
+from functools import lru_cache
 from typing import Callable
 
 
@@ -10,11 +11,16 @@ class TableError(ValueError):
     pass
 
 
+@lru_cache(maxsize=4096)
+def _rising(axis: tuple[float, ...]) -> bool:
+    return all(a < b for a, b in zip(axis, axis[1:]))
+
+
 def _interval(axis: list[float], value: float) -> int:
     """Index of the interval that holds value, the first or last one beyond the ends."""
     if len(axis) < 2:
         raise TableError("an axis needs at least two points")
-    if any(b <= a for a, b in zip(axis, axis[1:])):
+    if not _rising(tuple(axis)):
         raise TableError(f"axis {axis} does not rise")
     index = bisect_right(axis, value) - 1
     return min(max(index, 0), len(axis) - 2)

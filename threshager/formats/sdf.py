@@ -52,6 +52,20 @@ def _value(number: float, what: str) -> str:
     return f"({text}:{text}:{text})"
 
 
+# an instance name with other characters, as an escaped Verilog name has them, each escaped by a backslash
+_ESCAPED = re.compile(r"(?:[A-Za-z_]|\\[!-~])(?:[A-Za-z0-9_]|\\[!-~])*")
+
+
+def _instance(name: str) -> str:
+    if _PLAIN.fullmatch(name):
+        return name
+    if not name or any(not "!" <= character <= "~" for character in name):
+        raise SdfError(f"instance {name!r} cannot be written in SDF, even escaped")
+    escaped = re.sub(r"([^A-Za-z0-9_])", r"\\\1", name)
+    # a name may not begin with a digit unless the digit is escaped
+    return "\\" + escaped if name[0].isdigit() else escaped
+
+
 def _plain(name: str, what: str) -> str:
     if not _PLAIN.fullmatch(name):
         raise SdfError(f"{what} {name!r} is not a plain identifier")
@@ -80,7 +94,7 @@ def write(design_name: str, paths: list[IoPath], checks: list[Check], program: s
     seen: set[tuple] = set()
 
     def place(instance: str, cell: str) -> None:
-        _plain(instance, "instance")
+        _instance(instance)
         _plain(cell, f"cell of instance {instance}")
         if cells.setdefault(instance, cell) != cell:
             raise SdfError(f"instance {instance} is given as both {cells[instance]} and {cell}")
@@ -128,7 +142,7 @@ def write(design_name: str, paths: list[IoPath], checks: list[Check], program: s
         "  (TIMESCALE 1ns)",
     ]
     for instance, cell in cells.items():
-        lines += ["  (CELL", f'    (CELLTYPE "{cell}")', f"    (INSTANCE {instance})"]
+        lines += ["  (CELL", f'    (CELLTYPE "{cell}")', f"    (INSTANCE {_instance(instance)})"]
         if delays[instance]:
             lines += ["    (DELAY", "      (ABSOLUTE"]
             lines += [f"        {entry}" for entry in delays[instance]]
@@ -307,7 +321,10 @@ def parse(text: str, where: str) -> tuple[list[IoPath], list[Check]]:
             elif item.head == "INSTANCE":
                 if len(item.items) != 2:
                     raise reader.error(item.line, "INSTANCE must hold one plain name")
-                instance = reader.plain(item.items[1], "instance")
+                text = reader.atom(item.items[1], "instance")
+                if not _ESCAPED.fullmatch(text):
+                    raise reader.error(item.line, f"instance {text!r} is not an identifier")
+                instance = re.sub(r"\\(.)", r"\1", text)
             elif not cell or not instance:
                 raise reader.error(item.line, "CELL must begin with CELLTYPE and INSTANCE")
             elif item.head == "DELAY":

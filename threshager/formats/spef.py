@@ -55,10 +55,20 @@ def write(design: Design, directions: dict[str, dict[str, str]], wires_pf: dict[
     if unknown:
         raise SpefError(f"wire capacitance given for {', '.join(unknown)}, which design {design.name} does not have")
 
+    # a bit of a bus keeps its brackets as the bus delimiter; every other character that is not a letter, digit or
+    # underscore is escaped, brackets of an escaped Verilog name among them
+    bits = {bit: (bus, index) for bus, names in design.buses.items() for bit in names
+            for index in [int(bit[len(bus) + 1:-1])]}
+
+    def _name(net: str) -> str:
+        if net in bits:
+            return f"{_escape(bits[net][0])}[{bits[net][1]}]"
+        return _escape(net)
+
     # connections of every net, the driver's node first
     nets = {net: _Net() for net in design.nets}
     for port in design.inputs:
-        nets[port].drivers.append((_escape(port), f"*P {_escape(port)} I"))
+        nets[port].drivers.append((_name(port), f"*P {_name(port)} I"))
     for instance in design.instances:
         if instance.cell not in directions:
             raise SpefError(f"no pin directions for cell {instance.cell} of instance {instance.name}")
@@ -74,7 +84,7 @@ def write(design: Design, directions: dict[str, dict[str, str]], wires_pf: dict[
     # an output tied to a constant has no net and nothing to annotate
     for port in design.outputs:
         if port in nets:
-            nets[port].loads.append((_escape(port), f"*P {_escape(port)} O"))
+            nets[port].loads.append((_name(port), f"*P {_name(port)} O"))
 
     lines = [
         '*SPEF "IEEE 1481-1998"',
@@ -94,8 +104,8 @@ def write(design: Design, directions: dict[str, dict[str, str]], wires_pf: dict[
         "",
         "*PORTS",
     ]
-    lines += [f"{_escape(port)} I" for port in design.inputs]
-    lines += [f"{_escape(port)} O" for port in design.outputs]
+    lines += [f"{_name(port)} I" for port in design.inputs]
+    lines += [f"{_name(port)} O" for port in design.outputs]
 
     for name, net in nets.items():
         if name not in wires_pf:
@@ -111,7 +121,7 @@ def write(design: Design, directions: dict[str, dict[str, str]], wires_pf: dict[
         # OpenSTA 3.1.0 drops a total with no *CAP section, and with the capacitance on the driver's
         # node alone it loses the fanout pins. A negligible resistor to every load keeps them.
         driver = net.drivers[0][0]
-        lines += ["", f"*D_NET {_escape(name)} {_value(wire_pf)}", "*CONN"]
+        lines += ["", f"*D_NET {_name(name)} {_value(wire_pf)}", "*CONN"]
         lines += [entry for _, entry in net.drivers + net.loads]
         lines += ["*CAP", f"1 {driver} {_value(wire_pf)}"]
         if net.loads:
@@ -122,12 +132,13 @@ def write(design: Design, directions: dict[str, dict[str, str]], wires_pf: dict[
     return "\n".join(lines) + "\n"
 
 
-def read(path: Path) -> dict[str, float]:
+def read(path: Path, design: str | None = None) -> dict[str, float]:
+    """The wire capacitance of each net; with a design name, a SPEF of another design is refused."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise SpefError(f"cannot read SPEF {path}: {error.strerror}") from error
-    return parse(text, str(path))
+    return parse(text, str(path), design)
 
 
 _WORD = re.compile(r'"[^"]*"|(?:\\.|[^\s"\\])+')
@@ -197,7 +208,7 @@ class _Reader:
         return scale
 
 
-def parse(text: str, where: str) -> dict[str, float]:
+def parse(text: str, where: str, design: str | None = None) -> dict[str, float]:
     reader = _Reader(where)
     lines = list(_lines(text, where))
     totals: dict[str, float] = {}
@@ -238,6 +249,9 @@ def parse(text: str, where: str) -> dict[str, float]:
     missing = [name for name in HEADER if name not in reader.header]
     if missing:
         raise SpefError(f"{where}: missing header field {', '.join(missing)}")
+    if design is not None and reader.header["*DESIGN"] != [design]:
+        raise reader.error(header_lines["*DESIGN"], f"the SPEF is of design {' '.join(reader.header['*DESIGN'])}, "
+                                                    f"the Verilog's design is {design}")
     last = max(header_lines.values())
     capacitance_pf = reader.unit(header_lines["*C_UNIT"], "*C_UNIT", CAPACITANCE_UNITS_PF) * \
         CAPACITANCE_UNITS_PF[reader.header["*C_UNIT"][1]]

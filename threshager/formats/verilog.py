@@ -31,6 +31,15 @@ class Design:
     outputs: list[str]
     instances: list[Instance]
     nets: list[str] = field(default_factory=list)
+    # each bus, vector port or wire, by name, with its bits' net names from the left index to the right
+    buses: dict[str, list[str]] = field(default_factory=dict)
+
+    def bit(self, net: str) -> tuple[str, int] | None:
+        """The bus and index of a net that is a bit of a bus, else None."""
+        for bus, bits in self.buses.items():
+            if net in bits:
+                return bus, int(net[len(bus) + 1:-1])
+        return None
 
     def instance(self, name: str) -> Instance:
         for instance in self.instances:
@@ -150,17 +159,51 @@ class _Parser:
             message = f"unterminated statement begun on line {self.statement_line}, {message}"
         raise self.error(token.line, message)
 
-    def net(self, purpose: str) -> _Token:
+    def number(self, purpose: str) -> int:
         token = self.peek()
-        if token.kind == "constant":
-            if token.text not in CONSTANTS:
-                raise self.error(token.line, f"constant {token.text} is not supported, only 1'b0 and 1'b1 are")
-            self.take()
-            return _Token("constant", CONSTANTS[token.text], token.line)
-        found = self.name(purpose)
-        if self.peek().text == "[":
-            raise self.error(found.line, f"bit select of {found.text} is not supported, only scalar nets are")
-        return found
+        if token.kind != "number":
+            raise self.error(token.line, f"expected a number {purpose}, found {token.show()}")
+        self.take()
+        return int(token.text)
+
+    def range(self, purpose: str) -> tuple[int, int]:
+        """[left:right] of a declaration."""
+        self.expect("[", purpose)
+        left = self.number(f"for the left index {purpose}")
+        self.expect(":", f"in the range {purpose}")
+        right = self.number(f"for the right index {purpose}")
+        self.expect("]", f"to close the range {purpose}")
+        return left, right
+
+
+def _indices(left: int, right: int) -> list[int]:
+    step = -1 if left > right else 1
+    return list(range(left, right + step, step))
+
+
+def bit_name(bus: str, index: int) -> str:
+    return f"{bus}[{index}]"
+
+
+_SIZED = re.compile(r"(\d+)'[sS]?([bBoOdDhH])([0-9a-fA-FxXzZ_?]+)")
+_BASES = {"b": 2, "o": 8, "d": 10, "h": 16}
+
+
+def constant_bits(text: str, line: int, parser: "_Parser") -> list[_Token]:
+    """The bits of a sized constant, the most significant first."""
+    match = _SIZED.fullmatch(text)
+    if match is None:
+        raise parser.error(line, f"constant {text} is not a sized constant such as 4'b0101")
+    width, base, digits = int(match[1]), _BASES[match[2].lower()], match[3].replace("_", "")
+    if re.search(r"[xXzZ?]", digits):
+        raise parser.error(line, f"constant {text} has unknown or floating bits, which cannot be timed")
+    try:
+        value = int(digits, base)
+    except ValueError as error:
+        raise parser.error(line, f"constant {text} is garbled") from error
+    if width < 1 or value >= 1 << width:
+        raise parser.error(line, f"constant {text} does not fit in {width} bits")
+    return [_Token("constant", TIE_HIGH if value >> index & 1 else TIE_LOW, line) for index in range(width - 1, -1, -1)]
 
 
 @dataclass
@@ -175,6 +218,60 @@ class _Module:
     instance_lines: dict[str, int] = field(default_factory=dict)
     assigns: list[_Assign] = field(default_factory=list)
     uses: list[tuple[str, int]] = field(default_factory=list)
+    ranges: dict[str, tuple[int, int]] = field(default_factory=dict)
+
+    def bits(self, name: str) -> list[str]:
+        """The net names of a declared name: its bits for a bus, else the name itself."""
+        if name in self.ranges:
+            return [bit_name(name, index) for index in _indices(*self.ranges[name])]
+        return [name]
+
+
+def _bits(parser: _Parser, module: _Module, purpose: str) -> list[_Token]:
+    """A net expression as its bits, the most significant first: a name, a bit or part select, a constant, or
+    a concatenation of those."""
+    token = parser.peek()
+    if token.text == "{" and token.kind == "punct":
+        parser.take()
+        found: list[_Token] = []
+        while True:
+            if parser.peek().kind == "number":
+                raise parser.error(parser.peek().line, "a repeated concatenation is not supported")
+            found += _bits(parser, module, purpose)
+            if parser.peek().text == ",":
+                parser.take()
+                continue
+            parser.expect("}", f"to close the concatenation in {purpose}")
+            return found
+    if token.kind == "constant":
+        parser.take()
+        if token.text in CONSTANTS:
+            return [_Token("constant", CONSTANTS[token.text], token.line)]
+        return constant_bits(token.text, token.line, parser)
+    found_name = parser.name(purpose)
+    module.uses.append((found_name.text, found_name.line))
+    if parser.peek().text != "[":
+        if found_name.text in module.ranges:
+            return [_Token("name", bit, found_name.line) for bit in module.bits(found_name.text)]
+        return [found_name]
+    parser.take()
+    left = parser.number(f"for the index of {found_name.text}")
+    right = left
+    if parser.peek().text == ":":
+        parser.take()
+        right = parser.number(f"for the right index of {found_name.text}")
+    parser.expect("]", f"to close the select of {found_name.text}")
+    if found_name.text not in module.ranges:
+        if found_name.text in module.declared:
+            raise parser.error(found_name.line, f"{found_name.text} is a scalar net, so it has no bit {left}")
+        raise parser.error(found_name.line, f"net {found_name.text} is not declared")
+    declared = _indices(*module.ranges[found_name.text])
+    for index in (left, right):
+        if index not in declared:
+            raise parser.error(found_name.line, f"bit {index} of {found_name.text} lies outside its range "
+                                                f"[{module.ranges[found_name.text][0]}:"
+                                                f"{module.ranges[found_name.text][1]}]")
+    return [_Token("name", bit_name(found_name.text, index), found_name.line) for index in _indices(left, right)]
 
 
 def parse(text: str, where: str) -> Design:
@@ -222,6 +319,12 @@ def parse(text: str, where: str) -> Design:
         if name not in module.declared:
             raise parser.error(line, f"net {name} is not declared")
 
+    # a bus's bits and the nets of escaped names share one space of names
+    bits = {bit: name for name in module.ranges for bit in module.bits(name)}
+    for name in module.declared:
+        if name in bits:
+            raise parser.error(module.declared[name], f"net {name} has the name of bit {name} of bus {bits[name]}")
+
     canonical = _fold(parser, module)
     for instance in module.instances:
         instance.pins = {pin: canonical.get(net, net) for pin, net in instance.pins.items()}
@@ -230,13 +333,15 @@ def parse(text: str, where: str) -> Design:
     connected = {net for instance in module.instances for net in instance.pins.values()}
     nets: dict[str, None] = {}
     for name in module.header + list(module.declared):
-        net = canonical.get(name, name)
-        if net not in (TIE_LOW, TIE_HIGH) and (name in module.directions or net in connected):
-            nets.setdefault(net)
+        for bit in module.bits(name):
+            net = canonical.get(bit, bit)
+            if net not in (TIE_LOW, TIE_HIGH) and (name in module.directions or net in connected):
+                nets.setdefault(net)
 
-    inputs = [port for port in module.header if module.directions[port] == "input"]
-    outputs = [port for port in module.header if module.directions[port] == "output"]
-    return Design(module.name, inputs, outputs, module.instances, list(nets))
+    inputs = [bit for port in module.header if module.directions[port] == "input" for bit in module.bits(port)]
+    outputs = [bit for port in module.header if module.directions[port] == "output" for bit in module.bits(port)]
+    buses = {name: module.bits(name) for name in module.ranges}
+    return Design(module.name, inputs, outputs, module.instances, list(nets), buses)
 
 
 def read(path: Path) -> Design:
@@ -298,21 +403,24 @@ def _header(parser: _Parser) -> _Module:
 
 def _declaration(parser: _Parser, module: _Module) -> None:
     kind = parser.take()
-    if parser.peek().text == "[":
-        raise parser.error(kind.line, f"{kind.text} with a range is not supported, only scalar nets are")
+    declared_range = parser.range(f"of the {kind.text} declaration") if parser.peek().text == "[" else None
     while True:
         name = parser.name(f"a name in the {kind.text} declaration")
         if parser.peek().text == "[":
-            raise parser.error(name.line, f"{kind.text} {name.text} is an array, only scalar nets are supported")
+            raise parser.error(name.line, f"{kind.text} {name.text} is an array, only nets and buses are supported")
         if name.text in CONSTANTS.values():
             raise parser.error(name.line, f"net name {name.text} is taken by a constant")
 
-        # Yosys declares every port a second time as a wire
+        # Yosys declares every port a second time as a wire, with the same range
         again = name.text in module.declared
         if again and not (kind.text == "wire" and name.text in module.directions and name.text not in module.wired):
             raise parser.error(name.line, f"{name.text} is already declared on line {module.declared[name.text]}")
+        if again and module.ranges.get(name.text) != declared_range:
+            raise parser.error(name.line, f"{name.text} is declared again with another range")
         if not again:
             module.declared[name.text] = name.line
+            if declared_range is not None:
+                module.ranges[name.text] = declared_range
         if kind.text == "wire":
             module.wired.add(name.text)
         else:
@@ -327,16 +435,16 @@ def _declaration(parser: _Parser, module: _Module) -> None:
 
 def _assign(parser: _Parser, module: _Module) -> None:
     keyword = parser.take()
-    target = parser.net("the net assigned to")
-    if target.kind == "constant":
-        raise parser.error(target.line, "a constant cannot be assigned to")
+    targets = _bits(parser, module, "the net assigned to")
+    if any(target.kind == "constant" for target in targets):
+        raise parser.error(keyword.line, "a constant cannot be assigned to")
     parser.expect("=", "in the assign")
-    source = parser.net("a net or constant")
+    sources = _bits(parser, module, "a net or constant")
     parser.expect(";", "after the assign")
-    module.assigns.append(_Assign(target.text, source.text, keyword.line))
-    module.uses.append((target.text, keyword.line))
-    if source.kind != "constant":
-        module.uses.append((source.text, keyword.line))
+    if len(targets) != len(sources):
+        raise parser.error(keyword.line, f"the assign sets {len(targets)} bits from {len(sources)}")
+    for target, source in zip(targets, sources):
+        module.assigns.append(_Assign(target.text, source.text, keyword.line))
 
 
 def _instance(parser: _Parser, module: _Module) -> None:
@@ -361,10 +469,11 @@ def _instance(parser: _Parser, module: _Module) -> None:
         parser.expect("(", f"after pin {pin.text}")
         # An empty connection stays out of pins and check_cells judges it by the pin's direction.
         if parser.peek().text != ")":
-            net = parser.net(f"the net on pin {pin.text}")
-            pins[pin.text] = net.text
-            if net.kind != "constant":
-                module.uses.append((net.text, net.line))
+            bits = _bits(parser, module, f"the net on pin {pin.text}")
+            if len(bits) != 1:
+                raise parser.error(pin.line, f"pin {pin.text} of instance {name.text} is connected to {len(bits)} "
+                                             "bits, and a cell pin takes one")
+            pins[pin.text] = bits[0].text
         parser.expect(")", f"after the net on pin {pin.text}")
         if parser.peek().text == ",":
             parser.take()
@@ -379,11 +488,12 @@ def _instance(parser: _Parser, module: _Module) -> None:
 def _fold(parser: _Parser, module: _Module) -> dict[str, str]:
     sources: dict[str, str] = {}
     lines: dict[str, int] = {}
+    directions = {bit: direction for name, direction in module.directions.items() for bit in module.bits(name)}
     for assign in module.assigns:
         if assign.target in sources:
             raise parser.error(assign.line, f"net {assign.target} is driven by two assigns, "
                                             f"here and on line {lines[assign.target]}")
-        if module.directions.get(assign.target) == "input":
+        if directions.get(assign.target) == "input":
             raise parser.error(assign.line, f"input port {assign.target} is driven by an assign")
         sources[assign.target] = assign.source
         lines[assign.target] = assign.line
@@ -401,7 +511,7 @@ def _fold(parser: _Parser, module: _Module) -> dict[str, str]:
     for target, source in sources.items():
         parent[find(target)] = find(source)
     groups: dict[str, list[str]] = {}
-    rank = {name: index for index, name in enumerate(module.declared)}
+    rank = {bit: index for index, bit in enumerate(bit for name in module.declared for bit in module.bits(name))}
     for name in sorted(parent, key=lambda name: rank.get(name, len(rank))):
         groups.setdefault(find(name), []).append(name)
 
@@ -413,7 +523,7 @@ def _fold(parser: _Parser, module: _Module) -> dict[str, str]:
         line = min(lines[name] for name in members if name in lines)
         roots = [name for name in members if name not in sources]
         root = roots[0] if roots else None
-        ports = [name for name in members if name in module.directions]
+        ports = [name for name in members if name in directions]
         if root in (TIE_LOW, TIE_HIGH):
             chosen = root
         elif len(ports) > 1:

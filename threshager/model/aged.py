@@ -112,7 +112,7 @@ def kept_constraints(path: Path, text: str, fresh: list) -> list | None:
 
 
 def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData, label: str,
-                         executor: Executor, folder: Path | None = None) -> list:
+                         executor: Executor, folder: Path | None = None, progress=None) -> list:
     """A latch's constraints bisected on a netlist of its own shifts, kept under build/dcalc by the netlist's text.
 
     The netlist passes the landing test first, as every aged netlist does. A kept result whose netlist
@@ -133,7 +133,7 @@ def instance_constraints(cell: str, shifts_mv: dict[str, float], fresh: CellData
     landing.check(landing.landing(cornernets.corner_netlist_path(FRESH_CORNER, cell), path, cell, shifts_mv,
                                   paths.runs_folder("dcalc", "landing", key)))
 
-    setup = cellsetup.setup_at(cell, path, label, "dcalc", executor)
+    setup = cellsetup.setup_at(cell, path, label, "dcalc", executor, progress)
     found = characterise.latch_constraints(setup, power.operating_points(setup).nodesets)
     constraint.check_kinds(cell, fresh.constraints, found, f"the netlist of {label}")
     constraint.common_load({fresh.corner: fresh.constraints, label: found})

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import json
 import math
+from bisect import bisect_right
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -16,7 +17,7 @@ LOWEST_MV = LEVELS_MV[0]
 HIGHEST_MV = LEVELS_MV[-1]
 SUBGRID_POINTS = 4
 EDGES = ("rise", "fall")
-FORMAT = 1
+FORMAT = 2
 DIGITS = 4
 
 # a term whose changes stay under both at -80 and +80 mV on every sub-grid point of an arc's edge is dropped from it
@@ -29,8 +30,18 @@ DELAY_STEP_PS = 0.01
 SLEW_STEP_PCT = 0.001
 
 
+# the bound on a delay change from fresh: 10% of the direct change plus 0.2 ps
+CHANGE_SHARE = 0.10
+CHANGE_PS = 0.2
+
+
 class ModelError(ValueError):
     pass
+
+
+def change_share(model_change_ps: float, direct_change_ps: float) -> float:
+    """Error of the change from fresh as a share of 10% of the direct change plus 0.2 ps."""
+    return abs(model_change_ps - direct_change_ps) / (CHANGE_SHARE * abs(direct_change_ps) + CHANGE_PS)
 
 
 # one-dimensional pieces
@@ -51,27 +62,38 @@ def _end_slope(h0: float, h1: float, d0: float, d1: float) -> float:
     return slope
 
 
+class Curve:
+    """Fritsch-Carlson monotone cubic through the points, inside their range only; its slopes taken once."""
+
+    def __init__(self, xs: list[float], ys: list[float]) -> None:
+        if len(xs) != len(ys) or len(xs) < 3:
+            raise ModelError(f"{len(ys)} values for {len(xs)} levels; the cubic needs at least 3 of each")
+        if any(b <= a for a, b in zip(xs, xs[1:])):
+            raise ModelError(f"levels {xs} do not rise")
+        h = [b - a for a, b in zip(xs, xs[1:])]
+        delta = [(ys[k + 1] - ys[k]) / h[k] for k in range(len(h))]
+        slopes = [0.0] * len(xs)
+        for k in range(1, len(xs) - 1):
+            if delta[k - 1] * delta[k] > 0:
+                w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+                slopes[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+        slopes[0] = _end_slope(h[0], h[1], delta[0], delta[1])
+        slopes[-1] = _end_slope(h[-1], h[-2], delta[-1], delta[-2])
+        self.xs, self.ys, self.h, self.slopes = list(xs), list(ys), h, slopes
+
+    def __call__(self, x: float) -> float:
+        xs, ys, h, slopes = self.xs, self.ys, self.h, self.slopes
+        if not xs[0] <= x <= xs[-1]:
+            raise ModelError(f"{x:g} lies outside {xs[0]:g} to {xs[-1]:g}, and the model does not extrapolate")
+        k = min(max(bisect_right(xs, x) - 1, 0), len(h) - 1)
+        t = (x - xs[k]) / h[k]
+        return ((1 + 2 * t) * (1 - t) ** 2 * ys[k] + t * (1 - t) ** 2 * h[k] * slopes[k]
+                + t * t * (3 - 2 * t) * ys[k + 1] + t * t * (t - 1) * h[k] * slopes[k + 1])
+
+
 def monotone(xs: list[float], ys: list[float], x: float) -> float:
     """Fritsch-Carlson monotone cubic through the points, inside their range only."""
-    if len(xs) != len(ys) or len(xs) < 3:
-        raise ModelError(f"{len(ys)} values for {len(xs)} levels; the cubic needs at least 3 of each")
-    if any(b <= a for a, b in zip(xs, xs[1:])):
-        raise ModelError(f"levels {xs} do not rise")
-    if not xs[0] <= x <= xs[-1]:
-        raise ModelError(f"{x:g} lies outside {xs[0]:g} to {xs[-1]:g}, and the model does not extrapolate")
-    h = [b - a for a, b in zip(xs, xs[1:])]
-    delta = [(ys[k + 1] - ys[k]) / h[k] for k in range(len(h))]
-    slopes = [0.0] * len(xs)
-    for k in range(1, len(xs) - 1):
-        if delta[k - 1] * delta[k] > 0:
-            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
-            slopes[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
-    slopes[0] = _end_slope(h[0], h[1], delta[0], delta[1])
-    slopes[-1] = _end_slope(h[-1], h[-2], delta[-1], delta[-2])
-    k = min(max(sum(1 for value in xs if value <= x) - 1, 0), len(h) - 1)
-    t = (x - xs[k]) / h[k]
-    return ((1 + 2 * t) * (1 - t) ** 2 * ys[k] + t * (1 - t) ** 2 * h[k] * slopes[k]
-            + t * t * (3 - 2 * t) * ys[k + 1] + t * t * (t - 1) * h[k] * slopes[k + 1])
+    return Curve(xs, ys)(x)
 
 
 def check_shift(group: str, shift_mv: float) -> float:
@@ -81,16 +103,24 @@ def check_shift(group: str, shift_mv: float) -> float:
     return shift_mv
 
 
+def single_curve(levels: list[float], values: list[float]) -> Curve:
+    """The change of one group against its shift, through zero at no shift."""
+    return Curve([*levels[:2], 0.0, *levels[2:]], [*values[:2], 0.0, *values[2:]])
+
+
+def pair_curve(levels: list[float], values: list[float]) -> Curve:
+    """The factor c of a pair's interaction c(s1 + s2) * s1 * s2, against s1 + s2, from both groups at each level."""
+    return Curve([2 * level for level in levels], [value / (level * level) for level, value in zip(levels, values)])
+
+
 def single_change(levels: list[float], values: list[float], shift_mv: float) -> float:
     """Change of one group at a shift, through zero at no shift."""
-    return monotone([*levels[:2], 0.0, *levels[2:]], [*values[:2], 0.0, *values[2:]], shift_mv)
+    return single_curve(levels, values)(shift_mv)
 
 
 def pair_change(levels: list[float], values: list[float], first_mv: float, second_mv: float) -> float:
     """Interaction of two groups, c(s1 + s2) * s1 * s2, with c taken from both groups at each level."""
-    sums = [2 * level for level in levels]
-    factors = [value / (level * level) for level, value in zip(levels, values)]
-    return monotone(sums, factors, first_mv + second_mv) * first_mv * second_mv
+    return pair_curve(levels, values)(first_mv + second_mv) * first_mv * second_mv
 
 
 def negligible(delay_ps: list[float], slew_pct: list[float]) -> bool:
@@ -196,22 +226,37 @@ class ArcModel:
 
         Without bend the delay change is bilinear on the sub-grid alone, for comparison.
         """
-        self.inside(slew, load)
-        spot = interpolate.weights(self.sub_slews, self.sub_loads, slew, load)
-        bent = self._bend(edge, slew, load, spot) if bend else None
         delay = share = 0.0
-        for term in self.terms[edge]:
-            delays = [self._delay_change(grid, spot, bent) for grid in term.delay_ps]
-            shares = [interpolate.weighted(spot, lambda i, j, grid=grid: grid[i][j]) / 100.0 for grid in term.slew_pct]
-            if len(term.groups) == 1:
-                shift = shifts[term.groups[0]]
-                delay += single_change(levels, delays, shift)
-                share += single_change(levels, shares, shift)
+        for groups, delay_curve, share_curve in self.curves(edge, slew, load, levels, bend):
+            if len(groups) == 1:
+                shift = shifts[groups[0]]
+                delay += delay_curve(shift)
+                share += share_curve(shift)
             else:
-                first, second = (shifts[name] for name in term.groups)
-                delay += pair_change(levels, delays, first, second)
-                share += pair_change(levels, shares, first, second)
+                first, second = (shifts[name] for name in groups)
+                delay += delay_curve(first + second) * first * second
+                share += share_curve(first + second) * first * second
         return delay, share
+
+    def curves(self, edge: str, slew: float, load: float, levels: list[float],
+               bend: bool = True) -> list[tuple[list[str], Curve, Curve]]:
+        """Each term's delay and slew change at a point against its shift, kept once taken, since they do not
+        depend on the shift; a pair's curves give its factor c against s1 + s2."""
+        kept = self.__dict__.setdefault("_curves", {})
+        key = (edge, slew, load, tuple(levels), bend)
+        if key not in kept:
+            self.inside(slew, load)
+            spot = interpolate.weights(self.sub_slews, self.sub_loads, slew, load)
+            bent = self._bend(edge, slew, load, spot) if bend else None
+            found = []
+            for term in self.terms[edge]:
+                delays = [self._delay_change(grid, spot, bent) for grid in term.delay_ps]
+                shares = [interpolate.weighted(spot, lambda i, j, grid=grid: grid[i][j]) / 100.0
+                          for grid in term.slew_pct]
+                make = single_curve if len(term.groups) == 1 else pair_curve
+                found.append((term.groups, make(levels, delays), make(levels, shares)))
+            kept[key] = found
+        return kept[key]
 
 
 @dataclass
@@ -226,6 +271,9 @@ class Model:
     runs: int = 0
     transients: int = 0
     seconds: float = 0.0
+    # each round of the sub-grid's check: the points checked, the worst share of half the change bound, and
+    # the full-grid points the round added
+    subgrid_checks: list[dict] = field(default_factory=list)
 
     def arc(self, pin: str, output: str) -> ArcModel:
         for arc in self.arcs:
@@ -276,7 +324,7 @@ class Model:
 
 # the file
 
-AXES = ("slews", "loads", "sub_slews", "sub_loads")
+AXES = ("slews", "loads", "sub_slews", "sub_loads", "value")
 STEPS = {"delay_ps": DELAY_STEP_PS, "slew_pct": SLEW_STEP_PCT}
 
 
@@ -346,6 +394,20 @@ def _axis(data: dict, name: str, where: str) -> list[float]:
     return axis
 
 
+CHECK_FIELDS = {"round": float, "points": float, "worst_share": float, "added": list}
+
+
+def _checks(data: dict, where: str) -> list[dict]:
+    """The sub-grid check's rounds, each with its fields, the last adding nothing."""
+    rounds = _field(data, "subgrid_checks", list, where)
+    for number, item in enumerate(rounds, 1):
+        for name, kind in CHECK_FIELDS.items():
+            _field(item, name, kind, f"{where} sub-grid check round {number}")
+    if rounds and rounds[-1]["added"]:
+        raise ModelError(f"{where}: the sub-grid check's last round added points, so a round is missing")
+    return rounds
+
+
 def from_dict(data: dict, cell: str, where: str) -> Model:
     generated = _field(data, "generated", str, where)
     if not generated.startswith("Generated by `thresh-ager"):
@@ -372,10 +434,13 @@ def from_dict(data: dict, cell: str, where: str) -> Model:
         here = f"{where} arc {item.get('pin') if isinstance(item, dict) else item!r}"
         slews, loads = _axis(item, "slews", here), _axis(item, "loads", here)
         sub_slews, sub_loads = _axis(item, "sub_slews", here), _axis(item, "sub_loads", here)
-        if len(sub_slews) != SUBGRID_POINTS or len(sub_loads) != SUBGRID_POINTS:
-            raise ModelError(f"{here}: the sub-grid is not {SUBGRID_POINTS} by {SUBGRID_POINTS}")
+        if len(sub_slews) < SUBGRID_POINTS or len(sub_loads) < SUBGRID_POINTS:
+            raise ModelError(f"{here}: the sub-grid of {len(sub_slews)} by {len(sub_loads)} points is smaller than "
+                             f"{SUBGRID_POINTS} by {SUBGRID_POINTS}")
         if not set(sub_slews) <= set(slews) or not set(sub_loads) <= set(loads):
             raise ModelError(f"{here}: the sub-grid is not part of the arc's axes")
+        if (sub_slews[0], sub_slews[-1], sub_loads[0], sub_loads[-1]) != (slews[0], slews[-1], loads[0], loads[-1]):
+            raise ModelError(f"{here}: the sub-grid does not reach the ends of the arc's axes")
         fresh_data = _field(item, "fresh", dict, here)
         fresh = {name: _numbers(_field(fresh_data, name, list, here), (len(slews), len(loads)), f"{here} {name}")
                  for name in TABLES}
@@ -387,7 +452,7 @@ def from_dict(data: dict, cell: str, where: str) -> Model:
                 members = _field(term, "groups", list, f"{here} term")
                 if len(members) not in (1, 2) or not set(members) <= names:
                     raise ModelError(f"{here}: term {members} does not name one or two of the model's groups")
-                shape = (len(LEVELS_MV), SUBGRID_POINTS, SUBGRID_POINTS)
+                shape = (len(LEVELS_MV), len(sub_slews), len(sub_loads))
                 terms[edge].append(Term(
                     members,
                     _numbers(_field(term, "delay_ps", list, here), shape, f"{here} {members} delay_ps"),
@@ -409,7 +474,7 @@ def from_dict(data: dict, cell: str, where: str) -> Model:
     return Model(generated, written_for, _field(data, "corner", str, where),
                  _field(data, "time_unit_ps", float, where), levels, groups, arcs,
                  int(_field(data, "runs", float, where)), int(_field(data, "transients", float, where)),
-                 _field(data, "seconds", float, where))
+                 _field(data, "seconds", float, where), _checks(data, where))
 
 
 def from_json(text: str, cell: str, where: str = "model") -> Model:

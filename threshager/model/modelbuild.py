@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import time
 from collections.abc import Callable
 from concurrent.futures import Executor, ThreadPoolExecutor
@@ -11,7 +12,7 @@ from pathlib import Path
 from ..kit import cells, files, kit as kit_module, modelheader, netlist, paths
 from ..shifts import cornernets, landing
 from .agingmodel import (ArcModel, DROP_LEVELS_MV, Dropped, EDGES, Group, LEVELS_MV, Model, ModelError, Term,
-                         negligible, subgrid)
+                         change_share, negligible, subgrid)
 from ..characterise.celldata import CellData
 from ..characterise.power import operating_points
 from ..spice.progress import Progress
@@ -118,9 +119,78 @@ def measure(every: dict[str, Setup], cases: dict[tuple, EdgeCase], points: list[
             for name in every}
 
 
+# The sub-grid's check: the change at each of these corners' shifts, at the middle of each sub-grid interval,
+# against a direct run. A change past half its bound adds the point to the sub-grid (architecture, "Aging model").
+CHECK_CORNERS = ("tt_025C_1v80_10y_in50_summed", "tt_025C_1v80_10y_in00_summed", "tt_025C_1v80_10y_in100_summed",
+                 "tt_025C_1v80_10y_in50_stacked")
+CHECK_SHARE = 0.5
+
+
+def middle_point(axis: list[float], low: float, high: float) -> float | None:
+    """The full-grid point strictly between two sub-grid points nearest their middle; of two as near, the lower."""
+    inside = [value for value in axis if low < value < high]
+    if not inside:
+        return None
+    middle = (low + high) / 2
+    return min(inside, key=lambda value: (abs(value - middle), value))
+
+
+def middles(axis: list[float], sub: list[float]) -> list[float]:
+    found = [middle_point(axis, low, high) for low, high in zip(sub, sub[1:])]
+    return [value for value in found if value is not None]
+
+
+def check_points(slews: list[float], loads: list[float], sub_slews: list[float],
+                 sub_loads: list[float]) -> list[tuple[float, float]]:
+    """Every point with each axis on the sub-grid or at an interval's middle, less the sub-grid itself."""
+    slew_axis = sorted(set(sub_slews) | set(middles(slews, sub_slews)))
+    load_axis = sorted(set(sub_loads) | set(middles(loads, sub_loads)))
+    return [(slew, load) for slew in slew_axis for load in load_axis
+            if not (slew in sub_slews and load in sub_loads)]
+
+
+@dataclass(frozen=True)
+class Check:
+    """The model's delay change against a direct run's at one point of one corner."""
+
+    arc: str
+    edge: str
+    corner: str
+    slew: float
+    load: float
+    model_ps: float
+    direct_ps: float
+
+    @property
+    def share(self) -> float:
+        """The error as a share of half the change bound."""
+        return change_share(self.model_ps, self.direct_ps) / CHECK_SHARE
+
+
+def worst_check(checks: list[Check]) -> Check:
+    """The check with the largest share; ties keep the first, and a share that is not a number fails."""
+    if not checks:
+        raise ModelError("no sub-grid checks to pick from")
+    found = None
+    for check in checks:
+        if not math.isfinite(check.share):
+            raise ModelError(f"{check.arc} {check.edge} at {check.corner}: the sub-grid check's share is "
+                             f"{check.share}")
+        if found is None or check.share > found.share:
+            found = check
+    return found
+
+
+def refined(sub_slews: list[float], sub_loads: list[float],
+            misses: list[Check]) -> tuple[list[float], list[float]]:
+    """The sub-grid with each missed point's axis values added."""
+    return (sorted(set(sub_slews) | {check.slew for check in misses}),
+            sorted(set(sub_loads) | {check.load for check in misses}))
+
+
 def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
                  progress: Progress | None = None) -> Model:
-    """Every term at every level on the 4 by 4 sub-grid of the fresh axes, and the model they make."""
+    """Every term at every level on the sub-grid of the fresh axes, refined where its check misses."""
     started = time.monotonic()
     header = kit_module.read_header(kit_module.find().liberty())
     fresh_path = cornernets.corner_netlist_path(kit_module.FRESH_CORNER, cell)
@@ -129,7 +199,7 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
     sub_slews, sub_loads = subgrid(fresh.slews), subgrid(fresh.loads)
     folder = paths.build() / "aging" / "netlists" / cell
 
-    # netlists, each term at each level, and their landing test
+    # netlists, each term at each level and each check corner, and their landing test
     term_paths: dict[tuple[int, float], Path] = {}
     expected: dict[tuple[int, float], dict[str, float]] = {}
     for index, term in enumerate(shifted):
@@ -141,23 +211,39 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
                                                         f"{level:g} mV, written by thresh-ager for its aging model"))
             term_paths[(index, level)] = path
             expected[(index, level)] = {device.name: shifts.get(device.name, 0.0) for device in body.devices}
+    check_paths: dict[str, Path] = {}
+    check_shifts: dict[str, dict[str, float]] = {}
+    for corner in CHECK_CORNERS:
+        shifts = {item.device: item.shift_mv for item in cornernets.corner_shifts(cell, corner)}
+        check_paths[corner] = folder / f"check_{corner}.sp"
+        check_shifts[corner] = shifts
+        files.write_text(check_paths[corner], netlist.write(
+            body, shifts, f"{cell} at the shifts of {corner}, written by thresh-ager to check its aging model's "
+                          "sub-grid"))
     landings = [executor.submit(landing.landing_many, fresh_path,
                                 {level_tag(level): (term_paths[(index, level)], expected[(index, level)])
                                  for level in LEVELS_MV},
                                 cell, paths.runs_folder("landing", "model", cell, f"term{index:02d}"))
                 for index in range(len(shifted))]
+    landings.append(executor.submit(landing.landing_many, fresh_path,
+                                    {corner: (check_paths[corner], check_shifts[corner]) for corner in CHECK_CORNERS},
+                                    cell, paths.runs_folder("landing", "model", cell, "check")))
     runs = 0
     for future in landings:
         for rows in future.result().values():
             landing.check(rows)
         runs += 1
 
-    # transients: the fresh netlist once, then every term and level
+    # transients: the fresh netlist, every term and level, and every check corner
     reference = fresh_setup(cell, "model", paths.runs_folder("model", cell, "fresh"), executor, progress)
     cases = edge_cases(reference)
     every = {"fresh": reference}
     for (index, level), path in term_paths.items():
         every[path.stem] = netlist_setup(path, cell, "model", paths.runs_folder("model", cell, path.stem), executor,
+                                         progress, reference.nodesets)
+    checking = {"fresh": reference}
+    for corner, path in check_paths.items():
+        checking[corner] = netlist_setup(path, cell, "model", paths.runs_folder("model", cell, path.stem), executor,
                                          progress, reference.nodesets)
 
     def slowest(key: tuple, slew: float, load: float) -> float:
@@ -165,16 +251,75 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
         i, j = fresh.slews.index(slew), fresh.loads.index(load)
         return max(tables["rise_transition"][i][j], tables["fall_transition"][i][j])
 
-    measured = measure(every, cases, [(slew, load) for slew in sub_slews for load in sub_loads], slowest)
-    runs += sum(setup.runs for setup in every.values())
-    transients = sum(setup.transients for setup in every.values())
-
-    # changes from the fresh netlist, pairs less what their groups give alone
-    base = measured["fresh"]
     unit_ps = header.time_unit_s / 1e-12
+    measured: dict[str, dict] = {name: {} for name in every}
+    direct: dict[str, dict] = {name: {} for name in checking}
+    measured_points: set[tuple[float, float]] = set()
+    checked_points: set[tuple[float, float]] = set()
+    group_shifts = {}
+    rounds = []
+    # each round adds at least one point to an axis, so the axes' lengths bound the rounds
+    for number in range(1, len(fresh.slews) + len(fresh.loads) + 1):
+        needed = [(slew, load) for slew in sub_slews for load in sub_loads if (slew, load) not in measured_points]
+        if needed:
+            for name, values in measure(every, cases, needed, slowest).items():
+                measured[name].update(values)
+            measured_points.update(needed)
+        points = check_points(fresh.slews, fresh.loads, sub_slews, sub_loads)
+        unchecked = [point for point in points if point not in checked_points]
+        if unchecked:
+            for name, values in measure(checking, cases, unchecked, slowest).items():
+                direct[name].update(values)
+            checked_points.update(unchecked)
+        model = _model(cell, fresh, command, unit_ps, groups, shifted, reference, cases, measured, sub_slews,
+                       sub_loads)
+        if not group_shifts:
+            group_shifts = {corner: model.group_shifts(check_shifts[corner]) for corner in CHECK_CORNERS}
+        checks = []
+        for key in cases:
+            arc = model.arc(key[0], key[1])
+            for slew, load in points:
+                fresh_delay = direct["fresh"][(key, slew, load)][0]
+                for corner in CHECK_CORNERS:
+                    model_ps = arc.change(key[2], slew, load, group_shifts[corner], model.levels_mv)[0]
+                    checks.append(Check(arc.name, key[2], corner, slew, load, model_ps,
+                                        (direct[corner][(key, slew, load)][0] - fresh_delay) * unit_ps))
+        misses = [check for check in checks if check.share > 1.0]
+        record = {"round": number, "points": len(points), "worst_share": 0.0, "added": []}
+        if checks:
+            worst = worst_check(checks)
+            record["worst_share"] = round(worst.share, 3)
+            record["worst"] = f"{worst.arc} {worst.edge} at {worst.corner}, {worst.slew:g} ns and {worst.load:g} pF"
+        if misses:
+            new_slews, new_loads = refined(sub_slews, sub_loads, misses)
+            for axis, old, new in (("slew", sub_slews, new_slews), ("load", sub_loads, new_loads)):
+                for value in sorted(set(new) - set(old)):
+                    cause = worst_check([check for check in misses if getattr(check, axis) == value])
+                    record["added"].append({"axis": axis, "value": value, "arc": cause.arc, "edge": cause.edge,
+                                            "corner": cause.corner, "share": round(cause.share, 3)})
+            sub_slews, sub_loads = new_slews, new_loads
+        rounds.append(record)
+        if not misses:
+            break
+    else:
+        raise ModelError(f"{cell}: the sub-grid check still misses with the full grid taken")
+    setups = [*every.values(), *(setup for name, setup in checking.items() if name != "fresh")]
+    runs += sum(setup.runs for setup in setups)
+    transients = sum(setup.transients for setup in setups)
+    model.runs, model.transients = runs, transients
+    model.seconds = round(time.monotonic() - started, 1)
+    model.subgrid_checks = rounds
+    return model
+
+
+def _model(cell: str, fresh: CellData, command: str, unit_ps: float, groups, shifted: list[Shifted],
+           reference: Setup, cases: dict, measured: dict, sub_slews: list[float], sub_loads: list[float]) -> Model:
+    """The model from the term runs on a sub-grid: changes from the fresh netlist, pairs less their groups alone."""
+    base = measured["fresh"]
 
     def change(term: tuple[int, float], point) -> tuple[float, float]:
-        (delay_value, slew), (fresh_delay, fresh_slew) = measured[term_paths[term].stem][point], base[point]
+        delay_value, slew = measured[f"term{term[0]:02d}_{level_tag(term[1])}"][point]
+        fresh_delay, fresh_slew = base[point]
         return (delay_value - fresh_delay) * unit_ps, slew / fresh_slew - 1.0
 
     single = {group.name: index for index, term in enumerate(shifted) if len(term.groups) == 1
@@ -212,7 +357,7 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
                     kept[edge].append(Term(term.names, delays, shares))
         arcs.append(ArcModel(arc.pin, arc.output, fresh_arc.sense, fresh_arc.timing_type, list(fresh.slews),
                              list(fresh.loads), {name: fresh_arc.tables[name] for name in fresh_arc.tables},
-                             sub_slews, sub_loads, kept, dropped))
+                             list(sub_slews), list(sub_loads), kept, dropped))
     return Model(
         generated=f"Generated by `{command}` from thresh-ager's own ngspice runs; do not edit.",
         cell=cell,
@@ -221,7 +366,4 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
         levels_mv=list(LEVELS_MV),
         groups=[Group(group.name, group.kind, list(group.devices)) for group in groups],
         arcs=arcs,
-        runs=runs,
-        transients=transients,
-        seconds=round(time.monotonic() - started, 1),
     )

@@ -10,15 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import modelbuild
+from . import equivalentload, modelbuild
 from ..characterise import refine
 from ..kit import cells, files, kit as kit_module, netlist, paths
 from ..shifts import bti, cornernets, landing, stress, variation
-from .agingmodel import EDGES, Model, ModelError
+from .agingmodel import EDGES, Model, ModelError, change_share
 from ..spice.progress import Progress
-
-CHANGE_SHARE = 0.10
-CHANGE_PS = 0.2
 
 # The change bound holds on delays, the figure it was set for. A transition's change is measured and
 # reported, and its whole value holds to 5% or 2 ps.
@@ -63,6 +60,50 @@ class Point:
     where: str
 
 
+@dataclass(frozen=True)
+class ScoreCase:
+    """A row that a score with new seeds found past a bound, kept in the fixed list at its cell, point and draw."""
+
+    cell: str
+    arc: str
+    edge: str
+    slew: float
+    load: float
+    draw: Draw
+
+
+FOUND = "a new-seed score found its row past the delay-change bound (R10-7), kept as found"
+SCORE_CASES = (
+    ScoreCase("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "A to Y", "rise", 1.24163, 0.00232314,
+              Draw("s1", "4e7s", 0.6, 424244, FOUND)),
+    ScoreCase("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "A to Y", "rise", 1.24163, 0.00232314,
+              Draw("s2", "3e8s", 0.4, 424249, FOUND)),
+    ScoreCase("sky130_fd_sc_hd__lpflow_isobufsrc_4", "SLEEP to X", "rise", 1.24163, 0.0027614,
+              Draw("s3", "3e8s", 0.95, 424245, FOUND)),
+)
+
+
+def score_cases(cell: str) -> list[ScoreCase]:
+    return [case for case in SCORE_CASES if case.cell == cell]
+
+
+def draws_of(cell: str) -> list[Draw]:
+    """The fixed draws, and the draws of the cell's score cases."""
+    return [*DRAWS, *(case.draw for case in score_cases(cell))]
+
+
+def points_of(model: Model) -> list[Point]:
+    """The unseen points, and the points of the cell's score cases, each once."""
+    points = unseen_points(model)
+    first = model.arcs[0]
+    for case in score_cases(model.cell):
+        if case.slew in first.slews or case.load in first.loads:
+            raise PlaybackError(f"{model.cell}: the score case of draw {case.draw.name} lies on the grid")
+        if (case.slew, case.load) not in {(point.slew, point.load) for point in points}:
+            points.append(Point(case.slew, case.load, f"the score case of draw {case.draw.name} (R10-7)"))
+    return points
+
+
 @dataclass
 class Row:
     arc: str
@@ -95,11 +136,6 @@ def fresh_slowest(model: Model, key: tuple, slew: float, load: float) -> float:
     """The slower fresh transition of an arc at a point, in library units, to size a window from."""
     arc = model.arc(key[0], key[1])
     return max(arc.fresh_value(f"{edge}_transition", slew, load) for edge in EDGES)
-
-
-def change_share(model_change_ps: float, direct_change_ps: float) -> float:
-    """Error of the change from fresh as a share of 10% of the direct change plus 0.2 ps."""
-    return abs(model_change_ps - direct_change_ps) / (CHANGE_SHARE * abs(direct_change_ps) + CHANGE_PS)
 
 
 def worst(rows: list[Row], share: str) -> Row:
@@ -171,11 +207,13 @@ def unseen_points(model: Model) -> list[Point]:
                                                                      first.sub_loads):
             raise PlaybackError(f"{model.cell}: the arcs do not share their axes")
     sub_slews, sub_loads = first.sub_slews, first.sub_loads
-    last = len(sub_slews) - 2
+    # a refined sub-grid holds more intervals in one axis than in the other, so each axis has its own middle and last
+    middle_slew, middle_load = (len(sub_slews) - 1) // 2, (len(sub_loads) - 1) // 2
     points = [
-        Point(_inside(sub_slews, 0), _inside(sub_loads, 1), "first slew and middle load interval"),
-        Point(_inside(sub_slews, 1), _inside(sub_loads, 0), "middle slew and first load interval"),
-        Point(_inside(sub_slews, last), _inside(sub_loads, last), "last interval of both axes"),
+        Point(_inside(sub_slews, 0), _inside(sub_loads, middle_load), "first slew and middle load interval"),
+        Point(_inside(sub_slews, middle_slew), _inside(sub_loads, 0), "middle slew and first load interval"),
+        Point(_inside(sub_slews, len(sub_slews) - 2), _inside(sub_loads, len(sub_loads) - 2),
+              "last interval of both axes"),
     ]
     arc, edge, i, j, value = least_fresh_delay(model)
     i = min(i, len(first.slews) - 2)
@@ -213,7 +251,8 @@ def run(cell: str, model: Model, executor: Executor, progress: Progress | None =
     fresh_path = cornernets.corner_netlist_path(kit_module.FRESH_CORNER, cell)
     body = netlist.read(fresh_path, cell)
     description = cells.describe(body)
-    points = unseen_points(model)
+    points = points_of(model)
+    draws = draws_of(cell)
     operating = cornernets.operating_points(cell)
 
     # draws, their netlists and the landing test
@@ -221,7 +260,7 @@ def run(cell: str, model: Model, executor: Executor, progress: Progress | None =
     netlists = {}
     folder = paths.build() / "playback" / "netlists" / cell
     folder.mkdir(parents=True, exist_ok=True)
-    for draw in DRAWS:
+    for draw in draws:
         duties = stress.device_duties(body, operating, {pin: draw.input_duty for pin in description.inputs},
                                       description)
         shifts = draw_shifts(body, duties, draw)
@@ -260,7 +299,7 @@ def run(cell: str, model: Model, executor: Executor, progress: Progress | None =
             fresh = [value * unit_ps for value in measured["fresh"][(key, point.slew, point.load)]]
             model_fresh = (arc.fresh_value(f"cell_{edge}", point.slew, point.load) * unit_ps,
                            arc.fresh_value(f"{edge}_transition", point.slew, point.load) * unit_ps)
-            for draw in DRAWS:
+            for draw in draws:
                 aged = [value * unit_ps for value in measured[draw.name][(key, point.slew, point.load)]]
                 value = [item * unit_ps for item in model.value(arc, edge, point.slew, point.load,
                                                                 drawn[draw.name]["group_shifts_mv"])]
@@ -304,6 +343,7 @@ def read(cell: str) -> dict:
 def scan(cell: str, model: Model, corner: str, executor: Executor, progress: Progress | None = None) -> dict:
     """Model against direct changes at every grid point and interval midpoint off the sub-grid, at one corner."""
     header = kit_module.read_header(kit_module.find().liberty())
+    cornernets.landing_corner(cell, corner)
     groups = model.group_shifts({item.device: item.shift_mv for item in cornernets.corner_shifts(cell, corner)})
     first = model.arcs[0]
     slews = sorted(set(first.slews) | {(a + b) / 2 for a, b in zip(first.slews, first.slews[1:])})
@@ -319,9 +359,10 @@ def scan(cell: str, model: Model, corner: str, executor: Executor, progress: Pro
                                   lambda key, slew, load: fresh_slowest(model, key, slew, load))
 
     unit_ps = header.time_unit_s / 1e-12
-    shares = {"delay": [], "delay_bilinear": [], "transition": []}
+    shares = {"delay": [], "delay_bilinear": [], "transition": [], "transition_equivalent_load": []}
     for key in cases:
         arc = model.arc(key[0], key[1])
+        extra = equivalentload.equivalent_loads(arc, key[2], groups, model.levels_mv)
         for slew, load in points:
             delay_ps, share = arc.change(key[2], slew, load, groups, model.levels_mv)
             straight_ps = arc.change(key[2], slew, load, groups, model.levels_mv, bend=False)[0]
@@ -331,6 +372,9 @@ def scan(cell: str, model: Model, corner: str, executor: Executor, progress: Pro
             shares["delay"].append(change_share(delay_ps, (aged_delay - fresh_delay) * unit_ps))
             shares["delay_bilinear"].append(change_share(straight_ps, (aged_delay - fresh_delay) * unit_ps))
             shares["transition"].append(change_share(model_slew, (aged_slew - fresh_slew) * unit_ps))
+            trial = equivalentload.transition_change(arc, key[2], slew, load, groups, model.levels_mv, extra)[0]
+            shares["transition_equivalent_load"].append(change_share(trial * unit_ps,
+                                                                     (aged_slew - fresh_slew) * unit_ps))
     return {
         "cell": cell,
         "corner": corner,

@@ -178,6 +178,41 @@ def sample(width_nm: float, length_nm: float, duty: float, t_s: float, count: in
     return shifts
 
 
+@dataclass(frozen=True)
+class Defects:
+    """The defects of count devices of one size and duty, drawn once: each defect's device, emission time, step
+    and a uniform number that decides its occupancy, so that one draw gives the shifts at any stress time."""
+
+    count: int
+    duty: float
+    owner: np.ndarray
+    tau_el_s: np.ndarray
+    steps_mv: np.ndarray
+    uniform: np.ndarray
+    params: BtiParams
+
+    def shifts(self, t_s: float) -> np.ndarray:
+        """Threshold shifts in mV of the count devices at a stress time: the steps of the occupied defects."""
+        occupied = self.uniform < _occupancy(check_time(t_s), self.duty, self.tau_el_s, self.params)
+        return np.bincount(self.owner[occupied], weights=self.steps_mv[occupied], minlength=self.count)
+
+
+def draw_defects(width_nm: float, length_nm: float, duty: float, count: int, rng: np.random.Generator,
+                 params: BtiParams = DEFAULT_PARAMS) -> Defects:
+    """The defects of count devices: a Poisson number each with mean W*L*D, an emission time drawn log-normally
+    within the range of the parameters, an exponential step of mean s/(W*L) and a uniform number for the
+    occupancy, which Defects.shifts compares with the capture probability at a stress time."""
+    eta = step_mean_mv(width_nm, length_nm, params)
+    duty = check_duty(duty)
+    if int(count) != count or count < 0:
+        raise ValueError(f"sample count {count} must be a whole number of at least 0")
+    count = int(count)
+    defects = rng.poisson(float(width_nm) * float(length_nm) * params.density_per_nm2, count)
+    owner = np.repeat(np.arange(count), defects)
+    tau = 10.0 ** _log10_tau(owner.size, rng, params)
+    return Defects(count, duty, owner, tau, rng.exponential(eta, owner.size), rng.random(owner.size), params)
+
+
 # exact compound Poisson-exponential distribution
 
 def _log_factorials(top: int) -> np.ndarray:

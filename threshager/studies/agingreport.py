@@ -8,11 +8,14 @@ from pathlib import Path
 
 from ..characterise import cellsetup
 from ..kit import files, paths
-from ..model import agingmodel, playback
+from ..model import agingmodel, equivalentload, modelbuild, playback
 from ..characterise.celldata import CellData
 from ..kit.paths import project_root
 
-SCAN_CORNER = "tt_025C_1v80_10y_in50_summed"
+# an aged corner of the library, whose cell data names the model file it was written from
+MODEL_CORNER = "tt_025C_1v80_10y_in50_summed"
+# a corner that neither the sub-grid's check, the playback's draws nor a library uses
+SCAN_CORNER = "tt_025C_1v80_3y_in80_summed"
 TIMING = "reports/aging/model_against_direct.json"
 CI_BUILD = "reports/aging/build_2_workers.json"
 # the architecture's budgets for the CI sample's characterisation and for .ci/run whole, both on 2 cores
@@ -66,6 +69,29 @@ def term_lines(models: dict[str, tuple[str, agingmodel.Model]]) -> list[str]:
     return lines
 
 
+def check_lines(models: dict[str, tuple[str, agingmodel.Model]]) -> list[str]:
+    lines = ["| cell | round | points checked | worst share of half the bound | points added | sub-grid after |",
+             "|---|---|---|---|---|---|"]
+    for cell, (_, model) in models.items():
+        rounds = model.subgrid_checks
+        if not rounds:
+            raise AgingReportError(f"the model of {cell} holds no sub-grid check")
+        arc = model.arcs[0]
+        slews, loads = len(agingmodel.subgrid(arc.slews)), len(agingmodel.subgrid(arc.loads))
+        for index, item in enumerate(rounds):
+            added = "; ".join(f"{entry['axis']} {entry['value']:g} ({entry['arc']} {entry['edge']} at "
+                              f"{entry['corner'].removeprefix('tt_025C_1v80_')}, {entry['share']:.2f})"
+                              for entry in item["added"]) or "none"
+            slews += sum(1 for entry in item["added"] if entry["axis"] == "slew")
+            loads += sum(1 for entry in item["added"] if entry["axis"] == "load")
+            lines.append(f"| {_short(cell) if index == 0 else ''} | {item['round']} | {item['points']} | "
+                         f"{item['worst_share']:.2f} | {added} | {slews} by {loads} |")
+        if (slews, loads) != (len(arc.sub_slews), len(arc.sub_loads)):
+            raise AgingReportError(f"the sub-grid check of {cell} adds up to {slews} by {loads} points, the model "
+                                   f"holds {len(arc.sub_slews)} by {len(arc.sub_loads)}")
+    return lines
+
+
 def playback_lines(results: dict[str, dict]) -> list[str]:
     lines = ["| cell | rows | worst error, delay | worst error, transition | worst change, delay | "
              "worst change, transition (not gated) | arcs that miss |",
@@ -81,6 +107,35 @@ def playback_lines(results: dict[str, dict]) -> list[str]:
         lines.append(f"| {_short(cell)} | {len(rows)} | {worst('delay', 'error_share')} | "
                      f"{worst('transition', 'error_share')} | {worst('delay', 'change_share')} | "
                      f"{worst('transition', 'change_share')} | {missed} |")
+    return lines
+
+
+def equivalent_load_lines(models: dict[str, tuple[str, agingmodel.Model]], results: dict[str, dict]) -> list[str]:
+    """The playback's transition rows in the relative form the model takes and in the equivalent-load form."""
+    lines = ["| cell | transition rows | past the bound, relative form | worst | past the bound, equivalent-load "
+             "form | worst | rows that took an equivalent load |", "|---|---|---|---|---|---|---|"]
+    for cell, data in results.items():
+        model = models[cell][1]
+        kept: dict[tuple, dict] = {}
+        relative, trial, taken = [], [], 0
+        rows = [row for row in data["rows"] if row.quantity == "transition"]
+        if not rows:
+            raise AgingReportError(f"the playback of {cell} has no transition rows")
+        for row in rows:
+            pin, output = row.arc.split(" to ")
+            arc = model.arc(pin, output)
+            shifts = data["draws"][row.draw]["group_shifts_mv"]
+            key = (row.arc, row.edge, row.draw)
+            if key not in kept:
+                kept[key] = equivalentload.equivalent_loads(arc, row.edge, shifts, model.levels_mv)
+            change, form = equivalentload.transition_change(arc, row.edge, row.slew, row.load, shifts,
+                                                            model.levels_mv, kept[key])
+            taken += form == "equivalent load"
+            relative.append(row.change_share)
+            trial.append(agingmodel.change_share(change * model.time_unit_ps, row.direct_change_ps))
+        lines.append(f"| {_short(cell)} | {len(rows)} | {sum(1 for value in relative if value > 1.0)} | "
+                     f"{max(relative):.2f} | {sum(1 for value in trial if value > 1.0)} | {max(trial):.2f} | "
+                     f"{taken} |")
     return lines
 
 
@@ -102,7 +157,7 @@ def least_delay_lines(results: dict[str, dict]) -> list[str]:
 def scan_lines(scans: list[dict]) -> list[str]:
     lines = ["| cell | change | worst share of the bound | edges and points over it |", "|---|---|---|---|"]
     names = {"delay": "delay, as the model takes it", "delay_bilinear": "delay, bilinear on the sub-grid alone",
-             "transition": "transition"}
+             "transition": "transition", "transition_equivalent_load": "transition, equivalent-load form (trial)"}
     for item in scans:
         for index, (quantity, name) in enumerate(names.items()):
             found = item[quantity]
@@ -117,7 +172,7 @@ def timing_lines(record: dict) -> list[str]:
         raise AgingReportError(f"{TIMING} lacks {sorted(missing)}")
     model, direct = record["model"], record["direct"]
     return [
-        f"{record['run']}",
+        f"{record['run']}" + (f" {record['note']}" if record.get("note") else ""),
         "",
         "| command | ngspice runs | transients | wall time, median | processor time, median |",
         "|---|---|---|---|---|",
@@ -153,7 +208,7 @@ def build_lines(record: dict) -> list[str]:
 
 def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: str) -> str:
     corner = SCAN_CORNER
-    models = {cell: model_of(cell, corner) for cell in cells}
+    models = {cell: model_of(cell, MODEL_CORNER) for cell in cells}
     results = {cell: playback.read(cell) for cell in cells}
     summary = _read(paths.build() / "cells" / "summary.json")
     record = _read(project_root() / TIMING)
@@ -167,7 +222,8 @@ def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: 
         "",
         "Each cell's aging model holds its fresh delay and slew tables and, for every device group and every "
         "contending PMOS and NMOS pair of one stage, the change it adds at -80, -40, +40, +80 and +120 mV on a "
-        "4 by 4 sub-grid of the fresh axes. An aged table is the fresh table plus the sum of those changes at "
+        "sub-grid of the fresh axes. The sub-grid starts at 4 by 4 and gains the full-grid points that its check "
+        "asks for (below). An aged table is the fresh table plus the sum of those changes at "
         "each group's mean shift. The models and aged corners below come from "
         f"`{summary['command']}` (build/cells/summary.json), with the models of "
         f"{', '.join(_short(cell) for cell in summary.get('model_cells', [])) or 'no cell'} built from ngspice "
@@ -178,11 +234,23 @@ def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: 
         "A term is dropped from an arc's edge when its delay change stays below 0.05 ps and its slew change "
         "below 0.1% at -80 and +80 mV on every sub-grid point. The dropped pairs are counted per arc, edges "
         "together, and the dropped groups named with their edge. The size is that of the file, against a limit of "
-        "100 kB. The transients are those that built the model, with four times the fresh corner's transients "
-        "beside them, near what direct characterisation of the four aged corners takes (for the two cells timed "
-        "below it took 2692 against 2756).",
+        "100 kB. The transients are those that built the model, the sub-grid's check and its added points among "
+        "them, with four times the fresh corner's transients beside them, about what direct characterisation of "
+        "the four aged corners takes (for the two cells timed below it took 2692 against 2756).",
         "",
         *term_lines(models),
+        "",
+        "## The sub-grid's check",
+        "",
+        "In each round the model's delay change is compared with direct runs at the full-grid point nearest the "
+        "middle of every sub-grid interval, each axis on its own and both together, on every arc's edges, at the "
+        f"shifts of {', '.join(modelbuild.CHECK_CORNERS)}. A change that misses by more than half its bound, 5% "
+        "plus 0.1 ps of the direct change, adds its point's axis values to the sub-grid, and the next round checks "
+        "the new intervals. The check ends when a round adds nothing or no interval holds a full-grid point. "
+        "A share of 1.00 is at half the bound. The added points name the check that added them and its share. "
+        "Figures from the models' own records.",
+        "",
+        *check_lines(models),
         "",
         "## Playback at unseen points",
         "",
@@ -211,14 +279,30 @@ def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: 
         "",
         "## Scan across the tables",
         "",
-        f"A score and not a gate. At {corner}, a shift vector that neither the fits nor the playback draws use, "
+        f"A score and not a gate. At {corner}, a shift vector that neither the fits, the sub-grid's check nor "
+        "the playback draws use, "
         f"the model's change is compared with direct runs at every grid point and interval midpoint off the "
         f"sub-grid of {', '.join(_short(cell) for cell in scan_cells)}, by `{command}`. The delay change is "
         "bilinear on the sub-grid plus the bend of the fresh transition between sub-grid points, scaled by the "
-        "change over the fresh transition. That form was chosen on such scans of these two cells at this "
-        "corner and at playback draw d2, so the figures show how far it holds and are no independent test.",
+        "change over the fresh transition. That form was chosen on such scans of these two cells at "
+        "tt_025C_1v80_10y_in50_summed and at playback draw d2. This corner's shifts are new, but the form was "
+        "chosen on these two cells, so the figures show how far it holds and are no independent test.",
         "",
         *scan_lines(scans),
+        "",
+        "## The transition's change in an equivalent-load form, a trial (R10-8)",
+        "",
+        "The model takes a transition's change as a share of the fresh transition, interpolated bilinearly on the "
+        "sub-grid. The trial form of the architecture's section \"Aging model\" turns that change at each "
+        "sub-grid point into the change of load that moves the fresh transition as much along the fresh table's "
+        "row at that slew, interpolates the load change bilinearly, and reads it back through the fresh table at "
+        "the point. A sub-grid point where the fresh transition rises by less than "
+        f"{equivalentload.MIN_RISE:.0%} to the next load has no equivalent load, and a point with such a neighbour "
+        "keeps the relative form. No library is written from the trial. Below are the playback's transition rows "
+        "in both forms, computed from build/playback and the models above with no new ngspice runs; the scan "
+        "above gives the same trial across the tables in its last row for each cell.",
+        "",
+        *equivalent_load_lines(models, results),
         "",
         "## Cost against direct characterisation",
         "",
@@ -233,7 +317,7 @@ def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: 
 
 def write(cells: list[str], scan_cells: list[str], workers: int, command: str) -> Path:
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        scans = [playback.scan(cell, model_of(cell, SCAN_CORNER)[1], SCAN_CORNER, pool) for cell in scan_cells]
+        scans = [playback.scan(cell, model_of(cell, MODEL_CORNER)[1], SCAN_CORNER, pool) for cell in scan_cells]
     path = project_root() / "reports" / "aging_model.md"
     files.write_text(path, report(cells, scan_cells, scans, command))
     return path

@@ -50,6 +50,8 @@ class Stress:
             raise DcalcError(f"statistic {self.statistic} with stress time {self.time!r}: a stress needs both, "
                              "fresh neither")
         if self.time:
+            if self.time.strip().startswith("-"):
+                raise DcalcError(f"stress time {self.time!r} must be finite and above zero")
             try:
                 bti.parse_stress_time(self.time)
             except ValueError as error:
@@ -123,7 +125,7 @@ def read_ports(path: Path, design: Design) -> Ports:
     unknown = set(data) - {"ports", "wires"}
     if unknown:
         raise DcalcError(f"{path}: unknown tables {sorted(unknown)}; expected [ports.NAME] and [wires]")
-    ports = data.get("ports", {})
+    ports = _bits_of(design, data.get("ports", {}), set(design.inputs) | set(design.outputs), path, "port")
     named = set(design.inputs) | set(design.outputs)
     if set(ports) != named:
         raise DcalcError(f"{path}: ports {sorted(set(ports) - named)} are not the design's, "
@@ -142,11 +144,29 @@ def read_ports(path: Path, design: Design) -> Ports:
             duties[port] = duty
         else:
             loads[port] = _positive(entry["load"], f"{path}: load of {port}", allow_zero=True)
-    wires = {net: _positive(value, f"{path}: wire {net}", allow_zero=True) for net, value in data.get("wires", {}).items()}
+    wires = {net: _positive(value, f"{path}: wire {net}", allow_zero=True)
+             for net, value in _bits_of(design, data.get("wires", {}), set(design.nets), path, "wire").items()}
     unknown_nets = set(wires) - set(design.nets)
     if unknown_nets:
         raise DcalcError(f"{path}: wires {sorted(unknown_nets)} are not nets of {design.name}")
     return Ports(slews, duties, loads, wires)
+
+
+def _bits_of(design: Design, table: dict, names: set[str], path: Path, what: str) -> dict:
+    """A table by port or net name, a bus's name standing for each of its bits among names."""
+    found: dict = {}
+    given_by: dict[str, str] = {}
+    for key, value in table.items():
+        bits = [bit for bit in design.buses.get(key, []) if bit in names] if key in design.buses else [key]
+        if not bits:
+            raise DcalcError(f"{path}: {what} {key} is a bus of {design.name} with no bit among its "
+                             f"{'ports' if what == 'port' else 'nets'}")
+        for bit in bits:
+            if bit in found:
+                raise DcalcError(f"{path}: {what} {bit} is given by {given_by[bit]} and by {key}")
+            found[bit] = value
+            given_by[bit] = key
+    return found
 
 
 # the cells
@@ -608,12 +628,29 @@ def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wi
                   checks, unchecked)
 
 
-def bisecting(library: dict[str, CellTiming], stress: Stress, executor, announce=None):
-    """The direct_constraints of time_design: a latch's checks bisected on its instance's own netlist."""
+def instances_to_bisect(design: Design, library: dict[str, CellTiming], ports: Ports, stress: Stress) -> list[str]:
+    """The latch instances whose constraints at the stress no aged corner holds, so they are bisected directly."""
+    if not stress.aged:
+        return []
+    shifts = instance_shifts(design, library, stress, net_duties(design, library, ports.duties))
+    return [instance.name for instance in design.instances if library[instance.cell].fresh.constraints
+            and corner_constraints(instance.cell, shifts[instance.name]) is None]
+
+
+def bisecting(library: dict[str, CellTiming], stress: Stress, executor, announce=None, total: int = 0,
+              progress=None):
+    """The direct_constraints of time_design: a latch's checks bisected on its instance's own netlist.
+
+    With total, the instances to bisect counted before, each is announced as one of that many.
+    """
+    done = []
+
     def direct(cell: str, shifts: dict[str, float]) -> list:
+        done.append(cell)
         if announce is not None:
-            announce(f"bisecting the constraints of {cell} on a netlist of its instance's shifts")
-        return aged.instance_constraints(cell, shifts, library[cell].fresh, stress.label, executor)
+            count = f"{len(done)} of {total}: " if total else ""
+            announce(f"{count}bisecting the constraints of {cell} on a netlist of its instance's shifts")
+        return aged.instance_constraints(cell, shifts, library[cell].fresh, stress.label, executor, progress=progress)
 
     return direct
 
@@ -635,22 +672,201 @@ def trace(end: PathPoint) -> list[PathPoint]:
     return points[::-1]
 
 
+# a path between two points, and fresh against aged
+
+def _pin_of(design: Design, name: str, what: str) -> tuple[str, str] | None:
+    """A port, as ("", port), or an instance pin, as (instance, pin); None for nothing given."""
+    if name is None:
+        return None
+    if name in design.inputs or name in design.outputs:
+        return "", name
+    instance, _, pin = name.rpartition("/")
+    if instance:
+        for item in design.instances:
+            if item.name == instance:
+                if pin not in item.pins:
+                    raise DcalcError(f"{what} {name}: instance {instance} ({item.cell}) has no connected pin {pin}")
+                return instance, pin
+    raise DcalcError(f"{what} {name} is neither a port nor an instance pin (INSTANCE/PIN) of {design.name}")
+
+
+def path_between(timing: Timing, library: dict[str, CellTiming], start: str | None = None,
+                 end: str | None = None) -> list[PathPoint]:
+    """The latest path from start to end, each a port or an instance pin; without one, from every input port and
+    latch enable, or to every output port and latch data pin, as the worst path is found."""
+    design = timing.design
+    source, sink = _pin_of(design, start, "--from"), _pin_of(design, end, "--to")
+    instances = {instance.name: instance for instance in design.instances}
+    best: dict[tuple[str, str], PathPoint] = {}
+
+    def offer(key: tuple[str, str], point: PathPoint) -> None:
+        # the later arrival; of equal ones the step from the first pin by name, as latest() picks
+        known = best.get(key)
+        if known is None or (-point.arrival, point.previous.pin if point.previous else "") < \
+                (-known.arrival, known.previous.pin if known.previous else ""):
+            best[key] = point
+
+    def seed(net: str, pin: str) -> None:
+        for edge in EDGES:
+            offer((net, edge), PathPoint(pin, net, edge, 0.0))
+
+    if source is None:
+        for port in design.inputs:
+            seed(port, port)
+    elif source[0] == "":
+        if source[1] not in design.inputs:
+            raise DcalcError(f"--from {start} is an output port, where no path starts")
+        seed(source[1], source[1])
+    else:
+        instance = instances[source[0]]
+        if library[instance.cell].directions().get(source[1]) == "output":
+            seed(instance.pins[source[1]], start)
+    for arc in timing.arcs:
+        instance = instances[arc.instance]
+        timing_cell = library[arc.cell]
+        net, output_net = instance.pins[arc.pin], instance.pins[arc.output]
+        starts_here = source is not None and (source[0], source[1]) == (arc.instance, arc.pin)
+        # a path ends at a latch's data pin, unless it starts there
+        if is_latch_data(timing_cell, arc.pin) and not starts_here:
+            continue
+        from_pin = f"{arc.instance}/{arc.pin}"
+        before = best.get((net, arc.in_edge))
+        kind = next(item.timing_type for item in timing_cell.fresh.arcs
+                    if (item.pin, item.output) == (arc.pin, arc.output))
+        launches = timing_cell.cell.latch is not None and kind != "combinational"
+        if starts_here:
+            before = PathPoint(from_pin, net, arc.in_edge, 0.0)
+        elif source is None and launches:
+            before = PathPoint(from_pin, net, arc.in_edge, 0.0)
+        if before is None:
+            continue
+        offer((output_net, arc.out_edge), PathPoint(f"{arc.instance}/{arc.output}", output_net, arc.out_edge,
+                                                    before.arrival + arc.delay, arc, before))
+
+    ends: list[PathPoint] = []
+    if sink is None:
+        targets = [(port, port) for port in design.outputs]
+        for instance in design.instances:
+            for pin, net in instance.pins.items():
+                if is_latch_data(library[instance.cell], pin):
+                    targets.append((f"{instance.name}/{pin}", net))
+    elif sink[0] == "":
+        if sink[1] not in design.outputs:
+            raise DcalcError(f"--to {end} is an input port, where no path ends")
+        targets = [(sink[1], sink[1])]
+    else:
+        targets = [(end, instances[sink[0]].pins[sink[1]])]
+    for name, net in targets:
+        for edge in EDGES:
+            found = best.get((net, edge))
+            if found is not None and found.arc is not None:
+                ends.append(PathPoint(name, net, edge, found.arrival, None, found))
+    if not ends:
+        raise DcalcError(f"{design.name}: no timed path {'from ' + start if start else ''}"
+                         f"{' ' if start and end else ''}{'to ' + end if end else ''}".rstrip())
+    return trace(ordered_endpoints(ends)[0])
+
+
+def arc_key(arc: ArcDelay) -> tuple[str, str, str, str, str]:
+    return arc.instance, arc.pin, arc.output, arc.in_edge, arc.out_edge
+
+
+@dataclass(frozen=True)
+class Compared:
+    """An arc's delay fresh and at a stress, in library units."""
+
+    fresh: ArcDelay
+    aged: ArcDelay
+
+    @property
+    def change(self) -> float:
+        return self.aged.delay - self.fresh.delay
+
+    @property
+    def change_pct(self) -> float:
+        if self.fresh.delay <= 0:
+            return math.nan
+        return 100.0 * self.change / self.fresh.delay
+
+
+def compared(fresh: Timing, aged: Timing) -> dict[tuple, Compared]:
+    """Each arc of the aged timing beside the same arc and edges fresh."""
+    if fresh.stress.aged or not aged.stress.aged:
+        raise DcalcError("a comparison takes a fresh timing and one at a stress")
+    if fresh.design is not aged.design:
+        raise DcalcError("the fresh and aged timings are of different designs")
+    kept = {arc_key(arc): arc for arc in fresh.arcs}
+    if set(kept) != {arc_key(arc) for arc in aged.arcs}:
+        raise DcalcError(f"{aged.design.name}: the fresh and aged timings hold different arcs")
+    return {arc_key(arc): Compared(kept[arc_key(arc)], arc) for arc in aged.arcs}
+
+
+def _percent(value: float) -> str:
+    return "n/a" if not math.isfinite(value) else f"{value:+.2f}"
+
+
+def path_lines(path: list[PathPoint], arcs: dict[tuple, Compared], label: str) -> list[str]:
+    """Every arc of a path fresh, at the stress, and the change in ps and percent, with the path's totals."""
+    lines = [f"{'instance':10} {'arc':16} {'edges':10} {'fresh ps':>9} {label + ' ps':>12} {'change ps':>10} "
+             f"{'change %':>9}"]
+    fresh_total = aged_total = 0.0
+    for point in path:
+        if point.arc is None:
+            continue
+        item = arcs[arc_key(point.arc)]
+        fresh_total += item.fresh.delay
+        aged_total += item.aged.delay
+        lines.append(f"{item.aged.instance:10} {item.aged.pin + ' to ' + item.aged.output:16} "
+                     f"{item.aged.in_edge + '>' + item.aged.out_edge:10} {item.fresh.delay * 1e3:9.2f} "
+                     f"{item.aged.delay * 1e3:12.2f} {item.change * 1e3:+10.2f} {_percent(item.change_pct):>9}")
+    change = aged_total - fresh_total
+    lines.append(f"{'path':10} {path[0].pin + ' to ' + path[-1].pin:27} {fresh_total * 1e3:9.2f} "
+                 f"{aged_total * 1e3:12.2f} {change * 1e3:+10.2f} "
+                 f"{_percent(100.0 * change / fresh_total if fresh_total > 0 else math.nan):>9}")
+    return lines
+
+
+def _route(path: list[PathPoint]) -> list[tuple]:
+    return [arc_key(point.arc) for point in path if point.arc is not None] + [(path[-1].pin, path[-1].edge)]
+
+
+def comparison(fresh: Timing, aged: Timing, library: dict[str, CellTiming], start: str | None = None,
+               end: str | None = None) -> list[str]:
+    """The aged path (the worst, or from start to end) arc by arc fresh and aged, and the fresh worst path."""
+    arcs = compared(fresh, aged)
+    label = aged.stress.label
+    picked = start is not None or end is not None
+    path = path_between(aged, library, start, end) if picked else aged.worst
+    title = (f"path {path[0].pin} to {path[-1].pin} {path[-1].edge}" if picked
+             else f"worst path at {label}, ending at {path[-1].pin} {path[-1].edge}")
+    lines = [f"{aged.design.name}: {title}, fresh and at {label}", "", *path_lines(path, arcs, label)]
+    fresh_path = path_between(fresh, library, start, end) if picked else fresh.worst
+    if _route(fresh_path) == _route(path):
+        lines += ["", f"fresh, the same path is the {'latest' if picked else 'worst'} one"]
+    else:
+        lines += ["", f"fresh, the {'latest path' if picked else 'worst path'} ends at {fresh_path[-1].pin} "
+                      f"{fresh_path[-1].edge}, {fresh_path[-1].arrival * 1e3:.2f} ps, by another route:"]
+        lines += [f"  {point.pin:12} {point.edge:4} {point.arrival * 1e3:9.2f} ps" for point in fresh_path]
+    return lines
+
+
 # files and printing
 
 SDF_CHECKS = {"setup": "SETUP", "hold": "HOLD", "width": "WIDTH"}
 SDF_EDGES = {"rise": "posedge", "fall": "negedge"}
 
 
-def write_spef(design: Design, library: dict[str, CellTiming], wires: dict[str, float], command: str) -> Path:
-    """build/spef/DESIGN.spef of the design's wire capacitance."""
-    path = paths.build() / "spef" / f"{design.name}.spef"
+def write_spef(design: Design, library: dict[str, CellTiming], wires: dict[str, float], command: str,
+               out: Path | None = None) -> Path:
+    """spef/DESIGN.spef of the design's wire capacitance, in out or build/."""
+    path = (out if out is not None else paths.build()) / "spef" / f"{design.name}.spef"
     files.write_text(path, spef.write(design, directions(library), wires, command))
     return path
 
 
-def write_sdf(timing: Timing, library: dict[str, CellTiming], command: str) -> Path:
-    """build/sdf/DESIGN_STRESS.sdf of a timing."""
-    path = paths.build() / "sdf" / f"{timing.design.name}_{timing.stress.label}.sdf"
+def write_sdf(timing: Timing, library: dict[str, CellTiming], command: str, out: Path | None = None) -> Path:
+    """sdf/DESIGN_STRESS.sdf of a timing, in out or build/."""
+    path = (out if out is not None else paths.build()) / "sdf" / f"{timing.design.name}_{timing.stress.label}.sdf"
     delays, checks = sdf_entries(timing, library)
     files.write_text(path, sdf.write(timing.design.name, delays, checks, command))
     return path
@@ -684,12 +900,36 @@ CSV_FIELDS = ("instance", "cell", "pin", "output", "in_edge", "out_edge", "slew_
               "transition_ns")
 
 
-def csv_text(timing: Timing) -> str:
-    rows = [",".join(CSV_FIELDS)]
+CSV_COMPARED = ("fresh_delay_ns", "delay_change_ps", "delay_change_pct")
+
+
+def csv_text(timing: Timing, fresh: Timing | None = None) -> str:
+    """Every arc's slew, load, delay and transition; at a stress with the fresh timing given, the same arc's fresh
+    delay and the change in ps and percent beside them."""
+    arcs = compared(fresh, timing) if fresh is not None else None
+    rows = [",".join(CSV_FIELDS + (CSV_COMPARED if arcs is not None else ()))]
     for arc in timing.arcs:
-        rows.append(",".join([arc.instance, arc.cell, arc.pin, arc.output, arc.in_edge, arc.out_edge,
-                              *(f"{value:.9g}" for value in (arc.slew, arc.load, arc.delay, arc.transition))]))
+        values = [arc.instance, arc.cell, arc.pin, arc.output, arc.in_edge, arc.out_edge,
+                  *(f"{value:.9g}" for value in (arc.slew, arc.load, arc.delay, arc.transition))]
+        if arcs is not None:
+            item = arcs[arc_key(arc)]
+            values += [f"{item.fresh.delay:.9g}", f"{item.change * 1e3:.9g}", f"{item.change_pct:.9g}"]
+        rows.append(",".join(values))
     return "\n".join(rows) + "\n"
+
+
+def checks_summary(timing: Timing) -> list[str]:
+    """The latch checks at the timing's stress and the instances without them; nothing for a design without latches."""
+    lines = [f"{timing.design.name} at {timing.stress.label}: timing checks", "",
+             f"{'instance':10} {'check':16} {'edges':10} {'slew ps':>8} {'':8} {'value ps':>9}"]
+    for check in timing.checks:
+        lines.append(f"{check.instance:10} {check.kind + ' ' + check.pin:16} {check.pin_edge + '/' + check.related_edge:10} "
+                     f"{check.related_slew * 1e3:8.2f} {'':8} {check.value * 1e3:9.2f}")
+    for instance, reason in timing.unchecked.items():
+        lines.append(f"{instance:10} no timing checks: {reason}")
+    if not timing.checks and not timing.unchecked:
+        return []
+    return lines + [""]
 
 
 def summary(timing: Timing) -> list[str]:

@@ -62,9 +62,11 @@ def tcl_list(values: dict[str, float]) -> str:
 
 
 def settings(liberty: Path, spef: Path, sdf: Path | None, slews: dict[str, float], loads: dict[str, float],
-             endpoints: list[tuple[str, str]]) -> str:
-    """Variables the design's script reads, as Tcl."""
+             endpoints: list[tuple[str, str]], netlist: Path | None = None, top: str = "") -> str:
+    """Variables the design's script reads, as Tcl; netlist and top name a design other than the script's own."""
+    design = [f"set netlist {{{netlist.resolve()}}}", f"set top {{{top}}}"] if netlist is not None else []
     return "\n".join([
+        *design,
         f"set liberty {{{liberty.resolve()}}}",
         f"set spef {{{spef.resolve()}}}",
         f"set sdf {{{sdf.resolve() if sdf else ''}}}",

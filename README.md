@@ -4,6 +4,22 @@ thresh-ager predicts how the sky130 lpflow cells slow down under bias temperatur
 
 The method follows the paper on transistor size optimization considering BTI and process variations (Information Processing Society of Japan, 2016), section "Proposed Methods for Analyzing BTI and Process Variations".
 
+## How much slower after ten years
+
+After `make build`, one command answers it for a ring of a cell:
+
+```
+$ thresh-ager ring clkinvkapwr_2 --times 10y --statistics mean --modes running
+ring_clkinvkapwr_2_11: 11 stages of lpflow_clkinvkapwr_2 A to Y, inverting; stage u1 is lpflow_inputiso0p_1 SLEEP to X with A as the enable (runs at 1, parks at 0); 1 fF of wire on every node
+
+fresh: period 1252.41 ps, 798.46 MHz, loop slews 20.43 ps rising and 19.55 ps falling
+
+mode     statistic   stress  period ps      MHz  change ps  change %
+running  mean           10y    1319.09   758.10      66.68     5.324
+```
+
+An 11-stage ring of clkinvkapwr_2, running at input duty 0.5, is 5.3% slower after ten years: its period grows from 1252.41 ps to 1319.09 ps (printed as above on the build of the change that added the sub-grid's check). The mean statistic is the drift that a ring on a wafer follows, so it is the figure to line wafer measurements up with. The summed and stacked statistics are the corner shifts that bound a library's worst case. Without `--times`, `--statistics` and `--modes` the command gives every decade from 1 s to ten years, all four statistics, and the ring parked as well as running (see Ring oscillators below).
+
 ## Set-up
 
 On a fresh machine with the tools listed below, from the checkout:
@@ -50,27 +66,39 @@ The library is built at tt_025C_1v80 and at four aged corners: ten years at inpu
 
 ## Aging model
 
-An aged library is not characterised on its own. Each cell has an aging model, models/CELL.json, written by `thresh-ager build` with four significant digits. It holds the fresh delay and slew tables and the change that each device group adds when it alone is shifted by -80, -40, +40, +80 and +120 mV, on a 4 by 4 sub-grid of the fresh axes. A group is the set of parallel fingers of one type that share their gate and channel nets. Under a slow input the PMOS and NMOS groups of one stage contend, and their changes do not add up, so each such pair is also measured with both groups shifted. The model then holds their interaction, c(s1 + s2)·s1·s2, with c taken at each level.
+An aged library is not characterised on its own. Each cell has an aging model, models/CELL.json, written by `thresh-ager build` with four significant digits. It holds the fresh delay and slew tables and the change that each device group adds when it alone is shifted by -80, -40, +40, +80 and +120 mV, on a sub-grid of the fresh axes. The sub-grid starts at 4 by 4 points. The build then checks it at the full-grid point nearest the middle of each interval, in each axis and in both, against direct runs at the shifts of the four aged corners. Wherever the model's delay change misses by more than half its bound (5% of the direct change plus 0.1 ps), that point joins the sub-grid, and the new intervals are checked in turn. The model file records each round with its worst share and the points it added, and reports/aging_model.md tabulates them. A group is the set of parallel fingers of one type that share their gate and channel nets. Under a slow input the PMOS and NMOS groups of one stage contend, and their changes do not add up, so each such pair is also measured with both groups shifted. The model then holds their interaction, c(s1 + s2)·s1·s2, with c taken at each level.
 
 An aged delay is the fresh delay plus the changes of the groups at their mean shifts in ps, so a fresh delay near zero keeps its change. An aged slew is the fresh slew times one plus the summed relative changes. Between levels a change follows a monotone cubic. Across the sub-grid it is bilinear, and a delay change also takes the bend of the fresh transition between sub-grid points, scaled by the change over the fresh transition. A shift outside -80 to +120 mV or a point outside the tables is an error. A term whose delay change stays below 0.05 ps and whose slew change stays below 0.1% at ±80 mV on every sub-grid point of an arc's edge is dropped from that edge, and the model names it.
 
-Every build plays each model back against direct ngspice runs of netlists that carry each device's own shift, at points off the sub-grid and under five draws of BTI and process shifts at stresses no corner uses. The rows of draw d2 informed the choice of the bend form, and d5 was added after every choice of form, so that the gate holds a draw no choice has seen. The model must agree within 5% or 2 ps, and its delay change from fresh within 10% of the direct change plus 0.2 ps. An arc that misses is left out of every aged library and written to build/left_out.json with its error.
+Every build plays each model back against direct ngspice runs of netlists that carry each device's own shift, at points off the sub-grid and under five draws of BTI and process shifts at stresses no corner uses. The rows of draw d2 informed the choice of the bend form, and d5 was added after every choice of form, so that the gate holds a draw no choice has seen. Three rows that a score with new seeds found past the change bound are kept in the gate as found, each with its cell, point and draw: clkinvkapwr_2 A to Y rise at 1.24163 ns and 0.00232314 pF (draws s1 and s2), and isobufsrc_4 SLEEP to X rise at 1.24163 ns and 0.0027614 pF (draw s3). The model must agree within 5% or 2 ps, and its delay change from fresh within 10% of the direct change plus 0.2 ps. An arc that misses is left out of every aged library and written to build/left_out.json with its error.
 
 An aged corner's delay and slew tables are the fresh corner's tables plus the model's changes at that corner's group shifts, on the fresh axes. Its pin capacitance, internal and hidden power are the fresh corner's. Its leakage comes from operating points of the aged netlist, its max_capacitance from the aged transition tables (where an aged edge reaches the header's default_max_transition within the table), and the latch's setup, hold and pulse width are bisected on the aged latch netlist at the one constraint load of every corner (doc/constraints.rst), with a pulse width never less than the full ramp of SLEEP_B.
 
 ## Delay calculator
 
-`thresh-ager dcalc` times a gate-level Verilog netlist of the library's cells, as Yosys writes it, fresh or at a stress. It needs a built library (`make build`), a SPEF of the design's wires and a TOML file of the ports: each input's slew (ns, both edges) and duty (the share of time it is high), and each output's load (pF). sta/allcells.toml is an example, and its `[wires]` table gives the wire capacitance (pF) from which `thresh-ager spef` writes build/spef/DESIGN.spef.
+`thresh-ager dcalc` times a gate-level Verilog netlist of the library's cells, as Yosys writes it, fresh or at a stress. It needs a built library (`make build`), a SPEF of the design's wires and a TOML file of the ports: each input's slew (ns, both edges) and duty (the share of time it is high), and each output's load (pF). A bus's name stands for each of its bits, and a bit may be given on its own (`[ports."held[0]"]`). sta/allcells.toml is an example, and its `[wires]` table gives the wire capacitance (pF) from which `thresh-ager spef` writes build/spef/DESIGN.spef. With `--wire-cap PF`, every net that `[wires]` does not name takes that capacitance, and the command says how many did.
 
 ```
 thresh-ager spef sta/allcells.v --ports sta/allcells.toml
-thresh-ager dcalc sta/allcells.v --ports sta/allcells.toml --spef build/spef/allcells.spef --stress 10y --statistic mean
+thresh-ager dcalc sta/allcells.v --ports sta/allcells.toml --spef build/spef/allcells.spef --stress 10y
 thresh-ager dcalc sta/allcells.v --ports sta/allcells.toml --spef build/spef/allcells.spef --corner tt_025C_1v80_10y_in50_summed
 ```
 
-Each instance's input duties follow from the ports' duties through the cell functions, taking inputs as independent, and its device shifts from the stress map and the BTI model at the stress time and statistic (mean, summed, stacked or process). `--input-duty` or `--corner` puts one duty on every cell input instead, as a Liberty corner is written. An instance's tables are the fresh characterisation plus the aging model's change at each grid point, which is what an aged Liberty holds. The lookup is OpenSTA's for lumped loads: bilinear in input slew and load, linear beyond the last index, each fanout pin's rise or fall capacitance by the edge, and the output slew carried to the next stage. Paths start at input ports and at a latch's enable, and end at output ports and at a latch's data pin, as in OpenSTA.
+Each instance's input duties follow from the ports' duties through the cell functions, taking inputs as independent, and its device shifts from the stress map and the BTI model at the stress time and statistic (mean, summed, stacked or process). A stress without `--statistic` takes the mean, the drift that a ring on a wafer follows, and the command says so in its first line. `--input-duty` or `--corner` puts one duty on every cell input instead, as a Liberty corner is written. An instance's tables are the fresh characterisation plus the aging model's change at each grid point, which is what an aged Liberty holds. The lookup is OpenSTA's for lumped loads: bilinear in input slew and load, linear beyond the last index, each fanout pin's rise or fall capacitance by the edge, and the output slew carried to the next stage. Paths start at input ports and at a latch's enable, and end at output ports and at a latch's data pin, as in OpenSTA.
 
-The command prints every arc's delay and the worst path, and writes build/dcalc/DESIGN_STRESS.csv and build/sdf/DESIGN_STRESS.sdf with each instance's IOPATH delays and the latch's SETUP, HOLD and WIDTH checks. A latch's checks come from the aged corner built at exactly its shifts, or else are bisected in ngspice on a netlist of its own shifts and kept under build/dcalc. The SPEF holds lumped capacitance only, on the driver's node with 1 mΩ to each load pin, because OpenSTA drops a net's total capacitance without a *CAP section. A SPEF net with real resistance is refused.
+Fresh, the command prints every arc's delay and the worst path. At a stress it times the design fresh as well and prints, for every arc of the worst path at the stress, the fresh delay, the aged delay and the change in ps and percent, with the path's totals, and then the fresh worst path, or that it is the same path. `--from` and `--to`, each an input or output port or an instance pin (`_23_/D`), pick the latest path between them instead. The command writes DESIGN_STRESS.csv under dcalc/ and DESIGN_STRESS.sdf under sdf/ of build/, or of the folder given by `--out`. The CSV file holds every arc and, at a stress, each arc's fresh delay and its change in ps and percent. The SDF holds each instance's IOPATH delays and the latch's SETUP, HOLD and WIDTH checks. A latch's checks come from the aged corner built at exactly its shifts, or else are bisected in ngspice on a netlist of its own shifts and kept under build/dcalc. The command first counts the latch instances that need bisecting and then names each as one of that count. The SPEF holds lumped capacitance only, on the driver's node with 1 mΩ to each load pin, because OpenSTA drops a net's total capacitance without a *CAP section. A SPEF net with real resistance is refused, and so is a SPEF whose *DESIGN is not the Verilog's module. A bus's bits keep their brackets in the SPEF, as its *BUS_DELIMITER says, and every other character of an escaped Verilog name is escaped.
+
+Every command runs from any folder inside the checkout, or from anywhere with `thresh-ager --project DIR COMMAND`. A stress time below or at zero is refused with the same message whether written `--stress -1s` or `--stress=-1s`.
+
+From a Verilog design through Yosys to the delays at ten years, with synth/design.v and its ports in synth/design.toml:
+
+```
+python3 synth/check_mapped.py --write build/synth/iso_clamp.v build/lib/bti_tt_025C_1v80.lib
+thresh-ager spef build/synth/iso_clamp.v --ports synth/design.toml --wire-cap 0.001
+thresh-ager dcalc build/synth/iso_clamp.v --ports synth/design.toml --spef build/spef/iso_clamp.spef --stress 10y
+```
+
+`--design FILE.v` maps another design, whose top module Yosys finds. tests/test_dcalc_command.py runs this route, and OpenSTA reads the mapped netlist, its SPEF and its SDF with sta/allcells.tcl (`netlist` and `top` set), agreeing with the calculator within 0.1 ps on every arc and path.
 
 sta/allcells.tcl times the test design in OpenSTA. The tests check that report_dcalc agrees with the calculator within 0.1 ps on every arc and check, fresh and at tt_025C_1v80_10y_in50_summed, that OpenSTA's paths with the SDF read agree within 0.1 ps an arc (also with an SDF whose instances each carry their own shifts), and that the longest path simulated in ngspice as one netlist of the extracted cells agrees within 10%, its change from fresh within 10% plus 0.5 ps. `thresh-ager dcalc-report` writes those figures and the calculator's cost to reports/dcalc.md.
 
@@ -131,8 +159,8 @@ The script does not always hand the library to `abc -liberty`. abc's Liberty rea
 | `thresh-ager left-out` | fails when a cell or arc left out of a library (build/left_out.json), or an arc whose transition change misses, has no row in signoff/pending, or a transition row gives another share or names an arc that no longer misses |
 | `thresh-ager report` | writes reports/first_cells.md from the build, the last sign-off run, direct runs at three points and one state's leakage broken down by transistor |
 | `thresh-ager aging-report` | writes reports/aging_model.md from the build, with a scan of two cells' models across their tables |
-| `thresh-ager spef` | writes build/spef/DESIGN.spef from a design's wire capacitance |
-| `thresh-ager dcalc` | times a design fresh or at a stress, and writes a CSV file and build/sdf/DESIGN_STRESS.sdf |
+| `thresh-ager spef` | writes build/spef/DESIGN.spef (or under `--out`) from a design's wire capacitance |
+| `thresh-ager dcalc` | times a design fresh or at a stress, prints its worst path fresh and aged side by side, and writes a CSV file and build/sdf/DESIGN_STRESS.sdf (or under `--out`) |
 | `thresh-ager dcalc-report` | writes reports/dcalc.md: the test design against OpenSTA and ngspice, and the calculator's cost |
 | `thresh-ager ring` | prints a cell's ring period and frequency against stress time, and writes a CSV file, a plot and the ring's netlists under build/rings |
 | `thresh-ager ring-report` | writes reports/rings.md: every cell's ring against transistor-level rings, its frequency against stress time and the calculator's cost |
