@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R10-1 to R10-14 the cases of the fourth review, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, R12-1 to R12-5 those found while building the rings and while moving the package into its stages, and R13-1 to R13-3 those found while building the sub-grid's check and while timing Yosys netlists as written. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R10-1 to R10-14 the cases of the fourth review, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, R12-1 to R12-5 those found while building the rings and while moving the package into its stages, and R13-1 to R13-5 those found while building the sub-grid's check, while timing Yosys netlists as written and while building Monte Carlo. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - The aging is smaller than the bounds meant to check it, so a calculator with no aging or double aging passes a 10% period bound and a 1 ps sigma bound.
      - high
      - Gates on the change from fresh: period change within 10% plus 0.5 ps, model change within 10% plus 0.2 ps, sigma within 10% plus 0.05 ps at a ring stage and at a slow point.
-     - The model's gate: tests/test_playback.py (the change bound at and just past 10% plus 0.2 ps, which rows miss, and the gate on every arc of the four aged libraries) and the [[fault]] ``change_bound_doubled``. The ring gates: tests/test_ring.py (the clkinvkapwr_2 and isobufsrc_4 rings running and parked at ten years, mean and summed, and the period and change bounds just inside and just past) and reports/rings.md (all six cells, 24 gates, from ``thresh-ager ring-report -j 6``). The Monte Carlo gates: ``thresh-ager:monte-carlo``.
+     - The model's gate: tests/test_playback.py (the change bound at and just past 10% plus 0.2 ps, which rows miss, and the gate on every arc of the four aged libraries) and the [[fault]] ``change_bound_doubled``. The ring gates: tests/test_ring.py (the clkinvkapwr_2 and isobufsrc_4 rings running and parked at ten years, mean and summed, and the period and change bounds just inside and just past) and reports/rings.md (all six cells, 24 gates, from ``thresh-ager ring-report -j 6``). The Monte Carlo gates: tests/test_montecarlo.py (the stage sigma of clkinvkapwr_2 and isobufsrc_4 against direct runs of the same 50 samples, at a ring stage's point and at a slow, heavy point, and the bound just inside and just past), the [[fault]] ``one_draw_per_instance``, and reports/montecarlo.md (every cell at 200 samples, and the ring's period sigma against 50 whole transistor-level rings).
    * - DR3
      - A plain operating point of the latch with SLEEP_B low follows D, so the held states never appear in the stress map or in leakage.
      - high
@@ -36,7 +36,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - Monte Carlo tails of relaxed devices pass the lowest shift level and stop the run.
      - medium
      - Shift levels of -80 to +120 mV and a range test with a sample just past each end.
-     - tests/test_agingmodel.py (a shift just past each end fails, both ends are taken) and the [[fault]] ``model_extrapolates``. The Monte Carlo tails: ``thresh-ager:monte-carlo``.
+     - tests/test_agingmodel.py (a shift just past each end fails, both ends are taken) and the [[fault]] ``model_extrapolates``. The Monte Carlo tails: a sample with a device outside the range stops its run naming the sample, device and shift (tests/test_montecarlo.py, ``test_a_shift_just_past_the_model_range_is_an_error_naming_sample_device_and_shift``), and reports/montecarlo.md counts such samples.
    * - DR6
      - The planned transient count overran the budgets, and a 3 ns window cuts off a 1.5 ns edge into 0.15 pF.
      - high
@@ -76,7 +76,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - A time unit or process sigma wrong in code that the ring and the calculator share passes both comparisons, and a hand case at ten years passes because the occupancy has saturated.
      - high
      - Corner shifts are compared with hand values at 1 s, where the occupancy is far from saturated, and at ten years, starting from the stress-time text. The drawn process shifts are tested against 0 mV mean and 10 mV sigma.
-     - tests/test_bti.py and tests/cases/bti_hand.toml (1 s and ten years from "1s" and "10y"), tests/test_landing.py with tests/cases/landing_hand.toml, tests/test_variation.py. The rings: tests/test_hand_shifts.py (``test_ring_netlist_shifts``, every device of every instance of the clkinvkapwr_2 and isobufsrc_4 rings, running and parked, at "1s" and "10y", mean and summed) and the [[fault]] ``ring_time_in_hours``. Monte Carlo carries the rule in ``thresh-ager:monte-carlo``.
+     - tests/test_bti.py and tests/cases/bti_hand.toml (1 s and ten years from "1s" and "10y"), tests/test_landing.py with tests/cases/landing_hand.toml, tests/test_variation.py. The rings: tests/test_hand_shifts.py (``test_ring_netlist_shifts``, every device of every instance of the clkinvkapwr_2 and isobufsrc_4 rings, running and parked, at "1s" and "10y", mean and summed) and the [[fault]] ``ring_time_in_hours``. Monte Carlo: tests/test_montecarlo.py (``test_process_shifts_at_the_point_of_use``, 10^5 process shifts read back from the gate sources of written sample netlists against 0 mV and 10 mV within 3 standard errors; ``test_bti_shifts_of_a_drawn_instance_against_the_exact_moments``), tests/test_bti.py (``test_defects_read_at_a_stress_time_give_the_hand_mean_and_sigma``, 10^5 draws of one device against the hand values at 1 s and ten years) and the [[fault]] ``process_sigma_doubled``.
    * - R2-3
      - An arc whose fresh delay passes through zero keeps a zero aged delay when the model stores relative changes, whatever the shift.
      - high
@@ -310,8 +310,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R10-9
      - A sampled 0.135% quantile from 50 samples lies near 2.1 sigma, and a ring-period sigma bound of 10% plus 0.5 ps passes a doubled variance.
      - medium
-     - Not built yet: ``thresh-ager:monte-carlo``.
-     - ``thresh-ager:monte-carlo``.
+     - Monte Carlo reports the mean, the sigma and the 95% interval on the sigma at each stress time, and puts μ + 3σ of the samples beside the corners, labelled as such; no sampled quantile is given as a 3σ point. The ring's period sigma is held to the transistor-level rings' within 10% plus 0.05 ps, and a stage's within 10% plus 0.05 ps at a ring stage's point and where the direct sigma passes 3 ps.
+     - tests/test_montecarlo.py (the interval on sigma against the chi-square table, the sigma bound just inside and just past, the ring table's label, the stage comparisons of clkinvkapwr_2 and isobufsrc_4); reports/montecarlo.md (every cell at 200 samples, and 50 whole rings of clkinvkapwr_2 at ten years); the [[fault]] ``one_draw_per_instance``.
    * - R10-10
      - Shaping the characterisation edge like a stage's output would close the ring's last few percent, but the kit header's normalized_driver_waveform is a ramp.
      - medium
@@ -383,7 +383,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - None in the calculator, whose ring period holds its gate with the carried slew. The miss stands in signoff/pending as ``thresh-ager:ring-latch-opensta``. With the calculator's SDF read, OpenSTA's annotated delays agree within 0.0004 ps.
      - tests/test_ring.py (``test_report_dcalc_of_the_latch_ring_agrees_with_the_calculator``, an expected failure); reports/rings.md.
    * - R12-2
-     - The isobufsrc_4 ring's change from fresh comes out 9.5% above the transistor-level ring's at ten years running summed (share 0.93 of its gate) and 9.9% above at running mean (share 0.94), and its fresh period 2.7% slow where the inverter rings are fast. One lap of the same chain simulated in ngspice from a ramp at the mean loop slew changes by 196.86 ps, against the calculator's 212.08 ps and the closed ring's 193.63 ps, so most of the excess lies in the aged tables at the stages' own points and not in the loop (reports/rings.md, open chain table).
+     - The isobufsrc_4 ring's change from fresh came out 9.5% above the transistor-level ring's at ten years running summed (share 0.93 of its gate) and 9.9% above at running mean (share 0.94), and its fresh period 2.7% slow where the inverter rings are fast. One lap of the same chain simulated in ngspice from a ramp at the mean loop slew changes by 196.86 ps, against the calculator's 212.08 ps and the closed ring's 193.63 ps, so most of the excess lies in the aged tables at the stages' own points and not in the loop (reports/rings.md, open chain table). Since the sub-grid's check of R10-7 the calculator's change is 209.26 ps, 8.1% above the ring's at running summed, and the worst share is 0.79.
      - medium
      - None needed for the gate, which passes. The figure is kept in reports/rings.md as the change closest to its gate.
      - tests/test_ring.py (``test_ring_gate`` on isobufsrc_4); reports/rings.md.
@@ -417,3 +417,13 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - medium
      - Such a name is written with a backslash before each character that is not a letter, digit or underscore, and before a leading digit, and read back the same way.
      - tests/test_sdf.py (``test_an_escaped_verilog_instance_name_is_escaped_and_read_back``); tests/test_dcalc_command.py (OpenSTA reads the escaped names of tests/cases/bus_yosys.v with the SPEF and the SDF).
+   * - R13-4
+     - ``thresh-ager --project DIR`` set the checkout only after the arguments were read, so a command whose arguments name a cell by its short name (``montecarlo --cell clkinvkapwr_2``) failed from outside the checkout, the name being looked up where there was none.
+     - medium
+     - ``--project`` is read first and the checkout set before the command's arguments are parsed; THRESHAGER_ROOT is restored afterwards, also when the arguments are refused.
+     - tests/test_dcalc_command.py (``test_project_from_outside_the_checkout``, a Monte Carlo of a cell named by its short name from outside the checkout).
+   * - R13-5
+     - The Monte Carlo ring's ten stress times with 200 samples took 17.4 s in one process in the run of reports/montecarlo.md, against the 10 s asked for, because each sample times the whole ring twice (two laps of the loop slews) through the calculator, and every instance of every sample reads its own table points through the aging model.
+     - low
+     - None yet: ``-j N`` shares the stress times among processes, and the figure stands on signoff/pending with its measured time.
+     - reports/montecarlo.md, section "Cost"; tests/test_montecarlo.py (``test_a_ring_shared_among_processes_gives_the_same_periods``).

@@ -204,6 +204,12 @@ def test_project_from_outside_the_checkout(capsys, tmp_path, monkeypatch):
     assert "THRESHAGER_ROOT" not in os.environ
     code, _, err = run(capsys, "--project", tmp_path, "spef", BUS, "--ports", BUS_PORTS, "--wire-cap", "0.001")
     assert code == 1 and f"--project {tmp_path} is not a thresh-ager checkout" in err
+    # a cell's short name is looked up in the checkout that --project names, before the arguments are read
+    code, out, err = run(capsys, "--project", ROOT, "montecarlo", "--cell", "clkinvkapwr_2", "--arc", "A-Y",
+                         "--slew", "0.05", "--load", "0.005", "--samples", "50", "--seed", "1", "--times", "10y",
+                         "--out", tmp_path)
+    assert code == 0, err
+    assert "THRESHAGER_ROOT" not in os.environ
 
 
 # the count of runs and the bisection's progress
@@ -297,17 +303,21 @@ def test_without_ends_the_path_is_the_worst_path():
     assert found[-1].arrival == pytest.approx(timing.worst[-1].arrival, abs=1e-12)
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_the_latest_of_two_routes_is_taken_in_either_order(order):
-    # u1 drives y from a and from b; with made-up delays of 30 and 50 ps the route from b is the later one
-    design = verilog.Design("two_routes", ["a", "b"], ["y"], [
-        verilog.Instance("u1", ISOLATION, {"A": "a", "SLEEP": "b", "X": "y"})], ["a", "b", "y"])
-    library = dcalc.load_library(design)
-    arcs = [dcalc.ArcDelay("u1", ISOLATION, "A", "X", "rise", "rise", 0.05, 0.001, 0.030, 0.02),
-            dcalc.ArcDelay("u1", ISOLATION, "SLEEP", "X", "fall", "rise", 0.05, 0.001, 0.050, 0.02)]
+def two_routes(pins: dict[str, str], delays: tuple[float, float], order: int):
+    """u1 drives y from two ports through its A and SLEEP arcs, with made-up delays, the arcs in either order."""
+    design = verilog.Design("two_routes", ["a", "b"], ["y"], [verilog.Instance("u1", ISOLATION, {**pins, "X": "y"})],
+                            ["a", "b", "y"])
+    arcs = [dcalc.ArcDelay("u1", ISOLATION, "A", "X", "rise", "rise", 0.05, 0.001, delays[0], 0.02),
+            dcalc.ArcDelay("u1", ISOLATION, "SLEEP", "X", "fall", "rise", 0.05, 0.001, delays[1], 0.02)]
     if order:
         arcs.reverse()
-    timing = dcalc.Timing(design, dcalc.Stress(), {}, {}, arcs, {}, {}, [[]])
+    return dcalc.Timing(design, dcalc.Stress(), {}, {}, arcs, {}, {}, [[]]), dcalc.load_library(design)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_latest_of_two_routes_is_taken_in_either_order(order):
+    # with 30 ps from a and 50 ps from b the route from b is the later one
+    timing, library = two_routes({"A": "a", "SLEEP": "b"}, (0.030, 0.050), order)
     found = dcalc.path_between(timing, library, end="y")
     assert [point.pin for point in found] == ["b", "u1/X", "y"]
     assert found[-1].arrival == pytest.approx(0.050)
@@ -316,12 +326,5 @@ def test_the_latest_of_two_routes_is_taken_in_either_order(order):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_of_two_equal_routes_the_first_pin_by_name_is_taken_in_either_order(order):
-    design = verilog.Design("two_routes", ["a", "b"], ["y"], [
-        verilog.Instance("u1", ISOLATION, {"A": "b", "SLEEP": "a", "X": "y"})], ["a", "b", "y"])
-    library = dcalc.load_library(design)
-    arcs = [dcalc.ArcDelay("u1", ISOLATION, "A", "X", "rise", "rise", 0.05, 0.001, 0.040, 0.02),
-            dcalc.ArcDelay("u1", ISOLATION, "SLEEP", "X", "fall", "rise", 0.05, 0.001, 0.040, 0.02)]
-    if order:
-        arcs.reverse()
-    timing = dcalc.Timing(design, dcalc.Stress(), {}, {}, arcs, {}, {}, [[]])
+    timing, library = two_routes({"A": "b", "SLEEP": "a"}, (0.040, 0.040), order)
     assert [point.pin for point in dcalc.path_between(timing, library, end="y")] == ["a", "u1/X", "y"]

@@ -428,6 +428,57 @@ def command_ring(args: argparse.Namespace) -> int:
     return 0
 
 
+def command_montecarlo(args: argparse.Namespace) -> int:
+    from .formats import spef
+    from .studies import montecarlo
+    from .timing import ring
+
+    sampling = montecarlo.Sampling(args.samples, args.seed)
+    times = list(dict.fromkeys(args.times or ring.STRESS_TIMES))
+    for text in times:
+        dcalc.Stress(text, "mean")
+    if args.cell:
+        if args.arc is None or args.slew is None or args.load is None:
+            raise ValueError("a cell's Monte Carlo needs --arc PIN-OUTPUT, --slew and --load")
+        pin, _, output = args.arc.partition("-")
+        run = montecarlo.stage_run(args.cell, pin, output, args.edge, args.slew, args.load, sampling, times)
+        name = f"{args.cell.removeprefix('sky130_fd_sc_hd__')}_{pin}_{output}_{args.edge}"
+    elif args.design:
+        if args.ports is None or args.spef is None:
+            raise ValueError("a design's Monte Carlo needs --ports and --spef")
+        design, library = dcalc.read_design(args.design)
+        ports = dcalc.read_ports(args.ports, design)
+        run = montecarlo.path_run(design, library, ports, spef.read(args.spef, design.name), sampling, times,
+                                  args.start, args.end)
+        name = design.name
+    else:
+        item = ring.make(args.ring, args.stages)
+        run = montecarlo.ring_run(item, ring.load_library(item), sampling, times, args.jobs)
+        name = item.name
+    print("\n".join(montecarlo.table_lines(run)))
+    print(f"\nthe draws and the calculator took {run.seconds:.2f} s for {sampling.samples} samples at {len(times)} "
+          f"stress times on {run.workers} {'process' if run.workers == 1 else 'processes'}, the library read before")
+    if args.direct:
+        if not args.cell:
+            raise ValueError("--direct runs the samples of a cell's arc in ngspice; give --cell")
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            found = montecarlo.stage_comparison(args.cell, pin, output, args.edge, args.slew, args.load, sampling,
+                                                times[-1], "the command's point", False, pool)
+        print("\n".join(montecarlo.comparison_lines([found])))
+    folder = args.out or paths.build() / "montecarlo"
+    stem = f"{name}_{sampling.samples}_seed{sampling.seed}"
+    print(f"wrote {files.write_csv(folder / f'{stem}.csv', args.command_line, montecarlo.CSV_HEADER, montecarlo.csv_rows(run))}")
+    print(f"wrote {montecarlo.plot(folder / f'{stem}.png', args.command_line, run)}")
+    return 0
+
+
+def command_montecarlo_report(args: argparse.Namespace) -> int:
+    from .studies import montecarloreport
+
+    print(f"wrote {montecarloreport.write(args.command_line, args.jobs, args.out)}")
+    return 0
+
+
 def command_ring_report(args: argparse.Namespace) -> int:
     from .studies import ringreport
 
@@ -467,6 +518,16 @@ def _project(folder: Path) -> None:
     if not ((folder / "decks").is_dir() and (folder / "pyproject.toml").is_file()):
         raise FileNotFoundError(f"--project {folder} is not a thresh-ager checkout (decks/ and pyproject.toml)")
     os.environ["THRESHAGER_ROOT"] = str(folder.resolve())
+
+
+def _restore_root(project: Path | None, root: str | None) -> None:
+    """THRESHAGER_ROOT as it was before --project set it."""
+    if project is None:
+        return
+    if root is None:
+        os.environ.pop("THRESHAGER_ROOT", None)
+    else:
+        os.environ["THRESHAGER_ROOT"] = root
 
 
 def _capacitance(text: str) -> float:
@@ -623,6 +684,40 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_argument("--plot", type=Path, default=None, help="default: build/rings/RING/RING.png")
     sub.set_defaults(run=command_ring, needs=("kit", "ngspice"))
 
+    sub = commands.add_parser("montecarlo", help="mean and sigma of a stage's delay, a path's delay or a ring's period "
+                                                 "against stress time, from defect-level BTI and process samples")
+    target = sub.add_mutually_exclusive_group(required=True)
+    target.add_argument("--cell", type=_cell_name, default=None, help="a cell's arc (with --arc, --slew and --load)")
+    target.add_argument("--design", type=Path, default=None, help="a design's path (with --ports and --spef)")
+    target.add_argument("--ring", type=_cell_name, default=None, metavar="CELL", help="a cell's running ring")
+    sub.add_argument("--arc", default=None, metavar="PIN-OUTPUT", help="the arc of --cell, such as A-Y")
+    sub.add_argument("--edge", choices=("rise", "fall"), default="rise", help="the output edge (default: rise)")
+    sub.add_argument("--slew", type=float, default=None, metavar="NS", help="the input slew of --cell's arc")
+    sub.add_argument("--load", type=float, default=None, metavar="PF", help="the load of --cell's arc")
+    sub.add_argument("--ports", type=Path, default=None, help="the ports of --design")
+    sub.add_argument("--spef", type=Path, default=None, help="the SPEF of --design")
+    sub.add_argument("--from", dest="start", default=None, metavar="PORT|INSTANCE/PIN", help="a path's start")
+    sub.add_argument("--to", dest="end", default=None, metavar="PORT|INSTANCE/PIN", help="a path's end")
+    sub.add_argument("--stages", type=int, default=11, help="stages of --ring (default: 11)")
+    sub.add_argument("--samples", type=int, default=200, help="samples, 50 to 200 (default: 200)")
+    sub.add_argument("--seed", type=int, default=None, help="the seed of the draws, written into every output "
+                                                            "(required)")
+    sub.add_argument("--times", nargs="+", default=None, metavar="TIME",
+                     help="stress times (default: 1 s to ten years in decades)")
+    sub.add_argument("--out", type=Path, default=None, help="folder of the CSV file and plot (default: build/montecarlo)")
+    sub.add_argument("--direct", action="store_true",
+                     help="also run the same samples of --cell's arc in ngspice at the last stress time, each on a "
+                          "netlist of its own, and compare the sigmas")
+    jobs_option(sub)
+    sub.set_defaults(run=command_montecarlo, needs=("kit",))
+
+    sub = commands.add_parser("montecarlo-report", help="write reports/montecarlo.md: every cell's stage sigma against "
+                                                        "direct runs of the same samples, the ring against whole "
+                                                        "transistor-level rings, the sampler and the cost")
+    jobs_option(sub)
+    sub.add_argument("--out", type=Path, default=None, help="folder of montecarlo.md (default: reports)")
+    sub.set_defaults(run=command_montecarlo_report, needs=("kit", "ngspice"))
+
     sub = commands.add_parser("ring-report", help="write reports/rings.md: every cell's ring against transistor-level "
                                                   "rings, its frequency against stress time, and the cost")
     cells_option(sub)
@@ -631,13 +726,25 @@ def main(argv: list[str] | None = None) -> int:
     sub.set_defaults(run=command_ring_report, needs=("kit", "ngspice", "sta"))
 
     words = sys.argv[1:] if argv is None else list(argv)
-    args = parser.parse_args(_joined(words))
-    args.command_line = " ".join(["thresh-ager", *words])
-    previous = interrupt.install()
+    # the checkout is set before the arguments are read, since a cell's name is looked up in it
+    early = argparse.ArgumentParser(add_help=False)
+    early.add_argument("--project", type=Path, default=None)
+    given, _ = early.parse_known_args(words[:2] if words[:1] == ["--project"] else [])
     root = os.environ.get("THRESHAGER_ROOT")
     try:
-        if args.project is not None:
-            _project(args.project)
+        if given.project is not None:
+            _project(given.project)
+    except FileNotFoundError as error:
+        print(f"thresh-ager: {error}", file=sys.stderr)
+        return 1
+    try:
+        args = parser.parse_args(_joined(words))
+    except SystemExit:
+        _restore_root(given.project, root)
+        raise
+    args.command_line = " ".join(["thresh-ager", *words])
+    previous = interrupt.install()
+    try:
         if "cells" in args and args.cells is None:
             args.cells = cellset.library_cells()
         for name in ("cells", "model_cells", "scan_cells"):
@@ -657,11 +764,7 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     finally:
         interrupt.restore(previous)
-        if args.project is not None:
-            if root is None:
-                os.environ.pop("THRESHAGER_ROOT", None)
-            else:
-                os.environ["THRESHAGER_ROOT"] = root
+        _restore_root(given.project, root)
     if interrupt.requested():
         return _stopped(interrupt.requested())
     return code

@@ -192,17 +192,19 @@ def build_lines(record: dict) -> list[str]:
     if missing:
         raise AgingReportError(f"{CI_BUILD} lacks {sorted(missing)}")
     lines = [f"The build that `make build` runs in CI, `{record['command']}`, on {record['workers']} workers and "
-             f"{record['cores']} cores (copied from build/cells/summary.json of that build):", "",
+             f"{record['cores']} cores (copied from build/cells/summary.json of that build"
+             + (f"; {record['run']}" if record.get("run") else "") + "):", "",
              "| stage | ngspice runs | transients |", "|---|---|---|"]
     lines += [f"| {name} | {stage['runs']} | {stage['transients']} |" for name, stage in record["stages"].items()]
     verdict = "within" if record["seconds"] <= CI_SAMPLE_BUDGET_S else "over"
     lines += [f"| all | {record['runs']} | {record['transients']} |", "",
               f"It took {record['seconds'] / 60:.1f} min, {verdict} the {CI_SAMPLE_BUDGET_S // 60} min that the "
-              "architecture sets for the characterisation runs of its two-cell CI sample (about 3,300 transients). "
-              "The build characterises the other four cells at the fresh corner as well, reads their models, and "
-              "bisects the latch's constraints at all five corners. The aged stage counts the operating points and "
-              f"constraint probes of the aged corners. The {CI_BUDGET_S // 60} min of `.ci/run` whole are not "
-              "judged here, since this report does not time CI."]
+              "architecture sets for the characterisation runs of its two-cell CI sample (about 3,300 transients "
+              "before the sub-grid's check). It measures clkinvkapwr_2 and inputiso0p_1 and reads the other four "
+              "cells from their committed data under its digest. The model stage holds the sub-grid's check and its "
+              "added points, and the aged stage counts the operating points and constraint probes of the aged "
+              f"corners. The {CI_BUDGET_S // 60} min of `.ci/run` whole are not judged here, since this report does "
+              "not time CI."]
     return lines
 
 

@@ -918,18 +918,20 @@ def csv_text(timing: Timing, fresh: Timing | None = None) -> str:
     return "\n".join(rows) + "\n"
 
 
+def _check_lines(timing: Timing) -> list[str]:
+    """A line for each latch check, and one for each instance without checks."""
+    lines = [f"{check.instance:10} {check.kind + ' ' + check.pin:16} {check.pin_edge + '/' + check.related_edge:10} "
+             f"{check.related_slew * 1e3:8.2f} {'':8} {check.value * 1e3:9.2f}" for check in timing.checks]
+    return lines + [f"{instance:10} no timing checks: {reason}" for instance, reason in timing.unchecked.items()]
+
+
 def checks_summary(timing: Timing) -> list[str]:
     """The latch checks at the timing's stress and the instances without them; nothing for a design without latches."""
-    lines = [f"{timing.design.name} at {timing.stress.label}: timing checks", "",
-             f"{'instance':10} {'check':16} {'edges':10} {'slew ps':>8} {'':8} {'value ps':>9}"]
-    for check in timing.checks:
-        lines.append(f"{check.instance:10} {check.kind + ' ' + check.pin:16} {check.pin_edge + '/' + check.related_edge:10} "
-                     f"{check.related_slew * 1e3:8.2f} {'':8} {check.value * 1e3:9.2f}")
-    for instance, reason in timing.unchecked.items():
-        lines.append(f"{instance:10} no timing checks: {reason}")
-    if not timing.checks and not timing.unchecked:
+    found = _check_lines(timing)
+    if not found:
         return []
-    return lines + [""]
+    return [f"{timing.design.name} at {timing.stress.label}: timing checks", "",
+            f"{'instance':10} {'check':16} {'edges':10} {'slew ps':>8} {'':8} {'value ps':>9}", *found, ""]
 
 
 def summary(timing: Timing) -> list[str]:
@@ -938,11 +940,7 @@ def summary(timing: Timing) -> list[str]:
     for arc in timing.arcs:
         lines.append(f"{arc.instance:10} {arc.pin + ' to ' + arc.output:16} {arc.in_edge + '>' + arc.out_edge:10} "
                      f"{arc.slew * 1e3:8.2f} {arc.load * 1e3:8.3f} {arc.delay * 1e3:9.2f} {arc.transition * 1e3:11.2f}")
-    for check in timing.checks:
-        lines.append(f"{check.instance:10} {check.kind + ' ' + check.pin:16} {check.pin_edge + '/' + check.related_edge:10} "
-                     f"{check.related_slew * 1e3:8.2f} {'':8} {check.value * 1e3:9.2f}")
-    for instance, reason in timing.unchecked.items():
-        lines.append(f"{instance:10} no timing checks: {reason}")
+    lines += _check_lines(timing)
     lines += ["", f"worst path, {timing.worst[-1].arrival * 1e3:.2f} ps:"]
     for point in timing.worst:
         lines.append(f"  {point.pin:12} {point.edge:4} {point.arrival * 1e3:9.2f} ps")

@@ -115,6 +115,18 @@ The cell forms every stage but the first, an enable stage that parks the ring (d
 
 Transistor-level rings of the same extracted and aged netlists and the same wire capacitance are the reference. The tests hold the calculator's period within 10% of the ring's and its change from fresh within 10% plus 0.5 ps, for the clkinvkapwr_2 and isobufsrc_4 rings running and parked at ten years (mean and summed). They also hold OpenSTA's report_dcalc of the open chain within 0.1 ps of the calculator on every arc, fresh and with the calculator's SDF. `thresh-ager ring-report` runs the same gates on all six cells and writes reports/rings.md with the curves in reports/rings/. All 24 gates pass there. OpenSTA carries no slew through a latch's D to Q arc, so its report_dcalc of the latch ring's chain stays up to 27 ps from the calculator, which stands in signoff/pending with its cause.
 
+## Monte Carlo
+
+`thresh-ager montecarlo` gives the mean and sigma of a cell arc's delay, a design path's delay or a ring's period at each stress time, from samples of every transistor's shift. Each sample draws every transistor's BTI defects one by one (a Poisson number with mean W·L·D, an exponential step of mean s/(W·L) each, an emission time drawn log-normally over 10⁻⁹ to 10⁹ s and the other time constants at the source paper's ratios, and each defect occupied with its capture probability at the stress time and the transistor's duty) and a process shift of 0 mV mean and 10 mV sigma. A sample's defects are drawn once, so it ages through every stress time. A run holds 50 to 200 samples and needs `--seed`, which every output names. The calculator evaluates the samples through the aging model; a sample with a transistor shifted outside the model's -80 to +120 mV stops the run and names the sample, transistor and shift.
+
+```
+thresh-ager montecarlo --cell clkinvkapwr_2 --arc A-Y --slew 0.02 --load 0.0056 --seed 1 --direct
+thresh-ager montecarlo --design build/synth/iso_clamp.v --ports synth/design.toml --spef build/spef/iso_clamp.spef --seed 1
+thresh-ager montecarlo --ring clkinvkapwr_2 --seed 1
+```
+
+The command prints the mean, the sigma and the 95% interval on the sigma at every stress time (1 s to ten years in decades unless `--times` says otherwise), and writes a CSV file and a plot under build/montecarlo (a histogram at the last stress time, and for a ring the frequency's mean with its ±3σ band against stress time). For a ring it puts the calculator's period at the summed and the stacked corner beside μ + 3σ of the samples, labelled as such: no sampled quantile is given as a 3σ point, since 200 samples cannot place it. `--direct` runs the same samples of the arc in ngspice at the last stress time, each on a netlist of its own after the landing test, and compares the sigmas. For a ring, `-j N` shares the stress times among N processes. The tests hold the stage sigma of clkinvkapwr_2 and isobufsrc_4 (50 samples at ten years) to the direct runs' within 1 ps, and within 10% plus 0.05 ps at a ring stage's point and at a slow, heavily loaded point where the direct sigma passes 3 ps, and test the drawn process shifts at their point of use, the gate sources of the written netlists. `thresh-ager montecarlo-report` writes reports/montecarlo.md: every cell at 200 samples against direct runs, the ring's curve, and 50 samples of the ring run as whole transistor-level rings.
+
 ## Using the libraries
 
 Each build/lib/bti_CORNER.lib is plain Liberty, and OpenSTA reads a corner as it reads the kit's own library. Every cell names the library's normalized driver waveform, the ramp of every deck, in driver_waveform_rise and driver_waveform_fall, and carries the kit's cell_footprint (the name without lpflow_ and the drive strength, sky130_fd_sc_hd__clkinvkapwr for clkinvkapwr_2). An input pin's max_transition is the greatest slew its tables were characterised at, and an output pin's is its slowest edge at that slew and at max_capacitance, which at the fresh corner lies within 0.5% of the header's default_max_transition. These lines time the test design at ten years, input duty 0.5 and the summed shift. They follow sta/allcells.tcl, the script the tests run.
@@ -163,6 +175,8 @@ The script does not always hand the library to `abc -liberty`. abc's Liberty rea
 | `thresh-ager dcalc` | times a design fresh or at a stress, prints its worst path fresh and aged side by side, and writes a CSV file and build/sdf/DESIGN_STRESS.sdf (or under `--out`) |
 | `thresh-ager dcalc-report` | writes reports/dcalc.md: the test design against OpenSTA and ngspice, and the calculator's cost |
 | `thresh-ager ring` | prints a cell's ring period and frequency against stress time, and writes a CSV file, a plot and the ring's netlists under build/rings |
+| `thresh-ager montecarlo` | mean and sigma of a stage, path or ring against stress time from defect-level BTI and process samples, with a CSV file and a plot under build/montecarlo |
+| `thresh-ager montecarlo-report` | writes reports/montecarlo.md: every cell's stage sigma against direct runs of the same samples, the ring against whole transistor-level rings, the sampler at its point of use and the cost |
 | `thresh-ager ring-report` | writes reports/rings.md: every cell's ring against transistor-level rings, its frequency against stress time and the calculator's cost |
 | `thresh-ager trends` | writes reports/trends.md with its CSV files and plots in reports/trends/: the BTI model's mean and sigma against stress time, duty, device size and the spread of the emission times, the corners against the exact tail, the shift of every device of the built cells, and a fanout-of-four delay against stress time from ngspice |
 | `make samples` | copies the built libraries to lib/, the committed samples |

@@ -118,14 +118,14 @@ Taken pair by pair over 3 pairs on 2 cores, the model took 1.17 times the wall t
 
 ## The CI build
 
-The build that `make build` runs in CI, `thresh-ager build --corners tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked --model-cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1`, on 2 workers and 2 cores (copied from build/cells/summary.json of that build):
+The build that `make build` runs in CI, `thresh-ager build --corners tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked --model-cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1`, on 2 workers and 2 cores (copied from build/cells/summary.json of that build; make build of .ci/run on a clean clone of commit e25e28a, pinned to two cores with taskset and an empty HOME, while other jobs ran on the machine's other six cores (2026-12-21)):
 
 | stage | ngspice runs | transients |
 |---|---|---|
-| fresh | 198 | 3176 |
-| model | 175 | 2528 |
-| playback | 62 | 220 |
-| aged | 408 | 2756 |
-| all | 843 | 8680 |
+| fresh | 28 | 689 |
+| model | 386 | 8329 |
+| playback | 22 | 88 |
+| aged | 8 | 0 |
+| all | 444 | 9106 |
 
-It took 24.9 min, over the 12 min that the architecture sets for the characterisation runs of its two-cell CI sample (about 3,300 transients). The build characterises the other four cells at the fresh corner as well, reads their models, and bisects the latch's constraints at all five corners. The aged stage counts the operating points and constraint probes of the aged corners. The 45 min of `.ci/run` whole are not judged here, since this report does not time CI.
+It took 12.0 min, over the 12 min that the architecture sets for the characterisation runs of its two-cell CI sample (about 3,300 transients before the sub-grid's check). It measures clkinvkapwr_2 and inputiso0p_1 and reads the other four cells from their committed data under its digest. The model stage holds the sub-grid's check and its added points, and the aged stage counts the operating points and constraint probes of the aged corners. The 45 min of `.ci/run` whole are not judged here, since this report does not time CI.
