@@ -137,7 +137,8 @@ class Spread:
 
 
 def chi_square_quantile(probability: float, freedom: int) -> float:
-    """The Wilson-Hilferty quantile of the chi-square distribution, within 0.1% from 40 degrees of freedom up."""
+    """The Wilson-Hilferty quantile of the chi-square distribution; tests/test_montecarlo.py holds it within 0.1% of
+    the table at 49 and 199 degrees of freedom, the ends of a run's samples."""
     if not 0.0 < probability < 1.0 or freedom < 1:
         raise MonteCarloError(f"no chi-square quantile at {probability} with {freedom} degrees of freedom")
     z = NormalDist().inv_cdf(probability)
