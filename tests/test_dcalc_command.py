@@ -47,10 +47,15 @@ def test_every_net_without_a_wires_entry_takes_the_default(bus_spef, capsys, tmp
     assert bus_spef.is_file()
 
 
-def test_a_wires_entry_keeps_its_own_value(capsys, tmp_path):
+def spef_with_ports(capsys, tmp_path, extra: str):
+    """thresh-ager spef of the bus case with its ports and extra TOML, every other net at 1 fF."""
     ports = tmp_path / "ports.toml"
-    ports.write_text(BUS_PORTS.read_text() + "\n[wires]\ndata = 0.003\n\"flag.out\" = 0.0\n")
-    code, out, _ = run(capsys, "spef", BUS, "--ports", ports, "--wire-cap", "0.001", "--out", tmp_path)
+    ports.write_text(BUS_PORTS.read_text() + extra)
+    return run(capsys, "spef", BUS, "--ports", ports, "--wire-cap", "0.001", "--out", tmp_path)
+
+
+def test_a_wires_entry_keeps_its_own_value(capsys, tmp_path):
+    code, out, _ = spef_with_ports(capsys, tmp_path, "\n[wires]\ndata = 0.003\n\"flag.out\" = 0.0\n")
     assert code == 0
     assert "took the default wire capacitance of 0.001 pF, and 5 their [wires] entry" in out
     text = (tmp_path / "spef" / "bus_yosys.spef").read_text()
@@ -74,9 +79,7 @@ def test_without_a_default_a_net_with_no_wires_entry_is_refused(capsys, tmp_path
 
 
 def test_a_bus_and_its_bit_given_twice_are_refused(capsys, tmp_path):
-    ports = tmp_path / "ports.toml"
-    ports.write_text(BUS_PORTS.read_text() + '\n[ports."data[1]"]\nslew = 0.04\nduty = 0.5\n')
-    code, _, err = run(capsys, "spef", BUS, "--ports", ports, "--wire-cap", "0.001", "--out", tmp_path)
+    code, _, err = spef_with_ports(capsys, tmp_path, '\n[ports."data[1]"]\nslew = 0.04\nduty = 0.5\n')
     assert code == 1
     assert "port data[1] is given by data and by data[1]" in err
 

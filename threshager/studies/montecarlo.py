@@ -341,7 +341,8 @@ def ring_duties(item, library) -> tuple[object, dict[str, dict[str, float]]]:
 
 @dataclass
 class Point:
-    """The spread of one quantity at one stress time, in ps, and how many samples fell outside the model."""
+    """The spread of one quantity at one stress time, in ps, and how many samples fell outside the model: none in a
+    finished run, since the first such sample stops it with its device and shift named."""
 
     time: str
     seconds: float
@@ -362,12 +363,6 @@ class Run:
     # the draws and their evaluation at every stress time, without reading the library
     seconds: float = 0.0
     workers: int = 1
-
-
-def _outside_count(draws: dict[str, Drawn], stress_s: float) -> int:
-    at = [drawn.at(stress_s) for drawn in draws.values()]
-    return sum(1 for index in range(next(iter(draws.values())).samples)
-               if any(outside([samples[index]]) for samples in at))
 
 
 def stage_run(cell: str, pin: str, output: str, edge: str, slew: float, load: float, sampling: Sampling,
@@ -403,7 +398,7 @@ def path_run(design, library, ports, wires, sampling: Sampling, times: list[str]
         seconds = bti.parse_stress_time(text)
         values = path_delays(design, library, ports, wires, text, design_samples(design.name, draws, seconds),
                              start, end)
-        points.append(Point(text, seconds, spread(values), values, _outside_count(draws, seconds)))
+        points.append(Point(text, seconds, spread(values), values, 0))
     elapsed = time.perf_counter() - started
     fresh = dcalc.time_design(design, library, ports, wires, dcalc.Stress())
     path = dcalc.path_between(fresh, library, start, end) if start or end else fresh.worst
@@ -449,7 +444,7 @@ def ring_run(item, library, sampling: Sampling, times: list[str], workers: int =
     for text in times:
         seconds = bti.parse_stress_time(text)
         values = periods[text]
-        points.append(Point(text, seconds, spread(values), values, _outside_count(draws, seconds)))
+        points.append(Point(text, seconds, spread(values), values, 0))
         corners_ps[text] = {}
         for statistic in CORNER_STATISTICS:
             stress = ring.stress_of("running", text, statistic)
