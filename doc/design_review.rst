@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R10-1 to R10-14 the cases of the fourth review, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, R12-1 to R12-5 those found while building the rings and while moving the package into its stages, and R13-1 to R13-5 those found while building the sub-grid's check, while timing Yosys netlists as written and while building Monte Carlo. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R10-1 to R10-14 the cases of the fourth review, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, R12-1 to R12-5 those found while building the rings and while moving the package into its stages, R13-1 to R13-5 those found while building the sub-grid's check, while timing Yosys netlists as written and while building Monte Carlo, and R14-1 the case found while speeding up the Monte Carlo ring. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -425,5 +425,10 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R13-5
      - The Monte Carlo ring's ten stress times with 200 samples took 17.4 s in one process in the run of reports/montecarlo.md, against the 10 s asked for, because each sample times the whole ring twice (two laps of the loop slews) through the calculator, and every instance of every sample reads its own table points through the aging model.
      - low
-     - None yet: ``-j N`` shares the stress times among processes, and the figure stands on signoff/pending with its measured time.
-     - reports/montecarlo.md, section "Cost"; tests/test_montecarlo.py (``test_a_ring_shared_among_processes_gives_the_same_periods``).
+     - The calculator keeps what does not change from one table point or lap to the next. Each term's cubic basis at an instance's shifts serves every grid point of the arc (``ArcModel.change`` with ``bases``), and a term's delay and slew curves share one basis. A ring's instance order, net duties and net loads are taken once for its laps, the net loads in one pass over the pins. A net's least transition is the greatest one where the two slews are equal, and a cell's pin directions are taken once. The periods are bit for bit those before: the ring's CSV at seed 2026 and every figure of reports/montecarlo.md but the times came out the same. In the run of reports/montecarlo.md the ring took 7.37 s, the median of three runs (7.30 to 9.03 s); an earlier run of the same code, beside a clean clone's CI and a full build, gave 9.70 s (9.58 to 9.90 s). ``-j N`` still shares the stress times among processes.
+     - reports/montecarlo.md, section "Cost" (``thresh-ager montecarlo-report``, the median of three ring runs, tested by ``test_the_ring_time_is_the_median_of_its_runs``); tests/test_agingmodel.py (``test_kept_bases_give_each_point_the_change_of_its_own_shifts``, both orders); tests/test_montecarlo.py (``test_a_ring_shared_among_processes_gives_the_same_periods``).
+   * - R14-1
+     - ``thresh-ager dcalc --from INSTANCE/PIN`` at an instance's output pin stopped with a Python TypeError, because the path search called the cell's pin directions as a function. Every test started a path at a port or found the error message of a pin that was not connected.
+     - medium
+     - The directions are read as the mapping they are.
+     - tests/test_dcalc_command.py (``test_a_path_from_an_instance_output_pin``: ``--from _02_/Y --to flag.out`` on tests/cases/bus_yosys.v gives the one arc of _04_).

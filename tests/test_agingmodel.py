@@ -5,7 +5,7 @@ import pytest
 
 from madeup import (FALL_TABLE, FULL_LOADS, FULL_SLEWS, LEVELS, LOADS, SLEWS, TABLE, bent_model, bilinear_by_hand,
                     curved_transition, hand_bilinear, made_up_model)
-from threshager.kit import cellset, netlist
+from threshager.kit import cellset, netlist, paths
 from threshager.model import agingmodel
 from threshager.model.agingmodel import ModelError
 
@@ -335,3 +335,37 @@ def test_change_share_by_hand():
     assert agingmodel.change_share(19.0, 20.0) == pytest.approx(1.0 / 2.2)
     assert agingmodel.change_share(21.0, 20.0) == pytest.approx(1.0 / 2.2)
     assert agingmodel.change_share(-1.0, 0.0) == pytest.approx(5.0)
+
+
+# one basis a term for many points at the same shifts
+
+BUFFER_MODEL = agingmodel.read(paths.project_root() / "models" / "sky130_fd_sc_hd__lpflow_clkbufkapwr_8.json",
+                               "sky130_fd_sc_hd__lpflow_clkbufkapwr_8")
+
+
+def test_a_basis_gives_the_curve_at_its_point():
+    curve = agingmodel.Curve([-80.0, -40.0, 0.0, 40.0, 120.0], [-3.0, -1.0, 0.0, 2.0, 9.0])
+    for x in (-80.0, -52.5, 0.0, 17.0, 119.0, 120.0):
+        assert curve.at(curve.basis(x)) == curve(x)
+    with pytest.raises(ModelError, match="does not extrapolate"):
+        curve.basis(120.001)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_kept_bases_give_each_point_the_change_of_its_own_shifts(order):
+    # a pair term's basis is keyed apart from a single term's at the same value, and each set of shifts has its own
+    model = BUFFER_MODEL
+    arc = model.arcs[0]
+    assert any(len(term.groups) == 2 for term in arc.terms["rise"])
+    names = [group.name for group in model.groups]
+    sets = [{name: 10.0 * (k + 1) for k, name in enumerate(names)}, {name: -5.0 * (k + 1) for k, name in enumerate(names)}]
+    if order:
+        sets.reverse()
+    for shifts in sets:
+        bases: dict = {}
+        for i in range(len(arc.slews)):
+            for j in range(len(arc.loads)):
+                for edge in ("rise", "fall"):
+                    alone = arc.change(edge, arc.slews[i], arc.loads[j], shifts, model.levels_mv)
+                    assert arc.change(edge, arc.slews[i], arc.loads[j], shifts, model.levels_mv, bases=bases) == alone
+        assert {single for single, _ in bases} == {True, False}

@@ -366,3 +366,26 @@ def test_left_out_cells_and_arcs_are_refused(design, ports, monkeypatch):
     monkeypatch.setattr(leftout, "read", lambda: [cell])
     with pytest.raises(dcalc.DcalcError, match="left out of every library"):
         dcalc.load_cell(INVERTER)
+
+
+# what a dict of lookups keeps from one call to the next
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_kept_lookups_follow_changed_port_loads_and_wires(order):
+    # a second call with other port loads or wires takes them, not the first call's net loads
+    design, library = dcalc.read_design(DESIGN)
+    ports = dcalc.read_ports(PORTS, design)
+    heavier = dcalc.Ports(ports.slews, ports.duties, {port: 0.02 for port in ports.loads}, ports.wires)
+    wider = {net: value + 0.003 for net, value in ports.wires.items()}
+    cases = [(ports, ports.wires), (heavier, ports.wires), (ports, wider)]
+    if order:
+        cases.reverse()
+    stress = dcalc.Stress("10y", "mean")
+    lookups: dict = {}
+    for given, wires in cases:
+        kept = dcalc.time_design(design, library, given, wires, stress, lookups=lookups)
+        alone = dcalc.time_design(design, library, given, wires, stress)
+        assert kept.loads == alone.loads
+        assert [(arc.delay, arc.transition) for arc in kept.arcs] == [(arc.delay, arc.transition) for arc in alone.arcs]
+    assert dcalc.time_design(design, library, heavier, ports.wires, stress).arcs != \
+        dcalc.time_design(design, library, ports, ports.wires, stress).arcs

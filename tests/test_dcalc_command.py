@@ -157,6 +157,17 @@ def test_a_path_by_its_ends(bus_spef, capsys, tmp_path):
     assert instances[-1] == "_04_" and instances[0] in ("_02_", "_03_")
 
 
+def test_a_path_from_an_instance_output_pin(bus_spef, capsys, tmp_path):
+    # _02_/Y drives _00_, which reaches flag.out only through _04_'s SLEEP_B
+    code, out, err = run(capsys, "dcalc", BUS, "--ports", BUS_PORTS, "--spef", bus_spef, "--stress", "10y",
+                         "--from", "_02_/Y", "--to", "flag.out", "--out", tmp_path)
+    assert code == 0, err
+    table = out[out.index("bus_yosys: path _02_/Y to flag.out"):].splitlines()
+    rows = table[3:table.index("", 3)]
+    assert [line.split()[:4] for line in rows[:-1]] == [["_04_", "SLEEP_B", "to", "X"]]
+    assert rows[-1].startswith("path       _02_/Y to flag.out")
+
+
 @pytest.mark.parametrize("ends, message", [
     (["--from", "nokit"], "--from nokit is neither a port nor an instance pin (INSTANCE/PIN) of bus_yosys"),
     (["--from", "_04_/Q"], "--from _04_/Q: instance _04_ (sky130_fd_sc_hd__lpflow_inputiso1n_1) has no connected pin Q"),

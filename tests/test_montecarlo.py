@@ -8,7 +8,7 @@ from threshager import cli
 from threshager.kit import cellset, netlist
 from threshager.shifts import bti, variation
 from threshager.spice import spice
-from threshager.studies import montecarlo as mc
+from threshager.studies import montecarlo as mc, montecarloreport
 from threshager.timing import dcalc
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -240,3 +240,25 @@ def test_a_ring_shared_among_processes_gives_the_same_periods():
     for first, second in zip(alone.points, shared.points):
         assert np.array_equal(first.values, second.values)
     assert (alone.workers, shared.workers) == (1, 2)
+
+
+# the report's ring time: the median of its runs, held to 10 s
+
+def ring_cost_record(seconds: list[float]) -> dict:
+    points = [mc.Point(f"1e{k}s", 10.0 ** k, mc.spread([1.0, 2.0, 4.0]), np.array([1.0, 2.0, 4.0]), 0)
+              for k in range(10)]
+    curve = mc.Run("ring", "period", mc.Sampling(200, 2026), points, 1.0, {}, max(seconds))
+    return {"stage_cost": {"calculator_s": 0.07, "samples": 200}, "ring_curve": curve,
+            "ring_seconds": sorted(seconds),
+            "ring_cost": {"calculator_s": 0.4, "samples": 50, "direct_s": 100.0, "workers": 6}}
+
+
+@pytest.mark.parametrize("seconds, met", [([9.0, 10.0, 30.0], True), ([30.0, 10.01, 2.0], False),
+                                          ([10.01, 9.99, 9.0], True)])
+def test_the_ring_time_is_the_median_of_its_runs(seconds, met):
+    line = montecarloreport.cost_lines(ring_cost_record(seconds))[0]
+    middle = sorted(seconds)[1]
+    verdict = "" if met else ", not met"
+    assert f"{middle:.2f} s for the ring's 10 stress times with 200 samples each (bound 10 s{verdict})" in line
+    runs = " s, ".join(f"{value:.2f}" for value in sorted(seconds))
+    assert f"the median of 3 runs that took {runs} s." in line

@@ -53,8 +53,14 @@ def weights(rows: list[float], columns: list[float], x: float, y: float) -> tupl
 
 
 def weighted(spot: tuple[int, int, float, float], value: Callable[[int, int], float]) -> float:
-    i, j, sx, sy = spot
-    corner, above = value(i, j), value(i + 1, j)
-    low = corner + sy * (value(i, j + 1) - corner)
-    high = above + sy * (value(i + 1, j + 1) - above)
+    i, j = spot[0], spot[1]
+    return weighted_corners(spot, value(i, j), value(i + 1, j), value(i, j + 1), value(i + 1, j + 1))
+
+
+def weighted_corners(spot: tuple[int, int, float, float], corner: float, above: float, beside: float,
+                     across: float) -> float:
+    """The lookup of weighted() on its four values given: at (i, j), (i + 1, j), (i, j + 1) and (i + 1, j + 1)."""
+    sx, sy = spot[2], spot[3]
+    low = corner + sy * (beside - corner)
+    high = above + sy * (across - above)
     return low + sx * (high - low)

@@ -81,14 +81,23 @@ class Curve:
         slopes[-1] = _end_slope(h[-1], h[-2], delta[-1], delta[-2])
         self.xs, self.ys, self.h, self.slopes = list(xs), list(ys), h, slopes
 
-    def __call__(self, x: float) -> float:
-        xs, ys, h, slopes = self.xs, self.ys, self.h, self.slopes
+    def basis(self, x: float) -> tuple[int, float, float, float, float]:
+        """The interval of x and the four Hermite weights there, which serve every curve on the same levels."""
+        xs, h = self.xs, self.h
         if not xs[0] <= x <= xs[-1]:
             raise ModelError(f"{x:g} lies outside {xs[0]:g} to {xs[-1]:g}, and the model does not extrapolate")
         k = min(max(bisect_right(xs, x) - 1, 0), len(h) - 1)
         t = (x - xs[k]) / h[k]
-        return ((1 + 2 * t) * (1 - t) ** 2 * ys[k] + t * (1 - t) ** 2 * h[k] * slopes[k]
-                + t * t * (3 - 2 * t) * ys[k + 1] + t * t * (t - 1) * h[k] * slopes[k + 1])
+        return k, (1 + 2 * t) * (1 - t) ** 2, t * (1 - t) ** 2 * h[k], t * t * (3 - 2 * t), t * t * (t - 1) * h[k]
+
+    def at(self, basis: tuple[int, float, float, float, float]) -> float:
+        """The curve's value at a basis taken by a curve on the same levels."""
+        k, value, slope, next_value, next_slope = basis
+        ys, slopes = self.ys, self.slopes
+        return value * ys[k] + slope * slopes[k] + next_value * ys[k + 1] + next_slope * slopes[k + 1]
+
+    def __call__(self, x: float) -> float:
+        return self.at(self.basis(x))
 
 
 def monotone(xs: list[float], ys: list[float], x: float) -> float:
@@ -221,21 +230,39 @@ class ArcModel:
         return self._delay_change(grid, spot, self._bend(edge, slew, load, spot) if bend else None)
 
     def change(self, edge: str, slew: float, load: float, shifts: dict[str, float],
-               levels: list[float], bend: bool = True) -> tuple[float, float]:
+               levels: list[float], bend: bool = True, bases: dict | None = None) -> tuple[float, float]:
         """Delay change in ps and slew change as a share of the fresh slew, summed over the terms.
 
-        Without bend the delay change is bilinear on the sub-grid alone, for comparison.
+        Without bend the delay change is bilinear on the sub-grid alone, for comparison. A dict given as bases
+        keeps each term's basis at these shifts for the next point: every point's curves of a term lie on the
+        same levels.
         """
         delay = share = 0.0
+        # a term's two curves lie on the same levels, so one basis serves both
         for groups, delay_curve, share_curve in self.curves(edge, slew, load, levels, bend):
-            if len(groups) == 1:
-                shift = shifts[groups[0]]
-                delay += delay_curve(shift)
-                share += share_curve(shift)
+            single = len(groups) == 1
+            if single:
+                x = shifts[groups[0]]
             else:
                 first, second = (shifts[name] for name in groups)
-                delay += delay_curve(first + second) * first * second
-                share += share_curve(first + second) * first * second
+                x = first + second
+            basis = bases.get((single, x)) if bases is not None else None
+            if basis is None:
+                basis = delay_curve.basis(x)
+                if bases is not None:
+                    bases[(single, x)] = basis
+            # Curve.at written out for both curves, the sums in its order
+            k, value, slope, next_value, next_slope = basis
+            ys, slopes = delay_curve.ys, delay_curve.slopes
+            term_delay = value * ys[k] + slope * slopes[k] + next_value * ys[k + 1] + next_slope * slopes[k + 1]
+            ys, slopes = share_curve.ys, share_curve.slopes
+            term_share = value * ys[k] + slope * slopes[k] + next_value * ys[k + 1] + next_slope * slopes[k + 1]
+            if single:
+                delay += term_delay
+                share += term_share
+            else:
+                delay += term_delay * first * second
+                share += term_share * first * second
         return delay, share
 
     def curves(self, edge: str, slew: float, load: float, levels: list[float],
@@ -303,9 +330,10 @@ class Model:
                          delay_ps, share)
 
     def aged_point(self, arc: ArcModel, edge: str, i: int, j: int, shifts: dict[str, float],
-                   base: dict[str, list[list[float]]]) -> tuple[float, float]:
-        """Aged delay and transition at a grid point, the changes added to the base tables' values there."""
-        delay_ps, share = arc.change(edge, arc.slews[i], arc.loads[j], shifts, self.levels_mv)
+                   base: dict[str, list[list[float]]], bases: dict | None = None) -> tuple[float, float]:
+        """Aged delay and transition at a grid point, the changes added to the base tables' values there; bases
+        as ArcModel.change takes it, for many points at the same shifts."""
+        delay_ps, share = arc.change(edge, arc.slews[i], arc.loads[j], shifts, self.levels_mv, bases=bases)
         return self.aged(base[f"cell_{edge}"][i][j], base[f"{edge}_transition"][i][j], delay_ps, share)
 
     def aged_tables(self, arc: ArcModel, shifts: dict[str, float],

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import json
 import math
+import statistics
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,6 +24,7 @@ RING_SAMPLES = mc.SAMPLES_LEAST
 SEED = 2026
 RING_CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 POINT_OF_USE_DRAWS = 100_000
+RING_TIMINGS = 3
 POINT_OF_USE_CELL = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 TIMING = "reports/montecarlo/whole_process.json"
 
@@ -98,8 +100,13 @@ def run(command: str, workers: int) -> dict:
     # the ring at every stress time, and whole rings of the same samples at one
     item = ring.make(RING_CELL)
     library = ring.load_library(item)
-    curve = mc.ring_run(item, library, sampling, list(ring.STRESS_TIMES))
-    record["ring_curve"] = curve
+    # run RING_TIMINGS times, since one time on a shared machine says little; every run gives the same periods
+    curves = [mc.ring_run(item, library, sampling, list(ring.STRESS_TIMES)) for _ in range(RING_TIMINGS)]
+    for other in curves[1:]:
+        if any(list(a.values) != list(b.values) for a, b in zip(curves[0].points, other.points)):
+            raise mc.MonteCarloError("two runs of the ring with the same seed gave different periods")
+    record["ring_curve"] = curves[0]
+    record["ring_seconds"] = sorted(curve.seconds for curve in curves)
     ring_sampling = mc.Sampling(RING_SAMPLES, SEED)
     chain, duties = mc.ring_duties(item, library)
     draws = mc.design_draws(chain, library, duties, ring_sampling)
@@ -168,16 +175,19 @@ def ring_lines(record: dict) -> list[str]:
 def cost_lines(record: dict) -> list[str]:
     stage, ring_cost = record["stage_cost"], record["ring_cost"]
     curve = record["ring_curve"]
+    seconds = record["ring_seconds"]
+    median = statistics.median(seconds)
     lines = [
         f"In this run, in one process: the draws and the calculator took {stage['calculator_s']:.3f} s for "
         f"{stage['samples']} samples of one clkinvkapwr_2 stage at one stress time (bound 1 s), and "
-        f"{curve.seconds:.2f} s for the ring's {len(curve.points)} stress times with {curve.sampling.samples} samples "
-        f"each (bound 10 s{', not met' if curve.seconds > 10 else ''}). The calculator took "
+        f"{median:.2f} s for the ring's {len(curve.points)} stress times with {curve.sampling.samples} samples "
+        f"each (bound 10 s{', not met' if median > 10 else ''}), the median of {len(seconds)} runs that took "
+        f"{' s, '.join(f'{value:.2f}' for value in seconds)} s. The calculator took "
         f"{ring_cost['calculator_s']:.2f} s for the {ring_cost['samples']} ring samples that ngspice ran as whole "
         f"rings in {ring_cost['direct_s']:.1f} s on {ring_cost['workers']} workers, every ring simulated afresh. The "
         "stage comparisons above take their ngspice results from build/cache where an earlier identical run left "
-        "them, so their time is not given. The machine ran other jobs beside this run, so these figures are upper "
-        "bounds.",
+        "them, so their time is not given. Other jobs on the machine can only slow a run, so these times are upper "
+        "bounds for it.",
     ]
     whole = paths.project_root() / TIMING
     if whole.is_file():

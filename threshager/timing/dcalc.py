@@ -13,6 +13,7 @@ import json
 import math
 import tomllib
 from dataclasses import dataclass, field
+from functools import cached_property
 from pathlib import Path
 
 from ..characterise import cellsetup, constraint, interpolate
@@ -183,8 +184,9 @@ class CellTiming:
     left_out: set[str]
     _points: object = None
 
-    @property
+    @cached_property
     def directions(self) -> dict[str, str]:
+        """Each pin's direction, taken once; read it, never change it."""
         return {**{pin: "input" for pin in self.cell.inputs}, **{pin: "output" for pin in self.cell.outputs}}
 
     def capacitance(self, pin: str, edge: str) -> float:
@@ -351,21 +353,24 @@ class ArcLookup:
         self.group_shifts = group_shifts
         self.modelled = timing.model.arc(arc.pin, arc.output) if group_shifts is not None else None
         self.cache: dict[tuple[str, int, int], tuple[float, float]] = {}
+        self.bases: dict = {}
 
     def point(self, edge: str, i: int, j: int) -> tuple[float, float]:
         if self.modelled is None:
             return self.arc.tables[f"cell_{edge}"][i][j], self.arc.tables[f"{edge}_transition"][i][j]
         key = (edge, i, j)
         if key not in self.cache:
-            self.cache[key] = self.timing.model.aged_point(self.modelled, edge, i, j, self.group_shifts, self.arc.tables)
+            self.cache[key] = self.timing.model.aged_point(self.modelled, edge, i, j, self.group_shifts, self.arc.tables,
+                                                           self.bases)
         return self.cache[key]
 
     def values(self, edge: str, slew: float, load: float) -> tuple[float, float]:
-        delay = interpolate.bilinear_at(self.arc.slews, self.arc.loads, lambda i, j: self.point(edge, i, j)[0],
-                                        slew, load)
-        transition = interpolate.bilinear_at(self.arc.slews, self.arc.loads, lambda i, j: self.point(edge, i, j)[1],
-                                             slew, load)
-        return delay, transition
+        spot = interpolate.weights(self.arc.slews, self.arc.loads, slew, load)
+        i, j = spot[0], spot[1]
+        corner, above, beside, across = (self.point(edge, i, j), self.point(edge, i + 1, j),
+                                         self.point(edge, i, j + 1), self.point(edge, i + 1, j + 1))
+        return (interpolate.weighted_corners(spot, corner[0], above[0], beside[0], across[0]),
+                interpolate.weighted_corners(spot, corner[1], above[1], beside[1], across[1]))
 
 
 # timing checks of a latch
@@ -481,6 +486,20 @@ class Timing:
         return self.paths[0]
 
 
+def _prepared(design: Design, library: dict[str, CellTiming], ports: Ports, wires: dict[str, float],
+              lookups: dict | None) -> tuple[list, dict[str, float], dict[tuple[str, str], float]]:
+    """The instance order, net duties and net loads, kept in lookups for the next call on the same inputs."""
+    key = ("prepared", repr(ports.duties), repr(ports.loads), repr(wires))
+    kept = lookups.get(key) if lookups is not None else None
+    if kept is not None and kept[0] is design:
+        return kept[1:]
+    found = (topological(design, library), net_duties(design, library, ports.duties),
+             _net_loads(design, library, wires, ports.loads))
+    if lookups is not None:
+        lookups[key] = (design, *found)
+    return found
+
+
 def _net_loads(design: Design, library: dict[str, CellTiming], wires: dict[str, float],
                given_loads: dict[str, float | dict[str, float]]) -> dict[tuple[str, str], float]:
     if set(wires) != set(design.nets):
@@ -488,17 +507,16 @@ def _net_loads(design: Design, library: dict[str, CellTiming], wires: dict[str, 
                          f"of {design.name}, and missing for {sorted(set(design.nets) - set(wires))}")
     edge_loads = {edge: {port: by_edge(value, edge, f"load of {port}") for port, value in given_loads.items()}
                   for edge in EDGES}
-    loads = {}
-    for net in design.nets:
-        for edge in EDGES:
-            port_loads = edge_loads[edge]
-            total = wires[net] + (port_loads.get(net, 0.0) if net in design.outputs else 0.0)
-            for instance in design.instances:
-                timing = library[instance.cell]
-                for pin, other in instance.pins.items():
-                    if other == net and timing.directions[pin] == "input":
-                        total += timing.capacitance(pin, edge)
-            loads[(net, edge)] = total
+    outputs = set(design.outputs)
+    loads = {(net, edge): wires[net] + (edge_loads[edge].get(net, 0.0) if net in outputs else 0.0)
+             for net in design.nets for edge in EDGES}
+    # pins added in the order of the instances and of their pins, as a net's own loop over them would
+    for instance in design.instances:
+        timing = library[instance.cell]
+        for pin, net in instance.pins.items():
+            if timing.directions[pin] == "input" and (net, EDGES[0]) in loads:
+                for edge in EDGES:
+                    loads[(net, edge)] += timing.capacitance(pin, edge)
     return loads
 
 
@@ -517,12 +535,14 @@ def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wi
     shifts, or else from direct_constraints(cell, shifts), which bisects them on the instance's own netlist.
     Without that function such an instance is listed as unchecked. Shifts, when given, are the instances'
     own (a parked ring's, from its operating point) and replace those of the ports' duties at the stress.
-    A dict given as lookups keeps each arc's table points at its group shifts from one call to the next.
+    A dict given as lookups keeps each arc's table points at its group shifts from one call to the next, and
+    the design's instance order, net duties and net loads from one call on the same design, port duties, port
+    loads and wires to the next.
     """
     for port in design.inputs:
         if port not in ports.slews:
             raise DcalcError(f"input port {port} has no slew")
-    duties = net_duties(design, library, ports.duties)
+    order, duties, loads = _prepared(design, library, ports, wires, lookups)
     if shifts is None:
         shifts = instance_shifts(design, library, stress, duties)
     elif not stress.aged:
@@ -530,7 +550,6 @@ def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wi
     elif set(shifts) != {instance.name for instance in design.instances}:
         raise DcalcError(f"shifts name instances {sorted(shifts)}, the design has "
                          f"{sorted(instance.name for instance in design.instances)}")
-    loads = _net_loads(design, library, wires, ports.loads)
 
     # slews at their greatest, which time delays and setup, and at their least, which time hold as OpenSTA does
     slews: dict[tuple[str, str], float] = {}
@@ -544,9 +563,10 @@ def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wi
 
     arcs: list[ArcDelay] = []
     endpoints: list[PathPoint] = []
-    for instance in topological(design, library):
+    for instance in order:
         timing = library[instance.cell]
         groups = timing.model.group_shifts(shifts[instance.name]) if stress.aged else None
+        shifts_key = None if groups is None else tuple(sorted(groups.items()))
         outputs: dict[tuple[str, str], list[tuple[float, float, bool, PathPoint | None]]] = {}
         for arc in timing.fresh.arcs:
             net = instance.pins.get(arc.pin)
@@ -557,7 +577,7 @@ def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wi
             if stress.aged and name in timing.left_out:
                 raise DcalcError(f"{instance.name} ({timing.name}): arc {name} is left out of the aged libraries, "
                                  "since its model missed at an unseen point")
-            key = (timing.name, arc.pin, arc.output, None if groups is None else tuple(sorted(groups.items())))
+            key = (timing.name, arc.pin, arc.output, shifts_key)
             lookup = lookups.get(key) if lookups is not None else None
             if lookup is None:
                 lookup = ArcLookup(timing, arc, groups)
@@ -568,8 +588,10 @@ def time_design(design: Design, library: dict[str, CellTiming], ports: Ports, wi
             for in_edge in EDGES:
                 for out_edge in arc_edges(arc, in_edge):
                     load = loads[(output_net, out_edge)]
-                    delay, transition = lookup.values(out_edge, slews[(net, in_edge)], load)
-                    smallest = lookup.values(out_edge, least[(net, in_edge)], load)[1]
+                    slew, least_slew = slews[(net, in_edge)], least[(net, in_edge)]
+                    delay, transition = lookup.values(out_edge, slew, load)
+                    # a net with one driver carries one slew, which gives the least transition too
+                    smallest = transition if least_slew == slew else lookup.values(out_edge, least_slew, load)[1]
                     item = ArcDelay(instance.name, timing.name, arc.pin, arc.output, in_edge, out_edge,
                                     slews[(net, in_edge)], load, delay, transition)
                     arcs.append(item)
@@ -719,7 +741,7 @@ def path_between(timing: Timing, library: dict[str, CellTiming], start: str | No
         seed(source[1], source[1])
     else:
         instance = instances[source[0]]
-        if library[instance.cell].directions().get(source[1]) == "output":
+        if library[instance.cell].directions.get(source[1]) == "output":
             seed(instance.pins[source[1]], start)
     for arc in timing.arcs:
         instance = instances[arc.instance]

@@ -439,14 +439,16 @@ def chain_ports(ring: Ring, library: dict[str, dcalc.CellTiming], slews: tuple[f
 def stage_delays(ring: Ring, timing: dcalc.Timing) -> list[StageDelay]:
     """The delay of each stage's loop arc for its input rising and falling."""
     found = []
+    by_arc: dict[tuple[str, str, str], list[dcalc.ArcDelay]] = {}
+    for item in timing.arcs:
+        by_arc.setdefault((item.instance, item.pin, item.output), []).append(item)
     for instance, arc in ring.stage_arcs():
         delays = {}
-        for item in timing.arcs:
-            if (item.instance, item.pin, item.output) == (instance, arc.pin, arc.output):
-                if item.in_edge in delays:
-                    raise RingError(f"{instance} {arc.pin} to {arc.output} has two delays for the input "
-                                    f"{item.in_edge}; a ring stage must be unate")
-                delays[item.in_edge] = item.delay
+        for item in by_arc.get((instance, arc.pin, arc.output), []):
+            if item.in_edge in delays:
+                raise RingError(f"{instance} {arc.pin} to {arc.output} has two delays for the input "
+                                f"{item.in_edge}; a ring stage must be unate")
+            delays[item.in_edge] = item.delay
         if set(delays) != set(dcalc.EDGES):
             raise RingError(f"{instance} {arc.pin} to {arc.output} was timed for input edges {sorted(delays)}")
         found.append(StageDelay(instance, arc.cell, delays["rise"], delays["fall"]))

@@ -73,13 +73,13 @@ The sigmas differ by 0.077 ps against a bound of 0.451 ps (10% plus 0.05 ps): sh
 
 ## Cost
 
-In this run, in one process: the draws and the calculator took 0.074 s for 200 samples of one clkinvkapwr_2 stage at one stress time (bound 1 s), and 17.44 s for the ring's 10 stress times with 200 samples each (bound 10 s, not met). The calculator took 0.39 s for the 50 ring samples that ngspice ran as whole rings in 108.6 s on 6 workers, every ring simulated afresh. The stage comparisons above take their ngspice results from build/cache where an earlier identical run left them, so their time is not given. The machine ran other jobs beside this run, so these figures are upper bounds.
+In this run, in one process: the draws and the calculator took 0.060 s for 200 samples of one clkinvkapwr_2 stage at one stress time (bound 1 s), and 7.37 s for the ring's 10 stress times with 200 samples each (bound 10 s), the median of 3 runs that took 7.30 s, 7.37 s, 9.03 s. The calculator took 0.12 s for the 50 ring samples that ngspice ran as whole rings in 104.5 s on 6 workers, every ring simulated afresh. The stage comparisons above take their ngspice results from build/cache where an earlier identical run left them, so their time is not given. Other jobs on the machine can only slow a run, so these times are upper bounds for it.
 
-Each command ran as a whole process from an empty build/cache of a copy of the checkout's built files, pinned to one core of an 8-core machine while a clean clone's CI ran on two others, the two commands in turn, three pairs after one pair of warm-up runs (2026-12-21). Both draw the same 200 samples of clkinvkapwr_2 A to Y rise at 0.0392 ns and 6.5 fF at 10y with seed 2026; the second also runs them in ngspice, each on a netlist of its own after the landing test. Medians of the three pairs; the ratios were taken pair by pair.
+Each command ran as a whole process from an empty build/cache of a copy of the checkout's built files, pinned to one core of an 8-core machine that ran few other jobs, the two commands in turn, three pairs after one pair of warm-up runs (2026-12-21, on the calculator of R13-5's fix). Both draw the same 200 samples of clkinvkapwr_2 A to Y rise at 0.0392 ns and 6.5 fF at 10y with seed 2026; the second also runs them in ngspice, each on a netlist of its own after the landing test. Medians of the three pairs; the ratios were taken pair by pair.
 
 | command | wall time, median | processor time, median |
 |---|---|---|
-| `thresh-ager montecarlo --cell clkinvkapwr_2 --arc A-Y --slew 0.0391967 --load 0.00650233 --seed 2026 --samples 200 --times 10y -j 1` | 3.21 s | 3.07 s |
-| `thresh-ager montecarlo --cell clkinvkapwr_2 --arc A-Y --slew 0.0391967 --load 0.00650233 --seed 2026 --samples 200 --times 10y --direct -j 1` | 154.50 s | 154.06 s |
+| `thresh-ager montecarlo --cell clkinvkapwr_2 --arc A-Y --slew 0.0391967 --load 0.00650233 --seed 2026 --samples 200 --times 10y -j 1` | 3.10 s | 2.99 s |
+| `thresh-ager montecarlo --cell clkinvkapwr_2 --arc A-Y --slew 0.0391967 --load 0.00650233 --seed 2026 --samples 200 --times 10y --direct -j 1` | 136.79 s | 136.64 s |
 
-The calculator's command took 0.0206 of the direct runs' wall time and 0.0199 of their processor time (ranges 0.0205 to 0.0213 and 0.0198 to 0.0206). Its whole process, start-up, reading the library and one operating-point run of the cell included, took 3.2 s; the draws and the calculator alone took under 0.1 s of it.
+The calculator's command took 0.0207 of the direct runs' wall time and 0.0201 of their processor time (ranges 0.0183 to 0.0271 and 0.0176 to 0.0262). Its whole process, start-up, reading the library and one operating-point run of the cell included, took 3.1 s; the draws and the calculator alone took under 0.1 s of it.
