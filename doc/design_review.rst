@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R10-1 to R10-14 the cases of the fourth review, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, R12-1 to R12-5 those found while building the rings and while moving the package into its stages, R13-1 to R13-5 those found while building the sub-grid's check, while timing Yosys netlists as written and while building Monte Carlo, and R14-1 the case found while speeding up the Monte Carlo ring. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R10-1 to R10-14 the cases of the fourth review, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, R12-1 to R12-5 those found while building the rings and while moving the package into its stages, R13-1 to R13-5 those found while building the sub-grid's check, while timing Yosys netlists as written and while building Monte Carlo, and R14-1 to R14-4 those found while speeding up the Monte Carlo ring and by a further round of use as a new user. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -432,3 +432,18 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - medium
      - The directions are read as the mapping they are.
      - tests/test_dcalc_command.py (``test_a_path_from_an_instance_output_pin``: ``--from _02_/Y --to flag.out`` on tests/cases/bus_yosys.v gives the one arc of _04_).
+   * - R14-2
+     - ``thresh-ager dcalc --from`` or ``--to`` naming no port or pin of the design, or a port that no path can start or end at, was refused only after the timing, so on sta/allcells.v at 10y it came after about 100 s of bisecting the latch's constraints in ngspice on eight cores.
+     - low
+     - The ends are read and refused before any timing or bisection (``dcalc.path_ends``), and ``montecarlo --design`` reads them before drawing.
+     - tests/test_dcalc_command.py (``test_ends_are_refused_before_any_latch_is_bisected``: an unknown pin, an input port as the end and an output port as the start, none of them printing a bisection).
+   * - R14-3
+     - ``thresh-ager montecarlo`` took options that its kind of run does not read (``--from`` with ``--ring``, ``--spef`` with ``--cell``, ``--slew`` with ``--design``) without a word, and refused ``--direct`` without ``--cell`` only after the whole run.
+     - low
+     - Each such option is refused by name before the run, as is ``--direct`` without ``--cell``.
+     - tests/test_montecarlo.py (``test_the_command_refuses_bad_input``, one case for each kind of run).
+   * - R14-4
+     - A ring whose wire loaded a stage past its table (``ring clkinvkapwr_2 --stages 3 --wire 10``) failed with a negative loop slew and no cause, since the calculator extrapolated the table as OpenSTA does until the slew fell below zero. ``dcalc`` extrapolated past a table's greatest slew or load without a word.
+     - medium
+     - A ring that loads any stage past its table's greatest load is refused, naming the stage, its load and the table's end. ``dcalc`` still extrapolates as OpenSTA does, and names on standard error every arc timed past its table's greatest slew or load (``dcalc.past_tables``).
+     - tests/test_dcalc_command.py (``test_an_arc_just_past_its_table_is_named``, at each end and just past it; ``test_dcalc_warns_of_a_load_past_the_table``); tests/test_ring.py (``test_a_wire_that_loads_a_stage_past_its_table_is_refused``).

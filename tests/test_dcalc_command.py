@@ -342,3 +342,58 @@ def test_the_latest_of_two_routes_is_taken_in_either_order(order):
 def test_of_two_equal_routes_the_first_pin_by_name_is_taken_in_either_order(order):
     timing, library = two_routes({"A": "b", "SLEEP": "a"}, (0.040, 0.040), order)
     assert [point.pin for point in dcalc.path_between(timing, library, end="y")] == ["a", "u1/X", "y"]
+
+
+@pytest.mark.parametrize("ends, message", [
+    (["--from", "u10/A"], "--from u10/A is neither a port nor an instance pin (INSTANCE/PIN) of allcells"),
+    (["--to", "en"], "--to en is an input port, where no path ends"),
+    (["--from", "q"], "--from q is an output port, where no path starts"),
+])
+def test_ends_are_refused_before_any_latch_is_bisected(capsys, tmp_path, ends, message):
+    # allcells holds a latch whose constraints at 10y mean would be bisected in ngspice first
+    code, out, err = run(capsys, "spef", ALLCELLS, "--ports", ALLCELLS_PORTS, "--out", tmp_path)
+    assert code == 0
+    code, out, err = run(capsys, "dcalc", ALLCELLS, "--ports", ALLCELLS_PORTS, "--spef", tmp_path / "spef" / "allcells.spef",
+                         "--stress", "10y", *ends, "--out", tmp_path)
+    assert code == 1
+    assert message in err
+    assert "bisect" not in out
+
+
+# arcs timed past their tables
+
+def one_arc(slew_share: float, load_share: float):
+    """u1's A to X timed at its table's greatest slew and load, each times a share."""
+    design = verilog.Design("one_arc", ["a", "b"], ["y"], [verilog.Instance("u1", ISOLATION, {"A": "a", "SLEEP": "b",
+                                                                                               "X": "y"})], ["a", "b", "y"])
+    library = dcalc.load_library(design)
+    tables = next(arc for arc in library[ISOLATION].fresh.arcs if (arc.pin, arc.output) == ("A", "X"))
+    arcs = [dcalc.ArcDelay("u1", ISOLATION, "A", "X", "rise", "rise", tables.slews[-1] * slew_share,
+                           tables.loads[-1] * load_share, 0.05, 0.02)]
+    return dcalc.Timing(design, dcalc.Stress(), {}, {}, arcs, {}, {}, [[]]), library, tables
+
+
+@pytest.mark.parametrize("slew_share, load_share, past", [
+    (1.0, 1.0, []), (1.000001, 1.0, ["slew"]), (1.0, 1.000001, ["load"]), (1.000001, 1.000001, ["slew", "load"]),
+])
+def test_an_arc_just_past_its_table_is_named(slew_share, load_share, past):
+    timing, library, tables = one_arc(slew_share, load_share)
+    found = dcalc.past_tables(timing, library)
+    assert [item.quantity for item in found] == past
+    for item in found:
+        end = tables.slews[-1] if item.quantity == "slew" else tables.loads[-1]
+        assert item.end == end and item.value > end
+        assert f"u1/X ({ISOLATION}, A to X rise>rise): {item.quantity}" in item.message()
+
+
+def test_dcalc_warns_of_a_load_past_the_table(capsys, tmp_path):
+    # a port load of 0.5 pF on y lies past the greatest load of u8's clkinvkapwr_2 table
+    ports = tmp_path / "heavy.toml"
+    ports.write_text(ALLCELLS_PORTS.read_text().replace("[ports.y]\nload = 0.002", "[ports.y]\nload = 0.5"))
+    assert "[ports.y]\nload = 0.5" in ports.read_text()
+    code, _, _ = run(capsys, "spef", ALLCELLS, "--ports", ports, "--out", tmp_path)
+    code, _, err = run(capsys, "dcalc", ALLCELLS, "--ports", ports, "--spef", tmp_path / "spef" / "allcells.spef",
+                       "--out", tmp_path)
+    assert code == 0
+    assert "thresh-ager: u8/Y (sky130_fd_sc_hd__lpflow_clkinvkapwr_2, A to Y rise>fall): load 0.50" in err
+    assert "lies past the table's greatest" in err

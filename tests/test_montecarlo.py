@@ -224,6 +224,13 @@ def test_a_ring_table_labels_mu_plus_three_sigma_and_gives_the_corners():
     (["--ring", "clkinvkapwr_2", "--seed", "1", "--direct", "--times", "10y"], "--direct runs the samples of a cell"),
     (["--ring", "clkinvkapwr_2", "--seed", "1", "--times", "10x"], "stress time '10x'"),
     (["--ring", "clkinvkapwr_2", "--seed", "1", "--samples", "201"], "50 to 200 samples, not 201"),
+    (["--ring", "clkinvkapwr_2", "--seed", "1", "--from", "a"], "--from does not apply to the Monte Carlo of a ring"),
+    (["--cell", "clkinvkapwr_2", "--arc", "A-Y", "--slew", "0.1", "--load", "0.01", "--seed", "1", "--spef", "x.spef",
+      "--to", "y"], "--spef, --to do not apply to the Monte Carlo of a cell's arc"),
+    (["--ring", "clkinvkapwr_2", "--seed", "1", "--arc", "A-Y", "--ports", "p.toml"],
+     "--arc, --ports do not apply to the Monte Carlo of a ring"),
+    (["--design", "sta/allcells.v", "--ports", "sta/allcells.toml", "--spef", "x.spef", "--seed", "1", "--slew", "0.1"],
+     "--slew does not apply to the Monte Carlo of a design's path"),
 ])
 def test_the_command_refuses_bad_input(capsys, words, message):
     assert cli.main(["montecarlo", *words]) == 1

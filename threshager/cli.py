@@ -368,6 +368,8 @@ def command_dcalc(args: argparse.Namespace) -> int:
     design, library = dcalc.read_design(args.design)
     ports = dcalc.read_ports(args.ports, design)
     wires = spef.read(args.spef, design.name)
+    # the path's ends are refused before any latch is bisected
+    dcalc.path_ends(design, args.start, args.end)
     workers = args.jobs
     bisected = dcalc.instances_to_bisect(design, library, ports, stress)
     if bisected:
@@ -395,6 +397,8 @@ def command_dcalc(args: argparse.Namespace) -> int:
     print(f"wrote {sdf_path}")
     for instance, reason in timing.unchecked.items():
         print(f"thresh-ager: {sdf_path} holds no timing checks of {instance}: {reason}", file=sys.stderr)
+    for item in dcalc.past_tables(timing, library):
+        print(f"thresh-ager: {item.message()}", file=sys.stderr)
     return 0
 
 
@@ -437,6 +441,17 @@ def command_montecarlo(args: argparse.Namespace) -> int:
     times = list(dict.fromkeys(args.times or ring.STRESS_TIMES))
     for text in times:
         dcalc.Stress(text, "mean")
+    # what the run would leave unread is refused before it starts
+    if args.direct and not args.cell:
+        raise ValueError("--direct runs the samples of a cell's arc in ngspice; give --cell")
+    given = {} if args.cell else {"--arc": args.arc, "--slew": args.slew, "--load": args.load}
+    if not args.design:
+        given.update({"--ports": args.ports, "--spef": args.spef, "--from": args.start, "--to": args.end})
+    stray = [name for name, value in given.items() if value is not None]
+    if stray:
+        what = "a cell's arc" if args.cell else "a design's path" if args.design else "a ring"
+        raise ValueError(f"{', '.join(stray)} {'does' if len(stray) == 1 else 'do'} not apply to the Monte Carlo of "
+                         f"{what}")
     if args.cell:
         if args.arc is None or args.slew is None or args.load is None:
             raise ValueError("a cell's Monte Carlo needs --arc PIN-OUTPUT, --slew and --load")
@@ -448,6 +463,7 @@ def command_montecarlo(args: argparse.Namespace) -> int:
             raise ValueError("a design's Monte Carlo needs --ports and --spef")
         design, library = dcalc.read_design(args.design)
         ports = dcalc.read_ports(args.ports, design)
+        dcalc.path_ends(design, args.start, args.end)
         run = montecarlo.path_run(design, library, ports, spef.read(args.spef, design.name), sampling, times,
                                   args.start, args.end)
         name = design.name
@@ -459,8 +475,6 @@ def command_montecarlo(args: argparse.Namespace) -> int:
     print(f"\nthe draws and the calculator took {run.seconds:.2f} s for {sampling.samples} samples at {len(times)} "
           f"stress times on {run.workers} {'process' if run.workers == 1 else 'processes'}, the library read before")
     if args.direct:
-        if not args.cell:
-            raise ValueError("--direct runs the samples of a cell's arc in ngspice; give --cell")
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             found = montecarlo.stage_comparison(args.cell, pin, output, args.edge, args.slew, args.load, sampling,
                                                 times[-1], "the command's point", False, pool)

@@ -712,12 +712,24 @@ def _pin_of(design: Design, name: str, what: str) -> tuple[str, str] | None:
     raise DcalcError(f"{what} {name} is neither a port nor an instance pin (INSTANCE/PIN) of {design.name}")
 
 
+def path_ends(design: Design, start: str | None, end: str | None) -> tuple[tuple[str, str] | None,
+                                                                          tuple[str, str] | None]:
+    """A path's start and end as path_between reads them, refused before any timing where a path cannot begin or
+    end there."""
+    source, sink = _pin_of(design, start, "--from"), _pin_of(design, end, "--to")
+    if source is not None and source[0] == "" and source[1] not in design.inputs:
+        raise DcalcError(f"--from {start} is an output port, where no path starts")
+    if sink is not None and sink[0] == "" and sink[1] not in design.outputs:
+        raise DcalcError(f"--to {end} is an input port, where no path ends")
+    return source, sink
+
+
 def path_between(timing: Timing, library: dict[str, CellTiming], start: str | None = None,
                  end: str | None = None) -> list[PathPoint]:
     """The latest path from start to end, each a port or an instance pin; without one, from every input port and
     latch enable, or to every output port and latch data pin, as the worst path is found."""
     design = timing.design
-    source, sink = _pin_of(design, start, "--from"), _pin_of(design, end, "--to")
+    source, sink = path_ends(design, start, end)
     instances = {instance.name: instance for instance in design.instances}
     best: dict[tuple[str, str], PathPoint] = {}
 
@@ -736,8 +748,6 @@ def path_between(timing: Timing, library: dict[str, CellTiming], start: str | No
         for port in design.inputs:
             seed(port, port)
     elif source[0] == "":
-        if source[1] not in design.inputs:
-            raise DcalcError(f"--from {start} is an output port, where no path starts")
         seed(source[1], source[1])
     else:
         instance = instances[source[0]]
@@ -773,8 +783,6 @@ def path_between(timing: Timing, library: dict[str, CellTiming], start: str | No
                 if is_latch_data(library[instance.cell], pin):
                     targets.append((f"{instance.name}/{pin}", net))
     elif sink[0] == "":
-        if sink[1] not in design.outputs:
-            raise DcalcError(f"--to {end} is an input port, where no path ends")
         targets = [(sink[1], sink[1])]
     else:
         targets = [(end, instances[sink[0]].pins[sink[1]])]
@@ -787,6 +795,34 @@ def path_between(timing: Timing, library: dict[str, CellTiming], start: str | No
         raise DcalcError(f"{design.name}: no timed path {'from ' + start if start else ''}"
                          f"{' ' if start and end else ''}{'to ' + end if end else ''}".rstrip())
     return trace(ordered_endpoints(ends)[0])
+
+
+@dataclass(frozen=True)
+class PastTable:
+    """An arc timed past its table's greatest slew or load, where the calculator extrapolates as OpenSTA does."""
+
+    arc: ArcDelay
+    quantity: str
+    value: float
+    end: float
+
+    def message(self) -> str:
+        unit = "ns" if self.quantity == "slew" else "pF"
+        return (f"{self.arc.instance}/{self.arc.output} ({self.arc.cell}, {self.arc.pin} to {self.arc.output} "
+                f"{self.arc.in_edge}>{self.arc.out_edge}): {self.quantity} {self.value:.5g} {unit} lies past the "
+                f"table's greatest, {self.end:.5g} {unit}, so its delay and transition are extrapolated")
+
+
+def past_tables(timing: Timing, library: dict[str, CellTiming]) -> list[PastTable]:
+    """Every timed arc whose input slew or output load lies past the greatest of its table's axis."""
+    found = []
+    for arc in timing.arcs:
+        tables = next(item for item in library[arc.cell].fresh.arcs if (item.pin, item.output) == (arc.pin, arc.output))
+        if arc.slew > tables.slews[-1]:
+            found.append(PastTable(arc, "slew", arc.slew, tables.slews[-1]))
+        if arc.load > tables.loads[-1]:
+            found.append(PastTable(arc, "load", arc.load, tables.loads[-1]))
+    return found
 
 
 def arc_key(arc: ArcDelay) -> tuple[str, str, str, str, str]:

@@ -474,6 +474,10 @@ def calculate(ring: Ring, library: dict[str, dcalc.CellTiming], stress: Stress,
 
     def lap(slews):
         timings[slews] = time(slews)
+        loaded = [item for item in dcalc.past_tables(timings[slews], library) if item.quantity == "load"]
+        if loaded:
+            raise RingError(f"{ring.name} is refused, its wire of {ring.wire_pf:g} pF a node loading a stage past "
+                            f"its table: {loaded[0].message()}")
         return tuple(timings[slews].slews[(LOOP_OUT, edge)] for edge in dcalc.EDGES)
 
     slews, laps = converge(lap, (START_SLEW_NS, START_SLEW_NS))

@@ -86,7 +86,7 @@ thresh-ager dcalc sta/allcells.v --ports sta/allcells.toml --spef build/spef/all
 
 Each instance's input duties follow from the ports' duties through the cell functions, taking inputs as independent, and its device shifts from the stress map and the BTI model at the stress time and statistic (mean, summed, stacked or process). A stress without `--statistic` takes the mean, the drift that a ring on a wafer follows, and the command says so in its first line. `--input-duty` or `--corner` puts one duty on every cell input instead, as a Liberty corner is written. An instance's tables are the fresh characterisation plus the aging model's change at each grid point, which is what an aged Liberty holds. The lookup is OpenSTA's for lumped loads: bilinear in input slew and load, linear beyond the last index, each fanout pin's rise or fall capacitance by the edge, and the output slew carried to the next stage. Paths start at input ports and at a latch's enable, and end at output ports and at a latch's data pin, as in OpenSTA.
 
-Fresh, the command prints every arc's delay and the worst path. At a stress it times the design fresh as well and prints, for every arc of the worst path at the stress, the fresh delay, the aged delay and the change in ps and percent, with the path's totals, and then the fresh worst path, or that it is the same path. `--from` and `--to`, each an input or output port or an instance pin (`_23_/D`), pick the latest path between them instead. The command writes DESIGN_STRESS.csv under dcalc/ and DESIGN_STRESS.sdf under sdf/ of build/, or of the folder given by `--out`. The CSV file holds every arc and, at a stress, each arc's fresh delay and its change in ps and percent. The SDF holds each instance's IOPATH delays and the latch's SETUP, HOLD and WIDTH checks. A latch's checks come from the aged corner built at exactly its shifts, or else are bisected in ngspice on a netlist of its own shifts and kept under build/dcalc. The command first counts the latch instances that need bisecting and then names each as one of that count. The SPEF holds lumped capacitance only, on the driver's node with 1 mΩ to each load pin, because OpenSTA drops a net's total capacitance without a *CAP section. A SPEF net with real resistance is refused, and so is a SPEF whose *DESIGN is not the Verilog's module. A bus's bits keep their brackets in the SPEF, as its *BUS_DELIMITER says, and every other character of an escaped Verilog name is escaped.
+Fresh, the command prints every arc's delay and the worst path. At a stress it times the design fresh as well and prints, for every arc of the worst path at the stress, the fresh delay, the aged delay and the change in ps and percent, with the path's totals, and then the fresh worst path, or that it is the same path. `--from` and `--to`, each an input or output port or an instance pin (`_23_/D`), pick the latest path between them instead. The command writes DESIGN_STRESS.csv under dcalc/ and DESIGN_STRESS.sdf under sdf/ of build/, or of the folder given by `--out`. The CSV file holds every arc and, at a stress, each arc's fresh delay and its change in ps and percent. The SDF holds each instance's IOPATH delays and the latch's SETUP, HOLD and WIDTH checks. A latch's checks come from the aged corner built at exactly its shifts, or else are bisected in ngspice on a netlist of its own shifts and kept under build/dcalc. The command first counts the latch instances that need bisecting and then names each as one of that count. `--from` and `--to` are read before any timing, so a name that is neither a port nor a pin is refused at once. An arc whose input slew or output load lies past its table's greatest is extrapolated as OpenSTA does, and the command names each such arc on standard error. The SPEF holds lumped capacitance only, on the driver's node with 1 mΩ to each load pin, because OpenSTA drops a net's total capacitance without a *CAP section. A SPEF net with real resistance is refused, and so is a SPEF whose *DESIGN is not the Verilog's module. A bus's bits keep their brackets in the SPEF, as its *BUS_DELIMITER says, and every other character of an escaped Verilog name is escaped.
 
 Every command runs from any folder inside the checkout, or from anywhere with `thresh-ager --project DIR COMMAND`. A stress time below or at zero is refused with the same message whether written `--stress -1s` or `--stress=-1s`.
 
@@ -111,7 +111,7 @@ thresh-ager ring clkinvkapwr_2
 thresh-ager ring isobufsrc_4 --stages 21 --modes parked --statistics summed --times 1s 1e5s 10y
 ```
 
-The cell forms every stage but the first, an enable stage that parks the ring (doc/rings.rst has each cell's ring). Running, every ring node is stressed at input duty 0.5. Parked, each node sits at its level in the DC operating point of the parked ring, which takes one short ngspice run. The stress times run from 1 s to ten years in decades by default, and the statistics are mean, summed, stacked and process. The calculator carries the loop slews round the ring until they repeat within 0.01 ps and sums every stage's rise and fall delay.
+The cell forms every stage but the first, an enable stage that parks the ring (doc/rings.rst has each cell's ring). Running, every ring node is stressed at input duty 0.5. Parked, each node sits at its level in the DC operating point of the parked ring, which takes one short ngspice run. The stress times run from 1 s to ten years in decades by default, and the statistics are mean, summed, stacked and process. The calculator carries the loop slews round the ring until they repeat within 0.01 ps and sums every stage's rise and fall delay. A `--wire` that loads a stage past its table's greatest load is refused, naming the stage, since the calculator could only extrapolate there.
 
 Transistor-level rings of the same extracted and aged netlists and the same wire capacitance are the reference. The tests hold the calculator's period within 10% of the ring's and its change from fresh within 10% plus 0.5 ps, for the clkinvkapwr_2 and isobufsrc_4 rings running and parked at ten years (mean and summed). They also hold OpenSTA's report_dcalc of the open chain within 0.1 ps of the calculator on every arc, fresh and with the calculator's SDF. `thresh-ager ring-report` runs the same gates on all six cells and writes reports/rings.md with the curves in reports/rings/. All 24 gates pass there. OpenSTA carries no slew through a latch's D to Q arc, so its report_dcalc of the latch ring's chain stays up to 27 ps from the calculator, which stands in signoff/pending with its cause.
 
