@@ -423,9 +423,9 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - ``--project`` is read first and the checkout set before the command's arguments are parsed; THRESHAGER_ROOT is restored afterwards, also when the arguments are refused.
      - tests/test_dcalc_command.py (``test_project_from_outside_the_checkout``, a Monte Carlo of a cell named by its short name from outside the checkout).
    * - R13-5
-     - The Monte Carlo ring's ten stress times with 200 samples took 17.4 s in one process in the run of reports/montecarlo.md, against the 10 s asked for, because each sample times the whole ring twice (two laps of the loop slews) through the calculator, and every instance of every sample reads its own table points through the aging model.
+     - The Monte Carlo ring's ten stress times with 200 samples took 17.4 s in one process in the run of reports/montecarlo.md made at commit c91d737, against the 10 s asked for, because each sample times the whole ring twice (two laps of the loop slews) through the calculator, and every instance of every sample reads its own table points through the aging model.
      - low
-     - The calculator keeps what does not change from one table point or lap to the next. Each term's cubic basis at an instance's shifts serves every grid point of the arc (``ArcModel.change`` with ``bases``), and a term's delay and slew curves share one basis. A ring's instance order, net duties and net loads are taken once for its laps, the net loads in one pass over the pins. A net's least transition is the greatest one where the two slews are equal, and a cell's pin directions are taken once. The periods are bit for bit those before: the ring's CSV at seed 2026 and every figure of reports/montecarlo.md but the times came out the same. In the run of reports/montecarlo.md the ring took 7.37 s, the median of three runs (7.30 to 9.03 s); an earlier run of the same code, beside a clean clone's CI and a full build, gave 9.70 s (9.58 to 9.90 s). ``-j N`` still shares the stress times among processes.
+     - The calculator keeps what does not change from one table point or lap to the next. Each term's cubic basis at an instance's shifts serves every grid point of the arc (``ArcModel.change`` with ``bases``), and a term's delay and slew curves share one basis. A ring's instance order, net duties and net loads are taken once for its laps, the net loads in one pass over the pins. A net's least transition is the greatest one where the two slews are equal, and a cell's pin directions are taken once. The periods are bit for bit those before: the ring's CSV at seed 2026 and every figure of reports/montecarlo.md but the times came out the same. In the run of reports/montecarlo.md the ring took 8.91 s, the median of three runs (7.96 to 9.19 s). Two earlier runs, before the check of a ring's loads was added, gave 7.37 s (7.30 to 9.03 s) on a quiet machine and 9.70 s (9.58 to 9.90 s) beside a clean clone's CI and a full build. callgrind counted 0.49 of the instructions of the code before the fix, over two stress times of the same run. ``-j N`` still shares the stress times among processes.
      - reports/montecarlo.md, section "Cost" (``thresh-ager montecarlo-report``, the median of three ring runs, tested by ``test_the_ring_time_is_the_median_of_its_runs``); tests/test_agingmodel.py (``test_kept_bases_give_each_point_the_change_of_its_own_shifts``, both orders); tests/test_montecarlo.py (``test_a_ring_shared_among_processes_gives_the_same_periods``).
    * - R14-1
      - ``thresh-ager dcalc --from INSTANCE/PIN`` at an instance's output pin stopped with a Python TypeError, because the path search called the cell's pin directions as a function. Every test started a path at a port or found the error message of a pin that was not connected.

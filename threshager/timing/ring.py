@@ -474,7 +474,9 @@ def calculate(ring: Ring, library: dict[str, dcalc.CellTiming], stress: Stress,
 
     def lap(slews):
         timings[slews] = time(slews)
-        loaded = [item for item in dcalc.past_tables(timings[slews], library) if item.quantity == "load"]
+        # the loads are the same on every lap, so the first one tells
+        loaded = [item for item in dcalc.past_tables(timings[slews], library)
+                  if item.quantity == "load"] if len(timings) == 1 else []
         if loaded:
             raise RingError(f"{ring.name} is refused, its wire of {ring.wire_pf:g} pF a node loading a stage past "
                             f"its table: {loaded[0].message()}")

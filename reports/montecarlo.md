@@ -73,7 +73,7 @@ The sigmas differ by 0.077 ps against a bound of 0.451 ps (10% plus 0.05 ps): sh
 
 ## Cost
 
-In this run, in one process: the draws and the calculator took 0.060 s for 200 samples of one clkinvkapwr_2 stage at one stress time (bound 1 s), and 7.37 s for the ring's 10 stress times with 200 samples each (bound 10 s), the median of 3 runs that took 7.30 s, 7.37 s, 9.03 s. The calculator took 0.12 s for the 50 ring samples that ngspice ran as whole rings in 104.5 s on 6 workers, every ring simulated afresh. The stage comparisons above take their ngspice results from build/cache where an earlier identical run left them, so their time is not given. Other jobs on the machine can only slow a run, so these times are upper bounds for it.
+In this run, in one process: the draws and the calculator took 0.072 s for 200 samples of one clkinvkapwr_2 stage at one stress time (bound 1 s), and 8.91 s for the ring's 10 stress times with 200 samples each (bound 10 s), the median of 3 runs that took 7.96 s, 8.91 s, 9.19 s. The calculator took 0.17 s for the 50 ring samples that ngspice ran as whole rings in 111.3 s on 6 workers, every ring simulated afresh. The stage comparisons above take their ngspice results from build/cache where an earlier identical run left them, so their time is not given. Other jobs on the machine can only slow a run, so these times are upper bounds for it.
 
 Each command ran as a whole process from an empty build/cache of a copy of the checkout's built files, pinned to one core of an 8-core machine that ran few other jobs, the two commands in turn, three pairs after one pair of warm-up runs (2026-12-21, on the calculator of R13-5's fix). Both draw the same 200 samples of clkinvkapwr_2 A to Y rise at 0.0392 ns and 6.5 fF at 10y with seed 2026; the second also runs them in ngspice, each on a netlist of its own after the landing test. Medians of the three pairs; the ratios were taken pair by pair.
 
