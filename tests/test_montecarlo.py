@@ -269,3 +269,14 @@ def test_the_ring_time_is_the_median_of_its_runs(seconds, met):
     assert f"{middle:.2f} s for the ring's 10 stress times with 200 samples each (bound 10 s{verdict})" in line
     runs = " s, ".join(f"{value:.2f}" for value in sorted(seconds))
     assert f"the median of 3 runs that took {runs} s." in line
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ring_runs_that_differ_in_one_period_are_refused_in_either_order(order):
+    runs = [ring_cost_record([9.0, 9.0, 9.0])["ring_curve"] for _ in range(2)]
+    assert montecarloreport.same_periods(runs) is runs[0]
+    runs[1].points[-1] = mc.Point("1e9s", 1e9, mc.spread([1.0, 2.0, 4.5]), np.array([1.0, 2.0, 4.5]), 0)
+    if order:
+        runs.reverse()
+    with pytest.raises(mc.MonteCarloError, match="gave different periods"):
+        montecarloreport.same_periods(runs)

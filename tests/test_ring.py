@@ -448,6 +448,6 @@ def test_given_shifts_must_name_every_instance_of_an_aged_timing():
 def test_a_wire_that_loads_a_stage_past_its_table_is_refused():
     # 0.3 pF on each node lies past the 0.141 pF end of the enable stage's inputiso0p_1 table
     item = ring.make(CLKINV, 3, 0.3)
-    with pytest.raises(ring.RingError, match=r"ring_clkinvkapwr_2_3 is refused, its wire of 0.3 pF a node loading a "
-                                             r"stage past its table: u1/X .* load 0.30\d* pF lies past"):
+    with pytest.raises(ring.RingError, match=r"ring_clkinvkapwr_2_3 is refused: a wire of 0.3 pF on each node loads a "
+                                             r"stage past its table, u1/X .* load 0.30\d* pF lies past"):
         ring.calculate(item, ring.load_library(item), ring.stress_of("running", "", "fresh"))

@@ -71,6 +71,16 @@ def stage_points(cell: str) -> list[tuple[str, str, str, float, float, str, bool
     return found
 
 
+def same_periods(curves: list) -> object:
+    """The first of several runs of one ring with one seed, refused unless every run gave the same periods."""
+    first = curves[0]
+    for other in curves[1:]:
+        if [point.time for point in other.points] != [point.time for point in first.points] or any(
+                list(a.values) != list(b.values) for a, b in zip(first.points, other.points)):
+            raise mc.MonteCarloError("two runs of the ring with the same seed gave different periods")
+    return first
+
+
 def run(command: str, workers: int) -> dict:
     """Every figure of the report, with the seconds each part took."""
     sampling = mc.Sampling(SAMPLES, SEED)
@@ -102,10 +112,7 @@ def run(command: str, workers: int) -> dict:
     library = ring.load_library(item)
     # run RING_TIMINGS times, since one time on a shared machine says little; every run gives the same periods
     curves = [mc.ring_run(item, library, sampling, list(ring.STRESS_TIMES)) for _ in range(RING_TIMINGS)]
-    for other in curves[1:]:
-        if any(list(a.values) != list(b.values) for a, b in zip(curves[0].points, other.points)):
-            raise mc.MonteCarloError("two runs of the ring with the same seed gave different periods")
-    record["ring_curve"] = curves[0]
+    record["ring_curve"] = same_periods(curves)
     record["ring_seconds"] = sorted(curve.seconds for curve in curves)
     ring_sampling = mc.Sampling(RING_SAMPLES, SEED)
     chain, duties = mc.ring_duties(item, library)

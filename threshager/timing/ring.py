@@ -478,8 +478,8 @@ def calculate(ring: Ring, library: dict[str, dcalc.CellTiming], stress: Stress,
         loaded = [item for item in dcalc.past_tables(timings[slews], library)
                   if item.quantity == "load"] if len(timings) == 1 else []
         if loaded:
-            raise RingError(f"{ring.name} is refused, its wire of {ring.wire_pf:g} pF a node loading a stage past "
-                            f"its table: {loaded[0].message()}")
+            raise RingError(f"{ring.name} is refused: a wire of {ring.wire_pf:g} pF on each node loads a stage past "
+                            f"its table, {loaded[0].message()}")
         return tuple(timings[slews].slews[(LOOP_OUT, edge)] for edge in dcalc.EDGES)
 
     slews, laps = converge(lap, (START_SLEW_NS, START_SLEW_NS))
