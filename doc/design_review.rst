@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R10-1 to R10-14 the cases of the fourth review, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, R12-1 to R12-5 those found while building the rings and while moving the package into its stages, R13-1 to R13-5 those found while building the sub-grid's check, while timing Yosys netlists as written and while building Monte Carlo, and R14-1 to R14-4 those found while speeding up the Monte Carlo ring and by a further round of use as a new user. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
+Each row is a failing case found in the design, with its severity, the fix or the reason there is none, and the test or run that covers it. DR1 to DR11 come from the review of the architecture before any design work. R2-1 to R2-4 are the cases of the second review of the plan, R3-1 to R3-8 those found by the review of the first two cells once they were built, R4-1 to R4-3 those found while building the trends study, R5-1 to R5-6 those found while characterising the remaining four cells, R6-1 to R6-5 the cases of the third review, measured on the landed build, R7-1 to R7-4 those found while building the aging model, R8-1 to R8-5 those found while building the delay calculator, R9-1 to R9-5 those found by using a build as a new user would, R10-1 to R10-14 the cases of the fourth review, R11-1 to R11-8 those found while repairing the third review's cases, by a second round of use as a new user and by tests that picked a worst in one order only, R12-1 to R12-5 those found while building the rings and while moving the package into its stages, R13-1 to R13-5 those found while building the sub-grid's check, while timing Yosys netlists as written and while building Monte Carlo, R14-1 to R14-4 those found while speeding up the Monte Carlo ring and by a further round of use as a new user, and R15-1 that of an aged transition between load points. Where the part a case concerns is not built yet, the row names the pending item that carries the rule until it is.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R10-8
      - The transition's change misses 10% plus 0.2 ps at 164 of 896 new-seed rows and at 441 of 850 scan points of clkinvkapwr_2.
      - medium
-     - The bound stays, and the rows are computed at every build. Each arc whose transition change misses stands on signoff/pending with its worst share and where it lies, and ``thresh-ager left-out`` fails when a miss has no row, when a row gives another share, or when a row stands for an arc that no longer misses. The sub-grid's check of R10-7 took the arcs that miss from 8 to 3 (worst 1.27, clkbufkapwr_8 A to X rise), and the scan's misses on clkinvkapwr_2 to 109 of 702 points at tt_025C_1v80_3y_in80_summed. The equivalent-load form of the architecture was tried on the playback's rows and the scan (reports/aging_model.md, section "The transition's change in an equivalent-load form, a trial"). It takes the misses of inputiso0p_1 from 2 rows to 1 and of the scan from 109 to 100 and from 19 to 16 points, but it adds misses on four cells (clkbufkapwr_8 from 3 rows to 7, the latch from 0 to 6), so the model keeps the relative form and the rows stay listed.
+     - The bound stays, and the rows are computed at every build. Each arc whose transition change misses stands on signoff/pending with its worst share and where it lies, and ``thresh-ager left-out`` fails when a miss has no row, when a row gives another share, or when a row stands for an arc that no longer misses. The sub-grid's check of R10-7 took the arcs that miss from 8 to 3, and its check of the aged transition (R15-1) to 2 (worst 1.15, inputiso1n_1 A to X fall), and the scan's misses on clkinvkapwr_2 to 109 of 702 points at tt_025C_1v80_3y_in80_summed. The equivalent-load form of the architecture was tried on the playback's rows and the scan (reports/aging_model.md, section "The transition's change in an equivalent-load form, a trial"). It takes the misses of inputiso0p_1 from 2 rows to 1 and of the scan from 109 to 100 and from 19 to 16 points, but it adds misses on four cells (clkbufkapwr_8 from 3 rows to 7, the latch from 0 to 6), so the model keeps the relative form and the rows stay listed.
      - tests/test_playback.py (``test_transition_misses_keep_each_arcs_worst_in_both_orders``, ``test_pending_rows_for_transition_misses``); tests/test_equivalentload.py (the equivalent load by hand, inside, past the last load and below the first; a row that hardly follows load just past 1%; the trial's change by hand off the grid in both axes and in the last interval); ``thresh-ager left-out`` in ``make test``.
    * - R10-9
      - A sampled 0.135% quantile from 50 samples lies near 2.1 sigma, and a ring-period sigma bound of 10% plus 0.5 ps passes a doubled variance.
@@ -408,7 +408,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - The sub-grid's check of R10-7 runs at the shifts of all four aged corners, in00 and in100 among them, so every aged library's grid points between sub-grid points are held to half the change bound where the check reaches them.
      - The first round of each model in reports/aging_model.md, section "The sub-grid's check"; tests/test_modelbuild.py (``test_the_built_sub_grid_check_ends_within_half_the_bound``).
    * - R13-2
-     - The sub-grid's check costs runs and size. The CI sample's two models took 8,329 transients against 2,528 before it, and the build's characterising stages 9,106 against 3,289. Four models pass the 100 kB limit of R7-4 (the latch's 258 kB on its whole grid, isobufsrc_4 152 kB, inputiso1n_1 120 kB, inputiso0p_1 107 kB), and the committed data of three committed cells comes to 204 to 383 kB against the architecture's 100 kB.
+     - The sub-grid's check costs runs and size. The CI sample's two models took 8,329 transients against 2,528 before it, and the build's characterising stages 9,106 against 3,289. Four models pass the 100 kB limit of R7-4 (the latch's 275 kB on its whole grid with its every-group term of R15-1, isobufsrc_4 153 kB, inputiso1n_1 120 kB, inputiso0p_1 107 kB), and the committed data of three committed cells comes to 204 to 400 kB against the architecture's 100 kB.
      - medium
      - None yet: the sizes stand on signoff/pending as ``thresh-ager:committed-size``, and each model past the limit is a listed expected failure of ``test_each_model_fits_the_limit``. A sub-grid of each arc's own, or of each term's, would hold fewer points.
      - tests/test_modelbuild.py (``test_each_model_fits_the_limit``); signoff/pending; the CI build time in the closing note of this change.
@@ -447,3 +447,8 @@ Each row is a failing case found in the design, with its severity, the fix or th
      - medium
      - A ring that loads any stage past its table's greatest load is refused, naming the stage, its load and the table's end. ``dcalc`` still extrapolates as OpenSTA does, and names on standard error every arc timed past its table's greatest slew or load (``dcalc.past_tables``).
      - tests/test_dcalc_command.py (``test_an_arc_just_past_its_table_is_named``, at each end and just past it; ``test_dcalc_warns_of_a_load_past_the_table``); tests/test_ring.py (``test_a_wire_that_loads_a_stage_past_its_table_is_refused``).
+   * - R15-1
+     - At 10y_in50_stacked the latch's D to Q fall transition missed 5% or 2 ps between load points (5.03%): two groups cancelled alone, not together.
+     - high
+     - The latch's model holds every group shifted at once.
+     - tests/test_aged.py, tests/test_modelbuild.py, [[fault]] ``every_group_term_left_out``.

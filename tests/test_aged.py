@@ -1,9 +1,12 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from benchdeck import deck
-from threshager.characterise import cellsetup, constraint
-from threshager.kit import paths
-from threshager.model import aged, agingmodel
+from threshager.characterise import cellsetup, constraint, interpolate, refine
+from threshager.formats import liberty
+from threshager.kit import libparse, paths
+from threshager.model import aged, agingmodel, modelbuild
 from threshager.shifts import cornernets
 from threshager.spice import spice
 from threshager.model.agingmodel import ModelError
@@ -64,13 +67,16 @@ def test_aged_max_capacitance_by_a_second_simulation(tmp_path):
 
 # what the aged corners hold
 
-def test_aged_tables_are_the_model_at_the_corner_shifts():
-    written = data(AGED, INVERTER)
-    model = agingmodel.read(paths.project_root() / written.model, INVERTER)
-    shifts = model.group_shifts({item.device: item.shift_mv for item in cornernets.corner_shifts(INVERTER, AGED)})
+@pytest.mark.parametrize("cell", [INVERTER, LATCH])
+def test_aged_tables_are_the_model_at_the_corner_shifts(cell):
+    written = data(AGED, cell)
+    model = agingmodel.read(paths.project_root() / written.model, cell)
+    shifts = model.group_shifts({item.device: item.shift_mv for item in cornernets.corner_shifts(cell, AGED)})
     arc = written.arcs[0]
-    fresh = data(FRESH, INVERTER).arcs[0].tables
-    modelled_arc = model.arcs[0]
+    fresh = data(FRESH, cell).arcs[0].tables
+    modelled_arc = model.arc(arc.pin, arc.output)
+    every = [term for edge in ("rise", "fall") for term in modelled_arc.terms[edge] if len(term.groups) > 2]
+    assert bool(every) == (cell == LATCH)
     # R10-2: at sub-grid points, where the fresh transition has no bend, the change is the terms' own values at
     # the point, each taken through its levels and summed here, for both edges
     for i_sub, j_sub in ((0, 0), (1, 2), (len(modelled_arc.sub_slews) - 1, len(modelled_arc.sub_loads) - 1)):
@@ -83,10 +89,15 @@ def test_aged_tables_are_the_model_at_the_corner_shifts():
                 if len(term.groups) == 1:
                     delay_ps += agingmodel.single_change(model.levels_mv, delays, shifts[term.groups[0]])
                     share += agingmodel.single_change(model.levels_mv, shares, shifts[term.groups[0]])
-                else:
+                elif len(term.groups) == 2:
                     first, second = (shifts[name] for name in term.groups)
                     delay_ps += agingmodel.pair_change(model.levels_mv, delays, first, second)
                     share += agingmodel.pair_change(model.levels_mv, shares, first, second)
+                else:
+                    # R15-1: the latch's every-group term, at the mean of the groups' shifts
+                    assert cell == LATCH
+                    delay_ps += agingmodel.every_change(model.levels_mv, delays, term.groups, shifts)
+                    share += agingmodel.every_change(model.levels_mv, shares, term.groups, shifts)
             delay = fresh[f"cell_{edge}"][i][j] + delay_ps / model.time_unit_ps
             transition = fresh[f"{edge}_transition"][i][j] * (1.0 + share)
             assert arc.tables[f"cell_{edge}"][i][j] == pytest.approx(delay, rel=1e-12), (edge, i, j)
@@ -131,3 +142,56 @@ def test_latch_constraints_were_bisected_on_the_aged_netlist():
 
     # at the one constraint load of every corner
     assert {table.load for table in fresh.constraints + written.constraints} == {constraint.OUTPUT_LOAD}
+
+
+# R15-1: the latch's D to Q edges between load points at its slowest D slew, where the aged fall transition of
+# tt_025C_1v80_10y_in50_stacked missed 5% or 2 ps (5.03% at 4.8 fF), against a direct run at each aged corner
+
+AGED_CORNERS = ("tt_025C_1v80_10y_in50_summed", "tt_025C_1v80_10y_in00_summed", "tt_025C_1v80_10y_in100_summed",
+                "tt_025C_1v80_10y_in50_stacked")
+SLOWEST_SLEW = 1.5
+BETWEEN_LOADS = (0.0046, 0.0048, 0.005)
+
+
+@pytest.fixture(scope="module")
+def latch_direct(tmp_path_factory):
+    """D to Q delay and transition of the fresh and every aged latch netlist, by corner, edge and load, in ns."""
+    folder = tmp_path_factory.mktemp("latch_between_loads")
+    with ThreadPoolExecutor(spice.worker_count()) as pool:
+        fresh = modelbuild.fresh_setup(LATCH, "test", folder / "fresh", pool, None)
+        every = {FRESH: fresh, **{corner: modelbuild.netlist_setup(
+            cornernets.corner_netlist_path(corner, LATCH), LATCH, "test", folder / corner, pool, None, fresh.nodesets)
+            for corner in AGED_CORNERS}}
+        cases = {key: case for key, case in modelbuild.edge_cases(fresh).items() if key[:2] == ("D", "Q")}
+        fresh_data = data(FRESH, LATCH)
+        arc = next(arc for arc in fresh_data.arcs if (arc.pin, arc.output) == ("D", "Q"))
+
+        def slowest(key, slew, load):
+            return max(interpolate.bilinear(arc.slews, arc.loads, arc.tables[f"{edge}_transition"], slew, load)
+                       for edge in ("rise", "fall"))
+
+        measured = modelbuild.measure(every, cases, [(SLOWEST_SLEW, load) for load in BETWEEN_LOADS], slowest)
+    return {corner: {(key[2], load): values for (key, _, load), values in found.items()}
+            for corner, found in measured.items()}
+
+
+def library_value(corner, cell, pin, output, table, slew, load):
+    """A Liberty table of the built library read back and interpolated as OpenSTA does inside its grid."""
+    library = libparse.parse(liberty.library_path(corner).read_text())
+    timing = [timing for timing in library.one("cell", cell).one("pin", output).find("timing")
+              if timing.attributes.get("related_pin") == pin]
+    assert len(timing) == 1, (corner, cell, pin, output)
+    found = timing[0].one(table)
+    slews, loads = (libparse.numbers(found.first_complex(name)) for name in ("index_1", "index_2"))
+    assert slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1] and load not in loads
+    return interpolate.bilinear(slews, loads, libparse.table(found.first_complex("values")), slew, load)
+
+
+@pytest.mark.parametrize("corner", (FRESH, *AGED_CORNERS))
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+@pytest.mark.parametrize("load", BETWEEN_LOADS)
+def test_latch_d_to_q_between_load_points_at_the_slowest_slew(latch_direct, corner, edge, load):
+    for quantity, index in ((f"{edge}_transition", 1), (f"cell_{edge}", 0)):
+        written = library_value(corner, LATCH, "D", "Q", quantity, SLOWEST_SLEW, load)
+        direct = latch_direct[corner][(edge, load)][index]
+        assert refine.excess(written, direct) <= 1.0, (quantity, written, direct)

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from madeup import (FALL_TABLE, FULL_LOADS, FULL_SLEWS, LEVELS, LOADS, SLEWS, TABLE, bent_model, bilinear_by_hand,
-                    curved_transition, hand_bilinear, made_up_model)
+                    curved_transition, hand_bilinear, made_up_model, scaled)
 from threshager.kit import cellset, netlist, paths
 from threshager.model import agingmodel
 from threshager.model.agingmodel import ModelError
@@ -109,6 +109,66 @@ def test_pair_interaction_by_hand():
     # at 30 and 70 mV: c(100) = 1e-4 * 2.375, times 30 * 70
     assert agingmodel.pair_change(LEVELS, values, 30.0, 70.0) == pytest.approx(2.375e-4 * 2100)
     assert agingmodel.pair_change(LEVELS, values, -50.0, 60.0) == pytest.approx(1e-4 * (3 - 10 / 160) * -3000)
+
+
+# every group at once (R15-1)
+
+def every_group_model():
+    """The made-up model with a third group and, beside the single term of p, an every-group term of its own
+    tables, linear in the mean shift."""
+    model = made_up_model()
+    model.groups.append(agingmodel.Group("q", "nmos", ["X3"]))
+    arc = model.arcs[0]
+    every = ["p", "n", "q"]
+    arc.terms["rise"].append(agingmodel.Term(every, [scaled(level / 20.0, FALL_TABLE) for level in LEVELS],
+                                             [scaled(level / 200.0, FALL_TABLE) for level in LEVELS]))
+    arc.terms["fall"].append(agingmodel.Term(every, [scaled(-level / 80.0) for level in LEVELS],
+                                             [scaled(-level / 800.0) for level in LEVELS]))
+    return model
+
+
+@pytest.mark.parametrize("slew, load", [(0.13, 1.7), (0.8, 6.5), (0.7, 2.0)])
+def test_every_group_term_by_hand_at_the_mean_shift(slew, load):
+    arc = every_group_model().arcs[0]
+    # p alone at 30 mV gives 30/40 of TABLE; the groups' mean, (30 + 60 + 120) / 3 = 70 mV, gives 70/20 of
+    # FALL_TABLE on the rise edge and -70/80 of TABLE on the fall edge
+    shifts = {"p": 30.0, "n": 60.0, "q": 120.0}
+    rise = 0.75 * hand_bilinear(slew, load) + 3.5 * bilinear_by_hand(SLEWS, LOADS, FALL_TABLE, slew, load)
+    fall = 0.75 * bilinear_by_hand(SLEWS, LOADS, FALL_TABLE, slew, load) - 0.875 * hand_bilinear(slew, load)
+    for edge, expected in (("rise", rise), ("fall", fall)):
+        delay_ps, share = arc.change(edge, slew, load, shifts, LEVELS)
+        assert delay_ps == pytest.approx(expected)
+        assert share == pytest.approx(expected / 1000.0)
+    assert agingmodel.every_change(LEVELS, [level / 20.0 for level in LEVELS], ["p", "n", "q"], shifts) == \
+        pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_kept_bases_serve_a_group_and_the_every_group_term_at_one_shift(order):
+    # p at the groups' mean shift: one basis serves its curve and the every-group term's, each with its own values
+    arc = every_group_model().arcs[0]
+    sets = [{"p": 50.0, "n": 20.0, "q": 80.0}, {"p": -20.0, "n": -60.0, "q": 20.0}]
+    if order:
+        sets.reverse()
+    for shifts in sets:
+        bases: dict = {}
+        for slew in SLEWS:
+            for load in LOADS:
+                for edge in ("rise", "fall"):
+                    alone = arc.change(edge, slew, load, shifts, LEVELS)
+                    assert arc.change(edge, slew, load, shifts, LEVELS, bases=bases) == alone
+        assert len(bases) == 1
+
+
+def test_an_every_group_term_is_read_back_and_must_hold_every_group_in_order():
+    model = every_group_model()
+    back = agingmodel.from_json(agingmodel.to_json(model), "made_up")
+    assert back.arcs[0].terms["rise"][-1].groups == ["p", "n", "q"]
+    for groups in (["p", "q", "n"], ["p", "n", "n"], ["p", "n", "q", "q"], ["p", "p"]):
+        data = json.loads(agingmodel.to_json(model))
+        data["arcs"][0]["terms"]["rise"][-1]["groups"] = groups
+        with pytest.raises(ModelError, match="names neither"):
+            agingmodel.from_json(json.dumps(data), "made_up")
 
 
 # on the sub-grid
@@ -228,7 +288,7 @@ def _broken(change):
     (lambda data: data.__setitem__("subgrid_checks", [{"round": 1, "points": 33, "worst_share": 2.0,
                                                        "added": [{"axis": "slew", "value": 0.2}]}]),
      "last round added points"),
-    (lambda data: data["arcs"][0]["terms"]["rise"][0].__setitem__("groups", ["q"]), "does not name"),
+    (lambda data: data["arcs"][0]["terms"]["rise"][0].__setitem__("groups", ["q"]), "names neither"),
     (lambda data: data.__setitem__("levels_mv", [-80, -40, 40, 80, 100]), "levels"),
     (lambda data: data.__setitem__("generated", "hand-made"), "generator"),
 ])

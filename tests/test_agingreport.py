@@ -45,16 +45,23 @@ def _checked_model(rounds):
     return model
 
 
-ADDED = {"axis": "slew", "value": 0.35, "arc": "A to Y", "edge": "rise", "corner": "tt_025C_1v80_10y_in00_summed",
-         "share": 1.7}
+ADDED = {"axis": "slew", "value": 0.35, "arc": "A to Y", "edge": "rise", "quantity": "transition", "form": "",
+         "corner": "tt_025C_1v80_10y_in00_summed", "share": 1.7}
 
 
 def test_check_lines_count_the_points_each_round_adds():
     model = _checked_model([{"round": 1, "points": 33, "worst_share": 1.7, "added": [ADDED]},
                             {"round": 2, "points": 12, "worst_share": 0.8, "added": []}])
     lines = agingreport.check_lines({"made_up": ("models/made_up.json", model)})
-    assert lines[2] == ("| made_up | 1 | 33 | 1.70 | slew 0.35 (A to Y rise at 10y_in00_summed, 1.70) | 5 by 4 |")
+    assert lines[2] == ("| made_up | 1 | 33 | 1.70 | slew 0.35 (A to Y rise transition at 10y_in00_summed, 1.70) | "
+                        "5 by 4 |")
     assert lines[3] == "|  | 2 | 12 | 0.80 | none | 5 by 4 |"
+    # a point that the model less its every-group term missed says so
+    model = _checked_model([{"round": 1, "points": 33, "worst_share": 1.7,
+                             "added": [{**ADDED, "quantity": "delay", "form": "without the every-group term"}]},
+                            {"round": 2, "points": 12, "worst_share": 0.8, "added": []}])
+    lines = agingreport.check_lines({"made_up": ("models/made_up.json", model)})
+    assert "(A to Y rise delay without the every-group term at 10y_in00_summed, 1.70)" in lines[2]
 
 
 def test_check_lines_refuse_a_model_without_checks_or_with_points_they_do_not_account_for():
@@ -86,3 +93,19 @@ def test_equivalent_load_lines_refuse_a_playback_without_transition_rows():
     with pytest.raises(agingreport.AgingReportError, match="no transition rows"):
         agingreport.equivalent_load_lines({"made_up": ("m", made_up_model())},
                                           {"made_up": {"rows": [row(1.0)], "draws": {}}})
+
+
+def test_every_group_term_kept_dropped_or_absent_by_edge():
+    from madeup import made_up_model
+
+    from threshager.model.agingmodel import Dropped, Term
+
+    arc = made_up_model().arcs[0]
+    assert agingreport.every_group(arc) == "none / none"
+    every = ["p", "n", "q"]
+    arc.terms["fall"].append(Term(every, arc.terms["fall"][0].delay_ps, arc.terms["fall"][0].slew_pct))
+    arc.dropped.append(Dropped("rise", every, 0.01, 0.01))
+    assert agingreport.every_group(arc) == "dropped / kept"
+    # a dropped pair is not the every-group term
+    arc.dropped = [Dropped("rise", ["p", "n"], 0.01, 0.01)]
+    assert agingreport.every_group(arc) == "none / kept"

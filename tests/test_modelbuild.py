@@ -1,4 +1,5 @@
 import json
+import math
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from threshager.characterise import cellsetup
 from threshager.kit import cellset, modelcards, netlist
 from threshager.model import agingmodel, committed, modelbuild
+from threshager.shifts import cornernets
 from threshager.model.agingmodel import ModelError
 from threshager.spice import spice
 from threshager.studies import delvto
@@ -13,6 +15,7 @@ from threshager.characterise.celldata import CellData
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 FRESH = "tt_025C_1v80"
 SIZE_LIMIT = 100_000
 LEVEL = 80.0
@@ -148,6 +151,102 @@ def test_check_share_is_of_half_the_change_bound():
     assert _check(18.9, 20.0).share == pytest.approx(1.0)
     assert _check(18.88, 20.0).share > 1.0
     assert _check(21.1, 20.0).share == pytest.approx(1.0)
+
+
+def _transition(model_ps, direct_ps, corner="c"):
+    return modelbuild.Check("A to Y", "fall", corner, 1.0, 0.0, model_ps, direct_ps, "transition")
+
+
+def test_transition_check_share_is_of_half_of_five_percent_or_two_ps():
+    # R15-1: 5% of 100 ps is 5 ps, whose half is 2.5 ps; below 40 ps the 2 ps floor holds, whose half is 1 ps
+    assert _transition(102.5, 100.0).share == pytest.approx(1.0)
+    assert _transition(97.4, 100.0).share > 1.0
+    assert _transition(21.0, 20.0).share == pytest.approx(1.0)
+    assert _transition(18.98, 20.0).share > 1.0
+    with pytest.raises(ModelError, match="neither a delay nor a transition"):
+        modelbuild.Check("A to Y", "fall", "c", 1.0, 0.0, 1.0, 1.0, "energy").share
+
+
+def test_worst_check_across_quantities_in_both_orders():
+    # a transition 2.6 ps off 100 ps (share 1.04) against a delay change 1.0 ps off 20 ps (share 0.91)
+    delay, transition = _check(19.0, 20.0, corner="delay"), _transition(102.6, 100.0, corner="transition")
+    assert modelbuild.worst_check([delay, transition]).corner == "transition"
+    assert modelbuild.worst_check([transition, delay]).corner == "transition"
+
+
+def test_every_group_term_only_where_no_term_shifts_every_group():
+    # the latch, whose keeper contends across stages, gets a last term of all its sixteen groups in their order;
+    # the inverter and the isolation gate, which store nothing, get none
+    for cell, count, every in ((INVERTER, 2, False), (ISOLATION, 8, False), (LATCH, 16, True)):
+        body = netlist.read(cornernets.corner_netlist_path(FRESH, cell), cell)
+        found, shifted = modelbuild.terms(body)
+        assert len(found) == count
+        assert all(len(term.groups) <= 2 for term in shifted[:-1])
+        assert (shifted[-1].names == [group.name for group in found]) == every
+
+
+def test_the_check_judges_a_model_less_its_every_group_term():
+    from madeup import made_up_model
+
+    model = made_up_model()
+    assert modelbuild.without_every_group(model) is None
+    model.groups.append(agingmodel.Group("q", "nmos", ["X3"]))
+    single = model.arcs[0].terms["rise"][0]
+    model.arcs[0].terms["rise"].append(agingmodel.Term(["p", "n", "q"], single.delay_ps, single.slew_pct))
+    plain = modelbuild.without_every_group(model)
+    assert [term.groups for term in plain.arcs[0].terms["rise"]] == [["p"]]
+    assert [term.groups for term in plain.arcs[0].terms["fall"]] == [["p"]]
+    # the model itself keeps its term, and the two differ by it at a point
+    assert len(model.arcs[0].terms["rise"]) == 2
+    shifts = {"p": 40.0, "n": 40.0, "q": 40.0}
+    written = model.arcs[0].change("rise", 0.3, 3.0, shifts, model.levels_mv)[0]
+    less = plain.arcs[0].change("rise", 0.3, 3.0, shifts, model.levels_mv)[0]
+    assert written == pytest.approx(2 * less)
+
+
+def test_worst_check_across_forms_in_both_orders():
+    written = _check(19.5, 20.0, corner="as written")
+    plain = modelbuild.Check("A to Y", "rise", "less it", 1.0, 0.0, 18.0, 20.0, "delay", modelbuild.WITHOUT_EVERY)
+    assert modelbuild.worst_check([written, plain]).form == modelbuild.WITHOUT_EVERY
+    assert modelbuild.worst_check([plain, written]).form == modelbuild.WITHOUT_EVERY
+
+
+def half_unit(value: float, step: float) -> float:
+    """The most that writing a value to four significant digits, no finer than the step, can move it."""
+    digit = 10.0 ** (math.floor(math.log10(abs(value))) - 3) if value else 0.0
+    return max(step, digit) / 2
+
+
+def test_every_group_at_a_level_against_a_direct_run(tmp_path):
+    # R15-1: with every device of the latch at +80 mV its committed model holds the direct change at a sub-grid
+    # point, since its every-group term takes what the groups alone and in pairs leave; the terms are written
+    # to four digits, no finer than 0.01 ps and 0.001%, so the sum may stray by half a unit a term
+    model = agingmodel.read(agingmodel.committed_model_path(LATCH), LATCH)
+    arc = model.arcs[0]
+    slew, load = arc.sub_slews[-1], arc.sub_loads[1]
+    body = netlist.read(cornernets.corner_netlist_path(FRESH, LATCH), LATCH)
+    aged = tmp_path / "every_80mV.sp"
+    aged.write_text(netlist.write(body, {device.name: LEVEL for device in body.devices}, "every device at +80 mV"))
+    shifts = {group.name: LEVEL for group in model.groups}
+    with ThreadPoolExecutor(spice.worker_count()) as pool:
+        fresh = modelbuild.fresh_setup(LATCH, "test", tmp_path / "fresh", pool, None)
+        every = {"fresh": fresh, "aged": modelbuild.netlist_setup(aged, LATCH, "test", tmp_path / "aged", pool,
+                                                                 None, fresh.nodesets)}
+        cases = modelbuild.edge_cases(fresh)
+        measured = modelbuild.measure(every, cases, [(slew, load)], lambda key, s, l: max(
+            model.arc(key[0], key[1]).fresh_value(f"{edge}_transition", s, l) for edge in agingmodel.EDGES))
+    for key in cases:
+        modelled = model.arc(key[0], key[1])
+        delay_ps, share = modelled.change(key[2], slew, load, shifts, model.levels_mv)
+        (fresh_delay, fresh_slew), (aged_delay, aged_slew) = (measured[name][(key, slew, load)]
+                                                              for name in ("fresh", "aged"))
+        i, j, level = modelled.sub_slews.index(slew), modelled.sub_loads.index(load), agingmodel.LEVELS_MV.index(LEVEL)
+        terms = modelled.terms[key[2]]
+        assert any(len(term.groups) > 2 for term in terms)
+        delay_room = sum(half_unit(term.delay_ps[level][i][j], agingmodel.DELAY_STEP_PS) for term in terms)
+        slew_room = sum(half_unit(term.slew_pct[level][i][j], agingmodel.SLEW_STEP_PCT) for term in terms)
+        assert delay_ps == pytest.approx((aged_delay - fresh_delay) * model.time_unit_ps, abs=delay_room + 0.01), key
+        assert share * 100.0 == pytest.approx((aged_slew / fresh_slew - 1.0) * 100.0, abs=slew_room + 0.01), key
 
 
 def test_worst_check_in_both_orders_and_a_share_that_is_no_number():

@@ -17,7 +17,7 @@ LOWEST_MV = LEVELS_MV[0]
 HIGHEST_MV = LEVELS_MV[-1]
 SUBGRID_POINTS = 4
 EDGES = ("rise", "fall")
-FORMAT = 2
+FORMAT = 3
 DIGITS = 4
 
 # a term whose changes stay under both at -80 and +80 mV on every sub-grid point of an arc's edge is dropped from it
@@ -132,6 +132,16 @@ def pair_change(levels: list[float], values: list[float], first_mv: float, secon
     return pair_curve(levels, values)(first_mv + second_mv) * first_mv * second_mv
 
 
+def mean_shift(groups: list[str], shifts: dict[str, float]) -> float:
+    """The mean shift of the groups, at which an every-group term is taken."""
+    return sum(shifts[name] for name in groups) / len(groups)
+
+
+def every_change(levels: list[float], values: list[float], groups: list[str], shifts: dict[str, float]) -> float:
+    """What the groups do when all are shifted, less their groups alone and pairs, at the groups' mean shift."""
+    return single_curve(levels, values)(mean_shift(groups, shifts))
+
+
 def negligible(delay_ps: list[float], slew_pct: list[float]) -> bool:
     """Changes that stay below both drop thresholds everywhere."""
     return (all(abs(value) < DROP_DELAY_PS for value in delay_ps)
@@ -149,9 +159,12 @@ class Group:
 
 @dataclass
 class Term:
-    """Change of one group, or the interaction of a pair, at each level, on the sub-grid [level][slew][load].
+    """Change of one group, the interaction of a pair, or the every-group term, at each level, on the sub-grid
+    [level][slew][load].
 
-    The slew change is in percent of the fresh slew.
+    A term of more than two groups holds every group of the cell: the change with all of them shifted to the
+    level, less the kept terms of groups alone and of pairs, taken at the groups' mean shift. The slew change is
+    in percent of the fresh slew.
     """
 
     groups: list[str]
@@ -240,35 +253,40 @@ class ArcModel:
         delay = share = 0.0
         # a term's two curves lie on the same levels, so one basis serves both
         for groups, delay_curve, share_curve in self.curves(edge, slew, load, levels, bend):
-            single = len(groups) == 1
-            if single:
+            count = len(groups)
+            pair = count == 2
+            if count == 1:
                 x = shifts[groups[0]]
-            else:
+            elif pair:
                 first, second = (shifts[name] for name in groups)
                 x = first + second
-            basis = bases.get((single, x)) if bases is not None else None
+            else:
+                x = mean_shift(groups, shifts)
+            # a group's curve and an every-group term's lie on the same levels, a pair's on their doubles
+            basis = bases.get((pair, x)) if bases is not None else None
             if basis is None:
                 basis = delay_curve.basis(x)
                 if bases is not None:
-                    bases[(single, x)] = basis
+                    bases[(pair, x)] = basis
             # Curve.at written out for both curves, the sums in its order
             k, value, slope, next_value, next_slope = basis
             ys, slopes = delay_curve.ys, delay_curve.slopes
             term_delay = value * ys[k] + slope * slopes[k] + next_value * ys[k + 1] + next_slope * slopes[k + 1]
             ys, slopes = share_curve.ys, share_curve.slopes
             term_share = value * ys[k] + slope * slopes[k] + next_value * ys[k + 1] + next_slope * slopes[k + 1]
-            if single:
-                delay += term_delay
-                share += term_share
-            else:
+            if pair:
                 delay += term_delay * first * second
                 share += term_share * first * second
+            else:
+                delay += term_delay
+                share += term_share
         return delay, share
 
     def curves(self, edge: str, slew: float, load: float, levels: list[float],
                bend: bool = True) -> list[tuple[list[str], Curve, Curve]]:
         """Each term's delay and slew change at a point against its shift, kept once taken, since they do not
-        depend on the shift; a pair's curves give its factor c against s1 + s2."""
+        depend on the shift; a pair's curves give its factor c against s1 + s2, and an every-group term's its
+        change against the groups' mean shift."""
         kept = self.__dict__.setdefault("_curves", {})
         key = (edge, slew, load, tuple(levels), bend)
         if key not in kept:
@@ -280,7 +298,7 @@ class ArcModel:
                 delays = [self._delay_change(grid, spot, bent) for grid in term.delay_ps]
                 shares = [interpolate.weighted(spot, lambda i, j, grid=grid: grid[i][j]) / 100.0
                           for grid in term.slew_pct]
-                make = single_curve if len(term.groups) == 1 else pair_curve
+                make = pair_curve if len(term.groups) == 2 else single_curve
                 found.append((term.groups, make(levels, delays), make(levels, shares)))
             kept[key] = found
         return kept[key]
@@ -478,8 +496,10 @@ def from_dict(data: dict, cell: str, where: str) -> Model:
             terms[edge] = []
             for term in _field(terms_data, edge, list, here):
                 members = _field(term, "groups", list, f"{here} term")
-                if len(members) not in (1, 2) or not set(members) <= names:
-                    raise ModelError(f"{here}: term {members} does not name one or two of the model's groups")
+                if not (len(members) in (1, 2) and set(members) <= names and len(set(members)) == len(members)
+                        or len(members) > 2 and members == [group.name for group in groups]):
+                    raise ModelError(f"{here}: term {members} names neither one or two of the model's groups nor "
+                                     "every group in the model's order")
                 shape = (len(LEVELS_MV), len(sub_slews), len(sub_loads))
                 terms[edge].append(Term(
                     members,

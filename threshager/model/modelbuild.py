@@ -6,13 +6,14 @@ import math
 import time
 from collections.abc import Callable
 from concurrent.futures import Executor, ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..kit import cells, files, kit as kit_module, modelheader, netlist, paths
 from ..shifts import cornernets, landing
 from .agingmodel import (ArcModel, DROP_LEVELS_MV, Dropped, EDGES, Group, LEVELS_MV, Model, ModelError, Term,
                          change_share, negligible, subgrid)
+from ..characterise import refine
 from ..characterise.celldata import CellData
 from ..characterise.power import operating_points
 from ..spice.progress import Progress
@@ -55,7 +56,7 @@ def edge_cases(setup: Setup) -> dict[tuple[str, str, str], EdgeCase]:
 
 @dataclass(frozen=True)
 class Shifted:
-    """A term of the model: one group, or a PMOS and an NMOS group of one stage."""
+    """A term of the model: one group, a PMOS and an NMOS group of one stage, or every group of the cell."""
 
     groups: tuple[netlist.DeviceGroup, ...]
 
@@ -68,9 +69,19 @@ class Shifted:
 
 
 def terms(body: netlist.Netlist) -> tuple[list[netlist.DeviceGroup], list[Shifted]]:
+    """Each group alone and each contending pair, and in a cell that stores, every group at once.
+
+    A latch's keeper contends with the path from D across stages, so groups of different stages interact there:
+    two large changes of opposite sign can nearly cancel alone and not together (R15-1). The every-group term
+    holds what the groups do together less their terms alone and in pairs, so the model is exact with every
+    group at a level.
+    """
     groups = netlist.device_groups(body)
     pairs = netlist.stage_pairs(body, groups, set(cells.PG_TYPES))
-    return groups, [Shifted((group,)) for group in groups] + [Shifted(pair) for pair in pairs]
+    found = [Shifted((group,)) for group in groups] + [Shifted(pair) for pair in pairs]
+    if cells.describe(body).latch is not None and not any(len(term.groups) == len(groups) for term in found):
+        found.append(Shifted(tuple(groups)))
+    return groups, found
 
 
 def netlist_setup(path: Path, cell: str, label: str, folder: Path, executor: Executor, progress: Progress | None,
@@ -119,11 +130,17 @@ def measure(every: dict[str, Setup], cases: dict[tuple, EdgeCase], points: list[
             for name in every}
 
 
-# The sub-grid's check: the change at each of these corners' shifts, at the middle of each sub-grid interval,
-# against a direct run. A change past half its bound adds the point to the sub-grid (architecture, "Aging model").
+# The sub-grid's check: the delay change and the aged transition at each of these corners' shifts, at the middle of
+# each sub-grid interval, against a direct run. One past half its bound adds the point to the sub-grid
+# (architecture, "Aging model").
 CHECK_CORNERS = ("tt_025C_1v80_10y_in50_summed", "tt_025C_1v80_10y_in00_summed", "tt_025C_1v80_10y_in100_summed",
                  "tt_025C_1v80_10y_in50_stacked")
 CHECK_SHARE = 0.5
+# The check corners' shifts are nearly uniform, where the every-group term is exact at sub-grid points, and a
+# draw of the playback or of Monte Carlo is not. So the check also judges a model with that term less it, and a
+# point that either form misses joins the sub-grid: the term never coarsens the sub-grid, on which the
+# transition's change, which the check does not hold, depends (R10-8, R15-1).
+WITHOUT_EVERY = "without the every-group term"
 
 
 def middle_point(axis: list[float], low: float, high: float) -> float | None:
@@ -151,7 +168,8 @@ def check_points(slews: list[float], loads: list[float], sub_slews: list[float],
 
 @dataclass(frozen=True)
 class Check:
-    """The model's delay change against a direct run's at one point of one corner."""
+    """The model against a direct run at one point of one corner: a delay's change from fresh, or an aged
+    transition's whole value."""
 
     arc: str
     edge: str
@@ -160,11 +178,18 @@ class Check:
     load: float
     model_ps: float
     direct_ps: float
+    quantity: str = "delay"
+    form: str = ""
 
     @property
     def share(self) -> float:
-        """The error as a share of half the change bound."""
-        return change_share(self.model_ps, self.direct_ps) / CHECK_SHARE
+        """The error as a share of half its bound: 10% plus 0.2 ps of a delay's change, 5% or 2 ps of a
+        transition."""
+        if self.quantity == "delay":
+            return change_share(self.model_ps, self.direct_ps) / CHECK_SHARE
+        if self.quantity == "transition":
+            return refine.excess(self.model_ps / 1000.0, self.direct_ps / 1000.0) / CHECK_SHARE
+        raise ModelError(f"a sub-grid check of {self.quantity!r}, neither a delay nor a transition")
 
 
 def worst_check(checks: list[Check]) -> Check:
@@ -179,6 +204,17 @@ def worst_check(checks: list[Check]) -> Check:
         if found is None or check.share > found.share:
             found = check
     return found
+
+
+def without_every_group(model: Model) -> Model | None:
+    """The model less its every-group terms, to check its sub-grid with; None where it holds none."""
+    if not any(len(term.groups) > 2 for arc in model.arcs for edge in EDGES for term in arc.terms[edge]):
+        return None
+    arcs = [ArcModel(arc.pin, arc.output, arc.sense, arc.timing_type, arc.slews, arc.loads, arc.fresh, arc.sub_slews,
+                     arc.sub_loads, {edge: [term for term in arc.terms[edge] if len(term.groups) <= 2]
+                                     for edge in EDGES}, arc.dropped)
+            for arc in model.arcs]
+    return replace(model, arcs=arcs)
 
 
 def refined(sub_slews: list[float], sub_loads: list[float],
@@ -276,26 +312,38 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
         if not group_shifts:
             group_shifts = {corner: model.group_shifts(check_shifts[corner]) for corner in CHECK_CORNERS}
         checks = []
-        for key in cases:
-            arc = model.arc(key[0], key[1])
-            for slew, load in points:
-                fresh_delay = direct["fresh"][(key, slew, load)][0]
-                for corner in CHECK_CORNERS:
-                    model_ps = arc.change(key[2], slew, load, group_shifts[corner], model.levels_mv)[0]
-                    checks.append(Check(arc.name, key[2], corner, slew, load, model_ps,
-                                        (direct[corner][(key, slew, load)][0] - fresh_delay) * unit_ps))
+        forms = {"": model}
+        plain = without_every_group(model)
+        if plain is not None:
+            forms[WITHOUT_EVERY] = plain
+        for form, judged in forms.items():
+            for key in cases:
+                arc = judged.arc(key[0], key[1])
+                for slew, load in points:
+                    fresh_delay = direct["fresh"][(key, slew, load)][0]
+                    for corner in CHECK_CORNERS:
+                        delay_ps, share = arc.change(key[2], slew, load, group_shifts[corner], judged.levels_mv)
+                        aged_delay, aged_transition = direct[corner][(key, slew, load)]
+                        checks.append(Check(arc.name, key[2], corner, slew, load, delay_ps,
+                                            (aged_delay - fresh_delay) * unit_ps, "delay", form))
+                        transition_ps = judged.aged(0.0, arc.fresh_value(f"{key[2]}_transition", slew, load), 0.0,
+                                                    share)[1] * unit_ps
+                        checks.append(Check(arc.name, key[2], corner, slew, load, transition_ps,
+                                            aged_transition * unit_ps, "transition", form))
         misses = [check for check in checks if check.share > 1.0]
         record = {"round": number, "points": len(points), "worst_share": 0.0, "added": []}
         if checks:
             worst = worst_check(checks)
             record["worst_share"] = round(worst.share, 3)
-            record["worst"] = f"{worst.arc} {worst.edge} at {worst.corner}, {worst.slew:g} ns and {worst.load:g} pF"
+            record["worst"] = (f"{worst.arc} {worst.edge} {worst.quantity}{' ' + worst.form if worst.form else ''} at "
+                               f"{worst.corner}, {worst.slew:g} ns and {worst.load:g} pF")
         if misses:
             new_slews, new_loads = refined(sub_slews, sub_loads, misses)
             for axis, old, new in (("slew", sub_slews, new_slews), ("load", sub_loads, new_loads)):
                 for value in sorted(set(new) - set(old)):
                     cause = worst_check([check for check in misses if getattr(check, axis) == value])
                     record["added"].append({"axis": axis, "value": value, "arc": cause.arc, "edge": cause.edge,
+                                            "quantity": cause.quantity, "form": cause.form,
                                             "corner": cause.corner, "share": round(cause.share, 3)})
             sub_slews, sub_loads = new_slews, new_loads
         rounds.append(record)
@@ -334,6 +382,18 @@ def _model(cell: str, fresh: CellData, command: str, unit_ps: float, groups, shi
                 share -= alone[1]
         return delay_ps, share
 
+    def grids(index: int, edge_key: tuple) -> tuple[list, list]:
+        """A term's delay changes in ps and slew changes in percent, [level][slew][load]."""
+        grid = [[[term_change(index, level, (edge_key, slew, load)) for load in sub_loads] for slew in sub_slews]
+                for level in LEVELS_MV]
+        return ([[[point[0] for point in row] for row in level] for level in grid],
+                [[[100.0 * point[1] for point in row] for row in level] for level in grid])
+
+    def less(values: list, kept_terms: list[Term], name: str) -> list:
+        """Values [level][slew][load] less the same values of each kept term."""
+        return [[[value - sum(getattr(term, name)[k][i][j] for term in kept_terms) for j, value in enumerate(row)]
+                 for i, row in enumerate(level)] for k, level in enumerate(values)]
+
     arcs = []
     for arc in reference.cell.arcs():
         fresh_arc = _fresh_arc(fresh, arc.pin, arc.output)
@@ -341,13 +401,12 @@ def _model(cell: str, fresh: CellData, command: str, unit_ps: float, groups, shi
             raise ModelError(f"{cell}: {arc.pin} to {arc.output} has axes of its own")
         kept: dict[str, list[Term]] = {edge: [] for edge in EDGES}
         dropped = []
+        # the every-group term, where there is one, comes last: it is taken less the terms kept before it
         for index, term in enumerate(shifted):
             for edge in EDGES:
-                key = (arc.pin, arc.output, edge)
-                grid = [[[term_change(index, level, (key, slew, load)) for load in sub_loads] for slew in sub_slews]
-                        for level in LEVELS_MV]
-                delays = [[[point[0] for point in row] for row in level] for level in grid]
-                shares = [[[100.0 * point[1] for point in row] for row in level] for level in grid]
+                delays, shares = grids(index, (arc.pin, arc.output, edge))
+                if len(term.groups) > 2:
+                    delays, shares = less(delays, kept[edge], "delay_ps"), less(shares, kept[edge], "slew_pct")
                 delay_values = [value for k in DROP_INDICES for row in delays[k] for value in row]
                 share_values = [value for k in DROP_INDICES for row in shares[k] for value in row]
                 if negligible(delay_values, share_values):

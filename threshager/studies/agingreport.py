@@ -48,10 +48,23 @@ def model_of(cell: str, corner: str) -> tuple[str, agingmodel.Model]:
     return name, agingmodel.read(project_root() / name, cell)
 
 
+def every_group(arc: agingmodel.ArcModel) -> str:
+    """Whether each edge of an arc keeps, drops or has no every-group term."""
+    found = []
+    for edge in agingmodel.EDGES:
+        if any(len(term.groups) > 2 for term in arc.terms[edge]):
+            found.append("kept")
+        elif any(len(drop.groups) > 2 for drop in arc.dropped if drop.edge == edge):
+            found.append("dropped")
+        else:
+            found.append("none")
+    return " / ".join(found)
+
+
 def term_lines(models: dict[str, tuple[str, agingmodel.Model]]) -> list[str]:
-    lines = ["| cell | groups | pairs | arc | terms kept (rise / fall) | dropped pairs | dropped groups | file | size | "
-             "transients | fresh corner's transients times four |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| cell | groups | pairs | arc | terms kept (rise / fall) | every-group term (rise / fall) | "
+             "dropped pairs | dropped groups | file | size | transients | fresh corner's transients times four |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, (name, model) in models.items():
         size = (project_root() / name).stat().st_size
         fresh = CellData.from_json(cellsetup.cell_data_path(model.corner, cell).read_text())
@@ -65,7 +78,7 @@ def term_lines(models: dict[str, tuple[str, agingmodel.Model]]) -> list[str]:
             tail = ([name, f"{size / 1000:.1f} kB", str(model.transients), str(4 * fresh.transients)] if index == 0
                     else ["", "", "", ""])
             lines.append("| " + " | ".join([*cells, arc.name, f"{len(arc.terms['rise'])} / {len(arc.terms['fall'])}",
-                                           str(dropped_pairs), groups or "none", *tail]) + " |")
+                                           every_group(arc), str(dropped_pairs), groups or "none", *tail]) + " |")
     return lines
 
 
@@ -79,7 +92,8 @@ def check_lines(models: dict[str, tuple[str, agingmodel.Model]]) -> list[str]:
         arc = model.arcs[0]
         slews, loads = len(agingmodel.subgrid(arc.slews)), len(agingmodel.subgrid(arc.loads))
         for index, item in enumerate(rounds):
-            added = "; ".join(f"{entry['axis']} {entry['value']:g} ({entry['arc']} {entry['edge']} at "
+            added = "; ".join(f"{entry['axis']} {entry['value']:g} ({entry['arc']} {entry['edge']} "
+                              f"{entry['quantity']}{' ' + entry['form'] if entry['form'] else ''} at "
                               f"{entry['corner'].removeprefix('tt_025C_1v80_')}, {entry['share']:.2f})"
                               for entry in item["added"]) or "none"
             slews += sum(1 for entry in item["added"] if entry["axis"] == "slew")
@@ -224,9 +238,12 @@ def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: 
         "",
         "Each cell's aging model holds its fresh delay and slew tables and, for every device group and every "
         "contending PMOS and NMOS pair of one stage, the change it adds at -80, -40, +40, +80 and +120 mV on a "
-        "sub-grid of the fresh axes. The sub-grid starts at 4 by 4 and gains the full-grid points that its check "
-        "asks for (below). An aged table is the fresh table plus the sum of those changes at "
-        "each group's mean shift. The models and aged corners below come from "
+        "sub-grid of the fresh axes. The latch's model also holds what every group shifted at once adds to the "
+        "terms kept of groups alone and in pairs, since its keeper contends across stages (R15-1). The sub-grid "
+        "starts at 4 by 4 "
+        "and gains the full-grid points that its check asks for (below). An aged table is the fresh table plus the "
+        "sum of those changes, each group's at its mean shift and the every-group term's at the groups' mean. "
+        "The models and aged corners below come from "
         f"`{summary['command']}` (build/cells/summary.json), with the models of "
         f"{', '.join(_short(cell) for cell in summary.get('model_cells', [])) or 'no cell'} built from ngspice "
         "in that run and the others read from models/.",
@@ -244,13 +261,16 @@ def report(cells: list[str], scan_cells: list[str], scans: list[dict], command: 
         "",
         "## The sub-grid's check",
         "",
-        "In each round the model's delay change is compared with direct runs at the full-grid point nearest the "
-        "middle of every sub-grid interval, each axis on its own and both together, on every arc's edges, at the "
-        f"shifts of {', '.join(modelbuild.CHECK_CORNERS)}. A change that misses by more than half its bound, 5% "
-        "plus 0.1 ps of the direct change, adds its point's axis values to the sub-grid, and the next round checks "
-        "the new intervals. The check ends when a round adds nothing or no interval holds a full-grid point. "
-        "A share of 1.00 is at half the bound. The added points name the check that added them and its share. "
-        "Figures from the models' own records.",
+        "In each round the model's delay change and aged transition are compared with direct runs at the "
+        "full-grid point nearest the middle of every sub-grid interval, each axis on its own and both together, "
+        f"on every arc's edges, at the shifts of {', '.join(modelbuild.CHECK_CORNERS)}. A delay change that misses "
+        "by more than half its bound, 5% plus 0.1 ps of the direct change, or a transition that misses by more "
+        "than half of 5% or 2 ps, adds its point's axis values to the sub-grid, and the next round checks the new "
+        "intervals. The latch's model is judged both as written and without its every-group term, and a point either "
+        "form misses is added, so that the term never coarsens the sub-grid (R15-1). "
+        "The check ends when a round adds nothing or no interval holds a full-grid point. A share of "
+        "1.00 is at half the bound. The added points name the check that added them and its share. Figures from "
+        "the models' own records.",
         "",
         *check_lines(models),
         "",
