@@ -380,7 +380,7 @@ Each row is a failing case found in the design, with its severity, the fix or th
    * - R12-1
      - OpenSTA takes a latch output's slew from its enable arc and carries none through D to Q. In the inputisolatch_1 ring's open chain, with SLEEP_B tied high, every D after the first sees 0 ps, and report_dcalc gives D to Q up to 27.18 ps (fall) and 16.76 ps (rise) shorter than the calculator, which carries the D to Q transition. The transistor-level ring bears the calculator out (fresh period 0.25% apart).
      - medium
-     - None in the calculator, whose ring period holds its gate with the carried slew. The miss stands in signoff/pending as ``thresh-ager:ring-latch-opensta``. With the calculator's SDF read, OpenSTA's annotated delays agree within 0.0004 ps.
+     - None in the calculator, whose ring period holds its gate with the carried slew. The miss stands in signoff/pending as ``thresh-ager:ring-latch-opensta``. With the calculator's SDF read, OpenSTA's annotated delays agree within 0.0005 ps.
      - tests/test_ring.py (``test_report_dcalc_of_the_latch_ring_agrees_with_the_calculator``, an expected failure); reports/rings.md.
    * - R12-2
      - The isobufsrc_4 ring's change from fresh came out 9.5% above the transistor-level ring's at ten years running summed (share 0.93 of its gate) and 9.9% above at running mean (share 0.94), and its fresh period 2.7% slow where the inverter rings are fast. One lap of the same chain simulated in ngspice from a ramp at the mean loop slew changes by 196.86 ps, against the calculator's 212.08 ps and the closed ring's 193.63 ps, so most of the excess lies in the aged tables at the stages' own points and not in the loop (reports/rings.md, open chain table). Since the sub-grid's check of R10-7 the calculator's change is 209.26 ps, 8.1% above the ring's at running summed, and the worst share is 0.79.

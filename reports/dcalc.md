@@ -33,8 +33,8 @@ The worst path at 10y_summed (stress time 10 years, the ports' duties carried th
 
 | start edge | end edge | calculator fresh | ngspice fresh | share | calculator aged | ngspice aged | share | calculator change | ngspice change | share |
 |---|---|---|---|---|---|---|---|---|---|---|
-| rise | rise | 775.76 | 774.89 | 0.01 | 864.49 | 864.60 | 0.00 | 88.73 | 89.71 | 0.10 |
-| fall | fall | 585.59 | 595.27 | 0.16 | 650.33 | 660.08 | 0.15 | 64.74 | 64.81 | 0.01 |
+| rise | rise | 775.76 | 774.89 | 0.01 | 863.94 | 864.60 | 0.01 | 88.18 | 89.71 | 0.16 |
+| fall | fall | 585.59 | 595.27 | 0.16 | 649.71 | 660.08 | 0.16 | 64.12 | 64.81 | 0.10 |
 
 ## Latch checks at a stress of its own
 
@@ -42,12 +42,12 @@ The latch u7 sees its own input duties at 10y_summed, so no aged corner holds it
 
 | check | pin edge | fresh | tt_025C_1v80_10y_in50_summed | own shifts at 10y_summed |
 |---|---|---|---|---|
-| setup of D | rise | -13.64 | -16.33 | -15.60 |
-| setup of D | fall | 259.45 | 296.02 | 296.13 |
-| hold of D | rise | 33.62 | 39.10 | 38.37 |
-| hold of D | fall | -192.55 | -223.90 | -224.64 |
+| setup of D | rise | -13.64 | -16.44 | -15.70 |
+| setup of D | fall | 259.45 | 295.88 | 295.99 |
+| hold of D | rise | 33.62 | 39.17 | 38.44 |
+| hold of D | fall | -192.55 | -223.78 | -224.52 |
 | width of SLEEP_B | rise | 253.11 | 288.74 | 289.47 |
 
 ## Cost
 
-The calculator timed the design at the ten stress times 1s, 10s, 100s, 1e3s, 1e4s, 1e5s, 1e6s, 1e7s, 1e8s, 10y (statistic summed) in 1.098 s. One ngspice run of the path above at each of the same ten stresses took 111.02 s in all, one run after the other in the same process. The calculator is 101.1 times faster. The calculator's stress map (one operating-point run of each cell) was run before both and is not counted.
+The calculator timed the design at the ten stress times 1s, 10s, 100s, 1e3s, 1e4s, 1e5s, 1e6s, 1e7s, 1e8s, 10y (statistic summed) in 0.275 s. One ngspice run of the path above at each of the same ten stresses took 131.73 s in all, one run after the other in the same process. The calculator is 479.1 times faster. The calculator's stress map (one operating-point run of each cell) was run before both and is not counted.

@@ -200,7 +200,7 @@ No cell was left out of a library (build/left_out.json).
 
 ## Characterisation runs
 
-The last build, `thresh-ager build --corners tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked --model-cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1`, ran 444 ngspice processes with 9106 transients in 25 s on 7 workers (8 cores available). It measured sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_inputiso0p_1 and read sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_4, sky130_fd_sc_hd__lpflow_clkbufkapwr_8, sky130_fd_sc_hd__lpflow_inputisolatch_1 from their committed data in models/, which the full build of `make models` measured and whose digest the build checked. It took 476 ngspice results from build/cache, kept by an earlier build, and simulated 0 (both counts take in the landing and operating-point runs as well), so the time is not that of a build from nothing. Each ngspice process reads the tt section of the kit's model library once, through a header written from that section, and steps through its points.
+The last build, `thresh-ager build --corners tt_025C_1v80 tt_025C_1v80_10y_in50_summed tt_025C_1v80_10y_in00_summed tt_025C_1v80_10y_in100_summed tt_025C_1v80_10y_in50_stacked --model-cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_inputiso0p_1`, ran 444 ngspice processes with 9106 transients in 27 s on 7 workers (8 cores available). It measured sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_inputiso0p_1 and read sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_4, sky130_fd_sc_hd__lpflow_clkbufkapwr_8, sky130_fd_sc_hd__lpflow_inputisolatch_1 from their committed data in models/, which the full build of `make models` measured and whose digest the build checked. It took 476 ngspice results from build/cache, kept by an earlier build, and simulated 0 (both counts take in the landing and operating-point runs as well), so the time is not that of a build from nothing. Each ngspice process reads the tt section of the kit's model library once, through a header written from that section, and steps through its points.
 
 Builds of the library's cells at both corners, timed with the worker count limited (records in reports/timing, each copied from build/cells/summary.json of that build), against the architecture's budgets. The cores column counts the cores the build could run on.
 

@@ -36,9 +36,9 @@ Every cell, at its ring's third stage (the slew and load that stage sees in the 
 | lpflow_clkbufkapwr_8 | A to X, rise | 0.0272 | 0.005249 | 10y | ring stage | 200 | 101.03 | 101.17 | 0.623 | 0.628 | 0.113 | 0.04 | yes |
 | lpflow_clkbufkapwr_8 | A to X, fall | 0.02708 | 0.005249 | 10y | ring stage | 200 | 126.37 | 126.60 | 1.028 | 1.044 | 0.154 | 0.10 | yes |
 | lpflow_clkbufkapwr_8 | A to X, rise | 1.5 | 1.129 | 10y | slow and heavy | 200 | 1479.65 | 1479.42 | 11.043 | 11.033 | 1.000 | 0.01 | yes |
-| lpflow_inputisolatch_1 | D to Q, rise | 0.05598 | 0.002696 | 10y | ring stage | 200 | 164.92 | 165.25 | 1.553 | 1.569 | 0.207 | 0.08 | yes |
-| lpflow_inputisolatch_1 | D to Q, fall | 0.07216 | 0.00268 | 10y | ring stage | 200 | 347.62 | 348.69 | 4.936 | 5.052 | 0.555 | 0.21 | yes |
-| lpflow_inputisolatch_1 | SLEEP_B to Q, rise | 1.5 | 0.1414 | 10y | slow and heavy | 200 | 1550.48 | 1550.23 | 22.925 | 22.903 | 1.000 | 0.02 | yes |
+| lpflow_inputisolatch_1 | D to Q, rise | 0.05598 | 0.002696 | 10y | ring stage | 200 | 164.93 | 165.25 | 1.553 | 1.569 | 0.207 | 0.08 | yes |
+| lpflow_inputisolatch_1 | D to Q, fall | 0.07216 | 0.00268 | 10y | ring stage | 200 | 347.46 | 348.69 | 4.930 | 5.052 | 0.555 | 0.22 | yes |
+| lpflow_inputisolatch_1 | SLEEP_B to Q, rise | 1.5 | 0.1414 | 10y | slow and heavy | 200 | 1550.02 | 1550.23 | 22.921 | 22.903 | 1.000 | 0.02 | yes |
 
 18 of 18 points within their bound.
 
@@ -73,7 +73,7 @@ The sigmas differ by 0.077 ps against a bound of 0.451 ps (10% plus 0.05 ps): sh
 
 ## Cost
 
-In this run, in one process: the draws and the calculator took 0.072 s for 200 samples of one clkinvkapwr_2 stage at one stress time (bound 1 s), and 8.91 s for the ring's 10 stress times with 200 samples each (bound 10 s), the median of 3 runs that took 7.96 s, 8.91 s, 9.19 s. The calculator took 0.17 s for the 50 ring samples that ngspice ran as whole rings in 111.3 s on 6 workers, every ring simulated afresh. The stage comparisons above take their ngspice results from build/cache where an earlier identical run left them, so their time is not given. Other jobs on the machine can only slow a run, so these times are upper bounds for it.
+In this run, in one process: the draws and the calculator took 0.052 s for 200 samples of one clkinvkapwr_2 stage at one stress time (bound 1 s), and 7.89 s for the ring's 10 stress times with 200 samples each (bound 10 s), the median of 3 runs that took 7.43 s, 7.89 s, 8.55 s. The calculator took 0.10 s for the 50 ring samples that ngspice ran as whole rings in 117.4 s on 6 workers, every ring simulated afresh. The stage comparisons above take their ngspice results from build/cache where an earlier identical run left them, so their time is not given. Other jobs on the machine can only slow a run, so these times are upper bounds for it.
 
 Each command ran as a whole process from an empty build/cache of a copy of the checkout's built files, pinned to one core of an 8-core machine that ran few other jobs, the two commands in turn, three pairs after one pair of warm-up runs (2026-12-21, on the calculator of R13-5's fix). Both draw the same 200 samples of clkinvkapwr_2 A to Y rise at 0.0392 ns and 6.5 fF at 10y with seed 2026; the second also runs them in ngspice, each on a netlist of its own after the landing test. Medians of the three pairs; the ratios were taken pair by pair.
 
