@@ -181,8 +181,10 @@ def test_every_group_term_only_where_no_term_shifts_every_group():
         body = netlist.read(cornernets.corner_netlist_path(FRESH, cell), cell)
         found, shifted = modelbuild.terms(body)
         assert len(found) == count
-        assert all(len(term.groups) <= 2 for term in shifted[:-1])
-        assert (shifted[-1].names == [group.name for group in found]) == every
+        largest = [term for term in shifted if len(term.groups) > 2]
+        assert len(largest) == (1 if every else 0)
+        if every:
+            assert largest[0] is shifted[-1] and largest[0].names == [group.name for group in found]
 
 
 def test_the_check_judges_a_model_less_its_every_group_term():

@@ -136,10 +136,10 @@ def measure(every: dict[str, Setup], cases: dict[tuple, EdgeCase], points: list[
 CHECK_CORNERS = ("tt_025C_1v80_10y_in50_summed", "tt_025C_1v80_10y_in00_summed", "tt_025C_1v80_10y_in100_summed",
                  "tt_025C_1v80_10y_in50_stacked")
 CHECK_SHARE = 0.5
-# The check corners' shifts are nearly uniform, where the every-group term is exact at sub-grid points, and a
-# draw of the playback or of Monte Carlo is not. So the check also judges a model with that term less it, and a
-# point that either form misses joins the sub-grid: the term never coarsens the sub-grid, on which the
-# transition's change, which the check does not hold, depends (R10-8, R15-1).
+# The every-group term takes the groups' interaction whole only where their shifts are uniform, as the check
+# corners' nearly are and a draw of the playback or of Monte Carlo is not. So the check also judges a model with
+# that term less it, and a point that either form misses joins the sub-grid: the term never coarsens the
+# sub-grid, on which the transition's change, which the check does not hold, depends (R10-8, R15-1).
 WITHOUT_EVERY = "without the every-group term"
 
 
@@ -322,13 +322,12 @@ def characterise(cell: str, fresh: CellData, executor: Executor, command: str,
                 for slew, load in points:
                     fresh_delay = direct["fresh"][(key, slew, load)][0]
                     for corner in CHECK_CORNERS:
-                        delay_ps, share = arc.change(key[2], slew, load, group_shifts[corner], judged.levels_mv)
+                        delay_ps = arc.change(key[2], slew, load, group_shifts[corner], judged.levels_mv)[0]
+                        transition = judged.value(arc, key[2], slew, load, group_shifts[corner])[1]
                         aged_delay, aged_transition = direct[corner][(key, slew, load)]
                         checks.append(Check(arc.name, key[2], corner, slew, load, delay_ps,
                                             (aged_delay - fresh_delay) * unit_ps, "delay", form))
-                        transition_ps = judged.aged(0.0, arc.fresh_value(f"{key[2]}_transition", slew, load), 0.0,
-                                                    share)[1] * unit_ps
-                        checks.append(Check(arc.name, key[2], corner, slew, load, transition_ps,
+                        checks.append(Check(arc.name, key[2], corner, slew, load, transition * unit_ps,
                                             aged_transition * unit_ps, "transition", form))
         misses = [check for check in checks if check.share > 1.0]
         record = {"round": number, "points": len(points), "worst_share": 0.0, "added": []}

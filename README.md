@@ -66,7 +66,7 @@ The library is built at tt_025C_1v80 and at four aged corners: ten years at inpu
 
 ## Aging model
 
-An aged library is not characterised on its own. Each cell has an aging model, models/CELL.json, written by `thresh-ager build` with four significant digits. It holds the fresh delay and slew tables and the change that each device group adds when it alone is shifted by -80, -40, +40, +80 and +120 mV, on a sub-grid of the fresh axes. The sub-grid starts at 4 by 4 points. The build then checks it at the full-grid point nearest the middle of each interval, in each axis and in both, against direct runs at the shifts of the four aged corners. Wherever the model's delay change misses by more than half its bound (5% of the direct change plus 0.1 ps), or its aged transition by more than half of 5% or 2 ps, that point joins the sub-grid, and the new intervals are checked in turn. The model file records each round with its worst share and the points it added, and reports/aging_model.md tabulates them. A group is the set of parallel fingers of one type that share their gate and channel nets. Under a slow input the PMOS and NMOS groups of one stage contend, and their changes do not add up, so each such pair is also measured with both groups shifted. The model then holds their interaction, c(s1 + s2)·s1·s2, with c taken at each level. In the latch the keeper contends with the path from D across stages, so groups of different stages interact as well: two large changes of opposite sign can nearly cancel when each group is shifted alone and not when all are. So every group of the latch is also shifted at once, and its model holds what that run adds to the terms kept of groups alone and in pairs, taken at the groups' mean shift. That term is exact at the nearly uniform shifts of the aged corners and not at a draw's, so the sub-grid's check judges the latch's model both with and without it, and the term never coarsens the sub-grid.
+An aged library is not characterised on its own. Each cell has an aging model, models/CELL.json, written by `thresh-ager build` with four significant digits. It holds the fresh delay and slew tables and the change that each device group adds when it alone is shifted by -80, -40, +40, +80 and +120 mV, on a sub-grid of the fresh axes. The sub-grid starts at 4 by 4 points. The build then checks it at the full-grid point nearest the middle of each interval, in each axis and in both, against direct runs at the shifts of the four aged corners. Wherever the model's delay change misses by more than half its bound (5% of the direct change plus 0.1 ps), or its aged transition by more than half of 5% or 2 ps, that point joins the sub-grid, and the new intervals are checked in turn. The model file records each round with its worst share and the points it added, and reports/aging_model.md tabulates them. A group is the set of parallel fingers of one type that share their gate and channel nets. Under a slow input the PMOS and NMOS groups of one stage contend, and their changes do not add up, so each such pair is also measured with both groups shifted. The model then holds their interaction, c(s1 + s2)·s1·s2, with c taken at each level. In the latch the keeper contends with the path from D across stages, so groups of different stages interact as well: two large changes of opposite sign can nearly cancel when each group is shifted alone and not when all are. So every group of the latch is also shifted at once, and its model holds what that run adds to the terms kept of groups alone and in pairs, taken at the groups' mean shift. That term takes the interaction whole only where the shifts are uniform, as the aged corners' nearly are and a draw's are not, so the sub-grid's check judges the latch's model both with and without it, and the term never coarsens the sub-grid.
 
 An aged delay is the fresh delay plus the changes of the groups at their mean shifts in ps, so a fresh delay near zero keeps its change. An aged slew is the fresh slew times one plus the summed relative changes. Between levels a change follows a monotone cubic. Across the sub-grid it is bilinear, and a delay change also takes the bend of the fresh transition between sub-grid points, scaled by the change over the fresh transition. A shift outside -80 to +120 mV or a point outside the tables is an error. A term whose delay change stays below 0.05 ps and whose slew change stays below 0.1% at ±80 mV on every sub-grid point of an arc's edge is dropped from that edge, and the model names it.
 
