@@ -8,7 +8,7 @@ from bisect import bisect_right
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from ..characterise import interpolate
+from ..characterise import interpolate, refine
 from ..kit import files, paths
 from ..characterise.celldata import TABLES
 
@@ -42,6 +42,11 @@ class ModelError(ValueError):
 def change_share(model_change_ps: float, direct_change_ps: float) -> float:
     """Error of the change from fresh as a share of 10% of the direct change plus 0.2 ps."""
     return abs(model_change_ps - direct_change_ps) / (CHANGE_SHARE * abs(direct_change_ps) + CHANGE_PS)
+
+
+def error_share(model_ps: float, direct_ps: float) -> float:
+    """Error as a share of 5% or 2 ps, whichever is larger, the bound the tables hold between grid points."""
+    return refine.excess(model_ps / 1000.0, direct_ps / 1000.0)
 
 
 # one-dimensional pieces

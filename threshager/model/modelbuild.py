@@ -12,8 +12,7 @@ from pathlib import Path
 from ..kit import cells, files, kit as kit_module, modelheader, netlist, paths
 from ..shifts import cornernets, landing
 from .agingmodel import (ArcModel, DROP_LEVELS_MV, Dropped, EDGES, Group, LEVELS_MV, Model, ModelError, Term,
-                         change_share, negligible, subgrid)
-from ..characterise import refine
+                         change_share, error_share, negligible, subgrid)
 from ..characterise.celldata import CellData
 from ..characterise.power import operating_points
 from ..spice.progress import Progress
@@ -188,7 +187,7 @@ class Check:
         if self.quantity == "delay":
             return change_share(self.model_ps, self.direct_ps) / CHECK_SHARE
         if self.quantity == "transition":
-            return refine.excess(self.model_ps / 1000.0, self.direct_ps / 1000.0) / CHECK_SHARE
+            return error_share(self.model_ps, self.direct_ps) / CHECK_SHARE
         raise ModelError(f"a sub-grid check of {self.quantity!r}, neither a delay nor a transition")
 
 

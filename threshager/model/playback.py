@@ -11,10 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from . import equivalentload, modelbuild
-from ..characterise import refine
 from ..kit import cells, files, kit as kit_module, netlist, paths
 from ..shifts import bti, cornernets, landing, stress, variation
-from .agingmodel import EDGES, Model, ModelError, change_share
+from .agingmodel import EDGES, Model, ModelError, change_share, error_share
 from ..spice.progress import Progress
 
 # The change bound holds on delays, the figure it was set for. A transition's change is measured and
@@ -125,11 +124,6 @@ class Row:
         if not self.error_share <= 1.0:
             return True
         return self.quantity in CHANGE_GATED and not self.change_share <= 1.0
-
-
-def error_share(model_ps: float, direct_ps: float) -> float:
-    """Error as a share of 5% or 2 ps, whichever is larger, the bound the tables hold between grid points."""
-    return refine.excess(model_ps / 1000.0, direct_ps / 1000.0)
 
 
 def fresh_slowest(model: Model, key: tuple, slew: float, load: float) -> float:
